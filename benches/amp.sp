@@ -1,0 +1,253 @@
+* amp: opamp loop gain in hold and reset
+.include ../circuits/ph_amp.sp
+
+* supplies and reference, one set for each configuration
+Vddh vddh 0 {vdd}
+Vddr vddr 0 {vdd}
+Iref_h vddh irefh 10u
+Iref_r vddr irefr 10u
+Vvr vr 0 {vdd/4}
+
+* hold: p1 low, p2 high, code 16
+xbiash vddh 0 irefh vbph vbpch vbnh vbnch vbdach ph_bias
+xamph vddh 0 gph gnh outph outnh vbph vbpch vbnh vbnch vbdach 0 0 0 0 vddh 0 0 vddh ph_amp
+
+* hold: loop injection between each summing node and its opamp input
+Vinjhn gnh aph dc 0 ac 0
+Vinjhp gph amh dc 0 ac 0
+Iinjhn 0 gnh dc 0 ac 0
+Iinjhp 0 gph dc 0 ac 0
+
+* hold: feedback and sampling capacitors, loads
+xcfhp outph aph sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcfhn outnh amh sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc1hp aph 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc1hn amh 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc2hp aph 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc2hn amh 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccchp aph 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xccchn amh 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xclshp aph 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xclshn amh 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xclhp outph 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xclhn outnh 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* hold: weak DC paths for the charge-only nodes
+* Each Cf is bridged by 1 Gohm whose current holds vdd/4 across it, the hold voltage.
+* vcmfb follows the tail through 1 Gohm less the reference difference that the
+* switched capacitor stores, and the floating reset-capacitor plates rest at Vr.
+Rbhp outph aph 1g
+Rbhn outnh amh 1g
+Ibhp aph outph {vdd/4/1e9}
+Ibhn amh outnh {vdd/4/1e9}
+Ecmh cmh xamph.vtail xamph.xcmfb.vcref xamph.xcmfb.vtref 1
+Rcmh cmh xamph.vcmfb 1g
+Rrph xamph.xota.rp vr 1g
+Rrnh xamph.xota.rn vr 1g
+
+* reset: p1 high, p2 low, each output tied to its summing node
+xbiasr vddr 0 irefr vbpr vbpcr vbnr vbncr vbdacr ph_bias
+xampr vddr 0 gpr gnr outpr outnr vbpr vbpcr vbnr vbncr vbdacr t0 t1 t2 t3 t4 th vddr 0 ph_amp
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 {vdd}
+Vth th 0 0
+
+* reset: loop injection
+Vinjrn gnr apr dc 0 ac 0
+Vinjrp gpr amr dc 0 ac 0
+Iinjrn 0 gnr dc 0 ac 0
+Iinjrp 0 gpr dc 0 ac 0
+
+* reset: switches of the sampler's size, capacitors, loads
+xswrp outpr vddr apr 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswrn outnr vddr amr 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcfrp outpr apr sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcfrn outnr amr sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc1rp apr 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc1rn amr 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc2rp apr 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc2rn amr 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcccrp apr 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcccrn amr 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xclsrp apr 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xclsrn amr 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xclrp outpr 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xclrn outnr 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* reset: the switched capacitor sits across Cc, so vcmfb still needs a DC path
+Ecmr cmr xampr.vtail xampr.xcmfb.vcref xampr.xcmfb.vtref 1
+Rcmr cmr xampr.vcmfb 1g
+
+* starting point for the operating point
+.nodeset v(outph)={vdd/2} v(outnh)={vdd/2} v(aph)={vdd/4} v(amh)={vdd/4} v(gph)={vdd/4} v(gnh)={vdd/4}
+.nodeset v(outpr)={vdd/4} v(outnr)={vdd/4} v(apr)={vdd/4} v(amr)={vdd/4} v(gpr)={vdd/4} v(gnr)={vdd/4}
+.nodeset v(xamph.vtail)={vdd/4+0.4} v(xampr.vtail)={vdd/4+0.4} v(xamph.vcmfb)={vdd/4+0.53} v(xampr.vcmfb)={vdd/4+0.53}
+.nodeset v(xamph.xota.xp)=0.55 v(xamph.xota.xn)=0.55 v(xampr.xota.xp)=0.55 v(xampr.xota.xn)=0.55
+.option itl1=500 gminsteps=20
+
+.control
+* check the operating point
+op
+let vdd_v = v(vddh)
+let vcm_out = (v(outph)+v(outnh))/2
+let vcm_a = (v(aph)+v(amh))/2
+let vcm_out_reset = (v(outpr)+v(outnr))/2
+let vcm_a_reset = (v(apr)+v(amr))/2
+let vtail = v(xamph.vtail)
+let vcmfb = v(xamph.vcmfb)
+let vfold = v(xamph.fp)
+let vstage1 = v(xamph.xota.xp)
+let i_vdd_ua = -i(vddh)*1e6
+print vcm_out vcm_a vcm_out_reset vcm_a_reset vtail vcmfb vfold vstage1
+print v(vbph) v(vbpch) v(vbnh) v(vbnch) v(vbdach) v(xamph.xcmfb.vtref) v(xamph.xcmfb.vcref) v(xamph.xcmfb.rf) v(xamph.xcmfb.vr) v(xamph.xcmfb.vbncr)
+let err_out = abs(vcm_out - vdd_v/2)
+let err_a = abs(vcm_a - vdd_v/4)
+let err_d = abs(v(outph)-v(outnh)) + abs(v(aph)-v(amh))
+if err_out > 0.01
+  echo Error: hold outputs off vdd/2
+  quit 1
+end
+if err_a > 0.01
+  echo Error: hold summing nodes off vdd/4
+  quit 1
+end
+echo i_vdd_ua = $&i_vdd_ua
+
+* differential injection, voltage then current
+alter vinjhn acmag=1
+alter vinjhp acmag=1
+alter vinjhp acphase=180
+alter vinjrn acmag=1
+alter vinjrp acmag=1
+alter vinjrp acphase=180
+ac dec 40 1 1g
+alter vinjhn acmag=0
+alter vinjhp acmag=0
+alter vinjrn acmag=0
+alter vinjrp acmag=0
+alter iinjhn acmag=1
+alter iinjhp acmag=1
+alter iinjhp acphase=180
+alter iinjrn acmag=1
+alter iinjrp acmag=1
+alter iinjrp acphase=180
+ac dec 40 1 1g
+
+* common-mode injection, voltage then current
+alter iinjhn acmag=0
+alter iinjhp acmag=0
+alter iinjrn acmag=0
+alter iinjrp acmag=0
+alter vinjhp acphase=0
+alter vinjrp acphase=0
+alter iinjhp acphase=0
+alter iinjrp acphase=0
+alter vinjhn acmag=1
+alter vinjhp acmag=1
+alter vinjrn acmag=1
+alter vinjrp acmag=1
+ac dec 40 1 1g
+alter vinjhn acmag=0
+alter vinjhp acmag=0
+alter vinjrn acmag=0
+alter vinjrp acmag=0
+alter iinjhn acmag=1
+alter iinjhp acmag=1
+alter iinjrn acmag=1
+alter iinjrp acmag=1
+ac dec 40 1 1g
+
+* combine the two injections into the loop gain
+* Voltage ratio tv and current ratio ti give the loop gain exactly as
+* t = (tv*ti - 1)/(tv + ti + 2), the double-injection rule.
+let tvdh = -(ac1.v(aph)-ac1.v(amh))/(ac1.v(gnh)-ac1.v(gph))
+let tidh = (ac2.i(vinjhn)-ac2.i(vinjhp))/((1-ac2.i(vinjhn))-(-1-ac2.i(vinjhp)))
+let tdm = (tvdh*tidh-1)/(tvdh+tidh+2)
+let tvdr = -(ac1.v(apr)-ac1.v(amr))/(ac1.v(gnr)-ac1.v(gpr))
+let tidr = (ac2.i(vinjrn)-ac2.i(vinjrp))/((1-ac2.i(vinjrn))-(-1-ac2.i(vinjrp)))
+let tdmr = (tvdr*tidr-1)/(tvdr+tidr+2)
+let tvch = -(ac3.v(aph)+ac3.v(amh))/(ac3.v(gnh)+ac3.v(gph))
+let tich = (ac4.i(vinjhn)+ac4.i(vinjhp))/((1-ac4.i(vinjhn))+(1-ac4.i(vinjhp)))
+let tcm = (tvch*tich-1)/(tvch+tich+2)
+let tvcr = -(ac3.v(apr)+ac3.v(amr))/(ac3.v(gnr)+ac3.v(gpr))
+let ticr = (ac4.i(vinjrn)+ac4.i(vinjrp))/((1-ac4.i(vinjrn))+(1-ac4.i(vinjrp)))
+let tcmr = (tvcr*ticr-1)/(tvcr+ticr+2)
+let adm = (ac1.v(outph)-ac1.v(outnh))/(ac1.v(gph)-ac1.v(gnh))
+let mdm = db(tdm)
+let mdmr = db(tdmr)
+let mcm = db(tcm)
+let mcmr = db(tcmr)
+let pdmu = 180+cph(tdm)*180/pi
+let pdmru = 180+cph(tdmr)*180/pi
+let pcmu = 180+cph(tcm)*180/pi
+let pcmru = 180+cph(tcmr)*180/pi
+let madm = db(adm)
+let pcmr = pcmru - 360*floor((pcmru+180)/360)
+let pcm = pcmu - 360*floor((pcmu+180)/360)
+let pdmr = pdmru - 360*floor((pdmru+180)/360)
+let pdm = pdmu - 360*floor((pdmu+180)/360)
+let mtv = db(tvdh)
+let ptv = 180+cph(tvdh)*180/pi
+meas ac pm_tv_only find ptv when mtv=0 fall=1
+meas ac ugf_hz when mdm=0 fall=1
+meas ac pm_dm_deg find pdm when mdm=0 fall=1
+meas ac ugf_cm_hz when mcm=0 fall=1
+meas ac pm_cm_deg find pcm when mcm=0 fall=1
+meas ac ugf_reset_hz when mdmr=0 fall=1
+meas ac pm_reset_dm_deg find pdmr when mdmr=0 fall=1
+meas ac ugf_reset_cm_hz when mcmr=0 fall=1
+meas ac pm_reset_cm_deg find pcmr when mcmr=0 fall=1
+meas ac dc_gain_db find madm at=1
+meas ac gbw_hz when madm=0 fall=1
+let ugf_mhz = ugf_hz/1e6
+let ugf_cm_mhz = ugf_cm_hz/1e6
+let ugf_reset_mhz = ugf_reset_hz/1e6
+let ugf_reset_cm_mhz = ugf_reset_cm_hz/1e6
+let gbw_mhz = gbw_hz/1e6
+echo ugf_mhz = $&ugf_mhz
+echo ugf_cm_mhz = $&ugf_cm_mhz
+echo ugf_reset_mhz = $&ugf_reset_mhz
+echo ugf_reset_cm_mhz = $&ugf_reset_cm_mhz
+echo gbw_mhz = $&gbw_mhz
+
+* trim reach from code 16 in the reset loop, input-referred
+op
+let vdd_t = v(vddr)
+set vhigh = "$&vdd_t"
+let vod = v(outpr)-v(outnr)
+set s16 = "$&vod"
+alter vth dc=$vhigh
+op
+let vod = v(outpr)-v(outnr)
+set s16h = "$&vod"
+alter vth dc=0
+alter vt4 dc=0
+op
+let vod = v(outpr)-v(outnr)
+set s0 = "$&vod"
+alter vt0 dc=$vhigh
+alter vt1 dc=$vhigh
+alter vt2 dc=$vhigh
+alter vt3 dc=$vhigh
+op
+let vod = v(outpr)-v(outnr)
+set s15 = "$&vod"
+alter vt4 dc=$vhigh
+op
+let vod = v(outpr)-v(outnr)
+set s31 = "$&vod"
+let lsb_mv = ($s15 - $s16)*1e3
+let half_mv = ($s16h - $s16)*1e3
+let reach_low_mv = ($s0 - $s16)*1e3
+let reach_high_mv = ($s16 - $s31)*1e3
+let offset_mv = $s16*1e3
+echo trim_lsb_mv = $&lsb_mv
+echo trim_half_mv = $&half_mv
+echo trim_reach_down_mv = $&reach_low_mv
+echo trim_reach_up_mv = $&reach_high_mv
+echo vod_code16_mv = $&offset_mv
+.endc
+.end

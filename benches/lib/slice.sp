@@ -1,0 +1,25 @@
+* slice rig for the transient benches
+.include ../../circuits/ph_amp.sp
+.include ../../circuits/pausehold.sp
+.include clocks.sp
+.include load.sp
+.include source.sp
+
+* defaults: 2 MS/s, no strobe, supply already up
+.param period=500n strobe=0 ramp=0
+
+* supply and reference, ramped from zero in 1 us when ramp=1
+Vdd vdd 0 PWL(0 {vdd*(1-ramp)} 1u {vdd})
+Iref vdd iref PWL(0 {10u*(1-ramp)} 1u 10u)
+
+* clocks from their own bench rail, so that their drivers stay out of the slice's power
+Vclk vclk 0 {vdd}
+Xclocks vclk 0 p1e p1 p2 cmp_clk ph_clocks period={period} strobe={strobe}
+
+* slice, column buffers and ADC loads
+Xsourcep stimp vinp 0 ph_source
+Xsourcen stimn vinn 0 ph_source
+Xdut vdd 0 vinp vinn outp outn iref p1e p1 p2 cal cmp_clk cmp_q t0 t1 t2 t3 t4 th pausehold
+Xloadp outp 0 ph_load
+Xloadn outn 0 ph_load
+.include cmfb_start.sp

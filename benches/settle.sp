@@ -1,0 +1,33 @@
+* pausehold settle: full-scale steps judged 200 ns into hold
+.include lib/slice.sp
+.include lib/code16.sp
+
+* Each sample holds for about 2.25 us, so that the value 2 us into the hold phase
+* serves as the settled reference for the value read 200 ns in.
+.param period=2.5u strobe=0
+
+* column: +0.6 V, -0.6 V, +0.6 V differential on 0.6 V, changed early in p1
+Vstimp stimp 0 PWL(0 0.9 2.52u 0.9 2.525u 0.3 5.02u 0.3 5.025u 0.9)
+Vstimn stimn 0 PWL(0 0.3 2.52u 0.3 2.525u 0.9 5.02u 0.9 5.025u 0.3)
+
+.control
+tran 1n 7.5u 0 2n
+let vd = v(outp) - v(outn)
+
+* judge the second and third samples, one step each way
+meas tran fall_early find vd at=2.94u
+meas tran fall_late find vd at=4.74u
+meas tran rise_early find vd at=5.44u
+meas tran rise_late find vd at=7.24u
+let fall_pct = 100*abs(fall_early - fall_late)/0.6
+let rise_pct = 100*abs(rise_early - rise_late)/0.6
+let err_pct = max(fall_pct, rise_pct)
+echo "err_fall_pct = $&fall_pct"
+echo "err_rise_pct = $&rise_pct"
+echo "err_pct = $&err_pct"
+
+* output slope at the start of the hold phase
+let slope = abs(deriv(vd))/1e6
+meas tran slope_v_us max slope from=5.24u to=5.44u
+.endc
+.end

@@ -1,0 +1,32 @@
+* ph_bias: cascode bias lines from a 10 uA reference
+
+.subckt ph_bias vdd vss iref vbp vbpc vbn vbnc vbdac
+
+* reference diode, same density as the folding sinks
+XMN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+* filter vbn from the reference pin
+XRF iref vbn vss sky130_fd_pr__res_high_po_0p35 l=20
+XCF vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* vbp: 5 uA into a self-biased PMOS cascode stack
+XMN1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XMP1 pm1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.1 l=1 nf=1 ad=2.059 as=2.059 pd=14.78 ps=14.78
+XMPC1 vbp vbpc pm1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* vbpc: 2 uA through a long PMOS diode
+XMN2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMPB vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbnc: 2 uA into a long NMOS diode
+XMP2 pm2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.84 l=1 nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMPC2 vbnc vbpc pm2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbdac: 1 uA into ten DAC unit cells
+XMN3 vbdac vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD vbdac vbdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+
+* wire loads
+Cw_pm1 pm1 vss 1f
+Cw_pm2 pm2 vss 1f
+.ends ph_bias

@@ -1,0 +1,59 @@
+* ph_ota: folded-cascode two-stage opamp
+
+.subckt ph_ota vdd vss inp inn outp outn vtail vcmfb fp fn vbp vbpc vbn vbnc p1
+
+* tail source, 22 uA, lvt for headroom at 1.1 V
+XMT vtail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.6 l=1 nf=4 ad=3.857 as=5.7855 pd=27.76 ps=41.64
+
+* input pair in weak inversion, body tied to the tail to keep VSG low
+XM1 fp inp vtail vtail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XM2 fn inn vtail vtail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* folding sinks, 30.6 uA each (pair, CMFB pair, cascode and DAC share)
+XMS1 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=34.9 l=1 nf=4 ad=5.0605 as=7.5907 pd=36.06 ps=54.09
+XMS2 fn vbn vss vss sky130_fd_pr__nfet_01v8 w=34.9 l=1 nf=4 ad=5.0605 as=7.5907 pd=36.06 ps=54.09
+
+* CMFB pair, 10 uA a side, drains at vdd
+XMF1 vdd vcmfb fp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XMF2 vdd vcmfb fn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+
+* NMOS cascodes, wide for a high gm against the CMFB pair at the folding node
+XMC1 xp vbnc fp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMC2 xn vbnc fn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* PMOS cascode loads, 8 uA a side
+XML1 lp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.4 l=1 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
+XML2 ln vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.4 l=1 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
+XMLC1 xp vbpc lp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMLC2 xn vbpc ln vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* second stage, 35 uA a side
+XM3 outp xp vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM4 outn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMP3 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+XMP4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+
+* Miller capacitors with zero resistors
+XCC1 xp zp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCC2 xn zn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XRZ1 zp outp vss sky130_fd_pr__res_high_po_0p35 l=3.7
+XRZ2 zn outn vss sky130_fd_pr__res_high_po_0p35 l=3.7
+
+* reset Miller capacitors, switched in during p1
+* The switch sits on the output side, which rests at vdd/4 in reset, so a plain
+* NMOS conducts. Its on-resistance acts as the zero resistor of this branch.
+XCR1 xp rp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XCR2 xn rn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XMR1 rp p1 outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 rn p1 outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+Cw_xp xp vss 5f
+Cw_xn xn vss 5f
+Cw_lp lp vss 2f
+Cw_ln ln vss 2f
+Cw_rp rp vss 2f
+Cw_rn rn vss 2f
+Cw_zp zp vss 1f
+Cw_zn zn vss 1f
+.ends ph_ota

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the specification and the plan,
+working cases by hand, and recomputing the budgets. No circuit was simulated in the review.
+Each finding below was fixed in the plan, or in the design where a later reading found it,
+and each names the bench or test that now covers it. The figures that those runs print are
+in the datasheet section of the README.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - The output common mode jumps from the reset level to vdd/2 in every hold phase. With
+       2 to 3 uA per side for the CMFB pair it slews at about 3 V/us, and 14 to 95 mV remain
+       200 ns into hold (ss_hot, 0.75 V input common mode).
+     - CMFB pair at 10 uA a side, CMFB loop crossing at 0.6 or more of the differential one,
+       and the jump halved by Vr = vdd/4.
+     - ``cm`` bench at every corner and input common mode 0.45, 0.6 and 0.75 V. It prints the
+       common mode 200 ns into the hold phase and at its end, and the summing-node common mode
+       in both phases.
+   * - DR-2
+     - high
+     - The summing nodes hold only charge in hold, so an .ac run finds the outputs at a rail
+       or in the reset state, and reads a phase margin for a state that never occurs.
+     - Each Cf is bridged by 1 Gohm with a DC current that rebuilds vdd/4 across it. The CMFB
+       capacitor is bridged the same way with the replica difference. The bench stops unless
+       the outputs are within 10 mV of their phase level and the summing nodes within 10 mV
+       of vdd/4.
+     - ``stability`` bench, operating-point check at every corner.
+   * - DR-3
+     - high
+     - A successive-approximation search with a sign-only comparator stops up to one LSB to
+       one side. About a fifth of 80-sample sets would miss the trimmed-offset limit.
+     - A half-unit DAC cell on ``th`` during the search, so the search rounds to the nearest
+       code. The code changes only at the start of ``p1``.
+     - Logic test ``make test-logic`` sweeps a modelled offset across every code boundary in
+       0.1 LSB steps, both signs. ``trim`` bench prints the code and the trimmed offset.
+   * - DR-4
+     - medium
+     - An lvt comparator pair sized for 0.5 mV of offset is about 2 pF of oxide. The output
+       load budget held only 0.2 pF for it.
+     - nfet_01v8 pair of about 100 um2 a device, 0.5 pF in the hold load budget, gm2 over
+       300 uS.
+     - ``settle`` and ``stability`` benches carry the real comparator on the outputs. ``cmp``
+       bench prints its decision time and offset.
+   * - DR-5
+     - medium
+     - In reset the amplifier closes a unity-gain loop into about 3 pF, and the second pole
+       falls below the crossing (28 to 44 degrees).
+     - Reset Miller capacitors switched in during ``p1`` through NMOS switches on the output
+       side, and a left-half-plane zero.
+     - ``stability`` bench, ``pm_reset_deg`` (worse of the differential and common-mode
+       loops) at every corner.
+   * - DR-6
+     - medium
+     - With Vr = vdd/8 the outputs rest below the second stage's saturation at ss_cold, and
+       the reset and CMFB loops lose 30 to 40 dB while the virtual-ground level is stored.
+     - Vr = vdd/4 and Cls/Cf = 1/4. The hold common mode stays at vdd/2.
+     - ``cm`` bench at ss_cold, summing-node common mode in both phases.
+   * - DR-7
+     - medium
+     - The power table left out the CMFB pair, and the slew estimate ignored Cc.
+     - Power budgeted at 200 uW with every branch. Slew is I2/(CL + Cc) and I_cm/Cc.
+     - ``power`` bench. ``settle`` bench prints the output slope at the start of hold.
+   * - DR-8
+     - low
+     - The noise estimate missed the reset noise frozen on the summing nodes.
+     - Estimate corrected. The stretch row is expected to print unmet.
+     - ``noise`` bench prints the frozen reset term apart.
+   * - DR-9
+     - low
+     - A power-up inside every trim run would take CI to 35 to 40 minutes.
+     - Trim runs start from the settled operating point with a 4-sample wait build of the
+       logic. The power-up search runs once a corner in the ``startup`` bench.
+     - The ``trim`` bench prints its CPU time with ``rusage``.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-10
+     - high
+     - The search could finish about 4.5 us after reset, while the amplifier and CMFB are
+       still starting, and keep a wrong code until the next reset. No bench ran the search
+       from a power-up.
+     - ``ph_trim`` waits 64 samples (32 us) before its first decision.
+     - ``startup`` bench runs from the supply ramp through the search to a held sample
+       (row ``startup_search``), at every corner.
+   * - DR-11
+     - high
+     - With ``cal`` high a live input still reached X through R1 and the cal switch. C2 then
+       carries that residue onto the output in full, because its plate was grounded in
+       ``p1``, and the search trims it in as offset.
+     - R1 is split and its midpoint is grounded with X. Both cal switches are 0.1 kohm. The
+       residue at 0.6 V differential input fell from 1.97 mV to 0.06 mV (tt, schematic).
+     - ``trim`` bench runs the search with 0.6 V between the inputs and reads the offset
+       with ``cal`` low.
+   * - DR-12
+     - medium
+     - The trimmed offset was read with ``cal`` high, where capacitor mismatch adds nothing.
+       At a real input common mode the C1, C2 and Ccc mismatch adds to the offset.
+     - ``cal`` falls together with ``th`` when the search ends. The offset row is read with
+       ``cal`` low and equal inputs at 0.45 V and 0.75 V, over the mismatch samples, whose
+       models include MIM capacitor mismatch.
+     - ``trim`` bench, ``os_trim_mv``.
+   * - DR-13
+     - medium
+     - The output common mode follows any change of the input common mode during hold one
+       for one, because C1 holds the value sampled in ``p1`` while the other branches see
+       the live input.
+     - Port rule: the column storage changes only early in ``p1`` and holds through ``p2``.
+     - ``function`` bench alternates full-scale and dark pixels and prints the output common
+       mode.
