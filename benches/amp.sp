@@ -84,8 +84,11 @@ Rcmr cmr xampr.vcmfb 1g
 * starting point for the operating point
 .nodeset v(outph)={vdd/2} v(outnh)={vdd/2} v(aph)={vdd/4} v(amh)={vdd/4} v(gph)={vdd/4} v(gnh)={vdd/4}
 .nodeset v(outpr)={vdd/4} v(outnr)={vdd/4} v(apr)={vdd/4} v(amr)={vdd/4} v(gpr)={vdd/4} v(gnr)={vdd/4}
-.nodeset v(xamph.vtail)={vdd/4+0.4} v(xampr.vtail)={vdd/4+0.4} v(xamph.vcmfb)={vdd/4+0.53} v(xampr.vcmfb)={vdd/4+0.53}
+.nodeset v(xamph.vtail)={vdd/4+0.4} v(xampr.vtail)={vdd/4+0.4} v(xamph.vcmfb)={vdd/4+0.45} v(xampr.vcmfb)={vdd/4+0.45}
 .nodeset v(xamph.xota.xp)=0.55 v(xamph.xota.xn)=0.55 v(xampr.xota.xp)=0.55 v(xampr.xota.xn)=0.55
+.nodeset v(xamph.fp)=0.2 v(xamph.fn)=0.2 v(xampr.fp)=0.2 v(xampr.fn)=0.2
+.nodeset v(xamph.xcmfb.rf)=0.2 v(xampr.xcmfb.rf)=0.2 v(xamph.xcmfb.xr)=0.57 v(xampr.xcmfb.xr)=0.57
+.nodeset v(xamph.xcmfb.vcref)={vdd/4+0.45} v(xampr.xcmfb.vcref)={vdd/4+0.45}
 .option itl1=500 gminsteps=20
 
 .control

@@ -1,5 +1,6 @@
 * pausehold cm: held output common mode against vdd/2
 .include lib/slice.sp
+.include lib/buffers.sp
 .include lib/code16.sp
 
 .param vicm=0.6

@@ -32,9 +32,13 @@ XCn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 Xdut vdd_cmp 0 inp inn clk q ph_cmp
 
+* The latch starts from microvolt differences. At the default tolerances the
+* integration error alone moves the offset found by up to 2 mV.
+.option reltol=1e-5 trtol=1
+
 .control
 save vdd clk q stair vsense#branch
-tran 0.1n 52.5u
+tran 10n 52.5u
 let vhalf = 0.5 * v(vdd)[0]
 
 * Decision times at +0.25 mV and -0.25 mV

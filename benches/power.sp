@@ -1,5 +1,6 @@
 * pausehold power: mean supply power over whole periods
 .include lib/slice.sp
+.include lib/buffers.sp
 .include lib/code16.sp
 
 * column: a 0.6 Vpp differential tone on 0.6 V

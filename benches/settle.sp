@@ -1,5 +1,6 @@
 * pausehold settle: full-scale steps judged 200 ns into hold
 .include lib/slice.sp
+.include lib/buffers.sp
 .include lib/code16.sp
 
 * Each sample holds for about 2.25 us, so that the value 2 us into the hold phase

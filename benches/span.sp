@@ -1,5 +1,6 @@
 * pausehold span: trim reach on each side of mid-code
 .include lib/slice.sp
+.include lib/buffers.sp
 
 * inputs grounded by cal, column at mid level
 Vcal cal 0 {vdd}

@@ -1,5 +1,6 @@
 * pausehold startup: supply ramp through the trim search to a held sample
 .include lib/slice.sp
+.include lib/buffers.sp
 .include lib/trim_logic.sp
 
 * The slice's supply and reference ramp from zero with no operating point, while the

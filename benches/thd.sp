@@ -1,30 +1,14 @@
 pausehold THD: coherent tone through the column buffer source
 
-.include ../circuits/ph_amp.sp
-.include ../circuits/pausehold.sp
-.include lib/clocks.sp
-.include lib/load.sp
-.include lib/source.sp
-
-* supplies and reference
-Vdd vdd 0 {vdd}
-Iref vdd iref 10u
-
-* clocks, comparator strobe off
-Xclk vdd 0 p1e p1 p2 cmp_clk ph_clocks
+.include lib/slice.sp
+.include lib/buffers.sp
+.include lib/code16.sp
 
 * 0.6 Vpp differential at 7 fs/64 on a 0.6 V common mode
-Vtonep tonep 0 SIN(0.6 0.15 218.75k)
-Vtonen tonen 0 SIN(0.6 -0.15 218.75k)
-Xsourcep tonep vinp 0 ph_source
-Xsourcen tonen vinn 0 ph_source
+Vstimp stimp 0 SIN(0.6 0.15 218.75k)
+Vstimn stimn 0 SIN(0.6 -0.15 218.75k)
 
-* device under test, calibration off, trim code 16
-Xdut vdd 0 vinp vinn outp outn iref p1e p1 p2 0 cmp_clk cmp_q 0 0 0 0 vdd 0 pausehold
-
-* column ADC and trim logic loads
-Xloadp outp 0 ph_load
-Xloadn outn 0 ph_load
+* trim logic input as the comparator's load
 Xq cmp_q 0 0 vdd vdd cmp_qb sky130_fd_sc_hd__inv_1
 
 .control

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""THD of the held-output record written by benches/thd.sp."""
+"""THD of the held output"""
 
 import cmath
 import math
@@ -90,8 +90,10 @@ def main():
     if not folder:
         print("thd_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    path = Path(folder) / RECORD
     try:
-        record = read_record(Path(folder) / RECORD)
+        record = read_record(path)
+        print(f"thd_post: read {POINTS} samples from {path}")
         end = analyse(record["vout_end"])
         early = analyse(record["vout_200ns"])
     except RecordError as error:

@@ -1,5 +1,6 @@
 * pausehold trim: co-simulated search from the settled operating point
 .include lib/slice.sp
+.include lib/buffers.sp
 .include lib/trim_logic.sp
 
 .param strobe=1

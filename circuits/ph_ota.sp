@@ -2,8 +2,13 @@
 
 .subckt ph_ota vdd vss inp inn outp outn vtail vcmfb fp fn vbp vbpc vbn vbnc p1
 
-* tail source, 22 uA, lvt for headroom at 1.1 V
-XMT vtail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.6 l=1 nf=4 ad=3.857 as=5.7855 pd=27.76 ps=41.64
+* With nf fingers of width wf, each diffusion strip is 0.29 um long (area 0.29*wf, perimeter
+* 2*(wf + 0.29)). Drain takes floor(nf/2) strips and source the rest, or (nf + 1)/2 each for odd nf.
+
+* tail source, 24 uA, lvt for headroom at 1.1 V
+* Fingers of the tail, input pair, sinks, CMFB pair, cascodes and loads are the units of the
+* folding-branch replica in ph_cmfb, so change their finger width only together with it.
+XMT vtail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.6 l=1 nf=8 ad=3.857 as=4.8213 pd=28.92 ps=36.15
 
 * input pair in weak inversion, body tied to the tail to keep VSG low
 XM1 fp inp vtail vtail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
@@ -13,19 +18,19 @@ XM2 fn inn vtail vtail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14
 XMS1 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=34.9 l=1 nf=4 ad=5.0605 as=7.5907 pd=36.06 ps=54.09
 XMS2 fn vbn vss vss sky130_fd_pr__nfet_01v8 w=34.9 l=1 nf=4 ad=5.0605 as=7.5907 pd=36.06 ps=54.09
 
-* CMFB pair, 10 uA a side, drains at vdd
-XMF1 vdd vcmfb fp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMF2 vdd vcmfb fn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+* CMFB pair, 7.5 uA a side at tt, drains at vdd
+XMF1 vdd vcmfb fp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+XMF2 vdd vcmfb fn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
 
 * NMOS cascodes, wide for a high gm against the CMFB pair at the folding node
 XMC1 xp vbnc fp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMC2 xn vbnc fn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* PMOS cascode loads, 8 uA a side
-XML1 lp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.4 l=1 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
-XML2 ln vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.4 l=1 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
-XMLC1 xp vbpc lp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMLC2 xn vbpc ln vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* PMOS cascode loads, 9.7 uA a side
+XML1 lp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.4 l=1 nf=4 ad=1.653 as=2.4795 pd=12.56 ps=18.84
+XML2 ln vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.4 l=1 nf=4 ad=1.653 as=2.4795 pd=12.56 ps=18.84
+XMLC1 xp vbpc lp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMLC2 xn vbpc ln vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * second stage, 35 uA a side
 XM3 outp xp vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

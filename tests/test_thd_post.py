@@ -43,7 +43,7 @@ def run_script(folder):
     return subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
 
 
-# known answers
+# check known answers
 
 def test_third_harmonic_at_minus_60():
     result = thd_post.analyse(tone(harmonics=[(3, -60, 1)]))
@@ -90,13 +90,13 @@ def test_script_prints_figures(tmp_path):
     write_record(tmp_path, tone(harmonics=[(3, -60, 1)]), tone(harmonics=[(3, -54, 1)]))
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert abs(float(figures["thd_dbc"]) + 60) < 0.05
     assert abs(float(figures["thd_200ns_dbc"]) + 54) < 0.05
     assert abs(float(figures["fund_mv"]) - 300) < 0.01
 
 
-# inputs that must fail
+# reject bad records
 
 def test_missing_record_fails(tmp_path):
     done = run_script(tmp_path)

@@ -3,7 +3,6 @@
 .include ../../circuits/pausehold.sp
 .include clocks.sp
 .include load.sp
-.include source.sp
 
 * defaults: 2 MS/s, no strobe, supply already up
 .param period=500n strobe=0 ramp=0
@@ -16,9 +15,7 @@ Iref vdd iref PWL(0 {10u*(1-ramp)} 1u 10u)
 Vclk vclk 0 {vdd}
 Xclocks vclk 0 p1e p1 p2 cmp_clk ph_clocks period={period} strobe={strobe}
 
-* slice, column buffers and ADC loads
-Xsourcep stimp vinp 0 ph_source
-Xsourcen stimn vinn 0 ph_source
+* slice and ADC loads
 Xdut vdd 0 vinp vinn outp outn iref p1e p1 p2 cal cmp_clk cmp_q t0 t1 t2 t3 t4 th pausehold
 Xloadp outp 0 ph_load
 Xloadn outn 0 ph_load
