@@ -45,7 +45,9 @@ First reading
      - A half-unit DAC cell on ``th`` during the search, so the search rounds to the nearest
        code. The code changes only at the start of ``p1``.
      - Logic test ``make test-logic`` sweeps a modelled offset across every code boundary in
-       0.1 LSB steps, both signs. ``trim`` bench prints the code and the trimmed offset.
+       0.1 LSB steps, both signs. ``trim`` bench prints the code and the trimmed offset at
+       every corner. The comparator offset is printed apart by the ``cmp`` bench, over its own
+       mismatch samples, not those of the trim runs.
    * - DR-4
      - medium
      - An lvt comparator pair sized for 0.5 mV of offset is about 2 pF of oxide. The output
@@ -53,7 +55,8 @@ First reading
      - nfet_01v8 pair of about 100 um2 a device, 0.5 pF in the hold load budget, gm2 over
        300 uS.
      - ``settle`` and ``stability`` benches carry the real comparator on the outputs. ``cmp``
-       bench prints its decision time and offset.
+       bench, rows ``cmp_decision`` (every corner) and ``cmp_offset`` (sigma over 20 samples).
+       The pair is 120 um2 a device, because 100 um2 already spent the whole budget.
    * - DR-5
      - medium
      - In reset the amplifier closes a unity-gain loop into about 3 pF, and the second pole

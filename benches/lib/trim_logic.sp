@@ -1,7 +1,8 @@
 * Trim search logic
 
-* The bridges switch at half the global parameter vdd, which every deck defines.
-* Outputs swing from vss to vss + vdd with 2 ns edges.
+* The bridges take their levels from the parameter vdd, which every deck
+* defines, and not from the vdd pin, which carries no current. Inputs switch
+* at vdd/2 and outputs swing from vss to vss + vdd with 2 ns edges.
 
 .subckt ph_trim_logic vdd vss clk rst_n cmp_q cal th t0 t1 t2 t3 t4 done
 Asense [%vd(clk vss) %vd(rst_n vss) %vd(cmp_q vss)] [dclk drst dcmp] trim_sense

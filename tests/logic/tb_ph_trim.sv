@@ -25,6 +25,7 @@ module tb_ph_trim;
     int    passed = 0;
     int    failed = 0;
     int    errors;
+    int    unknown_outputs = 0;
     time   last_edge = 0;
 
     ph_trim #(
@@ -39,7 +40,7 @@ module tb_ph_trim;
         .done (done)
     );
 
-    // Sample clock, rising at the start of p1
+    // Run the sample clock, rising at the start of p1
     always begin
         #250 clk = 1'b1;
         #250 clk = 1'b0;
@@ -54,7 +55,7 @@ module tb_ph_trim;
         return $sformatf("%s%0d.%0d", (tenths < 0) ? "-" : "+", size / 10, size % 10);
     endfunction
 
-    // Comparator strobed late in the hold phase
+    // Strobe the comparator late in the hold phase
     always @(posedge clk) begin
         #(STROBE_NS) cmp_q = (held(trim, th) > 0);
     end
@@ -74,6 +75,7 @@ module tb_ph_trim;
             $display("error: %s: unknown output cal=%b th=%b trim=%b done=%b",
                      when, cal, th, trim, done);
             errors++;
+            unknown_outputs++;
         end else if (cal !== c || th !== t || trim !== code || done !== d) begin
             $display("error: %s: cal=%b th=%b trim=%0d done=%b, expected %b %b %0d %b",
                      when, cal, th, trim, done, c, t, code, d);
@@ -136,7 +138,8 @@ module tb_ph_trim;
         errors = 0;
         #1 rst_n = 1'b0;
         #1 expect_outputs("power-up reset", 1'b1, 1'b1, 5'd16, 1'b0);
-        $display("power-up reset: cal=%b th=%b trim=%0d done=%b", cal, th, trim, done);
+        if ((^{cal, th, trim, done}) !== 1'bx)
+            $display("power-up reset: cal=%b th=%b trim=%0d done=%b, no X or Z", cal, th, trim, done);
         score("power-up reset");
 
         // Abort a search by reset in mid-search
@@ -149,7 +152,7 @@ module tb_ph_trim;
         $display("reset in mid-search: cal=%b th=%b trim=%0d done=%b", cal, th, trim, done);
         score("reset in mid-search");
 
-        // Sweep the offset over the reach in tenths of an LSB
+        // Sweep the offset over the reach in steps of 0.1 LSB
         worst = 0;
         code_low = 31;
         code_high = 0;
@@ -192,6 +195,8 @@ module tb_ph_trim;
             score($sformatf("offset %s LSB", lsb(offset)));
         end
 
+        $display("x_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "trim search test failed");

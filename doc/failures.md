@@ -12,7 +12,28 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Mirror currents 17 to 23 % high | channel-length modulation of L = 1 lvt PMOS sources at larger VSD | Widths scaled at typical. The error still moves with the corner |
 | Replica currents 25 % high | narrow replica PMOS (about 2.7 um) carry more current per width than the wide originals | Widths corrected at typical, CMFB pair built from 1 um fingers like its replica |
 | GBW 27 MHz with the planned 0.8 pF Cc | the CMFB pair at the folding node takes about a third of the signal current | Cc reduced to about 0.24 pF |
+| Hold common mode +16 mV at ss_cold and -32 mV at ff_hot | the CMFB replica ran at a fixed current, while the real pair takes what is left at the folding node | The replica is a quarter-scale copy of one folding branch, with a local loop that makes its cascode carry the load current |
+| Replica load current still 8 % off | the loads sat at 0.13 to 0.17 V drain-source, where small voltage differences move the current | vbpc lowered, about 0.2 V across the loads at ss_cold |
+| Replica folding node 18 mV from the real one | the local cascode gate was not an exact copy of vbnc | The bias branch is copied with its cascode |
+| Replica loop margin 24 to 39 degrees | Miller capacitor and Cs loading with a right-half-plane zero | 0.29 pF capacitor, nulling resistor and a 2 uA amplifier, about 79 degrees |
+| Output common mode 20 mV off at tt and 33 mV at ff_hot | Cs floated with both clocks low at the operating point and dumped its charge onto Cc, and the loop recovered 25 % a period | Cs sits on the references whenever p1 is low, through a break-before-make gate chain |
+| Span 11.5 mV at ss_cold | the narrow DAC bias sink ran 28 % low to 12 % high across corners | One whole reference finger at 5 uA into 50 unit fingers |
+| Code 15 to 16 step negative at ss_cold | every DAC cell had one w = 1 switch whatever its current, so cell drain voltages differed | One unit switch per unit source |
+| Tail and load currents 10 to 18 % off after a finger change | narrow fingers of about 2.8 um carry more current per width | Currents recomputed and written beside the devices |
 | Reset-loop margin 36 degrees at ss_cold | the 0.5 um switch of the reset Miller capacitor adds too much resistance | Switch widened to 2 um, 82 degrees |
+
+## Comparator and trim logic
+
+| failure | cause | fix |
+|---|---|---|
+| Decision over 500 ns at ss_cold | precharging the pair's drains to vdd let the pair's charge push them near 1.9 V at each strobe | Drains rest near vdd - VT and are shorted together during reset |
+| Memory of the previous decision over 0.25 mV | nothing equalised the drain nodes between strobes | NMOS short across the drains in reset |
+| SR latch set and reset at once at ff_hot, 1.1 V | both latch outputs dip together before they separate, and a symmetric inverter caught the dip | Output inverters skewed to a low threshold |
+| Up to 530 nA of idle current in some samples | the operating point parked the SR latch at its metastable point | The comparator bench starts q high |
+| Offset read 0.9 to 1.9 mV off | integration error at the default tolerances with a 1 to 2 ns step | The comparator bench runs at reltol = 1e-5 |
+| False offset up to 0.45 mV in the comparator bench | kickback through mismatched narrow source resistors | Wide res_high_po source resistors |
+| The code read 0 instead of 16 until the first clock edge | Verilator ignores a reset that is low from time zero | Built with --x-initial-edge |
+| vlnggen wrote a library named `.so` | it names the library after the first `.v` source and finds none among `.sv` files | make renames it |
 
 ## Sampling branch
 
@@ -24,7 +45,10 @@ Each failure met while the slice was brought up, with its cause and the fix.
 
 | failure | cause | fix |
 |---|---|---|
+| A buffered rising step overshot by 0.24 V in the pixel column | the output pull-up limited the slew into 3 kohm and the first stage collapsed | 100 uA pull-up, settled to 20 uV in 100 ns |
+| Full-scale pixel input leaked at ff_hot | an lvt transfer gate leaked | Regular PMOS transfer gate |
+| The THD record held garbage | `wrdata` of a vector shorter than the time axis | The record is moved into a plot of its own first |
 | Held common mode 200 mV low in the first microseconds of every bench | the CMFB node holds only charge, so the operating point left it anywhere | A 1 Gohm bridge across Cc carrying the replica difference, as a start-up aid with a time constant over 0.1 ms |
 | ngspice stopped on an "ambiguous output redirect" | `>` and `<` in a control-section `let` are read as redirections | Comparisons use `gt`, `lt` and `ge` |
 | Loop gain vectors vanished between runs | a vector made by `let` lives in the plot that was current, and each analysis makes a new one | The sign is kept in a shell variable and the voltage-injection result is read through its plot name |
-| Clock sources drifted by a nanosecond a period | PWL sources without a point at the period's end repeated early | Clocks are PULSE sources with an explicit period |
+| A PWL stimulus drifted by a nanosecond a period | a PWL with no point at the end of the period repeats early | Closing point added. The bench clocks are PULSE sources with an explicit period |
