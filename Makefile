@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN := $(BUILD)/signoff/pausehold/spec
 
 ALL :=
 TESTS :=
@@ -22,7 +23,7 @@ signoff: all
 		signoff run $$config -v || status=1; \
 	done; \
 	echo "make: CPU time of each trim run, from ngspice's rusage"; \
-	grep -h "Total analysis time" build/signoff/pausehold/spec/trim/*/run.log \
+	grep -h "Total analysis time" $(RUN)/trim/*/run.log \
 		| awk '{ n++; s += $$NF; if ($$NF > m) m = $$NF } END { if (n) printf "make: %d trim runs, mean %.1f s, longest %.1f s\n", n, s/n, m; else print "make: no trim run log found" }'; \
 	echo "make: open items in signoff/pending"; \
 	cat signoff/pending; \

@@ -16,9 +16,6 @@ Ipha pda 0 PWL(0 0 1n {iph_full} 999n {iph_full} 1000n {2*iph_full/3} 1999n {2*i
 Iphb pdb 0 0
 Xcol vpix vrst 0 vinp vinn pda pdb ph_column
 
-* trim logic input as the comparator's load
-Xq cmp_q 0 0 vdd vdd cmp_qb sky130_fd_sc_hd__inv_1
-
 .control
 set numdgt=10
 save v(vdd) v(p1e) v(vinp) v(vinn) v(outp) v(outn)

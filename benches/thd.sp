@@ -8,9 +8,6 @@ pausehold THD: coherent tone through the column buffer source
 Vstimp stimp 0 SIN(0.6 0.15 218.75k)
 Vstimn stimn 0 SIN(0.6 -0.15 218.75k)
 
-* trim logic input as the comparator's load
-Xq cmp_q 0 0 vdd vdd cmp_qb sky130_fd_sc_hd__inv_1
-
 .control
 set numdgt=10
 save v(outp) v(outn)

@@ -1,7 +1,5 @@
 # datasheet figures from the last signoff run
 
-RUN := $(BUILD)/signoff/pausehold/spec
-
 .PHONY: results plots
 results:
 	python3 tools/results.py signoff/pausehold.toml $(RUN)/table.md README.md

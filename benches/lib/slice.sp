@@ -19,4 +19,7 @@ Xclocks vclk 0 p1e p1 p2 cmp_clk ph_clocks period={period} strobe={strobe}
 Xdut vdd 0 vinp vinn outp outn iref p1e p1 p2 cal cmp_clk cmp_q t0 t1 t2 t3 t4 th pausehold
 Xloadp outp 0 ph_load
 Xloadn outn 0 ph_load
+
+* trim logic input as the comparator's load
+Xq cmp_q 0 0 vdd vdd cmp_qb sky130_fd_sc_hd__inv_1
 .include cmfb_start.sp
