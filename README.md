@@ -47,8 +47,8 @@ stand in `signoff/pending`.
 | pm_cm | at least 45 | 82.32 | deg | ff_hot | met on the schematic |
 | pm_reset | at least 45 | 57.073 | deg | ff_hot | met on the schematic |
 | power | at most 240 | 198.96 | uW | tt | met on the schematic |
-| offset_trimmed | at most 2 | 1.3548 | mV | tt sample 12 | met on the schematic |
-| offset_raw | no limit | 3.4042 | mV | tt sample 1 | measured on the schematic (stretch) |
+| offset_trimmed | at most 2 | 1.3543 | mV | tt sample 12 | met on the schematic |
+| offset_raw | no limit | 3.4031 | mV | tt sample 1 | measured on the schematic (stretch) |
 | trim_span | at least 12 | 15.214 | mV | ss_cold | met on the schematic |
 | noise | at most 250 | 1123.9 | uV | tt | missed on the schematic (stretch) |
 | startup | at most 20 | 4.94 | us | ss_hot | met on the schematic |
@@ -58,7 +58,7 @@ stand in `signoff/pending`.
 | flow_violations | at most 0 | none |  |  | not measured |
 | flow_setup | at least 0 | none | ns |  | not measured |
 | flow_hold | at least 0 | none | ns |  | not measured |
-| startup_search | at most 10 | 0.5028 | mV | ss_hot | met on the schematic |
+| startup_search | at most 10 | 0.5026 | mV | ss_hot | met on the schematic |
 | settle_slope | at least 12.5 | 24.485 | V/us | ss_cold | met on the schematic (stretch) |
 | cmp_decision | at most 35 | 29.738 | ns | ss_cold | met on the schematic |
 | cmp_offset | at most 0.47 | 0.41438 | mV | tt, sigma of 20 samples | met on the schematic |
