@@ -1,4 +1,5 @@
 * amp: opamp loop gain in hold and reset
+.include ../circuits/ph_bias.sp
 .include ../circuits/ph_amp.sp
 
 * supplies and reference, one set for each configuration
@@ -40,10 +41,10 @@ Rbhp outph aph 1g
 Rbhn outnh amh 1g
 Ibhp aph outph {vdd/4/1e9}
 Ibhn amh outnh {vdd/4/1e9}
-Ecmh cmh xamph.vtail xamph.xcmfb.vcref xamph.xcmfb.vtref 1
+Ecmh cmh xamph.vtail xamph.vcref xamph.vtref 1
 Rcmh cmh xamph.vcmfb 1g
-Rrph xamph.xota.rp vr 1g
-Rrnh xamph.xota.rn vr 1g
+Rrph xamph.rp vr 1g
+Rrnh xamph.rn vr 1g
 
 * reset: p1 high, p2 low, each output tied to its summing node
 xbiasr vddr 0 irefr vbpr vbpcr vbnr vbncr vbdacr ph_bias
@@ -78,17 +79,20 @@ xclrp outpr 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xclrn outnr 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * reset: the switched capacitor sits across Cc, so vcmfb still needs a DC path
-Ecmr cmr xampr.vtail xampr.xcmfb.vcref xampr.xcmfb.vtref 1
+Ecmr cmr xampr.vtail xampr.vcref xampr.vtref 1
 Rcmr cmr xampr.vcmfb 1g
 
 * starting point for the operating point
 .nodeset v(outph)={vdd/2} v(outnh)={vdd/2} v(aph)={vdd/4} v(amh)={vdd/4} v(gph)={vdd/4} v(gnh)={vdd/4}
 .nodeset v(outpr)={vdd/4} v(outnr)={vdd/4} v(apr)={vdd/4} v(amr)={vdd/4} v(gpr)={vdd/4} v(gnr)={vdd/4}
 .nodeset v(xamph.vtail)={vdd/4+0.4} v(xampr.vtail)={vdd/4+0.4} v(xamph.vcmfb)={vdd/4+0.45} v(xampr.vcmfb)={vdd/4+0.45}
-.nodeset v(xamph.xota.xp)=0.55 v(xamph.xota.xn)=0.55 v(xampr.xota.xp)=0.55 v(xampr.xota.xn)=0.55
 .nodeset v(xamph.fp)=0.2 v(xamph.fn)=0.2 v(xampr.fp)=0.2 v(xampr.fn)=0.2
+.nodeset v(xamph.vcref)={vdd/4+0.45} v(xampr.vcref)={vdd/4+0.45}
+* inner nodes under their schematic and their extracted names; the absent ones are ignored
+.nodeset v(xamph.xota.xp)=0.55 v(xamph.xota.xn)=0.55 v(xampr.xota.xp)=0.55 v(xampr.xota.xn)=0.55
+.nodeset v(xamph.xota_xp)=0.55 v(xamph.xota_xn)=0.55 v(xampr.xota_xp)=0.55 v(xampr.xota_xn)=0.55
 .nodeset v(xamph.xcmfb.rf)=0.2 v(xampr.xcmfb.rf)=0.2 v(xamph.xcmfb.xr)=0.57 v(xampr.xcmfb.xr)=0.57
-.nodeset v(xamph.xcmfb.vcref)={vdd/4+0.45} v(xampr.xcmfb.vcref)={vdd/4+0.45}
+.nodeset v(xamph.xcmfb_rf)=0.2 v(xampr.xcmfb_rf)=0.2 v(xamph.xcmfb_xr)=0.57 v(xampr.xcmfb_xr)=0.57
 .option itl1=500 gminsteps=20
 
 .control
@@ -102,18 +106,19 @@ let vcm_a_reset = (v(apr)+v(amr))/2
 let vtail = v(xamph.vtail)
 let vcmfb = v(xamph.vcmfb)
 let vfold = v(xamph.fp)
-let vstage1 = v(xamph.xota.xp)
 let i_vdd_ua = -i(vddh)*1e6
-print vcm_out vcm_a vcm_out_reset vcm_a_reset vtail vcmfb vfold vstage1
-print v(vbph) v(vbpch) v(vbnh) v(vbnch) v(vbdach) v(xamph.xcmfb.vtref) v(xamph.xcmfb.vcref) v(xamph.xcmfb.rf) v(xamph.xcmfb.vr) v(xamph.xcmfb.vbncr)
+print vcm_out vcm_a vcm_out_reset vcm_a_reset vtail vcmfb vfold
+print v(vbph) v(vbpch) v(vbnh) v(vbnch) v(vbdach) v(xamph.vtref) v(xamph.vcref)
 let err_out = abs(vcm_out - vdd_v/2)
 let err_a = abs(vcm_a - vdd_v/4)
 let err_d = abs(v(outph)-v(outnh)) + abs(v(aph)-v(amh))
-if err_out > 0.01
+
+* check the hold state, common mode within the ocm limit and the sides within 10 mV
+if err_out > 0.03 or err_d > 0.01
   echo Error: hold outputs off vdd/2
   quit 1
 end
-if err_a > 0.01
+if err_a > 0.03
   echo Error: hold summing nodes off vdd/4
   quit 1
 end

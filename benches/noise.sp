@@ -18,22 +18,41 @@ op
 let tk = v(tkelvin)
 set tk_value = "$&tk"
 
+* The reset freezes the amplifier's noise on the summing nodes when p1e falls, and the held
+* output is read 260 ns later, so noise slower than that is removed like an offset. Both
+* spectra are weighted by 1 - cos(2 pi f T) with T = 260 ns: the sum of the two weighted
+* terms is |1 - exp(-j 2 pi f T)|^2 times the common spectrum at low frequency, and their
+* plain sum above the loop bandwidths. The divider noise in hold is weighted too, which
+* drops its share under 1 MHz, a few percent of its whole.
+set tcds = 260e-9
+
 * hold phase: opamp and divider noise at the output
-* The estimate starts at 10 kHz, because slower noise is common to the reset and hold instants
-* and the 1 Gohm bridges would otherwise add noise that the circuit does not have.
 alterparam hold=1
 reset
-noise v(outp,outn) vnin dec 20 10k 1g
-setplot noise2
-let v2 = onoise_total^2
-set hold_value = "$&v2"
+noise v(outp,outn) vnin dec 40 10k 1g
+setplot previous
+let n = length(frequency)
+let weight = 1 - cos(2*pi*frequency*$tcds)
+let density = weight*onoise_spectrum^2
+let step = frequency[1,n-1] - frequency[0,n-2]
+let hold_v2 = mean(step*(density[1,n-1] + density[0,n-2])/2)*(n - 1)
+let plain = onoise_spectrum^2
+let hold_plain_v2 = mean(step*(plain[1,n-1] + plain[0,n-2])/2)*(n - 1)
+set hold_value = "$&hold_v2"
+set hold_plain_value = "$&hold_plain_v2"
 
 * reset phase: noise on the summing nodes, frozen at the sampling instant
 alterparam hold=0
 reset
-noise v(xdut.ap,xdut.an) vnin dec 20 10k 1g
-setplot noise4
-let a2 = onoise_total^2
+noise v(xdut.ap,xdut.an) vnin dec 40 10k 1g
+setplot previous
+let n = length(frequency)
+let weight = 1 - cos(2*pi*frequency*$tcds)
+let density = weight*onoise_spectrum^2
+let step = frequency[1,n-1] - frequency[0,n-2]
+let a2 = mean(step*(density[1,n-1] + density[0,n-2])/2)*(n - 1)
+let plain = onoise_spectrum^2
+let a2_plain = mean(step*(plain[1,n-1] + plain[0,n-2])/2)*(n - 1)
 
 * combine with kT/C of C1 on both sides and of the C2, Ccc and Cls plates moved onto Cf
 * Capacitors are the sampler's units of 0.125 pF, with 0.1 pF of input pair on each summing node.
@@ -47,12 +66,14 @@ let hold_v2 = $hold_value
 let reset_v2 = a2*(ca/cf)^2
 let plates_v2 = 2*kt/c1 + 2*kt*cplates/cf^2
 let total = sqrt(hold_v2 + reset_v2 + plates_v2)*1e6
+let unweighted = sqrt($hold_plain_value + a2_plain*(ca/cf)^2 + plates_v2)*1e6
 let hold_uv = sqrt(hold_v2)*1e6
 let reset_uv = sqrt(reset_v2)*1e6
 let plates_uv = sqrt(plates_v2)*1e6
 echo "vn_hold_uvrms = $&hold_uv"
 echo "vn_reset_frozen_uvrms = $&reset_uv"
 echo "vn_ktc_uvrms = $&plates_uv"
+echo "vn_unweighted_uvrms = $&unweighted"
 echo "vn_uvrms = $&total"
 .endc
 .end

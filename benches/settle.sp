@@ -14,12 +14,23 @@ Vstimn stimn 0 PWL(0 0.3 2.52u 0.3 2.525u 0.9 5.02u 0.9 5.025u 0.3)
 .control
 tran 1n 7.5u 0 2n
 let vd = v(outp) - v(outn)
+let vin = v(vinp) - v(vinn)
 
 * judge the second and third samples, one step each way
 meas tran fall_early find vd at=2.94u
 meas tran fall_late find vd at=4.74u
 meas tran rise_early find vd at=5.44u
 meas tran rise_late find vd at=7.24u
+* held value against the sampled input, both polarities
+meas tran fall_in find vin at=2.729u
+meas tran rise_in find vin at=5.229u
+let fs_fall_mv = 1000*abs(fall_early - fall_in)
+let fs_rise_mv = 1000*abs(rise_early - rise_in)
+let fullscale_err_mv = max(fs_fall_mv, fs_rise_mv)
+echo "fullscale_fall_mv = $&fs_fall_mv"
+echo "fullscale_rise_mv = $&fs_rise_mv"
+echo "fullscale_err_mv = $&fullscale_err_mv"
+
 let fall_pct = 100*abs(fall_early - fall_late)/0.6
 let rise_pct = 100*abs(rise_early - rise_late)/0.6
 let err_pct = max(fall_pct, rise_pct)

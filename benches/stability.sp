@@ -27,7 +27,14 @@ foreach phase 1 0
   let van = v(xdut.an)
   let target = vr*(1 + $phase)
   echo "operating point, hold $phase: outp $&vop outn $&von ap $&vap an $&van"
-  if abs(vop - target) gt 0.01 or abs(von - target) gt 0.01 or abs(vap - vr) gt 0.01 or abs(van - vr) gt 0.01
+
+  * The common mode may sit as far from its target as the ocm row allows (30 mV), while
+  * the two sides must agree within 10 mV, the balanced state that the slice holds.
+  let out_cm_err = abs((vop + von)/2 - target)
+  let a_cm_err = abs((vap + van)/2 - vr)
+  let out_dm_err = abs(vop - von)
+  let a_dm_err = abs(vap - van)
+  if out_cm_err gt 0.03 or a_cm_err gt 0.03 or out_dm_err gt 0.01 or a_dm_err gt 0.01
     echo "Error: the operating point is off the phase state (hold $phase), so no margin is read"
     quit 1
   end

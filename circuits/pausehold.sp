@@ -1,4 +1,9 @@
 * pausehold: column sample-and-hold slice
+.include ph_bias.sp
+.include ph_amp.sp
+.include ph_sampler.sp
+.include ph_cmp.sp
+
 .subckt pausehold vdd vss vinp vinn outp outn iref p1e p1 p2 cal cmp_clk cmp_q t0 t1 t2 t3 t4 th
 
 * bias and amplifier

@@ -1,6 +1,6 @@
 * ph_cmfb: half switched-capacitor CMFB on the tail
 
-.subckt ph_cmfb vdd vss vtail vcmfb vbp vbn p1 p2
+.subckt ph_cmfb vdd vss vtail vcmfb vbp vbn p1 p2 vtref vcref
 
 * With nf fingers of width wf, each diffusion strip is 0.29 um long (area 0.29*wf, perimeter
 * 2*(wf + 0.29)). Drain takes floor(nf/2) strips and source the rest, or (nf + 1)/2 each for odd nf.
@@ -38,7 +38,7 @@ XRV4 vr vss vss sky130_fd_pr__res_high_po_0p35 l=300
 XMRT vtref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.325 l=1 nf=1 ad=0.96425 as=0.96425 pd=7.23 ps=7.23
 XMRI rf vr vtref vtref sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * folding sink, one finger less the trim DAC's mean share
-XMRS rf vbn vss vss sky130_fd_pr__nfet_01v8 w=8.28 l=1 nf=1 ad=2.4012 as=2.4012 pd=17.14 ps=17.14
+XMRS rf vbn vss vss sky130_fd_pr__nfet_01v8 w=8.28 l=4 nf=1 ad=2.4012 as=2.4012 pd=17.14 ps=17.14
 * CMFB device
 XMRF vdd vcref rf vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * cascode and cascoded load
@@ -50,7 +50,7 @@ XMRL lr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 nf=1 ad=0.8265 as=0.8
 XMRB1 pr2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.84 l=1 nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
 XMRB4 vbncr vbpcr pr2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRB vbncr vbncr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRB2 vbpcr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMRB2 vbpcr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=4 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMRB3 vbpcr vbpcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * loop amplifier, vcref rises when the replica cascode carries more than its load
@@ -69,24 +69,4 @@ XS1 sa p1d vtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29
 XS2 sb p1d vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 sa ref vtref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4 sb ref vcref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-Cw_vr vr vss 2f
-Cw_vbncr vbncr vss 2f
-Cw_vbpcr vbpcr vss 2f
-Cw_rf rf vss 3f
-Cw_xr xr vss 3f
-Cw_lr lr vss 1f
-Cw_cz cz vss 1f
-Cw_pr2 pr2 vss 1f
-Cw_sa sa vss 2f
-Cw_sb sb vss 2f
-Cw_vtref vtref vss 3f
-Cw_vcref vcref vss 3f
-Cw_p1b p1b vss 2f
-Cw_p1c p1c vss 1f
-Cw_p1d p1d vss 2f
-Cw_nor nor vss 1f
-Cw_no1 no1 vss 1f
-Cw_ref ref vss 2f
 .ends ph_cmfb

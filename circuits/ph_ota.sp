@@ -1,6 +1,6 @@
 * ph_ota: folded-cascode two-stage opamp
 
-.subckt ph_ota vdd vss inp inn outp outn vtail vcmfb fp fn vbp vbpc vbn vbnc p1
+.subckt ph_ota vdd vss inp inn outp outn vtail vcmfb fp fn vbp vbpc vbn vbnc p1 rp rn
 
 * With nf fingers of width wf, each diffusion strip is 0.29 um long (area 0.29*wf, perimeter
 * 2*(wf + 0.29)). Drain takes floor(nf/2) strips and source the rest, or (nf + 1)/2 each for odd nf.
@@ -15,8 +15,10 @@ XM1 fp inp vtail vtail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14
 XM2 fn inn vtail vtail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * folding sinks, 30.6 uA each (pair, CMFB pair, cascode and DAC share)
-XMS1 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=34.9 l=1 nf=4 ad=5.0605 as=7.5907 pd=36.06 ps=54.09
-XMS2 fn vbn vss vss sky130_fd_pr__nfet_01v8 w=34.9 l=1 nf=4 ad=5.0605 as=7.5907 pd=36.06 ps=54.09
+* L = 4 leaves 0.16 V of saturation voltage in the 0.19 V below the folding node, which
+* cuts their gm from 540 to 340 uS, the largest noise source after the pair.
+XMS1 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=34.9 l=4 nf=4 ad=5.0605 as=7.5907 pd=36.06 ps=54.09
+XMS2 fn vbn vss vss sky130_fd_pr__nfet_01v8 w=34.9 l=4 nf=4 ad=5.0605 as=7.5907 pd=36.06 ps=54.09
 
 * CMFB pair, 7.5 uA a side at tt, drains at vdd
 XMF1 vdd vcmfb fp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
@@ -38,27 +40,20 @@ XM4 outn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 p
 XMP3 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XMP4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
-* Miller capacitors with zero resistors
-XCC1 xp zp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCC2 xn zn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Miller capacitors, 0.58 pF, with zero resistors
+* Sized for noise, which falls as 1/sqrt(Cc). The loop crosses near 7.6 MHz at tt and
+* 6.5 MHz at ss_cold, where full-scale settling uses half of its 0.1 % limit.
+XCC1 xp zp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCC2 xn zn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XRZ1 zp outp vss sky130_fd_pr__res_high_po_0p35 l=3.7
 XRZ2 zn outn vss sky130_fd_pr__res_high_po_0p35 l=3.7
 
 * reset Miller capacitors, switched in during p1
-* The switch sits on the output side, which rests at vdd/4 in reset, so a plain
-* NMOS conducts. Its on-resistance acts as the zero resistor of this branch.
+* The switch sits on the output side, which rests at vdd/4 in reset. It is lvt, because a
+* plain NMOS at ss_cold has 0.1 V of overdrive there and leaves the plate 0.2 V off the
+* output at the sampling instant. Its on-resistance acts as the zero resistor of this branch.
 XCR1 xp rp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 XCR2 xn rn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XMR1 rp p1 outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 rn p1 outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-Cw_xp xp vss 5f
-Cw_xn xn vss 5f
-Cw_lp lp vss 2f
-Cw_ln ln vss 2f
-Cw_rp rp vss 2f
-Cw_rn rn vss 2f
-Cw_zp zp vss 1f
-Cw_zn zn vss 1f
+XMR1 rp p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2 rn p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ph_ota

@@ -93,17 +93,4 @@ XMrn outn p1e an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * local p1 complement for the Cls pull-up
 XMip1 p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin1 p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire loads
-Cw_xp xp vss 8f
-Cw_xn xn vss 8f
-Cw_ap ap vss 5f
-Cw_an an vss 5f
-Cw_c2p c2p vss 4f
-Cw_c2n c2n vss 4f
-Cw_footp footp vss 2f
-Cw_footn footn vss 2f
-Cw_clsp clsp vss 2f
-Cw_clsn clsn vss 2f
-Cw_p1b p1b vss 3f
 .ends ph_sampler

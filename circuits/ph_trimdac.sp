@@ -59,12 +59,4 @@ XMUH1 uh1 vbdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29
 XMUH2 uh vbdac uh1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSPH fp ch uh vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSNH fn bh uh vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-Cw_u0 u0 vss 2f
-Cw_u1 u1 vss 2f
-Cw_u2 u2 vss 2f
-Cw_u3 u3 vss 2f
-Cw_u4 u4 vss 2f
-Cw_uh uh vss 2f
 .ends ph_trimdac

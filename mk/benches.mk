@@ -1,11 +1,15 @@
 # bench files made from the circuits
 
 LOOP := $(BUILD)/bench/pausehold_loop.sp
-ALL += $(LOOP)
+SCHCOPY := $(BUILD)/bench/pausehold_sch.sp
+ALL += $(LOOP) $(SCHCOPY)
 
 $(LOOP): circuits/pausehold.sp benches/tools/loopbreak.py
 	@mkdir -p $(dir $@)
 	python3 benches/tools/loopbreak.py $< $@
+
+$(SCHCOPY): $(wildcard circuits/*.sp) benches/tools/schematic_copy.py
+	python3 benches/tools/schematic_copy.py circuits/pausehold.sp $@
 
 .PHONY: test-python
 TESTS += test-python

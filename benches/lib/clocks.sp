@@ -6,8 +6,11 @@
 .subckt ph_clocks vdd vss p1e p1 p2 cmp_clk period=500n strobe=0
 
 * time the phases
-Vp1e p1e_src vss PULSE(0 {vdd} 0 2n 2n 227n {period})
-Vp1 p1_src vss PULSE(0 {vdd} 0 2n 2n 230n {period})
+* p1e and p1 start high, so that an operating point is taken in the reset phase, where
+* every summing node and reset-capacitor plate has a DC path. With p1 low at time zero
+* the plates float and the first samples start from an arbitrary charge.
+Vp1e p1e_src vss PULSE({vdd} 0 229n 2n 2n {period - 231n} {period})
+Vp1 p1_src vss PULSE({vdd} 0 232n 2n 2n {period - 234n} {period})
 Vp2 p2_src vss PULSE(0 {vdd} 239n 2n 2n {period - 247n} {period})
 Vcmp cmp_src vss PULSE(0 {strobe*vdd} {period - 56n} 2n 2n 43n {period})
 

@@ -1,5 +1,4 @@
 * slice rig for the transient benches
-.include ../../circuits/ph_amp.sp
 .include ../../circuits/pausehold.sp
 .include clocks.sp
 .include load.sp

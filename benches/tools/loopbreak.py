@@ -8,6 +8,9 @@ def main(source, target):
     print(f"loopbreak: reading {source}")
     text = open(source).read()
 
+    # drop the includes, which name files beside the source; the bench supplies the cells
+    text = re.sub(r"(?mi)^\s*\.include\s.*\n", "", text)
+
     # rename the cell and give it the injection parameters
     header = re.compile(r"(?m)^\.subckt pausehold (.*)$")
     if len(header.findall(text)) != 1:
