@@ -133,3 +133,85 @@ Second reading
      - Port rule: the column storage changes only early in ``p1`` and holds through ``p2``.
      - ``function`` bench alternates full-scale and dark pixels and prints the output common
        mode.
+
+Third reading
+-------------
+
+Read from runs of the first circuit's benches at single corners and at crossings, on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-14
+     - high
+     - At ss_cold the settle bench held -641.3 mV for a -0.6 V input. The summing nodes
+       drifted apart during ``p1`` while the tail fell, and the settle row, which compares
+       early with late, passed.
+     - Two causes. The benches took their operating point with every clock low, so the
+       reset Miller capacitor plates floated to about 0.78 V, and the first reset could not
+       pull them back, because the plain NMOS switch has 0.1 V of overdrive at ss_cold. The
+       plate's charge then moved onto the first-stage output through the next reset. The
+       bench clocks now start in ``p1``, where every plate has a DC path, and the switch is
+       a 4 um lvt NMOS. Either change alone removes the error of the first circuit. With the
+       larger Cc of the noise work the old bench start left 108 mV at ss_cold.
+     - Project row ``fullscale`` (``settle`` bench): held value against the sampled input
+       for full 0.6 V steps, both polarities, every corner, at most 10 mV.
+   * - DR-15
+     - medium
+     - The ``function`` row never reached full scale. The pixel column delivered at most
+       566 mV at tt and 462 mV at ss.
+     - The reset level is raised (vrst 1.75 V) and the full-scale light scales as
+       (1.2/vdd)^2 in place of exposure control, so every corner delivers 0.61 to 0.64 V.
+       The bench prints an error and no figure when the column stays under 0.6 V.
+     - ``function`` bench, rows ``function_tt`` and ``function``.
+   * - DR-16
+     - medium
+     - The common-mode rows read the start-up aid's state. At ff_hot the aid-free startup
+       bench settled to 646.7 mV and the cm bench read 652.6 to 654.4 mV after 2 us.
+     - The aid now carries current only at the operating point (a behavioural source that
+       is off for t > 0), so no ideal element acts inside the slice during a transient. The
+       cm bench runs 12 us, long enough for the CMFB's own state, then repeats the input
+       from the supply ramp with no aid at all.
+     - Project row ``cm_ramp``: the two held common modes agree within 2 mV at every corner
+       and input common mode (0.19 to 0.59 mV on the extracted core).
+   * - DR-17
+     - medium
+     - Noise estimate 1124 uV. The hold plateau was about 4 times the input pair's own, and
+       the loop crossed at 12 to 17 MHz where settling needs about 6 MHz.
+     - Three recorded attempts. The folding sinks and their mirrors go to L = 4 and Cc from
+       0.24 to 0.58 pF, for 787 uV on the schematic. The estimate weights the spectra by
+       1 - cos(2 pi f 260 ns). 500 uV would need about 100 uA more than the power limit
+       allows.
+     - ``noise`` bench, terms printed apart. Attempts and analysis in doc/attempts/noise.md.
+   * - DR-18
+     - low
+     - The missed noise stretch row was not on the pending list.
+     - Listed under the key ``noise_stretch`` with its figure.
+     - ``signoff/pending``, printed by CI.
+   * - DR-19
+     - low
+     - The power bench printed only the total, though DR-7 names it as its cover.
+     - A schematic copy of the slice runs beside the signed-off one on its own supply, and
+       its branch currents (tail, sinks, CMFB pair, loads, second stage, replicas, Vr
+       divider, bias, DAC, switches and comparator) are printed with the total.
+     - ``power`` bench, figures ``sch_ua_*``.
+   * - DR-20
+     - medium
+     - At sf and fs, 1.1 V, 0 C the stability bench read no margin, because its 10 mV
+       window on each node was tighter than the ocm row's 30 mV.
+     - The common modes of the outputs and summing nodes may sit as far off as the ocm row
+       allows, while each pair must agree within 10 mV.
+     - ``stability`` bench at every corner and at the crossings (doc/crossings.md).
+   * - DR-21
+     - low
+     - At sf, 1.1 V, 0 C ``held_err_mv = 0.30`` was refused as a figure without its unit's
+       prefix.
+     - ``as_printed`` for the benches' small millivolt and percent figures.
+     - ``startup``, ``function``, ``settle``, ``cm`` and ``trim`` benches.

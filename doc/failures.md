@@ -21,6 +21,11 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Code 15 to 16 step negative at ss_cold | every DAC cell had one w = 1 switch whatever its current, so cell drain voltages differed | One unit switch per unit source |
 | Tail and load currents 10 to 18 % off after a finger change | narrow fingers of about 2.8 um carry more current per width | Currents recomputed and written beside the devices |
 | Reset-loop margin 36 degrees at ss_cold | the 0.5 um switch of the reset Miller capacitor adds too much resistance | Switch widened to 2 um, 82 degrees |
+| Held -641 mV for a -0.6 V step at ss_cold | the reset Miller plates floated at the benches' operating point, and the plain NMOS switch, with 0.1 V of overdrive at ss_cold, could not restore them in the first reset | Benches start in the reset phase, switch made a 4 um lvt NMOS |
+| Noise 1124 uV, four times the input pair's own | the folding sinks ran at a gm of 540 uS, and the cascodes' noise reaches the output because the CMFB pair holds the folding node at about 9 kohm | Sinks and their mirrors at L = 4, Cc 0.58 pF, 787 uV (doc/attempts/noise.md) |
+| Held common mode 33 to 41 mV off after the tail went to 36 uA | the one-finger replica tail carries less current per width than the twelve-finger tail | Tail kept at 24 uA. The replica width had to be tuned by simulation, 6.0 um against 5.0 by scaling |
+| Trim span 10.9 mV at ss_cold with a 36 uA tail | the LSB is the DAC unit over gm1, which grew with the tail | Tail kept at 24 uA |
+| Amplifier bench and start-up aid found no operating point with the extracted ph_amp | they named nets inside ph_cmfb and ph_ota, which the flat extracted netlist calls xcmfb_vtref and the like | vtref, vcref, rp and rn are ports of their subcircuits, so the nets have the same name at the ph_amp level in both netlists |
 
 ## Comparator and trim logic
 
@@ -40,6 +45,7 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | failure | cause | fix |
 |---|---|---|
 | 1.97 mV held with cal high and 0.6 V across the inputs (tt) | 600 ohm cal switches leave a residue on X, and C2 carries it onto the output in full because its plate was grounded in `p1` | Cal switches widened to about 0.1 kohm, residue 0.06 mV |
+| Gain error of 0.77 % (4.7 mV at full scale, tt) after extraction | the first layout's wiring gave Cf 2.5 fF more top-plate coupling than C1, and C2 0.9 fF less | Top-plate tracks moved outermost under a vss track, top-plate lines run up the centre gap beside the inner columns, couplings within 0.03 fF |
 
 ## Benches
 
@@ -49,6 +55,9 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Full-scale pixel input leaked at ff_hot | an lvt transfer gate leaked | Regular PMOS transfer gate |
 | The THD record held garbage | `wrdata` of a vector shorter than the time axis | The record is moved into a plot of its own first |
 | Held common mode 200 mV low in the first microseconds of every bench | the CMFB node holds only charge, so the operating point left it anywhere | A 1 Gohm bridge across Cc carrying the replica difference, as a start-up aid with a time constant over 0.1 ms |
+| The cm row read the start-up aid's state, 6 to 8 mV off the circuit's own at ff_hot | the CMFB removes a quarter of an error a period, and the bench ran 2 us | The aid carries current only at the operating point, the bench runs 12 us and compares with a run from the supply ramp |
+| The function row never reached full scale (566 mV at tt, 462 mV at ss) | the pixel's conversion gain is 25 % lower at the slow corners, and the reset level sat at 0.74 V | vrst 1.75 V and light scaled as (1.2/vdd)^2, 0.61 to 0.64 V at every corner; the bench prints no figure below 0.6 V |
+| Stability bench read no margin at sf and fs, 1.1 V, 0 C | its 10 mV window on each node was tighter than the ocm row | Common modes within the ocm limit, each pair within 10 mV |
 | ngspice stopped on an "ambiguous output redirect" | `>` and `<` in a control-section `let` are read as redirections | Comparisons use `gt`, `lt` and `ge` |
 | Loop gain vectors vanished between runs | a vector made by `let` lives in the plot that was current, and each analysis makes a new one | The sign is kept in a shell variable and the voltage-injection result is read through its plot name |
 | A PWL stimulus drifted by a nanosecond a period | a PWL with no point at the end of the period repeats early | Closing point added. The bench clocks are PULSE sources with an explicit period |
