@@ -180,13 +180,13 @@ schematic.
        cm bench runs 12 us, long enough for the CMFB's own state, then repeats the input
        from the supply ramp with no aid at all.
      - Project row ``cm_ramp``: the two held common modes agree within 2 mV at every corner
-       and input common mode (0.19 to 0.59 mV on the extracted core).
+       and input common mode (0.20 to 0.50 mV with the extracted core).
    * - DR-17
      - medium
      - Noise estimate 1124 uV. The hold plateau was about 4 times the input pair's own, and
        the loop crossed at 12 to 17 MHz where settling needs about 6 MHz.
      - Three recorded attempts. The folding sinks and their mirrors go to L = 4 and Cc from
-       0.24 to 0.58 pF, for 787 uV on the schematic. The estimate weights the spectra by
+       0.24 to 0.58 pF, for 787 uV on the schematic and 772 uV with the extracted core. The estimate weights the spectra by
        1 - cos(2 pi f 260 ns). 500 uV would need about 100 uA more than the power limit
        allows.
      - ``noise`` bench, terms printed apart. Attempts and analysis in doc/attempts/noise.md.

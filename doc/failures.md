@@ -24,6 +24,7 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Held -641 mV for a -0.6 V step at ss_cold | the reset Miller plates floated at the benches' operating point, and the plain NMOS switch, with 0.1 V of overdrive at ss_cold, could not restore them in the first reset | Benches start in the reset phase, switch made a 4 um lvt NMOS |
 | Noise 1124 uV, four times the input pair's own | the folding sinks ran at a gm of 540 uS, and the cascodes' noise reaches the output because the CMFB pair holds the folding node at about 9 kohm | Sinks and their mirrors at L = 4, Cc 0.58 pF, 787 uV (doc/attempts/noise.md) |
 | Held common mode 33 to 41 mV off after the tail went to 36 uA | the one-finger replica tail carries less current per width than the twelve-finger tail | Tail kept at 24 uA. The replica width had to be tuned by simulation, 6.0 um against 5.0 by scaling |
+| Held common mode up to 72 mV off over 80 mismatch samples (30 outside 30 mV) | the quarter-scale replica's single fingers of pfet_01v8_lvt carry 5 to 11 mV of threshold sigma, and the common mode follows every replica-to-branch difference | Not mended: listed in `signoff/pending` after three attempts (doc/attempts/ocm_mismatch.md) |
 | Trim span 10.9 mV at ss_cold with a 36 uA tail | the LSB is the DAC unit over gm1, which grew with the tail | Tail kept at 24 uA |
 | Amplifier bench and start-up aid found no operating point with the extracted ph_amp | they named nets inside ph_cmfb and ph_ota, which the flat extracted netlist calls xcmfb_vtref and the like | vtref, vcref, rp and rn are ports of their subcircuits, so the nets have the same name at the ph_amp level in both netlists |
 
