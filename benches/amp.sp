@@ -35,14 +35,16 @@ xclhn outnh 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * hold: weak DC paths for the charge-only nodes
 * Each Cf is bridged by 1 Gohm whose current holds vdd/4 across it, the hold voltage.
-* vcmfb follows the tail through 1 Gohm less the reference difference that the
-* switched capacitor stores, and the floating reset-capacitor plates rest at Vr.
+* vcmfb follows the tail through 100 Mohm less the reference difference that the
+* switched capacitor stores, and the floating reset-capacitor plates rest at Vr. At fs, 1.1 V,
+* 0 C the open CMFB switches leak enough to pull vcmfb off a 1 Gohm bridge and the outputs
+* to the rail; 10 Mohm moves the CMFB margin by 0.2 degrees, so 100 Mohm moves it by less.
 Rbhp outph aph 1g
 Rbhn outnh amh 1g
 Ibhp aph outph {vdd/4/1e9}
 Ibhn amh outnh {vdd/4/1e9}
 Ecmh cmh xamph.vtail xamph.vcref xamph.vtref 1
-Rcmh cmh xamph.vcmfb 1g
+Rcmh cmh xamph.vcmfb 100meg
 Rrph xamph.rp vr 1g
 Rrnh xamph.rn vr 1g
 
@@ -80,7 +82,7 @@ xclrn outnr 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * reset: the switched capacitor sits across Cc, so vcmfb still needs a DC path
 Ecmr cmr xampr.vtail xampr.vcref xampr.vtref 1
-Rcmr cmr xampr.vcmfb 1g
+Rcmr cmr xampr.vcmfb 100meg
 
 * starting point for the operating point
 .nodeset v(outph)={vdd/2} v(outnh)={vdd/2} v(aph)={vdd/4} v(amh)={vdd/4} v(gph)={vdd/4} v(gnh)={vdd/4}

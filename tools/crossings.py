@@ -7,6 +7,7 @@ import sys
 import tomllib
 
 CONFIG = "crossings/crossings.toml"
+KEPT = "<!-- earlier failures: written by hand, kept by tools/crossings.py -->"
 BENCHES = [
     ("ph_amp", "amp"),
     ("ph_sampler", "feedthrough"),
@@ -56,7 +57,10 @@ def main(out_dir, doc_path, workers):
             text += [line for line in lines if not line.startswith("Not a sign-off")]
             text += ["```", ""]
             failures += code != 0 or any("missed" in line or "not measured" in line for line in lines)
-    pathlib.Path(doc_path).write_text("\n".join(text))
+    # keep the hand-written record of earlier failures below the marker
+    doc = pathlib.Path(doc_path)
+    kept = doc.read_text().split(KEPT, 1)[1] if doc.is_file() and KEPT in doc.read_text() else "\n"
+    doc.write_text("\n".join(text) + "\n" + KEPT + kept)
     print(f"crossings: {len(cases)} runs, {failures} with a miss or an error, written to {doc_path}")
 
 

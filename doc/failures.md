@@ -58,6 +58,7 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Held common mode 200 mV low in the first microseconds of every bench | the CMFB node holds only charge, so the operating point left it anywhere | A 1 Gohm bridge across Cc carrying the replica difference, as a start-up aid with a time constant over 0.1 ms |
 | The cm row read the start-up aid's state, 6 to 8 mV off the circuit's own at ff_hot | the CMFB removes a quarter of an error a period, and the bench ran 2 us | The aid carries current only at the operating point, the bench runs 12 us and compares with a run from the supply ramp |
 | The function row never reached full scale (566 mV at tt, 462 mV at ss) | the pixel's conversion gain is 25 % lower at the slow corners, and the reset level sat at 0.74 V | vrst 1.75 V and light scaled as (1.2/vdd)^2, 0.61 to 0.64 V at every corner; the bench prints no figure below 0.6 V |
+| Amplifier bench found the outputs at the rail at fs, 1.1 V, 0 C (crossing run) | the open CMFB switches leak enough to pull vcmfb off the bench's 1 Gohm bridge | Bridge of 100 Mohm, which moves the CMFB margin by under 0.2 degrees |
 | Stability bench read no margin at sf and fs, 1.1 V, 0 C | its 10 mV window on each node was tighter than the ocm row | Common modes within the ocm limit, each pair within 10 mV |
 | ngspice stopped on an "ambiguous output redirect" | `>` and `<` in a control-section `let` are read as redirections | Comparisons use `gt`, `lt` and `ge` |
 | Loop gain vectors vanished between runs | a vector made by `let` lives in the plot that was current, and each analysis makes a new one | The sign is kept in a shell variable and the voltage-injection result is read through its plot name |
