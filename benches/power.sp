@@ -18,7 +18,7 @@ Xsourcens stimn vinns 0 ph_source
 Xsch vdds 0 vinps vinns outps outns irefs p1e p1 p2 cal cmp_clk cmp_qs t0 t1 t2 t3 t4 th pausehold_sch
 Xloadps outps 0 ph_load
 Xloadns outns 0 ph_load
-Xqs cmp_qs 0 0 vdd vdd cmp_qbs sky130_fd_sc_hd__inv_1
+Xqs cmp_qs 0 0 vdds vdds cmp_qbs sky130_fd_sc_hd__inv_1
 Ebccs bccs xsch.xamp.vcmfb xsch.xamp.vtref xsch.xamp.vcref 1
 Bbccs xsch.xamp.vtail bccs i=1e-9*v(xsch.xamp.vtail, bccs)*(time > 0 ? 0 : 1)
 

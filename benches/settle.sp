@@ -21,6 +21,7 @@ meas tran fall_early find vd at=2.94u
 meas tran fall_late find vd at=4.74u
 meas tran rise_early find vd at=5.44u
 meas tran rise_late find vd at=7.24u
+
 * held value against the sampled input, both polarities
 meas tran fall_in find vin at=2.729u
 meas tran rise_in find vin at=5.229u

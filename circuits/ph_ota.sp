@@ -42,7 +42,7 @@ XMP4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 
 
 * Miller capacitors, 0.58 pF, with zero resistors
 * Sized for noise, which falls as 1/sqrt(Cc). The loop crosses near 7.6 MHz at tt and
-* 6.5 MHz at ss_cold, where full-scale settling uses half of its 0.1 % limit.
+* 6.5 MHz at ss_cold, where full-scale settling reaches 0.077 % of its 0.1 % limit.
 XCC1 xp zp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCC2 xn zn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XRZ1 zp outp vss sky130_fd_pr__res_high_po_0p35 l=3.7
