@@ -19,8 +19,7 @@ Xsch vdds 0 vinps vinns outps outns irefs p1e p1 p2 cal cmp_clk cmp_qs t0 t1 t2 
 Xloadps outps 0 ph_load
 Xloadns outns 0 ph_load
 Xqs cmp_qs 0 0 vdds vdds cmp_qbs sky130_fd_sc_hd__inv_1
-Ebccs bccs xsch.xamp.vcmfb xsch.xamp.vtref xsch.xamp.vcref 1
-Bbccs xsch.xamp.vtail bccs i=1e-9*v(xsch.xamp.vtail, bccs)*(time > 0 ? 0 : 1)
+Xaids xsch.xamp.vtail xsch.xamp.vcmfb xsch.xamp.vtref xsch.xamp.vcref ph_cmfb_start
 
 .control
 save v(vdd) i(vdd) i(vdds)
