@@ -42,5 +42,10 @@ echo "err_pct = $&err_pct"
 * output slope at the start of the hold phase
 let slope = abs(deriv(vd))/1e6
 meas tran slope_v_us max slope from=5.24u to=5.44u
+
+* write the rising step for the model fit
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt vd
 .endc
 .end

@@ -21,21 +21,21 @@ class RecordError(Exception):
     pass
 
 
-def folded_bin(harmonic):
-    place = (harmonic * TONE_BIN) % POINTS
-    return min(place, POINTS - place)
+def folded_bin(harmonic, tone_bin=TONE_BIN, points=POINTS):
+    place = (harmonic * tone_bin) % points
+    return min(place, points - place)
 
 
-def read_record(path):
-    """Return {column: [64 floats]} from a wrdata file with a header line."""
+def read_record(path, points=POINTS):
+    """Return {column: [points floats]} from a wrdata file with a header line."""
     if not path.is_file():
         raise RecordError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines or tuple(lines[0]) != COLUMNS:
         raise RecordError(f"{path}: the header must be {' '.join(COLUMNS)}")
     rows = lines[1:]
-    if len(rows) != POINTS:
-        raise RecordError(f"{path}: {len(rows)} samples, expected {POINTS}")
+    if len(rows) != points:
+        raise RecordError(f"{path}: {len(rows)} samples, expected {points}")
     record = {name: [] for name in COLUMNS}
     for number, row in enumerate(rows, start=2):
         if len(row) != len(COLUMNS):
@@ -48,40 +48,45 @@ def read_record(path):
             if not math.isfinite(value):
                 raise RecordError(f"{path}, line {number}: {field!r} is not finite")
             record[name].append(value)
-    if record["sample"] != [float(index) for index in range(POINTS)]:
-        raise RecordError(f"{path}: the sample column must count 0 to {POINTS - 1}")
+    if record["sample"] != [float(index) for index in range(points)]:
+        raise RecordError(f"{path}: the sample column must count 0 to {points - 1}")
     return record
 
 
 def amplitudes(values):
-    """Peak amplitude of each bin from 0 to POINTS/2 of a coherent record."""
+    """Peak amplitude of each bin from 0 to N/2 of a coherent record of N points."""
+    points = len(values)
+    turn = [cmath.exp(-2j * math.pi * index / points) for index in range(points)]
     result = []
-    for place in range(POINTS // 2 + 1):
-        total = sum(value * cmath.exp(-2j * math.pi * place * index / POINTS)
-                    for index, value in enumerate(values))
-        scale = 1 if place in (0, POINTS // 2) else 2
-        result.append(scale * abs(total) / POINTS)
+    for place in range(points // 2 + 1):
+        total = sum(value * turn[(place * index) % points] for index, value in enumerate(values))
+        scale = 1 if place in (0, points // 2) else 2
+        result.append(scale * abs(total) / points)
     return result
 
 
-def analyse(values):
+def analyse(values, tone_bin=TONE_BIN, harmonics=HARMONICS):
     """Fundamental amplitude (V), THD and HD2, HD3 (dBc) of one record."""
+    points = len(values)
     spectrum = amplitudes(values)
-    fundamental = spectrum[TONE_BIN]
-    others = max(spectrum[place] for place in range(1, POINTS // 2 + 1) if place != TONE_BIN)
+    fundamental = spectrum[tone_bin]
+    others = max(spectrum[place] for place in range(1, points // 2 + 1) if place != tone_bin)
     if fundamental < 1e-3 or fundamental <= others:
-        raise RecordError(f"no tone in bin {TONE_BIN}: it holds {fundamental:.3g} V "
+        raise RecordError(f"no tone in bin {tone_bin}: it holds {fundamental:.3g} V "
                           f"against {others:.3g} V in another bin")
 
     def dbc(power):
         return 10 * math.log10(max(power, 1e-30) / fundamental ** 2)
 
-    harmonic_power = sum(spectrum[folded_bin(harmonic)] ** 2 for harmonic in HARMONICS)
+    def power(harmonic):
+        return spectrum[folded_bin(harmonic, tone_bin, points)] ** 2
+
     return {
         "fundamental": fundamental,
-        "thd": dbc(harmonic_power),
-        "hd2": dbc(spectrum[folded_bin(2)] ** 2),
-        "hd3": dbc(spectrum[folded_bin(3)] ** 2),
+        "thd": dbc(sum(power(harmonic) for harmonic in harmonics)),
+        "hd2": dbc(power(2)),
+        "hd3": dbc(power(3)),
+        "spectrum": spectrum,
     }
 
 

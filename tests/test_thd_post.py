@@ -52,6 +52,18 @@ def test_third_harmonic_at_minus_60():
     assert abs(result["fundamental"] - 0.3) < 1e-9
 
 
+def test_long_record_with_its_own_tone_bin():
+    points, tone_bin = 1024, 111
+    for sign in (1, -1):
+        values = [0.3 * math.sin(2 * math.pi * tone_bin * index / points)
+                  + sign * 0.3 * 10 ** (-100 / 20) * math.sin(6 * math.pi * tone_bin * index / points)
+                  for index in range(points)]
+        result = thd_post.analyse(values, tone_bin=tone_bin, harmonics=range(2, 10))
+        assert abs(result["hd3"] + 100) < 0.05
+        assert abs(result["thd"] + 100) < 0.05
+        assert len(result["spectrum"]) == points // 2 + 1
+
+
 def test_second_harmonic_in_either_phase():
     for sign in (1, -1):
         result = thd_post.analyse(tone(harmonics=[(2, -50, sign)]))

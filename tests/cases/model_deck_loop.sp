@@ -1,0 +1,3 @@
+* deck that includes itself
+.include model_deck_loop.sp
+.end

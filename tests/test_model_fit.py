@@ -1,0 +1,148 @@
+"""Model fit and deck assembly tests"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import fit  # noqa: E402
+import model  # noqa: E402
+
+LEVELS = [0.075 * step for step in range(-8, 9)]
+
+
+def settling_record(start, final, slew, tau, length=2000.0, step=1.0):
+    """Hold-phase waveform of the slice model's own equation."""
+    change = final - start
+    size = abs(change)
+    sign = 1.0 if change > 0 else -1.0
+    ramp_end = max(0.0, (size - slew * tau) / slew)
+    times, values = [], []
+    time = 0.0
+    while time <= length:
+        if size <= slew * tau:
+            value = final - change * math.exp(-time / tau)
+        elif time < ramp_end:
+            value = start + sign * slew * time
+        else:
+            value = final - sign * slew * tau * math.exp(-(time - ramp_end) / tau)
+        times.append(time)
+        values.append(value)
+        time += step
+    return times, values
+
+
+# Transfer curve
+
+@pytest.mark.parametrize("cubic", [-2.5e-4, 2.5e-4])
+def test_transfer_recovers_a_known_cubic(cubic):
+    outputs = [1.2e-3 + 0.9985 * level + cubic * level ** 3 for level in LEVELS]
+    result = fit.fit_transfer(LEVELS, outputs)
+    assert result["cubic_per_v2"] == pytest.approx(cubic, rel=0.02)
+    assert result["gain"] == pytest.approx(0.9985, rel=1e-6)
+    assert result["offset_v"] == pytest.approx(1.2e-3, rel=1e-4)
+    assert abs(result["quadratic_per_v"]) < 1e-9
+
+
+def test_transfer_sees_a_quadratic_apart():
+    outputs = [0.5 * level + 3e-4 * level ** 2 for level in LEVELS]
+    result = fit.fit_transfer(LEVELS, outputs)
+    assert result["quadratic_per_v"] == pytest.approx(3e-4, rel=0.02)
+    assert abs(result["cubic_per_v2"]) < 1e-9
+
+
+@pytest.mark.parametrize("outputs", [
+    [float("nan")] + [level for level in LEVELS[1:]],
+    [level for level in LEVELS[:-1]],
+])
+def test_transfer_refuses_a_garbled_curve(outputs):
+    with pytest.raises(fit.FitError):
+        fit.fit_transfer(LEVELS, outputs)
+
+
+def test_transfer_refuses_too_few_levels():
+    with pytest.raises(fit.FitError):
+        fit.fit_transfer([0.1, 0.1, 0.2, 0.2, 0.3, 0.3], [0.1, 0.1, 0.2, 0.2, 0.3, 0.3])
+
+
+# Settling
+
+@pytest.mark.parametrize("start,final", [(0.0, 0.6), (0.0, -0.6), (0.01, 0.2)])
+def test_settle_recovers_slew_and_time_constant(start, final):
+    times, values = settling_record(start, final, slew=0.015, tau=18.0)
+    result = fit.fit_settle(times, values, values[-1])
+    assert result["tau_ns"] == pytest.approx(18.0, rel=0.03)
+    if abs(final - start) > 0.015 * 18.0:
+        assert result["slew_v_per_ns"] == pytest.approx(0.015, rel=0.03)
+
+
+def test_settle_refuses_a_record_without_a_step():
+    times = [float(index) for index in range(100)]
+    with pytest.raises(fit.FitError):
+        fit.fit_settle(times, [0.2] * 100, 0.2)
+
+
+def test_settle_refuses_times_out_of_order():
+    times, values = settling_record(0.0, 0.6, slew=0.015, tau=18.0)
+    times[50], times[51] = times[51], times[50]
+    with pytest.raises(fit.FitError):
+        fit.fit_settle(times, values, values[-1])
+
+
+# Trim and common mode
+
+def test_trim_step_and_half_unit():
+    result = fit.fit_trim(code16_v=0.4e-3, code0_v=16.4e-3, code31_v=-15.1e-3, half_v=0.9e-3)
+    assert result["trim_step_v"] == pytest.approx(1.0161e-3, rel=1e-3)
+    assert result["half_step_v"] == pytest.approx(0.5e-3, rel=1e-6)
+    swapped = fit.fit_trim(code16_v=0.4e-3, code0_v=-15.1e-3, code31_v=16.4e-3, half_v=-0.1e-3)
+    assert swapped["trim_step_v"] == pytest.approx(-1.0161e-3, rel=1e-3)
+    assert swapped["half_step_v"] == pytest.approx(-0.5e-3, rel=1e-6)
+
+
+def test_trim_refuses_a_missing_value():
+    with pytest.raises(fit.FitError):
+        fit.fit_trim(0.0, float("nan"), -15e-3, 0.5e-3)
+
+
+@pytest.mark.parametrize("slope", [0.04, -0.04])
+def test_line_recovers_its_slope(slope):
+    inputs = [0.45, 0.6, 0.75]
+    found, intercept = fit.fit_line(inputs, [0.6 + slope * (value - 0.6) for value in inputs])
+    assert found == pytest.approx(slope, rel=1e-9)
+    assert intercept + 0.6 * found == pytest.approx(0.6, rel=1e-9)
+
+
+# Deck assembly and log reading
+
+def test_deck_drops_the_listed_cells_and_keeps_its_own():
+    lines = model.drop_listed(model.expand(CASES / "model_deck_top.sp"))
+    text = "\n".join(lines)
+    assert ".subckt own_load" in text
+    assert "ph_bias vdd vss" not in text
+    assert "R1 vdd out" not in text
+    assert "X1 vdd 0 out ph_bias" in text
+    assert ".end" not in [line.strip() for line in lines]
+
+
+def test_deck_refuses_a_missing_or_looping_include(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text("* broken\n.include nowhere.sp\n")
+    with pytest.raises(model.BenchError):
+        model.expand(broken)
+    with pytest.raises(model.BenchError):
+        model.expand(CASES / "model_deck_loop.sp")
+
+
+def test_measures_read_and_miss():
+    log = "os16                =  1.250000e-03\nos0 = 1.7e-02 at= 4.49e-06\nnoise line\n"
+    assert model.measures(log, ["os16", "os0"], "case") == {"os16": 1.25e-3, "os0": 1.7e-2}
+    with pytest.raises(model.BenchError):
+        model.measures(log, ["os31"], "case")
