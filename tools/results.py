@@ -17,7 +17,8 @@ def spec_rows(config):
         more_rows, more_benches = spec_rows(pathlib.Path(include))
         rows += more_rows
         benches.update(more_benches)
-    benches.update({bench["name"]: bench.get("deck") for bench in data.get("bench", [])})
+    benches.update({bench["name"]: bench.get("deck") or bench.get("command")
+                    for bench in data.get("bench", [])})
     return rows + [(row["name"], row["figure"].split(".")[0]) for row in data.get("spec", [])], benches
 
 
@@ -44,6 +45,25 @@ def drawn_cells(config):
     return cells
 
 
+# Command benches, which run no deck of their own
+COMMAND_SOURCES = {
+    "model": "model fitted to extracted ph_amp, ph_sampler, the rest schematic",
+    "logic": "RTL with the real-number model, Icarus",
+    "flow": "RTL routed by OpenROAD, sky130_fd_sc_hd",
+}
+
+
+def margin(limit, value, unit):
+    """Distance from the worst figure to its limit, positive when met."""
+    match = re.fullmatch(r"at (most|least) (\S+)", limit)
+    try:
+        bound, worst = float(match.group(2)), float(value)
+    except (AttributeError, ValueError):
+        return ""
+    distance = bound - worst if match.group(1) == "most" else worst - bound
+    return f"{distance:+.4g} {unit}".strip()
+
+
 def main(config, table_path, readme_path, marker="results"):
     print(f"results: reading {config} and {table_path}")
     rows, benches = spec_rows(pathlib.Path(config))
@@ -53,6 +73,9 @@ def main(config, table_path, readme_path, marker="results"):
     # name the drawn cells that each row's bench reaches, through the slice or directly
     netlists = {}
     for name, bench in rows:
+        if bench in COMMAND_SOURCES:
+            netlists[name] = COMMAND_SOURCES[bench]
+            continue
         text = deck_text(pathlib.Path(benches[bench])) if benches.get(bench) else ""
         used = [cell for cell in drawn if cell in text or "pausehold" in text]
         netlists[name] = f"extracted {', '.join(used)}, the rest schematic" if used else "schematic"
@@ -61,14 +84,17 @@ def main(config, table_path, readme_path, marker="results"):
         sys.exit(f"results: {table_path} has {len(lines)} rows, the configuration {len(names)}")
 
     # keep signoff's own figures and verdicts, with the row names in front
-    table = ["| row | limit | worst | unit | where | status | netlists |", "|---|---|---|---|---|---|---|"]
+    table = ["| row | bench | limit | worst | unit | where | margin | status | netlists |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    bench_of = dict(rows)
     for name, line in zip(names, lines):
         cells = [cell.strip() for cell in line.strip().strip("|").split(" | ")]
         if len(cells) != 8:
             sys.exit(f"results: cannot read the table line {line!r}")
         limit, value, unit, where, status = cells[1], cells[2] or "none", cells[3], cells[4], cells[7]
         ran = "not run" if status == "not measured" else netlists[name]
-        table.append(f"| {name} | {limit} | {value} | {unit} | {where} | {status} | {ran} |")
+        table.append(f"| {name} | {bench_of[name]} | {limit} | {value} | {unit} | {where} | "
+                     f"{margin(limit, value, unit)} | {status} | {ran} |")
     print(f"results: {len(names)} rows")
 
     readme = pathlib.Path(readme_path)
