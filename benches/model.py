@@ -211,7 +211,8 @@ def run_model(work, parameters, samples, record_in, record_out):
     write_parameters(work / "model_params.svh", parameters)
     binary = work / "tb_record.vvp"
     compile_line = ["iverilog", "-g2012", "-Wall", "-I", str(work), "-o", str(binary),
-                    str(ROOT / "model" / "tb_record.sv"), str(ROOT / "model" / "ph_slice_model.sv")]
+                    str(ROOT / "model" / "tb_record.sv"), str(ROOT / "model" / "ph_slice_fitted.sv"),
+                    str(ROOT / "model" / "ph_slice_model.sv")]
     result = subprocess.run(compile_line, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")

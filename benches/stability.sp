@@ -11,6 +11,10 @@ Xdut vdd 0 vinp vinn outp outn iref p1e p1 p2 cal cmp_clk cmp_q t0 t1 t2 t3 t4 t
 .control
 set pm_reset = 1000
 
+* keep each loop's magnitude and phase for the plots
+set wr_singlescale
+set wr_vecnames
+
 * each phase: operating-point check, then the differential (kind 1) and common-mode (kind 0) loops
 foreach phase 1 0
   alterparam hold=$phase
@@ -69,6 +73,7 @@ foreach phase 1 0
     let loop = (tv*ti - 1)/(tv + ti + 2)
     let loop_mag = mag(loop)
     let loop_phase = 180/pi*cph(loop)
+    wrdata loop_hold{$phase}_kind{$kind}.txt loop_mag loop_phase
     let dc_gain = db(loop[0])
     meas ac f_cross when loop_mag=1 fall=1
     meas ac phase_cross find loop_phase when loop_mag=1 fall=1

@@ -7,8 +7,13 @@ results:
 	python3 tools/results.py signoff/ph_sampler.toml $(BUILD)/signoff/ph_sampler/spec/table.md README.md ph_sampler
 
 plots:
-	python3 tools/plots.py $(RUN)/thd/tt doc/plots/thd_tt.png
-	python3 tools/plots.py $(RUN)/thd/ss_cold doc/plots/thd_ss_cold.png
+	python3 tools/plots.py thd --corner tt $(RUN) doc/plots/thd_tt.png
+	python3 tools/plots.py thd --corner ss_cold $(RUN) doc/plots/thd_ss_cold.png
+	python3 tools/plots.py spectrum --model $(BUILD)/model $(RUN) doc/plots/spectrum.png
+	python3 tools/plots.py settle --corners tt,ss_cold $(RUN) doc/plots/settle.png
+	python3 tools/plots.py cm --corners tt,ss_cold,ss_hot,ff_hot $(RUN) doc/plots/cm.png
+	python3 tools/plots.py loopgain --corner tt $(RUN) doc/plots/loopgain.png
+	python3 tools/plots.py trim --corners tt,ss_cold,ss_hot,ff_hot $(RUN) doc/plots/trim.png
 
 # Block benches at the crossings, outside CI
 .PHONY: crossings

@@ -4,8 +4,6 @@
 
 module tb_record;
 
-    `include "model_params.svh"
-
     localparam real PERIOD_NS = 500.0;
 
     logic       p1 = 1'b1;
@@ -22,18 +20,7 @@ module tb_record;
     string      input_path;
     string      output_path;
 
-    ph_slice_model #(
-        .GAIN         (GAIN),
-        .CUBIC_PER_V2 (CUBIC_PER_V2),
-        .OFFSET_V     (OFFSET_V),
-        .TRIM_STEP_V  (TRIM_STEP_V),
-        .HALF_STEP_V  (HALF_STEP_V),
-        .TAU_NS       (TAU_NS),
-        .SLEW_V_PER_NS(SLEW_V_PER_NS),
-        .OCM_V        (OCM_V),
-        .CM_GAIN      (CM_GAIN),
-        .VICM_REF_V   (VICM_REF_V)
-    ) slice (
+    ph_slice_fitted slice (
         .p1   (p1),
         .p2   (p2),
         .cal  (1'b0),

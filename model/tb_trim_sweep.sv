@@ -38,17 +38,9 @@ module trim_sweep_case #(
         .done (done)
     );
 
-    ph_slice_model #(
-        .GAIN         (GAIN),
-        .CUBIC_PER_V2 (CUBIC_PER_V2),
-        .OFFSET_V     (SLICE_OFFSET_V),
-        .TRIM_STEP_V  (TRIM_STEP_V),
-        .HALF_STEP_V  (HALF_STEP_V),
-        .TAU_NS       (TAU_NS),
-        .SLEW_V_PER_NS(SLEW_V_PER_NS),
-        .OCM_V        (OCM_V),
-        .CM_GAIN      (CM_GAIN),
-        .VICM_REF_V   (VICM_REF_V)
+    ph_slice_fitted #(
+        .OWN_OFFSET    (1'b1),
+        .SLICE_OFFSET_V(SLICE_OFFSET_V)
     ) slice (
         .p1   (p1),
         .p2   (p2),
@@ -165,8 +157,6 @@ endmodule
 
 module tb_trim_codes;
 
-    `include "model_params.svh"
-
     logic       p1 = 1'b1;
     logic       p2 = 1'b0;
     logic [4:0] code = 5'd0;
@@ -176,18 +166,7 @@ module tb_trim_codes;
     int         sink;
     string      output_path;
 
-    ph_slice_model #(
-        .GAIN         (GAIN),
-        .CUBIC_PER_V2 (CUBIC_PER_V2),
-        .OFFSET_V     (OFFSET_V),
-        .TRIM_STEP_V  (TRIM_STEP_V),
-        .HALF_STEP_V  (HALF_STEP_V),
-        .TAU_NS       (TAU_NS),
-        .SLEW_V_PER_NS(SLEW_V_PER_NS),
-        .OCM_V        (OCM_V),
-        .CM_GAIN      (CM_GAIN),
-        .VICM_REF_V   (VICM_REF_V)
-    ) slice (
+    ph_slice_fitted slice (
         .p1   (p1),
         .p2   (p2),
         .cal  (1'b1),

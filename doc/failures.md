@@ -63,3 +63,13 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | ngspice stopped on an "ambiguous output redirect" | `>` and `<` in a control-section `let` are read as redirections | Comparisons use `gt`, `lt` and `ge` |
 | Loop gain vectors vanished between runs | a vector made by `let` lives in the plot that was current, and each analysis makes a new one | The sign is kept in a shell variable and the voltage-injection result is read through its plot name |
 | A PWL stimulus drifted by a nanosecond a period | a PWL with no point at the end of the period repeats early | Closing point added. The bench clocks are PULSE sources with an explicit period |
+
+## Model and logic
+
+| failure | cause | fix |
+|---|---|---|
+| The tt THD read -85 dBc, with every bin of the record near -95 dBc | at the default reltol the error of each held value is a few µV, larger than the harmonics | reltol 1e-6 and vntol 1e-9 in the thd bench and the transfer curve. THD -108 dBc, the other bins near -132 dBc, within 0.3 dB of gear integration |
+| reltol 1e-7 gave -89 dBc, worse than 1e-6 | the other bins rose to -96 dBc, a floor of round-off at very small time steps | Not used. The bench stays at 1e-6, where the floor is 25 dB under the harmonics |
+| The model's THD sat 5 dB above the transistors' | the transfer curve has fifth-order content near full scale, and a cubic fitted over ±0.6 V overstates the third-order term at 0.3 V | Cubic fitted over the THD record's swing, with finer levels there. The full-scale cubic is printed apart |
+| Fitted slew of 62 V/µs | the steepest slope of the settle record is the switching kick as `p2` rises | Slew taken between 10 % and 90 % of the step, 18.5 V/µs at tt |
+| Every search of the trim sweep ended with an unknown code | a reset set low in the declaration is no event in Icarus, so the asynchronous reset never acted | Reset driven low from the initial block at time zero |

@@ -1,0 +1,217 @@
+# pausehold datasheet
+
+pausehold is one column slice of a fully-differential sample-and-hold for the column readout of
+an image sensor, on SKY130 (`sky130A`) at 1.2 V. It takes the reset and signal levels of a pixel
+column as one differential pair, samples them at 2 MS/s, holds the difference for the second half
+of each period and drives the 1 pF input of a column ADC. A power-up search trims the offset of
+the amplifier and the comparator together to within 2 mV.
+
+The slice contains five blocks. `ph_sampler` is a cross-coupled passive sampling branch of
+resistive dividers, lvt switches that only conduct next to ground, and MIM capacitors. `ph_amp`
+is a two-stage reset opamp whose common mode is held by a half switched-capacitor CMFB that senses
+the input pair's tail, with a 5-bit current trim DAC on its folding nodes. `ph_bias` makes the bias
+lines from a 10 µA reference. `ph_cmp` is a StrongARM comparator on the held output. `ph_trim` is
+the synthesisable search logic.
+
+```
+ pixel column       ph_sampler                             ph_amp                     load
+ vinp --R1--X+--R2--S1(p2)--+   C1: X+ to A+, C2: X- to A+   +- ph_ota ------------+  outp -- 1 pF
+ vinn --R1--X---R2--S1(p2)--+   C1: X- to A-, C2: X+ to A-   | PMOS pair, folded   |  outn -- 1 pF
+      cal grounds X and the     Ccc, Cls, Cf, reset switches  | NMOS CMFB pair      |    |
+      R1 midpoint               A+, A- ------------------------> stage 2, Miller    |    v
+ iref -> ph_bias -> bias lines           ph_cmfb (tail sense) <- tail              |  ph_cmp -> cmp_q
+                                         ph_trimdac ----------> folding nodes      |    ^ cmp_clk and cal
+ p1e p1 p2 (clocks)                                           +--------------------+
+ rst_n, clk -> ph_trim (SystemVerilog) -> cal, th, trim[4:0]  <- cmp_q
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.1 to 1.3 V |
+| vinp, vinn | input | column reset and signal levels, 0.15 to 0.9 V, from a buffer of about 3 kΩ |
+| outp, outn | output | held differential output into 1 pF each, common mode vdd/2 in hold and vdd/4 in reset |
+| iref | input | 10 µA reference current, sunk by the slice |
+| p1e, p1, p2 | input | non-overlapping clocks, rail to rail |
+| cal | input | grounds X and the R1 midpoints for the trim search |
+| cmp_clk, cmp_q | input, output | comparator strobe (gated by cal) and decision |
+| t0 to t4, th | input | trim code, and the half-unit cell used during the search |
+| clk, rst_n | input | the search logic's clock (rising at the start of `p1`) and its asynchronous reset |
+
+## Timing
+
+The period is 500 ns.
+
+| clock | high | what it does |
+|---|---|---|
+| p1e | 0 to 230 ns | unity-gain reset of each output onto its summing node. Its falling edge is the sampling instant |
+| p1 | 0 to 233 ns | C2 and Ccc plates to ground, Cls plates to vdd, reset Miller capacitors in |
+| p2 | 240 to 495 ns | divider feet to ground, C2 and Ccc plates to the X nodes, Cls plates to ground |
+| cmp_clk | 445 to 490 ns | comparator strobe, only while cal is high |
+
+The held output is settled 200 ns after `p2` rises, and you should read it between then and the
+fall of `p2`. The column storage must change only early in `p1`. The trim code changes only at
+the start of `p1`, because a change during hold reaches the output about four times larger.
+
+## Operation
+
+In `p1` no current flows in the dividers, so the X nodes equal the inputs and C1 samples them
+against the summing nodes, which the reset holds at vdd/4. In `p2` the divider feet are pulled to
+ground, and C1 moves its charge onto Cf. C2, whose plate was grounded in `p1`, connects the
+opposite X node to each summing node, so the direct feedthrough of the continuous input is common
+mode only and the held difference is (C1/Cf)·(vinp - vinn) with C1 = Cf. The output common mode
+follows a change of the input common mode during hold one for one, because C1 keeps the value
+sampled in `p1` while the other branches see the live input.
+
+The CMFB replica senses the tail of the input pair, which sits at a shifted copy of the
+virtual-ground common mode, and its capacitor is refreshed in every reset. A start-up aid is
+needed only in the testbenches' operating point, because the capacitor holds charge alone. From
+the supply ramp the slice starts with no aid (row `startup`).
+
+### Trim
+
+After `rst_n` rises, `ph_trim` holds `cal` and `th` high at code 16 and waits 64 samples so that
+the amplifier and CMFB settle. It then decides one bit a sample, MSB first, keeping a trial bit
+while the held output is still positive, because a higher code lowers the output. The half-unit
+cell on `th` shifts the search by half an LSB so that it rounds to the nearest code. When the last
+bit is decided, `cal` and `th` fall together and `done` rises. The LSB is about 1 mV. You must
+keep the inputs of the column quiet during the 69 samples of the search, because `cal` grounds
+them only inside the slice.
+
+## Performance
+
+Every row below is a limit of the specification, judged by `signoff run` over tt, ss_cold,
+ss_hot and ff_hot (1.1 to 1.3 V, 0 to 70 C) unless the row names fewer. The table comes from
+the same run as the results table of the README, copied by `make results`. The netlists column
+says where each figure comes from: rows of the slice are simulated with the extracted layout of
+`ph_amp` and `ph_sampler` (C-only extraction by Magic) and the schematic of the bias, the
+comparator and the top-level wiring, with junction areas and estimated wire loads. The model row
+compares the real-number model with those same transistors. The logic and flow rows come from the
+RTL. The bench column names the testbench (the deck `benches/BENCH.sp`, or the command bench of
+that name in `signoff/pausehold.toml`), and the where column the corner of the worst figure.
+Rows marked missed stand in `signoff/pending` with their reason.
+
+<!-- results: generated by tools/results.py from the last signoff run, do not edit -->
+<!-- results end -->
+
+The drawn blocks add their own rows on the extracted block alone:
+
+<!-- ph_amp: generated by tools/results.py from the last signoff run, do not edit -->
+<!-- ph_amp end -->
+
+<!-- ph_sampler: generated by tools/results.py from the last signoff run, do not edit -->
+<!-- ph_sampler end -->
+
+## Real-number model
+
+`model/ph_slice_model.sv` is a real-number SystemVerilog model of the slice. The held difference
+at a time t into the hold phase follows
+
+    target = GAIN·v + CUBIC_PER_V2·v³ + offset(code, th)
+    offset(code, th) = OFFSET_V - TRIM_STEP_V·(code - 16) + HALF_STEP_V·th
+
+where v is the input difference sampled at the fall of `p1`. The output starts from the reset
+value offset(code, th) and moves towards the target at SLEW_V_PER_NS until the rest of the step is
+SLEW_V_PER_NS·TAU_NS, then settles with the single time constant TAU_NS. The output common mode is
+OCM_V + CM_GAIN·(vicm - 0.6 V). `model/ph_cmp_model.sv` decides the sign of the held difference
+plus its offset and a Gaussian draw of decision noise at each strobe.
+
+The model bench (`benches/model.py`) fits every parameter at the corner it runs, from transistor
+runs in the same sign-off run: the held transfer curve (`benches/transfer.sp`, 21 DC levels, cubic
+fitted over the 0.3 V peak that the THD record spans), the trim codes 16, 0, 31 and 16 with `th`
+high (`benches/span.sp`), the rising full-scale step of `benches/settle.sp` (slew between 10 % and
+90 % of the step, time constant from the tail) and the held common mode at three input common
+modes (`benches/cm.sp`). It then runs the model on the 64 sampled inputs of the thd bench and
+compares the two THD figures. The fit functions are in `model/fit.py` and are tested in
+`tests/test_model_fit.py`.
+
+The transfer curve has fifth-order content near full scale. A cubic fitted over the whole
+±0.6 V gives about -3.7e-4 /V² at tt against -2.2e-4 /V² over ±0.3 V, which would put the model's
+THD 5 dB above the transistors'. The model is therefore fitted, and valid for distortion, at the
+THD record's swing.
+
+At tt the harmonics of the held record are about 1 µV. The thd bench and the transfer curve use
+reltol = 1e-6 and vntol = 1e-9, because the default tolerances leave errors of that size. How the
+figure moves with the tolerances is in "THD against simulator tolerance" (`make thd-convergence`).
+
+The records too long for CI run on the model by `make model-records`: a 4096-point spectrum and
+full trim sweeps at tt and ss_hot, whose last results are in "Model records".
+
+## Area and power
+
+| block | area (µm²) | source |
+|---|---|---|
+| ph_amp | 25,204 | drawn, bounding box of the layout |
+| ph_sampler | 11,771 | drawn, bounding box of the layout |
+| ph_trim | 1,055 of standard cells in an 80 × 80 µm block | OpenROAD flow, sky130_fd_sc_hd |
+| ph_bias, ph_cmp | not drawn | |
+
+The slice draws 167 µA (200.4 µW) at tt, 1.2 V, 27 C, the mean over ten periods in the power
+bench with extracted `ph_amp` and `ph_sampler`. The branch currents come from a schematic copy of
+the slice that runs beside it on its own supply, and add up to its total:
+
+| branch from vdd | current (µA) |
+|---|---|
+| second stage | 67.4 |
+| input pair tail | 24.8 |
+| PMOS loads | 19.3 |
+| bias lines, with the 10 µA reference | 18.1 |
+| CMFB pair | 14.6 |
+| CMFB replicas | 10.9 |
+| switches and comparator (the rest) | 5.7 |
+| trim DAC | 5.0 |
+| CMFB reference divider | 1.0 |
+| total of the copy | 166.7 |
+
+The folding sinks return the tail, CMFB-pair and DAC currents to ground and carry 61.8 µA. The
+trim logic is not in these figures. It clocks only during the 69 samples of the search.
+
+## Noise
+
+The sampled noise is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The noise bench runs `.noise` in each phase with the switches held,
+weights both spectra by 1 - cos(2π f T) with T = 260 ns (the time from the sampling instant to the
+read, because the reset stores the amplifier's slow noise and the hold subtracts it), and adds the
+kT/C terms of the sampling capacitors. At tt, input-referred:
+
+| term | µV rms |
+|---|---|
+| amplifier in hold | 508 |
+| reset noise frozen on the summing nodes | 542 |
+| kT/C of C1, C2 and the reset capacitors | 214 |
+| total, weighted | 772 |
+| total, unweighted | 782 |
+
+The 772 µV misses the stretch goal of 250 µV. Three recorded attempts and the reason that even
+500 µV is out of reach at 240 µW are in "Sampled noise: three attempts".
+
+## Plots
+
+Drawn by `make plots` from the last run, except the layout pictures (`make layout-plots`).
+
+![Spectra](plots/spectrum.png)
+
+![Settling](plots/settle.png)
+
+![Common mode](plots/cm.png)
+
+![Loop gain](plots/loopgain.png)
+
+![Trim](plots/trim.png)
+
+![ph_amp layout](plots/ph_amp_layout.png)
+
+![ph_sampler layout](plots/ph_sampler_layout.png)
+
+## Limitations
+
+- The held common mode moves with the mismatch of the CMFB replica by up to 72 mV at tt over 20
+  samples, against 30 mV. The best of three recorded attempts reached 34.9 mV ("Held common mode under mismatch:
+  three attempts").
+- The comparator's own decision noise has not been characterised. The model's trim sweeps use the
+  slice's estimated sampled noise alone.
+- The bias, the comparator and the top-level wiring are not drawn. Antenna rules were not checked
+  on the drawn blocks.
+- The OpenROAD flow's LVS step fails as installed on this machine and is not run. The routed block
+  is checked by the router's DRC, antenna and timing reports only.
