@@ -6,7 +6,7 @@ pausehold THD: coherent tone through the column buffer source
 
 * The harmonics at tt are near 1 uV, under the error of the default tolerances. These
 * settle the THD figure to within 1 dB, as "THD against simulator tolerance" shows.
-.options reltol=1e-6 vntol=1e-9
+.options reltol=1e-5 vntol=1e-8 method=gear
 
 * 0.6 Vpp differential at 7 fs/64 on a 0.6 V common mode
 Vstimp stimp 0 SIN(0.6 0.15 218.75k)

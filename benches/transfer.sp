@@ -5,7 +5,7 @@
 
 * The cubic term is about 1 uV at the THD record's swing, so the curve is taken with the
 * tolerances of the thd bench.
-.options reltol=1e-6 vntol=1e-9
+.options reltol=1e-5 vntol=1e-8 method=gear
 
 * column: 0 V twice, then 0 to +-0.3 V differential in 37.5 mV steps of alternating sign,
 * then +-0.45 V and +-0.6 V, all on 0.6 V

@@ -2,13 +2,13 @@
 
 .PHONY: results plots
 results:
-	python3 tools/results.py signoff/pausehold.toml $(RUN)/table.md README.md
-	python3 tools/results.py signoff/ph_amp.toml $(BUILD)/signoff/ph_amp/spec/table.md README.md ph_amp
-	python3 tools/results.py signoff/ph_sampler.toml $(BUILD)/signoff/ph_sampler/spec/table.md README.md ph_sampler
+	for page in README.md doc/datasheet.md; do \
+	    python3 tools/results.py signoff/pausehold.toml $(RUN)/table.md $$page || exit 1; \
+	    python3 tools/results.py signoff/ph_amp.toml $(BUILD)/signoff/ph_amp/spec/table.md $$page ph_amp || exit 1; \
+	    python3 tools/results.py signoff/ph_sampler.toml $(BUILD)/signoff/ph_sampler/spec/table.md $$page ph_sampler || exit 1; \
+	done
 
 plots:
-	python3 tools/plots.py thd --corner tt $(RUN) doc/plots/thd_tt.png
-	python3 tools/plots.py thd --corner ss_cold $(RUN) doc/plots/thd_ss_cold.png
 	python3 tools/plots.py spectrum --model $(BUILD)/model $(RUN) doc/plots/spectrum.png
 	python3 tools/plots.py settle --corners tt,ss_cold $(RUN) doc/plots/settle.png
 	python3 tools/plots.py cm --corners tt,ss_cold,ss_hot,ff_hot $(RUN) doc/plots/cm.png

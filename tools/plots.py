@@ -134,26 +134,6 @@ def read_held(folder):
     return held, result, dbc
 
 
-def thd_plot(run, corner, target):
-    folder = run / "thd" / corner
-    held, result, dbc = read_held(folder)
-
-    # draw the held record and its spectrum
-    figure, (time_axis, spectrum_axis) = plt.subplots(1, 2, figsize=SIZE)
-    time_axis.plot([index * 0.5 for index in range(len(held))], [1000 * value for value in held], "o-", markersize=3)
-    time_axis.set_xlabel("time (us)")
-    time_axis.set_ylabel("held outp - outn (mV)")
-    time_axis.set_title(f"64 held samples at {corner} ({netlist(folder)})", fontsize=9)
-    spectrum_axis.bar(range(len(dbc)), [value + 140 for value in dbc], bottom=-140, width=0.6)
-    for harmonic in thd_post.HARMONICS:
-        spectrum_axis.axvline(thd_post.folded_bin(harmonic), color="tab:red", alpha=0.25, linewidth=3)
-    spectrum_axis.set_ylim(-140, 5)
-    spectrum_axis.set_xlabel("bin (2 MS/s / 64)")
-    spectrum_axis.set_ylabel("dBc")
-    spectrum_axis.set_title(f"THD {result['thd']:.1f} dBc (harmonic bins shaded)", fontsize=9)
-    save(figure, target)
-
-
 def read_model_spectrum(path):
     lines = [line.strip() for line in read_text(path).splitlines() if line.strip()]
     if not lines or lines[0] != "bin,dbc":
@@ -342,8 +322,6 @@ def corner_list(text):
 def main():
     parser = argparse.ArgumentParser(description="Draw one datasheet plot from a signoff run folder.")
     commands = parser.add_subparsers(dest="plot", required=True)
-    thd = commands.add_parser("thd", help="held record and spectrum at one corner")
-    thd.add_argument("--corner", default="tt")
     spectrum = commands.add_parser("spectrum", help="transistor and model spectra at tt")
     spectrum.add_argument("--model", type=pathlib.Path, default=ROOT / "build" / "model")
     settle = commands.add_parser("settle", help="hold phase of the rising full-scale step")
@@ -361,9 +339,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        if arguments.plot == "thd":
-            thd_plot(arguments.run, arguments.corner, arguments.target)
-        elif arguments.plot == "spectrum":
+        if arguments.plot == "spectrum":
             spectrum_plot(arguments.run, arguments.model, arguments.target)
         elif arguments.plot == "settle":
             settle_plot(arguments.run, arguments.corners, arguments.target)

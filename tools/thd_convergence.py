@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import thd_post  # noqa: E402
 
-# reltol, vntol and integration method; the bench keeps reltol 1e-6, vntol 1e-9, trap
+# reltol, vntol and integration method; the bench keeps reltol 1e-5, vntol 1e-8, gear
 SETTINGS = [("1e-3", "1e-6", "trap"), ("1e-4", "1e-7", "trap"), ("1e-5", "1e-8", "trap"),
             ("1e-6", "1e-9", "trap"), ("1e-7", "1e-10", "trap"), ("1e-5", "1e-8", "gear"),
             ("1e-6", "1e-9", "gear")]
@@ -66,7 +66,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default="build/convergence")
     parser.add_argument("--doc", default="doc/thd_convergence.md")
-    parser.add_argument("--jobs", type=int, default=7)
+    parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
 
     work = ROOT / arguments.work
