@@ -2,9 +2,9 @@
 
 .PHONY: model-records thd-convergence
 
-# 4096-point spectra and full trim sweeps at tt and the worst THD corner
+# 4096-point spectra and full trim sweeps at tt and ss_cold, the worst THD corner
 model-records: all
-	python3 tools/model_records.py --corners tt ss_hot --work $(BUILD)/model --doc doc/model_records.md
+	python3 tools/model_records.py --corners tt ss_cold --work $(BUILD)/model --doc doc/model_records.md
 
 # THD bench at tt against reltol and vntol
 thd-convergence: all
