@@ -155,6 +155,7 @@ def run_transistors(work):
         "span": deck("span.sp"),
         "settle": deck("settle.sp"),
         "thd": deck("thd.sp"),
+        "thd_held": deck("thd_held.sp"),
     }
     for vicm in VICM_LEVELS:
         jobs[f"cm_{vicm:.2f}"] = deck("cm.sp", {".param vicm=0.6 ramp_check=1":
@@ -223,6 +224,21 @@ def run_model(work, parameters, samples, record_in, record_out):
         raise BenchError(f"the model run failed:\n{result.stdout}{result.stderr}")
 
 
+def compare(work, name, parameters):
+    """THD of one transistor record and of the model run on its sampled inputs."""
+    transistor = thd_post.analyse(thd_post.read_record(work / name / thd_post.RECORD)["vout_end"])
+    inputs = read_table(work / name / "thd_inputs.txt", ("vinp", "vinn"))
+    if len(inputs["vinp"]) != thd_post.POINTS:
+        raise BenchError(f"{name}: thd_inputs.txt holds {len(inputs['vinp'])} samples, "
+                         f"expected {thd_post.POINTS}")
+    record_in = work / f"{name}_record_in.txt"
+    record_in.write_text("".join(f"{p:.12e} {n:.12e}\n"
+                                 for p, n in zip(inputs["vinp"], inputs["vinn"])))
+    record_out = work / f"{name}_model_samples.txt"
+    run_model(work, parameters, thd_post.POINTS, record_in, record_out)
+    return transistor, thd_post.analyse(thd_post.read_record(record_out)["vout_end"])
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
@@ -243,26 +259,16 @@ def main():
         for name, value in parameters.items():
             print(f"model:   {name} = {value:.6g}")
 
-        # Compare with the transistors on the same 64-point record
-        transistor = thd_post.analyse(
-            thd_post.read_record(work / "thd" / thd_post.RECORD)["vout_end"])
-        inputs = read_table(work / "thd" / "thd_inputs.txt", ("vinp", "vinn"))
-        if len(inputs["vinp"]) != thd_post.POINTS:
-            raise BenchError(f"thd_inputs.txt holds {len(inputs['vinp'])} samples, "
-                             f"expected {thd_post.POINTS}")
-        record_in = work / "record_in.txt"
-        record_in.write_text("".join(f"{p:.12e} {n:.12e}\n"
-                                     for p, n in zip(inputs["vinp"], inputs["vinn"])))
-        run_model(work, parameters, thd_post.POINTS, record_in, work / thd_post.RECORD.replace(
-            "thd", "model"))
-        model = thd_post.analyse(
-            thd_post.read_record(work / thd_post.RECORD.replace("thd", "model"))["vout_end"])
+        # Compare with the transistors on the same 64-point records
+        transistor, model = compare(work, "thd", parameters)
+        held_transistor, held_model = compare(work, "thd_held", parameters)
     except (BenchError, FitError, thd_post.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     delta = abs(model["thd"] - transistor["thd"])
-    if not math.isfinite(delta):
+    held_delta = abs(held_model["thd"] - held_transistor["thd"])
+    if not (math.isfinite(delta) and math.isfinite(held_delta)):
         print("model: the THD difference is not finite", file=sys.stderr)
         return 1
     print(f"gain = {parameters['GAIN']:.6f}")
@@ -279,6 +285,9 @@ def main():
     print(f"hd3_transistor_dbc = {transistor['hd3']:.3f}")
     print(f"thd_model_dbc = {model['thd']:.3f}")
     print(f"hd3_model_dbc = {model['hd3']:.3f}")
+    print(f"thd_held_transistor_dbc = {held_transistor['thd']:.3f}")
+    print(f"thd_held_model_dbc = {held_model['thd']:.3f}")
+    print(f"thd_held_delta_db = {held_delta:.3f}")
     print(f"thd_delta_db = {delta:.3f}")
     return 0
 
