@@ -195,7 +195,8 @@ on this machine and is not run.
 | startup | t_us, held_err_mv | supply ramp with no operating point, through the search to a held sample |
 | cmp | t_dec_ns, os_cmp_mv | comparator alone: decision on 0.25 mV, and offset from a 0.05 mV staircase over the mismatch samples |
 | transfer | (none) | held output against 21 DC input levels, run by the model bench |
-| model | thd_delta_db | fits the real-number model to the transfer, span, settle and cm runs of the same corner, runs it on the thd bench's 64 sampled inputs and compares the THD |
+| thd_held | (none) | the thd bench's tone held through each period, as the column holds it in use, run by the model bench. `tools/held_tone.py` writes it from the thd deck |
+| model | thd_delta_db | fits the real-number model to the transfer, span, settle and cm runs of the same corner, runs it on the 64 sampled inputs of the thd and thd_held records and compares the THD |
 | logic | failures, x_outputs | `rtl/ph_trim.sv` against the model and a comparator model with offset and noise in Icarus (1433 cases), and the reset test |
 | flow | violations, setup_slack_ns, hold_slack_ns | `flow/run.py`: the stock OpenROAD flow on `ph_trim`, sky130_fd_sc_hd, slow and fast libraries at 1.28 and 1.56 V, 100 ns clock, 5 % derate |
 | amp | pm_dm_deg and gain figures | amplifier alone with the hold loads, the row of `ph_amp` |

@@ -160,8 +160,36 @@ fitted over the 0.3 V peak that the THD record spans), the trim codes 16, 0, 31 
 high (`benches/span.sp`), the rising full-scale step of `benches/settle.sp` (slew between 10 % and
 90 % of the step, time constant from the tail) and the held common mode at three input common
 modes (`benches/cm.sp`). It then runs the model on the 64 sampled inputs of the thd bench and
-compares the two THD figures. The fit functions are in `model/fit.py` and are tested in
-`tests/test_model_fit.py`.
+compares the two THD figures (row `model_thd`). It does the same for `benches/thd_held.sp`, the
+same tone held through each period as the column storage holds it in use. The fit functions are
+in `model/fit.py` and are tested in `tests/test_model_fit.py`.
+
+| parameter | tt | ss_cold |
+|---|---|---|
+| GAIN | 0.99966 | 1.00059 |
+| CUBIC_PER_V2 | -2.19e-4 /V² | -9.74e-4 /V² |
+| OFFSET_V | -0.84 mV | -0.79 mV |
+| TRIM_STEP_V | 1.026 mV | 0.953 mV |
+| HALF_STEP_V | 0.486 mV | 0.454 mV |
+| TAU_NS | 26.5 ns | 74.3 ns |
+| SLEW_V_PER_NS | 18.5 V/µs | 14.4 V/µs |
+| OCM_V | 614.4 mV (vdd/2 + 14.4 mV) | 566.2 mV (vdd/2 + 16.2 mV) |
+| CM_GAIN | -0.0029 | -0.0044 |
+
+| record | corner | transistors (dBc) | model (dBc) | apart (dB) |
+|---|---|---|---|---|
+| thd bench, tone moving through hold | tt | -108.05 | -106.12 | 1.93 |
+| held tone | tt | -105.43 | -106.14 | 0.72 |
+| thd bench, tone moving through hold | ss_cold | -83.62 | -92.63 | 9.02 |
+| held tone | ss_cold | -91.61 | -92.28 | 0.67 |
+
+The figures of both tables come from the model bench as `make model-records` runs it ("Model
+records"). The tt comparison with the thd bench is also the `model_thd` row of the performance
+table. At ss_cold the thd bench's
+moving tone adds third harmonic through the hold phase that the model leaves out, so there the
+model describes the slice in its own use, with the column held, and not the thd bench's record.
+The time constant is the one of the settling tail, which at ss_cold is a slow doublet of about
+1 mV after the main step has settled.
 
 The transfer curve has fifth-order content near full scale. A cubic fitted over the whole
 ±0.6 V gives about -3.7e-4 /V² at tt against -2.2e-4 /V² over ±0.3 V, which would put the model's
@@ -247,7 +275,12 @@ Drawn by `make plots` from the last run, except the layout pictures (`make layou
   samples, against 30 mV. The best of three recorded attempts reached 34.9 mV ("Held common mode under mismatch:
   three attempts").
 - The comparator's own decision noise has not been characterised. The model's trim sweeps use the
-  slice's estimated sampled noise alone.
+  slice's estimated sampled noise alone. With 0.8 mV rms of decision noise and 0.3 mV of comparator
+  offset, 5 of 311 offsets across the reach at tt end more than 2 mV from the null (worst 2.57 mV),
+  so a single search can miss the trimmed-offset limit that the noiseless transistor runs meet.
+  The figures are in "Model records".
+- The model fits the slice with its input held through each period. Its THD on a tone that moves
+  during the hold phase is optimistic at the slow corners (9 dB at ss_cold).
 - The bias, the comparator and the top-level wiring are not drawn. Antenna rules were not checked
   on the drawn blocks.
 - The OpenROAD flow's LVS step fails as installed on this machine and is not run. The routed block

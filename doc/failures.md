@@ -73,3 +73,4 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | The model's THD sat 5 dB above the transistors' | the transfer curve has fifth-order content near full scale, and a cubic fitted over ±0.6 V overstates the third-order term at 0.3 V | Cubic fitted over the THD record's swing, with finer levels there. The full-scale cubic is printed apart |
 | Fitted slew of 62 V/µs | the steepest slope of the settle record is the switching kick as `p2` rises | Slew taken between 10 % and 90 % of the step, 18.5 V/µs at tt |
 | Every search of the trim sweep ended with an unknown code | a reset set low in the declaration is no event in Icarus, so the asynchronous reset never acted | Reset driven low from the initial block at time zero |
+| The model's THD at ss_cold was 9 dB under the thd bench's (-92.6 against -83.6 dBc) | the thd bench moves its tone through the hold phase, which adds third harmonic at the slow corners, while the model is fitted to inputs held through each period | Not a model fault: the model bench also compares a held-tone record (`benches/thd_held.sp`), within 0.7 dB at tt and ss_cold. The gap is stated in the datasheet |
