@@ -92,10 +92,12 @@ because ngspice has no periodic noise analysis and its devices are silent in a t
 Both spectra are weighted by 1 - cos(2 pi f T) with T = 260 ns, the time from the sampling
 instant to the read, because the reset stores the amplifier's slow noise and the hold
 subtracts it. The figure misses its stretch goal of 250 uV. Three recorded attempts and the
-reason that even 500 uV is out of reach at 240 uW are in `doc/attempts/noise.md`.
+reason that even 500 uV is out of reach at 240 uW are in
+[Sampled noise: three attempts](doc/attempts/noise.md).
 
-At tt the held record's harmonics are about 1 uV, so the thd bench runs with reltol = 1e-6 and
-vntol = 1e-9. `doc/thd_convergence.md` shows the figure against the tolerances.
+At tt the held record's harmonics are about 1 uV, so the thd bench runs with Gear integration
+at reltol = 1e-5 and vntol = 1e-8. [THD against simulator tolerance](doc/thd_convergence.md)
+shows the figure against the tolerances.
 
 ## Getting started
 
@@ -122,7 +124,7 @@ bench at one corner with `signoff sim signoff/pausehold.toml BENCH --corner tt`.
 | `make results` | copies the last run's tables into this README |
 | `make plots`, `make layout-plots` | draws the datasheet's plots and the layout pictures into `doc/plots/` |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI, and writes `doc/crossings.md` |
-| `make model-records` | fits the model at tt and ss_hot, then runs 4096-point spectra and full trim sweeps on it, outside CI, and writes `doc/model_records.md` |
+| `make model-records` | fits the model at tt and ss_cold, then runs 4096-point spectra and full trim sweeps on it, outside CI, and writes `doc/model_records.md` |
 | `make thd-convergence` | reruns the thd bench at tt over reltol, vntol and the integration method, outside CI, and writes `doc/thd_convergence.md` |
 | `make flow` | runs the trim logic through the OpenROAD flow into `build/flow/` |
 

@@ -2,16 +2,16 @@
 
 pausehold is one column slice of a fully-differential sample-and-hold for the column readout of
 an image sensor, on SKY130 (`sky130A`) at 1.2 V. It takes the reset and signal levels of a pixel
-column as one differential pair, samples them at 2 MS/s, holds the difference for the second half
-of each period and drives the 1 pF input of a column ADC. A power-up search trims the offset of
-the amplifier and the comparator together to within 2 mV.
+column as one differential pair, samples them at 2 MS/s, holds the difference for the second
+half of each period and drives the 1 pF input of a column ADC. A power-up search trims the
+offset of the amplifier and the comparator together to within 2 mV.
 
 The slice contains five blocks. `ph_sampler` is a cross-coupled passive sampling branch of
 resistive dividers, lvt switches that only conduct next to ground, and MIM capacitors. `ph_amp`
-is a two-stage reset opamp whose common mode is held by a half switched-capacitor CMFB that senses
-the input pair's tail, with a 5-bit current trim DAC on its folding nodes. `ph_bias` makes the bias
-lines from a 10 µA reference. `ph_cmp` is a StrongARM comparator on the held output. `ph_trim` is
-the synthesisable search logic.
+is a two-stage reset opamp whose common mode is held by a half switched-capacitor CMFB that
+senses the input pair's tail, with a 5-bit current trim DAC on its folding nodes. `ph_bias`
+makes the bias lines from a 10 µA reference. `ph_cmp` is a StrongARM comparator on the held
+output. `ph_trim` is the synthesisable search logic.
 
 ```
  pixel column       ph_sampler                             ph_amp                     load
@@ -57,12 +57,12 @@ the start of `p1`, because a change during hold reaches the output about four ti
 ## Operation
 
 In `p1` no current flows in the dividers, so the X nodes equal the inputs and C1 samples them
-against the summing nodes, which the reset holds at vdd/4. In `p2` the divider feet are pulled to
-ground, and C1 moves its charge onto Cf. C2, whose plate was grounded in `p1`, connects the
-opposite X node to each summing node, so the direct feedthrough of the continuous input is common
-mode only and the held difference is (C1/Cf)·(vinp - vinn) with C1 = Cf. The output common mode
-follows a change of the input common mode during hold one for one, because C1 keeps the value
-sampled in `p1` while the other branches see the live input.
+against the summing nodes, which the reset holds at vdd/4. In `p2` the divider feet are pulled
+to ground, and C1 moves its charge onto Cf. C2, whose plate was grounded in `p1`, connects the
+opposite X node to each summing node, so the direct feedthrough of the continuous input is
+common mode only and the held difference is (C1/Cf)·(vinp - vinn) with C1 = Cf. The output
+common mode follows a change of the input common mode during hold one for one, because C1 keeps
+the value sampled in `p1` while the other branches see the live input.
 
 The CMFB replica senses the tail of the input pair, which sits at a shifted copy of the
 virtual-ground common mode, and its capacitor is refreshed in every reset. A start-up aid is
@@ -74,23 +74,30 @@ the supply ramp the slice starts with no aid (row `startup`).
 After `rst_n` rises, `ph_trim` holds `cal` and `th` high at code 16 and waits 64 samples so that
 the amplifier and CMFB settle. It then decides one bit a sample, MSB first, keeping a trial bit
 while the held output is still positive, because a higher code lowers the output. The half-unit
-cell on `th` shifts the search by half an LSB so that it rounds to the nearest code. When the last
-bit is decided, `cal` and `th` fall together and `done` rises. The LSB is about 1 mV. You must
-keep the inputs of the column quiet during the 69 samples of the search, because `cal` grounds
-them only inside the slice.
+cell on `th` shifts the search by half an LSB so that it rounds to the nearest code. When the
+last bit is decided, `cal` and `th` fall together and `done` rises. The LSB is about 1 mV, and
+the search takes 69 samples (34.5 µs) from the release of `rst_n`.
 
 ## Performance
 
-Every row below is a limit of the specification, judged by `signoff run` over tt, ss_cold,
-ss_hot and ff_hot (1.1 to 1.3 V, 0 to 70 C) unless the row names fewer. The table comes from
-the same run as the results table of the README, copied by `make results`. The netlists column
-says where each figure comes from: rows of the slice are simulated with the extracted layout of
-`ph_amp` and `ph_sampler` (C-only extraction by Magic) and the schematic of the bias, the
-comparator and the top-level wiring, with junction areas and estimated wire loads. The model row
-compares the real-number model with those same transistors. The logic and flow rows come from the
-RTL. The bench column names the testbench (the deck `benches/BENCH.sp`, or the command bench of
-that name in `signoff/pausehold.toml`), and the where column the corner of the worst figure.
-Rows marked missed stand in `signoff/pending` with their reason.
+Each row below is a limit of the specification or a row that the project adds to it, judged by
+`signoff run` at four corners unless the row names fewer:
+
+| corner | process | vdd | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_cold | ss | 1.1 V | 0 C | high |
+| ss_hot | ss | 1.1 V | 70 C | high |
+| ff_hot | ff | 1.3 V | 70 C | low |
+
+The table comes from the same run as the results table of the README, copied by `make results`.
+The netlists column says where each figure comes from: rows of the slice are simulated with the
+extracted layout of `ph_amp` and `ph_sampler` (C-only extraction by Magic) and the schematic of
+the bias, the comparator and the top-level wiring, with junction areas and estimated wire loads.
+The model row compares the real-number model with those same transistors. The logic and flow
+rows come from the RTL. The bench column names the testbench (the deck `benches/BENCH.sp`, or
+the command bench of that name in `signoff/pausehold.toml`), and the where column the corner of
+the worst figure. Rows marked missed stand in `signoff/pending` with their reason.
 
 <!-- results: generated by tools/results.py from the last signoff run, do not edit -->
 | row | bench | limit | worst | unit | where | margin | status | netlists |
@@ -149,20 +156,20 @@ at a time t into the hold phase follows
     offset(code, th) = OFFSET_V - TRIM_STEP_V·(code - 16) + HALF_STEP_V·th
 
 where v is the input difference sampled at the fall of `p1`. The output starts from the reset
-value offset(code, th) and moves towards the target at SLEW_V_PER_NS until the rest of the step is
-SLEW_V_PER_NS·TAU_NS, then settles with the single time constant TAU_NS. The output common mode is
-OCM_V + CM_GAIN·(vicm - 0.6 V). `model/ph_cmp_model.sv` decides the sign of the held difference
-plus its offset and a Gaussian draw of decision noise at each strobe.
+value offset(code, th) and moves towards the target at SLEW_V_PER_NS until the rest of the step
+is SLEW_V_PER_NS·TAU_NS, then settles with the single time constant TAU_NS. The output common
+mode is OCM_V + CM_GAIN·(vicm - 0.6 V). `model/ph_cmp_model.sv` decides the sign of the held
+difference plus its offset and a Gaussian draw of decision noise at each strobe.
 
 The model bench (`benches/model.py`) fits every parameter at the corner it runs, from transistor
-runs in the same sign-off run: the held transfer curve (`benches/transfer.sp`, 21 DC levels, cubic
-fitted over the 0.3 V peak that the THD record spans), the trim codes 16, 0, 31 and 16 with `th`
-high (`benches/span.sp`), the rising full-scale step of `benches/settle.sp` (slew between 10 % and
-90 % of the step, time constant from the tail) and the held common mode at three input common
-modes (`benches/cm.sp`). It then runs the model on the 64 sampled inputs of the thd bench and
-compares the two THD figures (row `model_thd`). It does the same for `benches/thd_held.sp`, the
-same tone held through each period as the column storage holds it in use. The fit functions are
-in `model/fit.py` and are tested in `tests/test_model_fit.py`.
+runs in the same sign-off run: the held transfer curve (`benches/transfer.sp`, 21 DC levels,
+cubic fitted over the 0.3 V peak that the THD record spans), the trim codes 16, 0, 31 and 16
+with `th` high (`benches/span.sp`), the rising full-scale step of `benches/settle.sp` (slew
+between 10 % and 90 % of the step, time constant from the tail) and the held common mode at
+three input common modes (`benches/cm.sp`). It then runs the model on the 64 sampled inputs of
+the thd bench and compares the two THD figures (row `model_thd`). It does the same for
+`benches/thd_held.sp`, the same tone held through each period as the column storage holds it in
+use. The fit functions are in `model/fit.py` and are tested in `tests/test_model_fit.py`.
 
 | parameter | tt | ss_cold |
 |---|---|---|
@@ -185,23 +192,24 @@ in `model/fit.py` and are tested in `tests/test_model_fit.py`.
 
 The figures of both tables come from the model bench as `make model-records` runs it ("Model
 records"). The tt comparison with the thd bench is also the `model_thd` row of the performance
-table. At ss_cold the thd bench's
-moving tone adds third harmonic through the hold phase that the model leaves out, so there the
-model describes the slice in its own use, with the column held, and not the thd bench's record.
-The time constant is the one of the settling tail, which at ss_cold is a slow doublet of about
-1 mV after the main step has settled.
+table. At ss_cold the thd bench's moving tone adds third harmonic through the hold phase that
+the model leaves out, so there the model describes the slice in its own use, with the column
+held, and not the thd bench's record. The time constant is the one of the settling tail, which
+at ss_cold is a slow doublet of about 1 mV after the main step has settled.
 
-The transfer curve has fifth-order content near full scale. A cubic fitted over the whole
-±0.6 V gives about -3.7e-4 /V² at tt against -2.2e-4 /V² over ±0.3 V, which would put the model's
-THD 5 dB above the transistors'. The model is therefore fitted, and valid for distortion, at the
-THD record's swing.
+The transfer curve has fifth-order content near full scale. A cubic fitted over the whole ±0.6 V
+gives about -3.7e-4 /V² at tt against -2.2e-4 /V² over ±0.3 V, which would put the model's THD 5
+dB above the transistors'. The model is therefore fitted, and valid for distortion, at the THD
+record's swing.
 
-At tt the harmonics of the held record are about 1 µV. The thd bench and the transfer curve use
-reltol = 1e-6 and vntol = 1e-9, because the default tolerances leave errors of that size. How the
-figure moves with the tolerances is in "THD against simulator tolerance" (`make thd-convergence`).
+At tt the harmonics of the held record are about 1 µV. The thd bench, its held-tone copy and the
+transfer curve use Gear integration at reltol = 1e-5 and vntol = 1e-8, because the default
+tolerances leave errors of that size. How the figure moves with the tolerances is in "THD
+against simulator tolerance" (`make thd-convergence`).
 
 The records too long for CI run on the model by `make model-records`: a 4096-point spectrum and
-full trim sweeps at tt and ss_hot, whose last results are in "Model records".
+full trim sweeps at tt and at ss_cold, the worst corner of the thd row, whose last results are
+in "Model records".
 
 ## Area and power
 
@@ -213,8 +221,8 @@ full trim sweeps at tt and ss_hot, whose last results are in "Model records".
 | ph_bias, ph_cmp | not drawn | |
 
 The slice draws 167 µA (200.4 µW) at tt, 1.2 V, 27 C, the mean over ten periods in the power
-bench with extracted `ph_amp` and `ph_sampler`. The branch currents come from a schematic copy of
-the slice that runs beside it on its own supply, and add up to its total:
+bench with extracted `ph_amp` and `ph_sampler`. The branch currents come from a schematic copy
+of the slice that runs beside it on its own supply, and add up to its total:
 
 | branch from vdd | current (µA) |
 |---|---|
@@ -230,15 +238,16 @@ the slice that runs beside it on its own supply, and add up to its total:
 | total of the copy | 166.7 |
 
 The folding sinks return the tail, CMFB-pair and DAC currents to ground and carry 61.8 µA. The
-trim logic is not in these figures. It clocks only during the 69 samples of the search.
+trim logic is not in these figures. After the search its registers hold, and only its clock
+toggles.
 
 ## Noise
 
 The sampled noise is an estimate, because ngspice has no periodic noise analysis and its devices
 are silent in a transient. The noise bench runs `.noise` in each phase with the switches held,
-weights both spectra by 1 - cos(2π f T) with T = 260 ns (the time from the sampling instant to the
-read, because the reset stores the amplifier's slow noise and the hold subtracts it), and adds the
-kT/C terms of the sampling capacitors. At tt, input-referred:
+weights both spectra by 1 - cos(2π f T) with T = 260 ns (the time from the sampling instant to
+the read, because the reset stores the amplifier's slow noise and the hold subtracts it), and
+adds the kT/C terms of the sampling capacitors. At tt, input-referred:
 
 | term | µV rms |
 |---|---|
