@@ -207,8 +207,8 @@ def write_parameters(path, parameters):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(work, parameters, samples, record_in, record_out):
-    """Run the model over a record of sampled inputs in Icarus."""
+def build_model(work, parameters):
+    """Compile the record bench with the fitted parameters in Icarus."""
     write_parameters(work / "model_params.svh", parameters)
     binary = work / "tb_record.vvp"
     compile_line = ["iverilog", "-g2012", "-Wall", "-I", str(work), "-o", str(binary),
@@ -217,6 +217,11 @@ def run_model(work, parameters, samples, record_in, record_out):
     result = subprocess.run(compile_line, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return binary
+
+
+def run_model(binary, samples, record_in, record_out):
+    """Run the model over a record of sampled inputs."""
     result = subprocess.run(["vvp", "-n", str(binary), f"+samples={samples}", f"+in={record_in}",
                              f"+out={record_out}"], capture_output=True, text=True, timeout=600)
     print(result.stdout, end="")
@@ -224,7 +229,7 @@ def run_model(work, parameters, samples, record_in, record_out):
         raise BenchError(f"the model run failed:\n{result.stdout}{result.stderr}")
 
 
-def compare(work, name, parameters):
+def compare(work, name, binary):
     """THD of one transistor record and of the model run on its sampled inputs."""
     transistor = thd_post.analyse(thd_post.read_record(work / name / thd_post.RECORD)["vout_end"])
     inputs = read_table(work / name / "thd_inputs.txt", ("vinp", "vinn"))
@@ -235,7 +240,7 @@ def compare(work, name, parameters):
     record_in.write_text("".join(f"{p:.12e} {n:.12e}\n"
                                  for p, n in zip(inputs["vinp"], inputs["vinn"])))
     record_out = work / f"{name}_model_samples.txt"
-    run_model(work, parameters, thd_post.POINTS, record_in, record_out)
+    run_model(binary, thd_post.POINTS, record_in, record_out)
     return transistor, thd_post.analyse(thd_post.read_record(record_out)["vout_end"])
 
 
@@ -260,8 +265,9 @@ def main():
             print(f"model:   {name} = {value:.6g}")
 
         # Compare with the transistors on the same 64-point records
-        transistor, model = compare(work, "thd", parameters)
-        held_transistor, held_model = compare(work, "thd_held", parameters)
+        binary = build_model(work, parameters)
+        transistor, model = compare(work, "thd", binary)
+        held_transistor, held_model = compare(work, "thd_held", binary)
     except (BenchError, FitError, thd_post.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

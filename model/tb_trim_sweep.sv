@@ -19,8 +19,6 @@ module trim_sweep_case #(
     output real        residue
 );
 
-    `include "model_params.svh"
-
     logic cal;
     logic th;
     logic cmp_q;
@@ -67,8 +65,8 @@ module trim_sweep_case #(
         .q     (cmp_q)
     );
 
-    // Residue seen by the comparator at the final code with th low
-    assign residue = SLICE_OFFSET_V - TRIM_STEP_V * (real'(code) - 16.0) + CMP_OFFSET_V;
+    // Residue seen by the comparator, read after a hold at the final code with th low
+    assign residue = voutp - voutn + CMP_OFFSET_V;
 
 endmodule
 

@@ -72,11 +72,12 @@ def read_parameters(path):
     return values
 
 
-def compile_bench(folder, parameters, top, output):
+def compile_bench(folder, parameters, top, output, overrides=()):
     (folder / "model_params.svh").write_text(parameters.read_text())
     bench = "tb_trim_sweep.sv" if top.startswith("tb_trim") else "tb_record.sv"
     sources = [ROOT / "model" / bench] + SOURCES + [ROOT / "rtl" / "ph_trim.sv"]
     run(["iverilog", "-g2012", "-Wall", "-s", top, "-I", str(folder), "-o", str(output)]
+        + [f"-P{top}.{name}={value}" for name, value in overrides]
         + [str(source) for source in sources])
 
 
@@ -143,7 +144,7 @@ def main():
                 sweep_folder.mkdir(exist_ok=True)
                 sweeps.append(run_sweep(sweep_folder, parameters, cmp_offset, noise,
                                         values["TRIM_STEP_V"]))
-        except (RecordRunError, thd_post.RecordError, subprocess.CalledProcessError) as error:
+        except (RecordRunError, thd_post.RecordError) as error:
             print(f"model_records: {corner}: {error}", file=sys.stderr)
             failed.append(corner)
             sections.append(f"### {corner}\n\nThe run failed: {str(error).splitlines()[0]}\n")
@@ -159,11 +160,8 @@ def main():
 
 def run_sweep(folder, parameters, cmp_offset, noise, step):
     binary = folder / "tb_trim_sweep.vvp"
-    (folder / "model_params.svh").write_text(parameters.read_text())
-    sources = [ROOT / "model" / "tb_trim_sweep.sv"] + SOURCES + [ROOT / "rtl" / "ph_trim.sv"]
-    run(["iverilog", "-g2012", "-Wall", "-s", "tb_trim_sweep", "-I", str(folder),
-         f"-Ptb_trim_sweep.CMP_OFFSET_V={cmp_offset}", f"-Ptb_trim_sweep.NOISE_V={noise}",
-         "-o", str(binary)] + [str(source) for source in sources])
+    compile_bench(folder, parameters, "tb_trim_sweep", binary,
+                  (("CMP_OFFSET_V", cmp_offset), ("NOISE_V", noise)))
     output = folder / "sweep.txt"
     print(f"model_records: sweep with comparator offset {1e3 * cmp_offset:+.1f} mV, "
           f"decision noise {1e3 * noise:.1f} mV", flush=True)

@@ -16,6 +16,7 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import model_records  # noqa: E402
 import thd_post  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "pausehold.limits.toml"
@@ -23,8 +24,8 @@ SIZE = (8.75, 3.75)
 DPI = 80
 FLOOR_DBC = -160
 
-MODEL_POINTS = 4096
-MODEL_TONE_BIN = 447
+MODEL_POINTS = model_records.POINTS
+MODEL_TONE_BIN = model_records.TONE_BIN
 
 FULL_SCALE_V = 0.6
 SETTLE_WINDOW_US = (5.0, 5.74)
