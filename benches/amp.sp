@@ -1,6 +1,7 @@
 * amp: opamp loop gain in hold and reset
 .include ../circuits/ph_bias.sp
 .include ../circuits/ph_amp.sp
+.include $ROOT/build/bench/pausehold_sch.sp
 
 * supplies and reference, one set for each configuration
 Vddh vddh 0 {vdd}
@@ -84,6 +85,14 @@ xclrn outnr 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Ecmr cmr xampr.vtail xampr.vcref xampr.vtref 1
 Rcmr cmr xampr.vcmfb 100meg
 
+* schematic copy in reset, each output on its summing node, for device gm by name
+Vdds vdds 0 {vdd}
+Irefs vdds irefs 10u
+xbiass vdds 0 irefs vbps vbpcs vbns vbncs vbdacs ph_bias_sch
+xamps vdds 0 outns outps outps outns vbps vbpcs vbns vbncs vbdacs 0 0 0 0 vdds 0 vdds 0 ph_amp_sch
+Ecms cms xamps.vtail xamps.vcref xamps.vtref 1
+Rcms cms xamps.vcmfb 100meg
+
 * starting point for the operating point
 .nodeset v(outph)={vdd/2} v(outnh)={vdd/2} v(aph)={vdd/4} v(amh)={vdd/4} v(gph)={vdd/4} v(gnh)={vdd/4}
 .nodeset v(outpr)={vdd/4} v(outnr)={vdd/4} v(apr)={vdd/4} v(amr)={vdd/4} v(gpr)={vdd/4} v(gnr)={vdd/4}
@@ -95,6 +104,9 @@ Rcmr cmr xampr.vcmfb 100meg
 .nodeset v(xamph.xota_xp)=0.55 v(xamph.xota_xn)=0.55 v(xampr.xota_xp)=0.55 v(xampr.xota_xn)=0.55
 .nodeset v(xamph.xcmfb.rf)=0.2 v(xampr.xcmfb.rf)=0.2 v(xamph.xcmfb.xr)=0.57 v(xampr.xcmfb.xr)=0.57
 .nodeset v(xamph.xcmfb_rf)=0.2 v(xampr.xcmfb_rf)=0.2 v(xamph.xcmfb_xr)=0.57 v(xampr.xcmfb_xr)=0.57
+.nodeset v(outps)={vdd/4} v(outns)={vdd/4} v(xamps.vtail)={vdd/4+0.4} v(xamps.vcmfb)={vdd/4+0.45}
+.nodeset v(xamps.fp)=0.2 v(xamps.fn)=0.2 v(xamps.vcref)={vdd/4+0.45} v(xamps.xota.xp)=0.55 v(xamps.xota.xn)=0.55
+.nodeset v(xamps.xcmfb.rf)=0.2 v(xamps.xcmfb.xr)=0.57
 .option itl1=500 gminsteps=20
 
 .control
@@ -125,6 +137,16 @@ if err_a > 0.03
   quit 1
 end
 echo i_vdd_ua = $&i_vdd_ua
+
+* signal current that the CMFB pair takes from the cascode, from the copy
+let gm_cmfb = @m.xamps.xota.xmf1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_casc = @m.xamps.xota.xmc1.msky130_fd_pr__nfet_01v8[gm]
+let gm_cmfb_us = gm_cmfb*1e6
+let gm_casc_us = gm_casc*1e6
+let cmfb_gm_ratio = gm_cmfb/gm_casc
+echo gm_cmfb_us = $&gm_cmfb_us
+echo gm_casc_us = $&gm_casc_us
+echo cmfb_gm_ratio = $&cmfb_gm_ratio
 
 * differential injection, voltage then current
 alter vinjhn acmag=1

@@ -35,11 +35,13 @@ meas tran check_flag find v(check) at=11.99u
 let err_a = abs(cm_end_a - target)*1000
 let err_b = abs(cm_end_b - target)*1000
 let ocm_err_mv = max(err_a, err_b)
+let ocm_signed_mv = 1000*((cm_end_a + cm_end_b)/2 - target)
 let err_200_mv = 1000*max(abs(cm_200_a - target), abs(cm_200_b - target))
 let start_mv = 1000*(cm_early_b - cm_end_b)
 echo "ocm_200ns_err_mv = $&err_200_mv"
 echo "ocm_start_offset_mv = $&start_mv"
 echo "ocm_err_mv = $&ocm_err_mv"
+echo "ocm_signed_mv = $&ocm_signed_mv"
 set aid_a = "$&cm_end_a"
 set aid_b = "$&cm_end_b"
 

@@ -28,8 +28,8 @@ save @m.xsch.xamp.xota.xms1.msky130_fd_pr__nfet_01v8[id] @m.xsch.xamp.xota.xms2.
 save @m.xsch.xamp.xota.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xsch.xamp.xota.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xsch.xamp.xota.xml1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsch.xamp.xota.xml2.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xsch.xamp.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsch.xamp.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xsch.xamp.xcmfb.xmrt.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsch.xamp.xcmfb.xmrl.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xsch.xamp.xcmfb.xmrb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsch.xamp.xcmfb.xmrb3.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xsch.xamp.xcmfb.xmrt4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsch.xamp.xcmfb.xmrl4.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xsch.xamp.xcmfb.xmrd1.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xsch.xamp.xcmfb.xmxl.msky130_fd_pr__pfet_01v8_lvt[id] @r.xsch.xamp.xcmfb.xrv1.x0.rbody[i]
 save @m.xsch.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsch.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xsch.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsch.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -51,7 +51,7 @@ let sinks = abs(@m.xsch.xamp.xota.xms1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xs
 let cmfb_pair = abs(@m.xsch.xamp.xota.xmf1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xota.xmf2.msky130_fd_pr__nfet_01v8_lvt[id])
 let loads = abs(@m.xsch.xamp.xota.xml1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xota.xml2.msky130_fd_pr__pfet_01v8_lvt[id])
 let stage2 = abs(@m.xsch.xamp.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[id])
-let replicas = abs(@m.xsch.xamp.xcmfb.xmrt.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xcmfb.xmrl.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xcmfb.xmrb1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xcmfb.xmrb3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xcmfb.xmxl.msky130_fd_pr__pfet_01v8_lvt[id])
+let replicas = abs(@m.xsch.xamp.xcmfb.xmrt4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xcmfb.xmrl4.msky130_fd_pr__pfet_01v8_lvt[id]) + 4*abs(@m.xsch.xamp.xcmfb.xmrd1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xamp.xcmfb.xmxl.msky130_fd_pr__pfet_01v8_lvt[id])
 let divider = abs(@r.xsch.xamp.xcmfb.xrv1.x0.rbody[i])
 let bias = abs(@m.xsch.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xsch.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]) + 10u
 let dac = abs(@m.xsch.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id])

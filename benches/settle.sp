@@ -41,7 +41,7 @@ echo "err_pct = $&err_pct"
 
 * output slope at the start of the hold phase
 let slope = abs(deriv(vd))/1e6
-meas tran slope_v_us max slope from=5.24u to=5.44u
+meas tran slope_v_us max slope from=5.25u to=5.44u
 
 * write the rising step for the model fit
 set wr_singlescale

@@ -39,11 +39,13 @@ meas tran bit1 find v(t1) at=6.49u
 meas tran bit0 find v(t0) at=6.49u
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let os_raw_mv = 1000*abs(os_raw)
+let os_raw_signed_mv = 1000*os_raw
 let os_low_mv = 1000*os_low
 let os_high_mv = 1000*os_high
 let os_trim_mv = max(abs(os_low_mv), abs(os_high_mv))
 echo "trim_code = $&code"
 echo "os_raw_mv = $&os_raw_mv"
+echo "os_raw_signed_mv = $&os_raw_signed_mv"
 echo "os_045_mv = $&os_low_mv"
 echo "os_075_mv = $&os_high_mv"
 echo "os_trim_mv = $&os_trim_mv"

@@ -11,13 +11,15 @@ XMN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=1.595 as=3.19 pd
 XRF iref vbn vss sky130_fd_pr__res_high_po_0p35 l=20
 XCF vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* vbp: 5 uA into a self-biased PMOS cascode stack
-XMN1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=4 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XMP1 pm1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.1 l=1 nf=1 ad=2.059 as=2.059 pd=14.78 ps=14.78
+* vbp: 5.5 uA into a self-biased PMOS cascode stack
+* The diode is two fingers of the tail, so that the tail, loads and replica copy it at their
+* own length.
+XMN1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6.1 l=4 nf=1 ad=1.769 as=1.769 pd=12.78 ps=12.78
+XMP1 pm1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.3 l=2 nf=2 ad=1.9285 as=3.857 pd=13.88 ps=27.76
 XMPC1 vbp vbpc pm1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* vbpc: 1 uA through a narrow PMOS diode, low enough to leave the loads 0.2 V at ss_cold
-XMN2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=4 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* vbpc: 1.6 uA through a narrow PMOS diode, low enough to leave the loads 0.25 V at ss_cold
+XMN2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMPB vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vbnc: 2 uA into a long NMOS diode

@@ -1,6 +1,6 @@
 * ph_cmfb: half switched-capacitor CMFB on the tail
 
-.subckt ph_cmfb vdd vss vtail vcmfb vbp vbn p1 p2 vtref vcref
+.subckt ph_cmfb vdd vss vtail vcmfb vbp vbpc vbn vbnc vbdac p1 p2 vtref vcref
 
 * With nf fingers of width wf, each diffusion strip is 0.29 um long (area 0.29*wf, perimeter
 * 2*(wf + 0.29)). Drain takes floor(nf/2) strips and source the rest, or (nf + 1)/2 each for odd nf.
@@ -31,31 +31,52 @@ XRV2 rv2 rv3 vss sky130_fd_pr__res_high_po_0p35 l=300
 XRV3 rv3 vr vss sky130_fd_pr__res_high_po_0p35 l=300
 XRV4 vr vss vss sky130_fd_pr__res_high_po_0p35 l=300
 
-* Folding-branch replica, a quarter of one side built from single fingers of the ota's devices.
-* Its CMFB device takes whatever current is left at the replica folding node, exactly as the
-* real pair does, because a local loop forces the replica cascode to carry the load current.
+* Folding-branch replica, a quarter of one side
+* Each device is four of its ota counterpart's fingers in series by four in parallel, so it
+* carries a quarter of one side's current with sixteen times the area. Change a finger here
+* only together with the ota. The replica's CMFB device takes whatever current is left at rf,
+* as the real pair does, because a local loop forces the replica cascode to carry the load
+* current.
 * tail and input device, gate at Vr
-XMRT vtref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.325 l=1 nf=1 ad=0.96425 as=0.96425 pd=7.23 ps=7.23
-XMRI rf vr vtref vtref sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* folding sink, one finger less the trim DAC's mean share
-XMRS rf vbn vss vss sky130_fd_pr__nfet_01v8 w=8.28 l=4 nf=1 ad=2.4012 as=2.4012 pd=17.14 ps=17.14
+XMRT1 vtref vbp rt1 vdd sky130_fd_pr__pfet_01v8_lvt w=26.6 l=2 nf=4 ad=3.857 as=5.7855 pd=27.76 ps=41.64
+XMRT2 rt1 vbp rt2 vdd sky130_fd_pr__pfet_01v8_lvt w=26.6 l=2 nf=4 ad=3.857 as=5.7855 pd=27.76 ps=41.64
+XMRT3 rt2 vbp rt3 vdd sky130_fd_pr__pfet_01v8_lvt w=26.6 l=2 nf=4 ad=3.857 as=5.7855 pd=27.76 ps=41.64
+XMRT4 rt3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.6 l=2 nf=4 ad=3.857 as=5.7855 pd=27.76 ps=41.64
+XMRI1 rf vr ri1 vtref sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMRI2 ri1 vr ri2 vtref sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMRI3 ri2 vr ri3 vtref sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMRI4 ri3 vr vtref vtref sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* folding sink, and four trim DAC units, the DAC's mean share of a quarter side
+XMRS1 rf vbn rs1 vss sky130_fd_pr__nfet_01v8 w=35.4 l=4 nf=4 ad=5.133 as=7.6995 pd=36.56 ps=54.84
+XMRS2 rs1 vbn rs2 vss sky130_fd_pr__nfet_01v8 w=35.4 l=4 nf=4 ad=5.133 as=7.6995 pd=36.56 ps=54.84
+XMRS3 rs2 vbn rs3 vss sky130_fd_pr__nfet_01v8 w=35.4 l=4 nf=4 ad=5.133 as=7.6995 pd=36.56 ps=54.84
+XMRS4 rs3 vbn vss vss sky130_fd_pr__nfet_01v8 w=35.4 l=4 nf=4 ad=5.133 as=7.6995 pd=36.56 ps=54.84
+XMRD1 rf vbdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD2 rf vbdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD3 rf vbdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD4 rf vbdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CMFB device
-XMRF vdd vcref rf vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* cascode and cascoded load
-XMRC xr vbncr rf vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMRLC xr vbpcr lr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRL lr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
-
-* local cascode gates, as vbnc and vbpc in the bias
-XMRB1 pr2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.84 l=1 nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
-XMRB4 vbncr vbpcr pr2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRB vbncr vbncr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRB2 vbpcr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=4 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMRB3 vbpcr vbpcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRF1 vdd vcref rfc1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2.5 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+XMRF2 rfc1 vcref rfc2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2.5 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+XMRF3 rfc2 vcref rfc3 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2.5 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+XMRF4 rfc3 vcref rf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2.5 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+* cascode and cascoded load, on the ota's own cascode bias lines
+XMRC1 xr vbnc rc1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMRC2 rc1 vbnc rc2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMRC3 rc2 vbnc rc3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMRC4 rc3 vbnc rf vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMRLC1 xr vbpc rlc1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XMRLC2 rlc1 vbpc rlc2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XMRLC3 rlc2 vbpc rlc3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XMRLC4 rlc3 vbpc lr vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XMRL1 lr vbp rl1 vdd sky130_fd_pr__pfet_01v8_lvt w=42.9 l=3 nf=4 ad=6.2205 as=9.33075 pd=44.06 ps=66.09
+XMRL2 rl1 vbp rl2 vdd sky130_fd_pr__pfet_01v8_lvt w=42.9 l=3 nf=4 ad=6.2205 as=9.33075 pd=44.06 ps=66.09
+XMRL3 rl2 vbp rl3 vdd sky130_fd_pr__pfet_01v8_lvt w=42.9 l=3 nf=4 ad=6.2205 as=9.33075 pd=44.06 ps=66.09
+XMRL4 rl3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.9 l=3 nf=4 ad=6.2205 as=9.33075 pd=44.06 ps=66.09
 
 * loop amplifier, vcref rises when the replica cascode carries more than its load
 XMX vcref xr vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXL vcref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMXL vcref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * Miller capacitor and nulling resistor, about 80 degrees with Cs on vcref
 XCM xr cz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRM cz vcref vss sky130_fd_pr__res_high_po_0p35 l=20
