@@ -1,6 +1,8 @@
 """Results table margins"""
 
 import sys
+
+import pytest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,3 +26,32 @@ def test_no_margin_without_a_limit_or_a_figure():
     assert results.margin("no limit", "1.07", "mV") == ""
     assert results.margin("at most 3", "none", "dB") == ""
     assert results.margin("at most ten", "1", "mV") == ""
+
+
+# pick the largest magnitude of a printed row
+
+def write_values(folder, rows):
+    path = folder / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},mV,schematic\n"
+                                                               for row, where, value in rows))
+    return path
+
+
+def test_largest_magnitude_last_or_first(tmp_path):
+    rows = [("offset_raw", "tt sample 1", "1.07"), ("offset_raw", "tt sample 2", "-13.5"),
+            ("offset_trimmed", "tt sample 1", "40")]
+    path = write_values(tmp_path, rows)
+    assert results.largest(path, "offset_raw") == ("-13.5", "tt sample 2, largest of 2")
+    path = write_values(tmp_path, list(reversed(rows)))
+    assert results.largest(path, "offset_raw") == ("-13.5", "tt sample 2, largest of 2")
+
+
+def test_largest_needs_the_row_and_numbers(tmp_path):
+    path = write_values(tmp_path, [("offset_raw", "tt sample 1", "1.07")])
+    with pytest.raises(SystemExit):
+        results.largest(path, "offset_missing")
+    path = write_values(tmp_path, [("offset_raw", "tt sample 1", "one")])
+    with pytest.raises(SystemExit):
+        results.largest(path, "offset_raw")
+    with pytest.raises(SystemExit):
+        results.largest(tmp_path / "absent.csv", "offset_raw")

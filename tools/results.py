@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Results table of the README."""
+import csv
 import pathlib
 import re
 import sys
@@ -64,6 +65,24 @@ def margin(limit, value, unit):
     return f"{distance:+.4g} {unit}".strip()
 
 
+def largest(values_path, name):
+    """Value and place of a row's largest magnitude over its runs, from signoff's values.csv."""
+    try:
+        with open(values_path, newline="") as handle:
+            entries = [entry for entry in csv.DictReader(handle) if entry.get("row") == name]
+    except OSError as error:
+        sys.exit(f"results: cannot read {values_path}: {error}")
+    try:
+        best = max(entries, key=lambda entry: abs(float(entry["value"])))
+    except (KeyError, ValueError):
+        sys.exit(f"results: {values_path} has an unreadable value of row {name}")
+    except TypeError:
+        sys.exit(f"results: {values_path} is not signoff's values table")
+    if not entries:
+        sys.exit(f"results: {values_path} has no value of row {name}")
+    return best["value"], f"{best['where']}, largest of {len(entries)}"
+
+
 def main(config, table_path, readme_path, marker="results"):
     print(f"results: reading {config} and {table_path}")
     rows, benches = spec_rows(pathlib.Path(config))
@@ -92,6 +111,10 @@ def main(config, table_path, readme_path, marker="results"):
         if len(cells) != 8:
             sys.exit(f"results: cannot read the table line {line!r}")
         limit, value, unit, where, status = cells[1], cells[2] or "none", cells[3], cells[4], cells[7]
+
+        # A printed row with no limit shows its largest magnitude, not its first run
+        if limit == "no limit" and value != "none":
+            value, where = largest(pathlib.Path(table_path).with_name("values.csv"), name)
         ran = "not run" if status == "not measured" else netlists[name]
         table.append(f"| {name} | {bench_of[name]} | {limit} | {value} | {unit} | {where} | "
                      f"{margin(limit, value, unit)} | {status} | {ran} |")
