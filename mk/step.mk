@@ -1,4 +1,4 @@
-# Step check of the hold and CMFB loops, outside CI
+# Step check and common-mode sensitivity, outside CI
 
 STEP_DIR := $(BUILD)/step_check
 STEP_CONFIG := $(STEP_DIR)/pausehold_step.toml
@@ -18,4 +18,11 @@ step-check:
 	        --out $(STEP_DIR)/$$corner > $(STEP_DIR)/$$corner.log 2>&1 \
 	        || { cat $(STEP_DIR)/$$corner.log; exit 1; }; \
 	    grep -E '^(dm|cm)_|no overshoot' $(STEP_DIR)/$$corner/spec/step_check/$$corner/run.log; \
+	done
+
+# Per-device sensitivity of the held common mode, outside CI
+.PHONY: cm-sensitivity
+cm-sensitivity: all
+	@for corner in $(STEP_CORNERS); do \
+	    python3 tools/cm_sensitivity.py --corner $$corner --work $(BUILD)/cm_sensitivity/$$corner || exit 1; \
 	done

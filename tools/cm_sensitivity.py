@@ -17,6 +17,7 @@ PELGROM_MV_UM = {"pfet_01v8_lvt": 10.9, "nfet_01v8_lvt": 5.5, "nfet_01v8": 3.4, 
 # instances of the hold rig in the amp bench, by cell
 PLACES = {"ph_ota": "xamph.xota", "ph_cmfb": "xamph.xcmfb", "ph_trimdac": "xamph.xdac", "ph_bias": "xbiash"}
 STEP_MV = 1.0
+REPEAT_MV = 0.05
 
 
 class SensitivityError(Exception):
@@ -79,7 +80,7 @@ def control(device_list):
         lines += [f"alter {probe}={STEP_MV / 1000}", "op",
                   f"let dcm = 1000*((v(aph) + v(amh))/2 - $base)/{STEP_MV}",
                   f"echo sens {cell}.{instance} = $&dcm", f"alter {probe}=0"]
-    lines += [".endc", ".end"]
+    lines += ["op", "let again = 1000*((v(aph) + v(amh))/2 - $base)", "echo repeat = $&again", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -101,6 +102,14 @@ def run(corner, work, root):
     result = subprocess.run(["ngspice", "-b", "sensitivity.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "sensitivity.log").write_text(result.stdout + result.stderr)
     slopes = dict(re.findall(r"^sens (\S+) = (\S+)", result.stdout, re.M))
+
+    # An operating point that lands elsewhere after the steps makes every slope meaningless.
+    repeat = re.search(r"^repeat = (\S+)", result.stdout, re.M)
+    if not repeat:
+        raise SensitivityError(f"the closing operating point did not run; see {folder / 'sensitivity.log'}")
+    if abs(float(repeat.group(1))) > REPEAT_MV:
+        raise SensitivityError(f"the operating point at {corner} moved {float(repeat.group(1)):.2f} mV with every "
+                               f"threshold back in place, so it is not unique there and the slopes are not used")
     rows = []
     for cell, instance, kind, area in device_list:
         key = f"{cell}.{instance}"

@@ -24,7 +24,10 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Held -641 mV for a -0.6 V step at ss_cold | the reset Miller plates floated at the benches' operating point, and the plain NMOS switch, with 0.1 V of overdrive at ss_cold, could not restore them in the first reset | Benches start in the reset phase, switch made a 4 um lvt NMOS |
 | Noise 1124 uV, four times the input pair's own | the folding sinks ran at a gm of 540 uS, and the cascodes' noise reaches the output because the CMFB pair holds the folding node at about 9 kohm | Sinks and their mirrors at L = 4, Cc 0.58 pF, 787 uV (doc/attempts/noise.md) |
 | Held common mode 33 to 41 mV off after the tail went to 36 uA | the one-finger replica tail carries less current per width than the twelve-finger tail | Tail kept at 24 uA. The replica width had to be tuned by simulation, 6.0 um against 5.0 by scaling |
-| Held common mode up to 72 mV off over 80 mismatch samples (30 outside 30 mV) | the quarter-scale replica's single fingers of pfet_01v8_lvt carry 5 to 11 mV of threshold sigma, and the common mode follows every replica-to-branch difference | Not mended: listed in `signoff/pending` after three attempts (doc/attempts/ocm_mismatch.md) |
+| Held common mode up to 72 mV off over 80 mismatch samples (30 outside 30 mV) | the quarter-scale replica's single fingers of pfet_01v8_lvt carry 5 to 11 mV of threshold sigma, and the common mode follows every replica-to-branch difference | Replica and bias generators rebuilt from stacked unit fingers of the devices they copy, on the same bias lines (doc/attempts/ocm_mismatch.md) |
+| Stacked replica devices carried 8 to 16 % less than a quarter of their originals | in a stack of four with the bodies on the rail the upper segments see body effect, so a stack is weaker than one finger of four times the length | Four quarter-size DAC units on the replica's folding node centre the nominal at tt. The shortfall still moves with the corner (held common mode +13 mV at ss_cold) |
+| Full-scale error 10.5 mV at ss_cold with the tail at L = 3 | the longer tail left the pair's source too close to vdd at 1.1 V, 0 C, and the tail fell into triode on the full-scale step | Tail at L = 2 with twice the fingers, 1.7 mV |
+| Held step error grew at ss_cold with a larger Cc and reset capacitor | the summing nodes were still 4.4 mV apart when `p2` opened, because the reset loop slowed with the capacitors | Cc and the reset capacitor kept at their earlier sizes |
 | Trim span 10.9 mV at ss_cold with a 36 uA tail | the LSB is the DAC unit over gm1, which grew with the tail | Tail kept at 24 uA |
 | Amplifier bench and start-up aid found no operating point with the extracted ph_amp | they named nets inside ph_cmfb and ph_ota, which the flat extracted netlist calls xcmfb_vtref and the like | vtref, vcref, rp and rn are ports of their subcircuits, so the nets have the same name at the ph_amp level in both netlists |
 
@@ -62,6 +65,8 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Stability bench read no margin at sf and fs, 1.1 V, 0 C | its 10 mV window on each node was tighter than the ocm row | Common modes within the ocm limit, each pair within 10 mV |
 | ngspice stopped on an "ambiguous output redirect" | `>` and `<` in a control-section `let` are read as redirections | Comparisons use `gt`, `lt` and `ge` |
 | Loop gain vectors vanished between runs | a vector made by `let` lives in the plot that was current, and each analysis makes a new one | The sign is kept in a shell variable and the voltage-injection result is read through its plot name |
+| The settling slope read the switching kick of `p2` after the second cut | the slope window opened with the clock edge, where the kick is steeper than the step | Window opens 10 ns later, on the step itself |
+| Common-mode sensitivity at ss_cold gave slopes of 90 mV per mV on logic gates | the hold rig's operating point at ss_cold is not unique, and each step landed on another solution | The script repeats the first operating point at the end and refuses the run when it moved |
 | A PWL stimulus drifted by a nanosecond a period | a PWL with no point at the end of the period repeats early | Closing point added. The bench clocks are PULSE sources with an explicit period |
 
 ## Model and logic

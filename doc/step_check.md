@@ -38,61 +38,50 @@ A loop with more margin than that shows no overshoot in this model.
 
 ## Results
 
-The figures below were run at commit `1a9902f`, with uncommitted changes to `ph_amp`,
-`ph_bias`, `ph_cmfb` and `ph_ota` in the working tree, because the circuits were being resized
-at the time. All four runs read the same cell netlists, and the circuits did not change during
-the runs. You should expect other figures from a later tree. Both benches ran on the schematic
-netlists with no mismatch samples, after `make all`, from these commands:
-
-```
-signoff sim /tmp/step_cfg/pausehold_step.toml step_check --corner tt --samples 0 --schematic -j 1 --out /tmp/step_run_tt
-signoff sim signoff/pausehold.toml stability --corner tt --samples 0 --schematic -j 1 --out /tmp/step_stab_tt
-```
-
-and the same two with `ss_cold`. The file `/tmp/step_cfg/pausehold_step.toml` held the same
-text that `make step-check` writes, and `make step-check` on the same tree then printed the same
-step figures.
+The figures below come from `make step-check` on the committed circuits of the second cut
+(schematic netlists, no mismatch samples). The stability figures come from a whole
+`signoff run` of the same circuits on the schematic netlists.
 
 | Figure | Bench | tt | ss_cold |
 |---|---|---|---|
-| Differential step (mV) | step_check | 10.02 | 10.07 |
-| Overshoot (%) | step_check | 0.015 | 0.071 |
-| Overshoot without the subtraction (%) | step_check | 0.001 | 0.109 |
-| Time of the peak (ns) | step_check | 169 | 165 |
-| Two-pole margin from the overshoot (deg) | step_check | 74.8 | 74.1 |
-| 1 % settling time (ns) | step_check | 76.6 | 86.2 |
-| Tail time constant (ns) | step_check | 16.5 | 18.3 |
-| 1/(2 pi tau) (MHz) | step_check | 9.66 | 8.71 |
-| `pm_dm_deg` | stability | 83.6 | 85.8 |
-| `ugf_dm_mhz` | stability | 7.73 | 6.99 |
-| Common-mode step (mV) | step_check | 289 | 275 |
-| Common-mode overshoot (%) | step_check | 0.0005, none | 0.0002, none |
-| Common-mode 1 % settling time (ns) | step_check | 327 | 348 |
-| Common-mode tail time constant (ns) | step_check | 66.5 | 71.6 |
-| Common-mode 1/(2 pi tau) (MHz) | step_check | 2.39 | 2.22 |
-| `pm_cm_deg` | stability | 90.8 | 92.1 |
-| `ugf_cm_mhz` | stability | 2.21 | 2.11 |
+| Differential step (mV) | step_check | 10.02 | 10.04 |
+| Overshoot (%) | step_check | 0.023 | 0.101 |
+| Overshoot without the subtraction (%) | step_check | 0.011 | 0.153 |
+| Time of the peak (ns) | step_check | 129 | 129 |
+| Two-pole margin from the overshoot (deg) | step_check | 74.6 | 73.8 |
+| 1 % settling time (ns) | step_check | 60.5 | 69.1 |
+| Tail time constant (ns) | step_check | 12.7 | 14.4 |
+| 1/(2 pi tau) (MHz) | step_check | 12.5 | 11.0 |
+| `pm_dm_deg` | stability | 80.5 | 83.1 |
+| `ugf_dm_mhz` | stability | 8.74 | 8.01 |
+| Common-mode step (mV) | step_check | 288 | 272 |
+| Common-mode overshoot (%) | step_check | 0.0008, none | 0.0004, none |
+| Common-mode 1 % settling time (ns) | step_check | 265 | 292 |
+| Common-mode tail time constant (ns) | step_check | 54.5 | 60.9 |
+| Common-mode 1/(2 pi tau) (MHz) | step_check | 2.92 | 2.61 |
+| `pm_cm_deg` | stability | 90.7 | 92.4 |
+| `ugf_cm_mhz` | stability | 2.75 | 2.57 |
 
-At tt, tighter tolerances (reltol = 1e-4, and reltol = 1e-5 with vntol = 1e-8 and Gear
-integration) moved the overshoot by 0.3 % of its value and the margin estimate by under 0.01 deg.
+On the first cut's circuits (an earlier tree, same commands) the margin from the overshoot was
+74.8 deg at tt and 74.1 deg at ss_cold, against `pm_dm_deg` of 83.6 and 85.8 deg. Tighter
+tolerances at tt (reltol = 1e-4, and reltol = 1e-5 with vntol = 1e-8 and Gear integration)
+moved that overshoot by 0.3 % of its value.
 
 ## Agreement
 
-The two-pole margin from the overshoot lies 8.8 deg under `pm_dm_deg` at tt, which counts as
-agreement. At ss_cold it lies 11.7 deg under, so the two do not agree there by the 10 deg
-measure, which it misses by 1.7 deg. Neither overshoot is the hold loop ringing, though. The
-peak comes at 165 to 169 ns, and the error beyond the final value then decays with a time
-constant of about 70 ns, close to the common-mode output's 60 to 70 ns in the same window, and
-not with the 16 to 18 ns of the differential tail. It survives the subtraction of the run with
-no input difference, so it follows the differential signal. It is best read as the
-common-mode settling acting on the differential gain, and the margin taken from it says little
-about the hold loop's damping.
+The two-pole margin from the overshoot lies 5.9 deg under `pm_dm_deg` at tt and 9.3 deg under
+at ss_cold, so the two agree within 10 deg at both corners. On the first cut's circuits ss_cold
+missed that measure by 1.7 deg. The overshoot is small (0.02 to 0.1 % of the step) and is not
+the hold loop ringing. It peaks near 129 ns, well after the differential tail has decayed, and
+on the first cut it decayed with the time constant of the common-mode output. It is best read
+as the common-mode settling acting on the differential gain, and the margin taken from it says
+little about the hold loop's damping.
 
 The tail is the closer check of the hold loop. For a two-pole loop with the .ac crossing and
 margin (second pole at `ugf_dm_mhz` times tan(`pm_dm_deg`)), the slower closed-loop pole lies at
-8.94 MHz at tt and 7.62 MHz at ss_cold. The tail fits give 9.66 and 8.71 MHz, 8 % and 14 %
+11.1 MHz at tt and 9.3 MHz at ss_cold. The tail fits give 12.5 and 11.0 MHz, 13 % and 19 %
 higher.
 
 The CMFB loop shows no overshoot at either corner, as a loop with `pm_cm_deg` above 90 deg
-should. Its tail gives 2.39 and 2.22 MHz against `ugf_cm_mhz` of 2.21 and 2.11 MHz, 8 % and 6 %
+should. Its tail gives 2.92 and 2.61 MHz against `ugf_cm_mhz` of 2.75 and 2.57 MHz, 6 % and 2 %
 higher, so the common-mode figures agree with the stability bench.
