@@ -22,6 +22,11 @@ PAIRS = (
     ("inp", "inn"),
 )
 
+# Twins of the trim DAC's steering gates: b drives the fp-side switch and c the fn-side one,
+# so a coupling from fp to b mirrors one from fn to c. Their totals differ by design, since b
+# also drives the inverter that makes c, so they are not compared as pairs.
+TWINS = tuple((f"xdac_b{bit}", f"xdac_c{bit}") for bit in ("0", "1", "2", "3", "4", "h"))
+
 # Clock lines and the nets they must stay off
 # The CMFB's own clock nets are the nodes of its clock inverters and NOR gate in circuits/ph_cmfb.sp.
 CLOCKS = ("p1", "p2", "xcmfb_p1b", "xcmfb_p1c", "xcmfb_p1d", "xcmfb_nor", "xcmfb_no1", "xcmfb_ref")
@@ -189,10 +194,10 @@ def missing_nets(nets, names=REQUIRED):
     return [name for name in names if name not in nets]
 
 
-def pair_comparisons(capacitors, pairs=PAIRS):
+def pair_comparisons(capacitors, pairs=PAIRS, twins=TWINS):
     """Every figure of every pair, in a fixed order: totals first, then couplings by net."""
     mirror = {}
-    for p, n in pairs:
+    for p, n in tuple(pairs) + tuple(twins):
         mirror[p], mirror[n] = n, p
     neighbours = {}
     for first, second in capacitors:
@@ -211,9 +216,9 @@ def pair_comparisons(capacitors, pairs=PAIRS):
     return comparisons
 
 
-def pair_difference(capacitors, pairs=PAIRS):
+def pair_difference(capacitors, pairs=PAIRS, twins=TWINS):
     """The comparison with the largest difference; the first of equals."""
-    return max(pair_comparisons(capacitors, pairs), key=lambda comparison: comparison.difference)
+    return max(pair_comparisons(capacitors, pairs, twins), key=lambda comparison: comparison.difference)
 
 
 def clock_coupling(capacitors, clocks=CLOCKS, nodes=QUIET_NODES):

@@ -1,249 +1,184 @@
 # ph_amp layout
 
-# device sizes: name model w l n
-# MOS w is the total width over n fingers, as in the schematics. A resistor is drawn in n legs.
-set sizes {
-    MT    pfet_01v8_lvt    26.6  1    8
-    M1    pfet_01v8_lvt    80    0.5  8
-    M2    pfet_01v8_lvt    80    0.5  8
-    MS1   nfet_01v8        34.9  4    4
-    MS2   nfet_01v8        34.9  4    4
-    MF1   nfet_01v8_lvt    5     1    4
-    MF2   nfet_01v8_lvt    5     1    4
-    MC1   nfet_01v8        20    0.5  4
-    MC2   nfet_01v8        20    0.5  4
-    ML1   pfet_01v8_lvt    11.4  1    4
-    ML2   pfet_01v8_lvt    11.4  1    4
-    MLC1  pfet_01v8_lvt    8     0.5  4
-    MLC2  pfet_01v8_lvt    8     0.5  4
-    M3    nfet_01v8_lvt    20    0.5  4
-    M4    nfet_01v8_lvt    20    0.5  4
-    MP3   pfet_01v8_lvt    42    1    6
-    MP4   pfet_01v8_lvt    42    1    6
-    CC1   cap_mim_m3_1     17    17   1
-    CC2   cap_mim_m3_1     17    17   1
-    RZ1   res_high_po_0p35 0.35  3.7  1
-    RZ2   res_high_po_0p35 0.35  3.7  1
-    CR1   cap_mim_m3_1     25.5  25.5 1
-    CR2   cap_mim_m3_1     25.5  25.5 1
-    MR1   nfet_01v8_lvt    4     0.15 1
-    MR2   nfet_01v8_lvt    4     0.15 1
+set top ph_amp
+set root [file normalize [file join [file dirname [info script]] ..]]
 
-    MNI1  nfet_01v8        0.5   0.15 1
-    MPI1  pfet_01v8_lvt    1     0.35 1
-    MNI2  nfet_01v8        0.5   0.15 1
-    MPI2  pfet_01v8_lvt    1     0.35 1
-    MNI3  nfet_01v8        0.5   0.15 1
-    MPI3  pfet_01v8_lvt    1     0.35 1
-    MNO1  nfet_01v8        0.5   0.15 1
-    MNO2  nfet_01v8        0.5   0.15 1
-    MPO1  pfet_01v8_lvt    1     0.35 1
-    MPO2  pfet_01v8_lvt    1     0.35 1
-    MNI4  nfet_01v8        0.5   0.15 1
-    MPI4  pfet_01v8_lvt    1     0.35 1
-    RV1   res_high_po_0p35 0.35  300  20
-    RV2   res_high_po_0p35 0.35  300  20
-    RV3   res_high_po_0p35 0.35  300  20
-    RV4   res_high_po_0p35 0.35  300  20
-    MRT   pfet_01v8_lvt    3.325 1    1
-    MRI   pfet_01v8_lvt    20    0.5  2
-    MRS   nfet_01v8        8.28  4    1
-    MRF   nfet_01v8_lvt    1.25  1    1
-    MRC   nfet_01v8        5     0.5  1
-    MRLC  pfet_01v8_lvt    2     0.5  1
-    MRL   pfet_01v8_lvt    2.85  1    1
-    MRB1  pfet_01v8_lvt    2.84  1    1
-    MRB4  pfet_01v8_lvt    2     0.5  1
-    MRB   nfet_01v8        1     4    1
-    MRB2  nfet_01v8        1.1   4    1
-    MRB3  pfet_01v8_lvt    0.5   2    1
-    MX    nfet_01v8_lvt    2     1    1
-    MXL   pfet_01v8_lvt    2.4   1    1
-    CM    cap_mim_m3_1     12    12   1
-    RM    res_high_po_0p35 0.35  20   1
-    CC    cap_mim_m3_1     12    12   1
-    CS    cap_mim_m3_1     7     7    1
-    S1    pfet_01v8_lvt    1     0.35 1
-    S2    pfet_01v8_lvt    1     0.35 1
-    S3    pfet_01v8_lvt    1     0.35 1
-    S4    pfet_01v8_lvt    1     0.35 1
-
-    # trim DAC inverters, unit source and unit switch
-    MNA   nfet_01v8        0.5   0.15 1
-    MPA   pfet_01v8_lvt    1     0.35 1
-    MNB   nfet_01v8        0.5   0.15 1
-    MPB   pfet_01v8_lvt    1     0.35 1
-    MU    pfet_01v8_lvt    1     4    1
-    MSU   pfet_01v8_lvt    1     0.35 1
-}
-
-# connections: MOS d g s b, MIM top bottom, resistor ends
-set nets {
-    MT   {vtail vbp vdd vdd}
-    M1   {fp inp vtail vtail}
-    M2   {fn inn vtail vtail}
-    MS1  {fp vbn vss vss}
-    MS2  {fn vbn vss vss}
-    MF1  {vdd vcmfb fp vss}
-    MF2  {vdd vcmfb fn vss}
-    MC1  {xp vbnc fp vss}
-    MC2  {xn vbnc fn vss}
-    ML1  {lp vbp vdd vdd}
-    ML2  {ln vbp vdd vdd}
-    MLC1 {xp vbpc lp vdd}
-    MLC2 {xn vbpc ln vdd}
-    M3   {outp xp vss vss}
-    M4   {outn xn vss vss}
-    MP3  {outp vbp vdd vdd}
-    MP4  {outn vbp vdd vdd}
-    CC1  {xp zp}
-    CC2  {xn zn}
-    RZ1  {zp outp}
-    RZ2  {zn outn}
-    CR1  {xp rp}
-    CR2  {xn rn}
-    MR1  {rp p1 outp vss}
-    MR2  {rn p1 outn vss}
-
-    MNI1 {p1b p1 vss vss}
-    MPI1 {p1b p1 vdd vdd}
-    MNI2 {p1c p1b vss vss}
-    MPI2 {p1c p1b vdd vdd}
-    MNI3 {p1d p1c vss vss}
-    MPI3 {p1d p1c vdd vdd}
-    MNO1 {nor p1 vss vss}
-    MNO2 {nor p1c vss vss}
-    MPO1 {no1 p1c vdd vdd}
-    MPO2 {nor p1 no1 vdd}
-    MNI4 {ref nor vss vss}
-    MPI4 {ref nor vdd vdd}
-    RV1  {vdd rv2}
-    RV2  {rv2 rv3}
-    RV3  {rv3 vr}
-    RV4  {vr vss}
-    MRT  {vtref vbp vdd vdd}
-    MRI  {rf vr vtref vtref}
-    MRS  {rf vbn vss vss}
-    MRF  {vdd vcref rf vss}
-    MRC  {xr vbncr rf vss}
-    MRLC {xr vbpcr lr vdd}
-    MRL  {lr vbp vdd vdd}
-    MRB1 {pr2 vbp vdd vdd}
-    MRB4 {vbncr vbpcr pr2 vdd}
-    MRB  {vbncr vbncr vss vss}
-    MRB2 {vbpcr vbn vss vss}
-    MRB3 {vbpcr vbpcr vdd vdd}
-    MX   {vcref xr vss vss}
-    MXL  {vcref vbp vdd vdd}
-    CM   {xr cz}
-    RM   {cz vcref}
-    CC   {vtail vcmfb}
-    CS   {sa sb}
-    S1   {sa p1d vtail vdd}
-    S2   {sb p1d vcmfb vdd}
-    S3   {sa ref vtref vdd}
-    S4   {sb ref vcref vdd}
-}
-
-# expand the trim DAC, bit i with 2^i units and the half unit as two units in series
-foreach {name model w l n} [regsub -all -line {#.*$} $sizes {}] {
-    set size($name) [list $model $w $l $n]
-}
-foreach bit {0 1 2 3 4 H} {
-    set units [expr {$bit eq "H" ? 1 : 1 << $bit}]
-    set b [string tolower b$bit]
-    set c [string tolower c$bit]
-    set t [expr {$bit eq "H" ? "th" : "t$bit"}]
-    set u [string tolower u$bit]
-    foreach stage {MNA MPA MNB MPB} {
-        set size($stage$bit) $size($stage)
-    }
-    lassign $size(MSU) model w l n
-    set size(MSP$bit) [list $model [expr {$w * $units}] $l $units]
-    set size(MSN$bit) $size(MSP$bit)
-    lappend nets MNA$bit [list $b $t vss vss] MPA$bit [list $b $t vdd vdd] \
-        MNB$bit [list $c $b vss vss] MPB$bit [list $c $b vdd vdd] \
-        MSP$bit [list fp [expr {$bit eq "H" ? $c : $b}] $u vdd] \
-        MSN$bit [list fn [expr {$bit eq "H" ? $b : $c}] $u vdd]
-    lassign $size(MU) model w l n
-    if {$bit eq "H"} {
-        set size(MUH1) $size(MU)
-        set size(MUH2) $size(MU)
-        lappend nets MUH1 {uh1 vbdac vdd vdd} MUH2 {uh vbdac uh1 vdd}
-    } else {
-        set size(MU$bit) [list $model [expr {$w * $units}] $l $units]
-        lappend nets MU$bit [list $u vbdac vdd vdd]
-    }
-}
-array set net $nets
-
-# rows from bottom to top: kind body entries
-# An entry is a device, NAME/k for k of its fingers, NAME:q for a q-th of them, or ~NAME/k for
-# k dummy fingers tied to the body. The axis of the differential pair lies at |, or at the
-# middle of a row that has none.
+# Rows, bottom up: name kind body {left half, outer unit first} {centre} {tracks, bottom up}
+# A unit is NAME (every finger), NAME* (every device so named, in turn), NAME/k (k fingers),
+# ~NAME/k (k dummy fingers of NAME's size) or NAME:n (a resistor in n legs, one or an even
+# number). The right half is the left half mirrored, each device replaced by its twin. Units
+# after a bar are capacitors laid over the row, with their pins up among its own. Kind cap- draws
+# capacitors with their pins down. A track a|b puts a on the left and b on the right of one line.
 set rows {
-    c   -    {CC1 CS CC CM CC2}
-    p   vdd  {~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1}
-    p   vdd  {~MU/1 MU4/1 MU3/1 MU4/1 MU2/1 MU4/1 MU1/1 MU4/1 MU2/1 MU4/1 MU3/1 MU4/1 ~MU/1}
-    p   vdd  {~MU/1 MU3/1 MU4/1 MU3/1 MUH1 MU4/1 MU0/1 MU4/1 MUH2 MU3/1 MU4/1 MU3/1 ~MU/1}
-    p   vdd  {~MU/1 MU4/1 MU3/1 MU4/1 MU2/1 MU4/1 MU1/1 MU4/1 MU2/1 MU4/1 MU3/1 MU4/1 ~MU/1}
-    p   vdd  {~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1 ~MU/1}
-    p   vdd  {MSPH MSNH MSP0 MSN0 MSP1 MSN1 MSP2 MSN2 MSP3 MSN3 MSP4 MSN4}
-    p   vdd  {MPAH MPBH MPA0 MPB0 MPA1 MPB1 MPA2 MPB2 MPA3 MPB3 MPA4 MPB4
-              MPI1 MPI2 MPI3 MPO1 MPO2 MPI4 S1 S2 S3 S4 MRB1 MRB4 MRB3 MXL MRT}
-    n   vss  {MNAH MNBH MNA0 MNB0 MNA1 MNB1 MNA2 MNB2 MNA3 MNB3 MNA4 MNB4
-              MNI1 MNI2 MNI3 MNO1 MNO2 MNI4 MRB MRB2 MX MR1 MR2}
-    n   vss  {MRF MF1 MF2 MS1 MS2 MRS MRC MC1 MC2 M3 M4}
-    r   vss  {RM RV1 RV2 RZ1 | RZ2 RV3 RV4}
-    p   vdd  {MRL ML1 ML2 MLC1 MLC2 MRLC MP3 MT MP4}
-    p   vtail {~M1/1 M1:4 M2:4 | M2:4 M1:4 ~M1/1}
-    p   vtail {~M1/1 M2:4 M1:4 | M1:4 M2:4 ~M1/1}
-    p   vtref {MRI}
-    c   -    {CR1 | CR2}
+    res    res  vss   {RZ1:1 | CC1} {RV1:12 RV2:12 RM:1 RV3:12 RV4:12 | CM CC}
+                      {outp|outn xota_zp|xota_zn xota_xp|xota_xn vcref xcmfb_cz|vcmfb xcmfb_xr|vtail
+                       xcmfb_rv2|xcmfb_rv3 xcmfb_vr vss vdd}
+    out    n    vss   {~M3/1 MR1 M3/2 M4/2}
+                      {MNA0 MNB0 MNA1 MNB1 MNA2 MNB2 MNI1 MNI2 MNI3 MX MNO1 MNO2 MNI4 MNA3 MNB3 MNA4 MNB4 MNAH MNBH}
+                      {rp|rn outp|outn outn|outp xota_xp|xota_xn xota_xn|xota_xp xcmfb_xr|vcref p1
+                       t0|t1|xdac_c1|xdac_c2|xcmfb_p1c|xdac_b3|xdac_c4
+                       xdac_b0|xdac_b1|xdac_b2|xcmfb_p1b|xcmfb_p1d|xcmfb_nor|t3|t4|th
+                       xdac_c0|t2|xcmfb_ref|xdac_c3|xdac_bh xdac_b4|xdac_ch}
+    logic  p    vdd   {}
+                      {MPA0 MPB0 MPA1 MPB1 MPA2 MPB2 MPI1 MPI2 MPI3 MPO1 MPO2 MPI4 S1 S2 S3 S4 MPA3 MPB3 MPA4 MPB4 MPAH MPBH}
+                      {p1 xcmfb_sa|t3|t4|th xcmfb_sb|xdac_b3|xdac_c4|xdac_bh
+                       t0|xdac_c0|xdac_c1|xdac_c2|xcmfb_p1c|xcmfb_ref|xdac_c3|xdac_b4|xdac_ch
+                       xdac_b0|xdac_b1|xdac_b2|xcmfb_p1b|xcmfb_p1d|vtref t1|t2|xcmfb_no1|vcref xcmfb_nor|vcmfb
+                       p2|vtail}
+    unit1  p    vdd   {} {~MU0/1 MU4/1 MU3/1 MU4/1 MU2/1 MU4/1 MU4/1 MU2/1 MU4/1 MU3/1 MU4/1 ~MU0/1}
+                      {vbdac xdac_u2 xdac_u3 xdac_u4}
+    unit2  p    vdd   {} {~MU0/1 MU3/1 MU4/1 MU1/1 MU4/1 MU3/1 MU3/1 MU4/1 MU1/1 MU4/1 MU3/1 ~MU0/1}
+                      {vbdac xdac_u1 xdac_u3 xdac_u4}
+    unit3  p    vdd   {} {~MU0/1 MU4/1 MU3/1 MU4/1 MUH1 MU0 MUH2 MU4/1 MU3/1 MU4/1 ~MU0/1}
+                      {vbdac xdac_uh1 xdac_uh xdac_u0 xdac_u3 xdac_u4}
+    unit4  p    vdd   {} {~MU0/1 MU4/1 MU2/1 MRD* MU2/1 MU4/1 ~MU0/1}
+                      {vbdac xcmfb_rf xdac_u2 xdac_u4}
+    steer  p    vdd   {~MSP4/1 MSP4 MSP3 MSP2 MSP1 MSP0 MSPH} {}
+                      {fp|fn vdd xdac_b4 xdac_b3|xdac_c3 xdac_b0|xdac_ch xdac_c0|xdac_c4 xdac_b1|xdac_bh xdac_c1
+                       xdac_b2|xdac_c2 xdac_u4 xdac_u3 xdac_u2 xdac_u1 xdac_u0 xdac_uh}
+    tail1  p    vdd   {~MT/1} {MRT1/2 MRT2/2 MT/2 MT/2 MRT2/2 MRT1/2}
+                      {vtail vtref vbp xcmfb_rt1 xcmfb_rt2}
+    tail2  p    vdd   {~MT/1} {MRT3/2 MRT4/2 MT/2 MT/2 MRT4/2 MRT3/2}
+                      {vtail vbp xcmfb_rt2 xcmfb_rt3}
+    guard  ring vss   {} {} {}
+    rep    p    vtref {~M1/1} {MRI1 MRI2 MRI3 MRI4}
+                      {vtref xcmfb_vr xcmfb_ri1|xcmfb_ri3 xcmfb_ri2 xcmfb_rf}
+    pair   p    vtail {~M1/1 M1/2 M2/2 M2/2 M1/2} {}
+                      {vss fp inp inn fn vss vtail}
+    guard  ring vss   {} {} {}
+    sink1  n    vss   {~MS1/1 MS1/1 MS2/1} {MRS1/2 MRS2/2 MRS3/2 MRS4/2}
+                      {fp|fn fn|fp vbn xcmfb_rs1|xcmfb_rs3 xcmfb_rs2 xcmfb_rf}
+    sink2  n    vss   {~MS1/1 MS2/1 MS1/1} {MRS1/2 MRS2/2 MRS3/2 MRS4/2}
+                      {fp|fn fn|fp vbn xcmfb_rs1 xcmfb_rs2 xcmfb_rs3 xcmfb_rf}
+    cmf1   n    vss   {~MF1/1 MF1/1 MF2/1} {MRF1 MRF2}
+                      {fp|fn fn|fp vcmfb vcref vdd xcmfb_rfc1|xcmfb_rfc2}
+    cmf2   n    vss   {~MF1/1 MF2/1 MF1/1} {MRF3 MRF4}
+                      {fp|fn fn|fp vcmfb vcref vdd xcmfb_rfc3|xcmfb_rf xcmfb_rfc2}
+    casc   n    vss   {~MC1/1 MC1/2 MC2/2 MC1/2 MC2/2} {MRC1 MRC2 MRC3 MRC4}
+                      {xota_xp|xota_xn xota_xn|xota_xp fp|fn fn|fp vbnc xcmfb_rc1|xcmfb_rc3 xcmfb_xr|xcmfb_rf
+                       xcmfb_rc2}
+    top1   p    vdd   {~ML1/1 ML1/1 ML2/1} {MRL1 MRL2}
+                      {xota_lp|xota_ln xota_ln|xota_lp vbp xcmfb_rl1|xcmfb_rl2 xcmfb_lr}
+    top2   p    vdd   {~ML1/1 ML2/1 ML1/1} {MRL4 MRL3}
+                      {xota_lp|xota_ln xota_ln|xota_lp vbp xcmfb_rl3 xcmfb_rl2}
+    load   p    vdd   {~MP3/1 MP3/2 MP4/2 MP3/2 MLC1/1 MLC2/1 MLC1/1 MLC2/1}
+                      {MRLC1 MRLC2 MXL MRLC3 MRLC4}
+                      {vbpc vdd outp xota_xp xota_lp xota_ln xota_xn outn vdd vbp xcmfb_rlc1|xcmfb_rlc3
+                       xcmfb_rlc2|xcmfb_lr xcmfb_xr|vcref}
+    cr     cap- -     {CR1} {CS}
+                      {xcmfb_sa xcmfb_sb vdd xota_xp|xota_xn rp|rn}
 }
 
-# ports, in the schematic's order
-set ports {vdd vss inp inn outp outn vbp vbpc vbn vbnc vbdac t0 t1 t2 t3 t4 th p1 p2}
+# Net trunks on metal4, x in um from the axis; a paired net's twin takes the mirror places
+# The vdd trunks shield the paired trunks from the single nets outside them.
+set trunks {
+    p1 -34.8  xcmfb_sa -34.0  xcmfb_sb -33.2  vtail 35.6  vcmfb 34.8  vbp 34.0  vtref 33.2  vbn 33.2
+    vdd {-32.4 32.4}  xota_xp {-31.6 27.6}  rp -30.8  fp {-30.0 25.2}  outp {-29.2 26.8}
+    xota_lp {-28.4 26.0}  inp {-24.4 23.6}  vbdac -18.0
+    xdac_u4 17.0  xdac_u3 17.8  xdac_u2 18.6  xdac_u1 19.4  xdac_u0 20.2  xdac_uh 21.0
+    xcmfb_rt2 14.6  xcmfb_rl2 13.6  xcmfb_rfc2 11.6  xcmfb_lr 9.5  xcmfb_rs3 9.1  xcmfb_rc2 6.8
+    xcmfb_rs2 4.76  xcmfb_rf 4.0  xcmfb_vr 2.2  vcref 1.0  xcmfb_cz -1.0  xcmfb_xr -2.0
+    xcmfb_rs1 -4.76  xcmfb_nor 3.0  xcmfb_p1b -5.3  xcmfb_p1c -1.1  xcmfb_p1d -0.25  xcmfb_ref 4.75
+    t0 -15.45  t1 -12.0  t2 -9.25  t3 8.05  t4 11.0  th 13.95
+    xdac_b0 -14.2  xdac_b1 -11.25  xdac_b2 -8.3  xdac_b3 8.8  xdac_b4 11.75  xdac_bh 14.7
+    xdac_c0 -12.95  xdac_c1 -10.0  xdac_c2 -7.05  xdac_c3 9.55  xdac_c4 12.5  xdac_ch 15.45
+}
 
-# spacing in internal units of 5 nm
-set gap 160
-set margin 200
-set pitch 180
-set track 80
-set drop 40
-set riserpitch 160
+# Paired nets, p side first
+set pairs {
+    inp inn outp outn fp fn rp rn
+    xota_xp xota_xn xota_lp xota_ln xota_zp xota_zn
+    xdac_b0 xdac_c0 xdac_b1 xdac_c1 xdac_b2 xdac_c2 xdac_b3 xdac_c3 xdac_b4 xdac_c4 xdac_ch xdac_bh
+}
 
-# paint one rectangle, unless only the pins are wanted
+# Spacing in internal units of 5 nm
+# Resistors stand wider apart, because the kit's implant reaches 0.46 um past the poly and two
+# implants need 0.84 um.
+foreach {name value} {gap 130 capgap 300 resgap 360 clear 60 pitch 130 drop 40 railw 400} {
+    set $name $value
+}
+
+# Stop unless a condition holds in the caller
+proc require {test message} {
+    if {![uplevel 1 [list expr $test]]} {
+        error "ph_amp: $message"
+    }
+}
+
+# Read the hierarchy and every device from the schematics
+proc read_spice {path cells} {
+    set fh [open $path]
+    set text [string tolower [regsub -all {\n\s*\+} [read $fh] " "]]
+    close $fh
+    set name ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set name [lindex $words 1]
+            dict set cells $name [dict create ports [lrange $words 2 end] body {}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set name ""
+        } elseif {$name ne "" && [regexp {^\s*[^.*\s]} $line]} {
+            dict with cells $name {lappend body $words}
+        }
+    }
+    return $cells
+}
+
+proc parse_element {words} {
+    set nets [lsearch -all -inline -not $words *=*]
+    set params [string map {= " "} [lsearch -all -inline $words *=*]]
+    return [list [lindex $nets 0] [lrange $nets 1 end-1] [lindex $nets end] $params]
+}
+
+proc read_devices {} {
+    global root top ports device
+    set cells {}
+    foreach name [list $top ph_ota ph_cmfb ph_trimdac] {
+        set cells [read_spice $root/circuits/$name.sp $cells]
+    }
+    set ports [dict get $cells $top ports]
+    foreach words [dict get $cells $top body] {
+        lassign [parse_element $words] inst nets sub
+        require {[dict exists $cells $sub]} "$inst instantiates $sub, which no circuit file defines"
+        set map {}
+        foreach port [dict get $cells $sub ports] net $nets {
+            dict set map $port $net
+        }
+        foreach element [dict get $cells $sub body] {
+            lassign [parse_element $element] name local model params
+            set flat [lmap net $local {expr {[dict exists $map $net] ? [dict get $map $net] : "${inst}_$net"}}]
+            set key [string toupper [string range $name 1 end]]
+            require {![info exists device($key)]} "two devices are named $key"
+            set params [dict merge {w 0.35 nf 1} $params]
+            set device($key) [dict create model [regsub {^sky130_fd_pr__} $model {}] \
+                w [dict get $params w] l [dict get $params l] nf [dict get $params nf] nets $flat]
+        }
+    }
+}
+
+# Snap a length in um to the grid
+proc grid {value} {
+    return [expr {round($value * 200.0)}]
+}
+
 proc rect {layer x0 y0 x1 y1} {
-    global dry
-    if {!$dry} {
-        box $x0 $y0 $x1 $y1
-        paint $layer
+    box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+# Place a via with the kit's enclosures, each layer as half width and height
+proc via {cut x y} {
+    foreach {layer dx dy} [dict get {
+        via1 {metal1 36 26 metal2 26 36 via1 26 26}
+        via2 {metal2 28 38 metal3 38 33 via2 28 28}
+        via3 {metal3 42 33 metal4 33 33 via3 32 32}
+    } $cut] {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
     }
 }
 
-# place a via with pads that meet the enclosure rules
-proc via {kind x y} {
-    switch $kind {
-        1 {
-            rect metal1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-            rect metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-            rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-        }
-        2 {
-            rect metal2 [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
-            rect metal3 [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
-            rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-        }
-        3 {
-            rect metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-            rect metal4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-            rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-        }
-    }
-}
-
-# measure one layer inside a region of the loaded cell
+# Measure one layer inside a region of the loaded cell
 proc extent {layer {region {-200000 -200000 200000 200000}}} {
     select clear
     box {*}$region
@@ -253,44 +188,38 @@ proc extent {layer {region {-200000 -200000 200000 200000}}} {
     return $bbox
 }
 
-# generate a kit device once for each parameter set and measure it
-proc device {model params} {
+# Generate a kit device once for each parameter set and measure it
+proc generate {model params} {
     global cells top
     set key [list $model {*}$params]
-    if {[info exists cells($key)]} {
-        return $cells($key)
-    }
+    if {[info exists cells($key)]} {return $cells($key)}
     box -400000 -400000 -400000 -400000
     magic::gencell sky130::sky130_fd_pr__$model probe {*}$params
     set cell [instance list celldef probe]
     select cell probe
     delete
     load $cell
-    set info [dict create cell $cell fixed [property FIXED_BBOX]]
+    set info [dict create cell $cell]
     switch -glob $model {
         pfet* - nfet* {
             set diff [extent [expr {[string match p* $model] ? "pdiff" : "ndiff"}]]
-            dict set info ring [extent [expr {[string match p* $model] ? "nsubdiff" : "psubdiff"}]]
-            dict set info diff $diff
+            dict set info body $diff
             dict set info gate [extent metal1 [list -200000 [expr {[lindex $diff 3] + 1}] 200000 200000]]
+            dict set info poly [extent poly]
         }
         res* {
-            dict set info ring [extent psubdiff]
+            select top cell
+            dict set info body [box values]
+            # a straight resistor has a contact at either end, a snake both at the bottom
             if {[dict get $params nx] == 1} {
-                dict set info ends [list [extent xpolycontact {-200000 0 200000 200000}] \
-                    [extent xpolycontact {-200000 -200000 200000 0}]]
-            } elseif {[dict get $params nx] % 2} {
-                dict set info ends [list [extent xpolycontact {-200000 -200000 0 0}] \
-                    [extent xpolycontact {0 0 200000 200000}]]
+                set halves {{-200000 -200000 200000 0} {-200000 0 200000 200000}}
             } else {
-                dict set info ends [list [extent xpolycontact {-200000 -200000 0 0}] \
-                    [extent xpolycontact {0 -200000 200000 0}]]
+                set halves {{-200000 -200000 0 0} {0 -200000 200000 0}}
             }
+            dict set info ends [lmap region $halves {extent xpolycontact $region}]
         }
         cap* {
-            lassign [extent metal3] x0 y0 x1 y1
-            dict set info outline [list $x0 $y0 $x1 $y1]
-            dict set info ring [list [expr {$x0 - 300}] [expr {$y0 - 300}] [expr {$x1 + 300}] [expr {$y1 + 300}]]
+            dict set info body [extent metal3]
             dict set info plate [extent mimcapcontact]
         }
     }
@@ -299,484 +228,551 @@ proc device {model params} {
     return $info
 }
 
-# parse one entry into model, generator parameters, nets and dummy flag
-proc entry {text} {
-    global size net
+# Parse one unit of the table into device, fingers, dummy flag and generator parameters
+set used {}
+proc unit {text} {
+    global device used
     set dummy [string match ~* $text]
-    set text [string trimleft $text ~]
-    lassign [split $text /] name fingers
-    lassign [split $name :] name part
-    lassign $size($name) model w l n
+    set legs ""
+    lassign [split [string trimleft $text ~] /] name fingers
+    lassign [split $name :] name legs
+    require {[info exists device($name)]} "the table places $name, which is not in the schematic"
+    dict with device($name) {}
     switch -glob $model {
         pfet* - nfet* {
-            if {$part ne ""} {
-                set fingers [expr {$n / $part}]
-            } elseif {$fingers eq ""} {
-                set fingers $n
-            }
-            set wf [expr {round(200.0 * $w / $n) / 200.0}]
-            set params [list w $wf l $l nf $fingers guard 1 full_metal 1 topc 1 botc 0]
+            set fingers [expr {$fingers eq "" ? $nf : $fingers}]
+            set wf [expr {[grid [expr {double($w) / $nf}]] / 200.0}]
+            set params [list w $wf l $l nf $fingers guard 0 topc 1 botc 0 full_metal 1]
         }
         res* {
-            set params [list w $w l [expr {$l / $n}] nx $n snake [expr {$n > 1}] guard 1 full_metal 1]
+            require {$legs eq "1" || $legs ne "" && $legs % 2 == 0} "resistor $name needs one leg or an even number"
+            set fingers 1
+            set params [list w $w l [expr {double($l) / $legs}] nx $legs snake [expr {$legs > 1}] guard 0 full_metal 1]
         }
         cap* {
+            set fingers 1
             set params [list w $w l $l]
         }
     }
-    set pins [expr {$dummy ? {} : $net($name)}]
-    return [list $model $params $pins $dummy]
+    if {!$dummy} {dict incr used $name $fingers}
+    return [list $name $model $params $fingers $dummy]
 }
 
-# paint the pins of one placed device and return them as net direction x y
-proc pins {model params nets dummy body capdir ox oy info} {
-    global gap
+# Twin of a device: the one with the same size whose nets are the mirrored nets
+proc twin {name} {
+    global device mirror
+    set want [lmap net [dict get $device($name) nets] {expr {[info exists mirror($net)] ? $mirror($net) : $net}}]
+    set found {}
+    foreach other [array names device] {
+        if {[dict get $device($other) nets] eq $want && $other ne $name
+            && [dict remove $device($other) nets] eq [dict remove $device($name) nets]} {
+            lappend found $other
+        }
+    }
+    require {[llength $found] == 1} "$name has no single twin with nets $want"
+    return [lindex $found 0]
+}
+
+# Draw one placed MOS unit and return its pins as net x y
+proc mos_unit {name info fingers dummy rail cx cy flip ringy} {
+    global device
+    lassign [dict get $info body] dx0 dy0 dx1 dy1
+    lassign [dict get $info gate] gx0 gy0 gx1 gy1
+    set step [expr {($dx1 - $dx0 - 58) / $fingers}]
+    set strips {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend strips [expr {$cx + $flip * ($dx0 + 29 + $i * $step)}]
+    }
+    lassign [lmap v [list $dy0 $dy1 $gy0 $gy1] {expr {$cy + $v}}] dy0 dy1 gy0 gy1
+    if {$dummy} {
+        rect metal1 [expr {[lindex $strips 0] - $flip * 23}] [expr {$dy1 - 40}] \
+            [expr {[lindex $strips end] + $flip * 23}] $gy1
+        foreach x $strips {
+            rect metal1 [expr {$x - 23}] $ringy [expr {$x + 23}] $dy0
+        }
+        return {}
+    }
+    lassign [dict get $device($name) nets] d g s b
+    if {$d eq $rail && $s ne $rail} {
+        lassign [list $s $d] d s
+    }
+
+    # strap the gates and take them out on the outer side
+    set xg [expr {[lindex $strips 0] - $flip * 90}]
+    set gc [expr {($gy0 + $gy1) / 2}]
+    rect metal1 [expr {$xg - $flip * 36}] $gy0 [expr {$cx + $flip * $gx1}] $gy1
+    via via1 $xg $gc
+    set pins [list $g $xg $gc]
+
+    # strap the odd strips at the top
+    set odd [lmap {x other} [lrange $strips 1 end] {set x}]
+    set even [lmap {x other} $strips {set x}]
+    foreach x $odd {via via1 $x [expr {$dy1 - 36}]}
+    rect metal2 [expr {[lindex $odd 0] - $flip * 26}] [expr {$dy1 - 72}] \
+        [expr {[lindex $odd end] + $flip * 26}] $dy1
+    lappend pins $d [lindex $odd end] [expr {$dy1 - 36}]
+
+    # tie the even strips to the rail, or strap them at the bottom
+    if {$s eq $rail} {
+        foreach x $even {
+            rect metal1 [expr {$x - 23}] $ringy [expr {$x + 23}] $dy0
+        }
+        return $pins
+    }
+    require {[llength $even] < 2 || $dy1 - $dy0 >= 172} "$name is too narrow for two straps"
+    foreach x $even {via via1 $x [expr {$dy0 + 36}]}
+    rect metal2 [expr {[lindex $even 0] - $flip * 26}] $dy0 \
+        [expr {[lindex $even end] + $flip * 26}] [expr {$dy0 + 72}]
+    return [lappend pins $s [lindex $even 0] [expr {$dy0 + 36}]]
+}
+
+# Draw one placed resistor, its ends at the top
+# The kit's snake has no first metal on its contacts, so it is added here. A straight
+# resistor's lower end comes up on metal1 beside its body.
+proc res_unit {name info cx cy flip} {
+    global device
+    lassign [dict get $info ends] first second
+    set top [expr {$cy - min([lindex $first 1], [lindex $second 1])}]
+    set straight [expr {[lindex $first 1] != [lindex $second 1]}]
+    set pins {}
+    foreach end [list $first $second] net [lrange [dict get $device($name) nets] 0 1] {
+        lassign $end x0 y0 x1 y1
+        set x [expr {$cx + $flip * ($x0 + $x1) / 2}]
+        set ya [expr {$cy - $y1}]
+        set yb [expr {$cy - $y0}]
+        if {!$straight} {
+            rect metal1 [expr {$x - 25}] [expr {$ya + 5}] [expr {$x + 25}] [expr {$yb - 5}]
+            rect viali [expr {$x - 19}] [expr {$ya + 17}] [expr {$x + 19}] [expr {$yb - 18}]
+        } elseif {$yb < $top} {
+            set xj [expr {$x - $flip * 100}]
+            rect metal1 $x [expr {$ya + 5}] $xj [expr {$ya + 51}]
+            rect metal1 [expr {$xj - 23}] [expr {$ya + 5}] [expr {$xj + 23}] [expr {$top - 45}]
+            set x $xj
+        }
+        via via1 $x [expr {$top - 45}]
+        lappend pins $net $x [expr {$top - 45}]
+    }
+    return $pins
+}
+
+# Draw the pin stacks of one placed capacitor, up or down
+# The stacks stay 1.5 um out from the bottom plate, because capm.11 wants 1.34 um between the
+# MIM and unrelated metal3.
+proc cap_unit {name info cx cy flip sign} {
+    global device
+    lassign [dict get $device($name) nets] a b
+    lassign [dict get $info body] rx0 ry0 rx1 ry1
+    lassign [dict get $info plate] px0 py0 px1 py1
+    set x [expr {$cx + $flip * ($px0 + $px1) / 2}]
+    set xb [expr {$cx + $flip * ($rx1 - 100)}]
+    set inner [expr {$cy + ($sign > 0 ? $py1 - 100 : $py0 + 100)}]
+    set edge [expr {$cy + ($sign > 0 ? $ry1 : $ry0)}]
+    set far [expr {$edge + $sign * 400}]
+    set mid [expr {$edge + $sign * 350}]
+    rect metal4 [expr {$x - 50}] $inner [expr {$x + 50}] $far
+    rect metal3 [expr {$x - 50}] [expr {$edge + $sign * 300}] [expr {$x + 50}] $far
+    via via3 $x $mid
+    via via2 $x $mid
+    rect metal3 [expr {$xb - 50}] $edge [expr {$xb + 50}] $far
+    via via2 $xb $mid
+    return [list $a $x $mid $b $xb $mid]
+}
+
+# Paint a tap ring on its centre line, with its first metal
+proc ring {type x0 y0 x1 y1} {
+    foreach {a b c d} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1 $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
+        set ex [expr {$a == $c ? 0 : 80}]
+        set ey [expr {$a == $c ? 40 : 0}]
+        rect ${type}subdiff [expr {$a - 17}] [expr {$b - 17}] [expr {$c + 17}] [expr {$d + 17}]
+        rect locali [expr {$a - 17}] [expr {$b - 17}] [expr {$c + 17}] [expr {$d + 17}]
+        foreach layer [list ${type}subdiffcont viali] {
+            rect $layer [expr {$a - 17 + $ex}] [expr {$b - 17 + $ey}] [expr {$c + 17 - $ex}] [expr {$d + 17 - $ey}]
+        }
+        rect metal1 [expr {$a - 23}] [expr {$b - 23}] [expr {$c + 23}] [expr {$d + 23}]
+    }
+}
+
+# Measure one unit's footprint
+proc measure {text} {
+    set item [unit $text]
+    lassign $item name model params
+    lassign [dict get [generate $model $params] body] b0 b1 b2 b3
+    return [concat $item [expr {$b2 - $b0}]]
+}
+
+# Lay out one row from the axis outwards, returning units as
+# name model params fingers dummy x0 x1 flip, footprint edges in internal units
+proc lay_row {kind side centre} {
+    global gap capgap resgap device
+    set space [expr {[string match cap* $kind] ? $capgap : $kind eq "res" ? $resgap : $gap}]
+    set inner {}
+    foreach text $centre {
+        set found [expr {[string match *\\* $text] ? [lsort -dictionary [array names device $text]] : [list $text]}]
+        require {[llength $found]} "the table places $text, which matches no device"
+        lappend inner {*}[lmap name $found {measure $name}]
+    }
+    set outer [lmap text $side {measure $text}]
+    set half [expr {[llength $inner] / 2}]
     set result {}
-    lassign [dict get $info ring] rx0 ry0 rx1 ry1
-    set rx0 [expr {$rx0 + $ox}]
-    set rx1 [expr {$rx1 + $ox}]
-    set ry0 [expr {$ry0 + $oy}]
-    set ry1 [expr {$ry1 + $oy}]
-    if {![string match cap* $model]} {
-        rect viali $rx0 $ry0 $rx1 [expr {$ry0 + 34}]
+    set start [expr {$space / 2}]
+    if {[llength $inner] % 2} {
+        set item [lindex $inner $half]
+        set width [lindex $item end]
+        set width [expr {$width + $width % 2}]
+        lappend result [concat [lrange $item 0 4] [expr {-$width / 2}] [expr {$width / 2}] 1]
+        set start [expr {$width / 2 + $space}]
     }
-    switch -glob $model {
-        pfet* - nfet* {
-            lassign [dict get $info diff] dx0 dy0 dx1 dy1
-            lassign [dict get $info gate] gx0 gy0 gx1 gy1
-            set nf [dict get $params nf]
-            set step [expr {($dx1 - $dx0 - 58) / $nf}]
-            set dy0 [expr {$dy0 + $oy}]
-            set dy1 [expr {$dy1 + $oy}]
-            set gy0 [expr {$gy0 + $oy}]
-            set gy1 [expr {$gy1 + $oy}]
-            set strips {}
-            for {set i 0} {$i <= $nf} {incr i} {
-                lappend strips [expr {$dx0 + $ox + 29 + $i * $step}]
-            }
-            lassign $nets d g s b
-            if {$dummy} {
-                rect metal1 [expr {[lindex $strips 0] - 23}] [expr {$dy1 - 40}] \
-                    [expr {[lindex $strips end] + 23}] $gy1
-                foreach x $strips {
-                    rect metal1 [expr {$x - 23}] $ry0 [expr {$x + 23}] $dy0
-                }
-                return {}
-            }
 
-            # strap the gates and take them out left of the ring
-            set gv [expr {$rx0 - $gap / 2}]
-            set gc [expr {($gy0 + $gy1) / 2}]
-            rect metal1 [expr {$gv - 32}] $gy0 [expr {$gx1 + $ox}] $gy1
-            via 1 $gv $gc
-            lappend result $g up $gv $gc
-
-            # strap the drains, the odd strips, at the top
-            set drains {}
-            set sources {}
-            foreach x $strips {
-                lappend [expr {[llength $drains] < [llength $sources] ? "drains" : "sources"}] $x
-            }
-            foreach x $drains {
-                via 1 $x [expr {$dy1 - 32}]
-            }
-            rect metal2 [expr {[lindex $drains 0] - 32}] [expr {$dy1 - 64}] \
-                [expr {[lindex $drains end] + 32}] $dy1
-            lappend result $d up [lindex $drains end] [expr {$dy1 - 32}]
-
-            # tie the sources to the rail, or strap them at the bottom
-            if {$s eq $b} {
-                foreach x $sources {
-                    rect metal1 [expr {$x - 23}] $ry0 [expr {$x + 23}] $dy0
-                }
-            } else {
-                foreach x $sources {
-                    via 1 $x [expr {$dy0 + 32}]
-                }
-                rect metal2 [expr {[lindex $sources 0] - 32}] $dy0 \
-                    [expr {[lindex $sources end] + 32}] [expr {$dy0 + 64}]
-                lappend result $s down [lindex $sources 0] [expr {$dy0 + 32}]
-            }
-        }
-        res* {
-            # take each end up or down, adding the first metal that a snake lacks
-            foreach end [dict get $info ends] name $nets {
-                lassign $end x0 y0 x1 y1
-                set x [expr {($x0 + $x1) / 2 + $ox}]
-                set y0 [expr {$y0 + $oy}]
-                set y1 [expr {$y1 + $oy}]
-                if {[dict get $params nx] > 1} {
-                    rect metal1 [expr {$x - 25}] [expr {$y0 + 5}] [expr {$x + 25}] [expr {$y1 - 5}]
-                    rect viali [expr {$x - 19}] [expr {$y0 + 17}] [expr {$x + 19}] [expr {$y1 - 18}]
-                }
-                if {$y0 - $oy > 0} {
-                    via 1 $x [expr {$y1 - 45}]
-                    lappend result $name up $x [expr {$y1 - 45}]
-                } else {
-                    via 1 $x [expr {$y0 + 45}]
-                    lappend result $name down $x [expr {$y0 + 45}]
-                }
-            }
-        }
-        cap* {
-            # The top plate's via stack stays 1.5 um out from the bottom plate, because capm.11
-            # wants 1.34 um between the MIM and unrelated metal3.
-            lassign $nets a b
-            lassign [dict get $info outline] rx0 ry0 rx1 ry1
-            set rx1 [expr {$rx1 + $ox}]
-            set ry0 [expr {$ry0 + $oy}]
-            set ry1 [expr {$ry1 + $oy}]
-            lassign [dict get $info plate] px0 py0 px1 py1
-            set x [expr {($px0 + $px1) / 2 + $ox}]
-            set xb [expr {$rx1 - 100}]
-            if {$capdir eq "up"} {
-                set inner [expr {$py1 + $oy - 100}]
-                set edge $ry1
-                set sign 1
-            } else {
-                set inner [expr {$py0 + $oy + 100}]
-                set edge $ry0
-                set sign -1
-            }
-            set near [expr {$edge + $sign * 300}]
-            set far [expr {$edge + $sign * 400}]
-            set mid [expr {$edge + $sign * 350}]
-            rect metal4 [expr {$x - 50}] $inner [expr {$x + 50}] $far
-            rect metal3 [expr {$x - 50}] $near [expr {$x + 50}] $far
-            via 3 $x $mid
-            via 2 $x $mid
-            lappend result $a $capdir $x $mid
-            rect metal3 [expr {$xb - 50}] $edge [expr {$xb + 50}] $far
-            via 2 $xb $mid
-            lappend result $b $capdir $xb $mid
-        }
+    # pair each unit left of the axis with its mirror
+    set left [lreverse [concat $outer [lrange $inner 0 [expr {$half - 1}]]]]
+    set right [lrange $inner end-[expr {$half - 1}] end]
+    foreach item [lreverse $outer] text [lreverse $side] {
+        lassign $item name model params fingers dummy
+        lappend right [expr {$dummy ? $item : [measure [string map [list $name [twin $name]] $text]]}]
     }
-    return $result
+    foreach item $left other $right {
+        set width [lindex $item end]
+        require {[lindex $other end] == $width} "[lindex $other 0] is not as wide as its mirror [lindex $item 0]"
+        set x1 [expr {-$start}]
+        set x0 [expr {$x1 - $width}]
+        lappend result [concat [lrange $item 0 4] $x0 $x1 1]
+        lappend result [concat [lrange $other 0 4] [expr {-$x1}] [expr {-$x0}] -1]
+        set start [expr {$start + $width + $space}]
+    }
+    return [lsort -integer -index 5 $result]
 }
 
-# place the rows from the bottom up, or only find the pins when dry
-proc place {} {
-    global rows gap margin height dry allpins rails wells xmin xmax base
-    set y 0
-    set index 0
-    set rails {}
-    set wells {}
-    set allpins {}
-    set xmin 0
-    set xmax 0
-    foreach {kind body list} $rows {
-        set capdir [expr {$index == 0 ? "up" : "down"}]
-        set space [expr {$kind eq "c" ? 0 : $gap}]
-
-        # measure the row and find its start from the axis
-        set total 0
-        set left -1
-        foreach text $list {
-            if {$text eq "|"} {
-                set left [expr {$total + $space / 2}]
-                continue
-            }
-            lassign [entry $text] model params
-            lassign [dict get [device $model $params] ring] x0 y0 x1 y1
-            set total [expr {$total + $x1 - $x0 + $space}]
-        }
-        set total [expr {$total - $space}]
-        if {$left < 0} {
-            set left [expr {$total / 2}]
-        }
-        set x [expr {-$left}]
-        set x [expr {$x - $x % 2}]
-        set rowx0 $x
-
-        # place each device with its ring corner at x y
-        set rowtop $y
-        foreach text [lsearch -all -inline -not -exact $list |] {
-            lassign [entry $text] model params nets dummy
-            set info [device $model $params]
-            lassign [dict get $info ring] x0 y0 x1 y1
-            lassign [dict get $info fixed] f0 f1
-            set ox [expr {$x - $x0}]
-            set oy [expr {$y - $y0}]
-            if {!$dry} {
-                box [expr {$ox + $f0}] [expr {$oy + $f1}] [expr {$ox + $f0}] [expr {$oy + $f1}]
-                getcell [dict get $info cell]
-            }
-            foreach {name dir px py} [pins $model $params $nets $dummy $body $capdir $ox $oy $info] {
-                lappend allpins [list $name $dir $px $py [expr {$dir eq "up" ? $index : $index - 1}]]
-            }
-            set rowtop [expr {max($rowtop, $oy + $y1)}]
-            set x [expr {$x + $x1 - $x0 + $space}]
-        }
-        set rowx1 [expr {$x - $space}]
-        set xmin [expr {min($xmin, $rowx0)}]
-        set xmax [expr {max($xmax, $rowx1)}]
-        if {$kind ne "c"} {
-            lappend rails [list $body $y $rowx0 $rowx1]
-            if {$body ni {vdd vss}} {
-                lappend allpins [list $body down [expr {$rowx0 - 300}] [expr {$y + 17}] [expr {$index - 1}]]
-            }
-        }
-        if {$kind eq "p"} {
-            lappend wells [list [expr {$rowx0 - 56}] [expr {$y - 36}] [expr {$rowx1 + 56}] [expr {$rowtop + 36}]]
-        }
-        if {!$dry} {
-            puts "ph_amp: row $index, $kind $body, [expr {($rowx1 - $rowx0) / 200.0}] by [expr {($rowtop - $y) / 200.0}] um"
-        }
-
-        # leave room for the channel above
-        set base($index) [expr {$rowtop + $margin}]
-        if {!$dry} {
-            set y [expr {$rowtop + $height($index)}]
-            set y [expr {$y + $y % 2}]
-        }
-        incr index
-    }
-    set base(-1) [expr {-$height(-1) + $margin}]
-    return $y
+# Place one unit's cell, mirrored on the right
+proc place {item cy mirrored} {
+    lassign $item name model params fingers dummy x0 x1 flip
+    set info [generate $model $params]
+    set b0 [lindex [dict get $info body] 0]
+    set cx [expr {$flip > 0 ? $x0 - $b0 : $x1 + $b0}]
+    box $cx $cy $cx $cy
+    getcell [dict get $info cell] [lindex $mirrored [expr {$flip < 0}]] child 0 0
+    return $cx
 }
 
-# find every pin first
-set top ph_amp
+# Read the schematic
+puts "ph_amp: reading the schematics"
+read_devices
+array set mirror [concat $pairs [lreverse $pairs]]
 load $top -force
 units internal
 snap internal
-set count [expr {[llength $rows] / 3}]
-set dry 1
-for {set c -1} {$c < $count} {incr c} {
-    set height($c) 0
-}
-place
-set xl [expr {$xmin - 600}]
-set xr [expr {$xmax + 600}]
 
-# gather the channels of each net and report nets with a single pin
-foreach pin $allpins {
-    lassign $pin name dir px py c
-    dict incr used $name
-    dict lappend spans $name $c
-    dict lappend xs $name,$c $px
+# Place the rows bottom up
+# A rail may run under the tracks of the row below, which carry no metal1.
+puts "ph_amp: placing [expr {[llength $rows] / 6}] rows"
+lassign {0 0 0 0} y low floor extent
+set rails {}
+set segments {}
+foreach {row kind body side centre tracks} $rows {
+    if {$kind eq "ring"} {
+        if {![info exists guard]} {
+            set y [expr {max($low, $floor - $railw - 54)}]
+            set guard [expr {$y + $railw - 23}]
+            lappend rails [list vss $y [expr {$y + $railw}]]
+            set y [expr {$y + $railw + 200}]
+            set guardx 0
+        } else {
+            set gx [expr {$guardx + 150}]
+            ring p [expr {-$gx}] $guard $gx [expr {$y + 60}]
+            set extent [expr {max($extent, $gx + 23)}]
+            set y [expr {$y + 200}]
+            set low $y
+            unset guard
+        }
+        continue
+    }
+
+    # split off the capacitors laid over the row
+    set over {}
+    if {"|" in $side} {
+        set over [lay_row cap+ [lrange $side [lsearch $side |]+1 end] [lrange $centre [lsearch $centre |]+1 end]]
+        set side [lrange $side 0 [lsearch $side |]-1]
+        set centre [lrange $centre 0 [lsearch $centre |]-1]
+    }
+    set units [lay_row $kind $side $centre]
+
+    # find the rail, the ring and the bottom of the units
+    if {$kind eq "cap-"} {
+        set base $y
+        set y [expr {$y + 550 + ([llength $tracks] - 1) * $pitch}]
+    }
+    set supply [expr {$body in {vdd vss}}]
+    set rb [expr {$y + 60}]
+    if {$supply} {
+        set y [expr {max($low, $floor - $railw - 54 - ($kind eq "res" ? $clear : 0))}]
+        set rb [expr {$y + $railw - 23}]
+        lappend rails [list $body $y [expr {$y + $railw}]]
+    }
+    set bottom [expr {$rb + 17 + $clear + ($kind eq "res" ? $clear : 0)}]
+
+    # place the units
+    set rt $bottom
+    set rx 0
+    set pins {}
+    foreach item $units {
+        lassign $item name model params fingers dummy x0 x1 flip
+        set info [generate $model $params]
+        lassign [dict get $info body] b0 b1 b2 b3
+        switch $kind {
+            res {
+                set cy [expr {$bottom + $b3}]
+                set cx [place $item $cy {v 180}]
+                lappend pins {*}[res_unit $name $info $cx $cy $flip]
+                set rt [expr {max($rt, $cy - $b1)}]
+            }
+            cap- {
+                set cy [expr {$y - $b1}]
+                set cx [place $item $cy {0 h}]
+                lappend pins {*}[cap_unit $name $info $cx $cy $flip -1]
+                set rt [expr {max($rt, $cy + $b3)}]
+            }
+            default {
+                set cy [expr {$bottom - $b1}]
+                set cx [place $item $cy {0 h}]
+                lappend pins {*}[mos_unit $name $info $fingers $dummy $body $cx $cy $flip $rb]
+                set rt [expr {max($rt, $cy + max($b3, [lindex [dict get $info gate] 3], [lindex [dict get $info poly] 3]))}]
+            }
+        }
+        set rx [expr {max($rx, abs($x0), abs($x1))}]
+    }
+
+    # paint the ring, and the well of a PMOS row
+    if {$kind eq "cap-"} {
+        set rx [expr {$rx + 100}]
+    } else {
+        set rx [expr {$rx + 130 + $clear}]
+        set rt [expr {$rt + $clear + 17 + ($kind eq "res" ? $clear : 0)}]
+        ring [expr {$kind eq "p" ? "n" : "p"}] [expr {-$rx}] $rb $rx $rt
+        if {$kind eq "p"} {
+            rect nwell [expr {-$rx - 60}] [expr {$rb - 60}] [expr {$rx + 60}] [expr {$rt + 60}]
+            set rx [expr {$rx + 60}]
+        }
+        if {!$supply} {
+            foreach x [list [expr {-$rx + 100}] [expr {$rx - 100}]] {
+                via via1 $x $rt
+                lappend pins $body $x $rt
+            }
+        }
+        set base [expr {$rt + 43}]
+    }
+    set extent [expr {max($extent, $rx + 23)}]
+    if {[info exists guard]} {
+        set guardx [expr {max($guardx, $rx)}]
+    }
+
+    # lay the capacitors over the row
+    foreach item $over {
+        lassign $item name model params fingers dummy x0 x1 flip
+        set info [generate $model $params]
+        set cy [expr {$rt - 410 - [lindex [dict get $info body] 3]}]
+        lappend pins {*}[cap_unit $name $info [place $item $cy {0 h}] $cy $flip 1]
+        set extent [expr {max($extent, abs($x0) + 123, abs($x1) + 123)}]
+    }
+
+    # check that no two pins of different nets come too close
+    set sorted [lsort -integer -index 1 [lmap {net x py} $pins {list $net $x $py}]]
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        require {[lindex $a 0] eq [lindex $b 0] || [lindex $b 1] - [lindex $a 1] >= 86} \
+            "row $row has pins of [lindex $a 0] and [lindex $b 0] at x [lindex $a 1] and [lindex $b 1]"
+    }
+
+    # give each track its line
+    set netsin [lsort -unique [lmap {net x py} $pins {set net}]]
+    set lines {}
+    set occurs {}
+    foreach entry $tracks {
+        set index [llength $lines]
+        lappend lines [expr {$base + 50 + $index * $pitch}]
+        set order 0
+        foreach net [split $entry |] {
+            dict lappend occurs $net [list $index $order [expr {[llength [split $entry |]] > 1}]]
+            incr order
+        }
+    }
+    dict for {net list} $occurs {
+        require {[llength $list] <= 2} "row $row has $net on more than two tracks"
+        require {$net in $netsin || $net in $ports} "row $row has a track for $net, which has no pin there"
+    }
+
+    # drop each pin to its track, the left one of two if the pin is left of the axis
+    # A short drop takes the via's width, to leave no notch between the two pads.
+    set taken {}
+    foreach {net x py} $pins {
+        require {[dict exists $occurs $net]} "row $row has no track for $net"
+        set list [lsort -integer -index 1 [dict get $occurs $net]]
+        set pick [lindex $list [expr {[llength $list] > 1 && $x > 0}]]
+        set line [lindex $lines [lindex $pick 0]]
+        set half [expr {abs($line - $py) < 150 ? 28 : $drop / 2}]
+        rect metal2 [expr {$x - $half}] $py [expr {$x + $half}] $line
+        via via2 $x $line
+        dict lappend taken [list $net {*}$pick] $x
+    }
+    dict for {net list} $occurs {
+        foreach pick $list {
+            lassign $pick index order shared
+            set xs [expr {[dict exists $taken [list $net {*}$pick]] ? [dict get $taken [list $net {*}$pick]] : {}}]
+            require {[llength $xs] || $net ni $netsin} "row $row has a track for $net with no pin on its side"
+            lappend segments [list $row $net [lindex $lines $index] $order [expr {$shared || [llength $list] > 1}] $xs]
+        }
+    }
+    if {$kind eq "cap-"} {
+        set y [expr {$rt + 60}]
+        set low $y
+    } else {
+        set y [expr {[lindex $lines end] + 80}]
+        set low [expr {$rt + 60}]
+        set floor [expr {[lindex $lines end] + 66}]
+    }
+    puts "ph_amp: row $row, [llength $units] units, [expr {2 * $rx / 200.0}] um wide,\
+        up to [expr {$y / 200.0}] um, [llength $tracks] tracks"
 }
-dict for {name n} $used {
-    if {$n < 2 && $name ni {vdd vss}} {
-        puts "ph_amp: net $name has one pin"
+
+# Check that the table places every finger of every device
+set wrong {}
+foreach name [lsort [array names device]] {
+    set want [expr {[string match *fet* [dict get $device($name) model]] ? [dict get $device($name) nf] : 1}]
+    set have [expr {[dict exists $used $name] ? [dict get $used $name] : 0}]
+    lappend wrong {*}[expr {$have == $want ? {} : [list "$name $have of $want"]}]
+}
+require {![llength $wrong]} "devices not placed as in the schematic: [join $wrong {, }]"
+
+# Find the trunks each track reaches
+# A track shared by two nets, or one of a net's two in a row, goes to its own side's trunk only.
+foreach x [concat {*}[dict values $trunks]] {
+    set extent [expr {max($extent, abs([grid $x]) + 100)}]
+}
+set spine(vdd) [list [expr {$extent + 100}] [expr {$extent + 500}]]
+set spine(vss) [list [expr {$extent + 600}] [expr {$extent + 1000}]]
+set count {}
+foreach segment $segments {dict incr count [lindex $segment 1]}
+set reach {}
+foreach segment $segments {
+    lassign $segment row net line order shared xs
+    set supply [expr {$net in {vdd vss}}]
+    set places {}
+    if {[dict exists $trunks $net]} {
+        set places [lmap x [dict get $trunks $net] {grid $x}]
+    } elseif {[info exists mirror($net)] && [dict exists $trunks $mirror($net)]} {
+        set places [lmap x [dict get $trunks $mirror($net)] {expr {-[grid $x]}}]
+    } elseif {[dict get $count $net] > 1 && !$supply} {
+        error "ph_amp: $net has several tracks and no trunk"
+    }
+    if {$shared && [llength $places] > 1 && !$supply} {
+        set places [expr {$order ? [tcl::mathfunc::max {*}$places] : [tcl::mathfunc::min {*}$places]}]
+    }
+    if {[dict get $count $net] < 2 && !$supply} {
+        set places {}
+    }
+    lappend reach $places
+}
+
+# Check that each net's tracks join up through its trunks
+foreach net [lsort -unique [dict keys $count]] {
+    set groups [lmap segment $segments places $reach {
+        expr {[lindex $segment 1] eq $net && [llength $places] ? $places : [continue]}
+    }]
+    set done [lindex $groups 0]
+    foreach pass $groups {
+        foreach group $groups {
+            if {[llength [lmap x $group {expr {$x in $done ? $x : [continue]}}]]} {
+                set done [lsort -unique [concat $done $group]]
+            }
+        }
+    }
+    require {[llength [lsort -unique [concat {*}$groups]]] == [llength $done]} "the tracks of $net do not join"
+}
+
+# Paint the tracks, out to their trunks or to both supply spines
+set ends {}
+set posts {}
+foreach segment $segments places $reach {
+    lassign $segment row net line order shared xs
+    if {![llength $xs]} {
+        set xs {-100 100}
+    }
+    lappend xs {*}$places
+    foreach x $places {
+        dict lappend posts [list $net $x] $line
+    }
+    if {$net in {vdd vss}} {
+        lassign $spine($net) s0 s1
+        lappend xs [expr {-$s1}] $s1
+        foreach x [list [expr {-$s1 + 100}] [expr {-$s0 - 100}] [expr {$s0 + 100}] [expr {$s1 - 100}]] {
+            via via2 $x $line
+        }
+    }
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 42}]
+    set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 42, $x0 + 170)}]
+    rect metal3 $x0 [expr {$line - 33}] $x1 [expr {$line + 33}]
+    dict lappend ends $line [list $x0 $x1 $net $row]
+    if {$net in $ports && ![info exists labelled($net)]} {
+        set labelled($net) [list [expr {($x0 + $x1) / 2}] $line]
+    }
+}
+dict for {line list} $ends {
+    set list [lsort -integer -index 0 $list]
+    foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
+        require {[lindex $b 0] - [lindex $a 1] >= 60} "row [lindex $a 3], tracks [lindex $a 2] and [lindex $b 2] overlap"
     }
 }
 
-# join the channels of each net with a riser on metal4, or at the spine for vdd and vss
-set risers {}
-dict for {name list} $spans {
-    set list [lsort -integer -unique $list]
-    dict set spans $name $list
-    set lo [lindex $list 0]
-    set hi [lindex $list end]
-    if {$name eq "vss"} {
-        dict set riser $name $xl
-    } elseif {$name eq "vdd"} {
-        dict set riser $name $xr
-    } elseif {$lo < $hi} {
-        set all {}
-        foreach c $list {
-            lappend all {*}[dict get $xs $name,$c]
-        }
-        set all [lsort -integer $all]
-        set want [lindex $all [expr {[llength $all] / 2}]]
-        set want [expr {$want - $want % 2}]
-        for {set k 0} {1} {incr k} {
-            set rx [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $riserpitch}]
-            set free 1
-            foreach r $risers {
-                lassign $r x a b
-                if {abs($x - $rx) < $riserpitch && $a <= $hi && $lo <= $b} {
-                    set free 0
-                }
-            }
-            if {$free} {
-                break
-            }
-        }
-        lappend risers [list $rx $lo $hi]
-        dict set riser $name $rx
+# Paint the trunks
+# A paired net's trunk spans its twin's as well, so that both have the same length.
+set drawn {}
+dict for {key lines} $posts {
+    lassign $key net x
+    set twin [list [expr {[info exists mirror($net)] ? $mirror($net) : ""}] [expr {-$x}]]
+    set both [concat $lines [expr {[dict exists $posts $twin] ? [dict get $posts $twin] : {}}]]
+    set y0 [tcl::mathfunc::min {*}$both]
+    set y1 [tcl::mathfunc::max {*}$both]
+    foreach other $drawn {
+        lassign $other name ox oy0 oy1
+        require {abs($ox - $x) >= 140 || $y0 >= $oy1 + 100 || $oy0 >= $y1 + 100} \
+            "trunks of $net and $name collide at x [expr {$x / 200.0}]"
     }
+    lappend drawn [list $net $x $y0 $y1]
+    rect metal4 [expr {$x - 30}] [expr {$y0 - 33}] [expr {$x + 30}] [expr {$y1 + 33}]
+    foreach line [lsort -unique $lines] {via via3 $x $line}
 }
 
-# pack the tracks of each channel, keeping a net fed from below under one fed from above
-# where their drops meet
-set assigned [dict create]
-for {set c -1} {$c < $count} {incr c} {
-    set names {}
-    set span [dict create]
-    set under [dict create]
-    foreach pin $allpins {
-        lassign $pin name dir px py pc
-        if {$pc == $c} {
-            lappend names $name
-        }
-    }
-    set names [lsort -unique $names]
-    foreach name $names {
-        set list [dict get $xs $name,$c]
-        if {[dict exists $riser $name]} {
-            lappend list [dict get $riser $name]
-        }
-        set lo [tcl::mathfunc::min {*}$list]
-        dict set span $name [list $lo [expr {max($lo + 100, [tcl::mathfunc::max {*}$list])}]]
-        dict set under $name {}
-    }
-    foreach p1 $allpins {
-        lassign $p1 n1 d1 x1 y1 c1
-        if {$c1 != $c || $d1 ne "up"} {
-            continue
-        }
-        foreach p2 $allpins {
-            lassign $p2 n2 d2 x2 y2 c2
-            if {$c2 == $c && $d2 eq "down" && $n1 ne $n2 && abs($x1 - $x2) < 120} {
-                dict lappend under $n2 $n1
-            }
-        }
-    }
-    set left $names
-    set t 0
-    while {[llength $left]} {
-        set ready {}
-        foreach name $left {
-            set ok 1
-            foreach below [dict get $under $name] {
-                if {![dict exists $assigned $c,$below] || [dict get $assigned $c,$below] >= $t} {
-                    set ok 0
-                }
-            }
-            if {$ok} {
-                lappend ready [list [lindex [dict get $span $name] 0] $name]
-            }
-        }
-        if {![llength $ready]} {
-            puts "ph_amp: channel $c has a cycle of drops, packed without order"
-            foreach name $left {
-                lappend ready [list [lindex [dict get $span $name] 0] $name]
-            }
-        }
-        set end -1000000
-        foreach item [lsort -integer -index 0 $ready] {
-            set name [lindex $item 1]
-            lassign [dict get $span $name] lo hi
-            if {$lo > $end + 200} {
-                dict set assigned $c,$name $t
-                set end $hi
-                set left [lsearch -all -inline -not -exact $left $name]
-            }
-        }
-        incr t
-    }
-    set height($c) [expr {max(400, 2 * $margin + $t * $pitch)}]
-    puts "ph_amp: channel $c, [llength $names] nets on $t tracks"
-    set spanof($c) $span
+# Paint the supply spines and the rails, each rail fed at both ends
+foreach net {vdd vss} {
+    lassign $spine($net) s0 s1
+    rect metal2 [expr {-$s1}] 0 [expr {-$s0}] $y
+    rect metal2 $s0 0 $s1 $y
 }
-
-# draw the rows
-set dry 0
-set yhi [place]
-set ylo [expr {$base(-1) - $margin}]
-
-# paint the wells of the PMOS rows
-foreach well $wells {
-    rect nwell {*}$well
-}
-
-# paint the rails, running vdd and vss to their spines and other bodies into the channel below
 foreach rail $rails {
-    lassign $rail body ry x0 x1
-    switch $body {
-        vss {
-            set x0 $xl
-        }
-        vdd {
-            set x1 $xr
-        }
-        default {
-            set x0 [expr {$x0 - 300}]
-        }
-    }
-    via 1 [expr {$body eq "vdd" ? $x1 : $x0}] [expr {$ry + 17}]
-    rect metal1 [expr {$x0 - 32}] [expr {$ry - 30}] [expr {$x1 + 32}] [expr {$ry + 64}]
-}
-
-# drop each pin to its track
-proc tracky {c name} {
-    global base pitch track assigned
-    return [expr {$base($c) + [dict get $assigned $c,$name] * $pitch + $track / 2}]
-}
-foreach pin $allpins {
-    lassign $pin name dir px py c
-    set ty [tracky $c $name]
-    lappend drops($c) [list $name $px [expr {min($py, $ty)}] [expr {max($py, $ty)}]]
-    rect metal2 [expr {$px - $drop / 2}] [expr {min($py, $ty)}] [expr {$px + $drop / 2}] [expr {max($py, $ty)}]
-    via 2 $px $ty
-}
-
-# report drops of different nets that come too close
-foreach c [array names drops] {
-    set list $drops($c)
-    for {set i 0} {$i < [llength $list]} {incr i} {
-        lassign [lindex $list $i] n1 x1 a1 b1
-        for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
-            lassign [lindex $list $j] n2 x2 a2 b2
-            if {$n1 ne $n2 && abs($x1 - $x2) < 120 && $a1 < $b2 + 60 && $a2 < $b1 + 60} {
-                puts "ph_amp: drops of $n1 and $n2 collide at x $x1 in channel $c"
+    lassign $rail net y0 y1
+    lassign $spine($net) s0 s1
+    rect metal1 [expr {-$s1}] $y0 $s1 $y1
+    foreach x [list [expr {-$s1}] $s0] {
+        foreach dx {70 200 330} {
+            foreach dy {70 200 330} {
+                via via1 [expr {$x + $dx}] [expr {$y0 + $dy}]
             }
         }
     }
 }
 
-# paint the tracks and risers
-dict for {name list} $spans {
-    set ys {}
-    foreach c $list {
-        set ty [tracky $c $name]
-        lappend ys $ty
-        lassign [dict get $spanof($c) $name] x0 x1
-        rect metal3 [expr {$x0 - 40}] [expr {$ty - $track / 2}] [expr {$x1 + 40}] [expr {$ty + $track / 2}]
-        dict lappend labels $name [list [expr {($x0 + $x1) / 2}] $ty]
-        if {[dict exists $riser $name]} {
-            via [expr {$name in {vdd vss} ? 2 : 3}] [dict get $riser $name] $ty
-        }
-    }
-    if {[dict exists $riser $name] && $name ni {vdd vss}} {
-        set rx [dict get $riser $name]
-        rect metal4 [expr {$rx - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] \
-            [expr {$rx + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
-    }
-}
-
-# draw the supply spines over the full height
-rect metal2 [expr {$xl - 50}] $ylo [expr {$xl + 50}] $yhi
-rect metal2 [expr {$xr - 50}] $ylo [expr {$xr + 50}] $yhi
-
-# label the ports on metal
+# Label the ports on metal, in the schematic's order
 foreach port $ports {
-    switch $port {
-        vss {
-            box [expr {$xl - 50}] $ylo [expr {$xl + 50}] [expr {$ylo + 200}]
-            label vss c metal2
-        }
-        vdd {
-            box [expr {$xr - 50}] $ylo [expr {$xr + 50}] [expr {$ylo + 200}]
-            label vdd c metal2
-        }
-        default {
-            if {[dict exists $labels $port]} {
-                lassign [lindex [dict get $labels $port] 0] lx ly
-                box [expr {$lx - 20}] [expr {$ly - 20}] [expr {$lx + 20}] [expr {$ly + 20}]
-            } else {
-                # An unused port still needs a pin, so it gets a pad of its own.
-                rect metal3 [expr {$xl - 700}] $ylo [expr {$xl - 400}] [expr {$ylo + 300}]
-                box [expr {$xl - 600}] [expr {$ylo + 100}] [expr {$xl - 500}] [expr {$ylo + 200}]
-            }
-            label $port c metal3
-        }
+    require {$port in {vdd vss} || [info exists labelled($port)]} "port $port has no track"
+    if {$port in {vdd vss}} {
+        lassign $spine($port) s0 s1
+        box [expr {-$s1}] 0 [expr {-$s0}] 400
+        label $port c metal2
+    } else {
+        lassign $labelled($port) lx ly
+        box [expr {$lx - 20}] [expr {$ly - 20}] [expr {$lx + 20}] [expr {$ly + 20}]
+        label $port c metal3
     }
 }
 
-# write the cell, then check it with the full rules
+# Write the cell, then check it with the full rules
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts "ph_amp: [expr {($x1 - $x0) / 200.0}] by [expr {($y1 - $y0) / 200.0}] um"

@@ -128,6 +128,23 @@ def test_coupling_inside_a_pair_is_skipped():
     assert [comparison.n_other for comparison in fold] == [None, "inn", "p1", "vss"]
 
 
+def test_steering_gates_are_mirrored_as_twins(tmp_path):
+    # fp to b4 against fn to c4 is a mirrored pair of couplings; fp to b4 against fn to b4 is not
+    lines = ("fp xdac_b4 0.3f", "fn xdac_c4 0.3f", "fp vss 1f", "fn vss 1.3f", "xdac_b4 vss 0.6f")
+    worst = symmetry.pair_difference(symmetry.read_capacitors(write_netlist(tmp_path, *lines)))
+    assert worst.difference == pytest.approx(0.0, abs=1e-21)
+    skewed = ("fp xdac_b4 0.3f", "fn xdac_c4 0.1f", "fp vss 1f", "fn vss 1.4f")
+    worst = symmetry.pair_difference(symmetry.read_capacitors(write_netlist(tmp_path, *skewed)))
+    assert (worst.p_other, worst.n_other) == ("xdac_b4", "xdac_c4")
+    assert worst.difference == pytest.approx(0.2 * FF)
+
+
+def test_twins_are_not_compared_as_pairs(tmp_path):
+    lines = ("xdac_b0 vss 2f", "xdac_c0 vss 1f")
+    comparisons = symmetry.pair_comparisons(symmetry.read_capacitors(write_netlist(tmp_path, *lines)))
+    assert all(comparison.pair != ("xdac_b0", "xdac_c0") for comparison in comparisons)
+
+
 def test_known_clock_figure():
     worst = symmetry.clock_coupling(symmetry.read_capacitors(CASES / "symmetry_known.sp"))
     assert (worst.clock, worst.node) == ("p1", "fn")
