@@ -11,8 +11,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # capacitors with their pins down. A track a|b puts a on the left and b on the right of one line.
 set rows {
     res    res  vss   {RZ1:1 | CC1} {RV1:12 RV2:12 RM:1 RV3:12 RV4:12 | CM CC}
-                      {outp|outn xota_zp|xota_zn xota_xp|xota_xn vss vcref xcmfb_cz|vcmfb xcmfb_xr|vtail
-                       xcmfb_rv2|xcmfb_rv3 xcmfb_vr vdd}
+                      {outp|outn xota_zp|xota_zn xota_xp|xota_xn vcref xcmfb_cz|vcmfb xcmfb_xr|vtail
+                       xcmfb_rv2|xcmfb_rv3 xcmfb_vr vss vdd}
     out    n    vss   {~M3/1 MR1 M3/2 M4/2}
                       {MNA0 MNB0 MNA1 MNB1 MNA2 MNB2 MNI1 MNI2 MNI3 MX MNO1 MNO2 MNI4 MNA3 MNB3 MNA4 MNB4 MNAH MNBH}
                       {rp|rn outp|outn outn|outp xota_xp|xota_xn xota_xn|xota_xp xcmfb_xr|vcref p1
@@ -44,7 +44,7 @@ set rows {
     rep    p    vtref {~M1/1} {MRI1 MRI2 MRI3 MRI4}
                       {vtref xcmfb_vr xcmfb_ri1|xcmfb_ri3 xcmfb_ri2 xcmfb_rf}
     pair   p    vtail {~M1/1 M1/2 M2/2 M2/2 M1/2} {}
-                      {vss fn inn inp fp vss vtail}
+                      {vss fp inp inn fn vss vtail}
     guard  ring vss   {} {} {}
     sink1  n    vss   {~MS1/1 MS1/1 MS2/1} {MRS1/2 MRS2/2 MRS3/2 MRS4/2}
                       {fp|fn fn|fp vbn xcmfb_rs1|xcmfb_rs3 xcmfb_rs2 xcmfb_rf}
@@ -54,16 +54,16 @@ set rows {
                       {fp|fn fn|fp vcmfb vcref vdd xcmfb_rfc1|xcmfb_rfc2}
     cmf2   n    vss   {~MF1/1 MF2/1 MF1/1} {MRF3 MRF4}
                       {fp|fn fn|fp vcmfb vcref vdd xcmfb_rfc3|xcmfb_rf xcmfb_rfc2}
-    casc   n    vss   {~MC1/1 MC1/2 MC2/2 MC1/2 MC2/2} {~MRC1/1 MRC1 MRC2 MRC3 MRC4 ~MRC1/1}
+    casc   n    vss   {~MC1/1 MC1/2 MC2/2 MC1/2 MC2/2} {MRC1 MRC2 MRC3 MRC4}
                       {xota_xp|xota_xn xota_xn|xota_xp fp|fn fn|fp vbnc xcmfb_rc1|xcmfb_rc3 xcmfb_xr|xcmfb_rf
                        xcmfb_rc2}
-    top1   p    vdd   {~ML1/1 ML1/1 ML2/1} {~MRL1/1 MRL1 MRL2 ~MRL1/1}
+    top1   p    vdd   {~ML1/1 ML1/1 ML2/1} {MRL1 MRL2}
                       {xota_lp|xota_ln xota_ln|xota_lp vbp xcmfb_rl1|xcmfb_rl2 xcmfb_lr}
-    top2   p    vdd   {~ML1/1 ML2/1 ML1/1} {~MRL4/1 MRL4 MRL3 ~MRL4/1}
+    top2   p    vdd   {~ML1/1 ML2/1 ML1/1} {MRL4 MRL3}
                       {xota_lp|xota_ln xota_ln|xota_lp vbp xcmfb_rl3 xcmfb_rl2}
     load   p    vdd   {~MP3/1 MP3/2 MP4/2 MP3/2 MLC1/1 MLC2/1 MLC1/1 MLC2/1}
-                      {~MRLC1/1 MRLC1 MRLC2 MXL MRLC3 MRLC4 ~MRLC1/1}
-                      {vbpc vdd outn xota_xn xota_ln xota_lp xota_xp outp vdd vbp xcmfb_rlc1|xcmfb_rlc3
+                      {MRLC1 MRLC2 MXL MRLC3 MRLC4}
+                      {vbpc vdd outp xota_xp xota_lp xota_ln xota_xn outn vdd vbp xcmfb_rlc1|xcmfb_rlc3
                        xcmfb_rlc2|xcmfb_lr xcmfb_xr|vcref}
     cr     cap- -     {CR1} {CS}
                       {xcmfb_sa xcmfb_sb vdd xota_xp|xota_xn rp|rn}
@@ -72,7 +72,7 @@ set rows {
 # Net trunks on metal4, x in um from the axis; a paired net's twin takes the mirror places
 # The vdd trunks shield the paired trunks from the single nets outside them.
 set trunks {
-    p1 {-36.4 36.4}  xcmfb_sa -34.0  xcmfb_sb -33.2  vtail {-35.6 35.6}  vcmfb {-38.0 38.0}  vbp {-37.2 37.2}  vtref 33.2  vbn 33.2
+    p1 -34.8  xcmfb_sa -34.0  xcmfb_sb -33.2  vtail 35.6  vcmfb 34.8  vbp 34.0  vtref 33.2  vbn 33.2
     vdd {-32.4 32.4}  xota_xp {-31.6 27.6}  rp -30.8  fp {-30.0 25.2}  outp {-29.2 26.8}
     xota_lp {-28.4 26.0}  inp {-24.4 23.6}  vbdac -18.0
     xdac_u4 17.0  xdac_u3 17.8  xdac_u2 18.6  xdac_u1 19.4  xdac_u0 20.2  xdac_uh 21.0
