@@ -215,3 +215,161 @@ schematic.
        prefix.
      - ``as_printed`` for the benches' small millivolt and percent figures.
      - ``startup``, ``function``, ``settle``, ``cm`` and ``trim`` benches.
+
+Fourth reading
+--------------
+
+Read from the netlists, the extracted netlists of ph_amp and ph_sampler, the layout scripts and
+runs of the benches outside CI at single corners, with mismatch where named. A DC sensitivity
+run (each device of ph_amp moved alone in the reset operating point, tt) split the common-mode
+spread by device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-22
+     - high
+     - ``ocm_mismatch`` missed on the extracted core, 72.1 mV worst and 30 of 80 samples
+       outside 30 mV. The spread came mostly from single-finger devices outside the signal
+       path: the replica tail, the vbnc generator, the private bias copy in ph_cmfb, the
+       replica load and the replica CMFB device. The nominal sat 14.4 mV high.
+     - ph_cmfb takes vbpc and vbnc as ports and keeps no bias of its own. Each replica device
+       is four instances in series, each made of quarter-count fingers of the device it
+       copies, and the vbp generator is two tail fingers. Four DAC-size units on the
+       replica's folding node centre the nominal at tt. The nominal still sits 13 mV high at
+       ss_cold, where the stacked replicas' shortfall moves (doc/failures.md).
+     - Rows ``ocm_mismatch`` and ``ocm_sigma`` (sigma of the signed held common mode, 20
+       samples, tt and ss_hot, vicm 0.45 and 0.75 V). ``make cm-sensitivity`` prints the
+       share of each device. Attempts in doc/attempts/ocm_mismatch.md.
+   * - DR-23
+     - high
+     - The CMFB pair's gm was 111 uS beside the cascode's 203 uS, so it took a third of the
+       signal current and added its noise and mismatch to the signal path.
+     - Polarity kept. The cascode is 40 um wide (from 20) and the CMFB device 5/2.5 um (from
+       5/1), for a ratio of 0.30 at every corner.
+     - Project row ``cmfb_gm_ratio`` (amp bench, at most 0.33, every corner). The
+       common-mode jump of DR-1, pm_cm, settle and the ss_cold headroom were run again; what
+       moved is in the datasheet section "Second cut".
+   * - DR-24
+     - medium
+     - The noise analysis used a feedback factor of 0.34 and an excess factor of 3.7, and
+       8kT/Cf alone is about 257 uV at 0.5 pF.
+     - Not covered here. It belongs to the work on the noise estimate.
+     - None yet. ``noise_stretch`` stays in ``signoff/pending``.
+   * - DR-25
+     - medium
+     - The noise bench weights hold and reset apart by (1 - cos) and starts too high in
+       frequency.
+     - Not covered here. It belongs to the work on the noise estimate.
+     - None yet.
+   * - DR-26
+     - medium
+     - The THD record starts 1 us after the start-up aid releases and drops H8 and H9.
+     - Not covered here. It belongs to the work on the THD record.
+     - None yet.
+   * - DR-27
+     - medium
+     - The trim search has never met decision noise in a row.
+     - Not covered here. It belongs to the work on trim decisions under noise.
+     - None yet. The model records list searches with decision noise.
+   * - DR-28
+     - low
+     - The co-simulation bridges drive the switches with no edge or drive of their own.
+     - Not covered here. It belongs to the same work as DR-27.
+     - None yet.
+   * - DR-29
+     - high
+     - ph_amp's halves were not mirrored: paired nets differed by up to 8.9 fF and ``p1``
+       coupled 4.9 fF onto fn against 1.1 fF onto fp.
+     - ph_amp drawn again from a placement table mirrored about one vertical axis.
+     - Command bench ``symmetry`` on the extracted ph_amp, rows ``pair_symmetry`` (at most
+       1 fF) and ``clock_coupling`` (at most 0.5 fF).
+   * - DR-30
+     - high
+     - The replica devices sat up to 80 um from the devices they copy.
+     - The replica's fingers are placed inside the arrays of the devices they copy.
+     - ``ocm_mismatch`` on the extracted core and the layout picture.
+   * - DR-31
+     - medium
+     - Supply rails of 0.47 um fed from one side, no tap ring around the pair, dummies in
+       rings of their own, and the fp riser over the pair.
+     - Rails of at least 2 um fed from both ends, a substrate tap ring around the pair, and
+       dummies inside each array's ring.
+     - Layout picture and the ``symmetry`` rows.
+   * - DR-32
+     - medium
+     - ph_sampler is common-centroid per half only.
+     - Not covered here. ph_sampler is drawn again with the gain-two mode.
+     - None yet.
+   * - DR-33
+     - medium
+     - The raw offset's sigma was about 4.2 mV at ss_cold, worst 13.5 mV, against a span of
+       14.76 mV.
+     - The CMFB pair's smaller gm (DR-23) and the matched replica cut it. The trim bench
+       prints the signed raw offset.
+     - Project row ``offset_raw_sigma`` (sigma over the 20 trim samples, at most 3.2 mV,
+       every corner). The results table shows the largest raw offset of all samples.
+   * - DR-34
+     - high
+     - Under mismatch at ss_cold the held output grows HD2, worst -60.9 dBc at the
+       specification's tone and -49.9 dBc near Nyquist.
+     - Not covered here. It belongs to the work on THD over mismatch at the slow corner.
+     - None yet. Row ``thd_mismatch`` runs at tt only.
+   * - DR-35
+     - low
+     - DR-2's cross-check of the stability bench against a small step in a 2 us hold was
+       never run.
+     - Run with ``make step-check`` at tt and ss_cold and recorded in doc/step_check.md.
+       The margin read from the overshoot lies 5.9 and 9.3 deg under ``pm_dm_deg``.
+     - doc/step_check.md, outside CI.
+
+Fifth reading
+-------------
+
+Read from the plan's second cut and gain-two mode, with cases worked by hand and in small
+models. No circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-36
+     - high
+     - Every trim decision sees the held sample's noise as well as the comparator's, and
+       strobes inside one hold share its frozen noise.
+     - Not covered here. It belongs to the work on trim decisions under noise.
+     - None yet.
+   * - DR-37
+     - high
+     - Parking the idle Cf half of gain two at Vr would kick ph_cmfb's reference tap.
+     - Not covered here. It belongs to the gain-two mode.
+     - None yet.
+   * - DR-38
+     - high
+     - Gain two has no settling budget once the feedback factor falls to 0.15.
+     - Not covered here. It belongs to the gain-two mode.
+     - None yet.
+   * - DR-39
+     - medium
+     - A smaller CMFB gm and gain two both slow the CMFB loop.
+     - DR-23 was met by widening the cascode first (20 to 40 um) and lengthening the CMFB
+       device only to 2.5 um. The cascode runs in weak inversion, so its gm rose by only
+       6 %, and the common-mode crossing of the stability bench fell from 3.8 to 2.7 MHz at
+       tt (schematic). The gain-two budget is not covered here.
+     - ``ugf_cm_mhz`` printed by the stability bench at every corner, row ``pm_cm``.
+   * - DR-40
+     - medium
+     - Cls as one capacitor a side would make its halves half-size units.
+     - Not covered here. ph_sampler is drawn again with the gain-two mode.
+     - None yet.

@@ -127,6 +127,8 @@ bench at one corner with `signoff sim signoff/pausehold.toml BENCH --corner tt`.
 | `make model-records` | fits the model at tt and ss_cold, then runs 4096-point spectra and full trim sweeps on it, outside CI, and writes `doc/model_records.md` |
 | `make thd-convergence` | reruns the thd bench at tt over reltol, vntol and the integration method, outside CI, and writes `doc/thd_convergence.md` |
 | `make flow` | runs the trim logic through the OpenROAD flow into `build/flow/` |
+| `make step-check` | runs the hold and CMFB loops' step check at tt and ss_cold, outside CI (doc/step_check.md) |
+| `make cm-sensitivity` | moves each device's threshold alone and prints its share of the held common mode's spread at tt, outside CI |
 
 ## Ports
 
@@ -188,10 +190,10 @@ on this machine and is not run.
 | function | err_mv | 4T pixel column, full-scale and dark pixels alternating with a staircase, worst held error. The column reaches 0.61 to 0.64 V differential at every corner, and the bench prints no figure below 0.6 V |
 | thd | thd_dbc | 64 held samples of a 218.75 kHz, 0.6 Vpp tone, FFT in `benches/thd_post.py` |
 | settle | err_pct, fullscale_err_mv | full 0.6 V steps both ways, value 200 ns into hold against the value 2 us into hold, and against the sampled input |
-| cm | ocm_err_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V after 12 us, and the same input from the supply ramp |
+| cm | ocm_err_mv, ocm_signed_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V after 12 us, and the same input from the supply ramp |
 | stability | pm_dm_deg, pm_cm_deg, pm_reset_deg | Middlebrook double injection at the amplifier outputs, switches held |
 | power | p_uw | mean supply power over ten periods, and the branch currents of a schematic copy run beside it |
-| trim | os_trim_mv, os_raw_mv | co-simulated search with 0.6 V across the inputs, offset read with cal low at 0.45 and 0.75 V |
+| trim | os_trim_mv, os_raw_mv, os_raw_signed_mv | co-simulated search with 0.6 V across the inputs, offset read with cal low at 0.45 and 0.75 V |
 | span | span_mv | codes 16, 15, 0 and 31 forced, and 16 with th high, held offset with cal high |
 | noise | vn_uvrms | .noise in each phase plus kT/C terms, an estimate |
 | startup | t_us, held_err_mv | supply ramp with no operating point, through the search to a held sample |
@@ -201,8 +203,10 @@ on this machine and is not run.
 | model | thd_delta_db | fits the real-number model to the transfer, span, settle and cm runs of the same corner, runs it on the 64 sampled inputs of the thd and thd_held records and compares the THD |
 | logic | failures, x_outputs | `rtl/ph_trim.sv` against the model and a comparator model with offset and noise in Icarus (1433 cases), and the reset test |
 | flow | violations, setup_slack_ns, hold_slack_ns | `flow/run.py`: the stock OpenROAD flow on `ph_trim`, sky130_fd_sc_hd, slow and fast libraries at 1.28 and 1.56 V, 100 ns clock, 5 % derate |
-| amp | pm_dm_deg and gain figures | amplifier alone with the hold loads, the row of `ph_amp` |
+| amp | pm_dm_deg, cmfb_gm_ratio and gain figures | amplifier alone with the hold loads, the row of `ph_amp`, and the CMFB pair's gm over the folding cascode's in the reset operating point |
 | feedthrough | ft_mv | a 0.6 V differential step 260 ns into a 1 us hold, against a hold with no step, the row of `ph_sampler` |
+| symmetry | pair_diff_ff, clock_coupling_ff | `benches/symmetry.py` reads the extracted ph_amp and prints the worst capacitance difference between paired nets and the largest coupling from a clock line to fp, fn, inp or inn |
+| step_check | (none) | a 10 mV differential step in a 2.25 us hold against the stability bench's margins, `make step-check` only |
 
 The transient benches take their operating point in the reset phase (`p1e` and `p1` high),
 where every summing node and reset-capacitor plate has a DC path. The CMFB capacitor holds only
@@ -232,11 +236,19 @@ them. `make layout` runs them in batch into `build/layout/`, and `make layout-pl
 pictures below with KLayout. The scripts and the pictures are committed, never the GDS or the
 extracted netlists.
 
-In `ph_amp` the input pair is a common-centroid quad of fingers with dummies at its ends, in a
-well of its own on the tail. The folding sinks, loads and CMFB pair keep their matched fingers
-side by side with the CMFB replica beside them, the Miller and reset Miller capacitors and zero
-resistors are mirrored about the pair's axis, and the trim DAC's 33 unit sources form one array
-inside a ring of dummies. In `ph_sampler` the capacitor units of C1, C2, Cf, Ccc and Cls form one
+`layout/ph_amp.tcl` is a placement table and a mirror. It reads every device's size from the
+schematics, lists the left half of each row, and places each device's twin at the mirror
+position about one vertical axis. Nets run on hand-listed tracks and metal-4 trunks, with no
+router, and a single net that crosses both halves has a trunk on each side. The input pair is
+one common-centroid row (ABBA BAAB) inside a substrate tap ring, and the folding sinks are a
+common centroid over two rows. The CMFB replica's unit fingers sit inside the rows of the
+devices they copy (tail, sinks, CMFB pair, cascodes, loads and DAC units), each group ended by
+dummy fingers inside the row's own ring. The 2 µm supply rails are fed from both ends, and the
+clock lines stay clear of the folding and summing nodes. The block measures 87.4 × 271.7 µm
+(23,748 µm²). The symmetry bench reads 0.53 fF as the worst difference between paired nets
+and no clock coupling onto fp, fn, inp or inn.
+
+In `ph_sampler` the capacitor units of C1, C2, Cf, Ccc and Cls form one
 common-centroid array, with C1 and C2 interleaved and a ring of dummy units, every top plate on
 its summing node. The wiring of Cf, C1 and C2 is balanced so that their top-plate couplings
 agree within 0.03 fF. R1 and R2 of both sides are interleaved with dummies, and the switches sit

@@ -147,6 +147,37 @@ The drawn blocks add their own rows on the extracted block alone:
 | feedthrough | feedthrough | at most 2 | 0.40448 | mV | ff_hot | +1.596 mV | met | extracted ph_sampler, the rest schematic |
 <!-- ph_sampler end -->
 
+## Second cut against the first
+
+The second cut of `ph_amp` shares the bias lines between the folding branch and the CMFB
+replica, builds the replica from stacked unit fingers, and cuts the CMFB pair's gm to 0.30 of
+the cascode's. The table compares both cuts on the schematic netlists at the corners where the
+change shows most. The first cut's figures come from `signoff sim` of the cm, stability and
+settle benches on the first cut's tree, and the second cut's from a whole `signoff run` of its
+own.
+
+| figure | corner | first cut | second cut |
+|---|---|---|---|
+| held common-mode error 200 ns into `p2`, vicm 0.45 / 0.75 V (mV) | ss_hot | 17.8 / 19.9 | 5.6 / 7.2 |
+| held common-mode error at the end of `p2`, vicm 0.45 / 0.75 V (mV) | ss_hot | 13.5 / 15.5 | 3.1 / 1.4 |
+| held common-mode error 200 ns into `p2`, vicm 0.45 / 0.75 V (mV) | ss_cold | 9.8 / 10.4 | 6.1 / 8.2 |
+| held common-mode error at the end of `p2`, vicm 0.45 / 0.75 V (mV) | ss_cold | 7.3 / 7.7 | 13.0 / 15.3 |
+| CMFB loop margin `pm_cm_deg` (deg) | tt / ss_cold | 90.4 / 93.2 | 90.7 / 92.4 |
+| CMFB loop crossing `ugf_cm_mhz` (MHz) | tt / ss_cold | 3.78 / 3.65 | 2.75 / 2.57 |
+| hold loop crossing `ugf_dm_mhz` (MHz) | tt / ss_cold | 7.65 / 6.51 | 8.74 / 8.01 |
+| reset loop margin `pm_reset_deg` (deg) | tt / ss_cold | 59.9 / 60.1 | 56.4 / 53.7 |
+| settling error at 200 ns (%) | ss_cold | 0.054 | 0.078 |
+| full-scale error (mV) | ss_cold | 1.0 | 2.2 |
+| smallest drain-source margin over VDSAT in the hold rig (mV) | ss_cold | 26, folding sink | 65, folding sink |
+
+At ss_hot both common-mode figures fell by about three quarters, because the replica's own
+error is gone. The slower CMFB loop leaves the held common mode still rising at the end of `p2`,
+by 6 to 7 mV over the last 50 ns at tt and at ss_cold. At ss_cold the stacked replicas' corner
+drift (doc/attempts/ocm_mismatch.md) adds to it, and the held common mode ends 13 to 15 mV
+high. The hold loop crosses higher because the CMFB pair no longer takes a third of the
+signal current. The sinks and loads gained headroom at ss_cold, and the tail (113 mV over
+VDSAT) and the load cascode (85 mV) lost some.
+
 ## Real-number model
 
 `model/ph_slice_model.sv` is a real-number SystemVerilog model of the slice. The held difference
@@ -215,7 +246,7 @@ in "Model records".
 
 | block | area (µm²) | source |
 |---|---|---|
-| ph_amp | 25,204 | drawn, bounding box of the layout |
+| ph_amp | 23,748 (87.4 × 271.7 µm) | drawn, bounding box of the layout |
 | ph_sampler | 11,771 | drawn, bounding box of the layout |
 | ph_trim | 1,055 of standard cells in an 80 × 80 µm block | OpenROAD flow, sky130_fd_sc_hd |
 | ph_bias, ph_cmp | not drawn | |

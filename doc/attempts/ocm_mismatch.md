@@ -1,4 +1,4 @@
-# Held common mode under mismatch: three attempts
+# Held common mode under mismatch
 
 The project row `ocm_mismatch` holds the output common mode within the specification's 30 mV
 over 20 fixed-seed mismatch samples at tt and ss_hot, input common mode 0.45 and 0.75 V. The
@@ -34,12 +34,51 @@ On top of attempt 2, every replica device of the folding branch is two fingers i
 one (a half of one side), for about 7 uA more. Schematic, tt, vicm 0.45, 20 samples: sigma
 15.3 mV, worst 34.9 mV, 1 of 20 outside. The nominal common mode stayed at 4.9 mV.
 
-## Why the row stays open
+## Why the first cut could not meet it
 
 Attempts 2 and 3 split the variance: about 276 mV2 from the quarter-scale replica and 96 mV2
 (9.8 mV sigma) from the real branch (tail, loads, CMFB pair and bias). Even a full-scale
-replica leaves about 13 mV of sigma, and 40 samples reach about 2.4 sigma, so the row needs
-the real branch's tail, loads and CMFB pair at about twice their area as well as a
-full-scale replica of larger units: about 25 uA more and a redraw of ph_amp. Neither attempt
-2 nor 3 was adopted, because both still miss and both change the drawn ph_cmfb. The row
-stays in `signoff/pending` with the figures above.
+replica of the same single fingers would have left about 13 mV of sigma. Neither attempt was
+adopted, because both still missed and both changed the drawn ph_cmfb.
+
+## Cause, device by device
+
+`tools/cm_sensitivity.py` (`make cm-sensitivity`) moves the threshold of every MOS of ph_ota,
+ph_cmfb, ph_trimdac and ph_bias by 1 mV, one at a time, in the reset operating point of the
+amp bench's hold rig on the schematic, and weights each slope with the device's Pelgrom sigma.
+On the first cut at tt it predicted 17.7 mV of summing-node sigma. The replica tail carried
+25.0 % of the variance, the vbnc generator in ph_bias 16.8 %, ph_cmfb's private bias copy
+16.6 %, the replica load 14.7 % and the replica CMFB device 9.4 %. The folding branch itself
+carried less than a tenth.
+
+## The second cut
+
+Every replica device is now four instances in series, each made of a quarter of the fingers of
+the device it copies, so its area is four times the original's and its sigma half. ph_cmfb
+takes vbnc and vbpc from ph_bias through ports and keeps no bias of its own, and the vbp
+generator is two fingers of the tail. A stack of four carries 8 to 16 % less than a quarter of
+its original, because of the body effect in its upper segments, so four DAC-size units on the
+replica's folding node centre the nominal at tt.
+
+The same sensitivity run on the second cut at tt predicts 3.81 mV. The input pair's tail
+carries 24.9 % of the variance, the first replica tail segment 7.4 %, each CMFB device 4.9 %,
+each load 4.4 % and each pair half 4.2 %. At ss_cold the hold rig's operating point is not
+unique, and the script refuses the run there.
+
+A whole `signoff run` of `signoff/pausehold.toml` on the schematic netlists of the second cut
+gave:
+
+| figure | tt, vicm 0.45 V | tt, vicm 0.75 V | ss_hot, vicm 0.45 V | ss_hot, vicm 0.75 V |
+|---|---|---|---|---|
+| `ocm_sigma`, 20 samples (mV) | 5.66 | 7.11 | 5.65 | 6.68 |
+| worst held error, `ocm_mismatch` (mV) | 15.1 | 18.6 | 17.6 | 21.3 |
+
+No sample of 80 lies outside 30 mV. The held sigma is larger than 1.3 times the 3.81 mV
+predicted at the summing nodes, and it grows with the input common mode, so part of it comes
+from the sampling branch, whose devices the sensitivity run does not move.
+
+The nominal held common mode, in the same run at vicm 0.6 V, is -2.4 mV at tt, +2.2 mV at
+ss_hot, -3.5 mV at ff_hot and +13.0 mV at ss_cold. It misses the 3 mV centring budget at
+ss_cold and, by 0.5 mV, at ff_hot. The ratio of each replica's current to its original moves by
+1 to 4 % between tt and ss_cold (hold rig, schematic), most for the stacked CMFB device, and the
+DAC units that centre tt do not follow it.
