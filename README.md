@@ -239,14 +239,17 @@ extracted netlists.
 `layout/ph_amp.tcl` is a placement table and a mirror. It reads every device's size from the
 schematics, lists the left half of each row, and places each device's twin at the mirror
 position about one vertical axis. Nets run on hand-listed tracks and metal-4 trunks, with no
-router, and a single net that crosses both halves has a trunk on each side. The input pair is
+router. The input pair is
 one common-centroid row (ABBA BAAB) inside a substrate tap ring, and the folding sinks are a
 common centroid over two rows. The CMFB replica's unit fingers sit inside the rows of the
 devices they copy (tail, sinks, CMFB pair, cascodes, loads and DAC units), each group ended by
 dummy fingers inside the row's own ring. The 2 µm supply rails are fed from both ends, and the
-clock lines stay clear of the folding and summing nodes. The block measures 87.4 × 271.7 µm
-(23,748 µm²). The symmetry bench reads 0.53 fF as the worst difference between paired nets
-and no clock coupling onto fp, fn, inp or inn.
+clock lines stay clear of the folding and summing nodes. The block measures 82.6 × 271.7 µm
+(22,444 µm²). The symmetry bench reads 1.02 fF as the worst difference between paired nets
+(the totals of the first-stage outputs) and no clock coupling onto fp, fn, inp or inn. Single
+nets such as `p1`, vtail and vcmfb run on one side of the axis. A drawing with their trunks on
+both sides reached 0.53 fF but moved the held common mode from +25 to +41 mV at tt, so it was
+not kept.
 
 In `ph_sampler` the capacitor units of C1, C2, Cf, Ccc and Cls form one
 common-centroid array, with C1 and C2 interleaved and a ring of dummy units, every top plate on

@@ -246,7 +246,7 @@ in "Model records".
 
 | block | area (µm²) | source |
 |---|---|---|
-| ph_amp | 23,748 (87.4 × 271.7 µm) | drawn, bounding box of the layout |
+| ph_amp | 22,444 (82.6 × 271.7 µm) | drawn, bounding box of the layout |
 | ph_sampler | 11,771 | drawn, bounding box of the layout |
 | ph_trim | 1,055 of standard cells in an 80 × 80 µm block | OpenROAD flow, sky130_fd_sc_hd |
 | ph_bias, ph_cmp | not drawn | |
