@@ -243,7 +243,8 @@ spread by device.
        is four instances in series, each made of quarter-count fingers of the device it
        copies, and the vbp generator is two tail fingers. Four DAC-size units on the
        replica's folding node centre the nominal at tt. The nominal still sits 13 mV high at
-       ss_cold, where the stacked replicas' shortfall moves (doc/failures.md).
+       ss_cold, where the stacked replicas' shortfall moves (doc/failures.md). On the drawn
+       core the nominal rises to about +25 mV at tt and ``ocm_mismatch`` still misses.
      - Rows ``ocm_mismatch`` and ``ocm_sigma`` (sigma of the signed held common mode, 20
        samples, tt and ss_hot, vicm 0.45 and 0.75 V). ``make cm-sensitivity`` prints the
        share of each device. Attempts in doc/attempts/ocm_mismatch.md.
@@ -289,12 +290,14 @@ spread by device.
        coupled 4.9 fF onto fn against 1.1 fF onto fp.
      - ph_amp drawn again from a placement table mirrored about one vertical axis.
      - Command bench ``symmetry`` on the extracted ph_amp, rows ``pair_symmetry`` (at most
-       1 fF) and ``clock_coupling`` (at most 0.5 fF).
+       1 fF) and ``clock_coupling`` (at most 0.5 fF). The drawing reads 1.02 fF, so
+       ``pair_symmetry`` stands in ``signoff/pending``, and 0 fF of clock coupling.
    * - DR-30
      - high
      - The replica devices sat up to 80 um from the devices they copy.
      - The replica's fingers are placed inside the arrays of the devices they copy.
-     - ``ocm_mismatch`` on the extracted core and the layout picture.
+     - ``ocm_mismatch`` on the extracted core and the layout picture. The row still misses
+       on the drawn core, 42.2 mV worst, because the nominal moved by about 27 mV at tt.
    * - DR-31
      - medium
      - Supply rails of 0.47 um fed from one side, no tap ring around the pair, dummies in

@@ -311,9 +311,12 @@ Drawn by `make plots` from the last run, except the layout pictures (`make layou
 
 ## Limitations
 
-- The held common mode moves with the mismatch of the CMFB replica by up to 72 mV at tt over 20
-  samples, against 30 mV. The best of three recorded attempts reached 34.9 mV ("Held common mode under mismatch:
-  three attempts").
+- On the drawn second cut the held common mode sits about 25 mV high at tt, and over 20
+  mismatch samples it reaches 42.2 mV against 30 ("Held common mode under mismatch"). Its
+  sigma, 7.0 mV, meets the budget. The held full scale is 2.3 % low at ss_cold (rows
+  `function`, `settle` and `fullscale`), the model's THD lies 6.1 dB from the transistors' at
+  tt, the raw offset's sigma is 3.41 mV against 3.2, and the amp bench finds no hold operating
+  point at tt. Each stands in `signoff/pending`, with the schematic's figure beside it.
 - The comparator's own decision noise has not been characterised. The model's trim sweeps use the
   slice's estimated sampled noise alone. With 0.8 mV rms of decision noise and 0.3 mV of comparator
   offset, 5 of 311 offsets across the reach at tt end more than 2 mV from the null (worst 2.57 mV),

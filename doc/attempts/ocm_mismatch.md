@@ -82,3 +82,16 @@ ss_hot, -3.5 mV at ff_hot and +13.0 mV at ss_cold. It misses the 3 mV centring b
 ss_cold and, by 0.5 mV, at ff_hot. The ratio of each replica's current to its original moves by
 1 to 4 % between tt and ss_cold (hold rig, schematic), most for the stacked CMFB device, and the
 DAC units that centre tt do not follow it.
+
+## The second cut, drawn
+
+A whole `signoff run` of `signoff/pausehold.toml` with the drawn ph_amp (the mirrored layout
+kept in `layout/ph_amp.tcl`) gave an `ocm_sigma` of at most 6.97 mV, within its 8 mV budget,
+but the nominal held common mode rose to about +25 mV at tt and +23 mV at ss_hot, and
+`ocm_mismatch` missed: 42.2 mV worst (tt, vicm 0.75 V), 24 of 80 samples outside 30 mV. The
+summing-node common mode in reset rose by 15 mV at tt against the schematic, so the shift
+comes before the hold. The cause has not been found. The extraction shows the CMFB's switched
+capacitor plates coupled to clocks (xcmfb_sa 3.4 fF to `p1`, xcmfb_sb 1.1 fF to the reference
+clock, against a Cs of 7 × 7 µm), and a second drawing that put the single-net trunks of `p1`,
+vtail, vbp and vcmfb on both sides of the axis raised the offset to +41 mV at tt. Both point at
+charge that the layout adds to the CMFB's switched nodes. The row stays in `signoff/pending`.
