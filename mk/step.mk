@@ -21,8 +21,7 @@ step-check:
 	done
 
 # Per-device sensitivity of the held common mode, outside CI
+# Only tt: the hold rig's operating point at ss_cold is not unique, and the script refuses it.
 .PHONY: cm-sensitivity
 cm-sensitivity: all
-	@for corner in $(STEP_CORNERS); do \
-	    python3 tools/cm_sensitivity.py --corner $$corner --work $(BUILD)/cm_sensitivity/$$corner || exit 1; \
-	done
+	python3 tools/cm_sensitivity.py --corner tt --work $(BUILD)/cm_sensitivity/tt

@@ -107,8 +107,9 @@ def run(corner, work, root):
     repeat = re.search(r"^repeat = (\S+)", result.stdout, re.M)
     if not repeat:
         raise SensitivityError(f"the closing operating point did not run; see {folder / 'sensitivity.log'}")
-    if abs(float(repeat.group(1))) > REPEAT_MV:
-        raise SensitivityError(f"the operating point at {corner} moved {float(repeat.group(1)):.2f} mV with every "
+    moved = float(repeat.group(1))
+    if abs(moved) > REPEAT_MV:
+        raise SensitivityError(f"the operating point at {corner} moved {moved:.2f} mV with every "
                                f"threshold back in place, so it is not unique there and the slopes are not used")
     rows = []
     for cell, instance, kind, area in device_list:
