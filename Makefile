@@ -22,9 +22,8 @@ signoff: all
 		echo "make: signoff run $$config"; \
 		signoff run $$config -v || status=1; \
 	done; \
-	echo "make: CPU time of each trim run, from ngspice's rusage"; \
-	grep -h "Total analysis time" $(RUN)/trim/*/run.log \
-		| awk '{ n++; s += $$NF; if ($$NF > m) m = $$NF } END { if (n) printf "make: %d trim runs, mean %.1f s, longest %.1f s\n", n, s/n, m; else print "make: no trim run log found" }'; \
+	echo "make: CPU time of each bench, from ngspice's own accounting"; \
+	python3 tools/cpu_report.py $(BUILD)/signoff || status=1; \
 	echo "make: open items in signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

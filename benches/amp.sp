@@ -35,17 +35,15 @@ xclhp outph 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xclhn outnh 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * hold: weak DC paths for the charge-only nodes
-* Each Cf is bridged by 1 Gohm whose current holds vdd/4 across it, the hold voltage.
-* vcmfb follows the tail through 100 Mohm less the reference difference that the
-* switched capacitor stores, and the floating reset-capacitor plates rest at Vr. At fs, 1.1 V,
-* 0 C the open CMFB switches leak enough to pull vcmfb off a 1 Gohm bridge and the outputs
-* to the rail; 10 Mohm moves the CMFB margin by 0.2 degrees, so 100 Mohm moves it by less.
+* Each Cf is bridged by 1 Gohm carrying the current that holds vdd/4 across it, and Cc by
+* 1 Gohm in series with the replica difference that the switched capacitor leaves on it, as
+* in the stability bench. The floating reset-capacitor plates rest at Vr.
 Rbhp outph aph 1g
 Rbhn outnh amh 1g
 Ibhp aph outph {vdd/4/1e9}
 Ibhn amh outnh {vdd/4/1e9}
-Ecmh cmh xamph.vtail xamph.vcref xamph.vtref 1
-Rcmh cmh xamph.vcmfb 100meg
+Ecmh cmh xamph.vcmfb xamph.vtref xamph.vcref 1
+Rcmh xamph.vtail cmh 1g
 Rrph xamph.rp vr 1g
 Rrnh xamph.rn vr 1g
 
@@ -94,49 +92,71 @@ Ecms cms xamps.vtail xamps.vcref xamps.vtref 1
 Rcms cms xamps.vcmfb 100meg
 
 * starting point for the operating point
-.nodeset v(outph)={vdd/2} v(outnh)={vdd/2} v(aph)={vdd/4} v(amh)={vdd/4} v(gph)={vdd/4} v(gnh)={vdd/4}
-.nodeset v(outpr)={vdd/4} v(outnr)={vdd/4} v(apr)={vdd/4} v(amr)={vdd/4} v(gpr)={vdd/4} v(gnr)={vdd/4}
-.nodeset v(xamph.vtail)={vdd/4+0.4} v(xampr.vtail)={vdd/4+0.4} v(xamph.vcmfb)={vdd/4+0.45} v(xampr.vcmfb)={vdd/4+0.45}
-.nodeset v(xamph.fp)=0.2 v(xamph.fn)=0.2 v(xampr.fp)=0.2 v(xampr.fn)=0.2
-.nodeset v(xamph.vcref)={vdd/4+0.45} v(xampr.vcref)={vdd/4+0.45}
+* With the tail guessed at 0.7 V or more, the first solve converges at every corner. From
+* vdd/4 + 0.4 it failed at ss_cold, and the stepping that followed ended off the phase levels.
+.nodeset v(outph)={vdd/2} v(outnh)={vdd/2} v(aph)={vdd/4} v(amh)={vdd/4}
+.nodeset v(outpr)={vdd/4} v(outnr)={vdd/4} v(apr)={vdd/4} v(amr)={vdd/4} v(outps)={vdd/4} v(outns)={vdd/4}
+.nodeset v(xamph.vtail)={vdd/4+0.45} v(xampr.vtail)={vdd/4+0.45} v(xamps.vtail)={vdd/4+0.45}
+.nodeset v(xamph.vcmfb)=0.9 v(xampr.vcmfb)=0.9 v(xamps.vcmfb)=0.9
+.nodeset v(xamph.vcref)=0.9 v(xampr.vcref)=0.9 v(xamps.vcref)=0.9
+.nodeset v(xamph.fp)=0.2 v(xamph.fn)=0.2 v(xampr.fp)=0.2 v(xampr.fn)=0.2 v(xamps.fp)=0.2 v(xamps.fn)=0.2
 * inner nodes under their schematic and their extracted names; the absent ones are ignored
 .nodeset v(xamph.xota.xp)=0.55 v(xamph.xota.xn)=0.55 v(xampr.xota.xp)=0.55 v(xampr.xota.xn)=0.55
 .nodeset v(xamph.xota_xp)=0.55 v(xamph.xota_xn)=0.55 v(xampr.xota_xp)=0.55 v(xampr.xota_xn)=0.55
 .nodeset v(xamph.xcmfb.rf)=0.2 v(xampr.xcmfb.rf)=0.2 v(xamph.xcmfb.xr)=0.57 v(xampr.xcmfb.xr)=0.57
 .nodeset v(xamph.xcmfb_rf)=0.2 v(xampr.xcmfb_rf)=0.2 v(xamph.xcmfb_xr)=0.57 v(xampr.xcmfb_xr)=0.57
-.nodeset v(outps)={vdd/4} v(outns)={vdd/4} v(xamps.vtail)={vdd/4+0.4} v(xamps.vcmfb)={vdd/4+0.45}
-.nodeset v(xamps.fp)=0.2 v(xamps.fn)=0.2 v(xamps.vcref)={vdd/4+0.45} v(xamps.xota.xp)=0.55 v(xamps.xota.xn)=0.55
-.nodeset v(xamps.xcmfb.rf)=0.2 v(xamps.xcmfb.xr)=0.57
-.option itl1=500 gminsteps=20
+.nodeset v(xamps.xota.xp)=0.55 v(xamps.xota.xn)=0.55 v(xamps.xcmfb.rf)=0.2 v(xamps.xcmfb.xr)=0.57
+* Keep gmin far under the bridges' 1 nS. At the default 1 pS the first solve fails at ss_hot.
+.option itl1=500 gminsteps=20 gmin=1e-15
 
 .control
-* check the operating point
 op
+
+* operating point against the phase levels
 let vdd_v = v(vddh)
-let vcm_out = (v(outph)+v(outnh))/2
-let vcm_a = (v(aph)+v(amh))/2
-let vcm_out_reset = (v(outpr)+v(outnr))/2
-let vcm_a_reset = (v(apr)+v(amr))/2
+let hold_out_cm_mv = 1000*((v(outph) + v(outnh))/2 - vdd_v/2)
+let hold_sum_cm_mv = 1000*((v(aph) + v(amh))/2 - vdd_v/4)
+let hold_out_pair_mv = 1000*(v(outph) - v(outnh))
+let hold_sum_pair_mv = 1000*(v(aph) - v(amh))
+let reset_out_cm_mv = 1000*((v(outpr) + v(outnr))/2 - vdd_v/4)
+let reset_out_pair_mv = 1000*(v(outpr) - v(outnr))
+let copy_out_cm_mv = 1000*((v(outps) + v(outns))/2 - vdd_v/4)
 let vtail = v(xamph.vtail)
 let vcmfb = v(xamph.vcmfb)
 let vfold = v(xamph.fp)
 let i_vdd_ua = -i(vddh)*1e6
-print vcm_out vcm_a vcm_out_reset vcm_a_reset vtail vcmfb vfold
-print v(vbph) v(vbpch) v(vbnh) v(vbnch) v(vbdach) v(xamph.vtref) v(xamph.vcref)
-let err_out = abs(vcm_out - vdd_v/2)
-let err_a = abs(vcm_a - vdd_v/4)
-let err_d = abs(v(outph)-v(outnh)) + abs(v(aph)-v(amh))
-
-* check the hold state, common mode within the ocm limit and the sides within 10 mV
-if err_out > 0.03 or err_d > 0.01
-  echo Error: hold outputs off vdd/2
-  quit 1
-end
-if err_a > 0.03
-  echo Error: hold summing nodes off vdd/4
-  quit 1
-end
+echo hold_out_cm_mv = $&hold_out_cm_mv
+echo hold_sum_cm_mv = $&hold_sum_cm_mv
+echo hold_out_pair_mv = $&hold_out_pair_mv
+echo hold_sum_pair_mv = $&hold_sum_pair_mv
+echo reset_out_cm_mv = $&reset_out_cm_mv
+echo reset_out_pair_mv = $&reset_out_pair_mv
+echo copy_out_cm_mv = $&copy_out_cm_mv
+echo vtail = $&vtail
+echo vcmfb = $&vcmfb
+echo vfold = $&vfold
 echo i_vdd_ua = $&i_vdd_ua
+
+* The common modes may sit as far from their levels as the ocm row allows (30 mV), and the
+* two sides of each pair must agree within 10 mV, as in the stability bench.
+if abs(hold_out_cm_mv) gt 30 or abs(hold_sum_cm_mv) gt 30
+  echo Error: hold common mode off its phase levels
+  quit 1
+end
+if abs(hold_out_pair_mv) gt 10 or abs(hold_sum_pair_mv) gt 10
+  echo Error: hold pairs apart
+  quit 1
+end
+if abs(reset_out_cm_mv) gt 30 or abs(reset_out_pair_mv) gt 10 or abs(copy_out_cm_mv) gt 30
+  echo Error: reset rig or schematic copy off vdd/4
+  quit 1
+end
+
+* reset output at code 16, the start of the trim reach
+let vdd_t = v(vddr)
+set vhigh = "$&vdd_t"
+let vod = v(outpr)-v(outnr)
+set s16 = "$&vod"
 
 * signal current that the CMFB pair takes from the cascode, from the copy
 let gm_cmfb = @m.xamps.xota.xmf1.msky130_fd_pr__nfet_01v8_lvt[gm]
@@ -223,6 +243,12 @@ let pdmr = pdmru - 360*floor((pdmru+180)/360)
 let pdm = pdmu - 360*floor((pdmu+180)/360)
 let mtv = db(tvdh)
 let ptv = 180+cph(tvdh)*180/pi
+
+* crossings and margins
+* A failed meas leaves the vector it would replace, so each starts at -1e9 and is checked.
+foreach figure pm_tv_only ugf_hz pm_dm_deg ugf_cm_hz pm_cm_deg ugf_reset_hz pm_reset_dm_deg ugf_reset_cm_hz pm_reset_cm_deg dc_gain_db gbw_hz
+  let $figure = -1e9
+end
 meas ac pm_tv_only find ptv when mtv=0 fall=1
 meas ac ugf_hz when mdm=0 fall=1
 meas ac pm_dm_deg find pdm when mdm=0 fall=1
@@ -234,6 +260,14 @@ meas ac ugf_reset_cm_hz when mcmr=0 fall=1
 meas ac pm_reset_cm_deg find pcmr when mcmr=0 fall=1
 meas ac dc_gain_db find madm at=1
 meas ac gbw_hz when madm=0 fall=1
+foreach figure pm_tv_only ugf_hz pm_dm_deg ugf_cm_hz pm_cm_deg ugf_reset_hz pm_reset_dm_deg ugf_reset_cm_hz pm_reset_cm_deg dc_gain_db gbw_hz
+  if $figure = -1e9
+    echo Error: $figure not measured between 1 Hz and 1 GHz
+    quit 1
+  end
+end
+
+* differential and common-mode loops side by side
 let ugf_mhz = ugf_hz/1e6
 let ugf_cm_mhz = ugf_cm_hz/1e6
 let ugf_reset_mhz = ugf_reset_hz/1e6
@@ -246,20 +280,19 @@ echo ugf_reset_cm_mhz = $&ugf_reset_cm_mhz
 echo gbw_mhz = $&gbw_mhz
 
 * trim reach from code 16 in the reset loop, input-referred
-op
-let vdd_t = v(vddr)
-set vhigh = "$&vdd_t"
-let vod = v(outpr)-v(outnr)
-set s16 = "$&vod"
 alter vth dc=$vhigh
 op
 let vod = v(outpr)-v(outnr)
 set s16h = "$&vod"
+let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - v(vddr)/4)
+set cm_s16h = "$&cm_mv"
 alter vth dc=0
 alter vt4 dc=0
 op
 let vod = v(outpr)-v(outnr)
 set s0 = "$&vod"
+let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - v(vddr)/4)
+set cm_s0 = "$&cm_mv"
 alter vt0 dc=$vhigh
 alter vt1 dc=$vhigh
 alter vt2 dc=$vhigh
@@ -267,10 +300,18 @@ alter vt3 dc=$vhigh
 op
 let vod = v(outpr)-v(outnr)
 set s15 = "$&vod"
+let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - v(vddr)/4)
+set cm_s15 = "$&cm_mv"
 alter vt4 dc=$vhigh
 op
 let vod = v(outpr)-v(outnr)
 set s31 = "$&vod"
+let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - v(vddr)/4)
+set cm_s31 = "$&cm_mv"
+if $cm_s16h gt 30 or $cm_s0 gt 30 or $cm_s15 gt 30 or $cm_s31 gt 30
+  echo Error: reset rig off vdd/4 at a trim code
+  quit 1
+end
 let lsb_mv = ($s15 - $s16)*1e3
 let half_mv = ($s16h - $s16)*1e3
 let reach_low_mv = ($s0 - $s16)*1e3
@@ -281,5 +322,6 @@ echo trim_half_mv = $&half_mv
 echo trim_reach_down_mv = $&reach_low_mv
 echo trim_reach_up_mv = $&reach_high_mv
 echo vod_code16_mv = $&offset_mv
+rusage time
 .endc
 .end

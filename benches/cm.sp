@@ -3,6 +3,9 @@
 .include lib/buffers.sp
 .include lib/code16.sp
 
+* KLU factors the extracted core about a third faster, and the clock edges rather than
+* the 10 ns ceiling set the time step
+.options klu
 .param vicm=0.6 ramp_check=1
 
 * flag for the second run, read back by the control section
@@ -13,43 +16,78 @@ Vstimp stimp 0 PULSE({vicm+0.15} {vicm-0.15} 1.02u 5n 5n 495n 1u)
 Vstimn stimn 0 PULSE({vicm-0.15} {vicm+0.15} 1.02u 5n 5n 495n 1u)
 
 .control
-* The CMFB removes about a quarter of an error each period, so each run lasts until what is
-* left of the start is well under 0.1 mV. The first starts from the operating point that the
-* start-up aid sets. With ramp_check=1 the second repeats the input from the supply ramp with
-* no aid, and the two readings are compared.
-tran 1n 12u 0 2n
+* The CMFB takes about half of an error out every two periods, geometrically, so the first
+* run lasts 4 us from the operating point that the start-up aid sets, and cm_post.py
+* extrapolates each side's held samples to their steady state. With ramp_check=1 it lasts
+* 12 us like the second run, which repeats the input from the supply ramp with no aid and
+* needs that long, and the two are compared at the same time as they stand.
+if @vcheck[dc] gt 0.5
+  let stop = 12u
+else
+  let stop = 4u
+end
+tran 1n $&stop 0 10n
 let ocm = (v(outp) + v(outn))/2
 let acm = (v(xdut.ap) + v(xdut.an))/2
 let vhalf = v(vdd)/2
+set waves = $curplot
 
-* read the last two samples, each way
-meas tran target find vhalf at=11.99u
-meas tran cm_end_a find ocm at=11.49u
-meas tran cm_end_b find ocm at=11.99u
-meas tran cm_200_a find ocm at=11.44u
-meas tran cm_200_b find ocm at=11.94u
+* read the last two samples, each way, and the last one's change over one input period
+let at_end = stop - 10n
+let at_end_a = stop - 510n
+let at_200_a = stop - 560n
+let at_200_b = stop - 60n
+let at_prev_b = stop - 1010n
+let at_p1 = stop - 280n
+meas tran target find vhalf at=$&at_end
+meas tran cm_end_a find ocm at=$&at_end_a
+meas tran cm_end_b find ocm at=$&at_end
+meas tran cm_200_a find ocm at=$&at_200_a
+meas tran cm_200_b find ocm at=$&at_200_b
+meas tran cm_prev_b find ocm at=$&at_prev_b
 meas tran cm_early_b find ocm at=1.99u
-meas tran acm_p1 find acm at=11.72u
-meas tran acm_p2 find acm at=11.99u
-meas tran check_flag find v(check) at=11.99u
-let err_a = abs(cm_end_a - target)*1000
-let err_b = abs(cm_end_b - target)*1000
-let ocm_err_mv = max(err_a, err_b)
-let ocm_signed_mv = 1000*((cm_end_a + cm_end_b)/2 - target)
+meas tran acm_p1 find acm at=$&at_p1
+meas tran acm_p2 find acm at=$&at_end
+meas tran check_flag find v(check) at=$&at_end
 let err_200_mv = 1000*max(abs(cm_200_a - target), abs(cm_200_b - target))
 let start_mv = 1000*(cm_early_b - cm_end_b)
+let drift_mv = 1000*(cm_end_b - cm_prev_b)
+let last_mv = 1000*((cm_end_a + cm_end_b)/2 - target)
 echo "ocm_200ns_err_mv = $&err_200_mv"
 echo "ocm_start_offset_mv = $&start_mv"
-echo "ocm_err_mv = $&ocm_err_mv"
-echo "ocm_signed_mv = $&ocm_signed_mv"
+echo "ocm_drift_mv = $&drift_mv"
+echo "ocm_last_signed_mv = $&last_mv"
 set aid_a = "$&cm_end_a"
 set aid_b = "$&cm_end_b"
+
+* held common mode at the end of every p2, for cm_post.py
+let count = floor(stop/500n + 0.5)
+let held = vector(count)
+let index = 0
+while index lt count
+  let when = index*500n + 490n
+  meas tran level find ocm at=$&when
+  let held[index] = level
+  let index = index + 1
+end
+set count_value = "$&count"
+set target_value = "$&target"
+setplot new
+let sample = vector($count_value)
+let held = {$waves}.held
+let target = sample*0 + $target_value
+set wr_singlescale
+set wr_vecnames
+wrdata cm_held.txt held target
+setplot $waves
 
 * repeat from the supply ramp
 if check_flag gt 0.5
   alterparam ramp=1
+  * ngspice's accounting restarts at each reset, so it is printed before each one
+  rusage time
   reset
-  tran 1n 12u 0 2n
+  tran 1n 12u 0 10n
   let ocm = (v(outp) + v(outn))/2
   let vhalf = v(vdd)/2
   meas tran target find vhalf at=11.99u
@@ -60,5 +98,6 @@ if check_flag gt 0.5
   echo "ocm_ramp_err_mv = $&ramp_err_mv"
   echo "ramp_diff_mv = $&diff_mv"
 end
+rusage time
 .endc
 .end

@@ -105,6 +105,7 @@ if t_dec_ns < 45
 else
   echo "error: no decision within the strobe"
 end
+rusage time
 .endc
 
 .end

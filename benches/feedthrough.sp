@@ -25,5 +25,6 @@ let drift_mv = 1000*(quiet_end - quiet_before)
 let ft_mv = 1000*abs((step_end - step_before) - (quiet_end - quiet_before))
 echo "quiet_drift_mv = $&drift_mv"
 echo "ft_mv = $&ft_mv"
+rusage time
 .endc
 .end

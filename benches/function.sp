@@ -110,4 +110,5 @@ if missed = 0 and vind_max ge 0.6
   echo "vicm_max_mv = $&vicm_max_mv"
   echo "vicm_min_mv = $&vicm_min_mv"
 end
+rusage time
 .endc

@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import cm_post  # noqa: E402
 import thd_post  # noqa: E402
-from fit import FitError, fit_line, fit_settle, fit_transfer, fit_trim  # noqa: E402
+from fit import FitError, fit_feed, fit_line, fit_settle, fit_transfer, fit_trim  # noqa: E402
 
 # Cells that sign-off supplies in its netlist; the decks' own copies are dropped
 LISTED = {"ph_bias", "ph_amp", "ph_sampler", "ph_cmp", "sky130_fd_sc_hd__inv_1",
@@ -32,13 +33,75 @@ set ngbehavior=hsa
 SETTLE_HOLD_NS = (5240.0, 7240.0)
 VICM_LEVELS = (0.45, 0.6, 0.75)
 
-# The curve has fifth-order content near full scale, so the cubic is fitted over the
-# THD record's own swing (0.3 V differential peak) and the full-scale fit is printed apart.
-RECORD_PEAK_V = 0.3
+# The model bench's own tolerance for the 64-point records, whatever the thd bench uses for
+# its rows: at tt the harmonics are near 1 uV, and Gear at this setting holds them within
+# 0.4 dB of a run at reltol 1e-6.
+RECORD_OPTIONS = ".options reltol=1e-5 vntol=1e-8 method=gear klu"
+
+# The held-tone record doubles the bench's CPU time, so it runs only when asked for, as the
+# model records do
+RECORDS = ("thd", "thd_held") if os.environ.get("MODEL_HELD_TONE") == "1" else ("thd",)
+
+# Instants into each period of the records at which the live input is read near the end of
+# hold, whose difference gives its rate of change there
+LIVE_NS = (480.0, 490.0)
+FIRST_SAMPLE = 2
+
+# A transfer point whose live input moves faster than this counts as moving (the curve's
+# ramps are near 0.36 V/us at the pins, its still points under 1 V/s)
+MOVING_V_PER_S = 1e4
+
 RUN_LIMIT_S = 1800
-WORKERS = 4
+# signoff already runs one bench a core, so the bench runs its simulations one at a time
+# unless told otherwise
+WORKERS = int(os.environ.get("MODEL_WORKERS", "1"))
 
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+
+# Appended to each record's deck, whose transient is tran1: the live input near the end of
+# each hold, for the model
+LIVE_CONTROL = f"""
+.control
+setplot tran1
+linearize v(vinp) v(vinn)
+set live = $curplot
+let live_dt = time[1] - time[0]
+let live_p = v(vinp)
+let live_n = v(vinn)
+let late_at = vector({{points}})
+let end_at = vector({{points}})
+let late_p = vector({{points}})
+let late_n = vector({{points}})
+let end_p = vector({{points}})
+let end_n = vector({{points}})
+let n = 0
+repeat {{points}}
+  let k = n + {FIRST_SAMPLE}
+  let late = floor((k*500n + {LIVE_NS[0]:.0f}n)/live_dt + 0.5)
+  let last = floor((k*500n + {LIVE_NS[1]:.0f}n)/live_dt + 0.5)
+  let late_at[n] = 1e9*(time[late] - k*500n)
+  let end_at[n] = 1e9*(time[last] - k*500n)
+  let late_p[n] = live_p[late]
+  let late_n[n] = live_n[late]
+  let end_p[n] = live_p[last]
+  let end_n[n] = live_n[last]
+  let n = n + 1
+end
+setplot new
+let sample = vector({{points}})
+let late_ns = {{$live}}.late_at
+let end_ns = {{$live}}.end_at
+let latep = {{$live}}.late_p
+let laten = {{$live}}.late_n
+let endp = {{$live}}.end_p
+let endn = {{$live}}.end_n
+set wr_singlescale
+set wr_vecnames
+wrdata thd_live.txt late_ns end_ns latep laten endp endn
+rusage time
+.endc
+"""
 
 
 class BenchError(Exception):
@@ -80,10 +143,36 @@ def drop_listed(lines):
     return kept
 
 
-def deck(name, replace=None):
+def set_options(name, lines, options):
+    """Put options in place of every .options line of a deck, which must have one."""
+    places = [index for index, line in enumerate(lines)
+              if line.split() and line.split()[0].lower() in (".options", ".option")]
+    if not places:
+        raise BenchError(f"{name}: no .options line to replace with {options!r}")
+    kept = [line for index, line in enumerate(lines) if index not in places[1:]]
+    kept[places[0]] = options
+    return kept
+
+
+def end_with_rusage(name, lines):
+    """Make ngspice's analysis time the last thing that the deck's control section prints."""
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise BenchError(f"{name}: no .endc")
+    last = ends[-1]
+    previous = [line.strip().lower() for line in lines[:last] if line.strip()]
+    if not previous or previous[-1] != "rusage time":
+        lines = lines[:last] + ["rusage time"] + lines[last:]
+    return lines
+
+
+def deck(name, replace=None, options=None, tail=""):
     """Runnable deck for one bench file, on sign-off's header and netlist."""
     lines = expand(ROOT / "benches" / name)
     title, body = lines[0], drop_listed(lines[1:])
+    if options:
+        body = set_options(name, body, options)
+    body = end_with_rusage(name, body + tail.splitlines())
     text = "\n".join(body)
     for old, new in (replace or {}).items():
         if old not in text:
@@ -97,6 +186,14 @@ def deck(name, replace=None):
         ".end",
         "",
     ])
+
+
+def analysis_seconds(log, source):
+    """ngspice's analysis time of one run, from the last rusage line of its log."""
+    times = ANALYSIS_TIME.findall(log)
+    if not times:
+        raise BenchError(f"{source}: the log gives no analysis time")
+    return float(times[-1])
 
 
 def simulate(folder, text):
@@ -149,28 +246,34 @@ def read_table(path, columns):
 
 
 def run_transistors(work):
-    """Simulate every curve that the fit needs, and the THD record, at this corner."""
-    jobs = {
-        "transfer": deck("transfer.sp"),
-        "span": deck("span.sp"),
-        "settle": deck("settle.sp"),
-        "thd": deck("thd.sp"),
-        "thd_held": deck("thd_held.sp"),
-    }
+    """Simulate every curve that the fit needs, and the THD records, at this corner."""
+    live = LIVE_CONTROL.replace("{points}", str(thd_post.POINTS))
+    jobs = {name: deck(f"{name}.sp", options=RECORD_OPTIONS, tail=live) for name in RECORDS}
+    jobs["transfer"] = deck("transfer.sp")
     for vicm in VICM_LEVELS:
         jobs[f"cm_{vicm:.2f}"] = deck("cm.sp", {".param vicm=0.6 ramp_check=1":
                                                 f".param vicm={vicm} ramp_check=0"})
+    jobs["span"] = deck("span.sp")
+    jobs["settle"] = deck("settle.sp")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(simulate, work / name, text) for name, text in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
 def fit_all(work, logs):
-    transfer = read_table(work / "transfer" / "transfer_points.txt", ("vin", "vout"))
-    inner = [(level, held) for level, held in zip(transfer["vin"], transfer["vout"])
-             if abs(level) <= 1.02 * RECORD_PEAK_V]
-    curve = fit_transfer([level for level, _ in inner], [held for _, held in inner])
-    curve["fullscale"] = fit_transfer(transfer["vin"], transfer["vout"])
+    points = read_table(work / "transfer" / "transfer_points.txt", ("vin", "vlive", "rate", "vout"))
+    moving = [index for index, rate in enumerate(points["rate"]) if abs(rate) > MOVING_V_PER_S]
+    still = [(level, held) for index, (level, held) in enumerate(zip(points["vin"], points["vout"]))
+             if index not in moving]
+    curve = fit_transfer([level for level, _ in still], [held for _, held in still])
+
+    # Feed of the moving input: what the held curve leaves over, against the live rate
+    def held_curve(level):
+        return (curve["offset_v"] + curve["gain"] * level + curve["quadratic_per_v"] * level ** 2
+                + curve["cubic_per_v2"] * level ** 3)
+    feed = fit_feed([points["vlive"][index] for index in moving],
+                    [1e-9 * points["rate"][index] for index in moving],
+                    [points["vout"][index] - held_curve(points["vin"][index]) for index in moving])
 
     span = measures(logs["span"], ("os16", "os0", "os31", "os16h"), "span")
     trim = fit_trim(span["os16"], span["os0"], span["os31"], span["os16h"])
@@ -183,8 +286,11 @@ def fit_all(work, logs):
         raise BenchError("settle: the record does not cover the hold phase")
     settle = fit_settle([time for time, _ in hold], [value for _, value in hold], hold[-1][1])
 
-    common = [measures(logs[f"cm_{vicm:.2f}"], ("cm_end_b",), f"cm at {vicm} V")["cm_end_b"]
-              for vicm in VICM_LEVELS]
+    # the cm bench's short run, one side's held samples taken to their steady state
+    common = []
+    for vicm in VICM_LEVELS:
+        held, _target = cm_post.read_record(work / f"cm_{vicm:.2f}" / cm_post.RECORD)
+        common.append(cm_post.steady(held[cm_post.FIRST_SAMPLE + 1::2])[0])
     cm_gain, cm_intercept = fit_line(list(VICM_LEVELS), common)
 
     return {
@@ -195,10 +301,12 @@ def fit_all(work, logs):
         "HALF_STEP_V": trim["half_step_v"],
         "TAU_NS": settle["tau_ns"],
         "SLEW_V_PER_NS": settle["slew_v_per_ns"],
+        "FEED_NS": feed["feed_ns"],
+        "FEED_NS_PER_V2": feed["feed_ns_per_v2"],
         "OCM_V": cm_intercept + cm_gain * 0.6,
         "CM_GAIN": cm_gain,
         "VICM_REF_V": 0.6,
-    }, curve
+    }, curve, feed
 
 
 def write_parameters(path, parameters):
@@ -220,27 +328,45 @@ def build_model(work, parameters):
     return binary
 
 
-def run_model(binary, samples, record_in, record_out):
-    """Run the model over a record of sampled inputs."""
+def run_model(binary, samples, record_in, record_out, moving=False):
+    """Run the model over a record of sampled inputs, and of live ones when moving."""
     result = subprocess.run(["vvp", "-n", str(binary), f"+samples={samples}", f"+in={record_in}",
-                             f"+out={record_out}"], capture_output=True, text=True, timeout=600)
+                             f"+out={record_out}", f"+moving={int(moving)}"],
+                            capture_output=True, text=True, timeout=600)
     print(result.stdout, end="")
     if result.returncode != 0 or "fatal" in result.stdout.lower() + result.stderr.lower():
         raise BenchError(f"the model run failed:\n{result.stdout}{result.stderr}")
 
 
+def model_inputs(folder):
+    """Sampled and live inputs of one record, as lines of six numbers for the model."""
+    sampled = read_table(folder / "thd_inputs.txt", ("vinp", "vinn"))
+    live = read_table(folder / "thd_live.txt",
+                      ("late_ns", "end_ns", "latep", "laten", "endp", "endn"))
+    for table, name in ((sampled, "thd_inputs.txt"), (live, "thd_live.txt")):
+        count = len(next(iter(table.values())))
+        if count != thd_post.POINTS:
+            raise BenchError(f"{folder.name}: {name} holds {count} samples, "
+                             f"expected {thd_post.POINTS}")
+
+    # A time grid that misses the live instants would shift them, so check where they fell
+    for column, wanted in zip(("late_ns", "end_ns"), LIVE_NS):
+        worst = max(abs(value - wanted) for value in live[column])
+        if worst > 0.01:
+            raise BenchError(f"{folder.name}: a live input was read {worst:.3f} ns off "
+                             f"{wanted:.0f} ns into its period")
+    return "".join(f"{p:.12e} {n:.12e} {lp:.12e} {ln:.12e} {ep:.12e} {en:.12e}\n"
+                   for p, n, lp, ln, ep, en in zip(sampled["vinp"], sampled["vinn"], live["latep"],
+                                                   live["laten"], live["endp"], live["endn"]))
+
+
 def compare(work, name, binary):
-    """THD of one transistor record and of the model run on its sampled inputs."""
+    """THD of one transistor record and of the model run on its sampled and live inputs."""
     transistor = thd_post.analyse(thd_post.read_record(work / name / thd_post.RECORD)["vout_end"])
-    inputs = read_table(work / name / "thd_inputs.txt", ("vinp", "vinn"))
-    if len(inputs["vinp"]) != thd_post.POINTS:
-        raise BenchError(f"{name}: thd_inputs.txt holds {len(inputs['vinp'])} samples, "
-                         f"expected {thd_post.POINTS}")
     record_in = work / f"{name}_record_in.txt"
-    record_in.write_text("".join(f"{p:.12e} {n:.12e}\n"
-                                 for p, n in zip(inputs["vinp"], inputs["vinn"])))
+    record_in.write_text(model_inputs(work / name))
     record_out = work / f"{name}_model_samples.txt"
-    run_model(binary, thd_post.POINTS, record_in, record_out)
+    run_model(binary, thd_post.POINTS, record_in, record_out, moving=True)
     return transistor, thd_post.analyse(thd_post.read_record(record_out)["vout_end"])
 
 
@@ -259,42 +385,45 @@ def main():
 
     try:
         logs = run_transistors(work)
-        parameters, curve = fit_all(work, logs)
+        cpu_s = sum(analysis_seconds(log, name) for name, log in logs.items())
+        parameters, curve, feed = fit_all(work, logs)
         print(f"model: fitted at {corner}")
         for name, value in parameters.items():
             print(f"model:   {name} = {value:.6g}")
 
         # Compare with the transistors on the same 64-point records
         binary = build_model(work, parameters)
-        transistor, model = compare(work, "thd", binary)
-        held_transistor, held_model = compare(work, "thd_held", binary)
-    except (BenchError, FitError, thd_post.RecordError) as error:
+        results = {name: compare(work, name, binary) for name in RECORDS}
+    except (BenchError, FitError, thd_post.RecordError, cm_post.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    delta = abs(model["thd"] - transistor["thd"])
-    held_delta = abs(held_model["thd"] - held_transistor["thd"])
-    if not (math.isfinite(delta) and math.isfinite(held_delta)):
-        print("model: the THD difference is not finite", file=sys.stderr)
+    deltas = {name: abs(model["thd"] - transistor["thd"])
+              for name, (transistor, model) in results.items()}
+    if not all(math.isfinite(delta) for delta in deltas.values()):
+        print("model: a THD difference is not finite", file=sys.stderr)
         return 1
     print(f"gain = {parameters['GAIN']:.6f}")
     print(f"cubic_per_v2 = {parameters['CUBIC_PER_V2']:.4e}")
-    print(f"cubic_fullscale_per_v2 = {curve['fullscale']['cubic_per_v2']:.4e}")
     print(f"quadratic_per_v = {curve['quadratic_per_v']:.4e}")
     print(f"fit_residual_uv = {1e6 * curve['residual_v']:.3f}")
+    print(f"feed_ns = {parameters['FEED_NS']:.4f}")
+    print(f"feed_ns_per_v2 = {parameters['FEED_NS_PER_V2']:.4f}")
+    print(f"feed_residual_uv = {1e6 * feed['residual_v']:.3f}")
     print(f"trim_step_mv = {1e3 * parameters['TRIM_STEP_V']:.4f}")
     print(f"half_step_mv = {1e3 * parameters['HALF_STEP_V']:.4f}")
     print(f"tau_ns = {parameters['TAU_NS']:.3f}")
     print(f"slew_v_us = {1e3 * parameters['SLEW_V_PER_NS']:.3f}")
     print(f"cm_gain = {parameters['CM_GAIN']:.5f}")
-    print(f"thd_transistor_dbc = {transistor['thd']:.3f}")
-    print(f"hd3_transistor_dbc = {transistor['hd3']:.3f}")
-    print(f"thd_model_dbc = {model['thd']:.3f}")
-    print(f"hd3_model_dbc = {model['hd3']:.3f}")
-    print(f"thd_held_transistor_dbc = {held_transistor['thd']:.3f}")
-    print(f"thd_held_model_dbc = {held_model['thd']:.3f}")
-    print(f"thd_held_delta_db = {held_delta:.3f}")
-    print(f"thd_delta_db = {delta:.3f}")
+    for name, (transistor, model) in results.items():
+        suffix = "" if name == "thd" else "_held"
+        for source, result in (("transistor", transistor), ("model", model)):
+            for figure in ("thd", "hd2", "hd3"):
+                print(f"{figure}{suffix}_{source}_dbc = {result[figure]:.3f}")
+        if suffix:
+            print(f"thd{suffix}_delta_db = {deltas[name]:.3f}")
+    print(f"cpu_s = {cpu_s:.0f}")
+    print(f"thd_delta_db = {deltas['thd']:.3f}")
     return 0
 
 

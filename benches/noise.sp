@@ -28,6 +28,8 @@ set tcds = 260e-9
 
 * hold phase: opamp and divider noise at the output
 alterparam hold=1
+* ngspice's accounting restarts at each reset, so it is printed before each one
+rusage time
 reset
 noise v(outp,outn) vnin dec 40 10k 1g
 setplot previous
@@ -43,6 +45,7 @@ set hold_plain_value = "$&hold_plain_v2"
 
 * reset phase: noise on the summing nodes, frozen at the sampling instant
 alterparam hold=0
+rusage time
 reset
 noise v(xdut.ap,xdut.an) vnin dec 40 10k 1g
 setplot previous
@@ -75,5 +78,6 @@ echo "vn_reset_frozen_uvrms = $&reset_uv"
 echo "vn_ktc_uvrms = $&plates_uv"
 echo "vn_unweighted_uvrms = $&unweighted"
 echo "vn_uvrms = $&total"
+rusage time
 .endc
 .end

@@ -64,5 +64,6 @@ end
 let rest = mean_copy_total - mean_tail - mean_cmfb_pair - mean_loads - mean_stage2 - mean_replicas - mean_divider - mean_bias - mean_dac
 let rest_ua = rest*1e6
 echo "sch_ua_switches_and_comparator = $&rest_ua"
+rusage time
 .endc
 .end

@@ -47,5 +47,6 @@ meas tran slope_v_us max slope from=5.25u to=5.44u
 set wr_singlescale
 set wr_vecnames
 wrdata settle_wave.txt vd
+rusage time
 .endc
 .end

@@ -15,8 +15,12 @@ Vt1 t1 0 PWL(0 0 1.5u 0 1.502u {vdd} 3u {vdd} 3.002u 0 4.5u 0 4.502u {vdd} 6u {v
 Vt0 t0 0 PWL(0 0 1.5u 0 1.502u {vdd} 3u {vdd} 3.002u 0 4.5u 0 4.502u {vdd} 6u {vdd} 6.002u 0)
 Vth th 0 PWL(0 0 6u 0 6.002u {vdd})
 
+* KLU factors the extracted core about a third faster, and the clock edges rather than
+* the 10 ns ceiling set the time step
+.options klu
+
 .control
-tran 1n 7.5u 0 2n
+tran 1n 7.5u 0 10n
 let vd = v(outp) - v(outn)
 
 * read the last sample of each code at the end of p2
@@ -36,5 +40,6 @@ echo "reach_code31_mv = $&high_mv"
 echo "span_mv = $&span_mv"
 let half_mv = 1000*(os16h - os16)
 echo "half_mv = $&half_mv"
+rusage time
 .endc
 .end

@@ -22,6 +22,8 @@ foreach phase 1 0
   alterparam vcm=0
   alterparam idm=0
   alterparam icm=0
+  * ngspice's accounting restarts at each reset, so it is printed before each one
+  rusage time
   reset
   op
   let vr = v(vdd)/4
@@ -55,6 +57,7 @@ foreach phase 1 0
     alterparam vcm=$cm
     alterparam idm=0
     alterparam icm=0
+    rusage time
     reset
     ac dec 40 1k 1g
     let tv = -(v(xdut.outp_amp) - $sign*v(xdut.outn_amp))/(v(outp) - $sign*v(outn))
@@ -65,6 +68,7 @@ foreach phase 1 0
     alterparam vcm=0
     alterparam idm=$dm
     alterparam icm=$cm
+    rusage time
     reset
     ac dec 40 1k 1g
     let ib = i(v.xdut.vinjp) - $sign*i(v.xdut.vinjn)
@@ -97,5 +101,6 @@ foreach phase 1 0
   end
 end
 echo "pm_reset_deg = $pm_reset"
+rusage time
 .endc
 .end

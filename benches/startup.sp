@@ -7,6 +7,11 @@
 * clocks run from their own rail. The search logic leaves reset once the supply is up
 * and waits its full 64 samples before the first decision.
 .param ramp=1 strobe=1
+
+* KLU factors the extracted core about a third faster, and the clock edges rather than
+* the 10 ns ceiling set the time step
+.options klu
+
 Vrst rst_n 0 PWL(0 0 1.2u 0 1.202u {vdd})
 Xsearch vdd 0 p1 rst_n cmp_q cal th t0 t1 t2 t3 t4 done ph_trim_logic
 
@@ -15,7 +20,7 @@ Vstimp stimp 0 0.75
 Vstimn stimn 0 0.15
 
 .control
-tran 1n 38u 0 2n uic
+tran 1n 38u 0 10n uic
 let ocm = (v(outp) + v(outn))/2
 let vd = v(outp) - v(outn)
 let vin = v(vinp) - v(vinn)
@@ -56,5 +61,6 @@ if done_end lt vdd_end/2
   echo "Error: the search had not finished by the last sample"
 end
 echo "held_err_mv = $&held_err_mv"
+rusage time
 .endc
 .end

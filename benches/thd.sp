@@ -4,9 +4,10 @@ pausehold THD: coherent tone through the column buffer source
 .include lib/buffers.sp
 .include lib/code16.sp
 
-* The harmonics at tt are near 1 uV, under the error of the default tolerances. These
-* settle the THD figure to within 1 dB, as "THD against simulator tolerance" shows.
-.options reltol=1e-5 vntol=1e-8 method=gear
+* The rows judge -60 and -66 dBc, but the harmonics at tt are near 1 uV. These tolerances
+* keep the tt figure within 1 dB of the converged one ("THD against simulator tolerance")
+* at half the cost of the tighter ones that the model bench keeps for its own record.
+.options reltol=5e-5 vntol=5e-8 klu
 
 * 0.6 Vpp differential at 7 fs/64 on a 0.6 V common mode
 Vstimp stimp 0 SIN(0.6 0.15 218.75k)
@@ -51,4 +52,5 @@ wrdata thd_samples.txt vout_end vout_200ns
 let vinp = {$waves}.sampledp
 let vinn = {$waves}.sampledn
 wrdata thd_inputs.txt vinp vinn
+rusage time
 .endc

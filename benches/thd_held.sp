@@ -4,9 +4,10 @@ pausehold THD with a held input: the thd bench's tone as a staircase
 .include lib/buffers.sp
 .include lib/code16.sp
 
-* The harmonics at tt are near 1 uV, under the error of the default tolerances. These
-* settle the THD figure to within 1 dB, as "THD against simulator tolerance" shows.
-.options reltol=1e-5 vntol=1e-8 method=gear
+* The rows judge -60 and -66 dBc, but the harmonics at tt are near 1 uV. These tolerances
+* keep the tt figure within 1 dB of the converged one ("THD against simulator tolerance")
+* at half the cost of the tighter ones that the model bench keeps for its own record.
+.options reltol=5e-5 vntol=5e-8 klu
 
 * the thd bench's tone, held from 20 ns into each p1 at its value at the sampling instant
 * (written by tools/held_tone.py from benches/thd.sp)
@@ -104,4 +105,5 @@ wrdata thd_samples.txt vout_end vout_200ns
 let vinp = {$waves}.sampledp
 let vinn = {$waves}.sampledn
 wrdata thd_inputs.txt vinp vinn
+rusage time
 .endc

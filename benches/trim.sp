@@ -3,6 +3,9 @@
 .include lib/buffers.sp
 .include lib/trim_logic.sp
 
+* KLU factors the extracted core about a third faster, and the clock edges rather than
+* the 10 ns ceiling set the time step
+.options klu
 .param strobe=1
 
 * search logic on the sample clock, out of reset at 0.3 us
@@ -14,7 +17,7 @@ Vstimp stimp 0 PWL(0 0.9 4.52u 0.9 4.525u 0.45 5.52u 0.45 5.525u 0.75)
 Vstimn stimn 0 PWL(0 0.3 4.52u 0.3 4.525u 0.45 5.52u 0.45 5.525u 0.75)
 
 .control
-tran 1n 6.5u 0 2n
+tran 1n 6.5u 0 10n
 let vd = v(outp) - v(outn)
 
 * raw offset at code 16 with the half unit on, during the wait, read before the strobe

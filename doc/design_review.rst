@@ -376,3 +376,118 @@ models. No circuit was simulated.
      - Cls as one capacitor a side would make its halves half-size units.
      - Not covered here. ph_sampler is drawn again with the gain-two mode.
      - None yet.
+
+Sixth reading
+-------------
+
+Read from the landed netlists and layout script, the extracted ph_amp of a clean-clone CI run,
+and single runs outside CI on copies of that run's folders, with one extracted capacitor
+deleted or one clock edge kept where named. The repair plan was then read again against the
+same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-41
+     - high
+     - The ``p1`` trunk runs 0.8 um beside the trunk of the CMFB's switched plate for the
+       cell's height (3.40 fF against a Cs of about 100 fF). Deleting it moves the nominal held
+       common mode at tt from +25.4 to -17.4 mV.
+     - Not covered here. It belongs to the work that takes the clock charge off the CMFB.
+     - None yet.
+   * - DR-42
+     - high
+     - The same charge costs headroom at ss_cold: fullscale, function and THD.
+     - Not covered here, as DR-41.
+     - None yet.
+   * - DR-43
+     - high
+     - The common-mode loop sets the settling at ss_cold (held common mode 15 mV from its
+       final value 200 ns into hold, settle 0.108 %).
+     - Not covered here, as DR-41.
+     - None yet.
+   * - DR-44
+     - high
+     - The amp bench's hold rig found no operating point at tt on the extracted core (summing
+       nodes at 0.436 V, outputs at 0.347 V), so ``pm_hold`` and ``cmfb_gm_ratio`` were not
+       measured there, nor at fs_1v1_cold.
+     - The hold rig takes the stability bench's DC definition (DR-2): 1 Gohm bridges carrying
+       the DC that rebuilds each phase level, and the CMFB capacitor bridged with the replica
+       difference. gmin is 1e-15 S and the tail and CMFB nodes start from guesses that hold at
+       every corner. The failure was one of convergence, not of leakage.
+     - ``pm_hold`` (ph_amp, five corners, 73.7 to 78.0 deg) and ``cmfb_gm_ratio`` (four
+       corners, 0.298 to 0.303), both measured on the extracted ph_amp by ``signoff sim``.
+       The bench also prints the common-mode crossing, 1.79 to 2.21 MHz.
+   * - DR-45
+     - medium
+     - Twenty draws estimate the raw offset's sigma to about 16 %, and the extracted netlist
+       draws other mismatch than the schematic from the same seed.
+     - ``make offset-sensitivity`` predicts the raw offset's sigma at every corner from a
+       threshold-sensitivity sum, with each device's share.
+     - ``make offset-sensitivity`` (schematic): 2.73 mV predicted at tt, 2.77 at ss_cold,
+       2.76 at ss_hot and 2.68 at ff_hot, the input pair 63 to 65 % of the variance. 200
+       fixed-seed DC draws of the reset rig at tt gave 2.735 mV, and groups of 20 of the same
+       draws ranged from 2.04 to 3.62 mV. The 2.7 mV sizing target is missed by up to
+       0.07 mV and is left to the CMFB work.
+   * - DR-46
+     - medium
+     - CI took 263 CPU-minutes (40 min 34 s on 8 cores), more than a 2-core machine finishes
+       in 120 minutes.
+     - Runs made cheaper before any sample was cut: the thd bench at reltol 5e-5 with
+       trapezoidal integration, KLU and a 10 ns step ceiling in the cm, trim, startup and span
+       benches, and the cm bench's mismatch runs 4 us long with each side extrapolated to its
+       steady state. Each figure moved by less than a tenth of its margin or 2 % of its limit
+       (CI budget, "Benches made cheaper").
+     - The CI log: ``tools/cpu_report.py`` prints each bench's CPU time from ngspice's own
+       accounting, and the ``ci:`` line the whole run's wall and CPU time.
+   * - DR-47
+     - medium
+     - The drawn second cut moved met rows onto the pending list and left ``fault_circuit``
+       unable to catch.
+     - Not covered here. The rows return with the work that takes the clock charge off the
+       CMFB. This change moves no met row onto the pending list.
+     - The pending list at each landing.
+   * - DR-48
+     - low
+     - The results table named the symmetry rows' netlists "schematic".
+     - ``tools/results.py`` names a command bench's netlists from the cells it lists.
+     - ``tests/test_results.py`` and the README's results table.
+   * - DR-49
+     - high
+     - The stacked replicas' current ratio moves 1 to 4 % with the corner, so the schematic
+       holds +13.0 mV at ss_cold and -3.5 mV at ff_hot.
+     - Not covered here, as DR-41.
+     - None yet.
+   * - DR-50
+     - high
+     - How much of the clock charge lands depends on switch timing, so a coupling limit on one
+       node still allows about 6 mV.
+     - Not covered here, as DR-41.
+     - None yet.
+   * - DR-51
+     - high
+     - The common-mode loop crosses at 2.04 MHz at ss_cold and 1.80 MHz at ss_hot, where about
+       3.2 MHz is needed.
+     - Not covered here, as DR-41. The amp and stability benches print the common-mode
+       crossing at every corner.
+     - None yet.
+   * - DR-52
+     - high
+     - A 10 mV window on the amp bench's operating point rejects the points that the stability
+       bench's DC definition gives on the extracted core (+8 to +24 mV).
+     - The amp bench takes the stability bench's rule: common modes within the ocm row's
+       30 mV of their phase levels, each pair within 10 mV.
+     - ``pm_hold`` and ``cmfb_gm_ratio`` at every corner of their configurations.
+   * - DR-53
+     - high
+     - A 180 CPU-minute budget leaves about 20 for the later work, which adds about 170 at the
+       old cost per run.
+     - A cost a run and a bench set for this work and the two after it; this landing under
+       130 CPU-minutes.
+     - The CI budget's tables, and the CI log's per-bench lines.

@@ -1,4 +1,4 @@
-# Step check and common-mode sensitivity, outside CI
+# Step check and threshold sensitivities, outside CI
 
 STEP_DIR := $(BUILD)/step_check
 STEP_CONFIG := $(STEP_DIR)/pausehold_step.toml
@@ -20,8 +20,12 @@ step-check:
 	    grep -E '^(dm|cm)_|no overshoot' $(STEP_DIR)/$$corner/spec/step_check/$$corner/run.log; \
 	done
 
-# Per-device sensitivity of the held common mode, outside CI
-# Only tt: the hold rig's operating point at ss_cold is not unique, and the script refuses it.
+# Per-device sensitivity of the held common mode at tt, outside CI
 .PHONY: cm-sensitivity
 cm-sensitivity: all
 	python3 tools/cm_sensitivity.py --corner tt --work $(BUILD)/cm_sensitivity/tt
+
+# Per-device sensitivity of the raw offset at every corner, outside CI
+.PHONY: offset-sensitivity
+offset-sensitivity: all
+	python3 tools/offset_sensitivity.py --work $(BUILD)/offset_sensitivity

@@ -34,6 +34,14 @@ def solve(matrix, vector):
     return result
 
 
+def least_squares(rows, targets):
+    """Coefficients that minimise the squared error of rows . coefficients against targets."""
+    size = len(rows[0])
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(size)]
+    return solve(normal, right)
+
+
 def fit_transfer(inputs, outputs):
     """Least-squares cubic of the held transfer curve.
 
@@ -53,15 +61,8 @@ def fit_transfer(inputs, outputs):
     scale = max(abs(value) for value in inputs)
     if scale == 0:
         raise FitError("every input is zero")
-    normal = [[0.0] * 4 for _ in range(4)]
-    right = [0.0] * 4
-    for value, output in zip(inputs, outputs):
-        powers = [(value / scale) ** order for order in range(4)]
-        for row in range(4):
-            right[row] += powers[row] * output
-            for column in range(4):
-                normal[row][column] += powers[row] * powers[column]
-    scaled = solve(normal, right)
+    rows = [[(value / scale) ** order for order in range(4)] for value in inputs]
+    scaled = least_squares(rows, outputs)
     coefficients = [scaled[order] / scale ** order for order in range(4)]
 
     residual = math.sqrt(sum(
@@ -74,6 +75,39 @@ def fit_transfer(inputs, outputs):
         "cubic_per_v2": coefficients[3],
         "residual_v": residual,
     }
+
+
+def fit_feed(levels, rates, errors):
+    """Feed of a moving input into the held output.
+
+    levels are the live differential inputs (V) at the end of hold, rates their rates of
+    change there (V/ns) and errors the held outputs less the held transfer curve (V). Returns
+    the coefficients (ns and ns/V^2) and the rms residual (V) of
+    error = (feed + feed_per_v2*level^2) * rate.
+    """
+    if not len(levels) == len(rates) == len(errors):
+        raise FitError(f"{len(levels)} levels, {len(rates)} rates and {len(errors)} errors")
+    check_finite("levels", levels)
+    check_finite("rates", rates)
+    check_finite("errors", errors)
+    moving = [(level, rate, error) for level, rate, error in zip(levels, rates, errors)
+              if rate != 0.0]
+    if len(moving) < 4:
+        raise FitError(f"{len(moving)} points with a moving input, the feed needs at least 4")
+    if len({round(abs(level), 6) for level, _, _ in moving}) < 2:
+        raise FitError("the moving points need at least two input magnitudes")
+
+    # Scale the rate and the level to about unity, as in the transfer fit
+    rate_scale = max(abs(rate) for _, rate, _ in moving)
+    level_scale = max(abs(level) for level, _, _ in moving) or 1.0
+    rows = [[rate / rate_scale, rate / rate_scale * (level / level_scale) ** 2]
+            for level, rate, _ in moving]
+    scaled = least_squares(rows, [error for _, _, error in moving])
+    feed = scaled[0] / rate_scale
+    feed_per_v2 = scaled[1] / (rate_scale * level_scale ** 2)
+    residual = math.sqrt(sum((error - (feed + feed_per_v2 * level ** 2) * rate) ** 2
+                             for level, rate, error in moving) / len(moving))
+    return {"feed_ns": feed, "feed_ns_per_v2": feed_per_v2, "residual_v": residual}
 
 
 def fit_trim(code16_v, code0_v, code31_v, half_v):

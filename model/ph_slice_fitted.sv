@@ -28,6 +28,8 @@ module ph_slice_fitted #(
         .HALF_STEP_V  (HALF_STEP_V),
         .TAU_NS       (TAU_NS),
         .SLEW_V_PER_NS(SLEW_V_PER_NS),
+        .FEED_NS      (FEED_NS),
+        .FEED_NS_PER_V2(FEED_NS_PER_V2),
         .OCM_V        (OCM_V),
         .CM_GAIN      (CM_GAIN),
         .VICM_REF_V   (VICM_REF_V)

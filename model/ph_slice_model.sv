@@ -18,6 +18,11 @@ module ph_slice_model #(
     parameter real TAU_NS        = 20.0,
     parameter real SLEW_V_PER_NS = 0.02,
 
+    // feed of the live input's rate of change during hold,
+    // (FEED_NS + FEED_NS_PER_V2*v^2) times dv/dt, with v the live differential input
+    parameter real FEED_NS        = 0.0,
+    parameter real FEED_NS_PER_V2 = 0.0,
+
     // held output common mode against the input common mode
     parameter real OCM_V         = 0.6,
     parameter real CM_GAIN       = 0.0,
@@ -43,6 +48,8 @@ module ph_slice_model #(
     real held;
     real ocm;
     real hold_start;
+    real live;
+    real previous;
 
     function automatic real offset(input logic [4:0] code, input logic half);
         return OFFSET_V - TRIM_STEP_V * (real'(code) - 16.0) + (half ? HALF_STEP_V : 0.0);
@@ -50,6 +57,10 @@ module ph_slice_model #(
 
     function automatic real transfer(input real v);
         return GAIN * v + CUBIC_PER_V2 * v * v * v;
+    endfunction
+
+    function automatic real feed(input real v, input real rate);
+        return (FEED_NS + FEED_NS_PER_V2 * v * v) * rate;
     endfunction
 
     // Single pole after a slew: the ramp ends where the remaining step equals SLEW*TAU,
@@ -89,13 +100,17 @@ module ph_slice_model #(
             held = offset(trim, th);
     end
 
-    // Settle towards the held value through the hold phase
+    // Settle towards the held value through the hold phase, plus the feed of a moving input
     always @(posedge p2) begin
         start      = offset(trim, th);
         target     = transfer(sampled) + start;
         hold_start = $realtime;
+        previous   = vinp - vinn;
         while (p2) begin
-            held = settled(start, target, $realtime - hold_start);
+            live     = vinp - vinn;
+            held     = settled(start, target, $realtime - hold_start)
+                       + feed(live, (live - previous) / STEP_NS);
+            previous = live;
             #(STEP_NS);
         end
     end

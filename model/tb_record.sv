@@ -17,6 +17,14 @@ module tb_record;
     int         source;
     int         sink;
     int         fields;
+    int         moving;
+    real        sampledp;
+    real        sampledn;
+    real        latep;
+    real        laten;
+    real        endp;
+    real        endn;
+    real        period_start;
     string      input_path;
     string      output_path;
 
@@ -39,6 +47,8 @@ module tb_record;
             $fatal(1, "tb_record: give +in=FILE");
         if (!$value$plusargs("out=%s", output_path))
             $fatal(1, "tb_record: give +out=FILE");
+        if (!$value$plusargs("moving=%d", moving))
+            moving = 0;
         source = $fopen(input_path, "r");
         if (source == 0)
             $fatal(1, "tb_record: cannot read %s", input_path);
@@ -48,18 +58,47 @@ module tb_record;
         $display("tb_record: %0d samples from %s", samples, input_path);
         $fdisplay(sink, "sample vout_end vout_200ns");
 
-        // Run each sample with the bench's phases: reset, sample at 232 ns, hold from 241 ns
+        // Run each sample with the bench's phases: reset, sample at 232 ns, hold from 241 ns.
+        // A moving record also gives the input 480 and 490 ns into the period, and the input
+        // follows the line through them from 236 ns to the end of hold.
         for (int index = 0; index < samples; index++) begin
-            fields = $fscanf(source, "%f %f\n", vinp, vinn);
-            if (fields != 2)
-                $fatal(1, "tb_record: sample %0d of %s is not two numbers", index, input_path);
+            if (moving) begin
+                fields = $fscanf(source, "%f %f %f %f %f %f\n", sampledp, sampledn, latep, laten,
+                                 endp, endn);
+                if (fields != 6)
+                    $fatal(1, "tb_record: sample %0d of %s is not six numbers", index, input_path);
+            end else begin
+                fields = $fscanf(source, "%f %f\n", sampledp, sampledn);
+                if (fields != 2)
+                    $fatal(1, "tb_record: sample %0d of %s is not two numbers", index, input_path);
+                latep = sampledp;
+                laten = sampledn;
+                endp  = sampledp;
+                endn  = sampledn;
+            end
+            vinp = sampledp;
+            vinn = sampledn;
+            period_start = $realtime;
             p1 = 1'b1;
             #232 p1 = 1'b0;
-            #9 p2 = 1'b1;
-            #199 settling = voutp - voutn;
-            #50 $fdisplay(sink, "%0d %.12e %.12e", index, voutp - voutn, settling);
-            #4 p2 = 1'b0;
-            #6;
+            fork
+                begin
+                    #9 p2 = 1'b1;
+                    #199 settling = voutp - voutn;
+                    #50 $fdisplay(sink, "%0d %.12e %.12e", index, voutp - voutn, settling);
+                    #4 p2 = 1'b0;
+                    #6;
+                end
+                // Step the input half a nanosecond off the model's own steps
+                begin
+                    #4.5;
+                    while ($realtime - period_start < 495.0) begin
+                        vinp = endp + (endp - latep) * ($realtime - period_start - 490.0) / 10.0;
+                        vinn = endn + (endn - laten) * ($realtime - period_start - 490.0) / 10.0;
+                        #1;
+                    end
+                end
+            join
         end
         $fclose(source);
         $fclose(sink);

@@ -72,6 +72,51 @@ def test_transfer_refuses_too_few_levels():
         fit.fit_transfer([0.1, 0.1, 0.2, 0.2, 0.3, 0.3], [0.1, 0.1, 0.2, 0.2, 0.3, 0.3])
 
 
+# Feed of a moving input
+
+NODES = [0.3 * math.cos(math.pi * (index + 0.5) / 8) for index in range(8)]
+
+
+def feed_points(feed, feed_per_v2, rate=4e-4):
+    levels, rates, errors = [], [], []
+    for level in NODES:
+        for slope in (-rate, rate, 0.0):
+            levels.append(level)
+            rates.append(slope)
+            errors.append((feed + feed_per_v2 * level ** 2) * slope)
+    return levels, rates, errors
+
+
+@pytest.mark.parametrize("feed,feed_per_v2", [(-0.13, -0.2), (0.13, 0.2), (-0.3, 0.05)])
+def test_feed_recovers_known_coefficients(feed, feed_per_v2):
+    result = fit.fit_feed(*feed_points(feed, feed_per_v2))
+    assert result["feed_ns"] == pytest.approx(feed, rel=1e-6)
+    assert result["feed_ns_per_v2"] == pytest.approx(feed_per_v2, rel=1e-6)
+    assert result["residual_v"] < 1e-12
+
+
+def test_feed_leaves_the_still_points_out():
+    levels, rates, errors = feed_points(-0.13, -0.2)
+    errors = [error + (5e-6 if rate == 0.0 else 0.0) for rate, error in zip(rates, errors)]
+    result = fit.fit_feed(levels, rates, errors)
+    assert result["feed_ns_per_v2"] == pytest.approx(-0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "still", "one_level"])
+def test_feed_refuses_a_garbled_set(change):
+    levels, rates, errors = feed_points(-0.13, -0.2)
+    if change == "nan":
+        errors[4] = float("nan")
+    elif change == "short":
+        errors = errors[:-1]
+    elif change == "still":
+        rates = [0.0] * len(rates)
+    else:
+        levels = [0.2] * len(levels)
+    with pytest.raises(fit.FitError):
+        fit.fit_feed(levels, rates, errors)
+
+
 # Settling
 
 @pytest.mark.parametrize("start,final", [(0.0, 0.6), (0.0, -0.6), (0.01, 0.2)])
@@ -139,6 +184,58 @@ def test_deck_refuses_a_missing_or_looping_include(tmp_path):
         model.expand(broken)
     with pytest.raises(model.BenchError):
         model.expand(CASES / "model_deck_loop.sp")
+
+
+def test_options_replace_every_options_line():
+    lines = ["* deck", ".options reltol=5e-5 klu", "R1 a 0 1k", ".OPTION trtol=1", ".end"]
+    result = model.set_options("case", lines, ".options reltol=1e-5 method=gear")
+    assert result == ["* deck", ".options reltol=1e-5 method=gear", "R1 a 0 1k", ".end"]
+    with pytest.raises(model.BenchError):
+        model.set_options("case", ["* deck", "R1 a 0 1k"], ".options reltol=1e-5")
+
+
+def test_rusage_ends_the_last_control_section_once():
+    lines = [".control", "tran 1n 1u", ".endc", ".control", "echo done", ".endc"]
+    once = model.end_with_rusage("case", lines)
+    assert once[-2:] == ["rusage time", ".endc"]
+    assert once.count("rusage time") == 1
+    assert model.end_with_rusage("case", once) == once
+    with pytest.raises(model.BenchError):
+        model.end_with_rusage("case", ["tran 1n 1u"])
+
+
+def test_analysis_time_is_the_last_one_printed():
+    log = ("Total analysis time (seconds) = 12.5\nnoise\n"
+           "Total analysis time (seconds) = 245.126\n")
+    assert model.analysis_seconds(log, "case") == pytest.approx(245.126)
+    with pytest.raises(model.BenchError):
+        model.analysis_seconds("No. of Data Rows : 14497\n", "case")
+
+
+def write_record_inputs(folder, end_ns=490.0, count=64):
+    folder.mkdir()
+    sampled = ["sample vinp vinn"] + [f"{index} {0.6 + 1e-3 * index} {0.6 - 1e-3 * index}"
+                                      for index in range(count)]
+    live = ["sample late_ns end_ns latep laten endp endn"] + [
+        f"{index} 480 {end_ns} {0.61 + 1e-3 * index} {0.59} {0.62 + 1e-3 * index} 0.58"
+        for index in range(count)]
+    (folder / "thd_inputs.txt").write_text("\n".join(sampled) + "\n")
+    (folder / "thd_live.txt").write_text("\n".join(live) + "\n")
+
+
+def test_record_inputs_join_sampled_and_live(tmp_path):
+    write_record_inputs(tmp_path / "thd")
+    lines = model.model_inputs(tmp_path / "thd").splitlines()
+    assert len(lines) == 64
+    assert [float(field) for field in lines[3].split()] == pytest.approx(
+        [0.603, 0.597, 0.613, 0.59, 0.623, 0.58])
+
+
+@pytest.mark.parametrize("end_ns,count", [(495.0, 64), (490.0, 63)])
+def test_record_inputs_refuse_a_wrong_instant_or_count(tmp_path, end_ns, count):
+    write_record_inputs(tmp_path / "thd", end_ns=end_ns, count=count)
+    with pytest.raises(model.BenchError):
+        model.model_inputs(tmp_path / "thd")
 
 
 def test_measures_read_and_miss():

@@ -55,3 +55,23 @@ def test_largest_needs_the_row_and_numbers(tmp_path):
         results.largest(path, "offset_raw")
     with pytest.raises(SystemExit):
         results.largest(tmp_path / "absent.csv", "offset_raw")
+
+
+def test_netlists_of_a_command_bench_follow_its_cells():
+    drawn = ["ph_amp", "ph_sampler"]
+    symmetry = {"name": "symmetry", "command": "python3 benches/symmetry.py", "cell": ["ph_amp"]}
+    assert results.netlists_of(symmetry, drawn) == "extracted ph_amp"
+    mixed = {"name": "other", "command": "python3 other.py", "cell": ["ph_bias", "ph_sampler"]}
+    assert results.netlists_of(mixed, drawn) == "extracted ph_sampler, the rest schematic"
+    logic = {"name": "plain", "command": "python3 plain.py", "cell": "ph_cmp"}
+    assert results.netlists_of(logic, drawn) == "schematic"
+    assert results.netlists_of({"name": "model", "command": "x"}, drawn).startswith("model fitted")
+
+
+def test_netlists_of_a_deck_bench_follow_its_includes(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.include lib.sp\n")
+    (tmp_path / "lib.sp").write_text("Xdut a b ph_sampler\n")
+    bench = {"name": "feedthrough", "deck": str(deck)}
+    assert results.netlists_of(bench, ["ph_amp", "ph_sampler"]) == "extracted ph_sampler, the rest schematic"
+    assert results.netlists_of(bench, ["ph_amp"]) == "schematic"

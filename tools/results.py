@@ -18,8 +18,7 @@ def spec_rows(config):
         more_rows, more_benches = spec_rows(pathlib.Path(include))
         rows += more_rows
         benches.update(more_benches)
-    benches.update({bench["name"]: bench.get("deck") or bench.get("command")
-                    for bench in data.get("bench", [])})
+    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
     return rows + [(row["name"], row["figure"].split(".")[0]) for row in data.get("spec", [])], benches
 
 
@@ -52,6 +51,25 @@ COMMAND_SOURCES = {
     "logic": "RTL with the real-number model, Icarus",
     "flow": "RTL routed by OpenROAD, sky130_fd_sc_hd",
 }
+
+
+def netlists_of(bench, drawn):
+    """Which netlists a bench simulates or reads: the drawn cells it reaches, the rest schematic."""
+    if bench.get("name") in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench["name"]]
+    if bench.get("deck"):
+        text = deck_text(pathlib.Path(bench["deck"]))
+        used = [cell for cell in drawn if cell in text or "pausehold" in text]
+        return f"extracted {', '.join(used)}, the rest schematic" if used else "schematic"
+
+    # a command bench reaches only the cells that it lists
+    listed = bench.get("cell", [])
+    listed = [listed] if isinstance(listed, str) else listed
+    used = [cell for cell in drawn if cell in listed]
+    if not used:
+        return "schematic"
+    rest = "" if set(used) == set(listed) else ", the rest schematic"
+    return f"extracted {', '.join(used)}{rest}"
 
 
 def margin(limit, value, unit):
@@ -90,14 +108,7 @@ def main(config, table_path, readme_path, marker="results"):
     drawn = drawn_cells(pathlib.Path(config))
 
     # name the drawn cells that each row's bench reaches, through the slice or directly
-    netlists = {}
-    for name, bench in rows:
-        if bench in COMMAND_SOURCES:
-            netlists[name] = COMMAND_SOURCES[bench]
-            continue
-        text = deck_text(pathlib.Path(benches[bench])) if benches.get(bench) else ""
-        used = [cell for cell in drawn if cell in text or "pausehold" in text]
-        netlists[name] = f"extracted {', '.join(used)}, the rest schematic" if used else "schematic"
+    netlists = {name: netlists_of(benches.get(bench, {"name": bench}), drawn) for name, bench in rows}
     lines = [line for line in pathlib.Path(table_path).read_text().splitlines() if line.startswith("|")][2:]
     if len(lines) != len(names):
         sys.exit(f"results: {table_path} has {len(lines)} rows, the configuration {len(names)}")

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import thd_post  # noqa: E402
 
-# reltol, vntol and integration method; the bench keeps reltol 1e-5, vntol 1e-8, gear
+# reltol, vntol and integration method; the model bench keeps reltol 1e-5, vntol 1e-8, gear
 SETTINGS = [("1e-3", "1e-6", "trap"), ("1e-4", "1e-7", "trap"), ("1e-5", "1e-8", "trap"),
             ("1e-6", "1e-9", "trap"), ("1e-7", "1e-10", "trap"), ("1e-5", "1e-8", "gear"),
             ("1e-6", "1e-9", "gear")]

@@ -100,8 +100,10 @@ subtracts it. The figure misses its stretch goal of 250 uV. Three recorded attem
 reason that even 500 uV is out of reach at 240 uW are in
 [Sampled noise: three attempts](doc/attempts/noise.md).
 
-At tt the held record's harmonics are about 1 uV, so the thd bench runs with Gear integration
-at reltol = 1e-5 and vntol = 1e-8. [THD against simulator tolerance](doc/thd_convergence.md)
+At tt the held record's harmonics are about 1 uV. The thd bench, whose rows judge -60 and
+-66 dBc, runs with trapezoidal integration at reltol = 5e-5 and vntol = 5e-8, which keeps the tt
+figure within 1 dB of the converged one. The model bench takes its own record at Gear
+integration, reltol = 1e-5 and vntol = 1e-8, and its transfer curve at reltol = 1e-6. [THD against simulator tolerance](doc/thd_convergence.md)
 shows the figure against the tolerances.
 
 ## Getting started
@@ -118,10 +120,14 @@ make check            # build, tests, then signoff run on every configuration
 ```
 
 `make check` builds the co-simulation libraries, bench files and layouts, runs the unit tests
-(`make test`), runs `signoff run` on each configuration in `signoff/`, and prints
+(`make test`), runs `signoff run` on each configuration in `signoff/`, prints each bench's
+CPU time from ngspice's own accounting (`tools/cpu_report.py`), and prints
 `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failure is on the pending list. While you design, run one
-bench at one corner with `signoff sim signoff/pausehold.toml BENCH --corner tt`.
+bench at one corner with `signoff sim signoff/pausehold.toml BENCH --corner tt --samples 0`.
+CI (`.ci/run`) ends with its own wall and CPU time. The whole run is held to 180 CPU-minutes
+with the rows still to come, so that a 2-core machine finishes it inside 120 minutes, and
+[CI budget](doc/ci_budget.md) prices every bench.
 
 | target | does |
 |---|---|
@@ -134,6 +140,7 @@ bench at one corner with `signoff sim signoff/pausehold.toml BENCH --corner tt`.
 | `make flow` | runs the trim logic through the OpenROAD flow into `build/flow/` |
 | `make step-check` | runs the hold and CMFB loops' step check at tt and ss_cold, outside CI (doc/step_check.md) |
 | `make cm-sensitivity` | moves each device's threshold alone and prints its share of the held common mode's spread at tt, outside CI |
+| `make offset-sensitivity` | moves each device's threshold alone in the amp bench's reset rig, scales it to the held output by the trim step, and prints the predicted sigma of the raw offset with each device's share at every corner, outside CI |
 
 ## Ports
 
@@ -195,7 +202,7 @@ on this machine and is not run.
 | function | err_mv | 4T pixel column, full-scale and dark pixels alternating with a staircase, worst held error. The column reaches 0.61 to 0.64 V differential at every corner, and the bench prints no figure below 0.6 V |
 | thd | thd_dbc | 64 held samples of a 218.75 kHz, 0.6 Vpp tone, FFT in `benches/thd_post.py` |
 | settle | err_pct, fullscale_err_mv | full 0.6 V steps both ways, value 200 ns into hold against the value 2 us into hold, and against the sampled input |
-| cm | ocm_err_mv, ocm_signed_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V after 12 us, and the same input from the supply ramp |
+| cm | ocm_err_mv, ocm_signed_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V, each side's held samples extrapolated to the CMFB's steady state by `benches/cm_post.py` (4 us runs, 12 us with the ramp check), and the same input from the supply ramp, compared at 12 us |
 | stability | pm_dm_deg, pm_cm_deg, pm_reset_deg | Middlebrook double injection at the amplifier outputs, switches held |
 | power | p_uw | mean supply power over ten periods, and the branch currents of a schematic copy run beside it |
 | trim | os_trim_mv, os_raw_mv, os_raw_signed_mv | co-simulated search with 0.6 V across the inputs, offset read with cal low at 0.45 and 0.75 V |
@@ -203,9 +210,9 @@ on this machine and is not run.
 | noise | vn_uvrms | .noise in each phase plus kT/C terms, an estimate |
 | startup | t_us, held_err_mv | supply ramp with no operating point, through the search to a held sample |
 | cmp | t_dec_ns, os_cmp_mv | comparator alone: decision on 0.25 mV, and offset from a 0.05 mV staircase over the mismatch samples |
-| transfer | (none) | held output against 21 DC input levels, run by the model bench |
-| thd_held | (none) | the thd bench's tone held through each period, as the column holds it in use, run by the model bench. `tools/held_tone.py` writes it from the thd deck |
-| model | thd_delta_db | fits the real-number model to the transfer, span, settle and cm runs of the same corner, runs it on the 64 sampled inputs of the thd and thd_held records and compares the THD |
+| transfer | (none) | held output at 8 levels across the thd record's 0.3 V peak, in rising order, each held still and ramped through hold at -0.4 and +0.4 V/us, at reltol 1e-6 with Gear integration, run by the model bench |
+| thd_held | (none) | the thd bench's tone held through each period, as the column holds it in use, run by the model bench with `MODEL_HELD_TONE=1` (`make model-records`). `tools/held_tone.py` writes it from the thd deck |
+| model | thd_delta_db | fits the real-number model to the transfer, span, settle and cm runs of the same corner, runs it on the 64 sampled inputs and the live input in hold of its own thd record (Gear, reltol 1e-5), and compares the THD at tt and ss_cold |
 | logic | failures, x_outputs | `rtl/ph_trim.sv` against the model and a comparator model with offset and noise in Icarus (1433 cases), and the reset test |
 | flow | violations, setup_slack_ns, hold_slack_ns | `flow/run.py`: the stock OpenROAD flow on `ph_trim`, sky130_fd_sc_hd, slow and fast libraries at 1.28 and 1.56 V, 100 ns clock, 5 % derate |
 | amp | pm_dm_deg, cmfb_gm_ratio and gain figures | amplifier alone with the hold loads, the row of `ph_amp`, and the CMFB pair's gm over the folding cascode's in the reset operating point |
@@ -223,10 +230,12 @@ The stability and noise benches bridge each Cf with 1 Gohm carrying the current 
 vdd/4 across it, and the CMFB capacitor with the replica difference, because those nodes
 hold only charge and an operating point would otherwise land on a state that never occurs.
 The stability bench stops unless the common modes of the outputs and summing nodes sit within
-30 mV (the ocm limit) of their phase levels and each pair agrees within 10 mV. The amp bench
-bridges the CMFB capacitor with 100 Mohm instead, because at fs, 1.1 V, 0 C the open CMFB
-switches leak enough to pull it off a 1 Gohm bridge; `signoff/ph_amp.toml` keeps that
-crossing as a corner of its own.
+30 mV (the ocm limit) of their phase levels and each pair agrees within 10 mV. The amp bench's
+hold rig takes the same bridges and the same rule, with gmin at 1e-15 S, far under the
+bridges' 1 nS, because its reset rig, solved in the same matrix, fails its first operating
+point at the default gmin. Its reset rig and the schematic copy that gives the CMFB pair's gm
+keep a 100 Mohm bridge on the CMFB node and are held to the same rule. `signoff/ph_amp.toml`
+keeps fs, 1.1 V, 0 C as a corner of its own, where the bench once found no operating point.
 
 Each block's shortest bench also runs, outside CI, at the crossings of the specification's
 ranges that the locked corners leave out (fast and hot at 1.1 V, fast and cold at 1.3 V, sf
@@ -284,4 +293,4 @@ whose bench holds the slice.
 | tests | unit tests of the THD measurement, the model fit, the logic bench and flow readers, and the trim search, with `cases/` and `faults/` with the planted faults |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossing runs, outside CI |
-| doc | the datasheet, the design review table, the design failures, the crossings, the model records, the THD convergence, the attempts and the plots |
+| doc | the datasheet, the design review table, the design failures, the CI budget, the crossings, the model records, the THD convergence, the attempts and the plots |

@@ -238,9 +238,10 @@ gives about -3.7e-4 /V² at tt against -2.2e-4 /V² over ±0.3 V, which would pu
 dB above the transistors'. The model is therefore fitted, and valid for distortion, at the THD
 record's swing.
 
-At tt the harmonics of the held record are about 1 µV. The thd bench, its held-tone copy and the
-transfer curve use Gear integration at reltol = 1e-5 and vntol = 1e-8, because the default
-tolerances leave errors of that size. How the figure moves with the tolerances is in "THD
+At tt the harmonics of the held record are about 1 µV. The model bench takes its own thd record
+with Gear integration at reltol = 1e-5 and vntol = 1e-8, and the transfer curve at reltol = 1e-6,
+because the default tolerances leave errors of that size. The thd bench, whose rows judge -60 and
+-66 dBc, runs with trapezoidal integration at reltol = 5e-5 and vntol = 5e-8. How the figure moves with the tolerances is in "THD
 against simulator tolerance" (`make thd-convergence`).
 
 The records too long for CI run on the model by `make model-records`: a 4096-point spectrum and

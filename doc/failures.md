@@ -65,12 +65,19 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | The cm row read the start-up aid's state, 6 to 8 mV off the circuit's own at ff_hot | the CMFB removes a quarter of an error a period, and the bench ran 2 us | The aid carries current only at the operating point, the bench runs 12 us and compares with a run from the supply ramp |
 | The function row never reached full scale (566 mV at tt, 462 mV at ss) | the pixel's conversion gain is 25 % lower at the slow corners, and the reset level sat at 0.74 V | vrst 1.75 V and light scaled as (1.2/vdd)^2, 0.61 to 0.64 V at every corner; the bench prints no figure below 0.6 V |
 | Amplifier bench found the outputs at the rail at fs, 1.1 V, 0 C (crossing run) | the open CMFB switches leak enough to pull vcmfb off the bench's 1 Gohm bridge | Bridge of 100 Mohm, which moves the CMFB margin by under 0.2 degrees |
+| The amp bench found no hold operating point at tt and at fs, 1.1 V, 0 C on the extracted core (outputs 0.347 V, summing nodes 0.436 V) | its three rigs are one matrix. At the default gmin of 1 pS the reset rig's first solve failed at tt, a tail guess of vdd/4 + 0.4 V failed at ss_cold, and the transient operating point that followed reported success on an unsettled state. Leakage moves the point by only 4 mV at fs, 1.1 V, 0 C | The hold rig takes the stability bench's 1 Gohm bridges and rule, gmin 1e-15 S, the tail guessed at vdd/4 + 0.45 V and the CMFB nodes at 0.9 V, and the bench quits on any point off the rule |
+| Node sets copied from one solve stopped the next one converging | `$&` prints six digits, and pinning inner nodes of high-gain stages to them left the solver no room | Fixed guesses in place of copied values |
 | Stability bench read no margin at sf and fs, 1.1 V, 0 C | its 10 mV window on each node was tighter than the ocm row | Common modes within the ocm limit, each pair within 10 mV |
 | ngspice stopped on an "ambiguous output redirect" | `>` and `<` in a control-section `let` are read as redirections | Comparisons use `gt`, `lt` and `ge` |
 | Loop gain vectors vanished between runs | a vector made by `let` lives in the plot that was current, and each analysis makes a new one | The sign is kept in a shell variable and the voltage-injection result is read through its plot name |
 | The settling slope read the switching kick of `p2` after the second cut | the slope window opened with the clock edge, where the kick is steeper than the step | Window opens 10 ns later, on the step itself |
 | Common-mode sensitivity at ss_cold gave slopes of 90 mV per mV on logic gates | the hold rig's operating point at ss_cold is not unique, and each step landed on another solution | The script repeats the first operating point at the end and refuses the run when it moved |
+| The common-mode sensitivity script refused every corner but tt, its closing point 7 mV off at ss_cold | it set each moved threshold back to zero, which wiped the corner's own threshold shift | Each threshold is read first and restored to its own value |
+| The raw-offset prediction at ss_hot read 3.33 mV in place of 2.75 | the whole amp bench was solved for each moved threshold, some points fell back to a transient solve and stayed 0.009 mV off, which the 44 mV sigma of the small DAC inverters turned into a false share | Only the reset rig is solved, with dynamic gmin stepping, and a fallback makes the script refuse the corner |
+| The sensitivity sums used a pfet_01v8 mismatch of 10.9 mV um and no NMOS geometry terms | constants copied by hand | Each device's sigma is computed as the kit draws it |
 | A PWL stimulus drifted by a nanosecond a period | a PWL with no point at the end of the period repeats early | Closing point added. The bench clocks are PULSE sources with an explicit period |
+| CI took 263 CPU-minutes after the drawn second cut, past what a 2-core machine finishes in 120 minutes | every slice run carries the extracted ph_amp (431 devices, 1190 capacitors). The thd bench ran Gear integration at reltol 1e-5 for 1 µV harmonics that no row judges, and the cm, trim and startup benches held a 2 ns step ceiling where the clock edges set the step anyway | thd at reltol 5e-5 with trapezoidal integration, KLU in the transient slice benches, a 10 ns step ceiling, and the cm bench's mismatch runs 7 µs long in place of 12. CI prints each bench's CPU time |
+| The THD at tt read -27 dBc with device bypass on | bypass skips devices whose terminal voltages barely move, and the held record's microvolt harmonics are exactly such moves | Bypass left off |
 
 ## Model and logic
 
@@ -82,3 +89,6 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Fitted slew of 62 V/µs | the steepest slope of the settle record is the switching kick as `p2` rises | Slew taken between 10 % and 90 % of the step, 18.5 V/µs at tt |
 | Every search of the trim sweep ended with an unknown code | a reset set low in the declaration is no event in Icarus, so the asynchronous reset never acted | Reset driven low from the initial block at time zero |
 | The model's THD at ss_cold was 9 dB under the thd bench's (-92.6 against -83.6 dBc) | the thd bench moves its tone through the hold phase, which adds third harmonic at the slow corners, while the model is fitted to inputs held through each period | Not a model fault: the model bench also compares a held-tone record (`benches/thd_held.sp`), within 0.7 dB at tt and ss_cold. The gap is stated in the datasheet |
+| `model_thd` missed at tt on the second cut, 6.1 dB | the model was fitted to held levels, but the thd tone moves through hold, and that motion feeds the held output and cancels part of the third harmonic | The transfer bench ramps the input through hold at three slopes, and the model carries a feed term (FEED_NS + FEED_NS_PER_V2 v²) dv/dt. 0.92 dB at tt |
+| The transfer curve could not resolve the cubic | at reltol 1e-5 single held levels scatter by about 1 µV, and by up to 2.6 µV when only the largest time step changes | Curve taken at reltol 1e-6 with Gear, at levels spread over the record's swing and in rising order |
+| At ss_cold the held curve depended on the order of its levels (cubic -0.27 /V² alternating, +0.012 /V² rising) | the reset phase has not settled when `p1e` falls, so the held value remembers earlier samples by mV | Not fixed in the circuit. The model carries no memory, matches the size of the distortion at ss_cold (1.82 dB) with the opposite phase, and misses the held tone by 9.3 dB, as the model records say |

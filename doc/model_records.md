@@ -5,11 +5,41 @@ parameters that the model bench fits to the transistors at each corner (extracte
 ph_sampler, the rest schematic), at tt and at ss_cold, the worst corner of the thd row.
 `make model-records` reruns them and rewrites the part below the marker, failures included.
 
-The model is fitted to curves taken with the input held through each period, as the column
-storage holds it in use. The thd bench instead moves its tone through the hold phase. At tt the
-two records lie within 3 dB of each other. At ss_cold the moving tone adds 8 dB of third harmonic
-that the model leaves out, so there the model agrees with the held-tone record of the same tone
-(`benches/thd_held.sp`) and not with the thd bench's.
+The model bench takes the held transfer curve from its own transistor run (`benches/transfer.sp`)
+at the 8 Chebyshev nodes of a 0.3 V differential peak, the thd record's swing, so that the
+least-squares cubic gives the third harmonic of a 0.3 V tone. Each level is set early in `p1`,
+held through sampling, and kept for three samples. In two of them the input then ramps through
+hold at -0.4 and +0.4 V/us differential, about the tone's steepest slope, and in the third it stays.
+The still samples give the gain, offset and cubic. The ramped ones give a feed of the live input's
+rate of change into the held output, (FEED_NS + FEED_NS_PER_V2 v²) dv/dt, with v and dv/dt read
+at the pins 480 to 490 ns into the period. The model applies the feed while the input moves in
+hold, and the model bench drives it with the thd record's live input at those two instants.
+
+The feed is what the thd bench's tone sees and a held curve leaves out. At tt the tone moving
+through hold has 6 dB less third harmonic than the same tone held through each period
+(`benches/thd_held.sp`). The third harmonic of the difference between the two records is
+1.63 µV at -28° from three times the fundamental's phase, and a feed fitted to ramps at 7 levels
+predicted 1.58 µV at -29°.
+
+At tt the third harmonic is near 1 µV, so the curve is taken with Gear integration at
+reltol = 1e-6 and vntol = 1e-9. At the thd record's own 1e-5, single held levels scatter by about
+1 µV, and two runs that differed only in their largest time step moved them by up to 2.6 µV.
+A run at 1e-7 moved the held levels by up to 1.1 µV, nearly all of it gain, the cubic by 3 % and
+the feed by under 0.5 %. The levels are taken in rising order, each from its lower neighbour as in
+a tone, because the held output also remembers the previous samples by a few µV at tt. An
+alternating staircase of the same levels, whose first level followed two samples at zero, gave
+between a third and two fifths of the cubic.
+
+At ss_cold the reset phase has not settled when `p1e` falls, and the residual depends on the
+previous samples by several mV, so the held curve depends on the order of its levels. An
+alternating ±0.3 V staircase gave a cubic of -0.27 /V², the rising sweep +0.012 /V². The model
+carries no memory of earlier samples. On the thd record its THD lies within 3 dB of the
+transistors', but its third harmonic has the opposite phase, and on the held tone it misses by
+9.3 dB. At ss_cold the model therefore matches the size of the distortion on the thd record,
+not its cause.
+
+The held-tone record doubles the model bench's CPU time, so the bench runs it only with
+`MODEL_HELD_TONE=1` in its environment, which these records need.
 
 The spectrum is a coherent 4096-point record of a 0.3 V peak differential tone in bin 447 on a
 0.6 V common mode, read at the end of the hold phase, with harmonics 2 to 9 in the THD. The trim

@@ -62,8 +62,10 @@ replica's folding node centre the nominal at tt.
 
 The same sensitivity run on the second cut at tt predicts 3.81 mV. The input pair's tail
 carries 24.9 % of the variance, the first replica tail segment 7.4 %, each CMFB device 4.9 %,
-each load 4.4 % and each pair half 4.2 %. At ss_cold the hold rig's operating point is not
-unique, and the script refuses the run there.
+each load 4.4 % and each pair half 4.2 %. The script once refused ss_cold as a point that was
+not unique, but the cause was its own: it set every moved threshold back to zero rather than
+to the corner's value. With that mended (`make cm-sensitivity`, schematic) it predicts 3.80 mV
+at tt and 3.94 mV at ss_cold, and the closing point repeats within 0.0004 mV.
 
 A whole `signoff run` of `signoff/pausehold.toml` on the schematic netlists of the second cut
 gave:
