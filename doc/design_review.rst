@@ -442,10 +442,13 @@ same runs.
      - Runs made cheaper before any sample was cut: the thd bench at reltol 5e-5 with
        trapezoidal integration, KLU and a 10 ns step ceiling in the cm, trim, startup and span
        benches, and the cm bench's mismatch runs 4 us long with each side extrapolated to its
-       steady state. Each figure moved by less than a tenth of its margin or 2 % of its limit
-       (CI budget, "Benches made cheaper").
+       steady state. Each nominal figure at tt and ss_cold moved by less than a tenth of its
+       margin or 2 % of its limit (CI budget, "Benches made cheaper"). The worst sample of
+       ``thd_mismatch`` moved from -101.6 to -95.0 dBc, further than that, and is still met
+       by 35 dB.
      - The CI log: ``tools/cpu_report.py`` prints each bench's CPU time from ngspice's own
-       accounting, and the ``ci:`` line the whole run's wall and CPU time.
+       accounting, and the ``ci:`` line the whole run's wall and CPU time. A clean-clone run
+       took 23 min 13 s and 126.5 CPU-minutes.
    * - DR-47
      - medium
      - The drawn second cut moved met rows onto the pending list and left ``fault_circuit``

@@ -75,3 +75,12 @@ def test_netlists_of_a_deck_bench_follow_its_includes(tmp_path):
     bench = {"name": "feedthrough", "deck": str(deck)}
     assert results.netlists_of(bench, ["ph_amp", "ph_sampler"]) == "extracted ph_sampler, the rest schematic"
     assert results.netlists_of(bench, ["ph_amp"]) == "schematic"
+
+
+def test_a_schematic_copy_of_the_slice_does_not_count_as_the_slice(tmp_path):
+    deck = tmp_path / "amp.sp"
+    deck.write_text("* amp\nXamp a b ph_amp\n.include $ROOT/build/bench/pausehold_sch.sp\nXs c d ph_amp_sch\n")
+    bench = {"name": "amp", "deck": str(deck)}
+    assert results.netlists_of(bench, ["ph_amp", "ph_sampler"]) == "extracted ph_amp, the rest schematic"
+    deck.write_text("* stability\nXdut a b pausehold_loop\n")
+    assert results.netlists_of(bench, ["ph_amp", "ph_sampler"]) == "extracted ph_amp, ph_sampler, the rest schematic"

@@ -59,7 +59,8 @@ def netlists_of(bench, drawn):
         return COMMAND_SOURCES[bench["name"]]
     if bench.get("deck"):
         text = deck_text(pathlib.Path(bench["deck"]))
-        used = [cell for cell in drawn if cell in text or "pausehold" in text]
+        whole = re.search(r"\bpausehold(_loop)?\b", text)
+        used = [cell for cell in drawn if re.search(rf"\b{cell}\b", text) or whole]
         return f"extracted {', '.join(used)}, the rest schematic" if used else "schematic"
 
     # a command bench reaches only the cells that it lists

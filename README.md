@@ -44,38 +44,39 @@ corners. Rows that miss stand in `signoff/pending`.
 |---|---|---|---|---|---|---|---|---|
 | function_tt | function | at most 10 | 1.0076 | mV | tt | +8.992 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | function | function | at most 10 | 11.324 | mV | ss_cold | -1.324 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| thd | thd | at most -60 | -70.019 | dBc | ss_cold | +10.02 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| thd_stretch | thd | at most -66 | -107.04 | dBc | tt | +41.04 dBc | met on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
+| thd | thd | at most -60 | -71.068 | dBc | ss_cold | +11.07 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| thd_stretch | thd | at most -66 | -106.37 | dBc | tt | +40.37 dBc | met on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
 | settle | settle | at most 0.1 | 0.10842 | % | ss_cold | -0.00842 % | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| ocm | cm | at most 30 | 28.091 | mV | tt vicm=0.45 | +1.909 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm | cm | at most 30 | 28.155 | mV | tt vicm=0.45 | +1.845 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | pm_dm | stability | at least 55 | 74.777 | deg | ff_hot | +19.78 deg | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | pm_cm | stability | at least 45 | 86.797 | deg | ff_hot | +41.8 deg | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | pm_reset | stability | at least 45 | 51.749 | deg | ss_cold | +6.749 deg | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | power | power | at most 240 | 200.98 | uW | tt | +39.02 uW | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| offset_trimmed | trim | at most 2 | 1.8377 | mV | ss_hot sample 7 | +0.1623 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| offset_raw | trim | no limit | 7.53632 | mV | ss_cold sample 19, largest of 80 |  | measured on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
-| trim_span | span | at least 12 | 16.121 | mV | ss_cold | +4.121 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| offset_trimmed | trim | at most 2 | 1.775 | mV | tt sample 5 | +0.225 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| offset_raw | trim | no limit | 7.70511 | mV | ss_cold sample 19, largest of 80 |  | measured on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
+| trim_span | span | at least 12 | 16.292 | mV | ss_cold | +4.292 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | noise | noise | at most 250 | 817.12 | uV | tt | -567.1 uV | missed on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
 | startup | startup | at most 20 | 6.44 | us | tt | +13.56 us | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| model_thd | model | at most 3 | 6.102 | dB | tt | -3.102 dB | missed on the schematic | model fitted to extracted ph_amp, ph_sampler, the rest schematic |
+| model_thd | model | at most 3 | 0.92 | dB | tt | +2.08 dB | met on the schematic | model fitted to extracted ph_amp, ph_sampler, the rest schematic |
 | logic_bench | logic | at most 0 | 0 |  | tt | +0 | met | RTL with the real-number model, Icarus |
 | logic_reset | logic | at most 0 | 0 |  | tt | +0 | met | RTL with the real-number model, Icarus |
 | flow_violations | flow | at most 0 | 0 |  | tt | +0 | met | RTL routed by OpenROAD, sky130_fd_sc_hd |
 | flow_setup | flow | at least 0 | 33.446 | ns | tt | +33.45 ns | met | RTL routed by OpenROAD, sky130_fd_sc_hd |
 | flow_hold | flow | at least 0 | 0.2923 | ns | tt | +0.2923 ns | met | RTL routed by OpenROAD, sky130_fd_sc_hd |
-| startup_search | startup | at most 10 | 1.19 | mV | ss_hot | +8.81 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| startup_search | startup | at most 10 | 1.3463 | mV | ss_hot | +8.654 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | settle_slope | settle | at least 12.5 | 16.422 | V/us | ss_hot | +3.922 V/us | met on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
 | cmp_decision | cmp | at most 35 | 29.738 | ns | ss_cold | +5.262 ns | met on the schematic | schematic |
 | cmp_offset | cmp | at most 0.47 | 0.41438 | mV | tt, sigma of 20 samples | +0.05562 mV | met on the schematic | schematic |
 | fullscale | settle | at most 10 | 13.96 | mV | ss_cold | -3.96 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| cm_ramp | cm | at most 2 | 0.9123 | mV | tt vicm=0.6 | +1.088 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| ocm_mismatch | cm | at most 30 | 42.189 | mV | tt ramp_check=0 vicm=0.75 sample 8 | -12.19 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| ocm_sigma | cm | at most 8 | 6.9724 | mV | tt ramp_check=0 vicm=0.75, sigma of 20 samples | +1.028 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| cmfb_gm_ratio | amp | at most 0.33 | none |  |  |  | not measured | not run |
-| offset_raw_sigma | trim | at most 3.2 | 3.4146 | mV | tt, sigma of 20 samples | -0.2146 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| thd_mismatch | thd | at most -60 | -101.61 | dBc | tt sample 3 | +41.61 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| pair_symmetry | symmetry | at most 1 | 1.022 | fF | tt | -0.022 fF | missed | schematic |
-| clock_coupling | symmetry | at most 0.5 | 0 | fF | tt | +0.5 fF | met | schematic |
+| cm_ramp | cm | at most 2 | 0.9135 | mV | tt vicm=0.6 | +1.087 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm_mismatch | cm | at most 30 | 42.266 | mV | tt ramp_check=0 vicm=0.75 sample 8 | -12.27 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm_sigma | cm | at most 8 | 6.9748 | mV | tt ramp_check=0 vicm=0.75, sigma of 20 samples | +1.025 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| cmfb_gm_ratio | amp | at most 0.33 | 0.30297 |  | ff_hot | +0.02703 | met on the schematic | extracted ph_amp, the rest schematic |
+| offset_raw_sigma | trim | at most 3.2 | 3.4145 | mV | tt, sigma of 20 samples | -0.2145 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| thd_mismatch | thd | at most -60 | -95.046 | dBc | tt sample 7 | +35.05 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| model_thd_ss_cold | model | at most 3 | 1.818 | dB | ss_cold | +1.182 dB | met on the schematic | model fitted to extracted ph_amp, ph_sampler, the rest schematic |
+| pair_symmetry | symmetry | at most 1 | 1.022 | fF | tt | -0.022 fF | missed | extracted ph_amp |
+| clock_coupling | symmetry | at most 0.5 | 0 | fF | tt | +0.5 fF | met | extracted ph_amp |
 <!-- results end -->
 
 The drawn blocks' own configurations add DRC, LVS and one row on each block alone:
@@ -83,7 +84,7 @@ The drawn blocks' own configurations add DRC, LVS and one row on each block alon
 <!-- ph_amp: generated by tools/results.py from the last signoff run, do not edit -->
 | row | bench | limit | worst | unit | where | margin | status | netlists |
 |---|---|---|---|---|---|---|---|---|
-| pm_hold | amp | at least 55 | none | deg |  |  | not measured | not run |
+| pm_hold | amp | at least 55 | 73.717 | deg | ff_hot | +18.72 deg | met | extracted ph_amp, the rest schematic |
 <!-- ph_amp end -->
 
 <!-- ph_sampler: generated by tools/results.py from the last signoff run, do not edit -->
@@ -215,7 +216,7 @@ on this machine and is not run.
 | model | thd_delta_db | fits the real-number model to the transfer, span, settle and cm runs of the same corner, runs it on the 64 sampled inputs and the live input in hold of its own thd record (Gear, reltol 1e-5), and compares the THD at tt and ss_cold |
 | logic | failures, x_outputs | `rtl/ph_trim.sv` against the model and a comparator model with offset and noise in Icarus (1433 cases), and the reset test |
 | flow | violations, setup_slack_ns, hold_slack_ns | `flow/run.py`: the stock OpenROAD flow on `ph_trim`, sky130_fd_sc_hd, slow and fast libraries at 1.28 and 1.56 V, 100 ns clock, 5 % derate |
-| amp | pm_dm_deg, cmfb_gm_ratio and gain figures | amplifier alone with the hold loads, the row of `ph_amp`, and the CMFB pair's gm over the folding cascode's in the reset operating point |
+| amp | pm_dm_deg, pm_cm_deg, ugf_cm_mhz, cmfb_gm_ratio and gain figures | amplifier alone with the hold loads, the row of `ph_amp`, the common-mode loop's margin and crossing beside the differential ones, and the CMFB pair's gm over the folding cascode's in the reset operating point |
 | feedthrough | ft_mv | a 0.6 V differential step 260 ns into a 1 us hold, against a hold with no step, the row of `ph_sampler` |
 | symmetry | pair_diff_ff, clock_coupling_ff | `benches/symmetry.py` reads the extracted ph_amp and prints the worst capacitance difference between paired nets and the largest coupling from a clock line to fp, fn, inp or inn |
 | step_check | (none) | a 10 mV differential step in a 2.25 us hold against the stability bench's margins, `make step-check` only |

@@ -15,11 +15,43 @@ in the `ci:` line.
 ## Budget per bench
 
 Runs are those of `signoff run`, faults included. CPU a run is the mean that
-`tools/cpu_report.py` printed for the clean-clone CI run named below, on 8 cores with up to 8
-runs at once (11 while the model bench runs its own four). The budgets a run hold with 8 runs
-at once.
+`tools/cpu_report.py` printed for one clean-clone CI run (`.ci/run` with an empty HOME, 8 cores,
+up to 8 runs at once) of the change that made these benches cheaper:
+`ci: wall time 23 min 13 s, CPU time 126.5 min`, of which ngspice accounts for 125.3
+CPU-minutes over 267 runs. The run before these changes took 263 CPU-minutes and 40 min 34 s.
 
-<!-- budget table -->
+Runs that outnumber the cores cost more CPU each, not only more wall time: eight trim runs at
+once on an idle machine took 21.4 s each, the same as one alone (19.8 s), but with four more
+simulations beside them 35 s each. So no bench starts simulations of its own beside signoff's:
+the model bench runs its seven one at a time unless `MODEL_WORKERS` says otherwise.
+
+| bench | runs | CPU a run, s (mean, longest) | CPU, min | budget a run | met |
+|---|---|---|---|---|---|
+| thd | 14 | 130, 156 | 30.4 | 120 s | no, 10 s over on the mean |
+| trim | 80 | 21.1, 27.1 | 28.1 | 30 s | yes |
+| model, tt and ss_cold | 14 | 102, 477 | 23.8 | 10 min a corner | no, about 12 min a corner |
+| cm | 92 | 13.3, 45.6 | 20.3 | 20 s | on the mean; the 12 runs with the ramp check take 35 to 46 s |
+| startup | 4 | 111, 125 | 7.4 | 150 s | yes |
+| cmp | 24 | 11.8, 13.8 | 4.7 | | |
+| settle, with the fault's 4 runs | 8 | 20.8, 25.2 | 2.8 | | |
+| function | 4 | 32.0, 34.0 | 2.1 | | |
+| span, with the fault's 4 runs | 8 | 13.9, 19.9 | 1.9 | | |
+| amp, both configurations | 9 | 11.8, 23.6 | 1.8 | | |
+| stability | 4 | 16.7, 20.2 | 1.1 | | |
+| power, noise, feedthrough | 6 | | 0.9 | | |
+| the rest: build, tests, layout, DRC, LVS, flow, logic | | | 1.2 | | |
+| in all | | | 126.5 | 130 | yes |
+
+The model bench takes a precise record of its own at each corner (Gear integration at reltol
+1e-5, 465 s a run) and its transfer curve at reltol 1e-6 (190 s), and runs them one at a time,
+because signoff already runs one bench a core. Its ss_cold run is the last to finish and sets
+CI's wall time.
+
+The tolerance of the thd bench moved the worst sample of `thd_mismatch` (tt, 10 samples) from
+-101.61 to -95.05 dBc. That is more than a tenth of the row's 41.6 dB margin, the one figure that
+moved further than this budget allows. The samples' harmonics are near 1 µV, under the new
+setting's error, and the row is met by 35 dB. It leaves when the THD rows over mismatch at
+ss_cold arrive.
 
 ## Benches made cheaper
 
@@ -62,4 +94,29 @@ row at ss_cold allows a move of only 0.002 %.
 
 ## Rows of later work
 
-<!-- later rows -->
+The work that follows adds rows. Each is priced below at the cost a run of the CI run above,
+with the changes that keep the whole within 180 CPU-minutes. A THD record that starts once the
+CMFB has settled is taken as 12 % longer.
+
+| bench | change | runs after | CPU a run, s | CPU, min |
+|---|---|---|---|---|
+| thd | 4 at every corner, at the present tolerance | 4 | 146 | 9.7 |
+| thd | THD over mismatch at ss_cold, the specification's tone and near Nyquist, 10 samples each, at reltol 1e-4 (1.1 dB from the present figure at ss_cold, "THD against simulator tolerance"); the tt mismatch row leaves | 20 | 127 | 42.3 |
+| thd | gain two at every corner, at reltol 1e-4 | 4 | 127 | 8.5 |
+| trim | a vote on every bit, the run at most 1.4 times today's (a shorter wait before the search) | 80 | 29.5 | 39.3 |
+| trim | the trim found at gain one, held at gain two | 4 | 21 | 1.4 |
+| cm | gain two at three input common modes, 4 µs runs | 104 | 12.9 | 22.3 |
+| settle | gain two, both polarities, and the gain error | 12 | 20.8 | 4.2 |
+| stability | gain two | 8 | 16.7 | 2.2 |
+| noise | gain two | 2 | 4.7 | 0.2 |
+| gain-two switch | first held sample after `gain2` changes | 4 | 25 | 1.7 |
+| model | the ss_cold record at the thd bench's tolerance and its transfer curve at reltol 1e-5, where the harmonics are 60 dB larger, and the gain-two fit at tt from a transfer curve and record of its own | 16 | | 27.5 |
+| startup, cmp, function, span, amp, power, feedthrough, the rest | unchanged | | | 19.8 |
+| in all | | | | 179.1 |
+
+The common-mode work adds rows that read runs already made (`ocm_centre` from the cm runs,
+`cm_200_mv` from the settle runs, the common-mode crossing from the stability runs, and
+`cmfb_clock_coupling` from the symmetry bench) and so costs nothing here. `gain2_thd_mismatch`
+(10 samples at ss_cold, 21 CPU-minutes at reltol 1e-4) does not fit. It becomes a make target
+whose results are recorded, unless the thd run falls under about 100 s, which would free the
+minutes for it.

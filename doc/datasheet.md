@@ -104,38 +104,39 @@ the worst figure. Rows marked missed stand in `signoff/pending` with their reaso
 |---|---|---|---|---|---|---|---|---|
 | function_tt | function | at most 10 | 1.0076 | mV | tt | +8.992 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | function | function | at most 10 | 11.324 | mV | ss_cold | -1.324 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| thd | thd | at most -60 | -70.019 | dBc | ss_cold | +10.02 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| thd_stretch | thd | at most -66 | -107.04 | dBc | tt | +41.04 dBc | met on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
+| thd | thd | at most -60 | -71.068 | dBc | ss_cold | +11.07 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| thd_stretch | thd | at most -66 | -106.37 | dBc | tt | +40.37 dBc | met on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
 | settle | settle | at most 0.1 | 0.10842 | % | ss_cold | -0.00842 % | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| ocm | cm | at most 30 | 28.091 | mV | tt vicm=0.45 | +1.909 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm | cm | at most 30 | 28.155 | mV | tt vicm=0.45 | +1.845 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | pm_dm | stability | at least 55 | 74.777 | deg | ff_hot | +19.78 deg | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | pm_cm | stability | at least 45 | 86.797 | deg | ff_hot | +41.8 deg | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | pm_reset | stability | at least 45 | 51.749 | deg | ss_cold | +6.749 deg | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | power | power | at most 240 | 200.98 | uW | tt | +39.02 uW | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| offset_trimmed | trim | at most 2 | 1.8377 | mV | ss_hot sample 7 | +0.1623 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| offset_raw | trim | no limit | 7.53632 | mV | ss_cold sample 19, largest of 80 |  | measured on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
-| trim_span | span | at least 12 | 16.121 | mV | ss_cold | +4.121 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| offset_trimmed | trim | at most 2 | 1.775 | mV | tt sample 5 | +0.225 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| offset_raw | trim | no limit | 7.70511 | mV | ss_cold sample 19, largest of 80 |  | measured on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
+| trim_span | span | at least 12 | 16.292 | mV | ss_cold | +4.292 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | noise | noise | at most 250 | 817.12 | uV | tt | -567.1 uV | missed on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
 | startup | startup | at most 20 | 6.44 | us | tt | +13.56 us | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| model_thd | model | at most 3 | 6.102 | dB | tt | -3.102 dB | missed on the schematic | model fitted to extracted ph_amp, ph_sampler, the rest schematic |
+| model_thd | model | at most 3 | 0.92 | dB | tt | +2.08 dB | met on the schematic | model fitted to extracted ph_amp, ph_sampler, the rest schematic |
 | logic_bench | logic | at most 0 | 0 |  | tt | +0 | met | RTL with the real-number model, Icarus |
 | logic_reset | logic | at most 0 | 0 |  | tt | +0 | met | RTL with the real-number model, Icarus |
 | flow_violations | flow | at most 0 | 0 |  | tt | +0 | met | RTL routed by OpenROAD, sky130_fd_sc_hd |
 | flow_setup | flow | at least 0 | 33.446 | ns | tt | +33.45 ns | met | RTL routed by OpenROAD, sky130_fd_sc_hd |
 | flow_hold | flow | at least 0 | 0.2923 | ns | tt | +0.2923 ns | met | RTL routed by OpenROAD, sky130_fd_sc_hd |
-| startup_search | startup | at most 10 | 1.19 | mV | ss_hot | +8.81 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| startup_search | startup | at most 10 | 1.3463 | mV | ss_hot | +8.654 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | settle_slope | settle | at least 12.5 | 16.422 | V/us | ss_hot | +3.922 V/us | met on the schematic (stretch) | extracted ph_amp, ph_sampler, the rest schematic |
 | cmp_decision | cmp | at most 35 | 29.738 | ns | ss_cold | +5.262 ns | met on the schematic | schematic |
 | cmp_offset | cmp | at most 0.47 | 0.41438 | mV | tt, sigma of 20 samples | +0.05562 mV | met on the schematic | schematic |
 | fullscale | settle | at most 10 | 13.96 | mV | ss_cold | -3.96 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| cm_ramp | cm | at most 2 | 0.9123 | mV | tt vicm=0.6 | +1.088 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| ocm_mismatch | cm | at most 30 | 42.189 | mV | tt ramp_check=0 vicm=0.75 sample 8 | -12.19 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| ocm_sigma | cm | at most 8 | 6.9724 | mV | tt ramp_check=0 vicm=0.75, sigma of 20 samples | +1.028 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| cmfb_gm_ratio | amp | at most 0.33 | none |  |  |  | not measured | not run |
-| offset_raw_sigma | trim | at most 3.2 | 3.4146 | mV | tt, sigma of 20 samples | -0.2146 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| thd_mismatch | thd | at most -60 | -101.61 | dBc | tt sample 3 | +41.61 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
-| pair_symmetry | symmetry | at most 1 | 1.022 | fF | tt | -0.022 fF | missed | schematic |
-| clock_coupling | symmetry | at most 0.5 | 0 | fF | tt | +0.5 fF | met | schematic |
+| cm_ramp | cm | at most 2 | 0.9135 | mV | tt vicm=0.6 | +1.087 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm_mismatch | cm | at most 30 | 42.266 | mV | tt ramp_check=0 vicm=0.75 sample 8 | -12.27 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm_sigma | cm | at most 8 | 6.9748 | mV | tt ramp_check=0 vicm=0.75, sigma of 20 samples | +1.025 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| cmfb_gm_ratio | amp | at most 0.33 | 0.30297 |  | ff_hot | +0.02703 | met on the schematic | extracted ph_amp, the rest schematic |
+| offset_raw_sigma | trim | at most 3.2 | 3.4145 | mV | tt, sigma of 20 samples | -0.2145 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| thd_mismatch | thd | at most -60 | -95.046 | dBc | tt sample 7 | +35.05 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| model_thd_ss_cold | model | at most 3 | 1.818 | dB | ss_cold | +1.182 dB | met on the schematic | model fitted to extracted ph_amp, ph_sampler, the rest schematic |
+| pair_symmetry | symmetry | at most 1 | 1.022 | fF | tt | -0.022 fF | missed | extracted ph_amp |
+| clock_coupling | symmetry | at most 0.5 | 0 | fF | tt | +0.5 fF | met | extracted ph_amp |
 <!-- results end -->
 
 The drawn blocks add their own rows on the extracted block alone:
@@ -143,7 +144,7 @@ The drawn blocks add their own rows on the extracted block alone:
 <!-- ph_amp: generated by tools/results.py from the last signoff run, do not edit -->
 | row | bench | limit | worst | unit | where | margin | status | netlists |
 |---|---|---|---|---|---|---|---|---|
-| pm_hold | amp | at least 55 | none | deg |  |  | not measured | not run |
+| pm_hold | amp | at least 55 | 73.717 | deg | ff_hot | +18.72 deg | met | extracted ph_amp, the rest schematic |
 <!-- ph_amp end -->
 
 <!-- ph_sampler: generated by tools/results.py from the last signoff run, do not edit -->
@@ -188,61 +189,67 @@ VDSAT) and the load cascode (85 mV) lost some.
 `model/ph_slice_model.sv` is a real-number SystemVerilog model of the slice. The held difference
 at a time t into the hold phase follows
 
-    target = GAIN·v + CUBIC_PER_V2·v³ + offset(code, th)
+    target = GAIN·v + CUBIC_PER_V2·v³ + offset(code, th) + (FEED_NS + FEED_NS_PER_V2·v²)·dv/dt
     offset(code, th) = OFFSET_V - TRIM_STEP_V·(code - 16) + HALF_STEP_V·th
 
-where v is the input difference sampled at the fall of `p1`. The output starts from the reset
-value offset(code, th) and moves towards the target at SLEW_V_PER_NS until the rest of the step
-is SLEW_V_PER_NS·TAU_NS, then settles with the single time constant TAU_NS. The output common
+where v is the input difference sampled at the fall of `p1` and dv/dt the live input's rate of
+change near the end of hold. The feed term is what an input that moves through hold, as the thd
+bench's tone does, adds to the held output. The output starts from the reset value
+offset(code, th) and moves towards the target at SLEW_V_PER_NS until the rest of the step is
+SLEW_V_PER_NS·TAU_NS, then settles with the single time constant TAU_NS. The output common
 mode is OCM_V + CM_GAIN·(vicm - 0.6 V). `model/ph_cmp_model.sv` decides the sign of the held
 difference plus its offset and a Gaussian draw of decision noise at each strobe.
 
 The model bench (`benches/model.py`) fits every parameter at the corner it runs, from transistor
-runs in the same sign-off run: the held transfer curve (`benches/transfer.sp`, 21 DC levels,
-cubic fitted over the 0.3 V peak that the THD record spans), the trim codes 16, 0, 31 and 16
-with `th` high (`benches/span.sp`), the rising full-scale step of `benches/settle.sp` (slew
-between 10 % and 90 % of the step, time constant from the tail) and the held common mode at
-three input common modes (`benches/cm.sp`). It then runs the model on the 64 sampled inputs of
-the thd bench and compares the two THD figures (row `model_thd`). It does the same for
-`benches/thd_held.sp`, the same tone held through each period as the column storage holds it in
-use. The fit functions are in `model/fit.py` and are tested in `tests/test_model_fit.py`.
+runs in the same sign-off run: the transfer curve (`benches/transfer.sp`, 8 levels across the
+thd record's 0.3 V peak in rising order, each held still and ramped through hold at -0.4 and
++0.4 V/µs, Gear integration at reltol 1e-6), the trim codes 16, 0, 31 and 16 with `th` high
+(`benches/span.sp`), the rising full-scale step of `benches/settle.sp` (slew between 10 % and
+90 % of the step, time constant from the tail) and the held common mode at three input common
+modes (`benches/cm.sp`, extrapolated to its steady state). The still levels give the gain,
+offset and cubic, the ramped ones the feed. It then runs the model on the sampled inputs and the
+live input in hold of its own thd record (Gear, reltol 1e-5) and compares the two THD figures at
+tt (row `model_thd`) and at ss_cold (row `model_thd_ss_cold`). With `MODEL_HELD_TONE=1` it does
+the same for `benches/thd_held.sp`, the same tone held through each period as the column storage
+holds it in use. The fit functions are in `model/fit.py` and are tested in
+`tests/test_model_fit.py`.
 
 | parameter | tt | ss_cold |
 |---|---|---|
-| GAIN | 0.99966 | 1.00059 |
-| CUBIC_PER_V2 | -2.19e-4 /V² | -9.74e-4 /V² |
-| OFFSET_V | -0.84 mV | -0.79 mV |
-| TRIM_STEP_V | 1.026 mV | 0.953 mV |
-| HALF_STEP_V | 0.486 mV | 0.454 mV |
-| TAU_NS | 26.5 ns | 74.3 ns |
-| SLEW_V_PER_NS | 18.5 V/µs | 14.4 V/µs |
-| OCM_V | 614.4 mV (vdd/2 + 14.4 mV) | 566.2 mV (vdd/2 + 16.2 mV) |
-| CM_GAIN | -0.0029 | -0.0044 |
+| GAIN | 1.00007 | 0.99497 |
+| CUBIC_PER_V2 | -3.20e-4 /V² | 1.20e-2 /V² |
+| OFFSET_V | -0.89 mV | -0.21 mV |
+| TRIM_STEP_V | 1.104 mV | 1.053 mV |
+| HALF_STEP_V | 0.522 mV | 0.418 mV |
+| TAU_NS | 26.4 ns | 80.1 ns |
+| SLEW_V_PER_NS | 20.7 V/µs | 16.1 V/µs |
+| FEED_NS | -0.131 ns | -1.19 ns |
+| FEED_NS_PER_V2 | -0.194 ns/V² | -5.32 ns/V² |
+| OCM_V | 627.5 mV (vdd/2 + 27.5 mV) | 565.8 mV (vdd/2 + 15.8 mV) |
+| CM_GAIN | -0.0037 | +0.0062 |
 
 | record | corner | transistors (dBc) | model (dBc) | apart (dB) |
 |---|---|---|---|---|
-| thd bench, tone moving through hold | tt | -108.05 | -106.12 | 1.93 |
-| held tone | tt | -105.43 | -106.14 | 0.72 |
-| thd bench, tone moving through hold | ss_cold | -83.62 | -92.63 | 9.02 |
-| held tone | ss_cold | -91.61 | -92.28 | 0.67 |
+| thd record, tone moving through hold | tt | -107.02 | -107.94 | 0.92 |
+| held tone | tt | -102.83 | -101.85 | 0.98 |
+| thd record, tone moving through hold | ss_cold | -70.02 | -68.20 | 1.82 |
+| held tone | ss_cold | -62.22 | -71.57 | 9.35 |
 
-The figures of both tables come from the model bench as `make model-records` runs it ("Model
-records"). The tt comparison with the thd bench is also the `model_thd` row of the performance
-table. At ss_cold the thd bench's moving tone adds third harmonic through the hold phase that
-the model leaves out, so there the model describes the slice in its own use, with the column
-held, and not the thd bench's record. The time constant is the one of the settling tail, which
-at ss_cold is a slow doublet of about 1 mV after the main step has settled.
-
-The transfer curve has fifth-order content near full scale. A cubic fitted over the whole ±0.6 V
-gives about -3.7e-4 /V² at tt against -2.2e-4 /V² over ±0.3 V, which would put the model's THD 5
-dB above the transistors'. The model is therefore fitted, and valid for distortion, at the THD
-record's swing.
+The parameters and the thd-record rows come from the model bench in the clean-clone CI run of
+the change that brought in the feed term (extracted ph_amp and ph_sampler, the rest schematic).
+The held-tone rows come from single `signoff sim` runs of the model bench with
+`MODEL_HELD_TONE=1` on the same netlists. At ss_cold the reset phase has not settled when `p1e`
+falls, and what is left depends on earlier samples by several mV, which the model, having no
+memory of earlier samples, leaves out. There it matches the size of the thd record's
+distortion, with its third harmonic in the opposite phase, and misses the held tone by 9.35 dB.
+"Model records" gives the detail. The time constant is the one of the settling tail, which at
+ss_cold is a slow doublet of about 1 mV after the main step has settled.
 
 At tt the harmonics of the held record are about 1 µV. The model bench takes its own thd record
 with Gear integration at reltol = 1e-5 and vntol = 1e-8, and the transfer curve at reltol = 1e-6,
 because the default tolerances leave errors of that size. The thd bench, whose rows judge -60 and
--66 dBc, runs with trapezoidal integration at reltol = 5e-5 and vntol = 5e-8. How the figure moves with the tolerances is in "THD
-against simulator tolerance" (`make thd-convergence`).
+-66 dBc, runs with trapezoidal integration at reltol = 5e-5 and vntol = 5e-8. How the figure
+moves with the tolerances is in "THD against simulator tolerance" (`make thd-convergence`).
 
 The records too long for CI run on the model by `make model-records`: a 4096-point spectrum and
 full trim sweeps at tt and at ss_cold, the worst corner of the thd row, whose last results are
@@ -299,7 +306,10 @@ The terms above are those of the first cut. The second cut's estimate, from the 
 
 ## Plots
 
-Drawn by `make plots` from the last run, except the layout pictures (`make layout-plots`).
+Drawn by `make plots` from the last run, except the layout pictures (`make layout-plots`). The
+spectra were not redrawn after the thd bench's tolerance change, because they need the model
+records of `make model-records`, which were not rerun; they show the earlier run at Gear
+integration and reltol 1e-5.
 
 ![Spectra](plots/spectrum.png)
 

@@ -4,6 +4,8 @@ These records are too long for CI and run on the real-number model (`model/`), w
 parameters that the model bench fits to the transistors at each corner (extracted ph_amp and
 ph_sampler, the rest schematic), at tt and at ss_cold, the worst corner of the thd row.
 `make model-records` reruns them and rewrites the part below the marker, failures included.
+The part below the marker was written before the model gained its feed term and its transfer
+curve moved to reltol 1e-6, and has not been rerun since.
 
 The model bench takes the held transfer curve from its own transistor run (`benches/transfer.sp`)
 at the 8 Chebyshev nodes of a 0.3 V differential peak, the thd record's swing, so that the
