@@ -155,15 +155,21 @@ def set_options(name, lines, options):
 
 
 def end_with_rusage(name, lines):
-    """Make ngspice's analysis time the last thing that the deck's control section prints."""
+    """Print ngspice's analysis time once at the deck's end, in place of the end of each block.
+
+    The count runs on across control blocks and restarts only at a reset, so a block added
+    after the deck's own would count the deck's analyses twice."""
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if not ends:
         raise BenchError(f"{name}: no .endc")
-    last = ends[-1]
-    previous = [line.strip().lower() for line in lines[:last] if line.strip()]
-    if not previous or previous[-1] != "rusage time":
-        lines = lines[:last] + ["rusage time"] + lines[last:]
-    return lines
+    closing = set()
+    for end in ends:
+        before = [index for index in range(end) if lines[index].strip()]
+        if before and lines[before[-1]].strip().lower() == "rusage time":
+            closing.add(before[-1])
+    kept = [line for index, line in enumerate(lines) if index not in closing]
+    last = max(index for index, line in enumerate(kept) if line.strip().lower() == ".endc")
+    return kept[:last] + ["rusage time"] + kept[last:]
 
 
 def deck(name, replace=None, options=None, tail=""):

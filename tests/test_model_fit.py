@@ -204,6 +204,17 @@ def test_rusage_ends_the_last_control_section_once():
         model.end_with_rusage("case", ["tran 1n 1u"])
 
 
+def test_a_deck_that_prints_its_own_time_prints_it_once_with_a_block_added():
+    # ngspice's count runs on across control blocks, so two prints would count it twice
+    lines = [".control", "tran 1n 1u", "rusage time", ".endc", ".control", "linearize v(a)",
+             "rusage time", ".endc"]
+    once = model.end_with_rusage("case", lines)
+    assert once == [".control", "tran 1n 1u", ".endc", ".control", "linearize v(a)",
+                    "rusage time", ".endc"]
+    reset = [".control", "tran 1n 1u", "rusage time", "reset", "tran 1n 1u", ".endc"]
+    assert model.end_with_rusage("case", reset) == reset[:5] + ["rusage time", ".endc"]
+
+
 def test_analysis_time_is_the_last_one_printed():
     log = ("Total analysis time (seconds) = 12.5\nnoise\n"
            "Total analysis time (seconds) = 245.126\n")
