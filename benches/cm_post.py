@@ -66,16 +66,20 @@ def steady(levels):
     return last + next_step * ratio / (1 - ratio), ratio
 
 
+def sides(held):
+    """Held samples of the column's two sides, in time order: a from sample 2, b from sample 3."""
+    return [held[start::2] for start in (FIRST_SAMPLE, FIRST_SAMPLE + 1)]
+
+
 def figures(held, target):
     """ocm figures from the held samples of both sides, each extrapolated on its own."""
-    sides = [held[start::2] for start in (FIRST_SAMPLE, FIRST_SAMPLE + 1)]
-    results = [steady(side) for side in sides]
+    results = [steady(side) for side in sides(held)]
     errors = [1000 * (level - target) for level, _ in results]
     return {
         "ocm_err_mv": max(abs(error) for error in errors),
         "ocm_signed_mv": sum(errors) / len(errors),
         "ocm_extrapolated_mv": max(abs(1000 * (level - side[-1]))
-                                   for (level, _), side in zip(results, sides)),
+                                   for (level, _), side in zip(results, sides(held))),
         "ocm_settling_ratio": max(ratio for _, ratio in results),
     }
 

@@ -296,7 +296,7 @@ def fit_all(work, logs):
     common = []
     for vicm in VICM_LEVELS:
         held, _target = cm_post.read_record(work / f"cm_{vicm:.2f}" / cm_post.RECORD)
-        common.append(cm_post.steady(held[cm_post.FIRST_SAMPLE + 1::2])[0])
+        common.append(cm_post.steady(cm_post.sides(held)[1])[0])
     cm_gain, cm_intercept = fit_line(list(VICM_LEVELS), common)
 
     return {
