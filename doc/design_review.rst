@@ -447,8 +447,9 @@ same runs.
        ``thd_mismatch`` moved from -101.6 to -95.0 dBc, further than that, and is still met
        by 35 dB.
      - The CI log: ``tools/cpu_report.py`` prints each bench's CPU time from ngspice's own
-       accounting, and the ``ci:`` line the whole run's wall and CPU time. A clean-clone run
-       took 23 min 13 s and 126.5 CPU-minutes.
+       accounting, and the ``ci:`` line the whole run's wall and CPU time. Two clean-clone
+       runs took 23 min 13 s and 126.5 CPU-minutes, then 23 min 47 s and 131.7, so the
+       130 CPU-minute aim sits inside the spread from one run to the next.
    * - DR-47
      - medium
      - The drawn second cut moved met rows onto the pending list and left ``fault_circuit``
@@ -491,6 +492,7 @@ same runs.
      - high
      - A 180 CPU-minute budget leaves about 20 for the later work, which adds about 170 at the
        old cost per run.
-     - A cost a run and a bench set for this work and the two after it; this landing under
-       130 CPU-minutes.
+     - A cost a run and a bench set for this work and the two after it, priced at
+       180.0 CPU-minutes with no margin; this landing at 126.5 and 131.7 CPU-minutes in two
+       runs.
      - The CI budget's tables, and the CI log's per-bench lines.

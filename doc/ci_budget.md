@@ -15,10 +15,16 @@ in the `ci:` line.
 ## Budget per bench
 
 Runs are those of `signoff run`, faults included. CPU a run is the mean that
-`tools/cpu_report.py` printed for one clean-clone CI run (`.ci/run` with an empty HOME, 8 cores,
-up to 8 runs at once) of the change that made these benches cheaper:
-`ci: wall time 23 min 13 s, CPU time 126.5 min`, of which ngspice accounts for 125.3
-CPU-minutes over 267 runs. The run before these changes took 263 CPU-minutes and 40 min 34 s.
+`tools/cpu_report.py` printed in a clean-clone CI run (`.ci/run` with an empty HOME, 8 cores,
+up to 8 runs at once) of the change that made these benches cheaper. Two such runs were made.
+The first gave `ci: wall time 23 min 13 s, CPU time 126.5 min`, but its report counted the
+model bench's thd records twice, because the bench printed their analysis time at the end of two
+control blocks. The second, with that mended and nothing else that simulates changed, gave
+`ci: wall time 23 min 47 s, CPU time 131.7 min`, of which ngspice accounts for 122.4 CPU-minutes
+over 267 runs. The same trim deck took 28.1 CPU-minutes in the first and 32.5 in the second, so
+the whole run moves by about 4 % from one run to the next, and 130 CPU-minutes is met in one
+run and missed in the other. The run before these changes took 263 CPU-minutes and
+40 min 34 s. The table is the second run's.
 
 Runs that outnumber the cores cost more CPU each, not only more wall time: eight trim runs at
 once on an idle machine took 21.4 s each, the same as one alone (19.8 s), but with four more
@@ -27,25 +33,24 @@ the model bench runs its seven one at a time unless `MODEL_WORKERS` says otherwi
 
 | bench | runs | CPU a run, s (mean, longest) | CPU, min | budget a run | met |
 |---|---|---|---|---|---|
-| thd | 14 | 130, 156 | 30.4 | 120 s | no, 10 s over on the mean |
-| trim | 80 | 21.1, 27.1 | 28.1 | 30 s | yes |
-| model, tt and ss_cold | 14 | 102, 477 | 23.8 | 10 min a corner | no, about 12 min a corner |
-| cm | 92 | 13.3, 45.6 | 20.3 | 20 s | on the mean; the 12 runs with the ramp check take 35 to 46 s |
-| startup | 4 | 111, 125 | 7.4 | 150 s | yes |
-| cmp | 24 | 11.8, 13.8 | 4.7 | | |
-| settle, with the fault's 4 runs | 8 | 20.8, 25.2 | 2.8 | | |
-| function | 4 | 32.0, 34.0 | 2.1 | | |
-| span, with the fault's 4 runs | 8 | 13.9, 19.9 | 1.9 | | |
-| amp, both configurations | 9 | 11.8, 23.6 | 1.8 | | |
-| stability | 4 | 16.7, 20.2 | 1.1 | | |
-| power, noise, feedthrough | 6 | | 0.9 | | |
-| the rest: build, tests, layout, DRC, LVS, flow, logic | | | 1.2 | | |
-| in all | | | 126.5 | 130 | yes |
+| trim | 80 | 24.3, 36.3 | 32.5 | 30 s | on the mean |
+| thd | 14 | 125, 132 | 29.1 | 120 s | no, 5 s over on the mean |
+| cm | 92 | 12.8, 45.6 | 19.7 | 20 s | on the mean; the 12 runs with the ramp check take 35 to 46 s |
+| model, tt and ss_cold | 14 | 68, 267 | 15.9 | 10 min a corner | yes, about 8 min a corner |
+| startup | 4 | 136, 150 | 9.1 | 150 s | yes |
+| cmp | 24 | 12.9, 17.9 | 5.2 | | |
+| function | 4 | 42.5, 47.5 | 2.8 | | |
+| settle, with the fault's 4 runs | 8 | 19.8, 25.5 | 2.7 | | |
+| amp, both configurations | 9 | 12.7, 21.0 | 1.9 | | |
+| span, with the fault's 4 runs | 8 | 12.9, 18.5 | 1.7 | | |
+| stability | 4 | 15.4, 16.9 | 1.0 | | |
+| power, noise, feedthrough | 6 | | 1.0 | | |
+| the rest: build, tests, layout, DRC, LVS, flow, logic, Python | | | 9.3 | | |
+| in all | | | 131.7 | 130 | no, 1.7 over in this run (126.5 in the first) |
 
 The model bench takes a precise record of its own at each corner (Gear integration at reltol
-1e-5, 465 s a run) and its transfer curve at reltol 1e-6 (190 s), and runs them one at a time,
-because signoff already runs one bench a core. Its ss_cold run is the last to finish and sets
-CI's wall time.
+1e-5, 225 to 267 s a run) and its transfer curve at reltol 1e-6 (167 to 188 s), and runs them one
+at a time. Its ss_cold run is the last to finish and sets CI's wall time.
 
 The tolerance of the thd bench moved the worst sample of `thd_mismatch` (tt, 10 samples) from
 -101.61 to -95.05 dBc. That is more than a tenth of the row's 41.6 dB margin, the one figure that
@@ -94,29 +99,31 @@ row at ss_cold allows a move of only 0.002 %.
 
 ## Rows of later work
 
-The work that follows adds rows. Each is priced below at the cost a run of the CI run above,
-with the changes that keep the whole within 180 CPU-minutes. A THD record that starts once the
-CMFB has settled is taken as 12 % longer.
+The work that follows adds rows. Each is priced below at the second run's cost a run, with the
+changes that are needed to stay within 180 CPU-minutes. A THD record that starts once the CMFB
+has settled is taken as 12 % longer.
 
 | bench | change | runs after | CPU a run, s | CPU, min |
 |---|---|---|---|---|
-| thd | 4 at every corner, at the present tolerance | 4 | 146 | 9.7 |
-| thd | THD over mismatch at ss_cold, the specification's tone and near Nyquist, 10 samples each, at reltol 1e-4 (1.1 dB from the present figure at ss_cold, "THD against simulator tolerance"); the tt mismatch row leaves | 20 | 127 | 42.3 |
-| thd | gain two at every corner, at reltol 1e-4 | 4 | 127 | 8.5 |
-| trim | a vote on every bit, the run at most 1.4 times today's (a shorter wait before the search) | 80 | 29.5 | 39.3 |
-| trim | the trim found at gain one, held at gain two | 4 | 21 | 1.4 |
-| cm | gain two at three input common modes, 4 µs runs | 104 | 12.9 | 22.3 |
-| settle | gain two, both polarities, and the gain error | 12 | 20.8 | 4.2 |
-| stability | gain two | 8 | 16.7 | 2.2 |
-| noise | gain two | 2 | 4.7 | 0.2 |
+| thd | 4 at every corner, at the present tolerance | 4 | 140 | 9.3 |
+| thd | THD over mismatch at ss_cold, the specification's tone and near Nyquist, 10 samples each, at reltol 1e-4 (1.1 dB from the present figure at ss_cold, "THD against simulator tolerance"); the tt mismatch row leaves | 20 | 121 | 40.5 |
+| thd | gain two at every corner, at reltol 1e-4 | 4 | 121 | 8.1 |
+| trim | a vote on every bit, the run at most 1.25 times today's (a shorter wait before the search) | 80 | 30.4 | 40.5 |
+| trim | the trim found at gain one, held at gain two | 4 | 24 | 1.6 |
+| cm | gain two at three input common modes, 4 µs runs | 104 | 12.5 | 21.7 |
+| settle | gain two, both polarities, and the gain error | 12 | 19.8 | 4.0 |
+| stability | gain two | 8 | 15.4 | 2.0 |
+| noise | gain two | 2 | 5 | 0.2 |
 | gain-two switch | first held sample after `gain2` changes | 4 | 25 | 1.7 |
-| model | the ss_cold record at the thd bench's tolerance and its transfer curve at reltol 1e-5, where the harmonics are 60 dB larger, and the gain-two fit at tt from a transfer curve and record of its own | 16 | | 27.5 |
-| startup, cmp, function, span, amp, power, feedthrough, the rest | unchanged | | | 19.8 |
-| in all | | | | 179.1 |
+| model | the ss_cold record at the thd bench's tolerance and its transfer curve at reltol 1e-5, where the harmonics are 60 dB larger, and the gain-two fit at tt from a transfer curve and record of its own | 16 | | 19.5 |
+| startup, cmp, function, span, amp, power, feedthrough, the rest | unchanged | | | 30.9 |
+| in all | | | | 180.0 |
 
 The common-mode work adds rows that read runs already made (`ocm_centre` from the cm runs,
 `cm_200_mv` from the settle runs, the common-mode crossing from the stability runs, and
 `cmfb_clock_coupling` from the symmetry bench) and so costs nothing here. `gain2_thd_mismatch`
-(10 samples at ss_cold, 21 CPU-minutes at reltol 1e-4) does not fit. It becomes a make target
-whose results are recorded, unless the thd run falls under about 100 s, which would free the
-minutes for it.
+(10 samples at ss_cold, about 20 CPU-minutes at reltol 1e-4) does not fit, and becomes a make
+target whose results are recorded. The plan has no margin against the 4 % that one run differs
+from the next, so the later work must also find CPU elsewhere. The places to look are the thd
+bench, whose clock edges set about 300 time points a period whatever the tolerance, and the trim
+search's wait before its first decision.

@@ -78,6 +78,7 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | A PWL stimulus drifted by a nanosecond a period | a PWL with no point at the end of the period repeats early | Closing point added. The bench clocks are PULSE sources with an explicit period |
 | CI took 263 CPU-minutes after the drawn second cut, past what a 2-core machine finishes in 120 minutes | every slice run carries the extracted ph_amp (431 devices, 1190 capacitors). The thd bench ran Gear integration at reltol 1e-5 for 1 µV harmonics that no row judges, and the cm, trim and startup benches held a 2 ns step ceiling where the clock edges set the step anyway | thd at reltol 5e-5 with trapezoidal integration, KLU in the transient slice benches, a 10 ns step ceiling, and the cm bench's mismatch runs 7 µs long in place of 12. CI prints each bench's CPU time |
 | The THD at tt read -27 dBc with device bypass on | bypass skips devices whose terminal voltages barely move, and the held record's microvolt harmonics are exactly such moves | Bypass left off |
+| CI's report gave the model bench 8 CPU-minutes it did not spend | the bench adds a control block to its thd record, and each block printed ngspice's analysis time, a count that runs on across blocks, so the report added it twice | The bench prints the time once, at the deck's end |
 
 ## Model and logic
 
