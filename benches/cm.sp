@@ -6,14 +6,18 @@
 * KLU factors the extracted core about a third faster, and the clock edges rather than
 * the 10 ns ceiling set the time step
 .options klu
-.param vicm=0.6 ramp_check=1
+.param vicm=0.6 ramp_check=1 steady=0 vid=0.3
 
 * flag for the second run, read back by the control section
 Vcheck check 0 {ramp_check}
 
-* column: +0.3 V and -0.3 V differential on vicm, alternating, changed early in p1
-Vstimp stimp 0 PULSE({vicm+0.15} {vicm-0.15} 1.02u 5n 5n 495n 1u)
-Vstimn stimn 0 PULSE({vicm-0.15} {vicm+0.15} 1.02u 5n 5n 495n 1u)
+* column: vid differential on vicm. With steady=0 it alternates in sign every period, changed
+* early in p1; with steady=1 it keeps one level, as a dark or uniform column does.
+.param flip={1 - 2*steady}
+* the column's kind, as a node of its own beside the check flag
+Vsteady steady 0 {steady}
+Vstimp stimp 0 PULSE({vicm+vid/2} {vicm-flip*vid/2} 1.02u 5n 5n 495n 1u)
+Vstimn stimn 0 PULSE({vicm-vid/2} {vicm+flip*vid/2} 1.02u 5n 5n 495n 1u)
 
 .control
 * The CMFB takes about half of an error out every two periods, geometrically, so the first
@@ -60,14 +64,35 @@ echo "ocm_last_signed_mv = $&last_mv"
 set aid_a = "$&cm_end_a"
 set aid_b = "$&cm_end_b"
 
-* held common mode at the end of every p2, for cm_post.py
+* held common mode at the end of every p2, and across the read window from 200 ns after p2
+* rises (at 239 ns) to its fall (at 494 ns), every 10 ns, for cm_post.py
 let count = floor(stop/500n + 0.5)
 let held = vector(count)
+let w440 = vector(count)
+let w450 = vector(count)
+let w460 = vector(count)
+let w470 = vector(count)
+let w480 = vector(count)
 let index = 0
 while index lt count
   let when = index*500n + 490n
   meas tran level find ocm at=$&when
   let held[index] = level
+  let when = index*500n + 440n
+  meas tran level find ocm at=$&when
+  let w440[index] = level
+  let when = index*500n + 450n
+  meas tran level find ocm at=$&when
+  let w450[index] = level
+  let when = index*500n + 460n
+  meas tran level find ocm at=$&when
+  let w460[index] = level
+  let when = index*500n + 470n
+  meas tran level find ocm at=$&when
+  let w470[index] = level
+  let when = index*500n + 480n
+  meas tran level find ocm at=$&when
+  let w480[index] = level
   let index = index + 1
 end
 set count_value = "$&count"
@@ -79,6 +104,12 @@ let target = sample*0 + $target_value
 set wr_singlescale
 set wr_vecnames
 wrdata cm_held.txt held target
+let w440 = {$waves}.w440
+let w450 = {$waves}.w450
+let w460 = {$waves}.w460
+let w470 = {$waves}.w470
+let w480 = {$waves}.w480
+wrdata cm_window.txt w440 w450 w460 w470 w480 held target
 setplot $waves
 
 * repeat from the supply ramp

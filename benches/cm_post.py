@@ -9,6 +9,11 @@ from pathlib import Path
 RECORD = "cm_held.txt"
 COLUMNS = ("sample", "held", "target")
 
+# The same held common mode every 10 ns across the read window, from 200 ns after p2 rises
+# to the end sample 4 ns before p2 falls
+WINDOW = "cm_window.txt"
+WINDOW_COLUMNS = ("sample", "w440", "w450", "w460", "w470", "w480", "held", "target")
+
 # The column alternates every period from sample 2 on, so each side has its own level.
 FIRST_SAMPLE = 2
 
@@ -25,17 +30,17 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
-    """Held common modes (V) of consecutive samples and the target (V), from a wrdata file."""
+def read_table(path, columns):
+    """Columns (V) of consecutive samples from a wrdata file, by name, without the sample."""
     if not path.is_file():
         raise RecordError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise RecordError(f"{path}: the header must be {' '.join(COLUMNS)}")
-    held, targets = [], []
+    if not lines or tuple(lines[0]) != columns:
+        raise RecordError(f"{path}: the header must be {' '.join(columns)}")
+    table = {name: [] for name in columns[1:]}
     for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(COLUMNS):
-            raise RecordError(f"{path}, line {number}: {len(row)} fields, expected {len(COLUMNS)}")
+        if len(row) != len(columns):
+            raise RecordError(f"{path}, line {number}: {len(row)} fields, expected {len(columns)}")
         try:
             values = [float(field) for field in row]
         except ValueError:
@@ -44,11 +49,25 @@ def read_record(path):
             raise RecordError(f"{path}, line {number}: a value is not finite")
         if values[0] != number - 2:
             raise RecordError(f"{path}, line {number}: sample {values[0]:g}, expected {number - 2}")
-        held.append(values[1])
-        targets.append(values[2])
-    if len(held) < FIRST_SAMPLE + 6:
-        raise RecordError(f"{path}: {len(held)} samples, at least {FIRST_SAMPLE + 6} needed")
-    return held, targets[-1]
+        for name, value in zip(columns[1:], values[1:]):
+            table[name].append(value)
+    count = len(table["target"])
+    if count < FIRST_SAMPLE + 6:
+        raise RecordError(f"{path}: {count} samples, at least {FIRST_SAMPLE + 6} needed")
+    return table
+
+
+def read_record(path):
+    """Held common modes (V) of consecutive samples and the target (V), from a wrdata file."""
+    table = read_table(path, COLUMNS)
+    return table["held"], table["target"][-1]
+
+
+def read_window(path):
+    """Held common modes (V) at each instant of the read window, by column, and the target (V)."""
+    table = read_table(path, WINDOW_COLUMNS)
+    target = table.pop("target")[-1]
+    return table, target
 
 
 def steady(levels):
@@ -84,6 +103,18 @@ def figures(held, target):
     }
 
 
+def window_figures(window, target):
+    """Worst distance from the target across the read window, each instant and side
+    extrapolated on its own, and its sign."""
+    worst = 0.0
+    for levels in window.values():
+        for side in sides(levels):
+            error = 1000 * (steady(side)[0] - target)
+            if abs(error) > abs(worst):
+                worst = error
+    return {"ocm_hold_mv": abs(worst), "ocm_hold_signed_mv": worst}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -94,6 +125,10 @@ def main():
         held, target = read_record(path)
         print(f"cm_post: read {len(held)} held samples from {path}")
         result = figures(held, target)
+        window, window_target = read_window(Path(folder) / WINDOW)
+        if window["held"] != held or window_target != target:
+            raise RecordError(f"{WINDOW} and {RECORD} hold different end samples")
+        result.update(window_figures(window, target))
     except RecordError as error:
         print(f"cm_post: {error}", file=sys.stderr)
         return 1
@@ -101,6 +136,8 @@ def main():
     print(f"ocm_settling_ratio = {result['ocm_settling_ratio']:.4f}")
     print(f"ocm_err_mv = {result['ocm_err_mv']:.4f}")
     print(f"ocm_signed_mv = {result['ocm_signed_mv']:.4f}")
+    print(f"ocm_hold_mv = {result['ocm_hold_mv']:.4f}")
+    print(f"ocm_hold_signed_mv = {result['ocm_hold_signed_mv']:.4f}")
     return 0
 
 

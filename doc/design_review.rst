@@ -496,3 +496,24 @@ same runs.
        180.0 CPU-minutes with no margin; this landing at 126.5 and 131.7 CPU-minutes in two
        runs.
      - The CI budget's tables, and the CI log's per-bench lines.
+
+Seventh reading
+---------------
+
+Read from runs of the cm bench with the column held at one level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-54
+     - high
+     - A column held at one level leaves the held common mode 42 mV above vdd/2 at ss_cold
+       and 31 mV at tt, 1.1 V, 0 C, still rising at the end of ``p2``.
+     - Not mended yet.
+     - ``ocm_steady``, ``ocm_steady_tt_1v1_cold`` and ``ocm_hold``, read across the window.

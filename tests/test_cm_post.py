@@ -100,3 +100,54 @@ def test_a_small_wander_stands_as_it_is():
     result = cm_post.figures(held, 0.55)
     assert result["ocm_settling_ratio"] == 0
     assert result["ocm_err_mv"] == pytest.approx(16.72, abs=1e-6)
+
+
+def window_of(finals, ratio=0.5, start_offset=-0.02):
+    """Read-window columns, each instant settling geometrically to its own final level."""
+    names = cm_post.WINDOW_COLUMNS[1:-1]
+    return {name: settling(final, final, final + start_offset, final + start_offset, ratio)
+            for name, final in zip(names, finals)}
+
+
+def test_the_window_takes_its_worst_instant_extrapolated():
+    window = window_of([0.629, 0.634, 0.638, 0.641, 0.643, 0.644])
+    result = cm_post.window_figures(window, 0.6)
+    assert result["ocm_hold_mv"] == pytest.approx(44.0, abs=1e-6)
+    assert result["ocm_hold_signed_mv"] == pytest.approx(44.0, abs=1e-6)
+
+
+def test_the_window_keeps_the_sign_of_its_worst_instant_in_either_order():
+    low_first = cm_post.window_figures(window_of([0.57, 0.59, 0.6, 0.61, 0.62, 0.625]), 0.6)
+    high_first = cm_post.window_figures(window_of([0.625, 0.62, 0.61, 0.6, 0.59, 0.57]), 0.6)
+    for result in (low_first, high_first):
+        assert result["ocm_hold_mv"] == pytest.approx(30.0, abs=1e-6)
+        assert result["ocm_hold_signed_mv"] == pytest.approx(-30.0, abs=1e-6)
+
+
+def write_window(path, window, target=0.6):
+    names = cm_post.WINDOW_COLUMNS[1:-1]
+    count = len(window[names[0]])
+    rows = [" ".join(cm_post.WINDOW_COLUMNS)]
+    for index in range(count):
+        values = " ".join(f"{window[name][index]:.12e}" for name in names)
+        rows.append(f"{index} {values} {target}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_the_window_is_read_back(tmp_path):
+    window = window_of([0.629, 0.634, 0.638, 0.641, 0.643, 0.644])
+    path = tmp_path / cm_post.WINDOW
+    write_window(path, window, target=0.55)
+    values, target = cm_post.read_window(path)
+    assert target == 0.55
+    for name, levels in window.items():
+        assert values[name] == pytest.approx(levels)
+
+
+def test_a_missing_or_garbled_window_fails(tmp_path):
+    path = tmp_path / cm_post.WINDOW
+    with pytest.raises(cm_post.RecordError):
+        cm_post.read_window(path)
+    path.write_text("sample held target\n" + "".join(f"{index} 0.6 0.6\n" for index in range(8)))
+    with pytest.raises(cm_post.RecordError):
+        cm_post.read_window(path)

@@ -157,8 +157,9 @@ with the rows still to come, so that a 2-core machine finishes it inside 120 min
 | t0 to t4, th | input | trim code, and the half-unit cell used during the search |
 
 The column storage that drives vinp and vinn must change only early in `p1` and hold through
-`p2`. The output common mode follows any change of the input common mode during hold one for
-one, because C1 keeps the value sampled in `p1` while the other branches see the live input.
+`p2`. The output common mode moves against any change of the input common mode during hold,
+by nearly as much, because C1 keeps the value sampled in `p1` while the other branches see the
+live input.
 
 ## Timing
 
@@ -203,7 +204,7 @@ on this machine and is not run.
 | function | err_mv | 4T pixel column, full-scale and dark pixels alternating with a staircase, worst held error. The column reaches 0.61 to 0.64 V differential at every corner, and the bench prints no figure below 0.6 V |
 | thd | thd_dbc | 64 held samples of a 218.75 kHz, 0.6 Vpp tone, FFT in `benches/thd_post.py` |
 | settle | err_pct, fullscale_err_mv | full 0.6 V steps both ways, value 200 ns into hold against the value 2 us into hold, and against the sampled input |
-| cm | ocm_err_mv, ocm_signed_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V, each side's held samples extrapolated to the CMFB's steady state by `benches/cm_post.py` (4 us runs, 12 us with the ramp check), and the same input from the supply ramp, compared at 12 us |
+| cm | ocm_err_mv, ocm_signed_mv, ocm_hold_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V, at the end of `p2` (ocm_err_mv) and worst across the read window from 200 ns after `p2` rises to its fall, every 10 ns (ocm_hold_mv), each instant and side extrapolated to the CMFB's steady state by `benches/cm_post.py` (4 us runs, 12 us with the ramp check), and the same input from the supply ramp, compared at 12 us. The column alternates between +0.3 and -0.3 V, or with steady=1 holds one level (vid, 0 or +0.3 V) |
 | stability | pm_dm_deg, pm_cm_deg, pm_reset_deg | Middlebrook double injection at the amplifier outputs, switches held |
 | power | p_uw | mean supply power over ten periods, and the branch currents of a schematic copy run beside it |
 | trim | os_trim_mv, os_raw_mv, os_raw_signed_mv | co-simulated search with 0.6 V across the inputs, offset read with cal low at 0.45 and 0.75 V |

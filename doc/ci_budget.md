@@ -48,6 +48,11 @@ the model bench runs its seven one at a time unless `MODEL_WORKERS` says otherwi
 | the rest: build, tests, layout, DRC, LVS, flow, logic, Python | | | 9.3 | | |
 | in all | | | 131.7 | 130 | no, 1.7 over in this run (126.5 in the first) |
 
+The cm bench's rows for a column held at one level (`ocm_steady` at every corner and
+`ocm_steady_tt_1v1_cold`) came after that run. They add 20 runs of 4 µs, about 4.3 CPU-minutes
+at the table's 12.8 s a run, which the rows of later work below must also find. `ocm_hold`
+reads the window of the runs that `ocm` already makes.
+
 The model bench takes a precise record of its own at each corner (Gear integration at reltol
 1e-5, 225 to 267 s a run) and its transfer curve at reltol 1e-6 (167 to 188 s), and runs them one
 at a time. Its ss_cold run is the last to finish and sets CI's wall time.

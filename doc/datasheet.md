@@ -61,8 +61,8 @@ against the summing nodes, which the reset holds at vdd/4. In `p2` the divider f
 to ground, and C1 moves its charge onto Cf. C2, whose plate was grounded in `p1`, connects the
 opposite X node to each summing node, so the direct feedthrough of the continuous input is
 common mode only and the held difference is (C1/Cf)·(vinp - vinn) with C1 = Cf. The output
-common mode follows a change of the input common mode during hold one for one, because C1 keeps
-the value sampled in `p1` while the other branches see the live input.
+common mode moves against any change of the input common mode during hold, by nearly as much,
+because C1 keeps the value sampled in `p1` while the other branches see the live input.
 
 The CMFB replica senses the tail of the input pair, which sits at a shifted copy of the
 virtual-ground common mode, and its capacitor is refreshed in every reset. A start-up aid is
@@ -238,8 +238,8 @@ holds it in use. The fit functions are in `model/fit.py` and are tested in
 The parameters and the thd-record rows come from the model bench in the clean-clone CI run of
 the change that brought in the feed term (extracted ph_amp and ph_sampler, the rest schematic).
 The held-tone rows come from single `signoff sim` runs of the model bench with
-`MODEL_HELD_TONE=1` on the same netlists. At ss_cold the reset phase has not settled when `p1e`
-falls, and what is left depends on earlier samples by several mV, which the model, having no
+`MODEL_HELD_TONE=1` on the same netlists. At the slow corners the reset phase has not settled
+when `p1e` falls, and what is left depends on earlier samples by several mV, which the model, having no
 memory of earlier samples, leaves out. There it matches the size of the thd record's
 distortion, with its third harmonic in the opposite phase, and misses the held tone by 9.35 dB.
 "Model records" gives the detail. The time constant is the one of the settling tail, which at
@@ -330,9 +330,8 @@ integration and reltol 1e-5.
 - On the drawn second cut the held common mode sits about 25 mV high at tt, and over 20
   mismatch samples it reaches 42.2 mV against 30 ("Held common mode under mismatch"). Its
   sigma, 7.0 mV, meets the budget. The held full scale is 2.3 % low at ss_cold (rows
-  `function`, `settle` and `fullscale`), the model's THD lies 6.1 dB from the transistors' at
-  tt, the raw offset's sigma is 3.41 mV against 3.2, and the amp bench finds no hold operating
-  point at tt. Each stands in `signoff/pending`, with the schematic's figure beside it.
+  `function`, `settle` and `fullscale`), and the raw offset's sigma is 3.41 mV against 3.2.
+  Each stands in `signoff/pending`, with the schematic's figure beside it.
 - The comparator's own decision noise has not been characterised. The model's trim sweeps use the
   slice's estimated sampled noise alone. With 0.8 mV rms of decision noise and 0.3 mV of comparator
   offset, 5 of 311 offsets across the reach at tt end more than 2 mV from the null (worst 2.57 mV),

@@ -32,7 +32,7 @@ a tone, because the held output also remembers the previous samples by a few µV
 alternating staircase of the same levels, whose first level followed two samples at zero, gave
 between a third and two fifths of the cubic.
 
-At ss_cold the reset phase has not settled when `p1e` falls, and the residual depends on the
+At the slow corners the reset phase has not settled when `p1e` falls, and the residual depends on the
 previous samples by several mV, so the held curve depends on the order of its levels. An
 alternating ±0.3 V staircase gave a cubic of -0.27 /V², the rising sweep +0.012 /V². The model
 carries no memory of earlier samples. On the thd record its THD lies within 3 dB of the
