@@ -71,6 +71,9 @@ corners. Rows that miss stand in `signoff/pending`.
 | cm_ramp | cm | at most 2 | 0.9135 | mV | tt vicm=0.6 | +1.087 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | ocm_mismatch | cm | at most 30 | 42.266 | mV | tt ramp_check=0 vicm=0.75 sample 8 | -12.27 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | ocm_sigma | cm | at most 8 | 6.9748 | mV | tt ramp_check=0 vicm=0.75, sigma of 20 samples | +1.025 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm_hold | cm | at most 30 | 28.155 | mV | tt vicm=0.45 | +1.845 mV | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm_steady | cm | at most 30 | 42.041 | mV | ss_cold ramp_check=0 steady=1 vicm=0.75 vid=0 | -12.04 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
+| ocm_steady_tt_1v1_cold | cm | at most 30 | 30.864 | mV | tt ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3 | -0.864 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | cmfb_gm_ratio | amp | at most 0.33 | 0.30297 |  | ff_hot | +0.02703 | met on the schematic | extracted ph_amp, the rest schematic |
 | offset_raw_sigma | trim | at most 3.2 | 3.4145 | mV | tt, sigma of 20 samples | -0.2145 mV | missed on the schematic | extracted ph_amp, ph_sampler, the rest schematic |
 | thd_mismatch | thd | at most -60 | -95.046 | dBc | tt sample 7 | +35.05 dBc | met on the schematic | extracted ph_amp, ph_sampler, the rest schematic |

@@ -53,6 +53,14 @@ The cm bench's rows for a column held at one level (`ocm_steady` at every corner
 at the table's 12.8 s a run, which the rows of later work below must also find. `ocm_hold`
 reads the window of the runs that `ocm` already makes.
 
+The clean-clone CI run of the change that brought in those rows gave `ci: wall time 29 min 38 s,
+CPU time 166.8 min`, of which ngspice accounts for 154.7 CPU-minutes over 287 runs; the cm
+bench took 30.6 CPU-minutes over 112 runs. Every bench's decks were the same as in the table's
+run except the cm bench's, yet each run cost 11 to 60 % more (trim 27.0 s against 24.3, thd 154
+s against 125, startup 177 s against 136, settle 31 s against 20), so this machine ran slower in
+that run. Both limits
+were met, the wall time by 22 s.
+
 The model bench takes a precise record of its own at each corner (Gear integration at reltol
 1e-5, 225 to 267 s a run) and its transfer curve at reltol 1e-6 (167 to 188 s), and runs them one
 at a time. Its ss_cold run is the last to finish and sets CI's wall time.
