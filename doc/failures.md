@@ -28,7 +28,7 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Stacked replica devices carried 8 to 16 % less than a quarter of their originals | in a stack of four with the bodies on the rail the upper segments see body effect, so a stack is weaker than one finger of four times the length | Four quarter-size DAC units on the replica's folding node centre the nominal at tt. The shortfall still moves with the corner (held common mode +13 mV at ss_cold) |
 | Full-scale error 10.5 mV at ss_cold with the tail at L = 3 | the longer tail left the pair's source too close to vdd at 1.1 V, 0 C, and the tail fell into triode on the full-scale step | Tail at L = 2 with twice the fingers, 1.7 mV |
 | Held common mode +25 mV at tt on the drawn second cut (schematic -2.4 mV), and 24 of 80 mismatch samples outside 30 mV | not found yet. The CMFB's switched plate xcmfb_sa couples 3.4 fF to `p1` and xcmfb_sb 1.1 fF to its reference clock in the extraction, against a 7 x 7 um Cs, and a drawing with the single-net trunks on both sides of the axis raised the offset to +41 mV | Not mended: listed in `signoff/pending` |
-| Held common mode 42.0 mV above vdd/2 at ss_cold and 30.9 mV at tt, 1.1 V, 0 C on the drawn second cut when the column holds one level (cm bench, `ocm_steady`); the alternating column of the `ocm` row gave 16.7 mV at ss_cold and 28.2 mV at tt | the common mode is still rising at the end of `p2`, at ss_cold from 30.2 mV at 440 ns to 42.0 mV at 490 ns, and the drawn ph_amp lifts it by 25 to 35 mV over the schematic (schematic, same runs: +16.2 mV at ss_cold, -9.6 to +9.0 mV elsewhere). Single runs on copies of the cm bench's folders (vicm 0.75 V, zero difference) with extracted capacitors deleted: the 3.4 fF from `p1` to xcmfb_sa alone moves the end of `p2` from +42.0 to +1.7 mV at ss_cold and from +25.2 to -17.8 mV at tt (then -8.8 and -28.0 mV at 440 ns, still rising); every wire capacitance of ph_amp deleted gives +17.5 and -9.6 mV, the schematic's figures. Why a column that keeps its level holds it higher than an alternating one has not been found | Not mended: `ocm_steady` and `ocm_steady_tt_1v1_cold` listed in `signoff/pending` |
+| Held common mode 42.0 mV above vdd/2 at ss_cold and 30.9 mV at tt, 1.1 V, 0 C on the drawn second cut when the column holds one level (cm bench, `ocm_steady`); the alternating column of the `ocm` row gave 16.7 mV at ss_cold and 28.2 mV at tt | the common mode is still rising at the end of `p2`, at ss_cold from 30.2 mV at 440 ns to 42.0 mV at 490 ns, and the drawn ph_amp lifts it by 25 to 35 mV over the schematic (schematic, same runs: +16.2 mV at ss_cold, -9.6 to +9.0 mV elsewhere). Single runs on copies of the cm bench's folders (vicm 0.75 V, zero difference) with extracted capacitors deleted: the 3.4 fF from `p1` to xcmfb_sa alone moves the end of `p2` from +42.0 to +1.7 mV at ss_cold and from +25.2 to -17.8 mV at tt (then -8.8 and -28.0 mV at 440 ns, still rising); every wire capacitance of ph_amp deleted gives +17.5 and -9.6 mV, the schematic's figures. In a what-if on the same copies, with the reference switches' gates driven by a kit inverter from `p2` and the Cc switches' by a 60 ns bench pulse 3 ns after `p1` rises, so that every switch is open across the `p1` edges, deleting the 3.4 fF moves the end of `p2` by under 0.3 mV (-11.8 mV at ss_cold, -21.3 mV at tt), while deleting every wire capacitance still moves it by 17 to 22 mV. Why a column that keeps its level holds it higher than an alternating one has not been found | Not mended: `ocm_steady` and `ocm_steady_tt_1v1_cold` listed in `signoff/pending` |
 | Held full scale 2.3 % low at ss_cold on the drawn second cut (fullscale 14.0 mV, function 11.3 mV, settle 0.108 %) | not found yet. The schematic meets all three, and the drawn core's first-stage outputs carry about 206 fF each | Not mended: listed in `signoff/pending` |
 | Held step error grew at ss_cold with a larger Cc and reset capacitor | the summing nodes were still 4.4 mV apart when `p2` opened, because the reset loop slowed with the capacitors | Cc and the reset capacitor kept at their earlier sizes |
 | Trim span 10.9 mV at ss_cold with a 36 uA tail | the LSB is the DAC unit over gm1, which grew with the tail | Tail kept at 24 uA |
