@@ -64,52 +64,37 @@ echo "ocm_last_signed_mv = $&last_mv"
 set aid_a = "$&cm_end_a"
 set aid_b = "$&cm_end_b"
 
-* held common mode at the end of every p2, and across the read window from 200 ns after p2
-* rises (at 239 ns) to its fall (at 494 ns), every 10 ns, for cm_post.py
+* held common mode across the read window of every p2, from 200 ns after p2 rises (at 239 ns)
+* to its end sample 4 ns before it falls (at 494 ns), every 10 ns, for cm_post.py
+compose instants values 440n 450n 460n 470n 480n 490n
 let count = floor(stop/500n + 0.5)
-let held = vector(count)
-let w440 = vector(count)
-let w450 = vector(count)
-let w460 = vector(count)
-let w470 = vector(count)
-let w480 = vector(count)
+let points = length(instants)
+let held = vector(count*points)
+let instant = vector(count*points)
 let index = 0
-while index lt count
-  let when = index*500n + 490n
-  meas tran level find ocm at=$&when
-  let held[index] = level
-  let when = index*500n + 440n
-  meas tran level find ocm at=$&when
-  let w440[index] = level
-  let when = index*500n + 450n
-  meas tran level find ocm at=$&when
-  let w450[index] = level
-  let when = index*500n + 460n
-  meas tran level find ocm at=$&when
-  let w460[index] = level
-  let when = index*500n + 470n
-  meas tran level find ocm at=$&when
-  let w470[index] = level
-  let when = index*500n + 480n
-  meas tran level find ocm at=$&when
-  let w480[index] = level
-  let index = index + 1
+let period = 0
+while period lt count
+  let point = 0
+  while point lt points
+    let when = period*500n + instants[point]
+    meas tran level find ocm at=$&when
+    let held[index] = level
+    let instant[index] = instants[point]
+    let index = index + 1
+    let point = point + 1
+  end
+  let period = period + 1
 end
-set count_value = "$&count"
+set rows_value = "$&index"
 set target_value = "$&target"
 setplot new
-let sample = vector($count_value)
+let sample = vector($rows_value)
+let instant = {$waves}.instant
 let held = {$waves}.held
 let target = sample*0 + $target_value
 set wr_singlescale
 set wr_vecnames
-wrdata cm_held.txt held target
-let w440 = {$waves}.w440
-let w450 = {$waves}.w450
-let w460 = {$waves}.w460
-let w470 = {$waves}.w470
-let w480 = {$waves}.w480
-wrdata cm_window.txt w440 w450 w460 w470 w480 held target
+wrdata cm_held.txt instant held target
 setplot $waves
 
 * repeat from the supply ramp

@@ -7,12 +7,11 @@ import sys
 from pathlib import Path
 
 RECORD = "cm_held.txt"
-COLUMNS = ("sample", "held", "target")
+COLUMNS = ("sample", "instant", "held", "target")
 
-# The same held common mode every 10 ns across the read window, from 200 ns after p2 rises
-# to the end sample 4 ns before p2 falls
-WINDOW = "cm_window.txt"
-WINDOW_COLUMNS = ("sample", "w440", "w450", "w460", "w470", "w480", "held", "target")
+# The held common mode is recorded every 10 ns across the read window of each p2, from
+# 200 ns after p2 rises to the end sample 4 ns before p2 falls, which the ocm rows read.
+END_NS = 490
 
 # The column alternates every period from sample 2 on, so each side has its own level.
 FIRST_SAMPLE = 2
@@ -30,17 +29,18 @@ class RecordError(Exception):
     pass
 
 
-def read_table(path, columns):
-    """Columns (V) of consecutive samples from a wrdata file, by name, without the sample."""
+def read_window(path):
+    """Held common modes (V) of consecutive periods at each instant of the read window (ns),
+    and the target (V), from a wrdata file."""
     if not path.is_file():
         raise RecordError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != columns:
-        raise RecordError(f"{path}: the header must be {' '.join(columns)}")
-    table = {name: [] for name in columns[1:]}
+    if not lines or tuple(lines[0]) != COLUMNS:
+        raise RecordError(f"{path}: the header must be {' '.join(COLUMNS)}")
+    window, targets = {}, []
     for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(columns):
-            raise RecordError(f"{path}, line {number}: {len(row)} fields, expected {len(columns)}")
+        if len(row) != len(COLUMNS):
+            raise RecordError(f"{path}, line {number}: {len(row)} fields, expected {len(COLUMNS)}")
         try:
             values = [float(field) for field in row]
         except ValueError:
@@ -49,25 +49,22 @@ def read_table(path, columns):
             raise RecordError(f"{path}, line {number}: a value is not finite")
         if values[0] != number - 2:
             raise RecordError(f"{path}, line {number}: sample {values[0]:g}, expected {number - 2}")
-        for name, value in zip(columns[1:], values[1:]):
-            table[name].append(value)
-    count = len(table["target"])
-    if count < FIRST_SAMPLE + 6:
-        raise RecordError(f"{path}: {count} samples, at least {FIRST_SAMPLE + 6} needed")
-    return table
+        window.setdefault(round(values[1] * 1e9), []).append(values[2])
+        targets.append(values[3])
+    if END_NS not in window:
+        raise RecordError(f"{path}: no sample at {END_NS} ns")
+    counts = {len(levels) for levels in window.values()}
+    if len(counts) != 1:
+        raise RecordError(f"{path}: the instants hold different numbers of periods")
+    if counts.pop() < FIRST_SAMPLE + 6:
+        raise RecordError(f"{path}: {len(window[END_NS])} periods, at least {FIRST_SAMPLE + 6} needed")
+    return window, targets[-1]
 
 
 def read_record(path):
-    """Held common modes (V) of consecutive samples and the target (V), from a wrdata file."""
-    table = read_table(path, COLUMNS)
-    return table["held"], table["target"][-1]
-
-
-def read_window(path):
-    """Held common modes (V) at each instant of the read window, by column, and the target (V)."""
-    table = read_table(path, WINDOW_COLUMNS)
-    target = table.pop("target")[-1]
-    return table, target
+    """Held common modes (V) at the end sample of consecutive periods, and the target (V)."""
+    window, target = read_window(path)
+    return window[END_NS], target
 
 
 def steady(levels):
@@ -122,12 +119,9 @@ def main():
         return 2
     path = Path(folder) / RECORD
     try:
-        held, target = read_record(path)
-        print(f"cm_post: read {len(held)} held samples from {path}")
-        result = figures(held, target)
-        window, window_target = read_window(Path(folder) / WINDOW)
-        if window["held"] != held or window_target != target:
-            raise RecordError(f"{WINDOW} and {RECORD} hold different end samples")
+        window, target = read_window(path)
+        print(f"cm_post: read {len(window[END_NS])} periods at {len(window)} instants from {path}")
+        result = figures(window[END_NS], target)
         result.update(window_figures(window, target))
     except RecordError as error:
         print(f"cm_post: {error}", file=sys.stderr)

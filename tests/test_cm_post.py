@@ -24,7 +24,18 @@ def settling(final_a, final_b, start_a, start_b, ratio, count=8):
 
 
 def write(path, held, target=0.6):
-    rows = ["sample held target"] + [f"{index} {value:.12e} {target}" for index, value in enumerate(held)]
+    """A record of the end sample alone."""
+    write_window(path, {cm_post.END_NS: held}, target)
+
+
+def write_window(path, window, target=0.6):
+    """A record in the deck's order: each period's instants in turn."""
+    instants = sorted(window)
+    count = len(window[instants[0]])
+    rows = [" ".join(cm_post.COLUMNS)]
+    for period in range(count):
+        for instant in instants:
+            rows.append(f"{len(rows) - 1} {instant}e-9 {window[instant][period]:.12e} {target}")
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -75,13 +86,19 @@ def test_the_record_is_read_back(tmp_path):
     assert values == pytest.approx(held)
 
 
+HEADER = "sample instant held target\n"
+ROWS = "".join(f"{index} 490e-9 0.6 0.6\n" for index in range(7))
+
+
 @pytest.mark.parametrize("text", [
     "",
-    "sample level target\n0 0.6 0.6\n",
-    "sample held target\n" + "".join(f"{index} 0.6 0.6\n" for index in range(5)),
-    "sample held target\n" + "".join(f"{index} 0.6 0.6\n" for index in range(7)) + "7 oops 0.6\n",
-    "sample held target\n" + "".join(f"{index} 0.6 0.6\n" for index in range(7)) + "9 0.6 0.6\n",
-    "sample held target\n" + "".join(f"{index} 0.6 0.6\n" for index in range(7)) + "7 nan 0.6\n",
+    "sample held target\n" + "".join(f"{index} 0.6 0.6\n" for index in range(8)),
+    HEADER + "".join(f"{index} 490e-9 0.6 0.6\n" for index in range(5)),
+    HEADER + ROWS + "7 490e-9 oops 0.6\n",
+    HEADER + ROWS + "9 490e-9 0.6 0.6\n",
+    HEADER + ROWS + "7 490e-9 nan 0.6\n",
+    HEADER + "".join(f"{index} 480e-9 0.6 0.6\n" for index in range(8)),
+    HEADER + ROWS + "7 490e-9 0.6 0.6\n8 480e-9 0.6 0.6\n",
 ])
 def test_a_garbled_record_fails(tmp_path, text):
     path = tmp_path / "cm_held.txt"
@@ -103,10 +120,9 @@ def test_a_small_wander_stands_as_it_is():
 
 
 def window_of(finals, ratio=0.5, start_offset=-0.02):
-    """Read-window columns, each instant settling geometrically to its own final level."""
-    names = cm_post.WINDOW_COLUMNS[1:-1]
-    return {name: settling(final, final, final + start_offset, final + start_offset, ratio)
-            for name, final in zip(names, finals)}
+    """Read-window instants, each settling geometrically to its own final level."""
+    return {instant: settling(final, final, final + start_offset, final + start_offset, ratio)
+            for instant, final in zip(range(440, 500, 10), finals)}
 
 
 def test_the_window_takes_its_worst_instant_extrapolated():
@@ -124,30 +140,14 @@ def test_the_window_keeps_the_sign_of_its_worst_instant_in_either_order():
         assert result["ocm_hold_signed_mv"] == pytest.approx(-30.0, abs=1e-6)
 
 
-def write_window(path, window, target=0.6):
-    names = cm_post.WINDOW_COLUMNS[1:-1]
-    count = len(window[names[0]])
-    rows = [" ".join(cm_post.WINDOW_COLUMNS)]
-    for index in range(count):
-        values = " ".join(f"{window[name][index]:.12e}" for name in names)
-        rows.append(f"{index} {values} {target}")
-    path.write_text("\n".join(rows) + "\n")
-
-
 def test_the_window_is_read_back(tmp_path):
     window = window_of([0.629, 0.634, 0.638, 0.641, 0.643, 0.644])
-    path = tmp_path / cm_post.WINDOW
+    path = tmp_path / cm_post.RECORD
     write_window(path, window, target=0.55)
     values, target = cm_post.read_window(path)
     assert target == 0.55
-    for name, levels in window.items():
-        assert values[name] == pytest.approx(levels)
-
-
-def test_a_missing_or_garbled_window_fails(tmp_path):
-    path = tmp_path / cm_post.WINDOW
-    with pytest.raises(cm_post.RecordError):
-        cm_post.read_window(path)
-    path.write_text("sample held target\n" + "".join(f"{index} 0.6 0.6\n" for index in range(8)))
-    with pytest.raises(cm_post.RecordError):
-        cm_post.read_window(path)
+    assert sorted(values) == sorted(window)
+    for instant, levels in window.items():
+        assert values[instant] == pytest.approx(levels)
+    held, _ = cm_post.read_record(path)
+    assert held == pytest.approx(window[cm_post.END_NS])
