@@ -59,7 +59,11 @@ bench took 30.6 CPU-minutes over 112 runs. Every bench's decks were the same as 
 run except the cm bench's, yet each run cost 11 to 60 % more (trim 27.0 s against 24.3, thd 154
 s against 125, startup 177 s against 136, settle 31 s against 20), so this machine ran slower in
 that run. Both limits
-were met, the wall time by 22 s.
+were met, the wall time by 22 s. A second clean-clone run, of the change that then wrote the cm bench's window
+as one table from one loop (no other deck changed), gave `ci: wall time 33 min 49 s, CPU time
+192.0 min` with 179.1 CPU-minutes in ngspice: every bench again cost about a fifth more a run
+(thd 193 s, trim 32.8 s, startup 203 s), and both limits were missed in that run. The figure
+tables of the two runs are the same.
 
 The model bench takes a precise record of its own at each corner (Gear integration at reltol
 1e-5, 225 to 267 s a run) and its transfer curve at reltol 1e-6 (167 to 188 s), and runs them one
