@@ -91,6 +91,10 @@ xamps vdds 0 outns outps outps outns vbps vbpcs vbns vbncs vbdacs 0 0 0 0 vdds 0
 Ecms cms xamps.vtail xamps.vcref xamps.vtref 1
 Rcms cms xamps.vcmfb 100meg
 
+* the CMFB's reference Vr of the amplifier in hold, which sets the summing nodes' level, by
+* its schematic name, which signoff maps to the extracted one
+Evr vrx 0 xamph.xcmfb.vr 0 1
+
 * starting point for the operating point
 * With the tail guessed at 0.7 V or more, the first solve converges at every corner. From
 * vdd/4 + 0.4 it failed at ss_cold, and the stepping that followed ended off the phase levels.
@@ -114,13 +118,17 @@ op
 
 * operating point against the phase levels
 let vdd_v = v(vddh)
-let hold_out_cm_mv = 1000*((v(outph) + v(outnh))/2 - vdd_v/2)
-let hold_sum_cm_mv = 1000*((v(aph) + v(amh))/2 - vdd_v/4)
+let vr_level = v(vrx)
+* kept as a variable, since each later operating point is a plot of its own
+set vr_v = "$&vr_level"
+let vr_copy = v(xamps.xcmfb.vr)
+let hold_out_cm_mv = 1000*((v(outph) + v(outnh))/2 - vr_level - vdd_v/4)
+let hold_sum_cm_mv = 1000*((v(aph) + v(amh))/2 - vr_level)
 let hold_out_pair_mv = 1000*(v(outph) - v(outnh))
 let hold_sum_pair_mv = 1000*(v(aph) - v(amh))
-let reset_out_cm_mv = 1000*((v(outpr) + v(outnr))/2 - vdd_v/4)
+let reset_out_cm_mv = 1000*((v(outpr) + v(outnr))/2 - vr_level)
 let reset_out_pair_mv = 1000*(v(outpr) - v(outnr))
-let copy_out_cm_mv = 1000*((v(outps) + v(outns))/2 - vdd_v/4)
+let copy_out_cm_mv = 1000*((v(outps) + v(outns))/2 - vr_copy)
 let vtail = v(xamph.vtail)
 let vcmfb = v(xamph.vcmfb)
 let vfold = v(xamph.fp)
@@ -137,8 +145,9 @@ echo vcmfb = $&vcmfb
 echo vfold = $&vfold
 echo i_vdd_ua = $&i_vdd_ua
 
-* The common modes may sit as far from their levels as the ocm row allows (30 mV), and the
-* two sides of each pair must agree within 10 mV, as in the stability bench.
+* The common modes may sit as far from their levels (Vr at the summing nodes and in reset, Vr
+* + vdd/4 at the held outputs) as the ocm row allows (30 mV), and the two sides of each pair
+* must agree within 10 mV, as in the stability bench.
 if abs(hold_out_cm_mv) gt 30 or abs(hold_sum_cm_mv) gt 30
   echo Error: hold common mode off its phase levels
   quit 1
@@ -148,7 +157,7 @@ if abs(hold_out_pair_mv) gt 10 or abs(hold_sum_pair_mv) gt 10
   quit 1
 end
 if abs(reset_out_cm_mv) gt 30 or abs(reset_out_pair_mv) gt 10 or abs(copy_out_cm_mv) gt 30
-  echo Error: reset rig or schematic copy off vdd/4
+  echo Error: reset rig or schematic copy off Vr
   quit 1
 end
 
@@ -284,14 +293,14 @@ alter vth dc=$vhigh
 op
 let vod = v(outpr)-v(outnr)
 set s16h = "$&vod"
-let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - v(vddr)/4)
+let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - $vr_v)
 set cm_s16h = "$&cm_mv"
 alter vth dc=0
 alter vt4 dc=0
 op
 let vod = v(outpr)-v(outnr)
 set s0 = "$&vod"
-let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - v(vddr)/4)
+let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - $vr_v)
 set cm_s0 = "$&cm_mv"
 alter vt0 dc=$vhigh
 alter vt1 dc=$vhigh
@@ -300,16 +309,16 @@ alter vt3 dc=$vhigh
 op
 let vod = v(outpr)-v(outnr)
 set s15 = "$&vod"
-let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - v(vddr)/4)
+let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - $vr_v)
 set cm_s15 = "$&cm_mv"
 alter vt4 dc=$vhigh
 op
 let vod = v(outpr)-v(outnr)
 set s31 = "$&vod"
-let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - v(vddr)/4)
+let cm_mv = 1000*abs((v(outpr) + v(outnr))/2 - $vr_v)
 set cm_s31 = "$&cm_mv"
 if $cm_s16h gt 30 or $cm_s0 gt 30 or $cm_s15 gt 30 or $cm_s31 gt 30
-  echo Error: reset rig off vdd/4 at a trim code
+  echo Error: reset rig off Vr at a trim code
   quit 1
 end
 let lsb_mv = ($s15 - $s16)*1e3

@@ -3,8 +3,10 @@
 .include lib/buffers.sp
 .include lib/code16.sp
 
-* KLU factors the extracted core about a third faster, and the clock edges rather than
-* the 10 ns ceiling set the time step
+* KLU factors the extracted core about a third faster. The CMFB's capacitor floats between its
+* phases and its window ends on a slow RC, so a 10 ns step ceiling leaves the held common mode
+* about 3 mV high at ff_hot (against a run at reltol 1e-4 and chgtol 1e-17), and wandering by
+* up to 1 mV from one period to the next; 2 ns leaves 0.2 mV.
 .options klu
 .param vicm=0.6 ramp_check=1 steady=0 vid=0.3
 
@@ -30,7 +32,7 @@ if @vcheck[dc] gt 0.5
 else
   let stop = 4u
 end
-tran 1n $&stop 0 10n
+tran 1n $&stop 0 2n
 let ocm = (v(outp) + v(outn))/2
 let acm = (v(xdut.ap) + v(xdut.an))/2
 let vhalf = v(vdd)/2
@@ -103,7 +105,7 @@ if check_flag gt 0.5
   * ngspice's accounting restarts at each reset, so it is printed before each one
   rusage time
   reset
-  tran 1n 12u 0 10n
+  tran 1n 12u 0 2n
   let ocm = (v(outp) + v(outn))/2
   let vhalf = v(vdd)/2
   meas tran target find vhalf at=11.99u

@@ -17,8 +17,9 @@ END_NS = 490
 FIRST_SAMPLE = 2
 
 # Under this step the record has settled and is taken as it stands. At the slow corners the
-# last samples wander by about 0.1 mV with no trend, which no extrapolation can use.
-SETTLED_V = 0.15e-3
+# last samples wander by about 0.1 mV with no trend, which no extrapolation can use, and a
+# record whose CMFB overshoots once on its way ends in steps of either sign of up to 0.2 mV.
+SETTLED_V = 0.3e-3
 
 # The CMFB leaves about half of an error every two periods. A larger ratio, or one of the
 # wrong sign, is no geometric settling, and the run fails rather than guess.

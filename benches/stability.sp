@@ -4,6 +4,10 @@
 
 .param hold=1 vdm=0 vcm=0 idm=0 icm=0
 
+* the CMFB's reference Vr, which sets the summing nodes' level, by its schematic name, which
+* signoff maps to the extracted one
+Evr vrx 0 xdut.xamp.xcmfb.vr 0 1
+
 Xdut vdd 0 vinp vinn outp outn iref p1e p1 p2 cal cmp_clk cmp_q t0 t1 t2 t3 t4 th pausehold_loop
 + vinj_p={vdm+vcm} vinj_n={vcm-vdm} iinj_p={idm+icm} iinj_n={icm-idm}
 
@@ -26,12 +30,12 @@ foreach phase 1 0
   rusage time
   reset
   op
-  let vr = v(vdd)/4
+  let vr = v(vrx)
   let vop = v(outp)
   let von = v(outn)
   let vap = v(xdut.ap)
   let van = v(xdut.an)
-  let target = vr*(1 + $phase)
+  let target = vr + $phase*v(vdd)/4
   echo "operating point, hold $phase: outp $&vop outn $&von ap $&vap an $&van"
 
   * The common mode may sit as far from its target as the ocm row allows (30 mV), while

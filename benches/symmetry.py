@@ -28,8 +28,10 @@ PAIRS = (
 TWINS = tuple((f"xdac_b{bit}", f"xdac_c{bit}") for bit in ("0", "1", "2", "3", "4", "h"))
 
 # Clock lines and the nets they must stay off
-# The CMFB's own clock nets are the nodes of its clock inverters and NOR gate in circuits/ph_cmfb.sp.
-CLOCKS = ("p1", "p2", "xcmfb_p1b", "xcmfb_p1c", "xcmfb_p1d", "xcmfb_nor", "xcmfb_no1", "xcmfb_ref")
+# The CMFB's own clock nets are the nodes of its clock inverters, window delay and NAND gate in
+# circuits/ph_cmfb.sp.
+CLOCKS = ("p1", "p2", "xcmfb_p1b", "xcmfb_p1c", "xcmfb_dm", "xcmfb_dl", "xcmfb_dlb", "xcmfb_dlc",
+          "xcmfb_late", "xcmfb_na1", "xcmfb_p1d", "xcmfb_ref")
 QUIET_NODES = ("fp", "fn", "inp", "inn")
 
 REQUIRED = tuple(net for pair in PAIRS for net in pair) + ("p1",)

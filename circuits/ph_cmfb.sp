@@ -5,31 +5,52 @@
 * With nf fingers of width wf, each diffusion strip is 0.29 um long (area 0.29*wf, perimeter
 * 2*(wf + 0.29)). Drain takes floor(nf/2) strips and source the rest, or (nf + 1)/2 each for odd nf.
 
-* clock complements
-* Cs rests on the references whenever p1 is low, so it keeps a defined charge in the
-* non-overlap gaps and at the operating point. Its reference switches open two gate
-* delays after p1 rises and the Cc switches close one delay later, and the order is
-* reversed when p1 falls, so the two pairs never conduct together.
+* switch timing
+* Cs is charged to the references while p2 is high and placed across Cc in a window that
+* opens two gate delays after p1 rises and closes 150 to 180 ns later, when the reset has
+* settled. All four switches are therefore open across every edge of p1 and p2, so a clock
+* line that couples to Cs kicks it only while it floats and moves none of its charge. The
+* window ends on a delay of its own, since ph_amp has no edge between p1 rising and p1 falling;
+* the charge sharing that it allows for settles in a few ns. The first window follows a p2, so
+* the charge that Cs holds at the operating point never reaches Cc.
 XMNI1 p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPI1 p1b p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNI2 p1c p1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPI2 p1c p1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI3 p1d p1c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPI3 p1d p1c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* window delay: 548 kohm (two resistors in series, each drawn like a leg of the Vr divider)
+* into the gates of two long PMOS, in inversion below the crossing. A window that ended 30 to
+* 50 ns into reset set the held common mode by its length, while the voltage across Cc still
+* moved; this one ends 150 to 180 ns after p1 rises over tt, ss and ff at 1.1 and 1.3 V, 0 and
+* 70 C (ph_cmfb alone with ideal bias), and 50 ns before p1 falls. Each half of the pair sits
+* at one end of its row, so that the rows mirror about their axis.
+XRD1 p1c dm vss sky130_fd_pr__res_high_po_0p35 l=300
+XRD2 dm dl vss sky130_fd_pr__res_high_po_0p35 l=300
+XMCD1 vdd dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=14 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMCD2 vdd dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=14 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* three inverters give the window's end a sharp edge, so that the switches open at one
+* instant rather than along the slow ramp of dl
+XMNI3 dlb dl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPI3 dlb dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI5 dlc dlb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPI5 dlc dlb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI6 late dlc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPI6 late dlc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cc-switch gate, low while p1c is high and its delayed copy is not yet; the series NMOS are
+* twice the unit width, as a NAND's are, and wide enough for a strap on either end
+XMNO1 p1d p1c na1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNO2 na1 late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO1 p1d p1c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO2 p1d late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference-switch gate, low while p2 is high
+XMNI4 ref p2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPI4 ref p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference-switch gate, high while p1 or its delayed copy is high
-XMNO1 nor p1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNO2 nor p1c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPO1 no1 p1c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPO2 nor p1 no1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI4 ref nor vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPI4 ref nor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Vr divider at vdd/4
-XRV1 vdd rv2 vss sky130_fd_pr__res_high_po_0p35 l=300
+* Vr divider, 0.2611 vdd: above vdd/4 by the held common-mode offset that the switches' charge
+* and the drawn wiring leave (about 1.2 mV of held common mode a mV of Vr, schematic, tt)
+XRV1 vdd rv2 vss sky130_fd_pr__res_high_po_0p35 l=286.68
 XRV2 rv2 rv3 vss sky130_fd_pr__res_high_po_0p35 l=300
 XRV3 rv3 vr vss sky130_fd_pr__res_high_po_0p35 l=300
-XRV4 vr vss vss sky130_fd_pr__res_high_po_0p35 l=300
+XRV4 vr vss vss sky130_fd_pr__res_high_po_0p35 l=313.32
 
 * Folding-branch replica, a quarter of one side
 * Each device is four of its ota counterpart's fingers in series by four in parallel, so it
@@ -77,15 +98,17 @@ XMRL4 rl3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.9 l=3 nf=4 ad=6.2205 as=9
 * loop amplifier, vcref rises when the replica cascode carries more than its load
 XMX vcref xr vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMXL vcref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* Miller capacitor and nulling resistor, about 80 degrees with Cs on vcref
+* Miller capacitor and nulling resistor, about 80 degrees with the first cut's 7 x 7 um Cs on
+* vcref; not measured again with the 12 x 12 um Cs
 XCM xr cz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRM cz vcref vss sky130_fd_pr__res_high_po_0p35 l=20
 
-* CMFB capacitors
+* CMFB capacitors; Cs as large as Cc, so that each window takes about half of an error out and
+* the charge that the switches inject moves the steady state a third as much as with 7 x 7 um
 XCC vtail vcmfb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCS sa sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCS sa sb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* Cs across Cc in p1, on the references otherwise, so hold stays quiet
+* Cs across Cc in the window in p1 and on the references in p2, so hold stays quiet
 XS1 sa p1d vtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 sb p1d vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 sa ref vtref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

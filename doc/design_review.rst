@@ -515,5 +515,6 @@ Read from runs of the cm bench with the column held at one level.
      - high
      - A column held at one level leaves the held common mode 42 mV above vdd/2 at ss_cold
        and 31 mV at tt, 1.1 V, 0 C, still rising at the end of ``p2``.
-     - Not mended yet.
+     - CMFB switches open across every clock edge, a late Cc window, a larger Cs, Vr
+       re-centred: 23.5 mV worst.
      - ``ocm_steady``, ``ocm_steady_tt_1v1_cold`` and ``ocm_hold``, read across the window.

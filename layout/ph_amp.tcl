@@ -10,21 +10,20 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # after a bar are capacitors laid over the row, with their pins up among its own. Kind cap- draws
 # capacitors with their pins down. A track a|b puts a on the left and b on the right of one line.
 set rows {
-    res    res  vss   {RZ1:1 | CC1} {RV1:12 RV2:12 RM:1 RV3:12 RV4:12 | CM CC}
+    res    res  vss   {RZ1:1 | CC1} {RV1:12 RD1:12 RV2:12 RM:1 RV3:12 RD2:12 RV4:12 | CM CC}
                       {outp|outn xota_zp|xota_zn xota_xp|xota_xn vcref xcmfb_cz|vcmfb xcmfb_xr|vtail
-                       xcmfb_rv2|xcmfb_rv3 xcmfb_vr vss vdd}
+                       xcmfb_rv2|xcmfb_rv3 xcmfb_vr vss vdd xcmfb_dl xcmfb_dm xcmfb_p1c}
     out    n    vss   {~M3/1 MR1 M3/2 M4/2}
-                      {MNA0 MNB0 MNA1 MNB1 MNA2 MNB2 MNI1 MNI2 MNI3 MX MNO1 MNO2 MNI4 MNA3 MNB3 MNA4 MNB4 MNAH MNBH}
+                      {MNI5 MNA0 MNB0 MNA1 MNB1 MNA2 MNB2 MNI1 MNI2 MNI3 MX MNO1 MNO2 MNI4 MNA3 MNB3 MNA4 MNB4 MNAH MNBH MNI6}
                       {rp|rn outp|outn outn|outp xota_xp|xota_xn xota_xn|xota_xp xcmfb_xr|vcref p1
                        t0|t1|xdac_c1|xdac_c2|xcmfb_p1c|xdac_b3|xdac_c4
-                       xdac_b0|xdac_b1|xdac_b2|xcmfb_p1b|xcmfb_p1d|xcmfb_nor|t3|t4|th
-                       xdac_c0|t2|xcmfb_ref|xdac_c3|xdac_bh xdac_b4|xdac_ch}
+                       xdac_b0|xdac_b1|xdac_b2|xcmfb_p1d|t3|t4|th
+                       xdac_c0|t2|xcmfb_ref|xdac_c3|xdac_bh xdac_b4|xdac_ch xcmfb_p1b xcmfb_late xcmfb_dl xcmfb_dlb xcmfb_dlc xcmfb_na1 p2}
     logic  p    vdd   {}
-                      {MPA0 MPB0 MPA1 MPB1 MPA2 MPB2 MPI1 MPI2 MPI3 MPO1 MPO2 MPI4 S1 S2 S3 S4 MPA3 MPB3 MPA4 MPB4 MPAH MPBH}
-                      {p1 xcmfb_sa|t3|t4|th xcmfb_sb|xdac_b3|xdac_c4|xdac_bh
-                       t0|xdac_c0|xdac_c1|xdac_c2|xcmfb_p1c|xcmfb_ref|xdac_c3|xdac_b4|xdac_ch
-                       xdac_b0|xdac_b1|xdac_b2|xcmfb_p1b|xcmfb_p1d|vtref t1|t2|xcmfb_no1|vcref xcmfb_nor|vcmfb
-                       p2|vtail}
+                      {MCD1 MPI5 MPA0 MPB0 MPA1 MPB1 MPA2 MPB2 MPI1 MPI2 MPI3 S1 S3 S4 S2 MPO1 MPO2 MPI4 MPA3 MPB3 MPA4 MPB4 MPAH MPBH MPI6 MCD2}
+                      {xcmfb_dlb xcmfb_dlc p1 xcmfb_p1b xcmfb_dl xcmfb_p1c xcmfb_ref xdac_b0|xdac_b1|xdac_b2|xcmfb_p1d
+                       t0|xdac_c0|xdac_c1|xdac_c2|xdac_c3|xdac_b4|xdac_ch t1|t2|vcref vtref vdd xcmfb_sa|t3|t4|th
+                       xcmfb_sb|xdac_b3|xdac_c4|xdac_bh vcmfb vtail p2 xcmfb_late}
     unit1  p    vdd   {} {~MU0/1 MU4/1 MU3/1 MU4/1 MU2/1 MU4/1 MU4/1 MU2/1 MU4/1 MU3/1 MU4/1 ~MU0/1}
                       {vbdac xdac_u2 xdac_u3 xdac_u4}
     unit2  p    vdd   {} {~MU0/1 MU3/1 MU4/1 MU1/1 MU4/1 MU3/1 MU3/1 MU4/1 MU1/1 MU4/1 MU3/1 ~MU0/1}
@@ -72,13 +71,13 @@ set rows {
 # Net trunks on metal4, x in um from the axis; a paired net's twin takes the mirror places
 # The vdd trunks shield the paired trunks from the single nets outside them.
 set trunks {
-    p1 -34.8  xcmfb_sa -34.0  xcmfb_sb -33.2  vtail 35.6  vcmfb 34.8  vbp 34.0  vtref 33.2  vbn 33.2
+    xcmfb_sa -34.0  xcmfb_sb -33.2  vtail 35.6  vcmfb 34.8  vbp 34.0  vtref 33.2  vbn 33.2
     vdd {-32.4 32.4}  xota_xp {-31.6 27.6}  rp -30.8  fp {-30.0 25.2}  outp {-29.2 26.8}
     xota_lp {-28.4 26.0}  inp {-24.4 23.6}  vbdac -18.0
     xdac_u4 17.0  xdac_u3 17.8  xdac_u2 18.6  xdac_u1 19.4  xdac_u0 20.2  xdac_uh 21.0
     xcmfb_rt2 14.6  xcmfb_rl2 13.6  xcmfb_rfc2 11.6  xcmfb_lr 9.5  xcmfb_rs3 9.1  xcmfb_rc2 6.8
     xcmfb_rs2 4.76  xcmfb_rf 4.0  xcmfb_vr 2.2  vcref 1.0  xcmfb_cz -1.0  xcmfb_xr -2.0
-    xcmfb_rs1 -4.76  xcmfb_nor 3.0  xcmfb_p1b -5.3  xcmfb_p1c -1.1  xcmfb_p1d -0.25  xcmfb_ref 4.75
+    xcmfb_rs1 -4.76  xcmfb_late 3.0  p1 -6.2  xcmfb_dl -3.4  p2 5.5  xcmfb_dlb -2.7  xcmfb_dlc 6.2  xcmfb_p1b -5.3  xcmfb_p1c -1.1  xcmfb_p1d -0.25  xcmfb_ref 4.75
     t0 -15.45  t1 -12.0  t2 -9.25  t3 8.05  t4 11.0  th 13.95
     xdac_b0 -14.2  xdac_b1 -11.25  xdac_b2 -8.3  xdac_b3 8.8  xdac_b4 11.75  xdac_bh 14.7
     xdac_c0 -12.95  xdac_c1 -10.0  xdac_c2 -7.05  xdac_c3 9.55  xdac_c4 12.5  xdac_ch 15.45

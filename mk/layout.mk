@@ -9,8 +9,9 @@ ALL += $(LAYOUT_GDS)
 .PHONY: layout
 layout: $(LAYOUT_GDS)
 
-# draw one block in batch, writing its GDS beside the log
-$(LAYOUT_DIR)/%.gds: layout/%.tcl
+# draw one block in batch, writing its GDS beside the log; the script takes its sizes from the
+# schematics, so a changed circuit redraws it
+$(LAYOUT_DIR)/%.gds: layout/%.tcl $(wildcard circuits/*.sp)
 	@mkdir -p $(LAYOUT_DIR)
 	@echo "magic: drawing $*"
 	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \

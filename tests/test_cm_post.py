@@ -70,6 +70,20 @@ def test_a_settled_record_stands_as_it_is():
     assert result["ocm_err_mv"] == pytest.approx(20.002, abs=1e-6)
 
 
+def test_an_overshoot_under_the_settled_step_stands_as_it_is():
+    # each side steps up 0.6 mV and then back by 0.25 mV, under the 0.3 mV settled step
+    held = [0.3, 0.4, 0.6100, 0.5900, 0.6106, 0.5906, 0.61035, 0.59035]
+    result = cm_post.figures(held, 0.6)
+    assert result["ocm_settling_ratio"] == 0
+    assert result["ocm_err_mv"] == pytest.approx(10.35, abs=1e-6)
+
+
+def test_an_overshoot_over_the_settled_step_fails():
+    held = [0.3, 0.4, 0.6100, 0.5900, 0.6106, 0.5906, 0.6102, 0.5902]
+    with pytest.raises(cm_post.RecordError):
+        cm_post.figures(held, 0.6)
+
+
 @pytest.mark.parametrize("ratio", [0.9, -0.5, 1.2])
 def test_no_geometric_settling_fails(ratio):
     held = settling(0.627, 0.6237, 0.611, 0.6165, ratio)

@@ -176,7 +176,7 @@ def test_worst_pair_either_side(tmp_path, lines, pair, others, figure, sign):
 @pytest.mark.parametrize("lines, clock, node", [
     (["p1 fp 0.2f", "p1 fn 0.3f"], "p1", "fn"),
     (["p1 fp 0.3f", "p1 fn 0.2f"], "p1", "fp"),
-    (["p1 inn 0.2f", "xcmfb_nor inp 0.4f", "xcmfb_no1 outp 3f"], "xcmfb_nor", "inp"),
+    (["p1 inn 0.2f", "xcmfb_late inp 0.4f", "xcmfb_na1 outp 3f"], "xcmfb_late", "inp"),
     (["xcmfb_p1d fn 0.1f", "p2 inn 0.15f"], "p2", "inn"),
 ])
 def test_worst_clock_line(tmp_path, lines, clock, node):
@@ -187,15 +187,20 @@ def test_worst_clock_line(tmp_path, lines, clock, node):
 def test_clock_nets_follow_the_schematic():
     text = (ROOT / "circuits" / "ph_cmfb.sp").read_text()
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
-    driven = {"p1"}
+    supplies = {"vdd", "vss"}
+    driven = {"p1", "p2"}
     while True:
-        found = {fields[1] for fields in devices
-                 if fields[2] in driven and fields[3] in driven | {"vdd", "vss"}}
+        # a MOS drain whose gate is driven and source driven or a supply, or the far end of a
+        # resistor from a driven net
+        found = {fields[1] for fields in devices if "res" not in fields[4]
+                 and fields[2] in driven and fields[3] in driven | supplies}
+        found |= {fields[2] for fields in devices if "res" in fields[4] and fields[1] in driven}
+        found -= supplies
         if found <= driven:
             break
         driven |= found
     listed = {net.removeprefix("xcmfb_") for net in symmetry.CLOCKS if net.startswith("xcmfb_")}
-    assert listed == driven - {"p1"}
+    assert listed == driven - {"p1", "p2"}
 
 
 def test_pair_nets_follow_the_schematic():

@@ -15,6 +15,7 @@ BENCHES = [
     ("slice", "settle"),
     ("slice", "stability"),
     ("slice", "startup"),
+    ("slice", "cm"),
 ]
 
 

@@ -152,7 +152,7 @@ with the rows still to come, so that a 2-core machine finishes it inside 120 min
 |---|---|---|
 | vdd, vss | supply | 1.1 to 1.3 V |
 | vinp, vinn | input | column reset and signal levels, 0.15 to 0.9 V, from a buffer of about 3 kohm |
-| outp, outn | output | held differential output, common mode vdd/2 in hold and vdd/4 in reset |
+| outp, outn | output | held differential output, common mode vdd/2 in hold and Vr (0.261 vdd, about vdd/4) in reset |
 | iref | input | 10 uA reference current, sunk by the slice |
 | p1e, p1, p2 | input | non-overlapping clocks, rail to rail |
 | cal | input | grounds X and the R1 midpoints for the trim search |
@@ -207,7 +207,7 @@ on this machine and is not run.
 | function | err_mv | 4T pixel column, full-scale and dark pixels alternating with a staircase, worst held error. The column reaches 0.61 to 0.64 V differential at every corner, and the bench prints no figure below 0.6 V |
 | thd | thd_dbc | 64 held samples of a 218.75 kHz, 0.6 Vpp tone, FFT in `benches/thd_post.py` |
 | settle | err_pct, fullscale_err_mv | full 0.6 V steps both ways, value 200 ns into hold against the value 2 us into hold, and against the sampled input |
-| cm | ocm_err_mv, ocm_signed_mv, ocm_hold_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V, at the end of `p2` (ocm_err_mv) and worst across the read window from 200 ns after `p2` rises to its fall, every 10 ns (ocm_hold_mv), each instant and side extrapolated to the CMFB's steady state by `benches/cm_post.py` (4 us runs, 12 us with the ramp check), and the same input from the supply ramp, compared at 12 us. The column alternates between +0.3 and -0.3 V, or with steady=1 holds one level (vid, 0 or +0.3 V) |
+| cm | ocm_err_mv, ocm_signed_mv, ocm_hold_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V, at the end of `p2` (ocm_err_mv) and worst across the read window from 200 ns after `p2` rises to its fall, every 10 ns (ocm_hold_mv), each instant and side extrapolated to the CMFB's steady state by `benches/cm_post.py` (4 us runs, 12 us with the ramp check, 2 ns step ceiling), and the same input from the supply ramp, compared at 12 us. The column alternates between +0.3 and -0.3 V, or with steady=1 holds one level (vid, 0 or +0.3 V) |
 | stability | pm_dm_deg, pm_cm_deg, pm_reset_deg | Middlebrook double injection at the amplifier outputs, switches held |
 | power | p_uw | mean supply power over ten periods, and the branch currents of a schematic copy run beside it |
 | trim | os_trim_mv, os_raw_mv, os_raw_signed_mv | co-simulated search with 0.6 V across the inputs, offset read with cal low at 0.45 and 0.75 V |
@@ -235,17 +235,19 @@ The stability and noise benches bridge each Cf with 1 Gohm carrying the current 
 vdd/4 across it, and the CMFB capacitor with the replica difference, because those nodes
 hold only charge and an operating point would otherwise land on a state that never occurs.
 The stability bench stops unless the common modes of the outputs and summing nodes sit within
-30 mV (the ocm limit) of their phase levels and each pair agrees within 10 mV. The amp bench's
+30 mV (the ocm limit) of their phase levels (the CMFB's reference Vr at the summing nodes and in
+reset, Vr + vdd/4 at the held outputs, with Vr read from the amplifier) and each pair agrees
+within 10 mV. The amp bench's
 hold rig takes the same bridges and the same rule, with gmin at 1e-15 S, far under the
 bridges' 1 nS, because its reset rig, solved in the same matrix, fails its first operating
 point at the default gmin. Its reset rig and the schematic copy that gives the CMFB pair's gm
 keep a 100 Mohm bridge on the CMFB node and are held to the same rule. `signoff/ph_amp.toml`
 keeps fs, 1.1 V, 0 C as a corner of its own, where the bench once found no operating point.
 
-Each block's shortest bench also runs, outside CI, at the crossings of the specification's
-ranges that the locked corners leave out (fast and hot at 1.1 V, fast and cold at 1.3 V, sf
-and fs at 1.1 V and 0 C, slow with passives low, fast with passives high). `make crossings`
-runs them from `crossings/crossings.toml` and writes `doc/crossings.md`.
+Each block's shortest bench and the cm bench also run, outside CI, at the crossings of the
+specification's ranges that the locked corners leave out (tt, ss and ff at 1.1 and 1.3 V and
+0 and 70 C, sf and fs at 1.1 V and 0 C, slow with passives low, fast with passives high).
+`make crossings` runs them from `crossings/crossings.toml` and writes `doc/crossings.md`.
 
 ## Layout
 
@@ -263,10 +265,13 @@ one common-centroid row (ABBA BAAB) inside a substrate tap ring, and the folding
 common centroid over two rows. The CMFB replica's unit fingers sit inside the rows of the
 devices they copy (tail, sinks, CMFB pair, cascodes, loads and DAC units), each group ended by
 dummy fingers inside the row's own ring. The 2 µm supply rails are fed from both ends, and the
-clock lines stay clear of the folding and summing nodes. The block measures 82.6 × 271.7 µm
-(22,444 µm²). The symmetry bench reads 1.02 fF as the worst difference between paired nets
+clock lines stay clear of the folding and summing nodes. The block measures 84.9 × 287.3 µm
+(24,383 µm²). The symmetry bench reads 1.01 fF as the worst difference between paired nets
 (the totals of the first-stage outputs) and no clock coupling onto fp, fn, inp or inn. Single
-nets such as `p1`, vtail and vcmfb run on one side of the axis. A drawing with their trunks on
+nets such as vtail and vcmfb run on one side of the axis. In the logic row the lines of the CMFB's switched
+capacitor run above a vdd line that separates them from the clock lines, and the `p1` trunk
+runs among the other clock trunks near the axis, not beside the capacitor's trunks (its
+coupling to either plate is under 0.15 fF in the extraction). A drawing with their trunks on
 both sides reached 0.53 fF but moved the held common mode from +25 to +41 mV at tt, so it was
 not kept.
 

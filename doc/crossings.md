@@ -294,3 +294,8 @@ row startup_search, met on the schematic: 0.0071 mV (at most 10) at ff_1v3_cold_
 | crossing | bench | what it printed | cause and mend |
 |---|---|---|---|
 | fs_1v1_cold | amp (`signoff sim crossings/crossings.toml amp --corner fs_1v1_cold`) | `Error: hold outputs off vdd/2`, with the hold outputs at 1.09999 V, vtail 0.529 V and vcmfb 0.578 V | The open CMFB switches leak enough at fs and 0 C to pull vcmfb off the bench's 1 Gohm bridge. The bridge is 100 Mohm now (pm_dm 79.1, pm_cm 78.9, reset 51.2 degrees there), and `signoff/ph_amp.toml` keeps fs_1v1_cold as a corner of its row. The slice's own stability bench read its margins at that crossing throughout. |
+
+The generation above was made while the cm deck still took its step ceiling as a parameter, so
+its lines for the mismatch rows' nominal runs carry `tmax=1e-08`: a 10 ns ceiling, which reads
+the held common mode up to about 4 mV off at the fast corners. Every other cm line ran at the
+2 ns that the deck now fixes.

@@ -31,7 +31,7 @@ output. `ph_trim` is the synthesisable search logic.
 |---|---|---|
 | vdd, vss | supply | 1.1 to 1.3 V |
 | vinp, vinn | input | column reset and signal levels, 0.15 to 0.9 V, from a buffer of about 3 kΩ |
-| outp, outn | output | held differential output into 1 pF each, common mode vdd/2 in hold and vdd/4 in reset |
+| outp, outn | output | held differential output into 1 pF each, common mode vdd/2 in hold and Vr (0.261 vdd, about vdd/4) in reset |
 | iref | input | 10 µA reference current, sunk by the slice |
 | p1e, p1, p2 | input | non-overlapping clocks, rail to rail |
 | cal | input | grounds X and the R1 midpoints for the trim search |
@@ -57,7 +57,7 @@ the start of `p1`, because a change during hold reaches the output about four ti
 ## Operation
 
 In `p1` no current flows in the dividers, so the X nodes equal the inputs and C1 samples them
-against the summing nodes, which the reset holds at vdd/4. In `p2` the divider feet are pulled
+against the summing nodes, which the reset holds at Vr, about vdd/4. In `p2` the divider feet are pulled
 to ground, and C1 moves its charge onto Cf. C2, whose plate was grounded in `p1`, connects the
 opposite X node to each summing node, so the direct feedthrough of the continuous input is
 common mode only and the held difference is (C1/Cf)·(vinp - vinn) with C1 = Cf. The output
@@ -65,7 +65,14 @@ common mode moves against any change of the input common mode during hold, by ne
 because C1 keeps the value sampled in `p1` while the other branches see the live input.
 
 The CMFB replica senses the tail of the input pair, which sits at a shifted copy of the
-virtual-ground common mode, and its capacitor is refreshed in every reset. A start-up aid is
+virtual-ground common mode. Its switched capacitor Cs, as large as Cc, takes the two replicas'
+difference while `p2` is high and shares its charge with Cc in a window that opens two gate
+delays after `p1` rises and closes 150 to 180 ns later, when the reset has settled; an RC of
+kit devices and three inverters end it. Every CMFB switch is therefore open across every edge of
+`p1` and `p2`. The reference Vr of the replica's input device sits at 0.261 vdd rather than
+vdd/4, which centres the held common mode against the charge that the switches and the drawn
+wiring leave: from -23.5 mV (ff_hot) to +23.1 mV (ss_cold) across the read window
+(extracted, cm bench). A start-up aid is
 needed only in the testbenches' operating point, because the capacitor holds charge alone. From
 the supply ramp the slice starts with no aid (row `startup`).
 
@@ -330,13 +337,12 @@ integration and reltol 1e-5.
 
 ## Limitations
 
-- On the drawn second cut the held common mode sits about 25 mV high at tt, and over 20
-  mismatch samples it reaches 42.2 mV against 30 ("Held common mode under mismatch"). Its
-  sigma, 7.0 mV, meets the budget. A column held at one level leaves it 42.0 mV above vdd/2 at
-  ss_cold and 30.9 mV at tt, 1.1 V, 0 C, still rising at the end of `p2` (rows `ocm_steady`
-  and `ocm_steady_tt_1v1_cold`, against 30). The held full scale is 2.3 % low at ss_cold (rows
-  `function`, `settle` and `fullscale`), and the raw offset's sigma is 3.41 mV against 3.2.
-  Each stands in `signoff/pending`, with the schematic's figure beside it.
+- On the drawn ph_amp the held full scale falls short at ss_cold (rows `settle` and
+  `fullscale`: 0.106 % against 0.1 and 14.5 mV against 10), and the raw offset's sigma is
+  3.41 mV against 3.2. Each stands in `signoff/pending`, with the schematic's figure beside it.
+- The held common mode keeps rising through the read window, by 11 to 14 mV from 200 ns after
+  `p2` rises to its fall, because the common-mode loop is slow; it stays within 30 mV of vdd/2
+  only because Vr is centred for the drawn core (worst 23.5 mV, extracted).
 - The comparator's own decision noise has not been characterised. The model's trim sweeps use the
   slice's estimated sampled noise alone. With 0.8 mV rms of decision noise and 0.3 mV of comparator
   offset, 5 of 311 offsets across the reach at tt end more than 2 mV from the null (worst 2.57 mV),

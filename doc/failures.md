@@ -27,10 +27,16 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Held common mode up to 72 mV off over 80 mismatch samples (30 outside 30 mV) | the quarter-scale replica's single fingers of pfet_01v8_lvt carry 5 to 11 mV of threshold sigma, and the common mode follows every replica-to-branch difference | Replica and bias generators rebuilt from stacked unit fingers of the devices they copy, on the same bias lines (doc/attempts/ocm_mismatch.md) |
 | Stacked replica devices carried 8 to 16 % less than a quarter of their originals | in a stack of four with the bodies on the rail the upper segments see body effect, so a stack is weaker than one finger of four times the length | Four quarter-size DAC units on the replica's folding node centre the nominal at tt. The shortfall still moves with the corner (held common mode +13 mV at ss_cold) |
 | Full-scale error 10.5 mV at ss_cold with the tail at L = 3 | the longer tail left the pair's source too close to vdd at 1.1 V, 0 C, and the tail fell into triode on the full-scale step | Tail at L = 2 with twice the fingers, 1.7 mV |
-| Held common mode +25 mV at tt on the drawn second cut (schematic -2.4 mV), and 24 of 80 mismatch samples outside 30 mV | not found yet. The CMFB's switched plate xcmfb_sa couples 3.4 fF to `p1` and xcmfb_sb 1.1 fF to its reference clock in the extraction, against a 7 x 7 um Cs, and a drawing with the single-net trunks on both sides of the axis raised the offset to +41 mV | Not mended: listed in `signoff/pending` |
-| Held common mode 42.0 mV above vdd/2 at ss_cold and 30.9 mV at tt, 1.1 V, 0 C on the drawn second cut when the column holds one level (cm bench, `ocm_steady`); the alternating column of the `ocm` row gave 16.7 mV at ss_cold and 28.2 mV at tt | the common mode is still rising at the end of `p2`, at ss_cold from 30.2 mV at 440 ns to 42.0 mV at 490 ns, and the drawn ph_amp lifts it by 25 to 35 mV over the schematic (schematic, same runs: +16.2 mV at ss_cold, -9.6 to +9.0 mV elsewhere). Single runs on copies of the cm bench's folders (vicm 0.75 V, zero difference) with extracted capacitors deleted: the 3.4 fF from `p1` to xcmfb_sa alone moves the end of `p2` from +42.0 to +1.7 mV at ss_cold and from +25.2 to -17.8 mV at tt (then -8.8 and -28.0 mV at 440 ns, still rising); every wire capacitance of ph_amp deleted gives +17.5 and -9.6 mV, the schematic's figures. In a what-if on the same copies, with the reference switches' gates driven by a kit inverter from `p2` and the Cc switches' by a 60 ns bench pulse 3 ns after `p1` rises, so that every switch is open across the `p1` edges, deleting the 3.4 fF moves the end of `p2` by under 0.3 mV (-11.8 mV at ss_cold, -21.3 mV at tt), while deleting every wire capacitance still moves it by 17 to 22 mV. Why a column that keeps its level holds it higher than an alternating one has not been found | Not mended: `ocm_steady` and `ocm_steady_tt_1v1_cold` listed in `signoff/pending` |
-| Held full scale 2.3 % low at ss_cold on the drawn second cut (fullscale 14.0 mV, function 11.3 mV, settle 0.108 %) | not found yet. The schematic meets all three, and the drawn core's first-stage outputs carry about 206 fF each | Not mended: listed in `signoff/pending` |
+| Held common mode +25 mV at tt on the drawn second cut (schematic -2.4 mV), and 24 of 80 mismatch samples outside 30 mV | the `p1` trunk ran beside the trunks of the CMFB's switched capacitor Cs, 3.40 fF from `p1` to xcmfb_sa, and the reference switches opened two gate delays after `p1` rose, so the edge reached Cs while it sat on vtref | The switch timing and drawing of the next row. 20 samples at each end of the input range (cm bench, 2 ns ceiling): 14.2 mV worst and sigma 4.65 mV at ss_hot, 11.6 mV and 5.01 mV at tt |
+| Held common mode 42.0 mV above vdd/2 at ss_cold and 30.9 mV at tt, 1.1 V, 0 C on the drawn second cut when the column holds one level (cm bench, `ocm_steady`) | three parts: the `p1` coupling above (deleting the 3.4 fF from a copy of the extracted netlist moved the end of `p2` by 40 to 43 mV), a Cc window that closed while the reset was still moving the voltage across Cc, and a CMFB that took a quarter of an error out a period | Reference switches closed only while `p2` is high; Cc switches in a window from two gate delays after `p1` rises to 150 to 180 ns later, ended by an RC and three inverters, so every switch is open across every `p1` and `p2` edge; Cs from 7 x 7 to 12 x 12 um; `p1` trunk moved to the axis; Vr at 0.2611 vdd to centre what the drawing and the switches' charge leave. Worst 23.5 mV at ff_hot and 23.1 mV at ss_cold. Three attempts in doc/attempts/ocm_steady.md |
+| Held full scale low at ss_cold on the drawn second cut (fullscale 14.0 mV, function 11.3 mV, settle 0.108 %; after the CMFB timing change 14.5 mV, 9.38 mV (met) and 0.106 %) | not found yet. The schematic meets all three, and the drawn core's first-stage outputs carry about 206 fF each | Not mended: `fullscale` and `settle` listed in `signoff/pending` |
 | Held step error grew at ss_cold with a larger Cc and reset capacitor | the summing nodes were still 4.4 mV apart when `p2` opened, because the reset loop slowed with the capacitors | Cc and the reset capacitor kept at their earlier sizes |
+| A 12 us cm run with the Cc window ending 45 ns into reset jumped by 4 mV in one period at tt, 1.1 V, 0 C | the NAND's input rose slowly along the RC, so its switching instant moved by 4 ns with the time step, while the voltage across Cc still moved by 0.3 mV/ns | The window ends late in reset, on three inverters' sharp edge |
+| At a 10 ns step ceiling the cm bench read the new CMFB 3.8 mV high at ff_hot and wandered by up to 1 mV a period, so 5 of 80 mismatch records were refused as unsettled | Cs floats between its phases, and its charge at each switching instant carries the integration error of the long steps | 2 ns ceiling (0.2 mV from a run at reltol 1e-4 and chgtol 1e-17); the mismatch rows run at ss_hot alone, their worst corner, to pay for it |
+| The amp and stability benches refused their operating points after Vr moved to 0.2611 vdd | they compared the summing nodes with vdd/4, not with the CMFB's reference | They read Vr from the amplifier by its schematic name, which signoff maps to the extracted net |
+| A NAND of w = 0.5 um NMOS failed Magic's DRC in the drawn ph_amp | a device with neither end on the rail takes a strap at each end, and a 0.5 um finger has no room for two | The NAND's series NMOS are 1 um wide, as a NAND's usually are |
+| LVS found the window resistor 5 % short (71.2 um drawn for 75) | the kit's snake loses about 3.5 um at its bends and contacts, which is 1 % of a 300 um resistor but 5 % of a 75 um one | Each window resistor is 300 um in 12 legs, like a leg of the Vr divider |
+| A changed circuit left the old layout in place | the drawing rule depended only on its Tcl script, while the script takes every size from the schematics | The rule depends on circuits/*.sp too |
 | Trim span 10.9 mV at ss_cold with a 36 uA tail | the LSB is the DAC unit over gm1, which grew with the tail | Tail kept at 24 uA |
 | Amplifier bench and start-up aid found no operating point with the extracted ph_amp | they named nets inside ph_cmfb and ph_ota, which the flat extracted netlist calls xcmfb_vtref and the like | vtref, vcref, rp and rn are ports of their subcircuits, so the nets have the same name at the ph_amp level in both netlists |
 

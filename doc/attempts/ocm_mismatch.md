@@ -97,3 +97,13 @@ capacitor plates coupled to clocks (xcmfb_sa 3.4 fF to `p1`, xcmfb_sb 1.1 fF to 
 clock, against a Cs of 7 × 7 µm), and a second drawing that put the single-net trunks of `p1`,
 vtail, vbp and vcmfb on both sides of the axis raised the offset to +41 mV at tt. Both point at
 charge that the layout adds to the CMFB's switched nodes. The row stays in `signoff/pending`.
+
+## The CMFB switch timing, met
+
+The charge was the `p1` edge reaching Cs while one of its plates sat on a reference (the
+record is in "Held common mode across the read window", doc/attempts/ocm_steady.md). With every
+CMFB switch open across the clock edges, Cs at 12 × 12 µm, `p1` drawn away from it and Vr
+re-centred, 20 fixed-seed samples at each end of the input range (`signoff sim
+signoff/pausehold.toml cm --samples 20`, extracted, 2 ns step ceiling) gave 14.2 mV worst and a
+sigma of 4.65 mV at ss_hot, and 11.6 mV worst and 5.01 mV at tt. The row is met and runs at
+ss_hot alone.
