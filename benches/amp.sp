@@ -82,6 +82,10 @@ xclrn outnr 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * reset: the switched capacitor sits across Cc, so vcmfb still needs a DC path
 Ecmr cmr xampr.vtail xampr.vcref xampr.vtref 1
 Rcmr cmr xampr.vcmfb 100meg
+* In reset every CMFB switch is open outside its window, so the switched capacitor's plates
+* rest on their references through 1 Gohm
+Rsar xampr.xcmfb.sa xampr.vtref 1g
+Rsbr xampr.xcmfb.sb xampr.vcref 1g
 
 * schematic copy in reset, each output on its summing node, for device gm by name
 Vdds vdds 0 {vdd}
@@ -90,6 +94,8 @@ xbiass vdds 0 irefs vbps vbpcs vbns vbncs vbdacs ph_bias_sch
 xamps vdds 0 outns outps outps outns vbps vbpcs vbns vbncs vbdacs 0 0 0 0 vdds 0 vdds 0 ph_amp_sch
 Ecms cms xamps.vtail xamps.vcref xamps.vtref 1
 Rcms cms xamps.vcmfb 100meg
+Rsas xamps.xcmfb.sa xamps.vtref 1g
+Rsbs xamps.xcmfb.sb xamps.vcref 1g
 
 * the CMFB's reference Vr of the amplifier in hold, which sets the summing nodes' level, by
 * its schematic name, which signoff maps to the extracted one

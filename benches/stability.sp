@@ -4,9 +4,13 @@
 
 .param hold=1 vdm=0 vcm=0 idm=0 icm=0
 
-* the CMFB's reference Vr, which sets the summing nodes' level, by its schematic name, which
-* signoff maps to the extracted one
-Evr vrx 0 xdut.xamp.xcmfb.vr 0 1
+* the CMFB's reference Vr, which sets the summing nodes' level, read under its extracted and its
+* schematic name, since signoff does not map a name two instances deep; the name that the
+* netlist lacks is a node of its own, held at 0 V by its resistor
+Evrx vrx 0 xdut.xamp.xcmfb_vr 0 1
+Evrs vrs 0 xdut.xamp.xcmfb.vr 0 1
+Rvrx xdut.xamp.xcmfb_vr 0 1t
+Rvrs xdut.xamp.xcmfb.vr 0 1t
 
 Xdut vdd 0 vinp vinn outp outn iref p1e p1 p2 cal cmp_clk cmp_q t0 t1 t2 t3 t4 th pausehold_loop
 + vinj_p={vdm+vcm} vinj_n={vcm-vdm} iinj_p={idm+icm} iinj_n={icm-idm}
@@ -30,7 +34,7 @@ foreach phase 1 0
   rusage time
   reset
   op
-  let vr = v(vrx)
+  let vr = v(vrx) + v(vrs)
   let vop = v(outp)
   let von = v(outn)
   let vap = v(xdut.ap)

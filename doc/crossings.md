@@ -11,13 +11,14 @@ not measured is a failure at that crossing and is listed as it stands.
 `signoff sim crossings/crossings.toml amp --corner ff_1v1_hot` (ph_amp, exit 0)
 
 ```
-amp ff_1v1_hot: vcm_out=0.54848, vcm_a=0.27348, vcm_out_reset=0.27359, vcm_a_reset=0.27359, vtail=0.50235, vcmfb=0.74346, vfold=0.19483, i_vdd_ua=163.77, pm_tv_only=80.755, ugf_hz=6.9393e+06, pm_dm_deg=77.542, ugf_cm_hz=2.712e+06, pm_cm_deg=79.53, ugf_reset_hz=8.2935e+06, pm_reset_dm_deg=54.447, ugf_reset_cm_hz=3.2171e+06, pm_reset_cm_deg=69.024, dc_gain_db=69.711, gbw_hz=2.3284e+07, ugf_mhz=6.9393, ugf_cm_mhz=2.712, ugf_reset_mhz=8.2935, ugf_reset_cm_mhz=3.2171, gbw_mhz=23.284, trim_lsb_mv=1.1287, trim_half_mv=0.53244, trim_reach_down_mv=18.13, trim_reach_up_mv=17.008, vod_code16_mv=-0.83059
+amp ff_1v1_hot: hold_out_cm_mv=8.289, hold_sum_cm_mv=8.289, hold_out_pair_mv=-0.90836, hold_sum_pair_mv=-0.90836, reset_out_cm_mv=8.6664, reset_out_pair_mv=-0.90835, copy_out_cm_mv=10.104, vtail=0.52023, vcmfb=0.85949, vfold=0.24479, i_vdd_ua=164.09, gm_cmfb_us=71.881, gm_casc_us=231.89, cmfb_gm_ratio=0.30998, pm_tv_only=78.356, ugf_hz=7.1769e+06, pm_dm_deg=75.287, ugf_cm_hz=1.8982e+06, pm_cm_deg=81.908, ugf_reset_hz=8.6371e+06, pm_reset_dm_deg=50.396, ugf_reset_cm_hz=2.3143e+06, pm_reset_cm_deg=74.664, dc_gain_db=73.122, gbw_hz=2.3392e+07, ugf_mhz=7.1769, ugf_cm_mhz=1.8982, ugf_reset_mhz=8.6371, ugf_reset_cm_mhz=2.3143, gbw_mhz=23.392 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.309982 (at most 0.33) at ff_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v1_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v1_hot: quiet_before=-0.00090402, quiet_end=-0.00092634, step_before=-0.00090383, step_end=-0.00057129, quiet_drift_mv=-0.022321, ft_mv=0.35486
+feedthrough ff_1v1_hot: quiet_before=-0.00098731, quiet_end=-0.00097997, step_before=-0.00098713, step_end=-0.00062473, quiet_drift_mv=0.0073489, ft_mv=0.35505
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v1_hot` (ph_cmp, exit 0)
@@ -30,41 +31,63 @@ row cmp_decision, met on the schematic: 8.8334 ns (at most 35) at ff_1v1_hot
 `signoff sim crossings/crossings.toml settle --corner ff_1v1_hot` (slice, exit 0)
 
 ```
-settle ff_1v1_hot: fall_early=-0.60013, fall_late=-0.6002, rise_early=0.59841, rise_late=0.59836, fall_in=-0.59998, rise_in=0.59998, fullscale_fall_mv=0.1528, fullscale_rise_mv=1.5679, fullscale_err_mv=1.5679, err_fall_pct=0.011567, err_rise_pct=0.0077667, err_pct=0.011567, slope_v_us=58.874
-row settle, met on the schematic: 0.0115667 % (at most 0.1) at ff_1v1_hot
-row settle_slope, met on the schematic: 58.87393 V/us (at least 12.5) at ff_1v1_hot
-row fullscale, met on the schematic: 1.5679 mV (at most 10) at ff_1v1_hot
+settle ff_1v1_hot: fall_early=-0.60051, fall_late=-0.60052, rise_early=0.59851, rise_late=0.59856, fall_in=-0.59998, rise_in=0.59998, fullscale_fall_mv=0.5304, fullscale_rise_mv=1.4702, fullscale_err_mv=1.4702, err_fall_pct=0.00165, err_rise_pct=0.0085333, err_pct=0.0085333, slope_v_us=18.019
+row settle, met on the schematic: 0.00853333 % (at most 0.1) at ff_1v1_hot
+row settle_slope, met on the schematic: 18.01856 V/us (at least 12.5) at ff_1v1_hot
+row fullscale, met on the schematic: 1.4702 mV (at most 10) at ff_1v1_hot
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ff_1v1_hot` (slice, exit 0)
+`signoff sim crossings/crossings.toml stability --corner ff_1v1_hot` (slice, exit 1)
 
 ```
-stability ff_1v1_hot: f_cross=2.7242e+06..7.6953e+06, phase_cross=-124.1..-91.879, pm_dm_deg=79.205, ugf_dm_mhz=6.7869, pm_cm_deg=88.121, ugf_cm_mhz=2.7241, pm_reset_deg=55.899
-row pm_dm, met on the schematic: 79.2054 deg (at least 55) at ff_1v1_hot
-row pm_cm, met on the schematic: 88.1209 deg (at least 45) at ff_1v1_hot
-row pm_reset, met on the schematic: 55.8994 deg (at least 45) at ff_1v1_hot
+stability ff_1v1_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v1_hot` (slice, exit 0)
 
 ```
-startup ff_1v1_hot: sample=0.018627..1.0193, final_cm_mv=549.67, t_us=5.44, done_end=1.1, vdd_end=1.1, held_out=0.59952, held_in=0.59999, held_err_mv=0.4644
-row startup, met on the schematic: 5.44 us (at most 20) at ff_1v1_hot
-row startup_search, met on the schematic: 0.4644 mV (at most 10) at ff_1v1_hot
+startup ff_1v1_hot: sample=0.026733..1.1, final_cm_mv=520.33, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.59981, held_in=0.59999, held_err_mv=0.1784
+row startup, met on the schematic: 4.44 us (at most 20) at ff_1v1_hot
+row startup_search, met on the schematic: 0.1784 mV (at most 10) at ff_1v1_hot
+```
+
+`signoff sim crossings/crossings.toml cm --corner ff_1v1_hot` (slice, exit 1)
+
+```
+cm ff_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.53142..0.53142, cm_end_b=0.53513..0.53513, cm_200_a=0.52008, cm_200_b=0.52354, cm_prev_b=0.53513, cm_early_b=0.53125, acm_p1=0.29234, acm_p2=0.28385, check_flag=1, ocm_200ns_err_mv=29.917, ocm_start_offset_mv=-3.8822, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-16.725, level=0.51941..0.56034, ocm_ramp_err_mv=18.578, ramp_diff_mv=0.0007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=18.578, ocm_signed_mv=-16.725, ocm_hold_mv=29.917, ocm_hold_signed_mv=-29.917
+cm ff_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.53089..0.53089, cm_end_b=0.5346..0.5346, cm_200_a=0.51964, cm_200_b=0.52311, cm_prev_b=0.5346, cm_early_b=0.53052, acm_p1=0.29233, acm_p2=0.28389, check_flag=1, ocm_200ns_err_mv=30.357, ocm_start_offset_mv=-4.0771, ocm_drift_mv=0, ocm_last_signed_mv=-17.254, level=0.51892..0.55972, ocm_ramp_err_mv=19.11, ramp_diff_mv=0.0005, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=19.11, ocm_signed_mv=-17.254, ocm_hold_mv=30.357, ocm_hold_signed_mv=-30.357
+cm ff_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.53026..0.53027, cm_end_b=0.53398..0.53398, cm_200_a=0.51912, cm_200_b=0.52258, cm_prev_b=0.53398, cm_early_b=0.52997, acm_p1=0.29232, acm_p2=0.28391, check_flag=1, ocm_200ns_err_mv=30.884, ocm_start_offset_mv=-4.0036, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-17.881, level=0.5184..0.55907, ocm_ramp_err_mv=19.727, ramp_diff_mv=0.0105, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=19.737, ocm_signed_mv=-17.881, ocm_hold_mv=30.884, ocm_hold_signed_mv=-30.884
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.2153 and 0.5359 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.45_vid_0/post.log
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.1186 and 0.5476 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.45_vid_0.3/post.log
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -1.7327 and 0.6023 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.75_vid_0/post.log
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -1.8012 and 0.5858 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.75_vid_0.3/post.log
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.3187 and -3.7484 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_temp_0_vdd_1.1_vicm_0.45_vid_0/post.log
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54631, cm_end_b=0.54613, cm_200_a=0.5376, cm_200_b=0.53742, cm_prev_b=0.54667, cm_early_b=0.54964, acm_p1=0.28982, acm_p2=0.28414, check_flag=0, ocm_200ns_err_mv=12.575, ocm_start_offset_mv=3.5046, ocm_drift_mv=-0.5399, ocm_last_signed_mv=-3.7795, level=0.53742..0.56583, ocm_extrapolated_mv=0.3404, ocm_settling_ratio=0.2295, ocm_err_mv=4.0316, ocm_signed_mv=-4.0098, ocm_hold_mv=12.745, ocm_hold_signed_mv=-12.745
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54351, cm_end_b=0.54333, cm_200_a=0.53476, cm_200_b=0.53458, cm_prev_b=0.54387, cm_early_b=0.54677, acm_p1=0.28987, acm_p2=0.2836, check_flag=0, ocm_200ns_err_mv=15.415, ocm_start_offset_mv=3.445, ocm_drift_mv=-0.5393, ocm_last_signed_mv=-6.582, level=0.53458..0.56329, ocm_extrapolated_mv=0.319, ocm_settling_ratio=0.2201, ocm_err_mv=6.8123, ocm_signed_mv=-6.803, ocm_hold_mv=15.562, ocm_hold_signed_mv=-15.562
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54575, cm_end_b=0.54559, cm_200_a=0.53716, cm_200_b=0.537, cm_prev_b=0.54607, cm_early_b=0.54843, acm_p1=0.28984, acm_p2=0.28416, check_flag=0, ocm_200ns_err_mv=12.997, ocm_start_offset_mv=2.8382, ocm_drift_mv=-0.4819, ocm_last_signed_mv=-4.3277, level=0.537..0.56534, ocm_extrapolated_mv=0.2382, ocm_settling_ratio=0.2045, ocm_err_mv=4.531, ocm_signed_mv=-4.5087, ocm_hold_mv=13.123, ocm_hold_signed_mv=-13.123
+row ocm, met on the schematic: 19.7372 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 18.578 to 19.737
+row cm_ramp, met on the schematic: 0.0105 mV (at most 2) at ff_1v1_hot vicm=0.75; 3 values from 0.0005 to 0.0105
+row ocm_hold, missed on the schematic: 30.8839 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 29.917 to 30.884, 2 outside
+row ocm_steady, not measured: 4 of 4 runs gave no value: at ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0, the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.2153 and 0.5359 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.45_vid_0/post.log
+row ocm_steady_tt_1v1_cold, not measured: 1 of 4 runs gave no value: at ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0, the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.3187 and -3.7484 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_temp_0_vdd_1.1_vicm_0.45_vid_0/post.log
 ```
 
 ## ff_1v3_cold
 
-`signoff sim crossings/crossings.toml amp --corner ff_1v3_cold` (ph_amp, exit 0)
+`signoff sim crossings/crossings.toml amp --corner ff_1v3_cold` (ph_amp, exit 1)
 
 ```
-amp ff_1v3_cold: vcm_out=0.64887, vcm_a=0.32387, vcm_out_reset=0.32389, vcm_a_reset=0.32389, vtail=0.67985, vcmfb=0.75957, vfold=0.17597, i_vdd_ua=166.33, pm_tv_only=82.203, ugf_hz=7.929e+06, pm_dm_deg=79.196, ugf_cm_hz=3.2763e+06, pm_cm_deg=79.279, ugf_reset_hz=9.5966e+06, pm_reset_dm_deg=58.436, ugf_reset_cm_hz=3.9032e+06, pm_reset_cm_deg=69.375, dc_gain_db=73.632, gbw_hz=2.7256e+07, ugf_mhz=7.929, ugf_cm_mhz=3.2763, ugf_reset_mhz=9.5966, ugf_reset_cm_mhz=3.9032, gbw_mhz=27.256, trim_lsb_mv=1.0356, trim_half_mv=0.48664, trim_reach_down_mv=16.644, trim_reach_up_mv=15.616, vod_code16_mv=-0.76114
+amp ff_1v3_cold: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_ff_1v3_cold/spec/amp/ff_1v3_cold/run.log
+row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_ff_1v3_cold/spec/amp/ff_1v3_cold/run.log
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v3_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v3_cold: quiet_before=-0.0008638, quiet_end=-0.00087483, step_before=-0.0008636, step_end=-0.00052127, quiet_drift_mv=-0.011038, ft_mv=0.35336
+feedthrough ff_1v3_cold: quiet_before=-0.00091235, quiet_end=-0.00090501, step_before=-0.00091243, step_end=-0.00055161, quiet_drift_mv=0.007338, ft_mv=0.35349
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v3_cold` (ph_cmp, exit 0)
@@ -77,41 +100,63 @@ row cmp_decision, met on the schematic: 4.6676 ns (at most 35) at ff_1v3_cold
 `signoff sim crossings/crossings.toml settle --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-settle ff_1v3_cold: fall_early=-0.6007, fall_late=-0.6007, rise_early=0.59901, rise_late=0.59895, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.7047, fullscale_rise_mv=0.9809, fullscale_err_mv=0.9809, err_fall_pct=0.00078333, err_rise_pct=0.010567, err_pct=0.010567, slope_v_us=104.66
-row settle, met on the schematic: 0.0105667 % (at most 0.1) at ff_1v3_cold
-row settle_slope, met on the schematic: 104.6556 V/us (at least 12.5) at ff_1v3_cold
-row fullscale, met on the schematic: 0.9809 mV (at most 10) at ff_1v3_cold
+settle ff_1v3_cold: fall_early=-0.60095, fall_late=-0.60091, rise_early=0.59912, rise_late=0.5991, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9554, fullscale_rise_mv=0.8779, fullscale_err_mv=0.9554, err_fall_pct=0.0062167, err_rise_pct=0.0019, err_pct=0.0062167, slope_v_us=18.939
+row settle, met on the schematic: 0.00621667 % (at most 0.1) at ff_1v3_cold
+row settle_slope, met on the schematic: 18.93904 V/us (at least 12.5) at ff_1v3_cold
+row fullscale, met on the schematic: 0.9554 mV (at most 10) at ff_1v3_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ff_1v3_cold` (slice, exit 0)
+`signoff sim crossings/crossings.toml stability --corner ff_1v3_cold` (slice, exit 1)
 
 ```
-stability ff_1v3_cold: f_cross=3.3066e+06..8.9751e+06, phase_cross=-120.77..-91.034, pm_dm_deg=80.63, ugf_dm_mhz=7.7735, pm_cm_deg=88.966, ugf_cm_mhz=3.3066, pm_reset_deg=59.227
-row pm_dm, met on the schematic: 80.6305 deg (at least 55) at ff_1v3_cold
-row pm_cm, met on the schematic: 88.9656 deg (at least 45) at ff_1v3_cold
-row pm_reset, met on the schematic: 59.2272 deg (at least 45) at ff_1v3_cold
+stability ff_1v3_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold/spec/stability/ff_1v3_cold/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold/spec/stability/ff_1v3_cold/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold/spec/stability/ff_1v3_cold/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold/spec/stability/ff_1v3_cold/run.log
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-startup ff_1v3_cold: sample=0.011627..0.80216, final_cm_mv=665.69, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.6, held_in=0.6, held_err_mv=0.001
-row startup, met on the schematic: 4.44 us (at most 20) at ff_1v3_cold
-row startup_search, met on the schematic: 0.001 mV (at most 10) at ff_1v3_cold
+startup ff_1v3_cold: sample=0.023277..1.3, final_cm_mv=640.64, t_us=3.94, done_end=1.3, vdd_end=1.3, held_out=0.60021, held_in=0.6, held_err_mv=0.2132
+row startup, met on the schematic: 3.94 us (at most 20) at ff_1v3_cold
+row startup_search, met on the schematic: 0.2132 mV (at most 10) at ff_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml cm --corner ff_1v3_cold` (slice, exit 1)
+
+```
+cm ff_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.6449..0.6449, cm_end_b=0.64879..0.64879, cm_200_a=0.63461, cm_200_b=0.63829, cm_prev_b=0.64879, cm_early_b=0.65184, acm_p1=0.34089, acm_p2=0.33516, check_flag=1, ocm_200ns_err_mv=15.387, ocm_start_offset_mv=3.0444, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-3.1557, level=0.63461..0.66725, ocm_ramp_err_mv=5.1026, ramp_diff_mv=0.0024, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.1049, ocm_signed_mv=-3.1557, ocm_hold_mv=15.387, ocm_hold_signed_mv=-15.387
+cm ff_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.6452..0.6452, cm_end_b=0.64905..0.64905, cm_200_a=0.63494, cm_200_b=0.63857, cm_prev_b=0.64905, cm_early_b=0.65169, acm_p1=0.34101, acm_p2=0.33532, check_flag=1, ocm_200ns_err_mv=15.065, ocm_start_offset_mv=2.6405, ocm_drift_mv=0, ocm_last_signed_mv=-2.8767, level=0.63494..0.66725, ocm_ramp_err_mv=4.8034, ramp_diff_mv=0.0006, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=4.8037, ocm_signed_mv=-2.8767, ocm_hold_mv=15.065, ocm_hold_signed_mv=-15.065
+cm ff_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.64547..0.64547, cm_end_b=0.6493..0.6493, cm_200_a=0.63523, cm_200_b=0.63884, cm_prev_b=0.6493, cm_early_b=0.65163, acm_p1=0.34113, acm_p2=0.33548, check_flag=1, ocm_200ns_err_mv=14.772, ocm_start_offset_mv=2.3248, ocm_drift_mv=0, ocm_last_signed_mv=-2.6152, level=0.63523..0.66726, ocm_ramp_err_mv=4.5328, ramp_diff_mv=0.0004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=4.5331, ocm_signed_mv=-2.6152, ocm_hold_mv=14.772, ocm_hold_signed_mv=-14.772
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64706, cm_end_b=0.64698, cm_200_a=0.63643, cm_200_b=0.63634, cm_prev_b=0.64722, cm_early_b=0.64967, acm_p1=0.34113, acm_p2=0.33488, check_flag=0, ocm_200ns_err_mv=13.657, ocm_start_offset_mv=2.688, ocm_drift_mv=-0.2401, ocm_last_signed_mv=-2.9771, level=0.63634..0.66517, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.0178, ocm_signed_mv=-2.9771, ocm_hold_mv=13.657, ocm_hold_signed_mv=-13.657
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64889, cm_end_b=0.64886, cm_200_a=0.63839, cm_200_b=0.63836, cm_prev_b=0.64901, cm_early_b=0.65183, acm_p1=0.34099, acm_p2=0.33526, check_flag=0, ocm_200ns_err_mv=11.643, ocm_start_offset_mv=2.97, ocm_drift_mv=-0.1559, ocm_last_signed_mv=-1.128, level=0.63836..0.66725, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.1446, ocm_signed_mv=-1.128, ocm_hold_mv=11.643, ocm_hold_signed_mv=-11.643
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64744, cm_end_b=0.64737, cm_200_a=0.63685, cm_200_b=0.63678, cm_prev_b=0.64757, cm_early_b=0.64907, acm_p1=0.34129, acm_p2=0.3351, check_flag=0, ocm_200ns_err_mv=13.216, ocm_start_offset_mv=1.699, ocm_drift_mv=-0.1965, ocm_last_signed_mv=-2.5956, level=0.63678..0.66519, ocm_extrapolated_mv=0.0451, ocm_settling_ratio=0.1287, ocm_err_mv=2.6298, ocm_signed_mv=-2.6181, ocm_hold_mv=13.216, ocm_hold_signed_mv=-13.216
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64949, cm_end_b=0.6494, cm_200_a=0.63904, cm_200_b=0.63894, cm_prev_b=0.64968, cm_early_b=0.65157, acm_p1=0.34125, acm_p2=0.3356, check_flag=0, ocm_200ns_err_mv=11.056, ocm_start_offset_mv=2.171, ocm_drift_mv=-0.2807, ocm_last_signed_mv=-0.555, level=0.63894..0.66726, ocm_extrapolated_mv=0.1113, ocm_settling_ratio=0.1785, ocm_err_mv=0.6192, ocm_signed_mv=-0.6106, ocm_hold_mv=11.076, ocm_hold_signed_mv=-11.076
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.3187 and -3.7484 mV; see build/crossings/cm_ff_1v3_cold/spec/cm/ff_1v3_cold_ramp_check_0_steady_1_temp_0_vdd_1.1_vicm_0.45_vid_0/post.log
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54631, cm_end_b=0.54613, cm_200_a=0.5376, cm_200_b=0.53742, cm_prev_b=0.54667, cm_early_b=0.54964, acm_p1=0.28982, acm_p2=0.28414, check_flag=0, ocm_200ns_err_mv=12.575, ocm_start_offset_mv=3.5046, ocm_drift_mv=-0.5399, ocm_last_signed_mv=-3.7795, level=0.53742..0.56583, ocm_extrapolated_mv=0.3404, ocm_settling_ratio=0.2295, ocm_err_mv=4.0316, ocm_signed_mv=-4.0098, ocm_hold_mv=12.745, ocm_hold_signed_mv=-12.745
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54351, cm_end_b=0.54333, cm_200_a=0.53476, cm_200_b=0.53458, cm_prev_b=0.54387, cm_early_b=0.54677, acm_p1=0.28987, acm_p2=0.2836, check_flag=0, ocm_200ns_err_mv=15.415, ocm_start_offset_mv=3.445, ocm_drift_mv=-0.5393, ocm_last_signed_mv=-6.582, level=0.53458..0.56329, ocm_extrapolated_mv=0.319, ocm_settling_ratio=0.2201, ocm_err_mv=6.8123, ocm_signed_mv=-6.803, ocm_hold_mv=15.562, ocm_hold_signed_mv=-15.562
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54575, cm_end_b=0.54559, cm_200_a=0.53716, cm_200_b=0.537, cm_prev_b=0.54607, cm_early_b=0.54843, acm_p1=0.28984, acm_p2=0.28416, check_flag=0, ocm_200ns_err_mv=12.997, ocm_start_offset_mv=2.8382, ocm_drift_mv=-0.4819, ocm_last_signed_mv=-4.3277, level=0.537..0.56534, ocm_extrapolated_mv=0.2382, ocm_settling_ratio=0.2045, ocm_err_mv=4.531, ocm_signed_mv=-4.5087, ocm_hold_mv=13.123, ocm_hold_signed_mv=-13.123
+row ocm, met on the schematic: 5.1049 mV (at most 30) at ff_1v3_cold vicm=0.45; 3 values from 4.5331 to 5.1049
+row cm_ramp, met on the schematic: 0.0024 mV (at most 2) at ff_1v3_cold vicm=0.45; 3 values from 0.0004 to 0.0024
+row ocm_hold, met on the schematic: 15.3871 mV (at most 30) at ff_1v3_cold vicm=0.45; 3 values from 14.772 to 15.387
+row ocm_steady, met on the schematic: 13.6567 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 11.076 to 13.657
+row ocm_steady_tt_1v1_cold, not measured: 1 of 4 runs gave no value: at ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0, the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.3187 and -3.7484 mV; see build/crossings/cm_ff_1v3_cold/spec/cm/ff_1v3_cold_ramp_check_0_steady_1_temp_0_vdd_1.1_vicm_0.45_vid_0/post.log
 ```
 
 ## sf_1v1_cold
 
-`signoff sim crossings/crossings.toml amp --corner sf_1v1_cold` (ph_amp, exit 0)
+`signoff sim crossings/crossings.toml amp --corner sf_1v1_cold` (ph_amp, exit 1)
 
 ```
-amp sf_1v1_cold: vcm_out=0.55203, vcm_a=0.27703, vcm_out_reset=0.27711, vcm_a_reset=0.27711, vtail=0.85542, vcmfb=0.77155, vfold=0.17076, i_vdd_ua=163.66, pm_tv_only=83.577, ugf_hz=6.4971e+06, pm_dm_deg=80.681, ugf_cm_hz=3.2861e+06, pm_cm_deg=79.059, ugf_reset_hz=7.791e+06, pm_reset_dm_deg=60.452, ugf_reset_cm_hz=3.9293e+06, pm_reset_cm_deg=67.116, dc_gain_db=69.628, gbw_hz=2.2823e+07, ugf_mhz=6.497, ugf_cm_mhz=3.2861, ugf_reset_mhz=7.791, ugf_reset_cm_mhz=3.9293, gbw_mhz=22.823, trim_lsb_mv=0.91417, trim_half_mv=0.43763, trim_reach_down_mv=14.684, trim_reach_up_mv=13.775, vod_code16_mv=-0.6759
+amp sf_1v1_cold: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_sf_1v1_cold/spec/amp/sf_1v1_cold/run.log
+row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_sf_1v1_cold/spec/amp/sf_1v1_cold/run.log
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner sf_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough sf_1v1_cold: quiet_before=-0.00077551, quiet_end=-0.00078597, step_before=-0.00077493, step_end=-0.00043144, quiet_drift_mv=-0.010468, ft_mv=0.35396
+feedthrough sf_1v1_cold: quiet_before=-0.00076462, quiet_end=-0.00076261, step_before=-0.00076256, step_end=-0.00040613, quiet_drift_mv=0.0020054, ft_mv=0.35442
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner sf_1v1_cold` (ph_cmp, exit 0)
@@ -124,27 +169,48 @@ row cmp_decision, met on the schematic: 18.617 ns (at most 35) at sf_1v1_cold
 `signoff sim crossings/crossings.toml settle --corner sf_1v1_cold` (slice, exit 0)
 
 ```
-settle sf_1v1_cold: fall_early=-0.60021, fall_late=-0.60023, rise_early=0.5987, rise_late=0.59866, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.2157, fullscale_rise_mv=1.2909, fullscale_err_mv=1.2909, err_fall_pct=0.0036167, err_rise_pct=0.0065667, err_pct=0.0065667, slope_v_us=19.966
-row settle, met on the schematic: 0.00656667 % (at most 0.1) at sf_1v1_cold
-row settle_slope, met on the schematic: 19.96557 V/us (at least 12.5) at sf_1v1_cold
-row fullscale, met on the schematic: 1.2909 mV (at most 10) at sf_1v1_cold
+settle sf_1v1_cold: fall_early=-0.60055, fall_late=-0.60054, rise_early=0.59899, rise_late=0.59901, fall_in=-0.60001, rise_in=0.60001, fullscale_fall_mv=0.5396, fullscale_rise_mv=1.0142, fullscale_err_mv=1.0142, err_fall_pct=0.0014333, err_rise_pct=0.0025167, err_pct=0.0025167, slope_v_us=22.046
+row settle, met on the schematic: 0.00251667 % (at most 0.1) at sf_1v1_cold
+row settle_slope, met on the schematic: 22.04595 V/us (at least 12.5) at sf_1v1_cold
+row fullscale, met on the schematic: 1.0142 mV (at most 10) at sf_1v1_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner sf_1v1_cold` (slice, exit 0)
+`signoff sim crossings/crossings.toml stability --corner sf_1v1_cold` (slice, exit 1)
 
 ```
-stability sf_1v1_cold: f_cross=3.3155e+06..7.3762e+06, phase_cross=-118.46..-91.357, pm_dm_deg=82.421, ugf_dm_mhz=6.3948, pm_cm_deg=88.643, ugf_cm_mhz=3.3155, pm_reset_deg=61.536
-row pm_dm, met on the schematic: 82.4205 deg (at least 55) at sf_1v1_cold
-row pm_cm, met on the schematic: 88.6431 deg (at least 45) at sf_1v1_cold
-row pm_reset, met on the schematic: 61.5358 deg (at least 45) at sf_1v1_cold
+stability sf_1v1_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
 ```
 
 `signoff sim crossings/crossings.toml startup --corner sf_1v1_cold` (slice, exit 0)
 
 ```
-startup sf_1v1_cold: sample=0.009005..0.58301, final_cm_mv=575.13, t_us=1.44, done_end=1.1, vdd_end=1.1, held_out=0.59958, held_in=0.6, held_err_mv=0.4187
-row startup, met on the schematic: 1.44 us (at most 20) at sf_1v1_cold
-row startup_search, met on the schematic: 0.4187 mV (at most 10) at sf_1v1_cold
+startup sf_1v1_cold: sample=0.0072607..1.1005, final_cm_mv=566.15, t_us=3.44, done_end=1.1, vdd_end=1.1, held_out=0.59993, held_in=0.6, held_err_mv=0.0743
+row startup, met on the schematic: 3.44 us (at most 20) at sf_1v1_cold
+row startup_search, met on the schematic: 0.0743 mV (at most 10) at sf_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml cm --corner sf_1v1_cold` (slice, exit 0)
+
+```
+cm sf_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.56804..0.56804, cm_end_b=0.57232..0.57232, cm_200_a=0.55954, cm_200_b=0.56354, cm_prev_b=0.57232, cm_early_b=0.57318, acm_p1=0.30785, acm_p2=0.30467, check_flag=1, ocm_200ns_err_mv=13.543, ocm_start_offset_mv=0.859, ocm_drift_mv=0, ocm_last_signed_mv=20.178, level=0.55954..0.58437, ocm_ramp_err_mv=22.319, ramp_diff_mv=0.0006, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.318, ocm_signed_mv=20.178, ocm_hold_mv=22.318, ocm_hold_signed_mv=22.318
+cm sf_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.56839..0.56839, cm_end_b=0.57267..0.57267, cm_200_a=0.56003, cm_200_b=0.56403, cm_prev_b=0.57267, cm_early_b=0.57347, acm_p1=0.30809, acm_p2=0.30503, check_flag=1, ocm_200ns_err_mv=14.029, ocm_start_offset_mv=0.8041, ocm_drift_mv=0, ocm_last_signed_mv=20.527, level=0.56003..0.58422, ocm_ramp_err_mv=22.668, ramp_diff_mv=0.0006, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.668, ocm_signed_mv=20.527, ocm_hold_mv=22.668, ocm_hold_signed_mv=22.668
+cm sf_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.56878..0.56878, cm_end_b=0.57306..0.57306, cm_200_a=0.56055, cm_200_b=0.56455, cm_prev_b=0.57306, cm_early_b=0.57391, acm_p1=0.30836, acm_p2=0.30543, check_flag=1, ocm_200ns_err_mv=14.551, ocm_start_offset_mv=0.8467, ocm_drift_mv=0, ocm_last_signed_mv=20.918, level=0.56055..0.58406, ocm_ramp_err_mv=23.059, ramp_diff_mv=0.0001, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.059, ocm_signed_mv=20.918, ocm_hold_mv=23.059, ocm_hold_signed_mv=23.059
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57305, cm_end_b=0.573, cm_200_a=0.56392, cm_200_b=0.56388, cm_prev_b=0.57314, cm_early_b=0.57381, acm_p1=0.30907, acm_p2=0.30583, check_flag=0, ocm_200ns_err_mv=13.921, ocm_start_offset_mv=0.8083, ocm_drift_mv=-0.1374, ocm_last_signed_mv=23.024, level=0.56388..0.58189, ocm_extrapolated_mv=0.0785, ocm_settling_ratio=0.2054, ocm_err_mv=23.002, ocm_signed_mv=22.985, ocm_hold_mv=23.002, ocm_hold_signed_mv=23.002
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5741, cm_end_b=0.57406, cm_200_a=0.56526, cm_200_b=0.56522, cm_prev_b=0.5742, cm_early_b=0.57491, acm_p1=0.30833, acm_p2=0.30553, check_flag=0, ocm_200ns_err_mv=15.26, ocm_start_offset_mv=0.8521, ocm_drift_mv=-0.1429, ocm_last_signed_mv=24.081, level=0.56522..0.58437, ocm_extrapolated_mv=0.0806, ocm_settling_ratio=0.2021, ocm_err_mv=24.058, ocm_signed_mv=24.04, ocm_hold_mv=24.058, ocm_hold_signed_mv=24.058
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57378, cm_end_b=0.57374, cm_200_a=0.56494, cm_200_b=0.5649, cm_prev_b=0.57387, cm_early_b=0.5745, acm_p1=0.3096, acm_p2=0.30659, check_flag=0, ocm_200ns_err_mv=14.941, ocm_start_offset_mv=0.7556, ocm_drift_mv=-0.1295, ocm_last_signed_mv=23.761, level=0.5649..0.58157, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.781, ocm_signed_mv=23.761, ocm_hold_mv=23.781, ocm_hold_signed_mv=23.781
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57475, cm_end_b=0.57471, cm_200_a=0.56618, cm_200_b=0.56614, cm_prev_b=0.57485, cm_early_b=0.57555, acm_p1=0.30882, acm_p2=0.30624, check_flag=0, ocm_200ns_err_mv=16.179, ocm_start_offset_mv=0.8461, ocm_drift_mv=-0.1435, ocm_last_signed_mv=24.729, level=0.56614..0.58406, ocm_extrapolated_mv=0.0835, ocm_settling_ratio=0.2074, ocm_err_mv=24.706, ocm_signed_mv=24.687, ocm_hold_mv=24.706, ocm_hold_signed_mv=24.706
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57305, cm_end_b=0.573, cm_200_a=0.56392, cm_200_b=0.56388, cm_prev_b=0.57314, cm_early_b=0.57381, acm_p1=0.30907, acm_p2=0.30583, check_flag=0, ocm_200ns_err_mv=13.921, ocm_start_offset_mv=0.8083, ocm_drift_mv=-0.1374, ocm_last_signed_mv=23.024, level=0.56388..0.58189, ocm_extrapolated_mv=0.0785, ocm_settling_ratio=0.2054, ocm_err_mv=23.002, ocm_signed_mv=22.985, ocm_hold_mv=23.002, ocm_hold_signed_mv=23.002
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5741, cm_end_b=0.57406, cm_200_a=0.56526, cm_200_b=0.56522, cm_prev_b=0.5742, cm_early_b=0.57491, acm_p1=0.30833, acm_p2=0.30553, check_flag=0, ocm_200ns_err_mv=15.26, ocm_start_offset_mv=0.8521, ocm_drift_mv=-0.1429, ocm_last_signed_mv=24.081, level=0.56522..0.58437, ocm_extrapolated_mv=0.0806, ocm_settling_ratio=0.2021, ocm_err_mv=24.058, ocm_signed_mv=24.04, ocm_hold_mv=24.058, ocm_hold_signed_mv=24.058
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57378, cm_end_b=0.57374, cm_200_a=0.56494, cm_200_b=0.5649, cm_prev_b=0.57387, cm_early_b=0.5745, acm_p1=0.3096, acm_p2=0.30659, check_flag=0, ocm_200ns_err_mv=14.941, ocm_start_offset_mv=0.7556, ocm_drift_mv=-0.1295, ocm_last_signed_mv=23.761, level=0.5649..0.58157, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.781, ocm_signed_mv=23.761, ocm_hold_mv=23.781, ocm_hold_signed_mv=23.781
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57475, cm_end_b=0.57471, cm_200_a=0.56618, cm_200_b=0.56614, cm_prev_b=0.57485, cm_early_b=0.57555, acm_p1=0.30882, acm_p2=0.30624, check_flag=0, ocm_200ns_err_mv=16.179, ocm_start_offset_mv=0.8461, ocm_drift_mv=-0.1435, ocm_last_signed_mv=24.729, level=0.56614..0.58406, ocm_extrapolated_mv=0.0835, ocm_settling_ratio=0.2074, ocm_err_mv=24.706, ocm_signed_mv=24.687, ocm_hold_mv=24.706, ocm_hold_signed_mv=24.706
+row ocm, met on the schematic: 23.0586 mV (at most 30) at sf_1v1_cold vicm=0.75; 3 values from 22.318 to 23.059
+row cm_ramp, met on the schematic: 0.0006 mV (at most 2) at sf_1v1_cold vicm=0.45; 3 values from 0.0001 to 0.0006
+row ocm_hold, met on the schematic: 23.0586 mV (at most 30) at sf_1v1_cold vicm=0.75; 3 values from 22.318 to 23.059
+row ocm_steady, met on the schematic: 24.7062 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3; 4 values from 23.002 to 24.706
+row ocm_steady_tt_1v1_cold, met on the schematic: 24.7062 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3; 4 values from 23.002 to 24.706
 ```
 
 ## fs_1v1_cold
@@ -152,13 +218,14 @@ row startup_search, met on the schematic: 0.4187 mV (at most 10) at sf_1v1_cold
 `signoff sim crossings/crossings.toml amp --corner fs_1v1_cold` (ph_amp, exit 0)
 
 ```
-amp fs_1v1_cold: vcm_out=0.54927, vcm_a=0.27427, vcm_out_reset=0.27439, vcm_a_reset=0.27439, vtail=0.5755, vcmfb=0.81933, vfold=0.16887, i_vdd_ua=162.81, pm_tv_only=82.21, ugf_hz=7.2954e+06, pm_dm_deg=79.148, ugf_cm_hz=3.2962e+06, pm_cm_deg=78.864, ugf_reset_hz=7.9843e+06, pm_reset_dm_deg=51.247, ugf_reset_cm_hz=3.8166e+06, pm_reset_cm_deg=63.343, dc_gain_db=69.348, gbw_hz=2.5087e+07, ugf_mhz=7.2954, ugf_cm_mhz=3.2962, ugf_reset_mhz=7.9843, ugf_reset_cm_mhz=3.8166, gbw_mhz=25.087, trim_lsb_mv=1.0878, trim_half_mv=0.51157, trim_reach_down_mv=159.07, trim_reach_up_mv=75.513, vod_code16_mv=-0.7997
+amp fs_1v1_cold: hold_out_cm_mv=2.1525, hold_sum_cm_mv=2.1525, hold_out_pair_mv=-0.85112, hold_sum_pair_mv=-0.85112, reset_out_cm_mv=5.7866, reset_out_pair_mv=-0.85152, copy_out_cm_mv=8.0546, vtail=0.58811, vcmfb=0.90963, vfold=0.2134, i_vdd_ua=164.73, gm_cmfb_us=86.103, gm_casc_us=269.79, cmfb_gm_ratio=0.31915, pm_tv_only=79.441, ugf_hz=7.9936e+06, pm_dm_deg=76.527, ugf_cm_hz=2.2015e+06, pm_cm_deg=81.847, ugf_reset_hz=8.1767e+06, pm_reset_dm_deg=45.484, ugf_reset_cm_hz=2.6246e+06, pm_reset_cm_deg=69.651, dc_gain_db=74.454, gbw_hz=2.651e+07, ugf_mhz=7.9936, ugf_cm_mhz=2.2015, ugf_reset_mhz=8.1767, ugf_reset_cm_mhz=2.6246, gbw_mhz=26.51 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.319152 (at most 0.33) at fs_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner fs_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough fs_1v1_cold: quiet_before=-0.00087401, quiet_end=-0.00088296, step_before=-0.00087378, step_end=-0.00052825, quiet_drift_mv=-0.0089428, ft_mv=0.35447
+feedthrough fs_1v1_cold: quiet_before=-0.00092713, quiet_end=-0.00092066, step_before=-0.00092883, step_end=-0.00056672, quiet_drift_mv=0.0064744, ft_mv=0.35563
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner fs_1v1_cold` (ph_cmp, exit 0)
@@ -168,30 +235,51 @@ cmp fs_1v1_cold: q_first=3.5423e-07, i_idle=1.6042e-10, i_idle_na=0.16042, v_res
 row cmp_decision, met on the schematic: 28.1355 ns (at most 35) at fs_1v1_cold
 ```
 
-`signoff sim crossings/crossings.toml settle --corner fs_1v1_cold` (slice, exit 0)
+`signoff sim crossings/crossings.toml settle --corner fs_1v1_cold` (slice, exit 1)
 
 ```
-settle fs_1v1_cold: fall_early=-0.60193, fall_late=-0.60149, rise_early=0.60006, rise_late=0.59955, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=1.9486, fullscale_rise_mv=0.0756, fullscale_err_mv=1.9486, err_fall_pct=0.07435, err_rise_pct=0.0855, err_pct=0.0855, slope_v_us=32.897
-row settle, met on the schematic: 0.0855 % (at most 0.1) at fs_1v1_cold
-row settle_slope, met on the schematic: 32.89675 V/us (at least 12.5) at fs_1v1_cold
-row fullscale, met on the schematic: 1.9486 mV (at most 10) at fs_1v1_cold
+settle fs_1v1_cold: fall_early=-0.5995, fall_late=-0.59872, rise_early=0.6007, rise_late=0.5999, fall_in=-0.59975, rise_in=0.59981, fullscale_fall_mv=0.2485, fullscale_rise_mv=0.8852, fullscale_err_mv=0.8852, err_fall_pct=0.12948, err_rise_pct=0.13327, err_pct=0.13327, slope_v_us=18.711
+row settle, missed on the schematic: 0.133267 % (at most 0.1) at fs_1v1_cold
+row settle_slope, met on the schematic: 18.71146 V/us (at least 12.5) at fs_1v1_cold
+row fullscale, met on the schematic: 0.8852 mV (at most 10) at fs_1v1_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner fs_1v1_cold` (slice, exit 0)
+`signoff sim crossings/crossings.toml stability --corner fs_1v1_cold` (slice, exit 1)
 
 ```
-stability fs_1v1_cold: f_cross=3.331e+06..7.507e+06, phase_cross=-125.45..-91.281, pm_dm_deg=81.542, ugf_dm_mhz=7.1538, pm_cm_deg=88.719, ugf_cm_mhz=3.331, pm_reset_deg=54.55
-row pm_dm, met on the schematic: 81.5416 deg (at least 55) at fs_1v1_cold
-row pm_cm, met on the schematic: 88.7193 deg (at least 45) at fs_1v1_cold
-row pm_reset, met on the schematic: 54.5495 deg (at least 45) at fs_1v1_cold
+stability fs_1v1_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_fs_1v1_cold/spec/stability/fs_1v1_cold/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at fs_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_fs_1v1_cold/spec/stability/fs_1v1_cold/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at fs_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_fs_1v1_cold/spec/stability/fs_1v1_cold/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at fs_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_fs_1v1_cold/spec/stability/fs_1v1_cold/run.log
 ```
 
 `signoff sim crossings/crossings.toml startup --corner fs_1v1_cold` (slice, exit 0)
 
 ```
-startup fs_1v1_cold: sample=0.011183..1.1, final_cm_mv=554.07, t_us=5.44, done_end=1.1, vdd_end=1.1, held_out=0.5997, held_in=0.59999, held_err_mv=0.2894
-row startup, met on the schematic: 5.44 us (at most 20) at fs_1v1_cold
-row startup_search, met on the schematic: 0.2894 mV (at most 10) at fs_1v1_cold
+startup fs_1v1_cold: sample=0.01982..1.1001, final_cm_mv=536.72, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60017, held_in=0.59997, held_err_mv=0.2048
+row startup, met on the schematic: 4.44 us (at most 20) at fs_1v1_cold
+row startup_search, met on the schematic: 0.2048 mV (at most 10) at fs_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml cm --corner fs_1v1_cold` (slice, exit 0)
+
+```
+cm fs_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.5335..0.5335, cm_end_b=0.53731..0.53731, cm_200_a=0.52514, cm_200_b=0.52876, cm_prev_b=0.53731, cm_early_b=0.53792, acm_p1=0.28819, acm_p2=0.2813, check_flag=1, ocm_200ns_err_mv=24.861, ocm_start_offset_mv=0.6111, ocm_drift_mv=0, ocm_last_signed_mv=-14.598, level=0.52514..0.56004, ocm_ramp_err_mv=16.505, ramp_diff_mv=0.0012, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=16.504, ocm_signed_mv=-14.598, ocm_hold_mv=24.861, ocm_hold_signed_mv=-24.861
+cm fs_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.53288..0.53288, cm_end_b=0.53669..0.53669, cm_200_a=0.52457, cm_200_b=0.52819, cm_prev_b=0.53669, cm_early_b=0.53731, acm_p1=0.28818, acm_p2=0.2813, check_flag=1, ocm_200ns_err_mv=25.426, ocm_start_offset_mv=0.6202, ocm_drift_mv=0, ocm_last_signed_mv=-15.215, level=0.52457..0.55937, ocm_ramp_err_mv=17.121, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=17.121, ocm_signed_mv=-15.215, ocm_hold_mv=25.426, ocm_hold_signed_mv=-25.426
+cm fs_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.53185..0.53185, cm_end_b=0.53565..0.53565, cm_200_a=0.52347, cm_200_b=0.52706, cm_prev_b=0.53565, cm_early_b=0.53627, acm_p1=0.28818, acm_p2=0.28126, check_flag=1, ocm_200ns_err_mv=26.534, ocm_start_offset_mv=0.6259, ocm_drift_mv=0, ocm_last_signed_mv=-16.252, level=0.52347..0.55821, ocm_ramp_err_mv=18.152, ramp_diff_mv=0.001, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=18.152, ocm_signed_mv=-16.252, ocm_hold_mv=26.534, ocm_hold_signed_mv=-26.534
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.53804, cm_end_b=0.53799, cm_200_a=0.52928, cm_200_b=0.52923, cm_prev_b=0.53814, cm_early_b=0.53874, acm_p1=0.28747, acm_p2=0.28105, check_flag=0, ocm_200ns_err_mv=20.774, ocm_start_offset_mv=0.7534, ocm_drift_mv=-0.1494, ocm_last_signed_mv=-11.984, level=0.52923..0.55797, ocm_extrapolated_mv=0.098, ocm_settling_ratio=0.246, ocm_err_mv=12.058, ocm_signed_mv=-12.033, ocm_hold_mv=20.774, ocm_hold_signed_mv=-20.774
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54048, cm_end_b=0.54043, cm_200_a=0.5319, cm_200_b=0.53185, cm_prev_b=0.54057, cm_early_b=0.54116, acm_p1=0.28741, acm_p2=0.28164, check_flag=0, ocm_200ns_err_mv=18.151, ocm_start_offset_mv=0.7315, ocm_drift_mv=-0.145, ocm_last_signed_mv=-9.5491, level=0.53185..0.56004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5732, ocm_signed_mv=-9.5491, ocm_hold_mv=18.151, ocm_hold_signed_mv=-18.151
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53628, cm_end_b=0.53623, cm_200_a=0.5276, cm_200_b=0.52755, cm_prev_b=0.53638, cm_early_b=0.53698, acm_p1=0.28758, acm_p2=0.28102, check_flag=0, ocm_200ns_err_mv=22.447, ocm_start_offset_mv=0.7518, ocm_drift_mv=-0.149, ocm_last_signed_mv=-13.749, level=0.52755..0.55657, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=13.774, ocm_signed_mv=-13.749, ocm_hold_mv=22.447, ocm_hold_signed_mv=-22.447
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53842, cm_end_b=0.53838, cm_200_a=0.52982, cm_200_b=0.52977, cm_prev_b=0.53852, cm_early_b=0.5391, acm_p1=0.2875, acm_p2=0.28156, check_flag=0, ocm_200ns_err_mv=20.23, ocm_start_offset_mv=0.7281, ocm_drift_mv=-0.1443, ocm_last_signed_mv=-11.6, level=0.52977..0.55821, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.624, ocm_signed_mv=-11.6, ocm_hold_mv=20.23, ocm_hold_signed_mv=-20.23
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.53804, cm_end_b=0.53799, cm_200_a=0.52928, cm_200_b=0.52923, cm_prev_b=0.53814, cm_early_b=0.53874, acm_p1=0.28747, acm_p2=0.28105, check_flag=0, ocm_200ns_err_mv=20.774, ocm_start_offset_mv=0.7534, ocm_drift_mv=-0.1494, ocm_last_signed_mv=-11.984, level=0.52923..0.55797, ocm_extrapolated_mv=0.098, ocm_settling_ratio=0.246, ocm_err_mv=12.058, ocm_signed_mv=-12.033, ocm_hold_mv=20.774, ocm_hold_signed_mv=-20.774
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54048, cm_end_b=0.54043, cm_200_a=0.5319, cm_200_b=0.53185, cm_prev_b=0.54057, cm_early_b=0.54116, acm_p1=0.28741, acm_p2=0.28164, check_flag=0, ocm_200ns_err_mv=18.151, ocm_start_offset_mv=0.7315, ocm_drift_mv=-0.145, ocm_last_signed_mv=-9.5491, level=0.53185..0.56004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5732, ocm_signed_mv=-9.5491, ocm_hold_mv=18.151, ocm_hold_signed_mv=-18.151
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53628, cm_end_b=0.53623, cm_200_a=0.5276, cm_200_b=0.52755, cm_prev_b=0.53638, cm_early_b=0.53698, acm_p1=0.28758, acm_p2=0.28102, check_flag=0, ocm_200ns_err_mv=22.447, ocm_start_offset_mv=0.7518, ocm_drift_mv=-0.149, ocm_last_signed_mv=-13.749, level=0.52755..0.55657, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=13.774, ocm_signed_mv=-13.749, ocm_hold_mv=22.447, ocm_hold_signed_mv=-22.447
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53842, cm_end_b=0.53838, cm_200_a=0.52982, cm_200_b=0.52977, cm_prev_b=0.53852, cm_early_b=0.5391, acm_p1=0.2875, acm_p2=0.28156, check_flag=0, ocm_200ns_err_mv=20.23, ocm_start_offset_mv=0.7281, ocm_drift_mv=-0.1443, ocm_last_signed_mv=-11.6, level=0.52977..0.55821, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.624, ocm_signed_mv=-11.6, ocm_hold_mv=20.23, ocm_hold_signed_mv=-20.23
+row ocm, met on the schematic: 18.1519 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 16.504 to 18.152
+row cm_ramp, met on the schematic: 0.0012 mV (at most 2) at fs_1v1_cold vicm=0.45; 3 values from 0.001 to 0.0012
+row ocm_hold, met on the schematic: 26.5342 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 24.861 to 26.534
+row ocm_steady, met on the schematic: 22.4473 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 18.151 to 22.447
+row ocm_steady_tt_1v1_cold, met on the schematic: 22.4473 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 18.151 to 22.447
 ```
 
 ## ss_1v1_hot_passives_low
@@ -199,13 +287,14 @@ row startup_search, met on the schematic: 0.2894 mV (at most 10) at fs_1v1_cold
 `signoff sim crossings/crossings.toml amp --corner ss_1v1_hot_passives_low` (ph_amp, exit 0)
 
 ```
-amp ss_1v1_hot_passives_low: vcm_out=0.55172, vcm_a=0.27672, vcm_out_reset=0.27683, vcm_a_reset=0.27683, vtail=0.67857, vcmfb=0.82619, vfold=0.2024, i_vdd_ua=161.61, pm_tv_only=80.005, ugf_hz=7.0778e+06, pm_dm_deg=76.588, ugf_cm_hz=3.2406e+06, pm_cm_deg=77.422, ugf_reset_hz=8.3239e+06, pm_reset_dm_deg=53.877, ugf_reset_cm_hz=3.8159e+06, pm_reset_cm_deg=65.335, dc_gain_db=69.362, gbw_hz=2.3651e+07, ugf_mhz=7.0778, ugf_cm_mhz=3.2406, ugf_reset_mhz=8.3239, ugf_reset_cm_mhz=3.8159, gbw_mhz=23.651, trim_lsb_mv=1.0272, trim_half_mv=0.48888, trim_reach_down_mv=16.5, trim_reach_up_mv=15.479, vod_code16_mv=-0.75806
+amp ss_1v1_hot_passives_low: hold_out_cm_mv=22.883, hold_sum_cm_mv=22.883, hold_out_pair_mv=-0.80431, hold_sum_pair_mv=-0.80431, reset_out_cm_mv=22.876, reset_out_pair_mv=-0.80429, copy_out_cm_mv=21.5, vtail=0.70811, vcmfb=0.91872, vfold=0.2433, i_vdd_ua=159.49, gm_cmfb_us=71.229, gm_casc_us=236.28, cmfb_gm_ratio=0.30146, pm_tv_only=75.97, ugf_hz=7.9392e+06, pm_dm_deg=72.762, ugf_cm_hz=2.0248e+06, pm_cm_deg=80.82, ugf_reset_hz=8.9542e+06, pm_reset_dm_deg=45.398, ugf_reset_cm_hz=2.4573e+06, pm_reset_cm_deg=72.036, dc_gain_db=74.213, gbw_hz=2.5188e+07, ugf_mhz=7.9392, ugf_cm_mhz=2.0248, ugf_reset_mhz=8.9542, ugf_reset_cm_mhz=2.4573, gbw_mhz=25.188 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.301461 (at most 0.33) at ss_1v1_hot_passives_low
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner ss_1v1_hot_passives_low` (ph_sampler, exit 0)
 
 ```
-feedthrough ss_1v1_hot_passives_low: quiet_before=-0.00085215, quiet_end=-0.00086061, step_before=-0.00085186, step_end=-0.00045349, quiet_drift_mv=-0.0084625, ft_mv=0.40684
+feedthrough ss_1v1_hot_passives_low: quiet_before=-0.00086853, quiet_end=-0.00086211, step_before=-0.0008763, step_end=-0.00046295, quiet_drift_mv=0.0064195, ft_mv=0.40694
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ss_1v1_hot_passives_low` (ph_cmp, exit 0)
@@ -218,41 +307,63 @@ row cmp_decision, met on the schematic: 16.2666 ns (at most 35) at ss_1v1_hot_pa
 `signoff sim crossings/crossings.toml settle --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-settle ss_1v1_hot_passives_low: fall_early=-0.60024, fall_late=-0.60019, rise_early=0.59857, rise_late=0.59847, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.2361, fullscale_rise_mv=1.426, fullscale_err_mv=1.426, err_fall_pct=0.00705, err_rise_pct=0.016683, err_pct=0.016683, slope_v_us=31.345
-row settle, met on the schematic: 0.0166833 % (at most 0.1) at ss_1v1_hot_passives_low
-row settle_slope, met on the schematic: 31.3449 V/us (at least 12.5) at ss_1v1_hot_passives_low
-row fullscale, met on the schematic: 1.426 mV (at most 10) at ss_1v1_hot_passives_low
+settle ss_1v1_hot_passives_low: fall_early=-0.60116, fall_late=-0.60101, rise_early=0.59894, rise_late=0.59882, fall_in=-0.60005, rise_in=0.60004, fullscale_fall_mv=1.1067, fullscale_rise_mv=1.1033, fullscale_err_mv=1.1067, err_fall_pct=0.024767, err_rise_pct=0.0198, err_pct=0.024767, slope_v_us=19.276
+row settle, met on the schematic: 0.0247667 % (at most 0.1) at ss_1v1_hot_passives_low
+row settle_slope, met on the schematic: 19.27558 V/us (at least 12.5) at ss_1v1_hot_passives_low
+row fullscale, met on the schematic: 1.1067 mV (at most 10) at ss_1v1_hot_passives_low
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ss_1v1_hot_passives_low` (slice, exit 0)
+`signoff sim crossings/crossings.toml stability --corner ss_1v1_hot_passives_low` (slice, exit 1)
 
 ```
-stability ss_1v1_hot_passives_low: f_cross=3.2261e+06..7.7696e+06, phase_cross=-124.97..-94.866, pm_dm_deg=78.486, ugf_dm_mhz=6.9172, pm_cm_deg=85.134, ugf_cm_mhz=3.2261, pm_reset_deg=55.031
-row pm_dm, met on the schematic: 78.4855 deg (at least 55) at ss_1v1_hot_passives_low
-row pm_cm, met on the schematic: 85.1336 deg (at least 45) at ss_1v1_hot_passives_low
-row pm_reset, met on the schematic: 55.0312 deg (at least 45) at ss_1v1_hot_passives_low
+stability ss_1v1_hot_passives_low: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v1_hot_passives_low/spec/stability/ss_1v1_hot_passives_low/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at ss_1v1_hot_passives_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v1_hot_passives_low/spec/stability/ss_1v1_hot_passives_low/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at ss_1v1_hot_passives_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v1_hot_passives_low/spec/stability/ss_1v1_hot_passives_low/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at ss_1v1_hot_passives_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v1_hot_passives_low/spec/stability/ss_1v1_hot_passives_low/run.log
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-startup ss_1v1_hot_passives_low: sample=0.01181..1.026, final_cm_mv=562.36, t_us=5.44, done_end=1.1, vdd_end=1.1, held_out=0.59959, held_in=0.6, held_err_mv=0.4061
-row startup, met on the schematic: 5.44 us (at most 20) at ss_1v1_hot_passives_low
-row startup_search, met on the schematic: 0.4061 mV (at most 10) at ss_1v1_hot_passives_low
+startup ss_1v1_hot_passives_low: sample=0.022603..1.1001, final_cm_mv=554.56, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.59999, held_in=0.60001, held_err_mv=0.0227
+row startup, met on the schematic: 4.44 us (at most 20) at ss_1v1_hot_passives_low
+row startup_search, met on the schematic: 0.0227 mV (at most 10) at ss_1v1_hot_passives_low
+```
+
+`signoff sim crossings/crossings.toml cm --corner ss_1v1_hot_passives_low` (slice, exit 0)
+
+```
+cm ss_1v1_hot_passives_low vicm=0.45: target=0.55, cm_end_a=0.55647..0.55647, cm_end_b=0.56068..0.56068, cm_200_a=0.54584, cm_200_b=0.54988, cm_prev_b=0.56069, cm_early_b=0.56102, acm_p1=0.30328, acm_p2=0.29867, check_flag=1, ocm_200ns_err_mv=4.1552, ocm_start_offset_mv=0.3347, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.5755, level=0.54584..0.57814, ocm_ramp_err_mv=10.684, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.685, ocm_signed_mv=8.5755, ocm_hold_mv=10.685, ocm_hold_signed_mv=10.685
+cm ss_1v1_hot_passives_low vicm=0.6: target=0.55, cm_end_a=0.5553..0.5553, cm_end_b=0.55952..0.55952, cm_200_a=0.54483, cm_200_b=0.54884, cm_prev_b=0.55952, cm_early_b=0.56005, acm_p1=0.30338, acm_p2=0.29882, check_flag=1, ocm_200ns_err_mv=5.1747, ocm_start_offset_mv=0.5342, ocm_drift_mv=-0.0001, ocm_last_signed_mv=7.4094, level=0.54483..0.57684, ocm_ramp_err_mv=9.5165, ramp_diff_mv=0.0015, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5175, ocm_signed_mv=7.4094, ocm_hold_mv=9.5175, ocm_hold_signed_mv=9.5175
+cm ss_1v1_hot_passives_low vicm=0.75: target=0.55, cm_end_a=0.55401..0.55401, cm_end_b=0.55823..0.55823, cm_200_a=0.54363, cm_200_b=0.54764, cm_prev_b=0.55823, cm_early_b=0.55879, acm_p1=0.30349, acm_p2=0.29895, check_flag=1, ocm_200ns_err_mv=6.3698, ocm_start_offset_mv=0.5667, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.1205, level=0.54363..0.57539, ocm_ramp_err_mv=8.2267, ramp_diff_mv=0.0013, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.2276, ocm_signed_mv=6.1206, ocm_hold_mv=8.2276, ocm_hold_signed_mv=8.2276
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56076, cm_end_b=0.56075, cm_200_a=0.5496, cm_200_b=0.5496, cm_prev_b=0.56078, cm_early_b=0.56089, acm_p1=0.30381, acm_p2=0.29918, check_flag=0, ocm_200ns_err_mv=0.4042, ocm_start_offset_mv=0.137, ocm_drift_mv=-0.0274, ocm_last_signed_mv=10.753, level=0.5496..0.57576, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.757, ocm_signed_mv=10.753, ocm_hold_mv=10.757, ocm_hold_signed_mv=10.757
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56291, cm_end_b=0.5629, cm_200_a=0.55205, cm_200_b=0.55204, cm_prev_b=0.56293, cm_early_b=0.56305, acm_p1=0.30359, acm_p2=0.29955, check_flag=0, ocm_200ns_err_mv=2.046, ocm_start_offset_mv=0.1464, ocm_drift_mv=-0.0282, ocm_last_signed_mv=12.905, level=0.55204..0.57814, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=12.91, ocm_signed_mv=12.905, ocm_hold_mv=12.91, ocm_hold_signed_mv=12.91
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55822, cm_end_b=0.5582, cm_200_a=0.54733, cm_200_b=0.54731, cm_prev_b=0.55826, cm_early_b=0.55854, acm_p1=0.30403, acm_p2=0.29942, check_flag=0, ocm_200ns_err_mv=2.6906, ocm_start_offset_mv=0.348, ocm_drift_mv=-0.0674, ocm_last_signed_mv=8.2071, level=0.54731..0.5731, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.2182, ocm_signed_mv=8.2071, ocm_hold_mv=8.2182, ocm_hold_signed_mv=8.2182
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5603, cm_end_b=0.56028, cm_200_a=0.54967, cm_200_b=0.54964, cm_prev_b=0.56036, cm_early_b=0.56069, acm_p1=0.30379, acm_p2=0.29977, check_flag=0, ocm_200ns_err_mv=0.3604, ocm_start_offset_mv=0.4132, ocm_drift_mv=-0.0797, ocm_last_signed_mv=10.29, level=0.54964..0.57539, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.303, ocm_signed_mv=10.29, ocm_hold_mv=10.303, ocm_hold_signed_mv=10.303
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.5739, cm_end_b=0.57384, cm_200_a=0.56662, cm_200_b=0.56656, cm_prev_b=0.57404, cm_early_b=0.57496, acm_p1=0.30276, acm_p2=0.30149, check_flag=0, ocm_200ns_err_mv=16.622, ocm_start_offset_mv=1.1162, ocm_drift_mv=-0.2009, ocm_last_signed_mv=23.872, level=0.56656..0.57921, ocm_extrapolated_mv=0.1195, ocm_settling_ratio=0.2181, ocm_err_mv=23.84, ocm_signed_mv=23.812, ocm_hold_mv=23.84, ocm_hold_signed_mv=23.84
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57537, cm_end_b=0.57531, cm_200_a=0.56832, cm_200_b=0.56825, cm_prev_b=0.57551, cm_early_b=0.57645, acm_p1=0.30218, acm_p2=0.30141, check_flag=0, ocm_200ns_err_mv=18.317, ocm_start_offset_mv=1.1459, ocm_drift_mv=-0.2068, ocm_last_signed_mv=25.341, level=0.56825..0.58094, ocm_extrapolated_mv=0.1235, ocm_settling_ratio=0.2191, ocm_err_mv=25.308, ocm_signed_mv=25.279, ocm_hold_mv=25.308, ocm_hold_signed_mv=25.308
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57272, cm_end_b=0.57267, cm_200_a=0.56564, cm_200_b=0.56559, cm_prev_b=0.57283, cm_early_b=0.57353, acm_p1=0.30352, acm_p2=0.3022, check_flag=0, ocm_200ns_err_mv=15.642, ocm_start_offset_mv=0.8585, ocm_drift_mv=-0.1589, ocm_last_signed_mv=22.694, level=0.56559..0.57661, ocm_extrapolated_mv=0.097, ocm_settling_ratio=0.2255, ocm_err_mv=22.668, ocm_signed_mv=22.646, ocm_hold_mv=22.668, ocm_hold_signed_mv=22.668
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57407, cm_end_b=0.57401, cm_200_a=0.56708, cm_200_b=0.56703, cm_prev_b=0.57418, cm_early_b=0.5749, acm_p1=0.30294, acm_p2=0.30211, check_flag=0, ocm_200ns_err_mv=17.083, ocm_start_offset_mv=0.8925, ocm_drift_mv=-0.1641, ocm_last_signed_mv=24.039, level=0.56703..0.57884, ocm_extrapolated_mv=0.0998, ocm_settling_ratio=0.2241, ocm_err_mv=24.012, ocm_signed_mv=23.989, ocm_hold_mv=24.012, ocm_hold_signed_mv=24.012
+row ocm, met on the schematic: 10.685 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.2276 to 10.685
+row cm_ramp, met on the schematic: 0.0015 mV (at most 2) at ss_1v1_hot_passives_low vicm=0.6; 3 values from 0.0011 to 0.0015
+row ocm_hold, met on the schematic: 10.685 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.2276 to 10.685
+row ocm_steady, met on the schematic: 12.91 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 8.2182 to 12.91
+row ocm_steady_tt_1v1_cold, met on the schematic: 25.3081 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 22.668 to 25.308
 ```
 
 ## ff_1v3_cold_passives_high
 
-`signoff sim crossings/crossings.toml amp --corner ff_1v3_cold_passives_high` (ph_amp, exit 0)
+`signoff sim crossings/crossings.toml amp --corner ff_1v3_cold_passives_high` (ph_amp, exit 1)
 
 ```
-amp ff_1v3_cold_passives_high: vcm_out=0.64887, vcm_a=0.32387, vcm_out_reset=0.32389, vcm_a_reset=0.32389, vtail=0.67985, vcmfb=0.75957, vfold=0.17597, i_vdd_ua=166.2, pm_tv_only=83.604, ugf_hz=7.1492e+06, pm_dm_deg=80.87, ugf_cm_hz=2.9953e+06, pm_cm_deg=80.387, ugf_reset_hz=8.5953e+06, pm_reset_dm_deg=59.331, ugf_reset_cm_hz=3.5698e+06, pm_reset_cm_deg=69.951, dc_gain_db=73.632, gbw_hz=2.5135e+07, ugf_mhz=7.1492, ugf_cm_mhz=2.9953, ugf_reset_mhz=8.5953, ugf_reset_cm_mhz=3.5698, gbw_mhz=25.136, trim_lsb_mv=1.0356, trim_half_mv=0.48664, trim_reach_down_mv=16.644, trim_reach_up_mv=15.616, vod_code16_mv=-0.76114
+amp ff_1v3_cold_passives_high: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_ff_1v3_cold_passives_high/spec/amp/ff_1v3_cold_passives_high/run.log
+row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passives_high, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_ff_1v3_cold_passives_high/spec/amp/ff_1v3_cold_passives_high/run.log
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v3_cold_passives_high` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v3_cold_passives_high: quiet_before=-0.00084155, quiet_end=-0.00086202, step_before=-0.00084137, step_end=-0.00055035, quiet_drift_mv=-0.020465, ft_mv=0.31149
+feedthrough ff_1v3_cold_passives_high: quiet_before=-0.00090453, quiet_end=-0.00089656, step_before=-0.00090438, step_end=-0.00058482, quiet_drift_mv=0.0079661, ft_mv=0.31159
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v3_cold_passives_high` (ph_cmp, exit 0)
@@ -265,27 +376,531 @@ row cmp_decision, met on the schematic: 4.6126 ns (at most 35) at ff_1v3_cold_pa
 `signoff sim crossings/crossings.toml settle --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-settle ff_1v3_cold_passives_high: fall_early=-0.60066, fall_late=-0.60065, rise_early=0.59903, rise_late=0.59892, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.6628, fullscale_rise_mv=0.9592, fullscale_err_mv=0.9592, err_fall_pct=0.0015833, err_rise_pct=0.018283, err_pct=0.018283, slope_v_us=103.63
-row settle, met on the schematic: 0.0182833 % (at most 0.1) at ff_1v3_cold_passives_high
-row settle_slope, met on the schematic: 103.6268 V/us (at least 12.5) at ff_1v3_cold_passives_high
-row fullscale, met on the schematic: 0.9592 mV (at most 10) at ff_1v3_cold_passives_high
+settle ff_1v3_cold_passives_high: fall_early=-0.6009, fall_late=-0.60086, rise_early=0.59909, rise_late=0.59906, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9106, fullscale_rise_mv=0.9071, fullscale_err_mv=0.9106, err_fall_pct=0.0078167, err_rise_pct=0.0036, err_pct=0.0078167, slope_v_us=17.211
+row settle, met on the schematic: 0.00781667 % (at most 0.1) at ff_1v3_cold_passives_high
+row settle_slope, met on the schematic: 17.21081 V/us (at least 12.5) at ff_1v3_cold_passives_high
+row fullscale, met on the schematic: 0.9106 mV (at most 10) at ff_1v3_cold_passives_high
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ff_1v3_cold_passives_high` (slice, exit 0)
+`signoff sim crossings/crossings.toml stability --corner ff_1v3_cold_passives_high` (slice, exit 1)
 
 ```
-stability ff_1v3_cold_passives_high: f_cross=3.0622e+06..8.0555e+06, phase_cross=-119.36..-88.433, pm_dm_deg=82.513, ugf_dm_mhz=7.0305, pm_cm_deg=91.567, ugf_cm_mhz=3.0621, pm_reset_deg=60.642
-row pm_dm, met on the schematic: 82.5133 deg (at least 55) at ff_1v3_cold_passives_high
-row pm_cm, met on the schematic: 91.5666 deg (at least 45) at ff_1v3_cold_passives_high
-row pm_reset, met on the schematic: 60.6419 deg (at least 45) at ff_1v3_cold_passives_high
+stability ff_1v3_cold_passives_high: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold_passives_high/spec/stability/ff_1v3_cold_passives_high/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passives_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold_passives_high/spec/stability/ff_1v3_cold_passives_high/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passives_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold_passives_high/spec/stability/ff_1v3_cold_passives_high/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passives_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold_passives_high/spec/stability/ff_1v3_cold_passives_high/run.log
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-startup ff_1v3_cold_passives_high: sample=0.010697..0.79039, final_cm_mv=660.12, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.59999, held_in=0.6, held_err_mv=0.0071
+startup ff_1v3_cold_passives_high: sample=0.021235..1.2999, final_cm_mv=635.35, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60023, held_in=0.6, held_err_mv=0.2271
 row startup, met on the schematic: 4.44 us (at most 20) at ff_1v3_cold_passives_high
-row startup_search, met on the schematic: 0.0071 mV (at most 10) at ff_1v3_cold_passives_high
+row startup_search, met on the schematic: 0.2271 mV (at most 10) at ff_1v3_cold_passives_high
+```
+
+`signoff sim crossings/crossings.toml cm --corner ff_1v3_cold_passives_high` (slice, exit 0)
+
+```
+cm ff_1v3_cold_passives_high vicm=0.45: target=0.65, cm_end_a=0.64228..0.64228, cm_end_b=0.64558..0.64558, cm_200_a=0.6301, cm_200_b=0.63317, cm_prev_b=0.64558, cm_early_b=0.64642, acm_p1=0.34331, acm_p2=0.33648, check_flag=1, ocm_200ns_err_mv=19.902, ocm_start_offset_mv=0.8406, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-6.0706, level=0.6301..0.66434, ocm_ramp_err_mv=7.7176, ramp_diff_mv=0.0004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.7177, ocm_signed_mv=-6.0706, ocm_hold_mv=19.902, ocm_hold_signed_mv=-19.902
+cm ff_1v3_cold_passives_high vicm=0.6: target=0.65, cm_end_a=0.6424..0.6424, cm_end_b=0.64569..0.64569, cm_200_a=0.63024, cm_200_b=0.63331, cm_prev_b=0.64569, cm_early_b=0.64652, acm_p1=0.34331, acm_p2=0.33649, check_flag=1, ocm_200ns_err_mv=19.762, ocm_start_offset_mv=0.8313, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-5.9535, level=0.63024..0.66441, ocm_ramp_err_mv=7.5999, ramp_diff_mv=0.0003, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.6, ocm_signed_mv=-5.9536, ocm_hold_mv=19.762, ocm_hold_signed_mv=-19.762
+cm ff_1v3_cold_passives_high vicm=0.75: target=0.65, cm_end_a=0.64254..0.64254, cm_end_b=0.64582..0.64583, cm_200_a=0.63041, cm_200_b=0.63347, cm_prev_b=0.64583, cm_early_b=0.64645, acm_p1=0.34331, acm_p2=0.33652, check_flag=1, ocm_200ns_err_mv=19.585, ocm_start_offset_mv=0.6268, ocm_drift_mv=0, ocm_last_signed_mv=-5.8194, level=0.63041..0.66449, ocm_ramp_err_mv=7.4635, ramp_diff_mv=0.0005, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.4638, ocm_signed_mv=-5.8194, ocm_hold_mv=19.585, ocm_hold_signed_mv=-19.585
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.6438, cm_end_b=0.64375, cm_200_a=0.63123, cm_200_b=0.63117, cm_prev_b=0.64392, cm_early_b=0.64453, acm_p1=0.34339, acm_p2=0.33606, check_flag=0, ocm_200ns_err_mv=18.828, ocm_start_offset_mv=0.7835, ocm_drift_mv=-0.174, ocm_last_signed_mv=-6.225, level=0.63117..0.66243, ocm_extrapolated_mv=0.0614, ocm_settling_ratio=0.1498, ocm_err_mv=6.2576, ocm_signed_mv=-6.2557, ocm_hold_mv=18.833, ocm_hold_signed_mv=-18.833
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64569, cm_end_b=0.64563, cm_200_a=0.63329, cm_200_b=0.63323, cm_prev_b=0.6458, cm_early_b=0.64641, acm_p1=0.34338, acm_p2=0.33655, check_flag=0, ocm_200ns_err_mv=16.77, ocm_start_offset_mv=0.7753, ocm_drift_mv=-0.1744, ocm_last_signed_mv=-4.341, level=0.63323..0.66434, ocm_extrapolated_mv=0.0618, ocm_settling_ratio=0.1506, ocm_err_mv=4.3739, ocm_signed_mv=-4.3719, ocm_hold_mv=16.776, ocm_hold_signed_mv=-16.776
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64406, cm_end_b=0.64393, cm_200_a=0.63154, cm_200_b=0.63142, cm_prev_b=0.64418, cm_early_b=0.64483, acm_p1=0.3434, acm_p2=0.3361, check_flag=0, ocm_200ns_err_mv=18.582, ocm_start_offset_mv=0.8982, ocm_drift_mv=-0.2469, ocm_last_signed_mv=-6.0011, level=0.63142..0.66258, ocm_extrapolated_mv=0.0643, ocm_settling_ratio=0.1547, ocm_err_mv=6.0661, ocm_signed_mv=-6.0332, ocm_hold_mv=18.582, ocm_hold_signed_mv=-18.582
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64591, cm_end_b=0.64587, cm_200_a=0.63356, cm_200_b=0.63352, cm_prev_b=0.646, cm_early_b=0.64644, acm_p1=0.34338, acm_p2=0.33658, check_flag=0, ocm_200ns_err_mv=16.483, ocm_start_offset_mv=0.5736, ocm_drift_mv=-0.1286, ocm_last_signed_mv=-4.1105, level=0.63352..0.66449, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=4.1316, ocm_signed_mv=-4.1105, ocm_hold_mv=16.483, ocm_hold_signed_mv=-16.483
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54183, cm_end_b=0.54181, cm_200_a=0.53144, cm_200_b=0.53142, cm_prev_b=0.54185, cm_early_b=0.54196, acm_p1=0.29178, acm_p2=0.28477, check_flag=0, ocm_200ns_err_mv=18.582, ocm_start_offset_mv=0.1552, ocm_drift_mv=-0.0383, ocm_last_signed_mv=-8.1832, level=0.5314..0.56169, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.1924, ocm_signed_mv=-8.1832, ocm_hold_mv=18.582, ocm_hold_signed_mv=-18.582
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54384, cm_end_b=0.54382, cm_200_a=0.53367, cm_200_b=0.53366, cm_prev_b=0.54385, cm_early_b=0.54399, acm_p1=0.29174, acm_p2=0.28526, check_flag=0, ocm_200ns_err_mv=16.345, ocm_start_offset_mv=0.1661, ocm_drift_mv=-0.0314, ocm_last_signed_mv=-6.1704, level=0.53363..0.56362, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.1784, ocm_signed_mv=-6.1705, ocm_hold_mv=16.345, ocm_hold_signed_mv=-16.345
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54184, cm_end_b=0.54183, cm_200_a=0.53159, cm_200_b=0.53158, cm_prev_b=0.54185, cm_early_b=0.54182, acm_p1=0.29181, acm_p2=0.2849, check_flag=0, ocm_200ns_err_mv=18.42, ocm_start_offset_mv=-0.0071, ocm_drift_mv=-0.0192, ocm_last_signed_mv=-8.1647, level=0.53152..0.56141, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.1707, ocm_signed_mv=-8.1647, ocm_hold_mv=18.42, ocm_hold_signed_mv=-18.42
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54371, cm_end_b=0.54369, cm_200_a=0.53366, cm_200_b=0.53364, cm_prev_b=0.54373, cm_early_b=0.54387, acm_p1=0.29174, acm_p2=0.28533, check_flag=0, ocm_200ns_err_mv=16.361, ocm_start_offset_mv=0.1812, ocm_drift_mv=-0.0376, ocm_last_signed_mv=-6.3015, level=0.53362..0.5633, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.3105, ocm_signed_mv=-6.3015, ocm_hold_mv=16.361, ocm_hold_signed_mv=-16.361
+row ocm, met on the schematic: 7.7177 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 7.4638 to 7.7177
+row cm_ramp, met on the schematic: 0.0005 mV (at most 2) at ff_1v3_cold_passives_high vicm=0.75; 3 values from 0.0003 to 0.0005
+row ocm_hold, met on the schematic: 19.9016 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 19.585 to 19.902
+row ocm_steady, met on the schematic: 18.8331 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 16.483 to 18.833
+row ocm_steady_tt_1v1_cold, met on the schematic: 18.5822 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0; 4 values from 16.345 to 18.582
+```
+
+## tt_1v1_cold
+
+`signoff sim crossings/crossings.toml amp --corner tt_1v1_cold` (ph_amp, exit 0)
+
+```
+amp tt_1v1_cold: hold_out_cm_mv=16.691, hold_sum_cm_mv=16.691, hold_out_pair_mv=-0.7687, hold_sum_pair_mv=-0.7687, reset_out_cm_mv=16.799, reset_out_pair_mv=-0.7687, copy_out_cm_mv=16.79, vtail=0.74421, vcmfb=0.88333, vfold=0.21526, i_vdd_ua=164.59, gm_cmfb_us=83.956, gm_casc_us=277.76, cmfb_gm_ratio=0.30226, pm_tv_only=79.707, ugf_hz=8.0807e+06, pm_dm_deg=76.896, ugf_cm_hz=2.2269e+06, pm_cm_deg=81.791, ugf_reset_hz=8.981e+06, pm_reset_dm_deg=47.684, ugf_reset_cm_hz=2.6861e+06, pm_reset_cm_deg=71.842, dc_gain_db=75.47, gbw_hz=2.687e+07, ugf_mhz=8.0807, ugf_cm_mhz=2.2269, ugf_reset_mhz=8.981, ugf_reset_cm_mhz=2.6861, gbw_mhz=26.87 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.302261 (at most 0.33) at tt_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml feedthrough --corner tt_1v1_cold` (ph_sampler, exit 0)
+
+```
+feedthrough tt_1v1_cold: quiet_before=-0.00084439, quiet_end=-0.00083804, step_before=-0.00084383, step_end=-0.00048257, quiet_drift_mv=0.0063516, ft_mv=0.3549
+```
+
+`signoff sim crossings/crossings.toml cmp --corner tt_1v1_cold` (ph_cmp, exit 0)
+
+```
+cmp tt_1v1_cold: q_first=-3.8426e-09, i_idle=2.1948e-11, i_idle_na=0.021948, v_rest=0.54878, v_low=0.52382, kick_mv=24.959, q_stair_start=1.2938e-06, t_flip=2.7979e-05, v_flip=5e-05, v_before=-4.3368e-19, os_cmp_mv=0.025, t_clk2=9.4559e-07, t_q_rise=9.6633e-07, t_clk4=1.9456e-06, t_q_fall=1.967e-06, t_dec_rise_ns=20.737, t_dec_fall_ns=21.362, t_dec_ns=21.362
+row cmp_decision, met on the schematic: 21.362 ns (at most 35) at tt_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml settle --corner tt_1v1_cold` (slice, exit 0)
+
+```
+settle tt_1v1_cold: fall_early=-0.60168, fall_late=-0.60154, rise_early=0.59961, rise_late=0.59949, fall_in=-0.60003, rise_in=0.60003, fullscale_fall_mv=1.6557, fullscale_rise_mv=0.4146, fullscale_err_mv=1.6557, err_fall_pct=0.023983, err_rise_pct=0.020033, err_pct=0.023983, slope_v_us=18.334
+row settle, met on the schematic: 0.0239833 % (at most 0.1) at tt_1v1_cold
+row settle_slope, met on the schematic: 18.33431 V/us (at least 12.5) at tt_1v1_cold
+row fullscale, met on the schematic: 1.6557 mV (at most 10) at tt_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml stability --corner tt_1v1_cold` (slice, exit 1)
+
+```
+stability tt_1v1_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_cold/spec/stability/tt_1v1_cold/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at tt_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_cold/spec/stability/tt_1v1_cold/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at tt_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_cold/spec/stability/tt_1v1_cold/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at tt_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_cold/spec/stability/tt_1v1_cold/run.log
+```
+
+`signoff sim crossings/crossings.toml startup --corner tt_1v1_cold` (slice, exit 0)
+
+```
+startup tt_1v1_cold: sample=0.017503..1.1001, final_cm_mv=554.68, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60012, held_in=0.6, held_err_mv=0.1177
+row startup, met on the schematic: 4.44 us (at most 20) at tt_1v1_cold
+row startup_search, met on the schematic: 0.1177 mV (at most 10) at tt_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml cm --corner tt_1v1_cold` (slice, exit 0)
+
+```
+cm tt_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.5543..0.5543, cm_end_b=0.55816..0.55816, cm_200_a=0.54571, cm_200_b=0.54939, cm_prev_b=0.55816, cm_early_b=0.55976, acm_p1=0.29554, acm_p2=0.29174, check_flag=1, ocm_200ns_err_mv=4.2863, ocm_start_offset_mv=1.5972, ocm_drift_mv=0, ocm_last_signed_mv=6.2299, level=0.54571..0.57248, ocm_ramp_err_mv=8.1639, ramp_diff_mv=0.0004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.1642, ocm_signed_mv=6.2299, ocm_hold_mv=8.1642, ocm_hold_signed_mv=8.1642
+cm tt_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.55376, cm_end_b=0.55761..0.55761, cm_200_a=0.54525, cm_200_b=0.54891, cm_prev_b=0.55761, cm_early_b=0.55939, acm_p1=0.2955, acm_p2=0.29168, check_flag=1, ocm_200ns_err_mv=4.7472, ocm_start_offset_mv=1.774, ocm_drift_mv=0, ocm_last_signed_mv=5.6844, level=0.54525..0.57209, ocm_ramp_err_mv=7.6133, ramp_diff_mv=0.0007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.6136, ocm_signed_mv=5.6844, ocm_hold_mv=7.6136, ocm_hold_signed_mv=7.6136
+cm tt_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.5533..0.5533, cm_end_b=0.55715..0.55715, cm_200_a=0.54484, cm_200_b=0.5485, cm_prev_b=0.55715, cm_early_b=0.559, acm_p1=0.29555, acm_p2=0.29172, check_flag=1, ocm_200ns_err_mv=5.1574, ocm_start_offset_mv=1.8473, ocm_drift_mv=-0.0001, ocm_last_signed_mv=5.2232, level=0.54484..0.5716, ocm_ramp_err_mv=7.1498, ramp_diff_mv=0.0005, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.15, ocm_signed_mv=5.2232, ocm_hold_mv=7.15, ocm_hold_signed_mv=7.15
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
+row ocm, met on the schematic: 8.1642 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 7.15 to 8.1642
+row cm_ramp, met on the schematic: 0.0007 mV (at most 2) at tt_1v1_cold vicm=0.6; 3 values from 0.0004 to 0.0007
+row ocm_hold, met on the schematic: 8.1642 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 7.15 to 8.1642
+row ocm_steady, met on the schematic: 9.868 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+row ocm_steady_tt_1v1_cold, met on the schematic: 9.868 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+```
+
+## tt_1v1_hot
+
+`signoff sim crossings/crossings.toml amp --corner tt_1v1_hot` (ph_amp, exit 1)
+
+```
+amp tt_1v1_hot: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_tt_1v1_hot/spec/amp/tt_1v1_hot/run.log
+row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at tt_1v1_hot, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_tt_1v1_hot/spec/amp/tt_1v1_hot/run.log
+```
+
+`signoff sim crossings/crossings.toml feedthrough --corner tt_1v1_hot` (ph_sampler, exit 0)
+
+```
+feedthrough tt_1v1_hot: quiet_before=-0.00093503, quiet_end=-0.00092798, step_before=-0.00093458, step_end=-0.00057189, quiet_drift_mv=0.0070444, ft_mv=0.35564
+```
+
+`signoff sim crossings/crossings.toml cmp --corner tt_1v1_hot` (ph_cmp, exit 0)
+
+```
+cmp tt_1v1_hot: q_first=4.5244e-06, i_idle=1.1844e-09, i_idle_na=1.1844, v_rest=0.54879, v_low=0.51142, kick_mv=37.368, q_stair_start=4.7324e-06, t_flip=2.7491e-05, v_flip=-4.3368e-19, v_before=-5e-05, os_cmp_mv=-0.025, t_clk2=9.4541e-07, t_q_rise=9.5758e-07, t_clk4=1.9454e-06, t_q_fall=1.9569e-06, t_dec_rise_ns=12.165, t_dec_fall_ns=11.508, t_dec_ns=12.165
+row cmp_decision, met on the schematic: 12.1645 ns (at most 35) at tt_1v1_hot
+```
+
+`signoff sim crossings/crossings.toml settle --corner tt_1v1_hot` (slice, exit 0)
+
+```
+settle tt_1v1_hot: fall_early=-0.60068, fall_late=-0.60063, rise_early=0.59875, rise_late=0.59874, fall_in=-0.60001, rise_in=0.60001, fullscale_fall_mv=0.6654, fullscale_rise_mv=1.2606, fullscale_err_mv=1.2606, err_fall_pct=0.0079333, err_rise_pct=0.0018167, err_pct=0.0079333, slope_v_us=17.839
+row settle, met on the schematic: 0.00793333 % (at most 0.1) at tt_1v1_hot
+row settle_slope, met on the schematic: 17.83912 V/us (at least 12.5) at tt_1v1_hot
+row fullscale, met on the schematic: 1.2606 mV (at most 10) at tt_1v1_hot
+```
+
+`signoff sim crossings/crossings.toml stability --corner tt_1v1_hot` (slice, exit 1)
+
+```
+stability tt_1v1_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_hot/spec/stability/tt_1v1_hot/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at tt_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_hot/spec/stability/tt_1v1_hot/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at tt_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_hot/spec/stability/tt_1v1_hot/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at tt_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_hot/spec/stability/tt_1v1_hot/run.log
+```
+
+`signoff sim crossings/crossings.toml startup --corner tt_1v1_hot` (slice, exit 0)
+
+```
+startup tt_1v1_hot: sample=0.021792..1.1001, final_cm_mv=534.95, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.6, held_in=0.6, held_err_mv=0.0007
+row startup, met on the schematic: 4.44 us (at most 20) at tt_1v1_hot
+row startup_search, met on the schematic: 0.0007 mV (at most 10) at tt_1v1_hot
+```
+
+`signoff sim crossings/crossings.toml cm --corner tt_1v1_hot` (slice, exit 0)
+
+```
+cm tt_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.5419..0.5419, cm_end_b=0.54563..0.54563, cm_200_a=0.53076, cm_200_b=0.53426, cm_prev_b=0.54563, cm_early_b=0.5448, acm_p1=0.29853, acm_p2=0.29119, check_flag=1, ocm_200ns_err_mv=19.237, ocm_start_offset_mv=-0.8306, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-6.2326, level=0.53071..0.56798, ocm_ramp_err_mv=8.0974, ramp_diff_mv=0.0005, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.0973, ocm_signed_mv=-6.2327, ocm_hold_mv=19.237, ocm_hold_signed_mv=-19.237
+cm tt_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.54119..0.54119, cm_end_b=0.54492..0.54492, cm_200_a=0.53016, cm_200_b=0.53366, cm_prev_b=0.54492, cm_early_b=0.54421, acm_p1=0.29852, acm_p2=0.29124, check_flag=1, ocm_200ns_err_mv=19.837, ocm_start_offset_mv=-0.708, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-6.9466, level=0.53016..0.56716, ocm_ramp_err_mv=8.8121, ramp_diff_mv=0.0007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.812, ocm_signed_mv=-6.9466, ocm_hold_mv=19.837, ocm_hold_signed_mv=-19.837
+cm tt_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.54045, cm_end_b=0.54418..0.54418, cm_200_a=0.52955, cm_200_b=0.53304, cm_prev_b=0.54418, cm_early_b=0.5435, acm_p1=0.29853, acm_p2=0.2913, check_flag=1, ocm_200ns_err_mv=20.454, ocm_start_offset_mv=-0.6854, ocm_drift_mv=0, ocm_last_signed_mv=-7.6842, level=0.52955..0.56631, ocm_ramp_err_mv=9.5489, ramp_diff_mv=0.001, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5489, ocm_signed_mv=-7.6842, ocm_hold_mv=20.454, ocm_hold_signed_mv=-20.454
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54387, cm_end_b=0.54387, cm_200_a=0.53221, cm_200_b=0.53222, cm_prev_b=0.54384, cm_early_b=0.54282, acm_p1=0.29849, acm_p2=0.29072, check_flag=0, ocm_200ns_err_mv=17.79, ocm_start_offset_mv=-1.0495, ocm_drift_mv=0.0284, ocm_last_signed_mv=-6.1304, level=0.53118..0.56581, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.1338, ocm_signed_mv=-6.1304, ocm_hold_mv=17.79, ocm_hold_signed_mv=-17.79
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54606, cm_end_b=0.54606, cm_200_a=0.53467, cm_200_b=0.53467, cm_prev_b=0.54606, cm_early_b=0.54517, acm_p1=0.29848, acm_p2=0.29127, check_flag=0, ocm_200ns_err_mv=15.329, ocm_start_offset_mv=-0.8873, ocm_drift_mv=0.0008, ocm_last_signed_mv=-3.9409, level=0.53379..0.56798, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.942, ocm_signed_mv=-3.9408, ocm_hold_mv=15.329, ocm_hold_signed_mv=-15.329
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54254, cm_end_b=0.54253, cm_200_a=0.53114, cm_200_b=0.53112, cm_prev_b=0.54256, cm_early_b=0.54178, acm_p1=0.29854, acm_p2=0.2909, check_flag=0, ocm_200ns_err_mv=18.877, ocm_start_offset_mv=-0.7462, ocm_drift_mv=-0.0306, ocm_last_signed_mv=-7.4672, level=0.53038..0.56418, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.4734, ocm_signed_mv=-7.4672, ocm_hold_mv=18.877, ocm_hold_signed_mv=-18.877
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54458, cm_end_b=0.54457, cm_200_a=0.53343, cm_200_b=0.53341, cm_prev_b=0.5446, cm_early_b=0.54382, acm_p1=0.29848, acm_p2=0.29138, check_flag=0, ocm_200ns_err_mv=16.586, ocm_start_offset_mv=-0.7452, ocm_drift_mv=-0.0316, ocm_last_signed_mv=-5.4245, level=0.53268..0.56631, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.431, ocm_signed_mv=-5.4245, ocm_hold_mv=16.586, ocm_hold_signed_mv=-16.586
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
+row ocm, met on the schematic: 9.5489 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 8.0973 to 9.5489
+row cm_ramp, met on the schematic: 0.001 mV (at most 2) at tt_1v1_hot vicm=0.75; 3 values from 0.0005 to 0.001
+row ocm_hold, met on the schematic: 20.4536 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 19.237 to 20.454
+row ocm_steady, met on the schematic: 18.8768 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 15.329 to 18.877
+row ocm_steady_tt_1v1_cold, met on the schematic: 9.868 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+```
+
+## tt_1v3_cold
+
+`signoff sim crossings/crossings.toml amp --corner tt_1v3_cold` (ph_amp, exit 0)
+
+```
+amp tt_1v3_cold: hold_out_cm_mv=15.587, hold_sum_cm_mv=15.587, hold_out_pair_mv=-0.76529, hold_sum_pair_mv=-0.76529, reset_out_cm_mv=15.681, reset_out_pair_mv=-0.76529, copy_out_cm_mv=15.671, vtail=0.79515, vcmfb=0.89996, vfold=0.23399, i_vdd_ua=167.61, gm_cmfb_us=82.019, gm_casc_us=281.36, cmfb_gm_ratio=0.29151, pm_tv_only=79.788, ugf_hz=8.4043e+06, pm_dm_deg=76.976, ugf_cm_hz=2.2618e+06, pm_cm_deg=82.085, ugf_reset_hz=1.0235e+07, pm_reset_dm_deg=54.324, ugf_reset_cm_hz=2.7564e+06, pm_reset_cm_deg=75.413, dc_gain_db=78.165, gbw_hz=2.7964e+07, ugf_mhz=8.4043, ugf_cm_mhz=2.2618, ugf_reset_mhz=10.235, ugf_reset_cm_mhz=2.7564, gbw_mhz=27.964 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.291508 (at most 0.33) at tt_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml feedthrough --corner tt_1v3_cold` (ph_sampler, exit 0)
+
+```
+feedthrough tt_1v3_cold: quiet_before=-0.00086034, quiet_end=-0.00085224, step_before=-0.00086041, step_end=-0.00049853, quiet_drift_mv=0.0080969, ft_mv=0.35379
+```
+
+`signoff sim crossings/crossings.toml cmp --corner tt_1v3_cold` (ph_cmp, exit 0)
+
+```
+cmp tt_1v3_cold: q_first=-9.4651e-08, i_idle=3.0336e-11, i_idle_na=0.030336, v_rest=0.64878, v_low=0.6049, kick_mv=43.879, q_stair_start=3.1179e-06, t_flip=2.7491e-05, v_flip=-4.3368e-19, v_before=-5e-05, os_cmp_mv=-0.025, t_clk2=9.4533e-07, t_q_rise=9.5138e-07, t_clk4=1.9453e-06, t_q_fall=1.951e-06, t_dec_rise_ns=6.0503, t_dec_fall_ns=5.677, t_dec_ns=6.0503
+row cmp_decision, met on the schematic: 6.0503 ns (at most 35) at tt_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml settle --corner tt_1v3_cold` (slice, exit 0)
+
+```
+settle tt_1v3_cold: fall_early=-0.60094, fall_late=-0.60089, rise_early=0.59921, rise_late=0.59919, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.943, fullscale_rise_mv=0.7892, fullscale_err_mv=0.943, err_fall_pct=0.00755, err_rise_pct=0.0032167, err_pct=0.00755, slope_v_us=18.351
+row settle, met on the schematic: 0.00755 % (at most 0.1) at tt_1v3_cold
+row settle_slope, met on the schematic: 18.35124 V/us (at least 12.5) at tt_1v3_cold
+row fullscale, met on the schematic: 0.943 mV (at most 10) at tt_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml stability --corner tt_1v3_cold` (slice, exit 1)
+
+```
+stability tt_1v3_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_cold/spec/stability/tt_1v3_cold/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at tt_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_cold/spec/stability/tt_1v3_cold/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at tt_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_cold/spec/stability/tt_1v3_cold/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at tt_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_cold/spec/stability/tt_1v3_cold/run.log
+```
+
+`signoff sim crossings/crossings.toml startup --corner tt_1v3_cold` (slice, exit 0)
+
+```
+startup tt_1v3_cold: sample=0.022988..1.2999, final_cm_mv=653.07, t_us=3.94, done_end=1.3, vdd_end=1.3, held_out=0.60021, held_in=0.6, held_err_mv=0.2089
+row startup, met on the schematic: 3.94 us (at most 20) at tt_1v3_cold
+row startup_search, met on the schematic: 0.2089 mV (at most 10) at tt_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml cm --corner tt_1v3_cold` (slice, exit 0)
+
+```
+cm tt_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.65644..0.65644, cm_end_b=0.66021..0.66021, cm_200_a=0.64644, cm_200_b=0.65, cm_prev_b=0.66021, cm_early_b=0.66099, acm_p1=0.34713, acm_p2=0.34297, check_flag=1, ocm_200ns_err_mv=3.5552, ocm_start_offset_mv=0.7778, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.3285, level=0.64644..0.67369, ocm_ramp_err_mv=10.212, ramp_diff_mv=0.0007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.213, ocm_signed_mv=8.3284, ocm_hold_mv=10.213, ocm_hold_signed_mv=10.213
+cm tt_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.65638..0.65638, cm_end_b=0.66015..0.66015, cm_200_a=0.64642, cm_200_b=0.64998, cm_prev_b=0.66015, cm_early_b=0.66095, acm_p1=0.34714, acm_p2=0.34298, check_flag=1, ocm_200ns_err_mv=3.5759, ocm_start_offset_mv=0.7966, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.2676, level=0.64642..0.67362, ocm_ramp_err_mv=10.152, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.153, ocm_signed_mv=8.2676, ocm_hold_mv=10.153, ocm_hold_signed_mv=10.153
+cm tt_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.65635..0.65635, cm_end_b=0.66011..0.66011, cm_200_a=0.64643, cm_200_b=0.64998, cm_prev_b=0.66011, cm_early_b=0.66094, acm_p1=0.34716, acm_p2=0.34301, check_flag=1, ocm_200ns_err_mv=3.5744, ocm_start_offset_mv=0.8293, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.2302, level=0.64643..0.67354, ocm_ramp_err_mv=10.113, ramp_diff_mv=0.0008, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.114, ocm_signed_mv=8.2302, ocm_hold_mv=10.114, ocm_hold_signed_mv=10.114
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.65822, cm_end_b=0.65817, cm_200_a=0.64785, cm_200_b=0.6478, cm_prev_b=0.65832, cm_early_b=0.65892, acm_p1=0.34724, acm_p2=0.34252, check_flag=0, ocm_200ns_err_mv=2.1971, ocm_start_offset_mv=0.7477, ocm_drift_mv=-0.1487, ocm_last_signed_mv=8.196, level=0.6478..0.67161, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.2207, ocm_signed_mv=8.196, ocm_hold_mv=8.2207, ocm_hold_signed_mv=8.2207
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.66033, cm_end_b=0.66028, cm_200_a=0.65012, cm_200_b=0.65008, cm_prev_b=0.66043, cm_early_b=0.66101, acm_p1=0.34721, acm_p2=0.34304, check_flag=0, ocm_200ns_err_mv=0.124, ocm_start_offset_mv=0.7255, ocm_drift_mv=-0.1443, ocm_last_signed_mv=10.306, level=0.65008..0.67369, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.33, ocm_signed_mv=10.306, ocm_hold_mv=10.33, ocm_hold_signed_mv=10.33
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.65813, cm_end_b=0.65808, cm_200_a=0.64784, cm_200_b=0.64779, cm_prev_b=0.65823, cm_early_b=0.65882, acm_p1=0.34727, acm_p2=0.34257, check_flag=0, ocm_200ns_err_mv=2.2098, ocm_start_offset_mv=0.7429, ocm_drift_mv=-0.1478, ocm_last_signed_mv=8.1039, level=0.64779..0.67148, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.1285, ocm_signed_mv=8.1039, ocm_hold_mv=8.1285, ocm_hold_signed_mv=8.1285
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.66023, cm_end_b=0.66018, cm_200_a=0.65011, cm_200_b=0.65006, cm_prev_b=0.66034, cm_early_b=0.66096, acm_p1=0.34724, acm_p2=0.34309, check_flag=0, ocm_200ns_err_mv=0.1072, ocm_start_offset_mv=0.7723, ocm_drift_mv=-0.1537, ocm_last_signed_mv=10.209, level=0.65006..0.67354, ocm_extrapolated_mv=0.3442, ocm_settling_ratio=0.5244, ocm_err_mv=10.183, ocm_signed_mv=10.037, ocm_hold_mv=10.183, ocm_hold_signed_mv=10.183
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
+row ocm, met on the schematic: 10.2131 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 10.114 to 10.213
+row cm_ramp, met on the schematic: 0.0011 mV (at most 2) at tt_1v3_cold vicm=0.6; 3 values from 0.0007 to 0.0011
+row ocm_hold, met on the schematic: 10.2131 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 10.114 to 10.213
+row ocm_steady, met on the schematic: 10.3301 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 8.1285 to 10.33
+row ocm_steady_tt_1v1_cold, met on the schematic: 9.868 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+```
+
+## tt_1v3_hot
+
+`signoff sim crossings/crossings.toml amp --corner tt_1v3_hot` (ph_amp, exit 0)
+
+```
+amp tt_1v3_hot: hold_out_cm_mv=15.265, hold_sum_cm_mv=15.265, hold_out_pair_mv=-0.85267, hold_sum_pair_mv=-0.85267, reset_out_cm_mv=15.397, reset_out_pair_mv=-0.85267, copy_out_cm_mv=15.379, vtail=0.66515, vcmfb=0.91121, vfold=0.26648, i_vdd_ua=164, gm_cmfb_us=70.8, gm_casc_us=236.49, cmfb_gm_ratio=0.29938, pm_tv_only=78.086, ugf_hz=7.439e+06, pm_dm_deg=75.102, ugf_cm_hz=1.9438e+06, pm_cm_deg=81.879, ugf_reset_hz=9.1053e+06, pm_reset_dm_deg=52.436, ugf_reset_cm_hz=2.3706e+06, pm_reset_cm_deg=75.403, dc_gain_db=76.469, gbw_hz=2.4102e+07, ugf_mhz=7.439, ugf_cm_mhz=1.9439, ugf_reset_mhz=9.1053, ugf_reset_cm_mhz=2.3706, gbw_mhz=24.102 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.299384 (at most 0.33) at tt_1v3_hot
+```
+
+`signoff sim crossings/crossings.toml feedthrough --corner tt_1v3_hot` (ph_sampler, exit 0)
+
+```
+feedthrough tt_1v3_hot: quiet_before=-0.00095326, quiet_end=-0.00094406, step_before=-0.0009533, step_end=-0.00058947, quiet_drift_mv=0.0092005, ft_mv=0.35464
+```
+
+`signoff sim crossings/crossings.toml cmp --corner tt_1v3_hot` (ph_cmp, exit 0)
+
+```
+cmp tt_1v3_hot: q_first=4.961e-06, i_idle=1.6659e-09, i_idle_na=1.6659, v_rest=0.64879, v_low=0.59014, kick_mv=58.65, q_stair_start=2.7269e-06, t_flip=2.746e-05, v_flip=-4.3368e-19, v_before=-5e-05, os_cmp_mv=-0.025, t_clk2=9.453e-07, t_q_rise=9.4989e-07, t_clk4=1.9453e-06, t_q_fall=1.9496e-06, t_dec_rise_ns=4.5929, t_dec_fall_ns=4.344, t_dec_ns=4.5929
+row cmp_decision, met on the schematic: 4.5929 ns (at most 35) at tt_1v3_hot
+```
+
+`signoff sim crossings/crossings.toml settle --corner tt_1v3_hot` (slice, exit 0)
+
+```
+settle tt_1v3_hot: fall_early=-0.60093, fall_late=-0.60089, rise_early=0.599, rise_late=0.599, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9335, fullscale_rise_mv=0.9879, fullscale_err_mv=0.9879, err_fall_pct=0.0060833, err_rise_pct=0.0016167, err_pct=0.0060833, slope_v_us=18.658
+row settle, met on the schematic: 0.00608333 % (at most 0.1) at tt_1v3_hot
+row settle_slope, met on the schematic: 18.65833 V/us (at least 12.5) at tt_1v3_hot
+row fullscale, met on the schematic: 0.9879 mV (at most 10) at tt_1v3_hot
+```
+
+`signoff sim crossings/crossings.toml stability --corner tt_1v3_hot` (slice, exit 1)
+
+```
+stability tt_1v3_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_hot/spec/stability/tt_1v3_hot/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at tt_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_hot/spec/stability/tt_1v3_hot/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at tt_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_hot/spec/stability/tt_1v3_hot/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at tt_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_hot/spec/stability/tt_1v3_hot/run.log
+```
+
+`signoff sim crossings/crossings.toml startup --corner tt_1v3_hot` (slice, exit 0)
+
+```
+startup tt_1v3_hot: sample=0.025864..1.3, final_cm_mv=636.97, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60019, held_in=0.6, held_err_mv=0.1941
+row startup, met on the schematic: 4.44 us (at most 20) at tt_1v3_hot
+row startup_search, met on the schematic: 0.1941 mV (at most 10) at tt_1v3_hot
+```
+
+`signoff sim crossings/crossings.toml cm --corner tt_1v3_hot` (slice, exit 0)
+
+```
+cm tt_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.64392..0.64392, cm_end_b=0.64758..0.64759, cm_200_a=0.63057, cm_200_b=0.63401, cm_prev_b=0.64759, cm_early_b=0.64793, acm_p1=0.34961, acm_p2=0.34189, check_flag=1, ocm_200ns_err_mv=19.431, ocm_start_offset_mv=0.3485, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.2454, level=0.63057..0.67205, ocm_ramp_err_mv=6.0778, ramp_diff_mv=0.002, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.0765, ocm_signed_mv=-4.2455, ocm_hold_mv=19.431, ocm_hold_signed_mv=-19.431
+cm tt_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.64355..0.64355, cm_end_b=0.64723..0.64723, cm_200_a=0.63027, cm_200_b=0.63372, cm_prev_b=0.64723, cm_early_b=0.64754, acm_p1=0.34962, acm_p2=0.34194, check_flag=1, ocm_200ns_err_mv=19.729, ocm_start_offset_mv=0.3066, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-4.6086, level=0.63027..0.67162, ocm_ramp_err_mv=6.4471, ramp_diff_mv=0.002, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.4459, ocm_signed_mv=-4.6086, ocm_hold_mv=19.729, ocm_hold_signed_mv=-19.729
+cm tt_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.64321..0.64321, cm_end_b=0.64686..0.64686, cm_200_a=0.63, cm_200_b=0.63343, cm_prev_b=0.64686, cm_early_b=0.64688, acm_p1=0.34965, acm_p2=0.342, check_flag=1, ocm_200ns_err_mv=20.004, ocm_start_offset_mv=0.0138, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.9638, level=0.63..0.67118, ocm_ramp_err_mv=6.7933, ramp_diff_mv=0.0013, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.7921, ocm_signed_mv=-4.9638, ocm_hold_mv=20.004, ocm_hold_signed_mv=-20.004
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64558, cm_end_b=0.64555, cm_200_a=0.63177, cm_200_b=0.63174, cm_prev_b=0.64565, cm_early_b=0.64588, acm_p1=0.3497, acm_p2=0.34144, check_flag=0, ocm_200ns_err_mv=18.263, ocm_start_offset_mv=0.3275, ocm_drift_mv=-0.0921, ocm_last_signed_mv=-4.4309, level=0.63174..0.66987, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=4.4462, ocm_signed_mv=-4.4309, ocm_hold_mv=18.263, ocm_hold_signed_mv=-18.263
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64767, cm_end_b=0.64764, cm_200_a=0.6341, cm_200_b=0.63407, cm_prev_b=0.64773, cm_early_b=0.64794, acm_p1=0.34967, acm_p2=0.34195, check_flag=0, ocm_200ns_err_mv=15.93, ocm_start_offset_mv=0.2937, ocm_drift_mv=-0.0895, ocm_last_signed_mv=-2.3426, level=0.63407..0.67205, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.3574, ocm_signed_mv=-2.3426, ocm_hold_mv=15.93, ocm_hold_signed_mv=-15.93
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64479, cm_end_b=0.64477, cm_200_a=0.63112, cm_200_b=0.6311, cm_prev_b=0.64482, cm_early_b=0.64492, acm_p1=0.34968, acm_p2=0.34149, check_flag=0, ocm_200ns_err_mv=18.898, ocm_start_offset_mv=0.1571, ocm_drift_mv=-0.0551, ocm_last_signed_mv=-5.2241, level=0.6311..0.66901, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.2333, ocm_signed_mv=-5.2241, ocm_hold_mv=18.898, ocm_hold_signed_mv=-18.898
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64692, cm_end_b=0.6469, cm_200_a=0.63349, cm_200_b=0.63347, cm_prev_b=0.64693, cm_early_b=0.64689, acm_p1=0.34969, acm_p2=0.34204, check_flag=0, ocm_200ns_err_mv=16.526, ocm_start_offset_mv=-0.01, ocm_drift_mv=-0.0248, ocm_last_signed_mv=-3.0903, level=0.63346..0.67118, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.0961, ocm_signed_mv=-3.0904, ocm_hold_mv=16.526, ocm_hold_signed_mv=-16.526
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
+row ocm, met on the schematic: 6.7921 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 6.0765 to 6.7921
+row cm_ramp, met on the schematic: 0.002 mV (at most 2) at tt_1v3_hot vicm=0.45; 3 values from 0.0013 to 0.002
+row ocm_hold, met on the schematic: 20.0042 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 19.431 to 20.004
+row ocm_steady, met on the schematic: 18.8984 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 15.93 to 18.898
+row ocm_steady_tt_1v1_cold, met on the schematic: 9.868 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+```
+
+## ss_1v3_cold
+
+`signoff sim crossings/crossings.toml amp --corner ss_1v3_cold` (ph_amp, exit 0)
+
+```
+amp ss_1v3_cold: hold_out_cm_mv=22.019, hold_sum_cm_mv=22.019, hold_out_pair_mv=-0.71338, hold_sum_pair_mv=-0.71338, reset_out_cm_mv=22.106, reset_out_pair_mv=-0.71338, copy_out_cm_mv=20.67, vtail=0.88914, vcmfb=0.9295, vfold=0.23381, i_vdd_ua=165.3, gm_cmfb_us=81.704, gm_casc_us=284.12, cmfb_gm_ratio=0.28756, pm_tv_only=80.391, ugf_hz=7.5702e+06, pm_dm_deg=77.906, ugf_cm_hz=2.119e+06, pm_cm_deg=82.269, ugf_reset_hz=9.0368e+06, pm_reset_dm_deg=53.671, ugf_reset_cm_hz=2.5703e+06, pm_reset_cm_deg=74.717, dc_gain_db=78.712, gbw_hz=2.5323e+07, ugf_mhz=7.5702, ugf_cm_mhz=2.119, ugf_reset_mhz=9.0368, ugf_reset_cm_mhz=2.5703, gbw_mhz=25.323 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.287562 (at most 0.33) at ss_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml feedthrough --corner ss_1v3_cold` (ph_sampler, exit 0)
+
+```
+feedthrough ss_1v3_cold: quiet_before=-0.00080095, quiet_end=-0.00079261, step_before=-0.00080045, step_end=-0.00048015, quiet_drift_mv=0.0083358, ft_mv=0.31196
+```
+
+`signoff sim crossings/crossings.toml cmp --corner ss_1v3_cold` (ph_cmp, exit 0)
+
+```
+cmp ss_1v3_cold: q_first=2.0389e-07, i_idle=1.8324e-11, i_idle_na=0.018324, v_rest=0.64879, v_low=0.6104, kick_mv=38.391, q_stair_start=5.7278e-07, t_flip=2.7491e-05, v_flip=-4.3368e-19, v_before=-5e-05, os_cmp_mv=-0.025, t_clk2=9.4541e-07, t_q_rise=9.53e-07, t_clk4=1.9454e-06, t_q_fall=1.9525e-06, t_dec_rise_ns=7.5854, t_dec_fall_ns=7.096, t_dec_ns=7.5854
+row cmp_decision, met on the schematic: 7.5854 ns (at most 35) at ss_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml settle --corner ss_1v3_cold` (slice, exit 0)
+
+```
+settle ss_1v3_cold: fall_early=-0.60088, fall_late=-0.60081, rise_early=0.59928, rise_late=0.59922, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8894, fullscale_rise_mv=0.7189, fullscale_err_mv=0.8894, err_fall_pct=0.012483, err_rise_pct=0.0085, err_pct=0.012483, slope_v_us=16.386
+row settle, met on the schematic: 0.0124833 % (at most 0.1) at ss_1v3_cold
+row settle_slope, met on the schematic: 16.38589 V/us (at least 12.5) at ss_1v3_cold
+row fullscale, met on the schematic: 0.8894 mV (at most 10) at ss_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml stability --corner ss_1v3_cold` (slice, exit 1)
+
+```
+stability ss_1v3_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_cold/spec/stability/ss_1v3_cold/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at ss_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_cold/spec/stability/ss_1v3_cold/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at ss_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_cold/spec/stability/ss_1v3_cold/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at ss_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_cold/spec/stability/ss_1v3_cold/run.log
+```
+
+`signoff sim crossings/crossings.toml startup --corner ss_1v3_cold` (slice, exit 0)
+
+```
+startup ss_1v3_cold: sample=0.012289..1.3004, final_cm_mv=657.65, t_us=2.44, done_end=1.3, vdd_end=1.3, held_out=0.60019, held_in=0.6, held_err_mv=0.1882
+row startup, met on the schematic: 2.44 us (at most 20) at ss_1v3_cold
+row startup_search, met on the schematic: 0.1882 mV (at most 10) at ss_1v3_cold
+```
+
+`signoff sim crossings/crossings.toml cm --corner ss_1v3_cold` (slice, exit 0)
+
+```
+cm ss_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.66218..0.66218, cm_end_b=0.66548..0.66548, cm_200_a=0.6505, cm_200_b=0.6536, cm_prev_b=0.66548, cm_early_b=0.66624, acm_p1=0.35453, acm_p2=0.35024, check_flag=1, ocm_200ns_err_mv=3.5957, ocm_start_offset_mv=0.7583, ocm_drift_mv=-0.0001, ocm_last_signed_mv=13.831, level=0.6505..0.67721, ocm_ramp_err_mv=15.477, ramp_diff_mv=0.0014, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=15.478, ocm_signed_mv=13.831, ocm_hold_mv=15.478, ocm_hold_signed_mv=15.478
+cm ss_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.66227..0.66227, cm_end_b=0.66556..0.66556, cm_200_a=0.65064, cm_200_b=0.65373, cm_prev_b=0.66556, cm_early_b=0.66649, acm_p1=0.35458, acm_p2=0.35033, check_flag=1, ocm_200ns_err_mv=3.7327, ocm_start_offset_mv=0.9329, ocm_drift_mv=-0.0001, ocm_last_signed_mv=13.915, level=0.65064..0.67714, ocm_ramp_err_mv=15.561, ramp_diff_mv=0.0016, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=15.562, ocm_signed_mv=13.915, ocm_hold_mv=15.562, ocm_hold_signed_mv=15.562
+cm ss_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.66232..0.66232, cm_end_b=0.66562..0.66562, cm_200_a=0.65072, cm_200_b=0.65382, cm_prev_b=0.66562, cm_early_b=0.66654, acm_p1=0.35462, acm_p2=0.35041, check_flag=1, ocm_200ns_err_mv=3.8218, ocm_start_offset_mv=0.9214, ocm_drift_mv=-0.0001, ocm_last_signed_mv=13.969, level=0.65072..0.67705, ocm_ramp_err_mv=15.615, ramp_diff_mv=0.0017, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=15.617, ocm_signed_mv=13.969, ocm_hold_mv=15.617, ocm_hold_signed_mv=15.617
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.66387, cm_end_b=0.66382, cm_200_a=0.65173, cm_200_b=0.65168, cm_prev_b=0.66398, cm_early_b=0.66464, acm_p1=0.3547, acm_p2=0.34995, check_flag=0, ocm_200ns_err_mv=1.7308, ocm_start_offset_mv=0.8188, ocm_drift_mv=-0.161, ocm_last_signed_mv=13.847, level=0.65168..0.67524, ocm_extrapolated_mv=0.1381, ocm_settling_ratio=0.2976, ocm_err_mv=13.82, ocm_signed_mv=13.778, ocm_hold_mv=13.82, ocm_hold_signed_mv=13.82
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.66568, cm_end_b=0.66563, cm_200_a=0.65379, cm_200_b=0.65375, cm_prev_b=0.66577, cm_early_b=0.66634, acm_p1=0.3546, acm_p2=0.35034, check_flag=0, ocm_200ns_err_mv=3.7932, ocm_start_offset_mv=0.7087, ocm_drift_mv=-0.1393, ocm_last_signed_mv=15.654, level=0.65375..0.67721, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=15.677, ocm_signed_mv=15.654, ocm_hold_mv=15.677, ocm_hold_signed_mv=15.677
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.664, cm_end_b=0.66394, cm_200_a=0.65195, cm_200_b=0.6519, cm_prev_b=0.66412, cm_early_b=0.66483, acm_p1=0.3548, acm_p2=0.35012, check_flag=0, ocm_200ns_err_mv=1.9537, ocm_start_offset_mv=0.8915, ocm_drift_mv=-0.1754, ocm_last_signed_mv=13.972, level=0.6519..0.67508, ocm_extrapolated_mv=0.1323, ocm_settling_ratio=0.2716, ocm_err_mv=13.943, ocm_signed_mv=13.906, ocm_hold_mv=13.943, ocm_hold_signed_mv=13.943
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.66582, cm_end_b=0.66577, cm_200_a=0.65403, cm_200_b=0.65397, cm_prev_b=0.66594, cm_early_b=0.66663, acm_p1=0.35469, acm_p2=0.35051, check_flag=0, ocm_200ns_err_mv=4.0283, ocm_start_offset_mv=0.8666, ocm_drift_mv=-0.1735, ocm_last_signed_mv=15.796, level=0.65397..0.67705, ocm_extrapolated_mv=0.1319, ocm_settling_ratio=0.2755, ocm_err_mv=15.768, ocm_signed_mv=15.73, ocm_hold_mv=15.768, ocm_hold_signed_mv=15.768
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57089, cm_end_b=0.57087, cm_200_a=0.55974, cm_200_b=0.55971, cm_prev_b=0.57094, cm_early_b=0.57123, acm_p1=0.30447, acm_p2=0.30228, check_flag=0, ocm_200ns_err_mv=9.7351, ocm_start_offset_mv=0.3547, ocm_drift_mv=-0.0653, ocm_last_signed_mv=20.882, level=0.55971..0.57503, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=20.892, ocm_signed_mv=20.882, ocm_hold_mv=20.892, ocm_hold_signed_mv=20.892
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57033, cm_end_b=0.57031, cm_200_a=0.55956, cm_200_b=0.55954, cm_prev_b=0.57038, cm_early_b=0.57067, acm_p1=0.30455, acm_p2=0.30215, check_flag=0, ocm_200ns_err_mv=9.5594, ocm_start_offset_mv=0.3618, ocm_drift_mv=-0.0675, ocm_last_signed_mv=20.321, level=0.55954..0.57712, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=20.332, ocm_signed_mv=20.321, ocm_hold_mv=20.332, ocm_hold_signed_mv=20.332
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57312, cm_end_b=0.5731, cm_200_a=0.56219, cm_200_b=0.56217, cm_prev_b=0.57315, cm_early_b=0.57337, acm_p1=0.30452, acm_p2=0.30322, check_flag=0, ocm_200ns_err_mv=12.188, ocm_start_offset_mv=0.2701, ocm_drift_mv=-0.0522, ocm_last_signed_mv=23.111, level=0.56217..0.57706, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.119, ocm_signed_mv=23.111, ocm_hold_mv=23.119, ocm_hold_signed_mv=23.119
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57207, cm_end_b=0.57206, cm_200_a=0.56146, cm_200_b=0.56145, cm_prev_b=0.57211, cm_early_b=0.57235, acm_p1=0.30458, acm_p2=0.30299, check_flag=0, ocm_200ns_err_mv=11.463, ocm_start_offset_mv=0.2921, ocm_drift_mv=-0.056, ocm_last_signed_mv=22.065, level=0.56145..0.57603, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.074, ocm_signed_mv=22.065, ocm_hold_mv=22.074, ocm_hold_signed_mv=22.074
+row ocm, met on the schematic: 15.6166 mV (at most 30) at ss_1v3_cold vicm=0.75; 3 values from 15.478 to 15.617
+row cm_ramp, met on the schematic: 0.0017 mV (at most 2) at ss_1v3_cold vicm=0.75; 3 values from 0.0014 to 0.0017
+row ocm_hold, met on the schematic: 15.6166 mV (at most 30) at ss_1v3_cold vicm=0.75; 3 values from 15.478 to 15.617
+row ocm_steady, met on the schematic: 15.7683 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3; 4 values from 13.82 to 15.768
+row ocm_steady_tt_1v1_cold, met on the schematic: 23.1192 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 20.332 to 23.119
+```
+
+## ss_1v3_hot
+
+`signoff sim crossings/crossings.toml amp --corner ss_1v3_hot` (ph_amp, exit 0)
+
+```
+amp ss_1v3_hot: hold_out_cm_mv=21.987, hold_sum_cm_mv=21.987, hold_out_pair_mv=-0.80406, hold_sum_pair_mv=-0.80406, reset_out_cm_mv=22.109, reset_out_pair_mv=-0.80406, copy_out_cm_mv=20.71, vtail=0.75934, vcmfb=0.94292, vfold=0.26752, i_vdd_ua=162.08, gm_cmfb_us=70.341, gm_casc_us=238.87, cmfb_gm_ratio=0.29447, pm_tv_only=78.748, ugf_hz=6.7321e+06, pm_dm_deg=76.12, ugf_cm_hz=1.826e+06, pm_cm_deg=82.065, ugf_reset_hz=8.0949e+06, pm_reset_dm_deg=52.241, ugf_reset_cm_hz=2.2171e+06, pm_reset_cm_deg=74.879, dc_gain_db=77.333, gbw_hz=2.1919e+07, ugf_mhz=6.7321, ugf_cm_mhz=1.826, ugf_reset_mhz=8.0949, ugf_reset_cm_mhz=2.2171, gbw_mhz=21.919 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.29447 (at most 0.33) at ss_1v3_hot
+```
+
+`signoff sim crossings/crossings.toml feedthrough --corner ss_1v3_hot` (ph_sampler, exit 0)
+
+```
+feedthrough ss_1v3_hot: quiet_before=-0.00089362, quiet_end=-0.00088437, step_before=-0.00089346, step_end=-0.00057136, quiet_drift_mv=0.009244, ft_mv=0.31285
+```
+
+`signoff sim crossings/crossings.toml cmp --corner ss_1v3_hot` (ph_cmp, exit 0)
+
+```
+cmp ss_1v3_hot: q_first=1.1172e-06, i_idle=2.9353e-10, i_idle_na=0.29353, v_rest=0.64879, v_low=0.5963, kick_mv=52.492, q_stair_start=3.2442e-06, t_flip=2.7466e-05, v_flip=-4.3368e-19, v_before=-5e-05, os_cmp_mv=-0.025, t_clk2=9.4535e-07, t_q_rise=9.5113e-07, t_clk4=1.9453e-06, t_q_fall=1.9508e-06, t_dec_rise_ns=5.7835, t_dec_fall_ns=5.43, t_dec_ns=5.7835
+row cmp_decision, met on the schematic: 5.7835 ns (at most 35) at ss_1v3_hot
+```
+
+`signoff sim crossings/crossings.toml settle --corner ss_1v3_hot` (slice, exit 0)
+
+```
+settle ss_1v3_hot: fall_early=-0.60092, fall_late=-0.60085, rise_early=0.59911, rise_late=0.59907, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9207, fullscale_rise_mv=0.8798, fullscale_err_mv=0.9207, err_fall_pct=0.011633, err_rise_pct=0.0071, err_pct=0.011633, slope_v_us=15.716
+row settle, met on the schematic: 0.0116333 % (at most 0.1) at ss_1v3_hot
+row settle_slope, met on the schematic: 15.71627 V/us (at least 12.5) at ss_1v3_hot
+row fullscale, met on the schematic: 0.9207 mV (at most 10) at ss_1v3_hot
+```
+
+`signoff sim crossings/crossings.toml stability --corner ss_1v3_hot` (slice, exit 1)
+
+```
+stability ss_1v3_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_hot/spec/stability/ss_1v3_hot/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at ss_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_hot/spec/stability/ss_1v3_hot/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at ss_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_hot/spec/stability/ss_1v3_hot/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at ss_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_hot/spec/stability/ss_1v3_hot/run.log
+```
+
+`signoff sim crossings/crossings.toml startup --corner ss_1v3_hot` (slice, exit 0)
+
+```
+startup ss_1v3_hot: sample=0.0087371..1.3003, final_cm_mv=639.89, t_us=3.94, done_end=1.3, vdd_end=1.3, held_out=0.60022, held_in=0.6, held_err_mv=0.2212
+row startup, met on the schematic: 3.94 us (at most 20) at ss_1v3_hot
+row startup_search, met on the schematic: 0.2212 mV (at most 10) at ss_1v3_hot
+```
+
+`signoff sim crossings/crossings.toml cm --corner ss_1v3_hot` (slice, exit 0)
+
+```
+cm ss_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.64762..0.64762, cm_end_b=0.65092..0.65093, cm_200_a=0.63306, cm_200_b=0.63612, cm_prev_b=0.65093, cm_early_b=0.65271, acm_p1=0.35708, acm_p2=0.34874, check_flag=1, ocm_200ns_err_mv=16.941, ocm_start_offset_mv=1.7849, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-0.72605, level=0.63295..0.67364, ocm_ramp_err_mv=2.3796, ramp_diff_mv=0.0026, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.3774, ocm_signed_mv=-0.726, ocm_hold_mv=16.941, ocm_hold_signed_mv=-16.941
+cm ss_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.64742..0.64742, cm_end_b=0.65072..0.65073, cm_200_a=0.63293, cm_200_b=0.636, cm_prev_b=0.65073, cm_early_b=0.65243, acm_p1=0.35709, acm_p2=0.34884, check_flag=1, ocm_200ns_err_mv=17.068, ocm_start_offset_mv=1.7008, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-0.92765, level=0.63275..0.67321, ocm_ramp_err_mv=2.5842, ramp_diff_mv=0.0026, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.5821, ocm_signed_mv=-0.9277, ocm_hold_mv=17.068, ocm_hold_signed_mv=-17.068
+cm ss_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.64711..0.64711, cm_end_b=0.65037..0.65037, cm_200_a=0.6327, cm_200_b=0.63572, cm_prev_b=0.65037, cm_early_b=0.65183, acm_p1=0.35706, acm_p2=0.34886, check_flag=1, ocm_200ns_err_mv=17.298, ocm_start_offset_mv=1.4566, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-1.2618, level=0.6325..0.67277, ocm_ramp_err_mv=2.8938, ramp_diff_mv=0.0012, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.8948, ocm_signed_mv=-1.2619, ocm_hold_mv=17.298, ocm_hold_signed_mv=-17.298
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64925, cm_end_b=0.64923, cm_200_a=0.63411, cm_200_b=0.6341, cm_prev_b=0.64926, cm_early_b=0.65112, acm_p1=0.35716, acm_p2=0.34838, check_flag=0, ocm_200ns_err_mv=15.904, ocm_start_offset_mv=1.8892, ocm_drift_mv=-0.0258, ocm_last_signed_mv=-0.7575, level=0.63388..0.67154, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.7669, ocm_signed_mv=-0.7575, ocm_hold_mv=15.904, ocm_hold_signed_mv=-15.904
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65073, cm_end_b=0.65069, cm_200_a=0.63592, cm_200_b=0.63589, cm_prev_b=0.65076, cm_early_b=0.65306, acm_p1=0.35703, acm_p2=0.34864, check_flag=0, ocm_200ns_err_mv=14.11, ocm_start_offset_mv=2.3723, ocm_drift_mv=-0.0712, ocm_last_signed_mv=0.70775, level=0.63586..0.67364, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.7251, ocm_signed_mv=0.7077, ocm_hold_mv=14.11, ocm_hold_signed_mv=-14.11
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64899, cm_end_b=0.64894, cm_200_a=0.63402, cm_200_b=0.63397, cm_prev_b=0.64908, cm_early_b=0.65043, acm_p1=0.35725, acm_p2=0.34865, check_flag=0, ocm_200ns_err_mv=16.032, ocm_start_offset_mv=1.4889, ocm_drift_mv=-0.1398, ocm_last_signed_mv=-1.0356, level=0.63397..0.67068, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.0638, ocm_signed_mv=-1.0356, ocm_hold_mv=16.032, ocm_hold_signed_mv=-16.032
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.65032, cm_end_b=0.6503, cm_200_a=0.63567, cm_200_b=0.63566, cm_prev_b=0.65033, cm_early_b=0.65217, acm_p1=0.35706, acm_p2=0.34884, check_flag=0, ocm_200ns_err_mv=14.344, ocm_start_offset_mv=1.8695, ocm_drift_mv=-0.0229, ocm_last_signed_mv=0.3126, level=0.6355..0.67277, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.3214, ocm_signed_mv=0.3126, ocm_hold_mv=14.344, ocm_hold_signed_mv=-14.344
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57089, cm_end_b=0.57087, cm_200_a=0.55974, cm_200_b=0.55971, cm_prev_b=0.57094, cm_early_b=0.57123, acm_p1=0.30447, acm_p2=0.30228, check_flag=0, ocm_200ns_err_mv=9.7351, ocm_start_offset_mv=0.3547, ocm_drift_mv=-0.0653, ocm_last_signed_mv=20.882, level=0.55971..0.57503, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=20.892, ocm_signed_mv=20.882, ocm_hold_mv=20.892, ocm_hold_signed_mv=20.892
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57033, cm_end_b=0.57031, cm_200_a=0.55956, cm_200_b=0.55954, cm_prev_b=0.57038, cm_early_b=0.57067, acm_p1=0.30455, acm_p2=0.30215, check_flag=0, ocm_200ns_err_mv=9.5594, ocm_start_offset_mv=0.3618, ocm_drift_mv=-0.0675, ocm_last_signed_mv=20.321, level=0.55954..0.57712, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=20.332, ocm_signed_mv=20.321, ocm_hold_mv=20.332, ocm_hold_signed_mv=20.332
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57312, cm_end_b=0.5731, cm_200_a=0.56219, cm_200_b=0.56217, cm_prev_b=0.57315, cm_early_b=0.57337, acm_p1=0.30452, acm_p2=0.30322, check_flag=0, ocm_200ns_err_mv=12.188, ocm_start_offset_mv=0.2701, ocm_drift_mv=-0.0522, ocm_last_signed_mv=23.111, level=0.56217..0.57706, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.119, ocm_signed_mv=23.111, ocm_hold_mv=23.119, ocm_hold_signed_mv=23.119
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57207, cm_end_b=0.57206, cm_200_a=0.56146, cm_200_b=0.56145, cm_prev_b=0.57211, cm_early_b=0.57235, acm_p1=0.30458, acm_p2=0.30299, check_flag=0, ocm_200ns_err_mv=11.463, ocm_start_offset_mv=0.2921, ocm_drift_mv=-0.056, ocm_last_signed_mv=22.065, level=0.56145..0.57603, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.074, ocm_signed_mv=22.065, ocm_hold_mv=22.074, ocm_hold_signed_mv=22.074
+row ocm, met on the schematic: 2.8948 mV (at most 30) at ss_1v3_hot vicm=0.75; 3 values from 2.3774 to 2.8948
+row cm_ramp, met on the schematic: 0.0026 mV (at most 2) at ss_1v3_hot vicm=0.45; 3 values from 0.0012 to 0.0026
+row ocm_hold, met on the schematic: 17.2978 mV (at most 30) at ss_1v3_hot vicm=0.75; 3 values from 16.941 to 17.298
+row ocm_steady, met on the schematic: 16.0324 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 14.11 to 16.032
+row ocm_steady_tt_1v1_cold, met on the schematic: 23.1192 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 20.332 to 23.119
+```
+
+## ff_1v1_cold
+
+`signoff sim crossings/crossings.toml amp --corner ff_1v1_cold` (ph_amp, exit 1)
+
+```
+amp ff_1v1_cold: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_ff_1v1_cold/spec/amp/ff_1v1_cold/run.log
+row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_ff_1v1_cold/spec/amp/ff_1v1_cold/run.log
+```
+
+`signoff sim crossings/crossings.toml feedthrough --corner ff_1v1_cold` (ph_sampler, exit 0)
+
+```
+feedthrough ff_1v1_cold: quiet_before=-0.00090148, quiet_end=-0.00089572, step_before=-0.00090052, step_end=-0.00049011, quiet_drift_mv=0.0057643, ft_mv=0.40465
+```
+
+`signoff sim crossings/crossings.toml cmp --corner ff_1v1_cold` (ph_cmp, exit 0)
+
+```
+cmp ff_1v1_cold: q_first=1.9182e-07, i_idle=1.1917e-10, i_idle_na=0.11917, v_rest=0.54878, v_low=0.51948, kick_mv=29.298, q_stair_start=1.6756e-05, t_flip=2.7491e-05, v_flip=-4.3368e-19, v_before=-5e-05, os_cmp_mv=-0.025, t_clk2=9.4541e-07, t_q_rise=9.6076e-07, t_clk4=1.9454e-06, t_q_fall=1.9599e-06, t_dec_rise_ns=15.351, t_dec_fall_ns=14.477, t_dec_ns=15.351
+row cmp_decision, met on the schematic: 15.3512 ns (at most 35) at ff_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml settle --corner ff_1v1_cold` (slice, exit 0)
+
+```
+settle ff_1v1_cold: fall_early=-0.60083, fall_late=-0.60081, rise_early=0.59899, rise_late=0.59901, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8311, fullscale_rise_mv=1.001, fullscale_err_mv=1.001, err_fall_pct=0.0031833, err_rise_pct=0.0020333, err_pct=0.0031833, slope_v_us=21.108
+row settle, met on the schematic: 0.00318333 % (at most 0.1) at ff_1v1_cold
+row settle_slope, met on the schematic: 21.10767 V/us (at least 12.5) at ff_1v1_cold
+row fullscale, met on the schematic: 1.001 mV (at most 10) at ff_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml stability --corner ff_1v1_cold` (slice, exit 1)
+
+```
+stability ff_1v1_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_cold/spec/stability/ff_1v1_cold/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_cold/spec/stability/ff_1v1_cold/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_cold/spec/stability/ff_1v1_cold/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_cold/spec/stability/ff_1v1_cold/run.log
+```
+
+`signoff sim crossings/crossings.toml startup --corner ff_1v1_cold` (slice, exit 0)
+
+```
+startup ff_1v1_cold: sample=0.022113..1.1001, final_cm_mv=550.46, t_us=3.94, done_end=1.1, vdd_end=1.1, held_out=0.60005, held_in=0.6, held_err_mv=0.047
+row startup, met on the schematic: 3.94 us (at most 20) at ff_1v1_cold
+row startup_search, met on the schematic: 0.047 mV (at most 10) at ff_1v1_cold
+```
+
+`signoff sim crossings/crossings.toml cm --corner ff_1v1_cold` (slice, exit 0)
+
+```
+cm ff_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.54828..0.54828, cm_end_b=0.55241..0.55241, cm_200_a=0.54156, cm_200_b=0.54548, cm_prev_b=0.55241, cm_early_b=0.55464, acm_p1=0.28823, acm_p2=0.28439, check_flag=1, ocm_200ns_err_mv=8.4423, ocm_start_offset_mv=2.2313, ocm_drift_mv=-0.0001, ocm_last_signed_mv=0.3451, level=0.54156..0.56701, ocm_ramp_err_mv=2.4073, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.4069, ocm_signed_mv=0.3451, ocm_hold_mv=8.4423, ocm_hold_signed_mv=-8.4423
+cm ff_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.54786..0.54786, cm_end_b=0.55199..0.55199, cm_200_a=0.54119, cm_200_b=0.5451, cm_prev_b=0.55199, cm_early_b=0.55412, acm_p1=0.28823, acm_p2=0.28437, check_flag=1, ocm_200ns_err_mv=8.811, ocm_start_offset_mv=2.129, ocm_drift_mv=0, ocm_last_signed_mv=-0.07495, level=0.54119..0.56668, ocm_ramp_err_mv=2.1354, ramp_diff_mv=0.0006, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.1361, ocm_signed_mv=-0.075, ocm_hold_mv=8.811, ocm_hold_signed_mv=-8.811
+cm ff_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.54745..0.54745, cm_end_b=0.55157..0.55157, cm_200_a=0.54082, cm_200_b=0.54473, cm_prev_b=0.55157, cm_early_b=0.5535, acm_p1=0.28824, acm_p2=0.28437, check_flag=1, ocm_200ns_err_mv=9.1834, ocm_start_offset_mv=1.9298, ocm_drift_mv=0, ocm_last_signed_mv=-0.4882, level=0.54082..0.56632, ocm_ramp_err_mv=2.5479, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.5487, ocm_signed_mv=-0.4882, ocm_hold_mv=9.1834, ocm_hold_signed_mv=-9.1834
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55068, cm_end_b=0.55056, cm_200_a=0.54363, cm_200_b=0.54351, cm_prev_b=0.55094, cm_early_b=0.55261, acm_p1=0.28862, acm_p2=0.28421, check_flag=0, ocm_200ns_err_mv=6.4937, ocm_start_offset_mv=2.0543, ocm_drift_mv=-0.381, ocm_last_signed_mv=0.62085, level=0.54351..0.56473, ocm_extrapolated_mv=0.2308, ocm_settling_ratio=0.2294, ocm_err_mv=0.4532, ocm_signed_mv=0.4493, ocm_hold_mv=6.6089, ocm_hold_signed_mv=-6.6089
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55311, cm_end_b=0.55298, cm_200_a=0.54619, cm_200_b=0.54606, cm_prev_b=0.55337, cm_early_b=0.55499, acm_p1=0.28856, acm_p2=0.28479, check_flag=0, ocm_200ns_err_mv=3.9446, ocm_start_offset_mv=2.0082, ocm_drift_mv=-0.3891, ocm_last_signed_mv=3.0485, level=0.54606..0.56701, ocm_extrapolated_mv=0.2328, ocm_settling_ratio=0.2403, ocm_err_mv=2.8804, ocm_signed_mv=2.8706, ocm_hold_mv=4.0705, ocm_hold_signed_mv=-4.0705
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54961, cm_end_b=0.54951, cm_200_a=0.54267, cm_200_b=0.54256, cm_prev_b=0.54983, cm_early_b=0.55131, acm_p1=0.28849, acm_p2=0.28402, check_flag=0, ocm_200ns_err_mv=7.4419, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3221, ocm_last_signed_mv=-0.43945, level=0.54256..0.56406, ocm_extrapolated_mv=0.1876, ocm_settling_ratio=0.2199, ocm_err_mv=0.5821, ocm_signed_mv=-0.5778, ocm_hold_mv=7.5342, ocm_hold_signed_mv=-7.5342
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55221, cm_end_b=0.5521, cm_200_a=0.54537, cm_200_b=0.54526, cm_prev_b=0.55242, cm_early_b=0.55384, acm_p1=0.28853, acm_p2=0.28473, check_flag=0, ocm_200ns_err_mv=4.7355, ocm_start_offset_mv=1.7369, ocm_drift_mv=-0.3183, ocm_last_signed_mv=2.157, level=0.54526..0.56632, ocm_extrapolated_mv=0.1894, ocm_settling_ratio=0.2262, ocm_err_mv=2.0204, ocm_signed_mv=2.0163, ocm_hold_mv=4.8299, ocm_hold_signed_mv=-4.8299
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55068, cm_end_b=0.55056, cm_200_a=0.54363, cm_200_b=0.54351, cm_prev_b=0.55094, cm_early_b=0.55261, acm_p1=0.28862, acm_p2=0.28421, check_flag=0, ocm_200ns_err_mv=6.4937, ocm_start_offset_mv=2.0543, ocm_drift_mv=-0.381, ocm_last_signed_mv=0.62085, level=0.54351..0.56473, ocm_extrapolated_mv=0.2308, ocm_settling_ratio=0.2294, ocm_err_mv=0.4532, ocm_signed_mv=0.4493, ocm_hold_mv=6.6089, ocm_hold_signed_mv=-6.6089
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55311, cm_end_b=0.55298, cm_200_a=0.54619, cm_200_b=0.54606, cm_prev_b=0.55337, cm_early_b=0.55499, acm_p1=0.28856, acm_p2=0.28479, check_flag=0, ocm_200ns_err_mv=3.9446, ocm_start_offset_mv=2.0082, ocm_drift_mv=-0.3891, ocm_last_signed_mv=3.0485, level=0.54606..0.56701, ocm_extrapolated_mv=0.2328, ocm_settling_ratio=0.2403, ocm_err_mv=2.8804, ocm_signed_mv=2.8706, ocm_hold_mv=4.0705, ocm_hold_signed_mv=-4.0705
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54961, cm_end_b=0.54951, cm_200_a=0.54267, cm_200_b=0.54256, cm_prev_b=0.54983, cm_early_b=0.55131, acm_p1=0.28849, acm_p2=0.28402, check_flag=0, ocm_200ns_err_mv=7.4419, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3221, ocm_last_signed_mv=-0.43945, level=0.54256..0.56406, ocm_extrapolated_mv=0.1876, ocm_settling_ratio=0.2199, ocm_err_mv=0.5821, ocm_signed_mv=-0.5778, ocm_hold_mv=7.5342, ocm_hold_signed_mv=-7.5342
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55221, cm_end_b=0.5521, cm_200_a=0.54537, cm_200_b=0.54526, cm_prev_b=0.55242, cm_early_b=0.55384, acm_p1=0.28853, acm_p2=0.28473, check_flag=0, ocm_200ns_err_mv=4.7355, ocm_start_offset_mv=1.7369, ocm_drift_mv=-0.3183, ocm_last_signed_mv=2.157, level=0.54526..0.56632, ocm_extrapolated_mv=0.1894, ocm_settling_ratio=0.2262, ocm_err_mv=2.0204, ocm_signed_mv=2.0163, ocm_hold_mv=4.8299, ocm_hold_signed_mv=-4.8299
+row ocm, met on the schematic: 2.5487 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 2.1361 to 2.5487
+row cm_ramp, met on the schematic: 0.0011 mV (at most 2) at ff_1v1_cold vicm=0.45; 3 values from 0.0006 to 0.0011
+row ocm_hold, met on the schematic: 9.1834 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 8.4423 to 9.1834
+row ocm_steady, met on the schematic: 7.5342 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 4.0705 to 7.5342
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.5342 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 4.0705 to 7.5342
 ```
 
 <!-- earlier failures: written by hand, kept by tools/crossings.py -->
