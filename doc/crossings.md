@@ -914,3 +914,19 @@ The generation above was made while the cm deck still took its step ceiling as a
 its lines for the mismatch rows' nominal runs carry `tmax=1e-08`: a 10 ns ceiling, which reads
 the held common mode up to about 4 mV off at the fast corners. Every other cm line ran at the
 2 ns that the deck now fixes.
+
+In the same generation, with the CMFB switches timed to be open across every clock edge:
+
+- stability, every crossing: no operating point. The bench read the CMFB's Vr by its schematic
+  name, which signoff does not map two instances deep, so the node floated. It now reads both
+  names; rerun at tt and ff_hot it is met (75 to 78 degrees differential). The crossings have not
+  been run again.
+- amp at ff_1v3_cold, sf_1v1_cold, tt_1v1_hot, ff_1v1_cold and ff_1v3_cold_passives_high: the
+  hold rig's operating point landed off its levels (summing nodes 30 to 390 mV off Vr). With the
+  reset rig's switched plates bridged to their references, tt_1v1_hot is met (gm ratio 0.306) and
+  ff_1v3_cold still fails (summing nodes 246 mV off, vtail above vcmfb); the other three have not
+  been run again.
+- cm at ff_1v1_hot: `ocm_hold` 30.9 mV against 30 (vicm 0.75 V, alternating column), and the
+  steady-column records there did not settle geometrically in 4 us. Every other crossing holds the
+  common mode within 26.6 mV.
+- settle at fs_1v1_cold: 0.133 % against 0.1, where the earlier CMFB gave 0.086 %.

@@ -342,7 +342,8 @@ integration and reltol 1e-5.
   3.41 mV against 3.2. Each stands in `signoff/pending`, with the schematic's figure beside it.
 - The held common mode keeps rising through the read window, by 11 to 14 mV from 200 ns after
   `p2` rises to its fall, because the common-mode loop is slow; it stays within 30 mV of vdd/2
-  only because Vr is centred for the drawn core (worst 23.5 mV, extracted).
+  only because Vr is centred for the drawn core (worst 23.5 mV, extracted). At ff, 1.1 V, 70 C,
+  a crossing outside the locked corners, it reaches 30.9 mV against 30 (doc/crossings.md).
 - The comparator's own decision noise has not been characterised. The model's trim sweeps use the
   slice's estimated sampled noise alone. With 0.8 mV rms of decision noise and 0.3 mV of comparator
   offset, 5 of 311 offsets across the reach at tt end more than 2 mV from the null (worst 2.57 mV),

@@ -62,5 +62,10 @@ step, and with the Cc voltage still moving that moved the charge.
 
 Result (12 to 16 runs a corner): worst 23.5 mV at ff_hot (alternating column, vicm 0.75 V,
 -23.5 mV) and +23.1 mV at ss_cold (column held at zero difference, vicm 0.75 V); 13.8 mV at
-ss_hot, 8.0 mV at tt and 9.9 mV at tt, 1.1 V, 0 C. Met. The crossings are in
-`doc/crossings.md` (cm bench).
+ss_hot, 8.0 mV at tt and 9.9 mV at tt, 1.1 V, 0 C. The rows are met.
+
+At the crossings (`make crossings`, doc/crossings.md) every one of tt, ss and ff at 1.1 and 1.3 V,
+0 and 70 C, sf and fs at 1.1 V, 0 C and the two passive corners holds the common mode within
+26.6 mV, except ff at 1.1 V, 70 C: 30.9 mV against 30 for the alternating column at vicm 0.75 V,
+while the steady-column runs there did not settle geometrically in 4 us. That crossing stays
+open in `signoff/pending`, with this figure, as `ocm_crossing_ff_1v1_hot`.
