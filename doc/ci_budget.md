@@ -65,6 +65,12 @@ as one table from one loop (no other deck changed), gave `ci: wall time 33 min 4
 (thd 193 s, trim 32.8 s, startup 203 s), and both limits were missed in that run. The figure
 tables of the two runs are the same.
 
+The CMFB timing change brought the cm bench back to a 2 ns step ceiling (at 10 ns it read the
+new circuit 3 to 4 mV high at ff_hot) and ran the mismatch rows at ss_hot alone. Its clean-clone
+CI run gave `ci: wall time 37 min 12 s, CPU time 217.7 min`, 206.2 CPU-minutes in ngspice over
+247 runs, the cm bench 42.7 of them over 72 runs: both limits missed. Every other bench also
+cost more a run than in the runs above (thd 223 s, trim 38.6 s, startup 206 s).
+
 The model bench takes a precise record of its own at each corner (Gear integration at reltol
 1e-5, 225 to 267 s a run) and its transfer curve at reltol 1e-6 (167 to 188 s), and runs them one
 at a time. Its ss_cold run is the last to finish and sets CI's wall time.
