@@ -102,11 +102,12 @@ Rsbs xamps.xcmfb.sb xamps.vcref 1g
 Evr vrx 0 xamph.xcmfb.vr 0 1
 
 * starting point for the operating point
-* With the tail guessed at 0.7 V or more, the first solve converges at every corner. From
-* vdd/4 + 0.4 it failed at ss_cold, and the stepping that followed ended off the phase levels.
+* With the tail guessed at vdd/4 + 0.5 V the first solve converges at every corner. From
+* vdd/4 + 0.4 or 0.45 V it failed at ss_cold or at fs, 1.1 V, 0 C, and the stepping that
+* followed ended off the phase levels.
 .nodeset v(outph)={vdd/2} v(outnh)={vdd/2} v(aph)={vdd/4} v(amh)={vdd/4}
 .nodeset v(outpr)={vdd/4} v(outnr)={vdd/4} v(apr)={vdd/4} v(amr)={vdd/4} v(outps)={vdd/4} v(outns)={vdd/4}
-.nodeset v(xamph.vtail)={vdd/4+0.45} v(xampr.vtail)={vdd/4+0.45} v(xamps.vtail)={vdd/4+0.45}
+.nodeset v(xamph.vtail)={vdd/4+0.5} v(xampr.vtail)={vdd/4+0.5} v(xamps.vtail)={vdd/4+0.5}
 .nodeset v(xamph.vcmfb)=0.9 v(xampr.vcmfb)=0.9 v(xamps.vcmfb)=0.9
 .nodeset v(xamph.vcref)=0.9 v(xampr.vcref)=0.9 v(xamps.vcref)=0.9
 .nodeset v(xamph.fp)=0.2 v(xamph.fn)=0.2 v(xampr.fp)=0.2 v(xampr.fn)=0.2 v(xamps.fp)=0.2 v(xamps.fn)=0.2
@@ -116,8 +117,9 @@ Evr vrx 0 xamph.xcmfb.vr 0 1
 .nodeset v(xamph.xcmfb.rf)=0.2 v(xampr.xcmfb.rf)=0.2 v(xamph.xcmfb.xr)=0.57 v(xampr.xcmfb.xr)=0.57
 .nodeset v(xamph.xcmfb_rf)=0.2 v(xampr.xcmfb_rf)=0.2 v(xamph.xcmfb_xr)=0.57 v(xampr.xcmfb_xr)=0.57
 .nodeset v(xamps.xota.xp)=0.55 v(xamps.xota.xn)=0.55 v(xamps.xcmfb.rf)=0.2 v(xamps.xcmfb.xr)=0.57
-* Keep gmin far under the bridges' 1 nS. At the default 1 pS the first solve fails at ss_hot.
-.option itl1=500 gminsteps=20 gmin=1e-15
+* Keep gmin far under the bridges' 1 nS. At the default 1 pS the first solve fails at ss_hot,
+* and at 1e-15 S it failed at tt on the extracted core, where 1e-13 S moves the point by 0.03 mV.
+.option itl1=500 gminsteps=20 gmin=1e-14
 
 .control
 op

@@ -8,10 +8,11 @@
 * about 3 mV high at ff_hot (against a run at reltol 1e-4 and chgtol 1e-17), and wandering by
 * up to 1 mV from one period to the next; 2 ns leaves 0.2 mV.
 .options klu
-.param vicm=0.6 ramp_check=1 steady=0 vid=0.3
+.param vicm=0.6 ramp_check=1 steady=0 vid=0.3 short_us=4
 
-* flag for the second run, read back by the control section
+* flag for the second run, and the length of a run without it, read back by the control section
 Vcheck check 0 {ramp_check}
+Vshort short 0 {short_us}
 
 * column: vid differential on vicm. With steady=0 it alternates in sign every period, changed
 * early in p1; with steady=1 it keeps one level, as a dark or uniform column does.
@@ -23,14 +24,14 @@ Vstimn stimn 0 PULSE({vicm-vid/2} {vicm+flip*vid/2} 1.02u 5n 5n 495n 1u)
 
 .control
 * The CMFB takes about half of an error out every two periods, geometrically, so the first
-* run lasts 4 us from the operating point that the start-up aid sets, and cm_post.py
-* extrapolates each side's held samples to their steady state. With ramp_check=1 it lasts
-* 12 us like the second run, which repeats the input from the supply ramp with no aid and
+* run lasts short_us (4 us) from the operating point that the start-up aid sets, and
+* cm_post.py extrapolates each side's held samples to their steady state. With ramp_check=1 it
+* lasts 12 us like the second run, which repeats the input from the supply ramp with no aid and
 * needs that long, and the two are compared at the same time as they stand.
 if @vcheck[dc] gt 0.5
   let stop = 12u
 else
-  let stop = 4u
+  let stop = 1u*@vshort[dc]
 end
 tran 1n $&stop 0 2n
 let ocm = (v(outp) + v(outn))/2

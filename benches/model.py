@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import cm_post  # noqa: E402
 import thd_post  # noqa: E402
-from fit import FitError, fit_feed, fit_line, fit_settle, fit_transfer, fit_trim  # noqa: E402
+from fit import FitError, fit_held, fit_line, fit_settle, fit_trim  # noqa: E402
 
 # Cells that sign-off supplies in its netlist; the decks' own copies are dropped
 LISTED = {"ph_bias", "ph_amp", "ph_sampler", "ph_cmp", "sky130_fd_sc_hd__inv_1",
@@ -46,10 +46,6 @@ RECORDS = ("thd", "thd_held") if os.environ.get("MODEL_HELD_TONE") == "1" else (
 # hold, whose difference gives its rate of change there
 LIVE_NS = (480.0, 490.0)
 FIRST_SAMPLE = 2
-
-# A transfer point whose live input moves faster than this counts as moving (the curve's
-# ramps are near 0.36 V/us at the pins, its still points under 1 V/s)
-MOVING_V_PER_S = 1e4
 
 RUN_LIMIT_S = 1800
 # signoff already runs one bench a core, so the bench runs its simulations one at a time
@@ -267,19 +263,10 @@ def run_transistors(work):
 
 
 def fit_all(work, logs):
-    points = read_table(work / "transfer" / "transfer_points.txt", ("vin", "vlive", "rate", "vout"))
-    moving = [index for index, rate in enumerate(points["rate"]) if abs(rate) > MOVING_V_PER_S]
-    still = [(level, held) for index, (level, held) in enumerate(zip(points["vin"], points["vout"]))
-             if index not in moving]
-    curve = fit_transfer([level for level, _ in still], [held for _, held in still])
-
-    # Feed of the moving input: what the held curve leaves over, against the live rate
-    def held_curve(level):
-        return (curve["offset_v"] + curve["gain"] * level + curve["quadratic_per_v"] * level ** 2
-                + curve["cubic_per_v2"] * level ** 3)
-    feed = fit_feed([points["vlive"][index] for index in moving],
-                    [1e-9 * points["rate"][index] for index in moving],
-                    [points["vout"][index] - held_curve(points["vin"][index]) for index in moving])
+    points = read_table(work / "transfer" / "transfer_points.txt",
+                        ("vin", "vprev", "vearlier", "vlive", "rate", "vout"))
+    curve = fit_held(points["vin"], points["vprev"], points["vearlier"], points["vlive"],
+                     [1e-9 * rate for rate in points["rate"]], points["vout"])
 
     span = measures(logs["span"], ("os16", "os0", "os31", "os16h"), "span")
     trim = fit_trim(span["os16"], span["os0"], span["os31"], span["os16h"])
@@ -307,12 +294,15 @@ def fit_all(work, logs):
         "HALF_STEP_V": trim["half_step_v"],
         "TAU_NS": settle["tau_ns"],
         "SLEW_V_PER_NS": settle["slew_v_per_ns"],
-        "FEED_NS": feed["feed_ns"],
-        "FEED_NS_PER_V2": feed["feed_ns_per_v2"],
+        "FEED_NS": curve["feed_ns"],
+        "FEED_NS_PER_V2": curve["feed_ns_per_v2"],
+        "MEMORY": curve["memory"],
+        "MEMORY_PER_V2": curve["memory_per_v2"],
+        "MEMORY_EARLIER": curve["memory_earlier"],
         "OCM_V": cm_intercept + cm_gain * 0.6,
         "CM_GAIN": cm_gain,
         "VICM_REF_V": 0.6,
-    }, curve, feed
+    }, curve
 
 
 def write_parameters(path, parameters):
@@ -334,10 +324,13 @@ def build_model(work, parameters):
     return binary
 
 
-def run_model(binary, samples, record_in, record_out, moving=False):
-    """Run the model over a record of sampled inputs, and of live ones when moving."""
+def run_model(binary, samples, record_in, record_out, moving=False, warmup=0):
+    """Run the model over a record of sampled inputs, and of live ones when moving.
+
+    The first warmup samples of the input only set the model's memory and are not written."""
     result = subprocess.run(["vvp", "-n", str(binary), f"+samples={samples}", f"+in={record_in}",
-                             f"+out={record_out}", f"+moving={int(moving)}"],
+                             f"+out={record_out}", f"+moving={int(moving)}",
+                             f"+warmup={warmup}"],
                             capture_output=True, text=True, timeout=600)
     print(result.stdout, end="")
     if result.returncode != 0 or "fatal" in result.stdout.lower() + result.stderr.lower():
@@ -345,7 +338,7 @@ def run_model(binary, samples, record_in, record_out, moving=False):
 
 
 def model_inputs(folder):
-    """Sampled and live inputs of one record, as lines of six numbers for the model."""
+    """Sampled and live inputs of one record, as a list of lines of six numbers for the model."""
     sampled = read_table(folder / "thd_inputs.txt", ("vinp", "vinn"))
     live = read_table(folder / "thd_live.txt",
                       ("late_ns", "end_ns", "latep", "laten", "endp", "endn"))
@@ -361,18 +354,21 @@ def model_inputs(folder):
         if worst > 0.01:
             raise BenchError(f"{folder.name}: a live input was read {worst:.3f} ns off "
                              f"{wanted:.0f} ns into its period")
-    return "".join(f"{p:.12e} {n:.12e} {lp:.12e} {ln:.12e} {ep:.12e} {en:.12e}\n"
-                   for p, n, lp, ln, ep, en in zip(sampled["vinp"], sampled["vinn"], live["latep"],
-                                                   live["laten"], live["endp"], live["endn"]))
+    return [f"{p:.12e} {n:.12e} {lp:.12e} {ln:.12e} {ep:.12e} {en:.12e}\n"
+            for p, n, lp, ln, ep, en in zip(sampled["vinp"], sampled["vinn"], live["latep"],
+                                            live["laten"], live["endp"], live["endn"])]
 
 
 def compare(work, name, binary):
     """THD of one transistor record and of the model run on its sampled and live inputs."""
     transistor = thd_post.analyse(thd_post.read_record(work / name / thd_post.RECORD)["vout_end"])
+    # Lead with the record's last two samples, which come just before its first in a coherent
+    # tone, so that the first samples' steps are the tone's own
+    lines = model_inputs(work / name)
     record_in = work / f"{name}_record_in.txt"
-    record_in.write_text(model_inputs(work / name))
+    record_in.write_text("".join(lines[-2:] + lines))
     record_out = work / f"{name}_model_samples.txt"
-    run_model(binary, thd_post.POINTS, record_in, record_out, moving=True)
+    run_model(binary, thd_post.POINTS, record_in, record_out, moving=True, warmup=2)
     return transistor, thd_post.analyse(thd_post.read_record(record_out)["vout_end"])
 
 
@@ -392,7 +388,7 @@ def main():
     try:
         logs = run_transistors(work)
         cpu_s = sum(analysis_seconds(log, name) for name, log in logs.items())
-        parameters, curve, feed = fit_all(work, logs)
+        parameters, curve = fit_all(work, logs)
         print(f"model: fitted at {corner}")
         for name, value in parameters.items():
             print(f"model:   {name} = {value:.6g}")
@@ -415,7 +411,9 @@ def main():
     print(f"fit_residual_uv = {1e6 * curve['residual_v']:.3f}")
     print(f"feed_ns = {parameters['FEED_NS']:.4f}")
     print(f"feed_ns_per_v2 = {parameters['FEED_NS_PER_V2']:.4f}")
-    print(f"feed_residual_uv = {1e6 * feed['residual_v']:.3f}")
+    print(f"memory = {parameters['MEMORY']:.5f}")
+    print(f"memory_per_v2 = {parameters['MEMORY_PER_V2']:.5f}")
+    print(f"memory_earlier = {parameters['MEMORY_EARLIER']:.5f}")
     print(f"trim_step_mv = {1e3 * parameters['TRIM_STEP_V']:.4f}")
     print(f"half_step_mv = {1e3 * parameters['HALF_STEP_V']:.4f}")
     print(f"tau_ns = {parameters['TAU_NS']:.3f}")

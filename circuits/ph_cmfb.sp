@@ -45,12 +45,13 @@ XMPO2 p1d late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.
 XMNI4 ref p2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPI4 ref p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Vr divider, 0.2611 vdd: above vdd/4 by the held common-mode offset that the switches' charge
-* and the drawn wiring leave (about 1.2 mV of held common mode a mV of Vr, schematic, tt)
-XRV1 vdd rv2 vss sky130_fd_pr__res_high_po_0p35 l=286.68
+* Vr divider, 0.2465 vdd
+* The foot is 5.52 um short of the other legs, which centres the held common mode between
+* ff at 1.1 V, 70 C and sf at 1.1 V, 0 C. Leg lengths stay on a 0.72 um grid, 0.06 um a leg.
+XRV1 vdd rv2 vss sky130_fd_pr__res_high_po_0p35 l=300
 XRV2 rv2 rv3 vss sky130_fd_pr__res_high_po_0p35 l=300
 XRV3 rv3 vr vss sky130_fd_pr__res_high_po_0p35 l=300
-XRV4 vr vss vss sky130_fd_pr__res_high_po_0p35 l=313.32
+XRV4 vr vss vss sky130_fd_pr__res_high_po_0p35 l=294.48
 
 * Folding-branch replica, a quarter of one side
 * Each device is four of its ota counterpart's fingers in series by four in parallel, so it
@@ -99,14 +100,20 @@ XMRL4 rl3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.9 l=3 nf=4 ad=6.2205 as=9
 XMX vcref xr vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMXL vcref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * Miller capacitor and nulling resistor, about 80 degrees with the first cut's 7 x 7 um Cs on
-* vcref; not measured again with the 12 x 12 um Cs
-XCM xr cz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* vcref; not measured again with the present Cs
+XCMA xr cz sky130_fd_pr__cap_mim_m3_1 w=4.5 l=16
+XCMB xr cz sky130_fd_pr__cap_mim_m3_1 w=4.5 l=16
 XRM cz vcref vss sky130_fd_pr__res_high_po_0p35 l=20
 
-* CMFB capacitors; Cs as large as Cc, so that each window takes about half of an error out and
-* the charge that the switches inject moves the steady state a third as much as with 7 x 7 um
-XCC vtail vcmfb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCS sa sb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* CMFB capacitors
+* Cc, 360 um2, divides the tail's motion against the CMFB pair's gates and the wiring on vcmfb,
+* and that divider sets the common-mode loop's speed in hold. Cs, 281 um2, takes about 45 % of
+* an error out in each window. Each capacitor here is two halves, drawn either side of the axis
+* so that the amplifier's paired nets face the same nets on both sides.
+XCCA vtail vcmfb sky130_fd_pr__cap_mim_m3_1 w=6 l=30
+XCCB vtail vcmfb sky130_fd_pr__cap_mim_m3_1 w=6 l=30
+XCSA sa sb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=25.5
+XCSB sa sb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=25.5
 
 * Cs across Cc in the window in p1 and on the references in p2, so hold stays quiet
 XS1 sa p1d vtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -410,8 +410,10 @@ same runs.
      - high
      - The common-mode loop sets the settling at ss_cold (held common mode 15 mV from its
        final value 200 ns into hold, settle 0.108 %).
-     - Not covered here, as DR-41.
-     - None yet.
+     - Cc from 12 x 12 to 12 x 30 um, which raises the sense divider through Cc. The CMFB
+       pair's gm ratio is unchanged.
+     - ``settle``, ``fullscale`` and ``function`` at every corner (0.094 %, 3.8 mV and
+       2.4 mV at ss_cold, extracted, CI).
    * - DR-44
      - high
      - The amp bench's hold rig found no operating point at tt on the extracted core (summing
@@ -478,9 +480,9 @@ same runs.
      - high
      - The common-mode loop crosses at 2.04 MHz at ss_cold and 1.80 MHz at ss_hot, where about
        3.2 MHz is needed.
-     - Not covered here, as DR-41. The amp and stability benches print the common-mode
-       crossing at every corner.
-     - None yet.
+     - In part. Cc of 12 x 30 um raises the crossing to 2.51 MHz at ss_cold and 2.63 MHz at tt
+       (stability bench, extracted), short of 3.2 MHz. The CMFB pair's gm was not raised.
+     - No crossing row. The amp and stability benches print the crossing at every corner.
    * - DR-52
      - high
      - A 10 mV window on the amp bench's operating point rejects the points that the stability
@@ -516,5 +518,26 @@ Read from runs of the cm bench with the column held at one level.
      - A column held at one level leaves the held common mode 42 mV above vdd/2 at ss_cold
        and 31 mV at tt, 1.1 V, 0 C, still rising at the end of ``p2``.
      - CMFB switches open across every clock edge, a late Cc window, a larger Cs, Vr
-       re-centred: 23.5 mV worst.
+       re-centred.
      - ``ocm_steady``, ``ocm_steady_tt_1v1_cold`` and ``ocm_hold``, read across the window.
+
+Eighth reading
+--------------
+
+Read from the cm bench at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-55
+     - medium
+     - At ff, 1.1 V, 70 C the held common mode sits 31 to 33 mV under vdd/2, because the
+       0.28 V step into every hold settles with an 86 ns time constant.
+     - Cc and Cs 12 x 30 um, Vr 0.2465 vdd.
+     - ``ocm_hold_ff_1v1``, ``ocm_steady_ff_1v1``, ``make crossings``.

@@ -10,8 +10,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # after a bar are capacitors laid over the row, with their pins up among its own. Kind cap- draws
 # capacitors with their pins down. A track a|b puts a on the left and b on the right of one line.
 set rows {
-    res    res  vss   {RZ1:1 | CC1} {RV1:12 RD1:12 RV2:12 RM:1 RV3:12 RD2:12 RV4:12 | CM CC}
-                      {outp|outn xota_zp|xota_zn xota_xp|xota_xn vcref xcmfb_cz|vcmfb xcmfb_xr|vtail
+    res    res  vss   {RZ1:1 | CC1} {RV1:12 RD1:12 RV2:12 RM:1 RV3:12 RD2:12 RV4:12 | CMA CCA CCB CMB}
+                      {outp|outn xota_zp|xota_zn xota_xp|xota_xn vcref xcmfb_cz vcmfb xcmfb_xr vtail
                        xcmfb_rv2|xcmfb_rv3 xcmfb_vr vss vdd xcmfb_dl xcmfb_dm xcmfb_p1c}
     out    n    vss   {~M3/1 MR1 M3/2 M4/2}
                       {MNI5 MNA0 MNB0 MNA1 MNB1 MNA2 MNB2 MNI1 MNI2 MNI3 MX MNO1 MNO2 MNI4 MNA3 MNB3 MNA4 MNB4 MNAH MNBH MNI6}
@@ -64,7 +64,7 @@ set rows {
                       {MRLC1 MRLC2 MXL MRLC3 MRLC4}
                       {vbpc vdd outp xota_xp xota_lp xota_ln xota_xn outn vdd vbp xcmfb_rlc1|xcmfb_rlc3
                        xcmfb_rlc2|xcmfb_lr xcmfb_xr|vcref}
-    cr     cap- -     {CR1} {CS}
+    cr     cap- -     {CR1} {CSA CSB}
                       {xcmfb_sa xcmfb_sb vdd xota_xp|xota_xn rp|rn}
 }
 

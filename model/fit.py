@@ -42,72 +42,59 @@ def least_squares(rows, targets):
     return solve(normal, right)
 
 
-def fit_transfer(inputs, outputs):
-    """Least-squares cubic of the held transfer curve.
+def fit_held(levels, previous, earlier, live, rates, outputs):
+    """Held output against the sampled input, the steps that led to it and its motion in hold.
 
-    Returns offset (V), gain (V/V), quadratic (1/V), cubic (1/V^2) and the rms residual (V)
-    of vout = offset + gain*v + quadratic*v^2 + cubic*v^3.
+    levels are the sampled differential inputs (V), previous and earlier the inputs sampled one
+    and two periods before (V), live the inputs near the end of hold (V), rates their rates of
+    change there (V/ns) and outputs the held outputs (V). Returns the coefficients and the rms
+    residual (V) of
+    vout = offset + gain*v + quadratic*v^2 + cubic*v^3 + (feed + feed_per_v2*live^2)*rate
+           + (memory + memory_per_v2*step^2)*step + memory_earlier*earlier_step,
+    with step = v - previous and earlier_step = previous - earlier.
     """
-    if len(inputs) != len(outputs):
-        raise FitError(f"{len(inputs)} inputs against {len(outputs)} outputs")
-    if len(inputs) < 6:
-        raise FitError(f"{len(inputs)} points, a cubic fit needs at least 6")
-    check_finite("inputs", inputs)
-    check_finite("outputs", outputs)
-    if len(set(inputs)) < 5:
+    columns = {"levels": levels, "previous": previous, "earlier": earlier, "live": live,
+               "rates": rates, "outputs": outputs}
+    if len({len(values) for values in columns.values()}) != 1:
+        raise FitError("the held points need as many of each column: got " + ", ".join(
+            f"{len(values)} {name}" for name, values in columns.items()))
+    for name, values in columns.items():
+        check_finite(name, values)
+    if len(levels) < 12:
+        raise FitError(f"{len(levels)} held points, the fit needs at least 12")
+    if len(set(levels)) < 5:
         raise FitError("fewer than 5 distinct input levels")
+    steps = [level - before for level, before in zip(levels, previous)]
+    earlier_steps = [before - first for before, first in zip(previous, earlier)]
+    for name, values in (("steps", steps), ("earlier steps", earlier_steps)):
+        if len({round(abs(step), 6) for step in values if step != 0.0}) < 2:
+            raise FitError(f"the {name} between samples need at least two nonzero magnitudes")
+    if len({round(abs(level), 6) for level, rate in zip(live, rates) if rate != 0.0}) < 2:
+        raise FitError("the moving points need at least two live input magnitudes")
 
-    # Scale the input to about unity so that the normal equations stay well conditioned
-    scale = max(abs(value) for value in inputs)
-    if scale == 0:
-        raise FitError("every input is zero")
-    rows = [[(value / scale) ** order for order in range(4)] for value in inputs]
-    scaled = least_squares(rows, outputs)
-    coefficients = [scaled[order] / scale ** order for order in range(4)]
+    # Scale every column to about unity so that the normal equations stay well conditioned
+    level_scale = max(abs(level) for level in levels)
+    live_scale = max(abs(level) for level in live)
+    rate_scale = max(abs(rate) for rate in rates)
+    step_scale = max(abs(step) for step in steps)
+    earlier_scale = max(abs(step) for step in earlier_steps)
+    scales = [1.0, level_scale, level_scale ** 2, level_scale ** 3, rate_scale,
+              rate_scale * live_scale ** 2, step_scale, step_scale ** 3, earlier_scale]
 
+    def terms(level, now, rate, step, earlier_step):
+        return [1.0, level, level ** 2, level ** 3, rate, rate * now ** 2, step, step ** 3,
+                earlier_step]
+
+    points = list(zip(levels, live, rates, steps, earlier_steps))
+    rows = [[term / scale for term, scale in zip(terms(*point), scales)] for point in points]
+    coefficients = [value / scale for value, scale in zip(least_squares(rows, outputs), scales)]
     residual = math.sqrt(sum(
-        (output - sum(coefficients[order] * value ** order for order in range(4))) ** 2
-        for value, output in zip(inputs, outputs)) / len(inputs))
-    return {
-        "offset_v": coefficients[0],
-        "gain": coefficients[1],
-        "quadratic_per_v": coefficients[2],
-        "cubic_per_v2": coefficients[3],
-        "residual_v": residual,
-    }
-
-
-def fit_feed(levels, rates, errors):
-    """Feed of a moving input into the held output.
-
-    levels are the live differential inputs (V) at the end of hold, rates their rates of
-    change there (V/ns) and errors the held outputs less the held transfer curve (V). Returns
-    the coefficients (ns and ns/V^2) and the rms residual (V) of
-    error = (feed + feed_per_v2*level^2) * rate.
-    """
-    if not len(levels) == len(rates) == len(errors):
-        raise FitError(f"{len(levels)} levels, {len(rates)} rates and {len(errors)} errors")
-    check_finite("levels", levels)
-    check_finite("rates", rates)
-    check_finite("errors", errors)
-    moving = [(level, rate, error) for level, rate, error in zip(levels, rates, errors)
-              if rate != 0.0]
-    if len(moving) < 4:
-        raise FitError(f"{len(moving)} points with a moving input, the feed needs at least 4")
-    if len({round(abs(level), 6) for level, _, _ in moving}) < 2:
-        raise FitError("the moving points need at least two input magnitudes")
-
-    # Scale the rate and the level to about unity, as in the transfer fit
-    rate_scale = max(abs(rate) for _, rate, _ in moving)
-    level_scale = max(abs(level) for level, _, _ in moving) or 1.0
-    rows = [[rate / rate_scale, rate / rate_scale * (level / level_scale) ** 2]
-            for level, rate, _ in moving]
-    scaled = least_squares(rows, [error for _, _, error in moving])
-    feed = scaled[0] / rate_scale
-    feed_per_v2 = scaled[1] / (rate_scale * level_scale ** 2)
-    residual = math.sqrt(sum((error - (feed + feed_per_v2 * level ** 2) * rate) ** 2
-                             for level, rate, error in moving) / len(moving))
-    return {"feed_ns": feed, "feed_ns_per_v2": feed_per_v2, "residual_v": residual}
+        (output - sum(coefficient * term for coefficient, term
+                      in zip(coefficients, terms(*point)))) ** 2
+        for point, output in zip(points, outputs)) / len(outputs))
+    names = ("offset_v", "gain", "quadratic_per_v", "cubic_per_v2", "feed_ns", "feed_ns_per_v2",
+             "memory", "memory_per_v2", "memory_earlier")
+    return dict(zip(names, coefficients), residual_v=residual)
 
 
 def fit_trim(code16_v, code0_v, code31_v, half_v):

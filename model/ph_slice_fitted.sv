@@ -30,6 +30,9 @@ module ph_slice_fitted #(
         .SLEW_V_PER_NS(SLEW_V_PER_NS),
         .FEED_NS      (FEED_NS),
         .FEED_NS_PER_V2(FEED_NS_PER_V2),
+        .MEMORY       (MEMORY),
+        .MEMORY_PER_V2(MEMORY_PER_V2),
+        .MEMORY_EARLIER(MEMORY_EARLIER),
         .OCM_V        (OCM_V),
         .CM_GAIN      (CM_GAIN),
         .VICM_REF_V   (VICM_REF_V)

@@ -23,6 +23,12 @@ module ph_slice_model #(
     parameter real FEED_NS        = 0.0,
     parameter real FEED_NS_PER_V2 = 0.0,
 
+    // memory of the steps between samples, (MEMORY + MEMORY_PER_V2*d^2)*d + MEMORY_EARLIER*e,
+    // with d the sampled input less the previous one and e the step one period before
+    parameter real MEMORY         = 0.0,
+    parameter real MEMORY_PER_V2  = 0.0,
+    parameter real MEMORY_EARLIER = 0.0,
+
     // held output common mode against the input common mode
     parameter real OCM_V         = 0.6,
     parameter real CM_GAIN       = 0.0,
@@ -42,6 +48,8 @@ module ph_slice_model #(
 );
 
     real sampled;
+    real earlier;
+    real earliest;
     real vicm;
     real start;
     real target;
@@ -63,6 +71,10 @@ module ph_slice_model #(
         return (FEED_NS + FEED_NS_PER_V2 * v * v) * rate;
     endfunction
 
+    function automatic real memory(input real step, input real earlier_step);
+        return (MEMORY + MEMORY_PER_V2 * step * step) * step + MEMORY_EARLIER * earlier_step;
+    endfunction
+
     // Single pole after a slew: the ramp ends where the remaining step equals SLEW*TAU,
     // so the slope is continuous at the change.
     function automatic real settled(input real from, input real to, input real t);
@@ -81,17 +93,21 @@ module ph_slice_model #(
     endfunction
 
     initial begin
-        sampled = 0.0;
-        vicm    = VICM_REF_V;
-        held    = OFFSET_V;
-        ocm     = OCM_V;
+        sampled  = 0.0;
+        earlier  = 0.0;
+        earliest = 0.0;
+        vicm     = VICM_REF_V;
+        held     = OFFSET_V;
+        ocm      = OCM_V;
     end
 
     // Sample the column at the end of p1; cal shorts the inputs
     always @(negedge p1) begin
-        sampled = cal ? 0.0 : (vinp - vinn);
-        vicm    = (vinp + vinn) / 2.0;
-        ocm     = OCM_V + CM_GAIN * (vicm - VICM_REF_V);
+        earliest = earlier;
+        earlier  = sampled;
+        sampled  = cal ? 0.0 : (vinp - vinn);
+        vicm     = (vinp + vinn) / 2.0;
+        ocm      = OCM_V + CM_GAIN * (vicm - VICM_REF_V);
     end
 
     // Reset in unity gain, which leaves the offset on the output
@@ -103,7 +119,8 @@ module ph_slice_model #(
     // Settle towards the held value through the hold phase, plus the feed of a moving input
     always @(posedge p2) begin
         start      = offset(trim, th);
-        target     = transfer(sampled) + start;
+        target     = transfer(sampled) + memory(sampled - earlier, earlier - earliest)
+                     + start;
         hold_start = $realtime;
         previous   = vinp - vinn;
         while (p2) begin

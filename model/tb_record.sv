@@ -18,6 +18,7 @@ module tb_record;
     int         sink;
     int         fields;
     int         moving;
+    int         warmup;
     real        sampledp;
     real        sampledn;
     real        latep;
@@ -49,6 +50,10 @@ module tb_record;
             $fatal(1, "tb_record: give +out=FILE");
         if (!$value$plusargs("moving=%d", moving))
             moving = 0;
+        if (!$value$plusargs("warmup=%d", warmup))
+            warmup = 0;
+        if (warmup < 0)
+            $fatal(1, "tb_record: +warmup=%0d is negative", warmup);
         source = $fopen(input_path, "r");
         if (source == 0)
             $fatal(1, "tb_record: cannot read %s", input_path);
@@ -60,8 +65,9 @@ module tb_record;
 
         // Run each sample with the bench's phases: reset, sample at 232 ns, hold from 241 ns.
         // A moving record also gives the input 480 and 490 ns into the period, and the input
-        // follows the line through them from 236 ns to the end of hold.
-        for (int index = 0; index < samples; index++) begin
+        // follows the line through them from 236 ns to the end of hold. The first warmup
+        // samples only set the model's memory and are not written.
+        for (int index = 0; index < warmup + samples; index++) begin
             if (moving) begin
                 fields = $fscanf(source, "%f %f %f %f %f %f\n", sampledp, sampledn, latep, laten,
                                  endp, endn);
@@ -85,7 +91,10 @@ module tb_record;
                 begin
                     #9 p2 = 1'b1;
                     #199 settling = voutp - voutn;
-                    #50 $fdisplay(sink, "%0d %.12e %.12e", index, voutp - voutn, settling);
+                    #50;
+                    if (index >= warmup)
+                        $fdisplay(sink, "%0d %.12e %.12e", index - warmup, voutp - voutn,
+                                  settling);
                     #4 p2 = 1'b0;
                     #6;
                 end

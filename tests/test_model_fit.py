@@ -15,9 +15,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fit  # noqa: E402
 import model  # noqa: E402
 
-LEVELS = [0.075 * step for step in range(-8, 9)]
-
-
 def settling_record(start, final, slew, tau, length=2000.0, step=1.0):
     """Hold-phase waveform of the slice model's own equation."""
     change = final - start
@@ -39,82 +36,71 @@ def settling_record(start, final, slew, tau, length=2000.0, step=1.0):
     return times, values
 
 
-# Transfer curve
-
-@pytest.mark.parametrize("cubic", [-2.5e-4, 2.5e-4])
-def test_transfer_recovers_a_known_cubic(cubic):
-    outputs = [1.2e-3 + 0.9985 * level + cubic * level ** 3 for level in LEVELS]
-    result = fit.fit_transfer(LEVELS, outputs)
-    assert result["cubic_per_v2"] == pytest.approx(cubic, rel=0.02)
-    assert result["gain"] == pytest.approx(0.9985, rel=1e-6)
-    assert result["offset_v"] == pytest.approx(1.2e-3, rel=1e-4)
-    assert abs(result["quadratic_per_v"]) < 1e-9
-
-
-def test_transfer_sees_a_quadratic_apart():
-    outputs = [0.5 * level + 3e-4 * level ** 2 for level in LEVELS]
-    result = fit.fit_transfer(LEVELS, outputs)
-    assert result["quadratic_per_v"] == pytest.approx(3e-4, rel=0.02)
-    assert abs(result["cubic_per_v2"]) < 1e-9
-
-
-@pytest.mark.parametrize("outputs", [
-    [float("nan")] + [level for level in LEVELS[1:]],
-    [level for level in LEVELS[:-1]],
-])
-def test_transfer_refuses_a_garbled_curve(outputs):
-    with pytest.raises(fit.FitError):
-        fit.fit_transfer(LEVELS, outputs)
-
-
-def test_transfer_refuses_too_few_levels():
-    with pytest.raises(fit.FitError):
-        fit.fit_transfer([0.1, 0.1, 0.2, 0.2, 0.3, 0.3], [0.1, 0.1, 0.2, 0.2, 0.3, 0.3])
-
-
-# Feed of a moving input
+# Held points of the transfer walk
 
 NODES = [0.3 * math.cos(math.pi * (index + 0.5) / 8) for index in range(8)]
+WALK = [3, 2, 2, 2, 2, 3, 2, 0, 1, 3, 1, 3, 1, 0, 0, 2, 4, 5, 4, 5, 5, 6, 4, 6, 7, 7, 7, 7, 6,
+        6, 4, 2]
+KNOWN = {"offset_v": 1.2e-3, "gain": 0.9985, "quadratic_per_v": 3e-4, "cubic_per_v2": -2.5e-3,
+         "feed_ns": -1.8, "feed_ns_per_v2": 4.7, "memory": -0.019, "memory_per_v2": -0.03,
+         "memory_earlier": 2e-4}
 
 
-def feed_points(feed, feed_per_v2, rate=4e-4):
-    levels, rates, errors = [], [], []
-    for level in NODES:
-        for slope in (-rate, rate, 0.0):
-            levels.append(level)
-            rates.append(slope)
-            errors.append((feed + feed_per_v2 * level ** 2) * slope)
-    return levels, rates, errors
+def walk_points(known=KNOWN, period_ns=500.0):
+    """Points of a walk through the nodes on straight lines, held by a known equation."""
+    levels = [NODES[WALK[0]]] + [NODES[index] for index in WALK]
+    points = {"levels": [], "previous": [], "earlier": [], "live": [], "rates": [],
+              "outputs": []}
+    for place in range(2, len(levels) - 1):
+        earlier, previous, level, following = levels[place - 2:place + 2]
+        rate = (following - level) / period_ns
+        live = level + rate * 262.0
+        step = level - previous
+        output = (known["offset_v"] + known["gain"] * level + known["quadratic_per_v"] * level ** 2
+                  + known["cubic_per_v2"] * level ** 3
+                  + (known["feed_ns"] + known["feed_ns_per_v2"] * live ** 2) * rate
+                  + (known["memory"] + known["memory_per_v2"] * step ** 2) * step
+                  + known["memory_earlier"] * (previous - earlier))
+        for name, value in zip(points, (level, previous, earlier, live, rate, output)):
+            points[name].append(value)
+    return points
 
 
-@pytest.mark.parametrize("feed,feed_per_v2", [(-0.13, -0.2), (0.13, 0.2), (-0.3, 0.05)])
-def test_feed_recovers_known_coefficients(feed, feed_per_v2):
-    result = fit.fit_feed(*feed_points(feed, feed_per_v2))
-    assert result["feed_ns"] == pytest.approx(feed, rel=1e-6)
-    assert result["feed_ns_per_v2"] == pytest.approx(feed_per_v2, rel=1e-6)
+def test_held_fit_recovers_every_coefficient():
+    result = fit.fit_held(**walk_points())
+    for name, value in KNOWN.items():
+        assert result[name] == pytest.approx(value, rel=1e-6), name
     assert result["residual_v"] < 1e-12
 
 
-def test_feed_leaves_the_still_points_out():
-    levels, rates, errors = feed_points(-0.13, -0.2)
-    errors = [error + (5e-6 if rate == 0.0 else 0.0) for rate, error in zip(rates, errors)]
-    result = fit.fit_feed(levels, rates, errors)
-    assert result["feed_ns_per_v2"] == pytest.approx(-0.2, rel=1e-6)
+def test_held_fit_keeps_the_memory_signs_apart_from_the_feed():
+    swapped = dict(KNOWN, memory=0.019, memory_per_v2=0.03, memory_earlier=-2e-4)
+    result = fit.fit_held(**walk_points(swapped))
+    assert result["memory"] == pytest.approx(0.019, rel=1e-6)
+    assert result["memory_per_v2"] == pytest.approx(0.03, rel=1e-6)
+    assert result["memory_earlier"] == pytest.approx(-2e-4, rel=1e-6)
+    assert result["feed_ns"] == pytest.approx(-1.8, rel=1e-6)
+    assert result["cubic_per_v2"] == pytest.approx(-2.5e-3, rel=1e-6)
 
 
-@pytest.mark.parametrize("change", ["nan", "short", "still", "one_level"])
-def test_feed_refuses_a_garbled_set(change):
-    levels, rates, errors = feed_points(-0.13, -0.2)
+@pytest.mark.parametrize("change", ["nan", "short", "still", "no_steps", "no_earlier_steps",
+                                    "few_levels"])
+def test_held_fit_refuses_a_garbled_walk(change):
+    points = walk_points()
     if change == "nan":
-        errors[4] = float("nan")
+        points["outputs"][4] = float("nan")
     elif change == "short":
-        errors = errors[:-1]
+        points["outputs"] = points["outputs"][:-1]
     elif change == "still":
-        rates = [0.0] * len(rates)
+        points["rates"] = [0.0] * len(points["rates"])
+    elif change == "no_steps":
+        points["previous"] = list(points["levels"])
+    elif change == "no_earlier_steps":
+        points["earlier"] = list(points["previous"])
     else:
-        levels = [0.2] * len(levels)
+        points = {name: values[:8] for name, values in points.items()}
     with pytest.raises(fit.FitError):
-        fit.fit_feed(levels, rates, errors)
+        fit.fit_held(**points)
 
 
 # Settling
@@ -236,7 +222,7 @@ def write_record_inputs(folder, end_ns=490.0, count=64):
 
 def test_record_inputs_join_sampled_and_live(tmp_path):
     write_record_inputs(tmp_path / "thd")
-    lines = model.model_inputs(tmp_path / "thd").splitlines()
+    lines = model.model_inputs(tmp_path / "thd")
     assert len(lines) == 64
     assert [float(field) for field in lines[3].split()] == pytest.approx(
         [0.603, 0.597, 0.613, 0.59, 0.623, 0.58])

@@ -85,7 +85,9 @@ def spectrum(folder, parameters):
     """A coherent 4096-point tone through the model, with its THD."""
     record_in = folder / "tone_in.txt"
     lines = []
-    for index in range(POINTS):
+
+    # lead with the tone's last two samples, which set the model's memory of earlier steps
+    for index in range(-2, POINTS):
         value = PEAK_V / 2 * math.sin(2 * math.pi * TONE_BIN * index / POINTS + 0.3)
         lines.append(f"{COMMON_V + value:.12e} {COMMON_V - value:.12e}\n")
     record_in.write_text("".join(lines))
@@ -93,7 +95,8 @@ def spectrum(folder, parameters):
     compile_bench(folder, parameters, "tb_record", binary)
     record_out = folder / "tone_out.txt"
     print(f"model_records: running {POINTS} samples", flush=True)
-    run(["vvp", "-n", str(binary), f"+samples={POINTS}", f"+in={record_in}", f"+out={record_out}"])
+    run(["vvp", "-n", str(binary), f"+samples={POINTS}", f"+in={record_in}", f"+out={record_out}",
+         "+warmup=2"])
     values = thd_post.read_record(record_out, points=POINTS)["vout_end"]
     result = thd_post.analyse(values, tone_bin=TONE_BIN, harmonics=HARMONICS)
     fundamental = result["spectrum"][TONE_BIN]

@@ -71,6 +71,13 @@ CI run gave `ci: wall time 37 min 12 s, CPU time 217.7 min`, 206.2 CPU-minutes i
 247 runs, the cm bench 42.7 of them over 72 runs: both limits missed. Every other bench also
 cost more a run than in the runs above (thd 223 s, trim 38.6 s, startup 206 s).
 
+The larger Cc added the rows `ocm_hold_ff_1v1` and `ocm_steady_ff_1v1` (6 cm runs of 4 µs) and
+lengthened the model bench's transfer run from 26 to 33 periods. Its clean-clone CI run gave
+`ci: wall time 29 min 53 s, CPU time 168.4 min`, 158.6 CPU-minutes in ngspice over 253 runs: both
+limits met. The cm bench took 35.7 CPU-minutes over 78 runs (27.5 s a run), thd 37.7 (161.7 s a
+run), trim 37.6 (28.2 s a run), model 20.1 and startup 9.9. Each run again cost less than in the
+run before, so the machine's own speed still moves the whole by a fifth or more.
+
 The model bench takes a precise record of its own at each corner (Gear integration at reltol
 1e-5, 225 to 267 s a run) and its transfer curve at reltol 1e-6 (167 to 188 s), and runs them one
 at a time. Its ss_cold run is the last to finish and sets CI's wall time.

@@ -11,14 +11,14 @@ not measured is a failure at that crossing and is listed as it stands.
 `signoff sim crossings/crossings.toml amp --corner ff_1v1_hot` (ph_amp, exit 0)
 
 ```
-amp ff_1v1_hot: hold_out_cm_mv=8.289, hold_sum_cm_mv=8.289, hold_out_pair_mv=-0.90836, hold_sum_pair_mv=-0.90836, reset_out_cm_mv=8.6664, reset_out_pair_mv=-0.90835, copy_out_cm_mv=10.104, vtail=0.52023, vcmfb=0.85949, vfold=0.24479, i_vdd_ua=164.09, gm_cmfb_us=71.881, gm_casc_us=231.89, cmfb_gm_ratio=0.30998, pm_tv_only=78.356, ugf_hz=7.1769e+06, pm_dm_deg=75.287, ugf_cm_hz=1.8982e+06, pm_cm_deg=81.908, ugf_reset_hz=8.6371e+06, pm_reset_dm_deg=50.396, ugf_reset_cm_hz=2.3143e+06, pm_reset_cm_deg=74.664, dc_gain_db=73.122, gbw_hz=2.3392e+07, ugf_mhz=7.1769, ugf_cm_mhz=1.8982, ugf_reset_mhz=8.6371, ugf_reset_cm_mhz=2.3143, gbw_mhz=23.392 and 5 more
-row cmfb_gm_ratio, met on the schematic: 0.309982 (at most 0.33) at ff_1v1_hot
+amp ff_1v1_hot: hold_out_cm_mv=7.1603, hold_sum_cm_mv=7.1603, hold_out_pair_mv=-0.90578, hold_sum_pair_mv=-0.90578, reset_out_cm_mv=7.7049, reset_out_pair_mv=-0.90504, copy_out_cm_mv=9.1796, vtail=0.50426, vcmfb=0.85933, vfold=0.24479, i_vdd_ua=164.29, gm_cmfb_us=71.808, gm_casc_us=231.89, cmfb_gm_ratio=0.30967, pm_tv_only=78.382, ugf_hz=7.1803e+06, pm_dm_deg=75.306, ugf_cm_hz=2.3317e+06, pm_cm_deg=79.613, ugf_reset_hz=8.6937e+06, pm_reset_dm_deg=51.167, ugf_reset_cm_hz=2.8416e+06, pm_reset_cm_deg=71.763, dc_gain_db=73.195, gbw_hz=2.3417e+07, ugf_mhz=7.1803, ugf_cm_mhz=2.3317, ugf_reset_mhz=8.6937, ugf_reset_cm_mhz=2.8416, gbw_mhz=23.417 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.30967 (at most 0.33) at ff_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v1_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v1_hot: quiet_before=-0.00098731, quiet_end=-0.00097997, step_before=-0.00098713, step_end=-0.00062473, quiet_drift_mv=0.0073489, ft_mv=0.35505
+feedthrough ff_1v1_hot: quiet_before=-0.00098505, quiet_end=-0.00097729, step_before=-0.0009851, step_end=-0.00062244, quiet_drift_mv=0.0077613, ft_mv=0.3549
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v1_hot` (ph_cmp, exit 0)
@@ -31,48 +31,56 @@ row cmp_decision, met on the schematic: 8.8334 ns (at most 35) at ff_1v1_hot
 `signoff sim crossings/crossings.toml settle --corner ff_1v1_hot` (slice, exit 0)
 
 ```
-settle ff_1v1_hot: fall_early=-0.60051, fall_late=-0.60052, rise_early=0.59851, rise_late=0.59856, fall_in=-0.59998, rise_in=0.59998, fullscale_fall_mv=0.5304, fullscale_rise_mv=1.4702, fullscale_err_mv=1.4702, err_fall_pct=0.00165, err_rise_pct=0.0085333, err_pct=0.0085333, slope_v_us=18.019
-row settle, met on the schematic: 0.00853333 % (at most 0.1) at ff_1v1_hot
-row settle_slope, met on the schematic: 18.01856 V/us (at least 12.5) at ff_1v1_hot
-row fullscale, met on the schematic: 1.4702 mV (at most 10) at ff_1v1_hot
+settle ff_1v1_hot: fall_early=-0.60047, fall_late=-0.60053, rise_early=0.5985, rise_late=0.59858, fall_in=-0.59998, rise_in=0.59998, fullscale_fall_mv=0.4932, fullscale_rise_mv=1.4776, fullscale_err_mv=1.4776, err_fall_pct=0.010483, err_rise_pct=0.013733, err_pct=0.013733, slope_v_us=17.531
+row settle, met on the schematic: 0.0137333 % (at most 0.1) at ff_1v1_hot
+row settle_slope, met on the schematic: 17.53121 V/us (at least 12.5) at ff_1v1_hot
+row fullscale, met on the schematic: 1.4776 mV (at most 10) at ff_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml stability --corner ff_1v1_hot` (slice, exit 1)
 
 ```
-stability ff_1v1_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
+stability ff_1v1_hot: ngspice: Error: the operating point is off the phase state (hold 0), so no margin is read; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: the operating point is off the phase state (hold 0), so no margin is read; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: the operating point is off the phase state (hold 0), so no margin is read; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: Error: the operating point is off the phase state (hold 0), so no margin is read; see build/crossings/stability_ff_1v1_hot/spec/stability/ff_1v1_hot/run.log
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v1_hot` (slice, exit 0)
 
 ```
-startup ff_1v1_hot: sample=0.026733..1.1, final_cm_mv=520.33, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.59981, held_in=0.59999, held_err_mv=0.1784
-row startup, met on the schematic: 4.44 us (at most 20) at ff_1v1_hot
-row startup_search, met on the schematic: 0.1784 mV (at most 10) at ff_1v1_hot
+startup ff_1v1_hot: sample=0.026639..1.1, final_cm_mv=534.91, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.59981, held_in=0.59999, held_err_mv=0.1805
+row startup, met on the schematic: 4.94 us (at most 20) at ff_1v1_hot
+row startup_search, met on the schematic: 0.1805 mV (at most 10) at ff_1v1_hot
 ```
 
-`signoff sim crossings/crossings.toml cm --corner ff_1v1_hot` (slice, exit 1)
+`signoff sim crossings/crossings.toml cm --corner ff_1v1_hot` (slice, exit 0)
 
 ```
-cm ff_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.53142..0.53142, cm_end_b=0.53513..0.53513, cm_200_a=0.52008, cm_200_b=0.52354, cm_prev_b=0.53513, cm_early_b=0.53125, acm_p1=0.29234, acm_p2=0.28385, check_flag=1, ocm_200ns_err_mv=29.917, ocm_start_offset_mv=-3.8822, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-16.725, level=0.51941..0.56034, ocm_ramp_err_mv=18.578, ramp_diff_mv=0.0007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=18.578, ocm_signed_mv=-16.725, ocm_hold_mv=29.917, ocm_hold_signed_mv=-29.917
-cm ff_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.53089..0.53089, cm_end_b=0.5346..0.5346, cm_200_a=0.51964, cm_200_b=0.52311, cm_prev_b=0.5346, cm_early_b=0.53052, acm_p1=0.29233, acm_p2=0.28389, check_flag=1, ocm_200ns_err_mv=30.357, ocm_start_offset_mv=-4.0771, ocm_drift_mv=0, ocm_last_signed_mv=-17.254, level=0.51892..0.55972, ocm_ramp_err_mv=19.11, ramp_diff_mv=0.0005, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=19.11, ocm_signed_mv=-17.254, ocm_hold_mv=30.357, ocm_hold_signed_mv=-30.357
-cm ff_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.53026..0.53027, cm_end_b=0.53398..0.53398, cm_200_a=0.51912, cm_200_b=0.52258, cm_prev_b=0.53398, cm_early_b=0.52997, acm_p1=0.29232, acm_p2=0.28391, check_flag=1, ocm_200ns_err_mv=30.884, ocm_start_offset_mv=-4.0036, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-17.881, level=0.5184..0.55907, ocm_ramp_err_mv=19.727, ramp_diff_mv=0.0105, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=19.737, ocm_signed_mv=-17.881, ocm_hold_mv=30.884, ocm_hold_signed_mv=-30.884
-cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.2153 and 0.5359 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.45_vid_0/post.log
-cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.1186 and 0.5476 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.45_vid_0.3/post.log
-cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -1.7327 and 0.6023 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.75_vid_0/post.log
-cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -1.8012 and 0.5858 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.75_vid_0.3/post.log
-cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.3187 and -3.7484 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_temp_0_vdd_1.1_vicm_0.45_vid_0/post.log
-cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54631, cm_end_b=0.54613, cm_200_a=0.5376, cm_200_b=0.53742, cm_prev_b=0.54667, cm_early_b=0.54964, acm_p1=0.28982, acm_p2=0.28414, check_flag=0, ocm_200ns_err_mv=12.575, ocm_start_offset_mv=3.5046, ocm_drift_mv=-0.5399, ocm_last_signed_mv=-3.7795, level=0.53742..0.56583, ocm_extrapolated_mv=0.3404, ocm_settling_ratio=0.2295, ocm_err_mv=4.0316, ocm_signed_mv=-4.0098, ocm_hold_mv=12.745, ocm_hold_signed_mv=-12.745
-cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54351, cm_end_b=0.54333, cm_200_a=0.53476, cm_200_b=0.53458, cm_prev_b=0.54387, cm_early_b=0.54677, acm_p1=0.28987, acm_p2=0.2836, check_flag=0, ocm_200ns_err_mv=15.415, ocm_start_offset_mv=3.445, ocm_drift_mv=-0.5393, ocm_last_signed_mv=-6.582, level=0.53458..0.56329, ocm_extrapolated_mv=0.319, ocm_settling_ratio=0.2201, ocm_err_mv=6.8123, ocm_signed_mv=-6.803, ocm_hold_mv=15.562, ocm_hold_signed_mv=-15.562
-cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54575, cm_end_b=0.54559, cm_200_a=0.53716, cm_200_b=0.537, cm_prev_b=0.54607, cm_early_b=0.54843, acm_p1=0.28984, acm_p2=0.28416, check_flag=0, ocm_200ns_err_mv=12.997, ocm_start_offset_mv=2.8382, ocm_drift_mv=-0.4819, ocm_last_signed_mv=-4.3277, level=0.537..0.56534, ocm_extrapolated_mv=0.2382, ocm_settling_ratio=0.2045, ocm_err_mv=4.531, ocm_signed_mv=-4.5087, ocm_hold_mv=13.123, ocm_hold_signed_mv=-13.123
-row ocm, met on the schematic: 19.7372 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 18.578 to 19.737
-row cm_ramp, met on the schematic: 0.0105 mV (at most 2) at ff_1v1_hot vicm=0.75; 3 values from 0.0005 to 0.0105
-row ocm_hold, missed on the schematic: 30.8839 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 29.917 to 30.884, 2 outside
-row ocm_steady, not measured: 4 of 4 runs gave no value: at ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0, the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.2153 and 0.5359 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_vicm_0.45_vid_0/post.log
-row ocm_steady_tt_1v1_cold, not measured: 1 of 4 runs gave no value: at ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0, the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.3187 and -3.7484 mV; see build/crossings/cm_ff_1v1_hot/spec/cm/ff_1v1_hot_ramp_check_0_steady_1_temp_0_vdd_1.1_vicm_0.45_vid_0/post.log
+cm ff_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.54058..0.5406, cm_end_b=0.5412..0.54121, cm_200_a=0.53243, cm_200_b=0.53298, cm_prev_b=0.5412, cm_early_b=0.54223, acm_p1=0.27566, acm_p2=0.27297, check_flag=1, ocm_200ns_err_mv=17.569, ocm_start_offset_mv=1.0333, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-9.1112, level=0.53243..0.55346, ocm_ramp_err_mv=9.3996, ramp_diff_mv=0.0224, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.4225, ocm_signed_mv=-9.1112, ocm_hold_mv=17.569, ocm_hold_signed_mv=-17.569
+cm ff_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.53988..0.5399, cm_end_b=0.5405..0.54051, cm_200_a=0.5318, cm_200_b=0.53235, cm_prev_b=0.5405, cm_early_b=0.54141, acm_p1=0.27567, acm_p2=0.27298, check_flag=1, ocm_200ns_err_mv=18.197, ocm_start_offset_mv=0.9058, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-9.8108, level=0.5318..0.55278, ocm_ramp_err_mv=10.098, ramp_diff_mv=0.0233, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.121, ocm_signed_mv=-9.8108, ocm_hold_mv=18.197, ocm_hold_signed_mv=-18.197
+cm ff_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.53913..0.53915, cm_end_b=0.53975..0.53977, cm_200_a=0.53112, cm_200_b=0.53167, cm_prev_b=0.53975, cm_early_b=0.54072, acm_p1=0.27568, acm_p2=0.27298, check_flag=1, ocm_200ns_err_mv=18.877, ocm_start_offset_mv=0.9652, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-10.559, level=0.53112..0.55208, ocm_ramp_err_mv=10.848, ramp_diff_mv=0.0234, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.871, ocm_signed_mv=-10.559, ocm_hold_mv=18.877, ocm_hold_signed_mv=-18.877
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54063, cm_end_b=0.54063, cm_200_a=0.53218, cm_200_b=0.53218, cm_prev_b=0.54064, cm_early_b=0.54163, acm_p1=0.27573, acm_p2=0.27288, check_flag=0, ocm_200ns_err_mv=17.819, ocm_start_offset_mv=0.9968, ocm_drift_mv=-0.0076, ocm_last_signed_mv=-9.3704, level=0.53218..0.55303, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.3718, ocm_signed_mv=-9.3704, ocm_hold_mv=17.819, ocm_hold_signed_mv=-17.819
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5412, cm_end_b=0.5412, cm_200_a=0.53298, cm_200_b=0.53298, cm_prev_b=0.5412, cm_early_b=0.54227, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=17.021, ocm_start_offset_mv=1.0792, ocm_drift_mv=-0.0077, ocm_last_signed_mv=-8.8034, level=0.53298..0.55346, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.8048, ocm_signed_mv=-8.8034, ocm_hold_mv=17.021, ocm_hold_signed_mv=-17.021
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53921, cm_end_b=0.5392, cm_200_a=0.53091, cm_200_b=0.5309, cm_prev_b=0.53921, cm_early_b=0.54007, acm_p1=0.27576, acm_p2=0.27291, check_flag=0, ocm_200ns_err_mv=19.097, ocm_start_offset_mv=0.8654, ocm_drift_mv=-0.0073, ocm_last_signed_mv=-10.796, level=0.5309..0.55168, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.797, ocm_signed_mv=-10.796, ocm_hold_mv=19.097, ocm_hold_signed_mv=-19.097
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53975, cm_end_b=0.53975, cm_200_a=0.53168, cm_200_b=0.53168, cm_prev_b=0.53976, cm_early_b=0.54076, acm_p1=0.27569, acm_p2=0.27299, check_flag=0, ocm_200ns_err_mv=18.323, ocm_start_offset_mv=1.0107, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-10.246, level=0.53168..0.55208, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.248, ocm_signed_mv=-10.246, ocm_hold_mv=18.323, ocm_hold_signed_mv=-18.323
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54688, cm_end_b=0.54688, cm_200_a=0.54157, cm_200_b=0.54157, cm_prev_b=0.54688, cm_early_b=0.54948, acm_p1=0.27565, acm_p2=0.2739, check_flag=0, ocm_200ns_err_mv=8.4294, ocm_start_offset_mv=2.6022, ocm_drift_mv=-0.0056, ocm_last_signed_mv=-3.1239, level=0.54157..0.5573, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.1249, ocm_signed_mv=-3.1239, ocm_hold_mv=8.4294, ocm_hold_signed_mv=-8.4294
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54742, cm_end_b=0.54742, cm_200_a=0.5423, cm_200_b=0.54229, cm_prev_b=0.54743, cm_early_b=0.54999, acm_p1=0.27559, acm_p2=0.274, check_flag=0, ocm_200ns_err_mv=7.7055, ocm_start_offset_mv=2.5731, ocm_drift_mv=-0.0057, ocm_last_signed_mv=-2.5785, level=0.54229..0.55774, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.5796, ocm_signed_mv=-2.5786, ocm_hold_mv=7.7055, ocm_hold_signed_mv=-7.7055
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5462, cm_end_b=0.5462, cm_200_a=0.54097, cm_200_b=0.54097, cm_prev_b=0.54621, cm_early_b=0.54864, acm_p1=0.2757, acm_p2=0.2739, check_flag=0, ocm_200ns_err_mv=9.0272, ocm_start_offset_mv=2.4378, ocm_drift_mv=-0.0054, ocm_last_signed_mv=-3.7969, level=0.54097..0.55677, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.7979, ocm_signed_mv=-3.7969, ocm_hold_mv=9.0272, ocm_hold_signed_mv=-9.0272
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54677, cm_end_b=0.54677, cm_200_a=0.54171, cm_200_b=0.54171, cm_prev_b=0.54677, cm_early_b=0.54925, acm_p1=0.27565, acm_p2=0.27402, check_flag=0, ocm_200ns_err_mv=8.2932, ocm_start_offset_mv=2.4758, ocm_drift_mv=0.0001, ocm_last_signed_mv=-3.2287, level=0.54171..0.55718, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.2287, ocm_signed_mv=-3.2287, ocm_hold_mv=8.2932, ocm_hold_signed_mv=-8.2932
+cm ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54058, cm_end_b=0.5412, cm_200_a=0.53244, cm_200_b=0.53298, cm_prev_b=0.54121, cm_early_b=0.54223, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=17.562, ocm_start_offset_mv=1.0291, ocm_drift_mv=-0.0077, ocm_last_signed_mv=-9.1055, level=0.53244..0.55346, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.4155, ocm_signed_mv=-9.1056, ocm_hold_mv=17.562, ocm_hold_signed_mv=-17.562
+cm ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.53914, cm_end_b=0.53976, cm_200_a=0.53113, cm_200_b=0.53168, cm_prev_b=0.53976, cm_early_b=0.54072, acm_p1=0.27568, acm_p2=0.27299, check_flag=0, ocm_200ns_err_mv=18.87, ocm_start_offset_mv=0.9611, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-10.554, level=0.53113..0.55208, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.864, ocm_signed_mv=-10.554, ocm_hold_mv=18.87, ocm_hold_signed_mv=-18.87
+cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54063, cm_end_b=0.54063, cm_200_a=0.53218, cm_200_b=0.53218, cm_prev_b=0.54064, cm_early_b=0.54163, acm_p1=0.27573, acm_p2=0.27288, check_flag=0, ocm_200ns_err_mv=17.819, ocm_start_offset_mv=0.9968, ocm_drift_mv=-0.0076, ocm_last_signed_mv=-9.3704, level=0.53218..0.55303, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.3718, ocm_signed_mv=-9.3704, ocm_hold_mv=17.819, ocm_hold_signed_mv=-17.819
+cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5412, cm_end_b=0.5412, cm_200_a=0.53298, cm_200_b=0.53298, cm_prev_b=0.5412, cm_early_b=0.54227, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=17.021, ocm_start_offset_mv=1.0792, ocm_drift_mv=-0.0077, ocm_last_signed_mv=-8.8034, level=0.53298..0.55346, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.8048, ocm_signed_mv=-8.8034, ocm_hold_mv=17.021, ocm_hold_signed_mv=-17.021
+cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53921, cm_end_b=0.5392, cm_200_a=0.53091, cm_200_b=0.5309, cm_prev_b=0.53921, cm_early_b=0.54007, acm_p1=0.27576, acm_p2=0.27291, check_flag=0, ocm_200ns_err_mv=19.097, ocm_start_offset_mv=0.8654, ocm_drift_mv=-0.0073, ocm_last_signed_mv=-10.796, level=0.5309..0.55168, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.797, ocm_signed_mv=-10.796, ocm_hold_mv=19.097, ocm_hold_signed_mv=-19.097
+cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53975, cm_end_b=0.53975, cm_200_a=0.53168, cm_200_b=0.53168, cm_prev_b=0.53976, cm_early_b=0.54076, acm_p1=0.27569, acm_p2=0.27299, check_flag=0, ocm_200ns_err_mv=18.323, ocm_start_offset_mv=1.0107, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-10.246, level=0.53168..0.55208, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.248, ocm_signed_mv=-10.246, ocm_hold_mv=18.323, ocm_hold_signed_mv=-18.323
+row ocm, met on the schematic: 10.8708 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 9.4225 to 10.871
+row cm_ramp, met on the schematic: 0.0234 mV (at most 2) at ff_1v1_hot vicm=0.75; 3 values from 0.0224 to 0.0234
+row ocm_hold, met on the schematic: 18.8771 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 17.569 to 18.877
+row ocm_steady, met on the schematic: 19.0966 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 17.021 to 19.097
+row ocm_steady_tt_1v1_cold, met on the schematic: 9.0272 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.7055 to 9.0272
+row ocm_hold_ff_1v1, met on the schematic: 18.8701 mV (at most 30) at ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 17.562 to 18.87
+row ocm_steady_ff_1v1, met on the schematic: 19.0966 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 17.021 to 19.097
 ```
 
 ## ff_1v3_cold
@@ -87,7 +95,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngsp
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v3_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v3_cold: quiet_before=-0.00091235, quiet_end=-0.00090501, step_before=-0.00091243, step_end=-0.00055161, quiet_drift_mv=0.007338, ft_mv=0.35349
+feedthrough ff_1v3_cold: quiet_before=-0.00090897, quiet_end=-0.00090227, step_before=-0.00090928, step_end=-0.00054911, quiet_drift_mv=0.0066968, ft_mv=0.35347
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v3_cold` (ph_cmp, exit 0)
@@ -100,48 +108,56 @@ row cmp_decision, met on the schematic: 4.6676 ns (at most 35) at ff_1v3_cold
 `signoff sim crossings/crossings.toml settle --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-settle ff_1v3_cold: fall_early=-0.60095, fall_late=-0.60091, rise_early=0.59912, rise_late=0.5991, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9554, fullscale_rise_mv=0.8779, fullscale_err_mv=0.9554, err_fall_pct=0.0062167, err_rise_pct=0.0019, err_pct=0.0062167, slope_v_us=18.939
-row settle, met on the schematic: 0.00621667 % (at most 0.1) at ff_1v3_cold
-row settle_slope, met on the schematic: 18.93904 V/us (at least 12.5) at ff_1v3_cold
-row fullscale, met on the schematic: 0.9554 mV (at most 10) at ff_1v3_cold
+settle ff_1v3_cold: fall_early=-0.60094, fall_late=-0.6009, rise_early=0.5991, rise_late=0.59909, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.942, fullscale_rise_mv=0.894, fullscale_err_mv=0.942, err_fall_pct=0.00535, err_rise_pct=0.0015833, err_pct=0.00535, slope_v_us=17.841
+row settle, met on the schematic: 0.00535 % (at most 0.1) at ff_1v3_cold
+row settle_slope, met on the schematic: 17.84116 V/us (at least 12.5) at ff_1v3_cold
+row fullscale, met on the schematic: 0.942 mV (at most 10) at ff_1v3_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ff_1v3_cold` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-stability ff_1v3_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold/spec/stability/ff_1v3_cold/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold/spec/stability/ff_1v3_cold/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold/spec/stability/ff_1v3_cold/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold/spec/stability/ff_1v3_cold/run.log
+stability ff_1v3_cold: f_cross=2.7896e+06..9.6383e+06, phase_cross=-123.05..-91.526, pm_dm_deg=79.026, ugf_dm_mhz=8.2633, pm_cm_deg=88.474, ugf_cm_mhz=2.7896, pm_reset_deg=56.946
+row pm_dm, met on the schematic: 79.0256 deg (at least 55) at ff_1v3_cold
+row pm_cm, met on the schematic: 88.4742 deg (at least 45) at ff_1v3_cold
+row pm_reset, met on the schematic: 56.9462 deg (at least 45) at ff_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-startup ff_1v3_cold: sample=0.023277..1.3, final_cm_mv=640.64, t_us=3.94, done_end=1.3, vdd_end=1.3, held_out=0.60021, held_in=0.6, held_err_mv=0.2132
-row startup, met on the schematic: 3.94 us (at most 20) at ff_1v3_cold
-row startup_search, met on the schematic: 0.2132 mV (at most 10) at ff_1v3_cold
+startup ff_1v3_cold: sample=0.023211..1.2999, final_cm_mv=644.28, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60022, held_in=0.6, held_err_mv=0.2184
+row startup, met on the schematic: 4.44 us (at most 20) at ff_1v3_cold
+row startup_search, met on the schematic: 0.2184 mV (at most 10) at ff_1v3_cold
 ```
 
-`signoff sim crossings/crossings.toml cm --corner ff_1v3_cold` (slice, exit 1)
+`signoff sim crossings/crossings.toml cm --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-cm ff_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.6449..0.6449, cm_end_b=0.64879..0.64879, cm_200_a=0.63461, cm_200_b=0.63829, cm_prev_b=0.64879, cm_early_b=0.65184, acm_p1=0.34089, acm_p2=0.33516, check_flag=1, ocm_200ns_err_mv=15.387, ocm_start_offset_mv=3.0444, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-3.1557, level=0.63461..0.66725, ocm_ramp_err_mv=5.1026, ramp_diff_mv=0.0024, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.1049, ocm_signed_mv=-3.1557, ocm_hold_mv=15.387, ocm_hold_signed_mv=-15.387
-cm ff_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.6452..0.6452, cm_end_b=0.64905..0.64905, cm_200_a=0.63494, cm_200_b=0.63857, cm_prev_b=0.64905, cm_early_b=0.65169, acm_p1=0.34101, acm_p2=0.33532, check_flag=1, ocm_200ns_err_mv=15.065, ocm_start_offset_mv=2.6405, ocm_drift_mv=0, ocm_last_signed_mv=-2.8767, level=0.63494..0.66725, ocm_ramp_err_mv=4.8034, ramp_diff_mv=0.0006, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=4.8037, ocm_signed_mv=-2.8767, ocm_hold_mv=15.065, ocm_hold_signed_mv=-15.065
-cm ff_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.64547..0.64547, cm_end_b=0.6493..0.6493, cm_200_a=0.63523, cm_200_b=0.63884, cm_prev_b=0.6493, cm_early_b=0.65163, acm_p1=0.34113, acm_p2=0.33548, check_flag=1, ocm_200ns_err_mv=14.772, ocm_start_offset_mv=2.3248, ocm_drift_mv=0, ocm_last_signed_mv=-2.6152, level=0.63523..0.66726, ocm_ramp_err_mv=4.5328, ramp_diff_mv=0.0004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=4.5331, ocm_signed_mv=-2.6152, ocm_hold_mv=14.772, ocm_hold_signed_mv=-14.772
-cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64706, cm_end_b=0.64698, cm_200_a=0.63643, cm_200_b=0.63634, cm_prev_b=0.64722, cm_early_b=0.64967, acm_p1=0.34113, acm_p2=0.33488, check_flag=0, ocm_200ns_err_mv=13.657, ocm_start_offset_mv=2.688, ocm_drift_mv=-0.2401, ocm_last_signed_mv=-2.9771, level=0.63634..0.66517, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.0178, ocm_signed_mv=-2.9771, ocm_hold_mv=13.657, ocm_hold_signed_mv=-13.657
-cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64889, cm_end_b=0.64886, cm_200_a=0.63839, cm_200_b=0.63836, cm_prev_b=0.64901, cm_early_b=0.65183, acm_p1=0.34099, acm_p2=0.33526, check_flag=0, ocm_200ns_err_mv=11.643, ocm_start_offset_mv=2.97, ocm_drift_mv=-0.1559, ocm_last_signed_mv=-1.128, level=0.63836..0.66725, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.1446, ocm_signed_mv=-1.128, ocm_hold_mv=11.643, ocm_hold_signed_mv=-11.643
-cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64744, cm_end_b=0.64737, cm_200_a=0.63685, cm_200_b=0.63678, cm_prev_b=0.64757, cm_early_b=0.64907, acm_p1=0.34129, acm_p2=0.3351, check_flag=0, ocm_200ns_err_mv=13.216, ocm_start_offset_mv=1.699, ocm_drift_mv=-0.1965, ocm_last_signed_mv=-2.5956, level=0.63678..0.66519, ocm_extrapolated_mv=0.0451, ocm_settling_ratio=0.1287, ocm_err_mv=2.6298, ocm_signed_mv=-2.6181, ocm_hold_mv=13.216, ocm_hold_signed_mv=-13.216
-cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64949, cm_end_b=0.6494, cm_200_a=0.63904, cm_200_b=0.63894, cm_prev_b=0.64968, cm_early_b=0.65157, acm_p1=0.34125, acm_p2=0.3356, check_flag=0, ocm_200ns_err_mv=11.056, ocm_start_offset_mv=2.171, ocm_drift_mv=-0.2807, ocm_last_signed_mv=-0.555, level=0.63894..0.66726, ocm_extrapolated_mv=0.1113, ocm_settling_ratio=0.1785, ocm_err_mv=0.6192, ocm_signed_mv=-0.6106, ocm_hold_mv=11.076, ocm_hold_signed_mv=-11.076
-cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.3187 and -3.7484 mV; see build/crossings/cm_ff_1v3_cold/spec/cm/ff_1v3_cold_ramp_check_0_steady_1_temp_0_vdd_1.1_vicm_0.45_vid_0/post.log
-cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54631, cm_end_b=0.54613, cm_200_a=0.5376, cm_200_b=0.53742, cm_prev_b=0.54667, cm_early_b=0.54964, acm_p1=0.28982, acm_p2=0.28414, check_flag=0, ocm_200ns_err_mv=12.575, ocm_start_offset_mv=3.5046, ocm_drift_mv=-0.5399, ocm_last_signed_mv=-3.7795, level=0.53742..0.56583, ocm_extrapolated_mv=0.3404, ocm_settling_ratio=0.2295, ocm_err_mv=4.0316, ocm_signed_mv=-4.0098, ocm_hold_mv=12.745, ocm_hold_signed_mv=-12.745
-cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54351, cm_end_b=0.54333, cm_200_a=0.53476, cm_200_b=0.53458, cm_prev_b=0.54387, cm_early_b=0.54677, acm_p1=0.28987, acm_p2=0.2836, check_flag=0, ocm_200ns_err_mv=15.415, ocm_start_offset_mv=3.445, ocm_drift_mv=-0.5393, ocm_last_signed_mv=-6.582, level=0.53458..0.56329, ocm_extrapolated_mv=0.319, ocm_settling_ratio=0.2201, ocm_err_mv=6.8123, ocm_signed_mv=-6.803, ocm_hold_mv=15.562, ocm_hold_signed_mv=-15.562
-cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54575, cm_end_b=0.54559, cm_200_a=0.53716, cm_200_b=0.537, cm_prev_b=0.54607, cm_early_b=0.54843, acm_p1=0.28984, acm_p2=0.28416, check_flag=0, ocm_200ns_err_mv=12.997, ocm_start_offset_mv=2.8382, ocm_drift_mv=-0.4819, ocm_last_signed_mv=-4.3277, level=0.537..0.56534, ocm_extrapolated_mv=0.2382, ocm_settling_ratio=0.2045, ocm_err_mv=4.531, ocm_signed_mv=-4.5087, ocm_hold_mv=13.123, ocm_hold_signed_mv=-13.123
-row ocm, met on the schematic: 5.1049 mV (at most 30) at ff_1v3_cold vicm=0.45; 3 values from 4.5331 to 5.1049
-row cm_ramp, met on the schematic: 0.0024 mV (at most 2) at ff_1v3_cold vicm=0.45; 3 values from 0.0004 to 0.0024
-row ocm_hold, met on the schematic: 15.3871 mV (at most 30) at ff_1v3_cold vicm=0.45; 3 values from 14.772 to 15.387
-row ocm_steady, met on the schematic: 13.6567 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 11.076 to 13.657
-row ocm_steady_tt_1v1_cold, not measured: 1 of 4 runs gave no value: at ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0, the post of bench cm exited with 1: cm_post: the held common mode is not settling geometrically: steps of -2.3187 and -3.7484 mV; see build/crossings/cm_ff_1v3_cold/spec/cm/ff_1v3_cold_ramp_check_0_steady_1_temp_0_vdd_1.1_vicm_0.45_vid_0/post.log
+cm ff_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.64783..0.64784, cm_end_b=0.64848..0.64849, cm_200_a=0.64173, cm_200_b=0.64235, cm_prev_b=0.64848, cm_early_b=0.65066, acm_p1=0.32434, acm_p2=0.32286, check_flag=1, ocm_200ns_err_mv=8.2665, ocm_start_offset_mv=2.1776, ocm_drift_mv=0, ocm_last_signed_mv=-1.8441, level=0.64173..0.65662, ocm_ramp_err_mv=2.1595, ramp_diff_mv=0.0095, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.1694, ocm_signed_mv=-1.8441, ocm_hold_mv=8.2665, ocm_hold_signed_mv=-8.2665
+cm ff_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.6478..0.64781, cm_end_b=0.64843..0.64843, cm_200_a=0.64171, cm_200_b=0.6423, cm_prev_b=0.64843, cm_early_b=0.65057, acm_p1=0.32433, acm_p2=0.32284, check_flag=1, ocm_200ns_err_mv=8.2878, ocm_start_offset_mv=2.1482, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-1.8877, level=0.64171..0.65662, ocm_ramp_err_mv=2.1921, ramp_diff_mv=0.0089, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.2007, ocm_signed_mv=-1.8877, ocm_hold_mv=8.2878, ocm_hold_signed_mv=-8.2878
+cm ff_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.64784..0.64785, cm_end_b=0.64846..0.64847, cm_200_a=0.64177, cm_200_b=0.64235, cm_prev_b=0.64846, cm_early_b=0.65015, acm_p1=0.32437, acm_p2=0.32288, check_flag=1, ocm_200ns_err_mv=8.2336, ocm_start_offset_mv=1.6912, ocm_drift_mv=0, ocm_last_signed_mv=-1.8507, level=0.64177..0.65662, ocm_ramp_err_mv=2.1544, ramp_diff_mv=0.0086, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.163, ocm_signed_mv=-1.8507, ocm_hold_mv=8.2336, ocm_hold_signed_mv=-8.2336
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64826, cm_end_b=0.64813, cm_200_a=0.64196, cm_200_b=0.64183, cm_prev_b=0.64849, cm_early_b=0.64993, acm_p1=0.32453, acm_p2=0.32291, check_flag=0, ocm_200ns_err_mv=8.1683, ocm_start_offset_mv=1.8037, ocm_drift_mv=-0.3606, ocm_last_signed_mv=-1.8066, level=0.64183..0.65615, ocm_extrapolated_mv=0.2424, ocm_settling_ratio=0.28, ocm_err_mv=1.991, ocm_signed_mv=-1.9878, ocm_hold_mv=8.2887, ocm_hold_signed_mv=-8.2887
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64878, cm_end_b=0.64863, cm_200_a=0.64265, cm_200_b=0.6425, cm_prev_b=0.64902, cm_early_b=0.65061, acm_p1=0.32454, acm_p2=0.32304, check_flag=0, ocm_200ns_err_mv=7.5011, ocm_start_offset_mv=1.9785, ocm_drift_mv=-0.3949, ocm_last_signed_mv=-1.2955, level=0.6425..0.65662, ocm_extrapolated_mv=0.1777, ocm_settling_ratio=0.2494, ocm_err_mv=1.5019, ocm_signed_mv=-1.45, ocm_hold_mv=7.6329, ocm_hold_signed_mv=-7.6329
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64832, cm_end_b=0.64821, cm_200_a=0.64206, cm_200_b=0.64194, cm_prev_b=0.64851, cm_early_b=0.64958, acm_p1=0.32461, acm_p2=0.32299, check_flag=0, ocm_200ns_err_mv=8.0556, ocm_start_offset_mv=1.378, ocm_drift_mv=-0.3062, ocm_last_signed_mv=-1.7392, level=0.64194..0.65616, ocm_extrapolated_mv=0.168, ocm_settling_ratio=0.2857, ocm_err_mv=1.9174, ocm_signed_mv=-1.8845, ocm_hold_mv=8.1781, ocm_hold_signed_mv=-8.1781
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64869, cm_end_b=0.64858, cm_200_a=0.64258, cm_200_b=0.64247, cm_prev_b=0.64888, cm_early_b=0.64962, acm_p1=0.32453, acm_p2=0.32303, check_flag=0, ocm_200ns_err_mv=7.5264, ocm_start_offset_mv=1.0415, ocm_drift_mv=-0.2965, ocm_last_signed_mv=-1.3673, level=0.64247..0.65662, ocm_extrapolated_mv=0.1285, ocm_settling_ratio=0.1998, ocm_err_mv=1.442, ocm_signed_mv=-1.4316, ocm_hold_mv=7.546, ocm_hold_signed_mv=-7.546
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54731, cm_end_b=0.54712, cm_200_a=0.54201, cm_200_b=0.54182, cm_prev_b=0.54764, cm_early_b=0.54948, acm_p1=0.27589, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=8.1828, ocm_start_offset_mv=2.3565, ocm_drift_mv=-0.516, ocm_last_signed_mv=-2.785, level=0.54182..0.5573, ocm_extrapolated_mv=0.3542, ocm_settling_ratio=0.2804, ocm_err_mv=3.0802, ocm_signed_mv=-3.0626, ocm_hold_mv=8.3831, ocm_hold_signed_mv=-8.3831
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54786, cm_end_b=0.54767, cm_200_a=0.54273, cm_200_b=0.54254, cm_prev_b=0.5482, cm_early_b=0.54999, acm_p1=0.27583, acm_p2=0.27424, check_flag=0, ocm_200ns_err_mv=7.4568, ocm_start_offset_mv=2.3253, ocm_drift_mv=-0.5276, ocm_last_signed_mv=-2.2363, level=0.54254..0.55774, ocm_extrapolated_mv=0.3682, ocm_settling_ratio=0.2935, ocm_err_mv=2.551, ocm_signed_mv=-2.53, ocm_hold_mv=7.6762, ocm_hold_signed_mv=-7.6762
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54662, cm_end_b=0.54644, cm_200_a=0.54139, cm_200_b=0.54121, cm_prev_b=0.54694, cm_early_b=0.54864, acm_p1=0.27592, acm_p2=0.27413, check_flag=0, ocm_200ns_err_mv=8.7902, ocm_start_offset_mv=2.2017, ocm_drift_mv=-0.502, ocm_last_signed_mv=-3.471, level=0.54121..0.55677, ocm_extrapolated_mv=0.3379, ocm_settling_ratio=0.2953, ocm_err_mv=3.7722, ocm_signed_mv=-3.7452, ocm_hold_mv=9.001, ocm_hold_signed_mv=-9.001
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54719, cm_end_b=0.547, cm_200_a=0.54213, cm_200_b=0.54193, cm_prev_b=0.5475, cm_early_b=0.54925, acm_p1=0.27587, acm_p2=0.27424, check_flag=0, ocm_200ns_err_mv=8.0652, ocm_start_offset_mv=2.2487, ocm_drift_mv=-0.5057, ocm_last_signed_mv=-2.9059, level=0.54193..0.55718, ocm_extrapolated_mv=0.3288, ocm_settling_ratio=0.2901, ocm_err_mv=3.2083, ocm_signed_mv=-3.1736, ocm_hold_mv=8.2714, ocm_hold_signed_mv=-8.2714
+cm ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54723, cm_end_b=0.54766, cm_200_a=0.54215, cm_200_b=0.54253, cm_prev_b=0.54819, cm_early_b=0.54995, acm_p1=0.27578, acm_p2=0.27421, check_flag=0, ocm_200ns_err_mv=7.8547, ocm_start_offset_mv=2.2846, ocm_drift_mv=-0.5248, ocm_last_signed_mv=-2.5519, level=0.54215..0.55774, ocm_extrapolated_mv=0.3572, ocm_settling_ratio=0.2982, ocm_err_mv=3.1252, ocm_signed_mv=-2.842, ocm_hold_mv=8.2063, ocm_hold_signed_mv=-8.2063
+cm ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54656, cm_end_b=0.54699, cm_200_a=0.54153, cm_200_b=0.54192, cm_prev_b=0.5475, cm_early_b=0.54919, acm_p1=0.27583, acm_p2=0.27421, check_flag=0, ocm_200ns_err_mv=8.4655, ocm_start_offset_mv=2.2021, ocm_drift_mv=-0.5115, ocm_last_signed_mv=-3.2273, level=0.54153..0.55718, ocm_extrapolated_mv=0.3213, ocm_settling_ratio=0.3026, ocm_err_mv=3.7625, ocm_signed_mv=-3.4989, ocm_hold_mv=8.779, ocm_hold_signed_mv=-8.779
+cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54731, cm_end_b=0.54712, cm_200_a=0.54201, cm_200_b=0.54182, cm_prev_b=0.54764, cm_early_b=0.54948, acm_p1=0.27589, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=8.1828, ocm_start_offset_mv=2.3565, ocm_drift_mv=-0.516, ocm_last_signed_mv=-2.785, level=0.54182..0.5573, ocm_extrapolated_mv=0.3542, ocm_settling_ratio=0.2804, ocm_err_mv=3.0802, ocm_signed_mv=-3.0626, ocm_hold_mv=8.3831, ocm_hold_signed_mv=-8.3831
+cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54786, cm_end_b=0.54767, cm_200_a=0.54273, cm_200_b=0.54254, cm_prev_b=0.5482, cm_early_b=0.54999, acm_p1=0.27583, acm_p2=0.27424, check_flag=0, ocm_200ns_err_mv=7.4568, ocm_start_offset_mv=2.3253, ocm_drift_mv=-0.5276, ocm_last_signed_mv=-2.2363, level=0.54254..0.55774, ocm_extrapolated_mv=0.3682, ocm_settling_ratio=0.2935, ocm_err_mv=2.551, ocm_signed_mv=-2.53, ocm_hold_mv=7.6762, ocm_hold_signed_mv=-7.6762
+cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54662, cm_end_b=0.54644, cm_200_a=0.54139, cm_200_b=0.54121, cm_prev_b=0.54694, cm_early_b=0.54864, acm_p1=0.27592, acm_p2=0.27413, check_flag=0, ocm_200ns_err_mv=8.7902, ocm_start_offset_mv=2.2017, ocm_drift_mv=-0.502, ocm_last_signed_mv=-3.471, level=0.54121..0.55677, ocm_extrapolated_mv=0.3379, ocm_settling_ratio=0.2953, ocm_err_mv=3.7722, ocm_signed_mv=-3.7452, ocm_hold_mv=9.001, ocm_hold_signed_mv=-9.001
+cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54719, cm_end_b=0.547, cm_200_a=0.54213, cm_200_b=0.54193, cm_prev_b=0.5475, cm_early_b=0.54925, acm_p1=0.27587, acm_p2=0.27424, check_flag=0, ocm_200ns_err_mv=8.0652, ocm_start_offset_mv=2.2487, ocm_drift_mv=-0.5057, ocm_last_signed_mv=-2.9059, level=0.54193..0.55718, ocm_extrapolated_mv=0.3288, ocm_settling_ratio=0.2901, ocm_err_mv=3.2083, ocm_signed_mv=-3.1736, ocm_hold_mv=8.2714, ocm_hold_signed_mv=-8.2714
+row ocm, met on the schematic: 2.2007 mV (at most 30) at ff_1v3_cold vicm=0.6; 3 values from 2.163 to 2.2007
+row cm_ramp, met on the schematic: 0.0095 mV (at most 2) at ff_1v3_cold vicm=0.45; 3 values from 0.0086 to 0.0095
+row ocm_hold, met on the schematic: 8.2878 mV (at most 30) at ff_1v3_cold vicm=0.6; 3 values from 8.2336 to 8.2878
+row ocm_steady, met on the schematic: 8.2887 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 7.546 to 8.2887
+row ocm_steady_tt_1v1_cold, met on the schematic: 9.001 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.6762 to 9.001
+row ocm_hold_ff_1v1, met on the schematic: 8.779 mV (at most 30) at ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 8.2063 to 8.779
+row ocm_steady_ff_1v1, met on the schematic: 9.001 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.6762 to 9.001
 ```
 
 ## sf_1v1_cold
@@ -156,7 +172,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngsp
 `signoff sim crossings/crossings.toml feedthrough --corner sf_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough sf_1v1_cold: quiet_before=-0.00076462, quiet_end=-0.00076261, step_before=-0.00076256, step_end=-0.00040613, quiet_drift_mv=0.0020054, ft_mv=0.35442
+feedthrough sf_1v1_cold: quiet_before=-0.00076395, quiet_end=-0.00075941, step_before=-0.0007627, step_end=-0.00040405, quiet_drift_mv=0.0045422, ft_mv=0.35411
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner sf_1v1_cold` (ph_cmp, exit 0)
@@ -169,48 +185,56 @@ row cmp_decision, met on the schematic: 18.617 ns (at most 35) at sf_1v1_cold
 `signoff sim crossings/crossings.toml settle --corner sf_1v1_cold` (slice, exit 0)
 
 ```
-settle sf_1v1_cold: fall_early=-0.60055, fall_late=-0.60054, rise_early=0.59899, rise_late=0.59901, fall_in=-0.60001, rise_in=0.60001, fullscale_fall_mv=0.5396, fullscale_rise_mv=1.0142, fullscale_err_mv=1.0142, err_fall_pct=0.0014333, err_rise_pct=0.0025167, err_pct=0.0025167, slope_v_us=22.046
-row settle, met on the schematic: 0.00251667 % (at most 0.1) at sf_1v1_cold
-row settle_slope, met on the schematic: 22.04595 V/us (at least 12.5) at sf_1v1_cold
-row fullscale, met on the schematic: 1.0142 mV (at most 10) at sf_1v1_cold
+settle sf_1v1_cold: fall_early=-0.60052, fall_late=-0.60053, rise_early=0.59903, rise_late=0.59905, fall_in=-0.59999, rise_in=0.6, fullscale_fall_mv=0.5282, fullscale_rise_mv=0.9701, fullscale_err_mv=0.9701, err_fall_pct=0.0021, err_rise_pct=0.0045167, err_pct=0.0045167, slope_v_us=22.834
+row settle, met on the schematic: 0.00451667 % (at most 0.1) at sf_1v1_cold
+row settle_slope, met on the schematic: 22.8338 V/us (at least 12.5) at sf_1v1_cold
+row fullscale, met on the schematic: 0.9701 mV (at most 10) at sf_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml stability --corner sf_1v1_cold` (slice, exit 1)
 
 ```
-stability sf_1v1_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
+stability sf_1v1_cold: ngspice: Error: the operating point is off the phase state (hold 1), so no margin is read; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
+row pm_dm, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: the operating point is off the phase state (hold 1), so no margin is read; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
+row pm_cm, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: the operating point is off the phase state (hold 1), so no margin is read; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
+row pm_reset, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: Error: the operating point is off the phase state (hold 1), so no margin is read; see build/crossings/stability_sf_1v1_cold/spec/stability/sf_1v1_cold/run.log
 ```
 
 `signoff sim crossings/crossings.toml startup --corner sf_1v1_cold` (slice, exit 0)
 
 ```
-startup sf_1v1_cold: sample=0.0072607..1.1005, final_cm_mv=566.15, t_us=3.44, done_end=1.1, vdd_end=1.1, held_out=0.59993, held_in=0.6, held_err_mv=0.0743
-row startup, met on the schematic: 3.44 us (at most 20) at sf_1v1_cold
-row startup_search, met on the schematic: 0.0743 mV (at most 10) at sf_1v1_cold
+startup sf_1v1_cold: sample=0.0072299..0.81749, final_cm_mv=569.84, t_us=2.94, done_end=1.1, vdd_end=1.1, held_out=0.59998, held_in=0.6, held_err_mv=0.0261
+row startup, met on the schematic: 2.94 us (at most 20) at sf_1v1_cold
+row startup_search, met on the schematic: 0.0261 mV (at most 10) at sf_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner sf_1v1_cold` (slice, exit 0)
 
 ```
-cm sf_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.56804..0.56804, cm_end_b=0.57232..0.57232, cm_200_a=0.55954, cm_200_b=0.56354, cm_prev_b=0.57232, cm_early_b=0.57318, acm_p1=0.30785, acm_p2=0.30467, check_flag=1, ocm_200ns_err_mv=13.543, ocm_start_offset_mv=0.859, ocm_drift_mv=0, ocm_last_signed_mv=20.178, level=0.55954..0.58437, ocm_ramp_err_mv=22.319, ramp_diff_mv=0.0006, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.318, ocm_signed_mv=20.178, ocm_hold_mv=22.318, ocm_hold_signed_mv=22.318
-cm sf_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.56839..0.56839, cm_end_b=0.57267..0.57267, cm_200_a=0.56003, cm_200_b=0.56403, cm_prev_b=0.57267, cm_early_b=0.57347, acm_p1=0.30809, acm_p2=0.30503, check_flag=1, ocm_200ns_err_mv=14.029, ocm_start_offset_mv=0.8041, ocm_drift_mv=0, ocm_last_signed_mv=20.527, level=0.56003..0.58422, ocm_ramp_err_mv=22.668, ramp_diff_mv=0.0006, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.668, ocm_signed_mv=20.527, ocm_hold_mv=22.668, ocm_hold_signed_mv=22.668
-cm sf_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.56878..0.56878, cm_end_b=0.57306..0.57306, cm_200_a=0.56055, cm_200_b=0.56455, cm_prev_b=0.57306, cm_early_b=0.57391, acm_p1=0.30836, acm_p2=0.30543, check_flag=1, ocm_200ns_err_mv=14.551, ocm_start_offset_mv=0.8467, ocm_drift_mv=0, ocm_last_signed_mv=20.918, level=0.56055..0.58406, ocm_ramp_err_mv=23.059, ramp_diff_mv=0.0001, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.059, ocm_signed_mv=20.918, ocm_hold_mv=23.059, ocm_hold_signed_mv=23.059
-cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57305, cm_end_b=0.573, cm_200_a=0.56392, cm_200_b=0.56388, cm_prev_b=0.57314, cm_early_b=0.57381, acm_p1=0.30907, acm_p2=0.30583, check_flag=0, ocm_200ns_err_mv=13.921, ocm_start_offset_mv=0.8083, ocm_drift_mv=-0.1374, ocm_last_signed_mv=23.024, level=0.56388..0.58189, ocm_extrapolated_mv=0.0785, ocm_settling_ratio=0.2054, ocm_err_mv=23.002, ocm_signed_mv=22.985, ocm_hold_mv=23.002, ocm_hold_signed_mv=23.002
-cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5741, cm_end_b=0.57406, cm_200_a=0.56526, cm_200_b=0.56522, cm_prev_b=0.5742, cm_early_b=0.57491, acm_p1=0.30833, acm_p2=0.30553, check_flag=0, ocm_200ns_err_mv=15.26, ocm_start_offset_mv=0.8521, ocm_drift_mv=-0.1429, ocm_last_signed_mv=24.081, level=0.56522..0.58437, ocm_extrapolated_mv=0.0806, ocm_settling_ratio=0.2021, ocm_err_mv=24.058, ocm_signed_mv=24.04, ocm_hold_mv=24.058, ocm_hold_signed_mv=24.058
-cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57378, cm_end_b=0.57374, cm_200_a=0.56494, cm_200_b=0.5649, cm_prev_b=0.57387, cm_early_b=0.5745, acm_p1=0.3096, acm_p2=0.30659, check_flag=0, ocm_200ns_err_mv=14.941, ocm_start_offset_mv=0.7556, ocm_drift_mv=-0.1295, ocm_last_signed_mv=23.761, level=0.5649..0.58157, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.781, ocm_signed_mv=23.761, ocm_hold_mv=23.781, ocm_hold_signed_mv=23.781
-cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57475, cm_end_b=0.57471, cm_200_a=0.56618, cm_200_b=0.56614, cm_prev_b=0.57485, cm_early_b=0.57555, acm_p1=0.30882, acm_p2=0.30624, check_flag=0, ocm_200ns_err_mv=16.179, ocm_start_offset_mv=0.8461, ocm_drift_mv=-0.1435, ocm_last_signed_mv=24.729, level=0.56614..0.58406, ocm_extrapolated_mv=0.0835, ocm_settling_ratio=0.2074, ocm_err_mv=24.706, ocm_signed_mv=24.687, ocm_hold_mv=24.706, ocm_hold_signed_mv=24.706
-cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57305, cm_end_b=0.573, cm_200_a=0.56392, cm_200_b=0.56388, cm_prev_b=0.57314, cm_early_b=0.57381, acm_p1=0.30907, acm_p2=0.30583, check_flag=0, ocm_200ns_err_mv=13.921, ocm_start_offset_mv=0.8083, ocm_drift_mv=-0.1374, ocm_last_signed_mv=23.024, level=0.56388..0.58189, ocm_extrapolated_mv=0.0785, ocm_settling_ratio=0.2054, ocm_err_mv=23.002, ocm_signed_mv=22.985, ocm_hold_mv=23.002, ocm_hold_signed_mv=23.002
-cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5741, cm_end_b=0.57406, cm_200_a=0.56526, cm_200_b=0.56522, cm_prev_b=0.5742, cm_early_b=0.57491, acm_p1=0.30833, acm_p2=0.30553, check_flag=0, ocm_200ns_err_mv=15.26, ocm_start_offset_mv=0.8521, ocm_drift_mv=-0.1429, ocm_last_signed_mv=24.081, level=0.56522..0.58437, ocm_extrapolated_mv=0.0806, ocm_settling_ratio=0.2021, ocm_err_mv=24.058, ocm_signed_mv=24.04, ocm_hold_mv=24.058, ocm_hold_signed_mv=24.058
-cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57378, cm_end_b=0.57374, cm_200_a=0.56494, cm_200_b=0.5649, cm_prev_b=0.57387, cm_early_b=0.5745, acm_p1=0.3096, acm_p2=0.30659, check_flag=0, ocm_200ns_err_mv=14.941, ocm_start_offset_mv=0.7556, ocm_drift_mv=-0.1295, ocm_last_signed_mv=23.761, level=0.5649..0.58157, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.781, ocm_signed_mv=23.761, ocm_hold_mv=23.781, ocm_hold_signed_mv=23.781
-cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57475, cm_end_b=0.57471, cm_200_a=0.56618, cm_200_b=0.56614, cm_prev_b=0.57485, cm_early_b=0.57555, acm_p1=0.30882, acm_p2=0.30624, check_flag=0, ocm_200ns_err_mv=16.179, ocm_start_offset_mv=0.8461, ocm_drift_mv=-0.1435, ocm_last_signed_mv=24.729, level=0.56614..0.58406, ocm_extrapolated_mv=0.0835, ocm_settling_ratio=0.2074, ocm_err_mv=24.706, ocm_signed_mv=24.687, ocm_hold_mv=24.706, ocm_hold_signed_mv=24.706
-row ocm, met on the schematic: 23.0586 mV (at most 30) at sf_1v1_cold vicm=0.75; 3 values from 22.318 to 23.059
-row cm_ramp, met on the schematic: 0.0006 mV (at most 2) at sf_1v1_cold vicm=0.45; 3 values from 0.0001 to 0.0006
-row ocm_hold, met on the schematic: 23.0586 mV (at most 30) at sf_1v1_cold vicm=0.75; 3 values from 22.318 to 23.059
-row ocm_steady, met on the schematic: 24.7062 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3; 4 values from 23.002 to 24.706
-row ocm_steady_tt_1v1_cold, met on the schematic: 24.7062 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3; 4 values from 23.002 to 24.706
+cm sf_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.57186..0.57187, cm_end_b=0.57255..0.57255, cm_200_a=0.56758, cm_200_b=0.56821, cm_prev_b=0.57255, cm_early_b=0.57327, acm_p1=0.29511, acm_p2=0.29532, check_flag=1, ocm_200ns_err_mv=18.214, ocm_start_offset_mv=0.7185, ocm_drift_mv=0, ocm_last_signed_mv=22.206, level=0.56758..0.57474, ocm_ramp_err_mv=22.549, ramp_diff_mv=0.0008, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.548, ocm_signed_mv=22.206, ocm_hold_mv=22.548, ocm_hold_signed_mv=22.548
+cm sf_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.57173..0.57173, cm_end_b=0.57241..0.57241, cm_200_a=0.56755, cm_200_b=0.56818, cm_prev_b=0.57241, cm_early_b=0.57313, acm_p1=0.29528, acm_p2=0.29549, check_flag=1, ocm_200ns_err_mv=18.18, ocm_start_offset_mv=0.7134, ocm_drift_mv=-0.0001, ocm_last_signed_mv=22.072, level=0.56755..0.57461, ocm_ramp_err_mv=22.414, ramp_diff_mv=0.0012, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.413, ocm_signed_mv=22.072, ocm_hold_mv=22.413, ocm_hold_signed_mv=22.413
+cm sf_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.57158..0.57158, cm_end_b=0.57227..0.57227, cm_200_a=0.56749, cm_200_b=0.56812, cm_prev_b=0.57227, cm_early_b=0.57297, acm_p1=0.29545, acm_p2=0.29566, check_flag=1, ocm_200ns_err_mv=18.125, ocm_start_offset_mv=0.7023, ocm_drift_mv=0, ocm_last_signed_mv=21.925, level=0.56749..0.57442, ocm_ramp_err_mv=22.267, ramp_diff_mv=0.0009, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.267, ocm_signed_mv=21.925, ocm_hold_mv=22.267, ocm_hold_signed_mv=22.267
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57278, cm_end_b=0.57274, cm_200_a=0.56817, cm_200_b=0.56812, cm_prev_b=0.57287, cm_early_b=0.5733, acm_p1=0.29577, acm_p2=0.29587, check_flag=0, ocm_200ns_err_mv=18.172, ocm_start_offset_mv=0.5676, ocm_drift_mv=-0.1357, ocm_last_signed_mv=22.76, level=0.56812..0.57444, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.784, ocm_signed_mv=22.76, ocm_hold_mv=22.784, ocm_hold_signed_mv=22.784
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57292, cm_end_b=0.57286, cm_200_a=0.56857, cm_200_b=0.56852, cm_prev_b=0.57301, cm_early_b=0.57348, acm_p1=0.29532, acm_p2=0.29556, check_flag=0, ocm_200ns_err_mv=18.573, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.89, level=0.56852..0.57474, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.916, ocm_signed_mv=22.89, ocm_hold_mv=22.916, ocm_hold_signed_mv=22.916
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57247, cm_end_b=0.57242, cm_200_a=0.56807, cm_200_b=0.56802, cm_prev_b=0.57255, cm_early_b=0.57295, acm_p1=0.29609, acm_p2=0.29619, check_flag=0, ocm_200ns_err_mv=18.066, ocm_start_offset_mv=0.5321, ocm_drift_mv=-0.1278, ocm_last_signed_mv=22.445, level=0.56802..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.468, ocm_signed_mv=22.445, ocm_hold_mv=22.468, ocm_hold_signed_mv=22.468
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56844, cm_200_b=0.56839, cm_prev_b=0.57269, cm_early_b=0.57315, acm_p1=0.29563, acm_p2=0.29588, check_flag=0, ocm_200ns_err_mv=18.444, ocm_start_offset_mv=0.605, ocm_drift_mv=-0.1447, ocm_last_signed_mv=22.567, level=0.56839..0.57442, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.593, ocm_signed_mv=22.567, ocm_hold_mv=22.593, ocm_hold_signed_mv=22.593
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57278, cm_end_b=0.57274, cm_200_a=0.56817, cm_200_b=0.56812, cm_prev_b=0.57287, cm_early_b=0.5733, acm_p1=0.29577, acm_p2=0.29587, check_flag=0, ocm_200ns_err_mv=18.172, ocm_start_offset_mv=0.5676, ocm_drift_mv=-0.1357, ocm_last_signed_mv=22.76, level=0.56812..0.57444, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.784, ocm_signed_mv=22.76, ocm_hold_mv=22.784, ocm_hold_signed_mv=22.784
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57292, cm_end_b=0.57286, cm_200_a=0.56857, cm_200_b=0.56852, cm_prev_b=0.57301, cm_early_b=0.57348, acm_p1=0.29532, acm_p2=0.29556, check_flag=0, ocm_200ns_err_mv=18.573, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.89, level=0.56852..0.57474, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.916, ocm_signed_mv=22.89, ocm_hold_mv=22.916, ocm_hold_signed_mv=22.916
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57247, cm_end_b=0.57242, cm_200_a=0.56807, cm_200_b=0.56802, cm_prev_b=0.57255, cm_early_b=0.57295, acm_p1=0.29609, acm_p2=0.29619, check_flag=0, ocm_200ns_err_mv=18.066, ocm_start_offset_mv=0.5321, ocm_drift_mv=-0.1278, ocm_last_signed_mv=22.445, level=0.56802..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.468, ocm_signed_mv=22.445, ocm_hold_mv=22.468, ocm_hold_signed_mv=22.468
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56844, cm_200_b=0.56839, cm_prev_b=0.57269, cm_early_b=0.57315, acm_p1=0.29563, acm_p2=0.29588, check_flag=0, ocm_200ns_err_mv=18.444, ocm_start_offset_mv=0.605, ocm_drift_mv=-0.1447, ocm_last_signed_mv=22.567, level=0.56839..0.57442, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.593, ocm_signed_mv=22.567, ocm_hold_mv=22.593, ocm_hold_signed_mv=22.593
+cm sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.57199, cm_end_b=0.57262, cm_200_a=0.5677, cm_200_b=0.56828, cm_prev_b=0.57277, cm_early_b=0.57327, acm_p1=0.29518, acm_p2=0.29538, check_flag=0, ocm_200ns_err_mv=18.282, ocm_start_offset_mv=0.6494, ocm_drift_mv=-0.1535, ocm_last_signed_mv=22.303, level=0.5677..0.57474, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.617, ocm_signed_mv=22.303, ocm_hold_mv=22.617, ocm_hold_signed_mv=22.617
+cm sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.57171, cm_end_b=0.57233, cm_200_a=0.56761, cm_200_b=0.56819, cm_prev_b=0.57249, cm_early_b=0.57297, acm_p1=0.29552, acm_p2=0.29573, check_flag=0, ocm_200ns_err_mv=18.192, ocm_start_offset_mv=0.6343, ocm_drift_mv=-0.1505, ocm_last_signed_mv=22.02, level=0.56761..0.57442, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.335, ocm_signed_mv=22.02, ocm_hold_mv=22.335, ocm_hold_signed_mv=22.335
+cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57278, cm_end_b=0.57274, cm_200_a=0.56817, cm_200_b=0.56812, cm_prev_b=0.57287, cm_early_b=0.5733, acm_p1=0.29577, acm_p2=0.29587, check_flag=0, ocm_200ns_err_mv=18.172, ocm_start_offset_mv=0.5676, ocm_drift_mv=-0.1357, ocm_last_signed_mv=22.76, level=0.56812..0.57444, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.784, ocm_signed_mv=22.76, ocm_hold_mv=22.784, ocm_hold_signed_mv=22.784
+cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57292, cm_end_b=0.57286, cm_200_a=0.56857, cm_200_b=0.56852, cm_prev_b=0.57301, cm_early_b=0.57348, acm_p1=0.29532, acm_p2=0.29556, check_flag=0, ocm_200ns_err_mv=18.573, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.89, level=0.56852..0.57474, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.916, ocm_signed_mv=22.89, ocm_hold_mv=22.916, ocm_hold_signed_mv=22.916
+cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57247, cm_end_b=0.57242, cm_200_a=0.56807, cm_200_b=0.56802, cm_prev_b=0.57255, cm_early_b=0.57295, acm_p1=0.29609, acm_p2=0.29619, check_flag=0, ocm_200ns_err_mv=18.066, ocm_start_offset_mv=0.5321, ocm_drift_mv=-0.1278, ocm_last_signed_mv=22.445, level=0.56802..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.468, ocm_signed_mv=22.445, ocm_hold_mv=22.468, ocm_hold_signed_mv=22.468
+cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56844, cm_200_b=0.56839, cm_prev_b=0.57269, cm_early_b=0.57315, acm_p1=0.29563, acm_p2=0.29588, check_flag=0, ocm_200ns_err_mv=18.444, ocm_start_offset_mv=0.605, ocm_drift_mv=-0.1447, ocm_last_signed_mv=22.567, level=0.56839..0.57442, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.593, ocm_signed_mv=22.567, ocm_hold_mv=22.593, ocm_hold_signed_mv=22.593
+row ocm, met on the schematic: 22.5478 mV (at most 30) at sf_1v1_cold vicm=0.45; 3 values from 22.267 to 22.548
+row cm_ramp, met on the schematic: 0.0012 mV (at most 2) at sf_1v1_cold vicm=0.6; 3 values from 0.0008 to 0.0012
+row ocm_hold, met on the schematic: 22.5478 mV (at most 30) at sf_1v1_cold vicm=0.45; 3 values from 22.267 to 22.548
+row ocm_steady, met on the schematic: 22.9158 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 22.468 to 22.916
+row ocm_steady_tt_1v1_cold, met on the schematic: 22.9158 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 22.468 to 22.916
+row ocm_hold_ff_1v1, met on the schematic: 22.6169 mV (at most 30) at sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 22.335 to 22.617
+row ocm_steady_ff_1v1, met on the schematic: 22.9158 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 22.468 to 22.916
 ```
 
 ## fs_1v1_cold
@@ -218,14 +242,14 @@ row ocm_steady_tt_1v1_cold, met on the schematic: 24.7062 mV (at most 30) at sf_
 `signoff sim crossings/crossings.toml amp --corner fs_1v1_cold` (ph_amp, exit 0)
 
 ```
-amp fs_1v1_cold: hold_out_cm_mv=2.1525, hold_sum_cm_mv=2.1525, hold_out_pair_mv=-0.85112, hold_sum_pair_mv=-0.85112, reset_out_cm_mv=5.7866, reset_out_pair_mv=-0.85152, copy_out_cm_mv=8.0546, vtail=0.58811, vcmfb=0.90963, vfold=0.2134, i_vdd_ua=164.73, gm_cmfb_us=86.103, gm_casc_us=269.79, cmfb_gm_ratio=0.31915, pm_tv_only=79.441, ugf_hz=7.9936e+06, pm_dm_deg=76.527, ugf_cm_hz=2.2015e+06, pm_cm_deg=81.847, ugf_reset_hz=8.1767e+06, pm_reset_dm_deg=45.484, ugf_reset_cm_hz=2.6246e+06, pm_reset_cm_deg=69.651, dc_gain_db=74.454, gbw_hz=2.651e+07, ugf_mhz=7.9936, ugf_cm_mhz=2.2015, ugf_reset_mhz=8.1767, ugf_reset_cm_mhz=2.6246, gbw_mhz=26.51 and 5 more
-row cmfb_gm_ratio, met on the schematic: 0.319152 (at most 0.33) at fs_1v1_cold
+amp fs_1v1_cold: hold_out_cm_mv=1.228, hold_sum_cm_mv=1.228, hold_out_pair_mv=-0.84869, hold_sum_pair_mv=-0.84869, reset_out_cm_mv=4.8054, reset_out_pair_mv=-0.84907, copy_out_cm_mv=7.1038, vtail=0.57212, vcmfb=0.90946, vfold=0.21341, i_vdd_ua=164.93, gm_cmfb_us=86.011, gm_casc_us=269.78, cmfb_gm_ratio=0.31881, pm_tv_only=79.437, ugf_hz=8.0136e+06, pm_dm_deg=76.517, ugf_cm_hz=2.7166e+06, pm_cm_deg=79.57, ugf_reset_hz=8.7065e+06, pm_reset_dm_deg=47.123, ugf_reset_cm_hz=3.2522e+06, pm_reset_cm_deg=67.62, dc_gain_db=74.521, gbw_hz=2.6578e+07, ugf_mhz=8.0136, ugf_cm_mhz=2.7166, ugf_reset_mhz=8.7065, ugf_reset_cm_mhz=3.2522, gbw_mhz=26.578 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.318814 (at most 0.33) at fs_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner fs_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough fs_1v1_cold: quiet_before=-0.00092713, quiet_end=-0.00092066, step_before=-0.00092883, step_end=-0.00056672, quiet_drift_mv=0.0064744, ft_mv=0.35563
+feedthrough fs_1v1_cold: quiet_before=-0.00092729, quiet_end=-0.00092107, step_before=-0.00092712, step_end=-0.00056565, quiet_drift_mv=0.0062193, ft_mv=0.35525
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner fs_1v1_cold` (ph_cmp, exit 0)
@@ -238,48 +262,56 @@ row cmp_decision, met on the schematic: 28.1355 ns (at most 35) at fs_1v1_cold
 `signoff sim crossings/crossings.toml settle --corner fs_1v1_cold` (slice, exit 1)
 
 ```
-settle fs_1v1_cold: fall_early=-0.5995, fall_late=-0.59872, rise_early=0.6007, rise_late=0.5999, fall_in=-0.59975, rise_in=0.59981, fullscale_fall_mv=0.2485, fullscale_rise_mv=0.8852, fullscale_err_mv=0.8852, err_fall_pct=0.12948, err_rise_pct=0.13327, err_pct=0.13327, slope_v_us=18.711
-row settle, missed on the schematic: 0.133267 % (at most 0.1) at fs_1v1_cold
-row settle_slope, met on the schematic: 18.71146 V/us (at least 12.5) at fs_1v1_cold
-row fullscale, met on the schematic: 0.8852 mV (at most 10) at fs_1v1_cold
+settle fs_1v1_cold: fall_early=-0.603, fall_late=-0.60236, rise_early=0.60101, rise_late=0.60038, fall_in=-0.60001, rise_in=0.60001, fullscale_fall_mv=2.9877, fullscale_rise_mv=1.0051, fullscale_err_mv=2.9877, err_fall_pct=0.1064, err_rise_pct=0.10495, err_pct=0.1064, slope_v_us=19.081
+row settle, missed on the schematic: 0.1064 % (at most 0.1) at fs_1v1_cold
+row settle_slope, met on the schematic: 19.08107 V/us (at least 12.5) at fs_1v1_cold
+row fullscale, met on the schematic: 2.9877 mV (at most 10) at fs_1v1_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner fs_1v1_cold` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner fs_1v1_cold` (slice, exit 0)
 
 ```
-stability fs_1v1_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_fs_1v1_cold/spec/stability/fs_1v1_cold/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at fs_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_fs_1v1_cold/spec/stability/fs_1v1_cold/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at fs_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_fs_1v1_cold/spec/stability/fs_1v1_cold/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at fs_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_fs_1v1_cold/spec/stability/fs_1v1_cold/run.log
+stability fs_1v1_cold: f_cross=2.726e+06..8.1794e+06, phase_cross=-128.86..-92.211, pm_dm_deg=78.843, ugf_dm_mhz=7.8391, pm_cm_deg=87.789, ugf_cm_mhz=2.726, pm_reset_deg=51.142
+row pm_dm, met on the schematic: 78.8432 deg (at least 55) at fs_1v1_cold
+row pm_cm, met on the schematic: 87.7893 deg (at least 45) at fs_1v1_cold
+row pm_reset, met on the schematic: 51.1422 deg (at least 45) at fs_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner fs_1v1_cold` (slice, exit 0)
 
 ```
-startup fs_1v1_cold: sample=0.01982..1.1001, final_cm_mv=536.72, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60017, held_in=0.59997, held_err_mv=0.2048
-row startup, met on the schematic: 4.44 us (at most 20) at fs_1v1_cold
-row startup_search, met on the schematic: 0.2048 mV (at most 10) at fs_1v1_cold
+startup fs_1v1_cold: sample=0.019752..1.1001, final_cm_mv=538.68, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.60034, held_in=0.59999, held_err_mv=0.3537
+row startup, met on the schematic: 4.94 us (at most 20) at fs_1v1_cold
+row startup_search, met on the schematic: 0.3537 mV (at most 10) at fs_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner fs_1v1_cold` (slice, exit 0)
 
 ```
-cm fs_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.5335..0.5335, cm_end_b=0.53731..0.53731, cm_200_a=0.52514, cm_200_b=0.52876, cm_prev_b=0.53731, cm_early_b=0.53792, acm_p1=0.28819, acm_p2=0.2813, check_flag=1, ocm_200ns_err_mv=24.861, ocm_start_offset_mv=0.6111, ocm_drift_mv=0, ocm_last_signed_mv=-14.598, level=0.52514..0.56004, ocm_ramp_err_mv=16.505, ramp_diff_mv=0.0012, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=16.504, ocm_signed_mv=-14.598, ocm_hold_mv=24.861, ocm_hold_signed_mv=-24.861
-cm fs_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.53288..0.53288, cm_end_b=0.53669..0.53669, cm_200_a=0.52457, cm_200_b=0.52819, cm_prev_b=0.53669, cm_early_b=0.53731, acm_p1=0.28818, acm_p2=0.2813, check_flag=1, ocm_200ns_err_mv=25.426, ocm_start_offset_mv=0.6202, ocm_drift_mv=0, ocm_last_signed_mv=-15.215, level=0.52457..0.55937, ocm_ramp_err_mv=17.121, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=17.121, ocm_signed_mv=-15.215, ocm_hold_mv=25.426, ocm_hold_signed_mv=-25.426
-cm fs_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.53185..0.53185, cm_end_b=0.53565..0.53565, cm_200_a=0.52347, cm_200_b=0.52706, cm_prev_b=0.53565, cm_early_b=0.53627, acm_p1=0.28818, acm_p2=0.28126, check_flag=1, ocm_200ns_err_mv=26.534, ocm_start_offset_mv=0.6259, ocm_drift_mv=0, ocm_last_signed_mv=-16.252, level=0.52347..0.55821, ocm_ramp_err_mv=18.152, ramp_diff_mv=0.001, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=18.152, ocm_signed_mv=-16.252, ocm_hold_mv=26.534, ocm_hold_signed_mv=-26.534
-cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.53804, cm_end_b=0.53799, cm_200_a=0.52928, cm_200_b=0.52923, cm_prev_b=0.53814, cm_early_b=0.53874, acm_p1=0.28747, acm_p2=0.28105, check_flag=0, ocm_200ns_err_mv=20.774, ocm_start_offset_mv=0.7534, ocm_drift_mv=-0.1494, ocm_last_signed_mv=-11.984, level=0.52923..0.55797, ocm_extrapolated_mv=0.098, ocm_settling_ratio=0.246, ocm_err_mv=12.058, ocm_signed_mv=-12.033, ocm_hold_mv=20.774, ocm_hold_signed_mv=-20.774
-cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54048, cm_end_b=0.54043, cm_200_a=0.5319, cm_200_b=0.53185, cm_prev_b=0.54057, cm_early_b=0.54116, acm_p1=0.28741, acm_p2=0.28164, check_flag=0, ocm_200ns_err_mv=18.151, ocm_start_offset_mv=0.7315, ocm_drift_mv=-0.145, ocm_last_signed_mv=-9.5491, level=0.53185..0.56004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5732, ocm_signed_mv=-9.5491, ocm_hold_mv=18.151, ocm_hold_signed_mv=-18.151
-cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53628, cm_end_b=0.53623, cm_200_a=0.5276, cm_200_b=0.52755, cm_prev_b=0.53638, cm_early_b=0.53698, acm_p1=0.28758, acm_p2=0.28102, check_flag=0, ocm_200ns_err_mv=22.447, ocm_start_offset_mv=0.7518, ocm_drift_mv=-0.149, ocm_last_signed_mv=-13.749, level=0.52755..0.55657, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=13.774, ocm_signed_mv=-13.749, ocm_hold_mv=22.447, ocm_hold_signed_mv=-22.447
-cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53842, cm_end_b=0.53838, cm_200_a=0.52982, cm_200_b=0.52977, cm_prev_b=0.53852, cm_early_b=0.5391, acm_p1=0.2875, acm_p2=0.28156, check_flag=0, ocm_200ns_err_mv=20.23, ocm_start_offset_mv=0.7281, ocm_drift_mv=-0.1443, ocm_last_signed_mv=-11.6, level=0.52977..0.55821, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.624, ocm_signed_mv=-11.6, ocm_hold_mv=20.23, ocm_hold_signed_mv=-20.23
-cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.53804, cm_end_b=0.53799, cm_200_a=0.52928, cm_200_b=0.52923, cm_prev_b=0.53814, cm_early_b=0.53874, acm_p1=0.28747, acm_p2=0.28105, check_flag=0, ocm_200ns_err_mv=20.774, ocm_start_offset_mv=0.7534, ocm_drift_mv=-0.1494, ocm_last_signed_mv=-11.984, level=0.52923..0.55797, ocm_extrapolated_mv=0.098, ocm_settling_ratio=0.246, ocm_err_mv=12.058, ocm_signed_mv=-12.033, ocm_hold_mv=20.774, ocm_hold_signed_mv=-20.774
-cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54048, cm_end_b=0.54043, cm_200_a=0.5319, cm_200_b=0.53185, cm_prev_b=0.54057, cm_early_b=0.54116, acm_p1=0.28741, acm_p2=0.28164, check_flag=0, ocm_200ns_err_mv=18.151, ocm_start_offset_mv=0.7315, ocm_drift_mv=-0.145, ocm_last_signed_mv=-9.5491, level=0.53185..0.56004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5732, ocm_signed_mv=-9.5491, ocm_hold_mv=18.151, ocm_hold_signed_mv=-18.151
-cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53628, cm_end_b=0.53623, cm_200_a=0.5276, cm_200_b=0.52755, cm_prev_b=0.53638, cm_early_b=0.53698, acm_p1=0.28758, acm_p2=0.28102, check_flag=0, ocm_200ns_err_mv=22.447, ocm_start_offset_mv=0.7518, ocm_drift_mv=-0.149, ocm_last_signed_mv=-13.749, level=0.52755..0.55657, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=13.774, ocm_signed_mv=-13.749, ocm_hold_mv=22.447, ocm_hold_signed_mv=-22.447
-cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53842, cm_end_b=0.53838, cm_200_a=0.52982, cm_200_b=0.52977, cm_prev_b=0.53852, cm_early_b=0.5391, acm_p1=0.2875, acm_p2=0.28156, check_flag=0, ocm_200ns_err_mv=20.23, ocm_start_offset_mv=0.7281, ocm_drift_mv=-0.1443, ocm_last_signed_mv=-11.6, level=0.52977..0.55821, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.624, ocm_signed_mv=-11.6, ocm_hold_mv=20.23, ocm_hold_signed_mv=-20.23
-row ocm, met on the schematic: 18.1519 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 16.504 to 18.152
-row cm_ramp, met on the schematic: 0.0012 mV (at most 2) at fs_1v1_cold vicm=0.45; 3 values from 0.001 to 0.0012
-row ocm_hold, met on the schematic: 26.5342 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 24.861 to 26.534
-row ocm_steady, met on the schematic: 22.4473 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 18.151 to 22.447
-row ocm_steady_tt_1v1_cold, met on the schematic: 22.4473 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 18.151 to 22.447
+cm fs_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.54074..0.54075, cm_end_b=0.54143..0.54144, cm_200_a=0.53556, cm_200_b=0.53619, cm_prev_b=0.54143, cm_early_b=0.54318, acm_p1=0.27174, acm_p2=0.27014, check_flag=1, ocm_200ns_err_mv=14.445, ocm_start_offset_mv=1.7427, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-8.9126, level=0.53556..0.55272, ocm_ramp_err_mv=9.2453, ramp_diff_mv=0.0127, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.2579, ocm_signed_mv=-8.9127, ocm_hold_mv=14.445, ocm_hold_signed_mv=-14.445
+cm fs_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.53987..0.53988, cm_end_b=0.54056..0.54057, cm_200_a=0.53468, cm_200_b=0.53531, cm_prev_b=0.54056, cm_early_b=0.5423, acm_p1=0.27181, acm_p2=0.27013, check_flag=1, ocm_200ns_err_mv=15.32, ocm_start_offset_mv=1.7405, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-9.7849, level=0.53468..0.55202, ocm_ramp_err_mv=10.117, ramp_diff_mv=0.0122, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.129, ocm_signed_mv=-9.7849, ocm_hold_mv=15.32, ocm_hold_signed_mv=-15.32
+cm fs_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.5386..0.53861, cm_end_b=0.53928..0.53929, cm_200_a=0.53318, cm_200_b=0.5338, cm_prev_b=0.53928, cm_early_b=0.54101, acm_p1=0.27188, acm_p2=0.27005, check_flag=1, ocm_200ns_err_mv=16.824, ocm_start_offset_mv=1.7284, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-11.06, level=0.53318..0.55086, ocm_ramp_err_mv=11.39, ramp_diff_mv=0.0122, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.402, ocm_signed_mv=-11.06, ocm_hold_mv=16.824, ocm_hold_signed_mv=-16.824
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54055, cm_end_b=0.54041, cm_200_a=0.53517, cm_200_b=0.53504, cm_prev_b=0.5408, cm_early_b=0.54198, acm_p1=0.2722, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.964, ocm_start_offset_mv=1.5682, ocm_drift_mv=-0.3832, ocm_last_signed_mv=-9.5169, level=0.53504..0.55234, ocm_extrapolated_mv=0.3218, ocm_settling_ratio=0.3234, ocm_err_mv=9.7695, ocm_signed_mv=-9.7694, ocm_hold_mv=15.146, ocm_hold_signed_mv=-15.146
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54137, cm_end_b=0.54123, cm_200_a=0.53617, cm_200_b=0.53603, cm_prev_b=0.54161, cm_early_b=0.54279, acm_p1=0.27206, acm_p2=0.27034, check_flag=0, ocm_200ns_err_mv=13.965, ocm_start_offset_mv=1.564, ocm_drift_mv=-0.3824, ocm_last_signed_mv=-8.7003, level=0.53603..0.55272, ocm_extrapolated_mv=0.3208, ocm_settling_ratio=0.3236, ocm_err_mv=8.9526, ocm_signed_mv=-8.9521, ocm_hold_mv=14.147, ocm_hold_signed_mv=-14.147
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53865, cm_end_b=0.53852, cm_200_a=0.53323, cm_200_b=0.53309, cm_prev_b=0.53889, cm_early_b=0.54006, acm_p1=0.27237, acm_p2=0.27018, check_flag=0, ocm_200ns_err_mv=16.909, ocm_start_offset_mv=1.5477, ocm_drift_mv=-0.3785, ocm_last_signed_mv=-11.416, level=0.53309..0.55087, ocm_extrapolated_mv=0.3174, ocm_settling_ratio=0.3237, ocm_err_mv=11.665, ocm_signed_mv=-11.665, ocm_hold_mv=17.09, ocm_hold_signed_mv=-17.09
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53919, cm_end_b=0.53906, cm_200_a=0.53376, cm_200_b=0.53362, cm_prev_b=0.53943, cm_early_b=0.5406, acm_p1=0.27221, acm_p2=0.27025, check_flag=0, ocm_200ns_err_mv=16.377, ocm_start_offset_mv=1.5396, ocm_drift_mv=-0.3764, ocm_last_signed_mv=-10.875, level=0.53362..0.55086, ocm_extrapolated_mv=0.3159, ocm_settling_ratio=0.3236, ocm_err_mv=11.124, ocm_signed_mv=-11.123, ocm_hold_mv=16.556, ocm_hold_signed_mv=-16.556
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54055, cm_end_b=0.54041, cm_200_a=0.53517, cm_200_b=0.53504, cm_prev_b=0.5408, cm_early_b=0.54198, acm_p1=0.2722, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.964, ocm_start_offset_mv=1.5682, ocm_drift_mv=-0.3832, ocm_last_signed_mv=-9.5169, level=0.53504..0.55234, ocm_extrapolated_mv=0.3218, ocm_settling_ratio=0.3234, ocm_err_mv=9.7695, ocm_signed_mv=-9.7694, ocm_hold_mv=15.146, ocm_hold_signed_mv=-15.146
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54137, cm_end_b=0.54123, cm_200_a=0.53617, cm_200_b=0.53603, cm_prev_b=0.54161, cm_early_b=0.54279, acm_p1=0.27206, acm_p2=0.27034, check_flag=0, ocm_200ns_err_mv=13.965, ocm_start_offset_mv=1.564, ocm_drift_mv=-0.3824, ocm_last_signed_mv=-8.7003, level=0.53603..0.55272, ocm_extrapolated_mv=0.3208, ocm_settling_ratio=0.3236, ocm_err_mv=8.9526, ocm_signed_mv=-8.9521, ocm_hold_mv=14.147, ocm_hold_signed_mv=-14.147
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53865, cm_end_b=0.53852, cm_200_a=0.53323, cm_200_b=0.53309, cm_prev_b=0.53889, cm_early_b=0.54006, acm_p1=0.27237, acm_p2=0.27018, check_flag=0, ocm_200ns_err_mv=16.909, ocm_start_offset_mv=1.5477, ocm_drift_mv=-0.3785, ocm_last_signed_mv=-11.416, level=0.53309..0.55087, ocm_extrapolated_mv=0.3174, ocm_settling_ratio=0.3237, ocm_err_mv=11.665, ocm_signed_mv=-11.665, ocm_hold_mv=17.09, ocm_hold_signed_mv=-17.09
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53919, cm_end_b=0.53906, cm_200_a=0.53376, cm_200_b=0.53362, cm_prev_b=0.53943, cm_early_b=0.5406, acm_p1=0.27221, acm_p2=0.27025, check_flag=0, ocm_200ns_err_mv=16.377, ocm_start_offset_mv=1.5396, ocm_drift_mv=-0.3764, ocm_last_signed_mv=-10.875, level=0.53362..0.55086, ocm_extrapolated_mv=0.3159, ocm_settling_ratio=0.3236, ocm_err_mv=11.124, ocm_signed_mv=-11.123, ocm_hold_mv=16.556, ocm_hold_signed_mv=-16.556
+cm fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54106, cm_end_b=0.54162, cm_200_a=0.53587, cm_200_b=0.53637, cm_prev_b=0.542, cm_early_b=0.54318, acm_p1=0.27189, acm_p2=0.27031, check_flag=0, ocm_200ns_err_mv=14.126, ocm_start_offset_mv=1.5598, ocm_drift_mv=-0.3814, ocm_last_signed_mv=-8.661, level=0.53587..0.55272, ocm_extrapolated_mv=0.3186, ocm_settling_ratio=0.3237, ocm_err_mv=9.2561, ocm_signed_mv=-8.9116, ocm_hold_mv=14.442, ocm_hold_signed_mv=-14.442
+cm fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.53892, cm_end_b=0.53946, cm_200_a=0.53349, cm_200_b=0.53398, cm_prev_b=0.53984, cm_early_b=0.54101, acm_p1=0.27204, acm_p2=0.27022, check_flag=0, ocm_200ns_err_mv=16.508, ocm_start_offset_mv=1.5467, ocm_drift_mv=-0.3782, ocm_last_signed_mv=-10.81, level=0.53349..0.55086, ocm_extrapolated_mv=0.3161, ocm_settling_ratio=0.3237, ocm_err_mv=11.4, ocm_signed_mv=-11.058, ocm_hold_mv=16.822, ocm_hold_signed_mv=-16.822
+cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54055, cm_end_b=0.54041, cm_200_a=0.53517, cm_200_b=0.53504, cm_prev_b=0.5408, cm_early_b=0.54198, acm_p1=0.2722, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.964, ocm_start_offset_mv=1.5682, ocm_drift_mv=-0.3832, ocm_last_signed_mv=-9.5169, level=0.53504..0.55234, ocm_extrapolated_mv=0.3218, ocm_settling_ratio=0.3234, ocm_err_mv=9.7695, ocm_signed_mv=-9.7694, ocm_hold_mv=15.146, ocm_hold_signed_mv=-15.146
+cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54137, cm_end_b=0.54123, cm_200_a=0.53617, cm_200_b=0.53603, cm_prev_b=0.54161, cm_early_b=0.54279, acm_p1=0.27206, acm_p2=0.27034, check_flag=0, ocm_200ns_err_mv=13.965, ocm_start_offset_mv=1.564, ocm_drift_mv=-0.3824, ocm_last_signed_mv=-8.7003, level=0.53603..0.55272, ocm_extrapolated_mv=0.3208, ocm_settling_ratio=0.3236, ocm_err_mv=8.9526, ocm_signed_mv=-8.9521, ocm_hold_mv=14.147, ocm_hold_signed_mv=-14.147
+cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53865, cm_end_b=0.53852, cm_200_a=0.53323, cm_200_b=0.53309, cm_prev_b=0.53889, cm_early_b=0.54006, acm_p1=0.27237, acm_p2=0.27018, check_flag=0, ocm_200ns_err_mv=16.909, ocm_start_offset_mv=1.5477, ocm_drift_mv=-0.3785, ocm_last_signed_mv=-11.416, level=0.53309..0.55087, ocm_extrapolated_mv=0.3174, ocm_settling_ratio=0.3237, ocm_err_mv=11.665, ocm_signed_mv=-11.665, ocm_hold_mv=17.09, ocm_hold_signed_mv=-17.09
+cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53919, cm_end_b=0.53906, cm_200_a=0.53376, cm_200_b=0.53362, cm_prev_b=0.53943, cm_early_b=0.5406, acm_p1=0.27221, acm_p2=0.27025, check_flag=0, ocm_200ns_err_mv=16.377, ocm_start_offset_mv=1.5396, ocm_drift_mv=-0.3764, ocm_last_signed_mv=-10.875, level=0.53362..0.55086, ocm_extrapolated_mv=0.3159, ocm_settling_ratio=0.3236, ocm_err_mv=11.124, ocm_signed_mv=-11.123, ocm_hold_mv=16.556, ocm_hold_signed_mv=-16.556
+row ocm, met on the schematic: 11.4022 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 9.2579 to 11.402
+row cm_ramp, met on the schematic: 0.0127 mV (at most 2) at fs_1v1_cold vicm=0.45; 3 values from 0.0122 to 0.0127
+row ocm_hold, met on the schematic: 16.8243 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 14.445 to 16.824
+row ocm_steady, met on the schematic: 17.0896 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 14.147 to 17.09
+row ocm_steady_tt_1v1_cold, met on the schematic: 17.0896 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 14.147 to 17.09
+row ocm_hold_ff_1v1, met on the schematic: 16.8217 mV (at most 30) at fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 14.442 to 16.822
+row ocm_steady_ff_1v1, met on the schematic: 17.0896 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 14.147 to 17.09
 ```
 
 ## ss_1v1_hot_passives_low
@@ -287,14 +319,14 @@ row ocm_steady_tt_1v1_cold, met on the schematic: 22.4473 mV (at most 30) at fs_
 `signoff sim crossings/crossings.toml amp --corner ss_1v1_hot_passives_low` (ph_amp, exit 0)
 
 ```
-amp ss_1v1_hot_passives_low: hold_out_cm_mv=22.883, hold_sum_cm_mv=22.883, hold_out_pair_mv=-0.80431, hold_sum_pair_mv=-0.80431, reset_out_cm_mv=22.876, reset_out_pair_mv=-0.80429, copy_out_cm_mv=21.5, vtail=0.70811, vcmfb=0.91872, vfold=0.2433, i_vdd_ua=159.49, gm_cmfb_us=71.229, gm_casc_us=236.28, cmfb_gm_ratio=0.30146, pm_tv_only=75.97, ugf_hz=7.9392e+06, pm_dm_deg=72.762, ugf_cm_hz=2.0248e+06, pm_cm_deg=80.82, ugf_reset_hz=8.9542e+06, pm_reset_dm_deg=45.398, ugf_reset_cm_hz=2.4573e+06, pm_reset_cm_deg=72.036, dc_gain_db=74.213, gbw_hz=2.5188e+07, ugf_mhz=7.9392, ugf_cm_mhz=2.0248, ugf_reset_mhz=8.9542, ugf_reset_cm_mhz=2.4573, gbw_mhz=25.188 and 5 more
-row cmfb_gm_ratio, met on the schematic: 0.301461 (at most 0.33) at ss_1v1_hot_passives_low
+amp ss_1v1_hot_passives_low: hold_out_cm_mv=21.923, hold_sum_cm_mv=21.923, hold_out_pair_mv=-0.80358, hold_sum_pair_mv=-0.80358, reset_out_cm_mv=21.935, reset_out_pair_mv=-0.80356, copy_out_cm_mv=20.564, vtail=0.69203, vcmfb=0.91846, vfold=0.24335, i_vdd_ua=159.69, gm_cmfb_us=71.11, gm_casc_us=236.02, cmfb_gm_ratio=0.30129, pm_tv_only=75.958, ugf_hz=7.9582e+06, pm_dm_deg=72.745, ugf_cm_hz=2.5457e+06, pm_cm_deg=78.011, ugf_reset_hz=9.2224e+06, pm_reset_dm_deg=46.591, ugf_reset_cm_hz=3.09e+06, pm_reset_cm_deg=68.842, dc_gain_db=74.325, gbw_hz=2.5247e+07, ugf_mhz=7.9582, ugf_cm_mhz=2.5457, ugf_reset_mhz=9.2224, ugf_reset_cm_mhz=3.09, gbw_mhz=25.247 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.30129 (at most 0.33) at ss_1v1_hot_passives_low
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner ss_1v1_hot_passives_low` (ph_sampler, exit 0)
 
 ```
-feedthrough ss_1v1_hot_passives_low: quiet_before=-0.00086853, quiet_end=-0.00086211, step_before=-0.0008763, step_end=-0.00046295, quiet_drift_mv=0.0064195, ft_mv=0.40694
+feedthrough ss_1v1_hot_passives_low: quiet_before=-0.00085918, quiet_end=-0.00085302, step_before=-0.00086959, step_end=-0.00045705, quiet_drift_mv=0.0061612, ft_mv=0.40638
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ss_1v1_hot_passives_low` (ph_cmp, exit 0)
@@ -307,48 +339,56 @@ row cmp_decision, met on the schematic: 16.2666 ns (at most 35) at ss_1v1_hot_pa
 `signoff sim crossings/crossings.toml settle --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-settle ss_1v1_hot_passives_low: fall_early=-0.60116, fall_late=-0.60101, rise_early=0.59894, rise_late=0.59882, fall_in=-0.60005, rise_in=0.60004, fullscale_fall_mv=1.1067, fullscale_rise_mv=1.1033, fullscale_err_mv=1.1067, err_fall_pct=0.024767, err_rise_pct=0.0198, err_pct=0.024767, slope_v_us=19.276
-row settle, met on the schematic: 0.0247667 % (at most 0.1) at ss_1v1_hot_passives_low
-row settle_slope, met on the schematic: 19.27558 V/us (at least 12.5) at ss_1v1_hot_passives_low
-row fullscale, met on the schematic: 1.1067 mV (at most 10) at ss_1v1_hot_passives_low
+settle ss_1v1_hot_passives_low: fall_early=-0.60032, fall_late=-0.60025, rise_early=0.59855, rise_late=0.5985, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.3189, fullscale_rise_mv=1.4489, fullscale_err_mv=1.4489, err_fall_pct=0.012233, err_rise_pct=0.0094333, err_pct=0.012233, slope_v_us=18.901
+row settle, met on the schematic: 0.0122333 % (at most 0.1) at ss_1v1_hot_passives_low
+row settle_slope, met on the schematic: 18.90112 V/us (at least 12.5) at ss_1v1_hot_passives_low
+row fullscale, met on the schematic: 1.4489 mV (at most 10) at ss_1v1_hot_passives_low
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ss_1v1_hot_passives_low` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-stability ss_1v1_hot_passives_low: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v1_hot_passives_low/spec/stability/ss_1v1_hot_passives_low/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at ss_1v1_hot_passives_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v1_hot_passives_low/spec/stability/ss_1v1_hot_passives_low/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at ss_1v1_hot_passives_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v1_hot_passives_low/spec/stability/ss_1v1_hot_passives_low/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at ss_1v1_hot_passives_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v1_hot_passives_low/spec/stability/ss_1v1_hot_passives_low/run.log
+stability ss_1v1_hot_passives_low: f_cross=2.523e+06..8.4833e+06, phase_cross=-131.15..-95.809, pm_dm_deg=74.466, ugf_dm_mhz=7.7357, pm_cm_deg=84.191, ugf_cm_mhz=2.523, pm_reset_deg=48.85
+row pm_dm, met on the schematic: 74.4658 deg (at least 55) at ss_1v1_hot_passives_low
+row pm_cm, met on the schematic: 84.1913 deg (at least 45) at ss_1v1_hot_passives_low
+row pm_reset, met on the schematic: 48.8502 deg (at least 45) at ss_1v1_hot_passives_low
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-startup ss_1v1_hot_passives_low: sample=0.022603..1.1001, final_cm_mv=554.56, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.59999, held_in=0.60001, held_err_mv=0.0227
-row startup, met on the schematic: 4.44 us (at most 20) at ss_1v1_hot_passives_low
-row startup_search, met on the schematic: 0.0227 mV (at most 10) at ss_1v1_hot_passives_low
+startup ss_1v1_hot_passives_low: sample=0.022575..1.1, final_cm_mv=556.61, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.59988, held_in=0.60001, held_err_mv=0.1324
+row startup, met on the schematic: 4.94 us (at most 20) at ss_1v1_hot_passives_low
+row startup_search, met on the schematic: 0.1324 mV (at most 10) at ss_1v1_hot_passives_low
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-cm ss_1v1_hot_passives_low vicm=0.45: target=0.55, cm_end_a=0.55647..0.55647, cm_end_b=0.56068..0.56068, cm_200_a=0.54584, cm_200_b=0.54988, cm_prev_b=0.56069, cm_early_b=0.56102, acm_p1=0.30328, acm_p2=0.29867, check_flag=1, ocm_200ns_err_mv=4.1552, ocm_start_offset_mv=0.3347, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.5755, level=0.54584..0.57814, ocm_ramp_err_mv=10.684, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.685, ocm_signed_mv=8.5755, ocm_hold_mv=10.685, ocm_hold_signed_mv=10.685
-cm ss_1v1_hot_passives_low vicm=0.6: target=0.55, cm_end_a=0.5553..0.5553, cm_end_b=0.55952..0.55952, cm_200_a=0.54483, cm_200_b=0.54884, cm_prev_b=0.55952, cm_early_b=0.56005, acm_p1=0.30338, acm_p2=0.29882, check_flag=1, ocm_200ns_err_mv=5.1747, ocm_start_offset_mv=0.5342, ocm_drift_mv=-0.0001, ocm_last_signed_mv=7.4094, level=0.54483..0.57684, ocm_ramp_err_mv=9.5165, ramp_diff_mv=0.0015, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5175, ocm_signed_mv=7.4094, ocm_hold_mv=9.5175, ocm_hold_signed_mv=9.5175
-cm ss_1v1_hot_passives_low vicm=0.75: target=0.55, cm_end_a=0.55401..0.55401, cm_end_b=0.55823..0.55823, cm_200_a=0.54363, cm_200_b=0.54764, cm_prev_b=0.55823, cm_early_b=0.55879, acm_p1=0.30349, acm_p2=0.29895, check_flag=1, ocm_200ns_err_mv=6.3698, ocm_start_offset_mv=0.5667, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.1205, level=0.54363..0.57539, ocm_ramp_err_mv=8.2267, ramp_diff_mv=0.0013, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.2276, ocm_signed_mv=6.1206, ocm_hold_mv=8.2276, ocm_hold_signed_mv=8.2276
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56076, cm_end_b=0.56075, cm_200_a=0.5496, cm_200_b=0.5496, cm_prev_b=0.56078, cm_early_b=0.56089, acm_p1=0.30381, acm_p2=0.29918, check_flag=0, ocm_200ns_err_mv=0.4042, ocm_start_offset_mv=0.137, ocm_drift_mv=-0.0274, ocm_last_signed_mv=10.753, level=0.5496..0.57576, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.757, ocm_signed_mv=10.753, ocm_hold_mv=10.757, ocm_hold_signed_mv=10.757
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56291, cm_end_b=0.5629, cm_200_a=0.55205, cm_200_b=0.55204, cm_prev_b=0.56293, cm_early_b=0.56305, acm_p1=0.30359, acm_p2=0.29955, check_flag=0, ocm_200ns_err_mv=2.046, ocm_start_offset_mv=0.1464, ocm_drift_mv=-0.0282, ocm_last_signed_mv=12.905, level=0.55204..0.57814, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=12.91, ocm_signed_mv=12.905, ocm_hold_mv=12.91, ocm_hold_signed_mv=12.91
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55822, cm_end_b=0.5582, cm_200_a=0.54733, cm_200_b=0.54731, cm_prev_b=0.55826, cm_early_b=0.55854, acm_p1=0.30403, acm_p2=0.29942, check_flag=0, ocm_200ns_err_mv=2.6906, ocm_start_offset_mv=0.348, ocm_drift_mv=-0.0674, ocm_last_signed_mv=8.2071, level=0.54731..0.5731, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.2182, ocm_signed_mv=8.2071, ocm_hold_mv=8.2182, ocm_hold_signed_mv=8.2182
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5603, cm_end_b=0.56028, cm_200_a=0.54967, cm_200_b=0.54964, cm_prev_b=0.56036, cm_early_b=0.56069, acm_p1=0.30379, acm_p2=0.29977, check_flag=0, ocm_200ns_err_mv=0.3604, ocm_start_offset_mv=0.4132, ocm_drift_mv=-0.0797, ocm_last_signed_mv=10.29, level=0.54964..0.57539, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.303, ocm_signed_mv=10.29, ocm_hold_mv=10.303, ocm_hold_signed_mv=10.303
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.5739, cm_end_b=0.57384, cm_200_a=0.56662, cm_200_b=0.56656, cm_prev_b=0.57404, cm_early_b=0.57496, acm_p1=0.30276, acm_p2=0.30149, check_flag=0, ocm_200ns_err_mv=16.622, ocm_start_offset_mv=1.1162, ocm_drift_mv=-0.2009, ocm_last_signed_mv=23.872, level=0.56656..0.57921, ocm_extrapolated_mv=0.1195, ocm_settling_ratio=0.2181, ocm_err_mv=23.84, ocm_signed_mv=23.812, ocm_hold_mv=23.84, ocm_hold_signed_mv=23.84
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57537, cm_end_b=0.57531, cm_200_a=0.56832, cm_200_b=0.56825, cm_prev_b=0.57551, cm_early_b=0.57645, acm_p1=0.30218, acm_p2=0.30141, check_flag=0, ocm_200ns_err_mv=18.317, ocm_start_offset_mv=1.1459, ocm_drift_mv=-0.2068, ocm_last_signed_mv=25.341, level=0.56825..0.58094, ocm_extrapolated_mv=0.1235, ocm_settling_ratio=0.2191, ocm_err_mv=25.308, ocm_signed_mv=25.279, ocm_hold_mv=25.308, ocm_hold_signed_mv=25.308
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57272, cm_end_b=0.57267, cm_200_a=0.56564, cm_200_b=0.56559, cm_prev_b=0.57283, cm_early_b=0.57353, acm_p1=0.30352, acm_p2=0.3022, check_flag=0, ocm_200ns_err_mv=15.642, ocm_start_offset_mv=0.8585, ocm_drift_mv=-0.1589, ocm_last_signed_mv=22.694, level=0.56559..0.57661, ocm_extrapolated_mv=0.097, ocm_settling_ratio=0.2255, ocm_err_mv=22.668, ocm_signed_mv=22.646, ocm_hold_mv=22.668, ocm_hold_signed_mv=22.668
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57407, cm_end_b=0.57401, cm_200_a=0.56708, cm_200_b=0.56703, cm_prev_b=0.57418, cm_early_b=0.5749, acm_p1=0.30294, acm_p2=0.30211, check_flag=0, ocm_200ns_err_mv=17.083, ocm_start_offset_mv=0.8925, ocm_drift_mv=-0.1641, ocm_last_signed_mv=24.039, level=0.56703..0.57884, ocm_extrapolated_mv=0.0998, ocm_settling_ratio=0.2241, ocm_err_mv=24.012, ocm_signed_mv=23.989, ocm_hold_mv=24.012, ocm_hold_signed_mv=24.012
-row ocm, met on the schematic: 10.685 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.2276 to 10.685
-row cm_ramp, met on the schematic: 0.0015 mV (at most 2) at ss_1v1_hot_passives_low vicm=0.6; 3 values from 0.0011 to 0.0015
-row ocm_hold, met on the schematic: 10.685 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.2276 to 10.685
-row ocm_steady, met on the schematic: 12.91 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 8.2182 to 12.91
-row ocm_steady_tt_1v1_cold, met on the schematic: 25.3081 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 22.668 to 25.308
+cm ss_1v1_hot_passives_low vicm=0.45: target=0.55, cm_end_a=0.56098..0.561, cm_end_b=0.56171..0.56172, cm_200_a=0.55449, cm_200_b=0.55514, cm_prev_b=0.56171, cm_early_b=0.56355, acm_p1=0.2887, acm_p2=0.28822, check_flag=1, ocm_200ns_err_mv=5.1441, ocm_start_offset_mv=1.8336, ocm_drift_mv=-0.0002, ocm_last_signed_mv=11.348, level=0.55449..0.57091, ocm_ramp_err_mv=11.719, ramp_diff_mv=0.0119, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.712, ocm_signed_mv=11.348, ocm_hold_mv=11.712, ocm_hold_signed_mv=11.712
+cm ss_1v1_hot_passives_low vicm=0.6: target=0.55, cm_end_a=0.55954..0.55955, cm_end_b=0.56026..0.56027, cm_200_a=0.55312, cm_200_b=0.55377, cm_prev_b=0.56026, cm_early_b=0.56219, acm_p1=0.28879, acm_p2=0.28828, check_flag=1, ocm_200ns_err_mv=3.7716, ocm_start_offset_mv=1.9309, ocm_drift_mv=-0.0001, ocm_last_signed_mv=9.8985, level=0.55312..0.56952, ocm_ramp_err_mv=10.268, ramp_diff_mv=0.0125, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.261, ocm_signed_mv=9.8984, ocm_hold_mv=10.261, ocm_hold_signed_mv=10.261
+cm ss_1v1_hot_passives_low vicm=0.75: target=0.55, cm_end_a=0.55798..0.55799, cm_end_b=0.5587..0.55871, cm_200_a=0.55158, cm_200_b=0.55223, cm_prev_b=0.5587, cm_early_b=0.56064, acm_p1=0.28889, acm_p2=0.28832, check_flag=1, ocm_200ns_err_mv=2.2285, ocm_start_offset_mv=1.9346, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.3422, level=0.55158..0.568, ocm_ramp_err_mv=8.7113, ramp_diff_mv=0.0117, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.7048, ocm_signed_mv=8.3422, ocm_hold_mv=8.7048, ocm_hold_signed_mv=8.7048
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56183, cm_end_b=0.56169, cm_200_a=0.55499, cm_200_b=0.55485, cm_prev_b=0.56208, cm_early_b=0.56324, acm_p1=0.28934, acm_p2=0.28871, check_flag=0, ocm_200ns_err_mv=4.9927, ocm_start_offset_mv=1.5494, ocm_drift_mv=-0.3876, ocm_last_signed_mv=11.76, level=0.55485..0.57047, ocm_extrapolated_mv=0.3438, ocm_settling_ratio=0.3388, ocm_err_mv=11.495, ocm_signed_mv=11.491, ocm_hold_mv=11.495, ocm_hold_signed_mv=11.495
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56238, cm_end_b=0.56223, cm_200_a=0.55579, cm_200_b=0.55565, cm_prev_b=0.56262, cm_early_b=0.56381, acm_p1=0.28912, acm_p2=0.28869, check_flag=0, ocm_200ns_err_mv=5.7938, ocm_start_offset_mv=1.5751, ocm_drift_mv=-0.3938, ocm_last_signed_mv=12.303, level=0.55565..0.57091, ocm_extrapolated_mv=0.3481, ocm_settling_ratio=0.338, ocm_err_mv=12.034, ocm_signed_mv=12.031, ocm_hold_mv=12.034, ocm_hold_signed_mv=12.034
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55884, cm_end_b=0.55869, cm_200_a=0.55214, cm_200_b=0.552, cm_prev_b=0.5591, cm_early_b=0.56034, acm_p1=0.28953, acm_p2=0.28881, check_flag=0, ocm_200ns_err_mv=2.1422, ocm_start_offset_mv=1.6468, ocm_drift_mv=-0.4124, ocm_last_signed_mv=8.7676, level=0.552..0.56764, ocm_extrapolated_mv=0.3617, ocm_settling_ratio=0.3365, ocm_err_mv=8.4852, ocm_signed_mv=8.4833, ocm_hold_mv=8.4852, ocm_hold_signed_mv=8.4852
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55935, cm_end_b=0.55919, cm_200_a=0.55286, cm_200_b=0.55271, cm_prev_b=0.55961, cm_early_b=0.56087, acm_p1=0.28931, acm_p2=0.28878, check_flag=0, ocm_200ns_err_mv=2.8571, ocm_start_offset_mv=1.6734, ocm_drift_mv=-0.4186, ocm_last_signed_mv=9.2693, level=0.55271..0.568, ocm_extrapolated_mv=0.3663, ocm_settling_ratio=0.3358, ocm_err_mv=8.9831, ocm_signed_mv=8.9814, ocm_hold_mv=8.9831, ocm_hold_signed_mv=8.9831
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56827, cm_end_b=0.56819, cm_200_a=0.56544, cm_200_b=0.56536, cm_prev_b=0.56842, cm_early_b=0.56918, acm_p1=0.28983, acm_p2=0.29039, check_flag=0, ocm_200ns_err_mv=15.441, ocm_start_offset_mv=0.9956, ocm_drift_mv=-0.2379, ocm_last_signed_mv=18.23, level=0.56536..0.57147, ocm_extrapolated_mv=0.1941, ocm_settling_ratio=0.3139, ocm_err_mv=18.187, ocm_signed_mv=18.133, ocm_hold_mv=18.187, ocm_hold_signed_mv=18.187
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56869, cm_end_b=0.5686, cm_200_a=0.56604, cm_200_b=0.56596, cm_prev_b=0.56884, cm_early_b=0.56962, acm_p1=0.28945, acm_p2=0.29022, check_flag=0, ocm_200ns_err_mv=16.044, ocm_start_offset_mv=1.0201, ocm_drift_mv=-0.2424, ocm_last_signed_mv=18.645, level=0.56596..0.57202, ocm_extrapolated_mv=0.1958, ocm_settling_ratio=0.311, ocm_err_mv=18.602, ocm_signed_mv=18.547, ocm_hold_mv=18.602, ocm_hold_signed_mv=18.602
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56626, cm_end_b=0.56619, cm_200_a=0.56348, cm_200_b=0.5634, cm_prev_b=0.56639, cm_early_b=0.56702, acm_p1=0.29026, acm_p2=0.29059, check_flag=0, ocm_200ns_err_mv=13.476, ocm_start_offset_mv=0.8301, ocm_drift_mv=-0.1997, ocm_last_signed_mv=16.224, level=0.5634..0.56954, ocm_extrapolated_mv=0.1627, ocm_settling_ratio=0.3145, ocm_err_mv=16.188, ocm_signed_mv=16.143, ocm_hold_mv=16.188, ocm_hold_signed_mv=16.188
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.56661, cm_end_b=0.56654, cm_200_a=0.56385, cm_200_b=0.56378, cm_prev_b=0.56674, cm_early_b=0.5674, acm_p1=0.28987, acm_p2=0.29041, check_flag=0, ocm_200ns_err_mv=13.854, ocm_start_offset_mv=0.8683, ocm_drift_mv=-0.2081, ocm_last_signed_mv=16.574, level=0.56378..0.56976, ocm_extrapolated_mv=0.1687, ocm_settling_ratio=0.3129, ocm_err_mv=16.537, ocm_signed_mv=16.49, ocm_hold_mv=16.537, ocm_hold_signed_mv=16.537
+cm ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.56133, cm_end_b=0.56191, cm_200_a=0.55483, cm_200_b=0.55534, cm_prev_b=0.56232, cm_early_b=0.56355, acm_p1=0.28888, acm_p2=0.28841, check_flag=0, ocm_200ns_err_mv=5.339, ocm_start_offset_mv=1.634, ocm_drift_mv=-0.4045, ocm_last_signed_mv=11.621, level=0.55483..0.57091, ocm_extrapolated_mv=0.3524, ocm_settling_ratio=0.3333, ocm_err_mv=11.713, ocm_signed_mv=11.346, ocm_hold_mv=11.713, ocm_hold_signed_mv=11.713
+cm ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55835, cm_end_b=0.55892, cm_200_a=0.55194, cm_200_b=0.55243, cm_prev_b=0.55934, cm_early_b=0.56064, acm_p1=0.28908, acm_p2=0.28852, check_flag=0, ocm_200ns_err_mv=2.4343, ocm_start_offset_mv=1.7238, ocm_drift_mv=-0.4274, ocm_last_signed_mv=8.631, level=0.55194..0.568, ocm_extrapolated_mv=0.3686, ocm_settling_ratio=0.3313, ocm_err_mv=8.7054, ocm_signed_mv=8.3416, ocm_hold_mv=8.7054, ocm_hold_signed_mv=8.7054
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56183, cm_end_b=0.56169, cm_200_a=0.55499, cm_200_b=0.55485, cm_prev_b=0.56208, cm_early_b=0.56324, acm_p1=0.28934, acm_p2=0.28871, check_flag=0, ocm_200ns_err_mv=4.9927, ocm_start_offset_mv=1.5494, ocm_drift_mv=-0.3876, ocm_last_signed_mv=11.76, level=0.55485..0.57047, ocm_extrapolated_mv=0.3438, ocm_settling_ratio=0.3388, ocm_err_mv=11.495, ocm_signed_mv=11.491, ocm_hold_mv=11.495, ocm_hold_signed_mv=11.495
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56238, cm_end_b=0.56223, cm_200_a=0.55579, cm_200_b=0.55565, cm_prev_b=0.56262, cm_early_b=0.56381, acm_p1=0.28912, acm_p2=0.28869, check_flag=0, ocm_200ns_err_mv=5.7938, ocm_start_offset_mv=1.5751, ocm_drift_mv=-0.3938, ocm_last_signed_mv=12.303, level=0.55565..0.57091, ocm_extrapolated_mv=0.3481, ocm_settling_ratio=0.338, ocm_err_mv=12.034, ocm_signed_mv=12.031, ocm_hold_mv=12.034, ocm_hold_signed_mv=12.034
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55884, cm_end_b=0.55869, cm_200_a=0.55214, cm_200_b=0.552, cm_prev_b=0.5591, cm_early_b=0.56034, acm_p1=0.28953, acm_p2=0.28881, check_flag=0, ocm_200ns_err_mv=2.1422, ocm_start_offset_mv=1.6468, ocm_drift_mv=-0.4124, ocm_last_signed_mv=8.7676, level=0.552..0.56764, ocm_extrapolated_mv=0.3617, ocm_settling_ratio=0.3365, ocm_err_mv=8.4852, ocm_signed_mv=8.4833, ocm_hold_mv=8.4852, ocm_hold_signed_mv=8.4852
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55935, cm_end_b=0.55919, cm_200_a=0.55286, cm_200_b=0.55271, cm_prev_b=0.55961, cm_early_b=0.56087, acm_p1=0.28931, acm_p2=0.28878, check_flag=0, ocm_200ns_err_mv=2.8571, ocm_start_offset_mv=1.6734, ocm_drift_mv=-0.4186, ocm_last_signed_mv=9.2693, level=0.55271..0.568, ocm_extrapolated_mv=0.3663, ocm_settling_ratio=0.3358, ocm_err_mv=8.9831, ocm_signed_mv=8.9814, ocm_hold_mv=8.9831, ocm_hold_signed_mv=8.9831
+row ocm, met on the schematic: 11.7121 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.7048 to 11.712
+row cm_ramp, met on the schematic: 0.0125 mV (at most 2) at ss_1v1_hot_passives_low vicm=0.6; 3 values from 0.0117 to 0.0125
+row ocm_hold, met on the schematic: 11.7121 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.7048 to 11.712
+row ocm_steady, met on the schematic: 12.0342 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 8.4852 to 12.034
+row ocm_steady_tt_1v1_cold, met on the schematic: 18.6016 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.188 to 18.602
+row ocm_hold_ff_1v1, met on the schematic: 11.7134 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 8.7054 to 11.713
+row ocm_steady_ff_1v1, met on the schematic: 12.0342 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 8.4852 to 12.034
 ```
 
 ## ff_1v3_cold_passives_high
@@ -363,7 +403,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passi
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v3_cold_passives_high` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v3_cold_passives_high: quiet_before=-0.00090453, quiet_end=-0.00089656, step_before=-0.00090438, step_end=-0.00058482, quiet_drift_mv=0.0079661, ft_mv=0.31159
+feedthrough ff_1v3_cold_passives_high: quiet_before=-0.00090148, quiet_end=-0.00089379, step_before=-0.00090158, step_end=-0.00058232, quiet_drift_mv=0.0076864, ft_mv=0.31157
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v3_cold_passives_high` (ph_cmp, exit 0)
@@ -376,48 +416,56 @@ row cmp_decision, met on the schematic: 4.6126 ns (at most 35) at ff_1v3_cold_pa
 `signoff sim crossings/crossings.toml settle --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-settle ff_1v3_cold_passives_high: fall_early=-0.6009, fall_late=-0.60086, rise_early=0.59909, rise_late=0.59906, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9106, fullscale_rise_mv=0.9071, fullscale_err_mv=0.9106, err_fall_pct=0.0078167, err_rise_pct=0.0036, err_pct=0.0078167, slope_v_us=17.211
-row settle, met on the schematic: 0.00781667 % (at most 0.1) at ff_1v3_cold_passives_high
-row settle_slope, met on the schematic: 17.21081 V/us (at least 12.5) at ff_1v3_cold_passives_high
-row fullscale, met on the schematic: 0.9106 mV (at most 10) at ff_1v3_cold_passives_high
+settle ff_1v3_cold_passives_high: fall_early=-0.60089, fall_late=-0.60085, rise_early=0.59907, rise_late=0.59905, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8966, fullscale_rise_mv=0.9188, fullscale_err_mv=0.9188, err_fall_pct=0.0073667, err_rise_pct=0.00345, err_pct=0.0073667, slope_v_us=16.38
+row settle, met on the schematic: 0.00736667 % (at most 0.1) at ff_1v3_cold_passives_high
+row settle_slope, met on the schematic: 16.37998 V/us (at least 12.5) at ff_1v3_cold_passives_high
+row fullscale, met on the schematic: 0.9188 mV (at most 10) at ff_1v3_cold_passives_high
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ff_1v3_cold_passives_high` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-stability ff_1v3_cold_passives_high: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold_passives_high/spec/stability/ff_1v3_cold_passives_high/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passives_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold_passives_high/spec/stability/ff_1v3_cold_passives_high/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passives_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold_passives_high/spec/stability/ff_1v3_cold_passives_high/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passives_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v3_cold_passives_high/spec/stability/ff_1v3_cold_passives_high/run.log
+stability ff_1v3_cold_passives_high: f_cross=2.602e+06..8.6795e+06, phase_cross=-121.57..-89.305, pm_dm_deg=80.998, ugf_dm_mhz=7.513, pm_cm_deg=90.695, ugf_cm_mhz=2.602, pm_reset_deg=58.429
+row pm_dm, met on the schematic: 80.9983 deg (at least 55) at ff_1v3_cold_passives_high
+row pm_cm, met on the schematic: 90.6947 deg (at least 45) at ff_1v3_cold_passives_high
+row pm_reset, met on the schematic: 58.4295 deg (at least 45) at ff_1v3_cold_passives_high
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-startup ff_1v3_cold_passives_high: sample=0.021235..1.2999, final_cm_mv=635.35, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60023, held_in=0.6, held_err_mv=0.2271
-row startup, met on the schematic: 4.44 us (at most 20) at ff_1v3_cold_passives_high
-row startup_search, met on the schematic: 0.2271 mV (at most 10) at ff_1v3_cold_passives_high
+startup ff_1v3_cold_passives_high: sample=0.021179..1.2999, final_cm_mv=637.97, t_us=4.94, done_end=1.3, vdd_end=1.3, held_out=0.60023, held_in=0.6, held_err_mv=0.233
+row startup, met on the schematic: 4.94 us (at most 20) at ff_1v3_cold_passives_high
+row startup_search, met on the schematic: 0.233 mV (at most 10) at ff_1v3_cold_passives_high
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-cm ff_1v3_cold_passives_high vicm=0.45: target=0.65, cm_end_a=0.64228..0.64228, cm_end_b=0.64558..0.64558, cm_200_a=0.6301, cm_200_b=0.63317, cm_prev_b=0.64558, cm_early_b=0.64642, acm_p1=0.34331, acm_p2=0.33648, check_flag=1, ocm_200ns_err_mv=19.902, ocm_start_offset_mv=0.8406, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-6.0706, level=0.6301..0.66434, ocm_ramp_err_mv=7.7176, ramp_diff_mv=0.0004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.7177, ocm_signed_mv=-6.0706, ocm_hold_mv=19.902, ocm_hold_signed_mv=-19.902
-cm ff_1v3_cold_passives_high vicm=0.6: target=0.65, cm_end_a=0.6424..0.6424, cm_end_b=0.64569..0.64569, cm_200_a=0.63024, cm_200_b=0.63331, cm_prev_b=0.64569, cm_early_b=0.64652, acm_p1=0.34331, acm_p2=0.33649, check_flag=1, ocm_200ns_err_mv=19.762, ocm_start_offset_mv=0.8313, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-5.9535, level=0.63024..0.66441, ocm_ramp_err_mv=7.5999, ramp_diff_mv=0.0003, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.6, ocm_signed_mv=-5.9536, ocm_hold_mv=19.762, ocm_hold_signed_mv=-19.762
-cm ff_1v3_cold_passives_high vicm=0.75: target=0.65, cm_end_a=0.64254..0.64254, cm_end_b=0.64582..0.64583, cm_200_a=0.63041, cm_200_b=0.63347, cm_prev_b=0.64583, cm_early_b=0.64645, acm_p1=0.34331, acm_p2=0.33652, check_flag=1, ocm_200ns_err_mv=19.585, ocm_start_offset_mv=0.6268, ocm_drift_mv=0, ocm_last_signed_mv=-5.8194, level=0.63041..0.66449, ocm_ramp_err_mv=7.4635, ramp_diff_mv=0.0005, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.4638, ocm_signed_mv=-5.8194, ocm_hold_mv=19.585, ocm_hold_signed_mv=-19.585
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.6438, cm_end_b=0.64375, cm_200_a=0.63123, cm_200_b=0.63117, cm_prev_b=0.64392, cm_early_b=0.64453, acm_p1=0.34339, acm_p2=0.33606, check_flag=0, ocm_200ns_err_mv=18.828, ocm_start_offset_mv=0.7835, ocm_drift_mv=-0.174, ocm_last_signed_mv=-6.225, level=0.63117..0.66243, ocm_extrapolated_mv=0.0614, ocm_settling_ratio=0.1498, ocm_err_mv=6.2576, ocm_signed_mv=-6.2557, ocm_hold_mv=18.833, ocm_hold_signed_mv=-18.833
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64569, cm_end_b=0.64563, cm_200_a=0.63329, cm_200_b=0.63323, cm_prev_b=0.6458, cm_early_b=0.64641, acm_p1=0.34338, acm_p2=0.33655, check_flag=0, ocm_200ns_err_mv=16.77, ocm_start_offset_mv=0.7753, ocm_drift_mv=-0.1744, ocm_last_signed_mv=-4.341, level=0.63323..0.66434, ocm_extrapolated_mv=0.0618, ocm_settling_ratio=0.1506, ocm_err_mv=4.3739, ocm_signed_mv=-4.3719, ocm_hold_mv=16.776, ocm_hold_signed_mv=-16.776
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64406, cm_end_b=0.64393, cm_200_a=0.63154, cm_200_b=0.63142, cm_prev_b=0.64418, cm_early_b=0.64483, acm_p1=0.3434, acm_p2=0.3361, check_flag=0, ocm_200ns_err_mv=18.582, ocm_start_offset_mv=0.8982, ocm_drift_mv=-0.2469, ocm_last_signed_mv=-6.0011, level=0.63142..0.66258, ocm_extrapolated_mv=0.0643, ocm_settling_ratio=0.1547, ocm_err_mv=6.0661, ocm_signed_mv=-6.0332, ocm_hold_mv=18.582, ocm_hold_signed_mv=-18.582
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64591, cm_end_b=0.64587, cm_200_a=0.63356, cm_200_b=0.63352, cm_prev_b=0.646, cm_early_b=0.64644, acm_p1=0.34338, acm_p2=0.33658, check_flag=0, ocm_200ns_err_mv=16.483, ocm_start_offset_mv=0.5736, ocm_drift_mv=-0.1286, ocm_last_signed_mv=-4.1105, level=0.63352..0.66449, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=4.1316, ocm_signed_mv=-4.1105, ocm_hold_mv=16.483, ocm_hold_signed_mv=-16.483
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54183, cm_end_b=0.54181, cm_200_a=0.53144, cm_200_b=0.53142, cm_prev_b=0.54185, cm_early_b=0.54196, acm_p1=0.29178, acm_p2=0.28477, check_flag=0, ocm_200ns_err_mv=18.582, ocm_start_offset_mv=0.1552, ocm_drift_mv=-0.0383, ocm_last_signed_mv=-8.1832, level=0.5314..0.56169, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.1924, ocm_signed_mv=-8.1832, ocm_hold_mv=18.582, ocm_hold_signed_mv=-18.582
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54384, cm_end_b=0.54382, cm_200_a=0.53367, cm_200_b=0.53366, cm_prev_b=0.54385, cm_early_b=0.54399, acm_p1=0.29174, acm_p2=0.28526, check_flag=0, ocm_200ns_err_mv=16.345, ocm_start_offset_mv=0.1661, ocm_drift_mv=-0.0314, ocm_last_signed_mv=-6.1704, level=0.53363..0.56362, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.1784, ocm_signed_mv=-6.1705, ocm_hold_mv=16.345, ocm_hold_signed_mv=-16.345
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54184, cm_end_b=0.54183, cm_200_a=0.53159, cm_200_b=0.53158, cm_prev_b=0.54185, cm_early_b=0.54182, acm_p1=0.29181, acm_p2=0.2849, check_flag=0, ocm_200ns_err_mv=18.42, ocm_start_offset_mv=-0.0071, ocm_drift_mv=-0.0192, ocm_last_signed_mv=-8.1647, level=0.53152..0.56141, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.1707, ocm_signed_mv=-8.1647, ocm_hold_mv=18.42, ocm_hold_signed_mv=-18.42
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54371, cm_end_b=0.54369, cm_200_a=0.53366, cm_200_b=0.53364, cm_prev_b=0.54373, cm_early_b=0.54387, acm_p1=0.29174, acm_p2=0.28533, check_flag=0, ocm_200ns_err_mv=16.361, ocm_start_offset_mv=0.1812, ocm_drift_mv=-0.0376, ocm_last_signed_mv=-6.3015, level=0.53362..0.5633, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.3105, ocm_signed_mv=-6.3015, ocm_hold_mv=16.361, ocm_hold_signed_mv=-16.361
-row ocm, met on the schematic: 7.7177 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 7.4638 to 7.7177
-row cm_ramp, met on the schematic: 0.0005 mV (at most 2) at ff_1v3_cold_passives_high vicm=0.75; 3 values from 0.0003 to 0.0005
-row ocm_hold, met on the schematic: 19.9016 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 19.585 to 19.902
-row ocm_steady, met on the schematic: 18.8331 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 16.483 to 18.833
-row ocm_steady_tt_1v1_cold, met on the schematic: 18.5822 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0; 4 values from 16.345 to 18.582
+cm ff_1v3_cold_passives_high vicm=0.45: target=0.65, cm_end_a=0.64482..0.64483, cm_end_b=0.64536..0.64536, cm_200_a=0.63626, cm_200_b=0.63676, cm_prev_b=0.64536, cm_early_b=0.64743, acm_p1=0.32541, acm_p2=0.32317, check_flag=1, ocm_200ns_err_mv=13.737, ocm_start_offset_mv=2.0699, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.9109, level=0.63626..0.65418, ocm_ramp_err_mv=5.17, ramp_diff_mv=0.01, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.1805, ocm_signed_mv=-4.911, ocm_hold_mv=13.737, ocm_hold_signed_mv=-13.737
+cm ff_1v3_cold_passives_high vicm=0.6: target=0.65, cm_end_a=0.64488..0.64489, cm_end_b=0.64542..0.64543, cm_200_a=0.63634, cm_200_b=0.63684, cm_prev_b=0.64542, cm_early_b=0.64742, acm_p1=0.32542, acm_p2=0.32317, check_flag=1, ocm_200ns_err_mv=13.656, ocm_start_offset_mv=1.9924, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.846, level=0.63634..0.6538, ocm_ramp_err_mv=5.105, ramp_diff_mv=0.01, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.1154, ocm_signed_mv=-4.846, ocm_hold_mv=13.656, ocm_hold_signed_mv=-13.656
+cm ff_1v3_cold_passives_high vicm=0.75: target=0.65, cm_end_a=0.64496..0.64497, cm_end_b=0.6455..0.6455, cm_200_a=0.63644, cm_200_b=0.63693, cm_prev_b=0.6455, cm_early_b=0.64757, acm_p1=0.32543, acm_p2=0.32319, check_flag=1, ocm_200ns_err_mv=13.559, ocm_start_offset_mv=2.0756, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.771, level=0.63644..0.65426, ocm_ramp_err_mv=5.0295, ramp_diff_mv=0.0105, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.0398, ocm_signed_mv=-4.771, ocm_hold_mv=13.559, ocm_hold_signed_mv=-13.559
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64526, cm_end_b=0.6451, cm_200_a=0.63647, cm_200_b=0.6363, cm_prev_b=0.64556, cm_early_b=0.64694, acm_p1=0.32567, acm_p2=0.32329, check_flag=0, ocm_200ns_err_mv=13.697, ocm_start_offset_mv=1.8465, ocm_drift_mv=-0.4644, ocm_last_signed_mv=-4.8195, level=0.6363..0.65372, ocm_extrapolated_mv=0.313, ocm_settling_ratio=0.336, ocm_err_mv=5.139, ocm_signed_mv=-5.0935, ocm_hold_mv=13.932, ocm_hold_signed_mv=-13.932
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64573, cm_end_b=0.64556, cm_200_a=0.63713, cm_200_b=0.63696, cm_prev_b=0.64602, cm_early_b=0.6474, acm_p1=0.32564, acm_p2=0.32338, check_flag=0, ocm_200ns_err_mv=13.044, ocm_start_offset_mv=1.8438, ocm_drift_mv=-0.4645, ocm_last_signed_mv=-4.3595, level=0.63696..0.65418, ocm_extrapolated_mv=0.3122, ocm_settling_ratio=0.3368, ocm_err_mv=4.68, ocm_signed_mv=-4.6335, ocm_hold_mv=13.28, ocm_hold_signed_mv=-13.28
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.6454, cm_end_b=0.64523, cm_200_a=0.63664, cm_200_b=0.63647, cm_prev_b=0.64569, cm_early_b=0.64708, acm_p1=0.32569, acm_p2=0.32331, check_flag=0, ocm_200ns_err_mv=13.525, ocm_start_offset_mv=1.8508, ocm_drift_mv=-0.4633, ocm_last_signed_mv=-4.6852, level=0.63647..0.65374, ocm_extrapolated_mv=0.3147, ocm_settling_ratio=0.3339, ocm_err_mv=5.0019, ocm_signed_mv=-4.9586, ocm_hold_mv=13.757, ocm_hold_signed_mv=-13.757
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64586, cm_end_b=0.64569, cm_200_a=0.6373, cm_200_b=0.63713, cm_prev_b=0.64616, cm_early_b=0.64755, acm_p1=0.32565, acm_p2=0.3234, check_flag=0, ocm_200ns_err_mv=12.869, ocm_start_offset_mv=1.8533, ocm_drift_mv=-0.4615, ocm_last_signed_mv=-4.2225, level=0.63713..0.65426, ocm_extrapolated_mv=0.3148, ocm_settling_ratio=0.3316, ocm_err_mv=4.5353, ocm_signed_mv=-4.4944, ocm_hold_mv=13.098, ocm_hold_signed_mv=-13.098
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54585, cm_end_b=0.5457, cm_200_a=0.5386, cm_200_b=0.53846, cm_prev_b=0.54609, cm_early_b=0.54704, acm_p1=0.27692, acm_p2=0.27481, check_flag=0, ocm_200ns_err_mv=11.542, ocm_start_offset_mv=1.3395, ocm_drift_mv=-0.3821, ocm_last_signed_mv=-4.2241, level=0.53846..0.55491, ocm_extrapolated_mv=0.2538, ocm_settling_ratio=0.3991, ocm_err_mv=4.549, ocm_signed_mv=-4.4461, ocm_hold_mv=11.793, ocm_hold_signed_mv=-11.793
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54646, cm_end_b=0.54632, cm_200_a=0.53945, cm_200_b=0.53931, cm_prev_b=0.5467, cm_early_b=0.54762, acm_p1=0.27685, acm_p2=0.27491, check_flag=0, ocm_200ns_err_mv=10.687, ocm_start_offset_mv=1.2978, ocm_drift_mv=-0.3743, ocm_last_signed_mv=-3.6076, level=0.53931..0.55533, ocm_extrapolated_mv=0.2551, ocm_settling_ratio=0.4053, ocm_err_mv=3.9323, ocm_signed_mv=-3.8269, ocm_hold_mv=10.94, ocm_hold_signed_mv=-10.94
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5455, cm_end_b=0.54537, cm_200_a=0.53835, cm_200_b=0.53822, cm_prev_b=0.54572, cm_early_b=0.54655, acm_p1=0.27697, acm_p2=0.27486, check_flag=0, ocm_200ns_err_mv=11.778, ocm_start_offset_mv=1.1772, ocm_drift_mv=-0.3467, ocm_last_signed_mv=-4.5648, level=0.53822..0.55457, ocm_extrapolated_mv=0.2485, ocm_settling_ratio=0.4175, ocm_err_mv=4.878, ocm_signed_mv=-4.7697, ocm_hold_mv=12.025, ocm_hold_signed_mv=-12.025
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54606, cm_end_b=0.54592, cm_200_a=0.53912, cm_200_b=0.53898, cm_prev_b=0.54629, cm_early_b=0.54722, acm_p1=0.27688, acm_p2=0.27493, check_flag=0, ocm_200ns_err_mv=11.02, ocm_start_offset_mv=1.3063, ocm_drift_mv=-0.3774, ocm_last_signed_mv=-4.0129, level=0.53898..0.55496, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.4063, ocm_err_mv=4.3414, ocm_signed_mv=-4.235, ocm_hold_mv=11.277, ocm_hold_signed_mv=-11.277
+cm ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54588, cm_end_b=0.54633, cm_200_a=0.53891, cm_200_b=0.53932, cm_prev_b=0.5467, cm_early_b=0.54756, acm_p1=0.27685, acm_p2=0.27492, check_flag=0, ocm_200ns_err_mv=11.087, ocm_start_offset_mv=1.2278, ocm_drift_mv=-0.3658, ocm_last_signed_mv=-3.8958, level=0.53891..0.55533, ocm_extrapolated_mv=0.2697, ocm_settling_ratio=0.4244, ocm_err_mv=4.2968, ocm_signed_mv=-4.1175, ocm_hold_mv=11.26, ocm_hold_signed_mv=-11.26
+cm ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54548, cm_end_b=0.54593, cm_200_a=0.53859, cm_200_b=0.53899, cm_prev_b=0.5463, cm_early_b=0.54716, acm_p1=0.27689, acm_p2=0.27494, check_flag=0, ocm_200ns_err_mv=11.411, ocm_start_offset_mv=1.2363, ocm_drift_mv=-0.3686, ocm_last_signed_mv=-4.2973, level=0.53859..0.55496, ocm_extrapolated_mv=0.2722, ocm_settling_ratio=0.4248, ocm_err_mv=4.6982, ocm_signed_mv=-4.5214, ocm_hold_mv=11.586, ocm_hold_signed_mv=-11.586
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54585, cm_end_b=0.5457, cm_200_a=0.5386, cm_200_b=0.53846, cm_prev_b=0.54609, cm_early_b=0.54704, acm_p1=0.27692, acm_p2=0.27481, check_flag=0, ocm_200ns_err_mv=11.542, ocm_start_offset_mv=1.3395, ocm_drift_mv=-0.3821, ocm_last_signed_mv=-4.2241, level=0.53846..0.55491, ocm_extrapolated_mv=0.2538, ocm_settling_ratio=0.3991, ocm_err_mv=4.549, ocm_signed_mv=-4.4461, ocm_hold_mv=11.793, ocm_hold_signed_mv=-11.793
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54646, cm_end_b=0.54632, cm_200_a=0.53945, cm_200_b=0.53931, cm_prev_b=0.5467, cm_early_b=0.54762, acm_p1=0.27685, acm_p2=0.27491, check_flag=0, ocm_200ns_err_mv=10.687, ocm_start_offset_mv=1.2978, ocm_drift_mv=-0.3743, ocm_last_signed_mv=-3.6076, level=0.53931..0.55533, ocm_extrapolated_mv=0.2551, ocm_settling_ratio=0.4053, ocm_err_mv=3.9323, ocm_signed_mv=-3.8269, ocm_hold_mv=10.94, ocm_hold_signed_mv=-10.94
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5455, cm_end_b=0.54537, cm_200_a=0.53835, cm_200_b=0.53822, cm_prev_b=0.54572, cm_early_b=0.54655, acm_p1=0.27697, acm_p2=0.27486, check_flag=0, ocm_200ns_err_mv=11.778, ocm_start_offset_mv=1.1772, ocm_drift_mv=-0.3467, ocm_last_signed_mv=-4.5648, level=0.53822..0.55457, ocm_extrapolated_mv=0.2485, ocm_settling_ratio=0.4175, ocm_err_mv=4.878, ocm_signed_mv=-4.7697, ocm_hold_mv=12.025, ocm_hold_signed_mv=-12.025
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54606, cm_end_b=0.54592, cm_200_a=0.53912, cm_200_b=0.53898, cm_prev_b=0.54629, cm_early_b=0.54722, acm_p1=0.27688, acm_p2=0.27493, check_flag=0, ocm_200ns_err_mv=11.02, ocm_start_offset_mv=1.3063, ocm_drift_mv=-0.3774, ocm_last_signed_mv=-4.0129, level=0.53898..0.55496, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.4063, ocm_err_mv=4.3414, ocm_signed_mv=-4.235, ocm_hold_mv=11.277, ocm_hold_signed_mv=-11.277
+row ocm, met on the schematic: 5.1805 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 5.0398 to 5.1805
+row cm_ramp, met on the schematic: 0.0105 mV (at most 2) at ff_1v3_cold_passives_high vicm=0.75; 3 values from 0.01 to 0.0105
+row ocm_hold, met on the schematic: 13.7372 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 13.559 to 13.737
+row ocm_steady, met on the schematic: 13.9324 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 13.098 to 13.932
+row ocm_steady_tt_1v1_cold, met on the schematic: 12.0248 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 10.94 to 12.025
+row ocm_hold_ff_1v1, met on the schematic: 11.5862 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 11.26 to 11.586
+row ocm_steady_ff_1v1, met on the schematic: 12.0248 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 10.94 to 12.025
 ```
 
 ## tt_1v1_cold
@@ -425,14 +473,14 @@ row ocm_steady_tt_1v1_cold, met on the schematic: 18.5822 mV (at most 30) at ff_
 `signoff sim crossings/crossings.toml amp --corner tt_1v1_cold` (ph_amp, exit 0)
 
 ```
-amp tt_1v1_cold: hold_out_cm_mv=16.691, hold_sum_cm_mv=16.691, hold_out_pair_mv=-0.7687, hold_sum_pair_mv=-0.7687, reset_out_cm_mv=16.799, reset_out_pair_mv=-0.7687, copy_out_cm_mv=16.79, vtail=0.74421, vcmfb=0.88333, vfold=0.21526, i_vdd_ua=164.59, gm_cmfb_us=83.956, gm_casc_us=277.76, cmfb_gm_ratio=0.30226, pm_tv_only=79.707, ugf_hz=8.0807e+06, pm_dm_deg=76.896, ugf_cm_hz=2.2269e+06, pm_cm_deg=81.791, ugf_reset_hz=8.981e+06, pm_reset_dm_deg=47.684, ugf_reset_cm_hz=2.6861e+06, pm_reset_cm_deg=71.842, dc_gain_db=75.47, gbw_hz=2.687e+07, ugf_mhz=8.0807, ugf_cm_mhz=2.2269, ugf_reset_mhz=8.981, ugf_reset_cm_mhz=2.6861, gbw_mhz=26.87 and 5 more
-row cmfb_gm_ratio, met on the schematic: 0.302261 (at most 0.33) at tt_1v1_cold
+amp tt_1v1_cold: hold_out_cm_mv=15.66, hold_sum_cm_mv=15.66, hold_out_pair_mv=-0.76218, hold_sum_pair_mv=-0.76218, reset_out_cm_mv=15.77, reset_out_pair_mv=-0.76217, copy_out_cm_mv=15.77, vtail=0.72811, vcmfb=0.88301, vfold=0.21527, i_vdd_ua=164.81, gm_cmfb_us=83.779, gm_casc_us=277.76, cmfb_gm_ratio=0.30163, pm_tv_only=79.686, ugf_hz=8.1124e+06, pm_dm_deg=76.873, ugf_cm_hz=2.7629e+06, pm_cm_deg=79.415, ugf_reset_hz=9.3094e+06, pm_reset_dm_deg=49.408, ugf_reset_cm_hz=3.3344e+06, pm_reset_cm_deg=69.193, dc_gain_db=75.562, gbw_hz=2.6975e+07, ugf_mhz=8.1123, ugf_cm_mhz=2.763, ugf_reset_mhz=9.3094, ugf_reset_cm_mhz=3.3344, gbw_mhz=26.975 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.301626 (at most 0.33) at tt_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner tt_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough tt_1v1_cold: quiet_before=-0.00084439, quiet_end=-0.00083804, step_before=-0.00084383, step_end=-0.00048257, quiet_drift_mv=0.0063516, ft_mv=0.3549
+feedthrough tt_1v1_cold: quiet_before=-0.0008391, quiet_end=-0.00083318, step_before=-0.00083883, step_end=-0.00047833, quiet_drift_mv=0.0059255, ft_mv=0.35457
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner tt_1v1_cold` (ph_cmp, exit 0)
@@ -445,63 +493,71 @@ row cmp_decision, met on the schematic: 21.362 ns (at most 35) at tt_1v1_cold
 `signoff sim crossings/crossings.toml settle --corner tt_1v1_cold` (slice, exit 0)
 
 ```
-settle tt_1v1_cold: fall_early=-0.60168, fall_late=-0.60154, rise_early=0.59961, rise_late=0.59949, fall_in=-0.60003, rise_in=0.60003, fullscale_fall_mv=1.6557, fullscale_rise_mv=0.4146, fullscale_err_mv=1.6557, err_fall_pct=0.023983, err_rise_pct=0.020033, err_pct=0.023983, slope_v_us=18.334
-row settle, met on the schematic: 0.0239833 % (at most 0.1) at tt_1v1_cold
-row settle_slope, met on the schematic: 18.33431 V/us (at least 12.5) at tt_1v1_cold
-row fullscale, met on the schematic: 1.6557 mV (at most 10) at tt_1v1_cold
+settle tt_1v1_cold: fall_early=-0.6007, fall_late=-0.6006, rise_early=0.59901, rise_late=0.59893, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.6975, fullscale_rise_mv=0.9934, fullscale_err_mv=0.9934, err_fall_pct=0.016767, err_rise_pct=0.014083, err_pct=0.016767, slope_v_us=17.734
+row settle, met on the schematic: 0.0167667 % (at most 0.1) at tt_1v1_cold
+row settle_slope, met on the schematic: 17.73357 V/us (at least 12.5) at tt_1v1_cold
+row fullscale, met on the schematic: 0.9934 mV (at most 10) at tt_1v1_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner tt_1v1_cold` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner tt_1v1_cold` (slice, exit 0)
 
 ```
-stability tt_1v1_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_cold/spec/stability/tt_1v1_cold/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at tt_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_cold/spec/stability/tt_1v1_cold/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at tt_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_cold/spec/stability/tt_1v1_cold/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at tt_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_cold/spec/stability/tt_1v1_cold/run.log
+stability tt_1v1_cold: f_cross=2.7716e+06..8.6491e+06, phase_cross=-127.45..-92.41, pm_dm_deg=78.714, ugf_dm_mhz=7.9269, pm_cm_deg=87.59, ugf_cm_mhz=2.7716, pm_reset_deg=52.554
+row pm_dm, met on the schematic: 78.714 deg (at least 55) at tt_1v1_cold
+row pm_cm, met on the schematic: 87.59 deg (at least 45) at tt_1v1_cold
+row pm_reset, met on the schematic: 52.5536 deg (at least 45) at tt_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner tt_1v1_cold` (slice, exit 0)
 
 ```
-startup tt_1v1_cold: sample=0.017503..1.1001, final_cm_mv=554.68, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60012, held_in=0.6, held_err_mv=0.1177
+startup tt_1v1_cold: sample=0.018069..1.0999, final_cm_mv=555.32, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60004, held_in=0.6, held_err_mv=0.0397
 row startup, met on the schematic: 4.44 us (at most 20) at tt_1v1_cold
-row startup_search, met on the schematic: 0.1177 mV (at most 10) at tt_1v1_cold
+row startup_search, met on the schematic: 0.0397 mV (at most 10) at tt_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner tt_1v1_cold` (slice, exit 0)
 
 ```
-cm tt_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.5543..0.5543, cm_end_b=0.55816..0.55816, cm_200_a=0.54571, cm_200_b=0.54939, cm_prev_b=0.55816, cm_early_b=0.55976, acm_p1=0.29554, acm_p2=0.29174, check_flag=1, ocm_200ns_err_mv=4.2863, ocm_start_offset_mv=1.5972, ocm_drift_mv=0, ocm_last_signed_mv=6.2299, level=0.54571..0.57248, ocm_ramp_err_mv=8.1639, ramp_diff_mv=0.0004, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.1642, ocm_signed_mv=6.2299, ocm_hold_mv=8.1642, ocm_hold_signed_mv=8.1642
-cm tt_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.55376, cm_end_b=0.55761..0.55761, cm_200_a=0.54525, cm_200_b=0.54891, cm_prev_b=0.55761, cm_early_b=0.55939, acm_p1=0.2955, acm_p2=0.29168, check_flag=1, ocm_200ns_err_mv=4.7472, ocm_start_offset_mv=1.774, ocm_drift_mv=0, ocm_last_signed_mv=5.6844, level=0.54525..0.57209, ocm_ramp_err_mv=7.6133, ramp_diff_mv=0.0007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.6136, ocm_signed_mv=5.6844, ocm_hold_mv=7.6136, ocm_hold_signed_mv=7.6136
-cm tt_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.5533..0.5533, cm_end_b=0.55715..0.55715, cm_200_a=0.54484, cm_200_b=0.5485, cm_prev_b=0.55715, cm_early_b=0.559, acm_p1=0.29555, acm_p2=0.29172, check_flag=1, ocm_200ns_err_mv=5.1574, ocm_start_offset_mv=1.8473, ocm_drift_mv=-0.0001, ocm_last_signed_mv=5.2232, level=0.54484..0.5716, ocm_ramp_err_mv=7.1498, ramp_diff_mv=0.0005, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.15, ocm_signed_mv=5.2232, ocm_hold_mv=7.15, ocm_hold_signed_mv=7.15
-cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
-cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
-cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
-cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
-cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
-cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
-cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
-cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
-row ocm, met on the schematic: 8.1642 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 7.15 to 8.1642
-row cm_ramp, met on the schematic: 0.0007 mV (at most 2) at tt_1v1_cold vicm=0.6; 3 values from 0.0004 to 0.0007
-row ocm_hold, met on the schematic: 8.1642 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 7.15 to 8.1642
-row ocm_steady, met on the schematic: 9.868 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
-row ocm_steady_tt_1v1_cold, met on the schematic: 9.868 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+cm tt_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.55665..0.55666, cm_end_b=0.55731..0.55731, cm_200_a=0.55168, cm_200_b=0.5523, cm_prev_b=0.55731, cm_early_b=0.55895, acm_p1=0.28194, acm_p2=0.28146, check_flag=1, ocm_200ns_err_mv=2.2971, ocm_start_offset_mv=1.6452, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.9794, level=0.55168..0.56348, ocm_ramp_err_mv=7.3122, ramp_diff_mv=0.0069, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.3086, ocm_signed_mv=6.9793, ocm_hold_mv=7.3086, ocm_hold_signed_mv=7.3086
+cm tt_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.55606..0.55606, cm_end_b=0.55672..0.55672, cm_200_a=0.55113, cm_200_b=0.55175, cm_prev_b=0.55672, cm_early_b=0.55844, acm_p1=0.28196, acm_p2=0.28144, check_flag=1, ocm_200ns_err_mv=1.7479, ocm_start_offset_mv=1.7232, ocm_drift_mv=0, ocm_last_signed_mv=6.3882, level=0.55113..0.56305, ocm_ramp_err_mv=6.7229, ramp_diff_mv=0.0064, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.7195, ocm_signed_mv=6.3882, ocm_hold_mv=6.7195, ocm_hold_signed_mv=6.7195
+cm tt_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.55542..0.55543, cm_end_b=0.55608..0.55608, cm_200_a=0.55048, cm_200_b=0.5511, cm_prev_b=0.55608, cm_early_b=0.55785, acm_p1=0.28202, acm_p2=0.28144, check_flag=1, ocm_200ns_err_mv=1.0986, ocm_start_offset_mv=1.7661, ocm_drift_mv=-0.0001, ocm_last_signed_mv=5.7503, level=0.55048..0.56251, ocm_ramp_err_mv=6.0848, ramp_diff_mv=0.0066, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.0813, ocm_signed_mv=5.7502, ocm_hold_mv=6.0813, ocm_hold_signed_mv=6.0813
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
+cm tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55695, cm_end_b=0.55749, cm_200_a=0.55199, cm_200_b=0.55248, cm_prev_b=0.55785, cm_early_b=0.55895, acm_p1=0.2821, acm_p2=0.28163, check_flag=0, ocm_200ns_err_mv=2.4773, ocm_start_offset_mv=1.4648, ocm_drift_mv=-0.3568, ocm_last_signed_mv=7.2219, level=0.55199..0.56348, ocm_extrapolated_mv=0.2649, ocm_settling_ratio=0.322, ocm_err_mv=7.3195, ocm_signed_mv=7.0047, ocm_hold_mv=7.3195, ocm_hold_signed_mv=7.3195
+cm tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55574, cm_end_b=0.55626, cm_200_a=0.55081, cm_200_b=0.55128, cm_prev_b=0.55665, cm_early_b=0.55785, acm_p1=0.28219, acm_p2=0.28161, check_flag=0, ocm_200ns_err_mv=1.2815, ocm_start_offset_mv=1.583, ocm_drift_mv=-0.3859, ocm_last_signed_mv=6.003, level=0.55081..0.56251, ocm_extrapolated_mv=0.2715, ocm_settling_ratio=0.3224, ocm_err_mv=6.0808, ocm_signed_mv=5.7754, ocm_hold_mv=6.0808, ocm_hold_signed_mv=6.0808
+cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
+cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
+cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
+cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
+row ocm, met on the schematic: 7.3086 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 6.0813 to 7.3086
+row cm_ramp, met on the schematic: 0.0069 mV (at most 2) at tt_1v1_cold vicm=0.45; 3 values from 0.0064 to 0.0069
+row ocm_hold, met on the schematic: 7.3086 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 6.0813 to 7.3086
+row ocm_steady, met on the schematic: 7.4718 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.4718 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
+row ocm_hold_ff_1v1, met on the schematic: 7.3195 mV (at most 30) at tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 6.0808 to 7.3195
+row ocm_steady_ff_1v1, met on the schematic: 7.4718 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
 ```
 
 ## tt_1v1_hot
 
-`signoff sim crossings/crossings.toml amp --corner tt_1v1_hot` (ph_amp, exit 1)
+`signoff sim crossings/crossings.toml amp --corner tt_1v1_hot` (ph_amp, exit 0)
 
 ```
-amp tt_1v1_hot: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_tt_1v1_hot/spec/amp/tt_1v1_hot/run.log
-row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at tt_1v1_hot, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_tt_1v1_hot/spec/amp/tt_1v1_hot/run.log
+amp tt_1v1_hot: hold_out_cm_mv=14.954, hold_sum_cm_mv=14.954, hold_out_pair_mv=-0.85461, hold_sum_pair_mv=-0.85461, reset_out_cm_mv=14.638, reset_out_pair_mv=-0.85455, copy_out_cm_mv=14.63, vtail=0.59804, vcmfb=0.88905, vfold=0.24436, i_vdd_ua=161.37, gm_cmfb_us=71.579, gm_casc_us=233.86, cmfb_gm_ratio=0.30608, pm_tv_only=77.918, ugf_hz=7.2053e+06, pm_dm_deg=74.934, ugf_cm_hz=2.3567e+06, pm_cm_deg=79.182, ugf_reset_hz=8.5559e+06, pm_reset_dm_deg=49.707, ugf_reset_cm_hz=2.8621e+06, pm_reset_cm_deg=70.623, dc_gain_db=73.957, gbw_hz=2.3318e+07, ugf_mhz=7.2053, ugf_cm_mhz=2.3567, ugf_reset_mhz=8.5559, ugf_reset_cm_mhz=2.8621, gbw_mhz=23.318 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.306079 (at most 0.33) at tt_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner tt_1v1_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough tt_1v1_hot: quiet_before=-0.00093503, quiet_end=-0.00092798, step_before=-0.00093458, step_end=-0.00057189, quiet_drift_mv=0.0070444, ft_mv=0.35564
+feedthrough tt_1v1_hot: quiet_before=-0.0009312, quiet_end=-0.00092408, step_before=-0.00093116, step_end=-0.00056876, quiet_drift_mv=0.0071254, ft_mv=0.35528
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner tt_1v1_hot` (ph_cmp, exit 0)
@@ -514,63 +570,71 @@ row cmp_decision, met on the schematic: 12.1645 ns (at most 35) at tt_1v1_hot
 `signoff sim crossings/crossings.toml settle --corner tt_1v1_hot` (slice, exit 0)
 
 ```
-settle tt_1v1_hot: fall_early=-0.60068, fall_late=-0.60063, rise_early=0.59875, rise_late=0.59874, fall_in=-0.60001, rise_in=0.60001, fullscale_fall_mv=0.6654, fullscale_rise_mv=1.2606, fullscale_err_mv=1.2606, err_fall_pct=0.0079333, err_rise_pct=0.0018167, err_pct=0.0079333, slope_v_us=17.839
-row settle, met on the schematic: 0.00793333 % (at most 0.1) at tt_1v1_hot
-row settle_slope, met on the schematic: 17.83912 V/us (at least 12.5) at tt_1v1_hot
-row fullscale, met on the schematic: 1.2606 mV (at most 10) at tt_1v1_hot
+settle tt_1v1_hot: fall_early=-0.60057, fall_late=-0.60057, rise_early=0.5987, rise_late=0.59873, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.5688, fullscale_rise_mv=1.2928, fullscale_err_mv=1.2928, err_fall_pct=0.00093333, err_rise_pct=0.0039667, err_pct=0.0039667, slope_v_us=17.436
+row settle, met on the schematic: 0.00396667 % (at most 0.1) at tt_1v1_hot
+row settle_slope, met on the schematic: 17.43611 V/us (at least 12.5) at tt_1v1_hot
+row fullscale, met on the schematic: 1.2928 mV (at most 10) at tt_1v1_hot
 ```
 
-`signoff sim crossings/crossings.toml stability --corner tt_1v1_hot` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner tt_1v1_hot` (slice, exit 0)
 
 ```
-stability tt_1v1_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_hot/spec/stability/tt_1v1_hot/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at tt_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_hot/spec/stability/tt_1v1_hot/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at tt_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_hot/spec/stability/tt_1v1_hot/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at tt_1v1_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v1_hot/spec/stability/tt_1v1_hot/run.log
+stability tt_1v1_hot: f_cross=2.3557e+06..7.8758e+06, phase_cross=-128..-93.41, pm_dm_deg=76.656, ugf_dm_mhz=7.0377, pm_cm_deg=86.59, ugf_cm_mhz=2.3557, pm_reset_deg=52.001
+row pm_dm, met on the schematic: 76.6559 deg (at least 55) at tt_1v1_hot
+row pm_cm, met on the schematic: 86.5903 deg (at least 45) at tt_1v1_hot
+row pm_reset, met on the schematic: 52.0012 deg (at least 45) at tt_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml startup --corner tt_1v1_hot` (slice, exit 0)
 
 ```
-startup tt_1v1_hot: sample=0.021792..1.1001, final_cm_mv=534.95, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.6, held_in=0.6, held_err_mv=0.0007
-row startup, met on the schematic: 4.44 us (at most 20) at tt_1v1_hot
-row startup_search, met on the schematic: 0.0007 mV (at most 10) at tt_1v1_hot
+startup tt_1v1_hot: sample=0.021709..1.1001, final_cm_mv=544.9, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.59997, held_in=0.6, held_err_mv=0.029
+row startup, met on the schematic: 4.94 us (at most 20) at tt_1v1_hot
+row startup_search, met on the schematic: 0.029 mV (at most 10) at tt_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml cm --corner tt_1v1_hot` (slice, exit 0)
 
 ```
-cm tt_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.5419..0.5419, cm_end_b=0.54563..0.54563, cm_200_a=0.53076, cm_200_b=0.53426, cm_prev_b=0.54563, cm_early_b=0.5448, acm_p1=0.29853, acm_p2=0.29119, check_flag=1, ocm_200ns_err_mv=19.237, ocm_start_offset_mv=-0.8306, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-6.2326, level=0.53071..0.56798, ocm_ramp_err_mv=8.0974, ramp_diff_mv=0.0005, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.0973, ocm_signed_mv=-6.2327, ocm_hold_mv=19.237, ocm_hold_signed_mv=-19.237
-cm tt_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.54119..0.54119, cm_end_b=0.54492..0.54492, cm_200_a=0.53016, cm_200_b=0.53366, cm_prev_b=0.54492, cm_early_b=0.54421, acm_p1=0.29852, acm_p2=0.29124, check_flag=1, ocm_200ns_err_mv=19.837, ocm_start_offset_mv=-0.708, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-6.9466, level=0.53016..0.56716, ocm_ramp_err_mv=8.8121, ramp_diff_mv=0.0007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.812, ocm_signed_mv=-6.9466, ocm_hold_mv=19.837, ocm_hold_signed_mv=-19.837
-cm tt_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.54045, cm_end_b=0.54418..0.54418, cm_200_a=0.52955, cm_200_b=0.53304, cm_prev_b=0.54418, cm_early_b=0.5435, acm_p1=0.29853, acm_p2=0.2913, check_flag=1, ocm_200ns_err_mv=20.454, ocm_start_offset_mv=-0.6854, ocm_drift_mv=0, ocm_last_signed_mv=-7.6842, level=0.52955..0.56631, ocm_ramp_err_mv=9.5489, ramp_diff_mv=0.001, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5489, ocm_signed_mv=-7.6842, ocm_hold_mv=20.454, ocm_hold_signed_mv=-20.454
-cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54387, cm_end_b=0.54387, cm_200_a=0.53221, cm_200_b=0.53222, cm_prev_b=0.54384, cm_early_b=0.54282, acm_p1=0.29849, acm_p2=0.29072, check_flag=0, ocm_200ns_err_mv=17.79, ocm_start_offset_mv=-1.0495, ocm_drift_mv=0.0284, ocm_last_signed_mv=-6.1304, level=0.53118..0.56581, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.1338, ocm_signed_mv=-6.1304, ocm_hold_mv=17.79, ocm_hold_signed_mv=-17.79
-cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54606, cm_end_b=0.54606, cm_200_a=0.53467, cm_200_b=0.53467, cm_prev_b=0.54606, cm_early_b=0.54517, acm_p1=0.29848, acm_p2=0.29127, check_flag=0, ocm_200ns_err_mv=15.329, ocm_start_offset_mv=-0.8873, ocm_drift_mv=0.0008, ocm_last_signed_mv=-3.9409, level=0.53379..0.56798, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.942, ocm_signed_mv=-3.9408, ocm_hold_mv=15.329, ocm_hold_signed_mv=-15.329
-cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54254, cm_end_b=0.54253, cm_200_a=0.53114, cm_200_b=0.53112, cm_prev_b=0.54256, cm_early_b=0.54178, acm_p1=0.29854, acm_p2=0.2909, check_flag=0, ocm_200ns_err_mv=18.877, ocm_start_offset_mv=-0.7462, ocm_drift_mv=-0.0306, ocm_last_signed_mv=-7.4672, level=0.53038..0.56418, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.4734, ocm_signed_mv=-7.4672, ocm_hold_mv=18.877, ocm_hold_signed_mv=-18.877
-cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54458, cm_end_b=0.54457, cm_200_a=0.53343, cm_200_b=0.53341, cm_prev_b=0.5446, cm_early_b=0.54382, acm_p1=0.29848, acm_p2=0.29138, check_flag=0, ocm_200ns_err_mv=16.586, ocm_start_offset_mv=-0.7452, ocm_drift_mv=-0.0316, ocm_last_signed_mv=-5.4245, level=0.53268..0.56631, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.431, ocm_signed_mv=-5.4245, ocm_hold_mv=16.586, ocm_hold_signed_mv=-16.586
-cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
-cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
-cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
-cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
-row ocm, met on the schematic: 9.5489 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 8.0973 to 9.5489
-row cm_ramp, met on the schematic: 0.001 mV (at most 2) at tt_1v1_hot vicm=0.75; 3 values from 0.0005 to 0.001
-row ocm_hold, met on the schematic: 20.4536 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 19.237 to 20.454
-row ocm_steady, met on the schematic: 18.8768 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 15.329 to 18.877
-row ocm_steady_tt_1v1_cold, met on the schematic: 9.868 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+cm tt_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.54944..0.54946, cm_end_b=0.55007..0.55008, cm_200_a=0.54176, cm_200_b=0.54231, cm_prev_b=0.55007, cm_early_b=0.55263, acm_p1=0.28232, acm_p2=0.28038, check_flag=1, ocm_200ns_err_mv=8.2426, ocm_start_offset_mv=2.5614, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-0.2465, level=0.54176..0.56071, ocm_ramp_err_mv=0.5374, ramp_diff_mv=0.0236, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.5609, ocm_signed_mv=-0.2465, ocm_hold_mv=8.2426, ocm_hold_signed_mv=-8.2426
+cm tt_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.54853..0.54855, cm_end_b=0.54916..0.54917, cm_200_a=0.54093, cm_200_b=0.54148, cm_prev_b=0.54916, cm_early_b=0.55174, acm_p1=0.28235, acm_p2=0.2804, check_flag=1, ocm_200ns_err_mv=9.0745, ocm_start_offset_mv=2.5752, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-1.1564, level=0.54093..0.55983, ocm_ramp_err_mv=1.4492, ramp_diff_mv=0.0238, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.4728, ocm_signed_mv=-1.1565, ocm_hold_mv=9.0745, ocm_hold_signed_mv=-9.0745
+cm tt_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.54757..0.5476, cm_end_b=0.5482..0.54822, cm_200_a=0.54004, cm_200_b=0.54059, cm_prev_b=0.5482, cm_early_b=0.55078, acm_p1=0.28238, acm_p2=0.28042, check_flag=1, ocm_200ns_err_mv=9.956, ocm_start_offset_mv=2.5736, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-2.1124, level=0.54004..0.55889, ocm_ramp_err_mv=2.4029, ramp_diff_mv=0.0231, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.4265, ocm_signed_mv=-2.1124, ocm_hold_mv=9.956, ocm_hold_signed_mv=-9.956
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55006, cm_end_b=0.54983, cm_200_a=0.54202, cm_200_b=0.54179, cm_prev_b=0.55045, cm_early_b=0.55189, acm_p1=0.28272, acm_p2=0.28062, check_flag=0, ocm_200ns_err_mv=8.208, ocm_start_offset_mv=2.062, ocm_drift_mv=-0.6152, ocm_last_signed_mv=-0.05465, level=0.54179..0.56024, ocm_extrapolated_mv=0.4551, ocm_settling_ratio=0.4252, ocm_err_mv=0.6241, ocm_signed_mv=-0.4797, ocm_hold_mv=8.67, ocm_hold_signed_mv=-8.67
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55074, cm_end_b=0.5505, cm_200_a=0.54297, cm_200_b=0.54273, cm_prev_b=0.55115, cm_early_b=0.5527, acm_p1=0.28264, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=7.2654, ocm_start_offset_mv=2.2055, ocm_drift_mv=-0.6487, ocm_last_signed_mv=0.61755, level=0.54273..0.56071, ocm_extrapolated_mv=0.4634, ocm_settling_ratio=0.4167, ocm_err_mv=0.3083, ocm_signed_mv=0.171, ocm_hold_mv=7.7344, ocm_hold_signed_mv=-7.7344
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54826, cm_end_b=0.54802, cm_200_a=0.54039, cm_200_b=0.54015, cm_prev_b=0.54867, cm_early_b=0.55024, acm_p1=0.28282, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=9.8463, ocm_start_offset_mv=2.2167, ocm_drift_mv=-0.6499, ocm_last_signed_mv=-1.8596, level=0.54015..0.55846, ocm_extrapolated_mv=0.4607, ocm_settling_ratio=0.4148, ocm_err_mv=2.4408, ocm_signed_mv=-2.3055, ocm_hold_mv=10.312, ocm_hold_signed_mv=-10.312
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54887, cm_end_b=0.54862, cm_200_a=0.54125, cm_200_b=0.54101, cm_prev_b=0.54927, cm_early_b=0.55084, acm_p1=0.2827, acm_p2=0.28077, check_flag=0, ocm_200ns_err_mv=8.9878, ocm_start_offset_mv=2.2145, ocm_drift_mv=-0.6508, ocm_last_signed_mv=-1.2556, level=0.54101..0.55889, ocm_extrapolated_mv=0.464, ocm_settling_ratio=0.4162, ocm_err_mv=1.8406, ocm_signed_mv=-1.7023, ocm_hold_mv=9.4564, ocm_hold_signed_mv=-9.4564
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
+cm tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55002, cm_end_b=0.55041, cm_200_a=0.54233, cm_200_b=0.54265, cm_prev_b=0.55106, cm_early_b=0.55263, acm_p1=0.28264, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=7.6712, ocm_start_offset_mv=2.2181, ocm_drift_mv=-0.6475, ocm_last_signed_mv=0.21685, level=0.54233..0.56071, ocm_extrapolated_mv=0.4542, ocm_settling_ratio=0.4123, ocm_err_mv=0.4094, ocm_signed_mv=-0.2262, ocm_hold_mv=8.0924, ocm_hold_signed_mv=-8.0924
+cm tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54816, cm_end_b=0.54855, cm_200_a=0.54062, cm_200_b=0.54093, cm_prev_b=0.5492, cm_early_b=0.55078, acm_p1=0.2827, acm_p2=0.28075, check_flag=0, ocm_200ns_err_mv=9.3812, ocm_start_offset_mv=2.2282, ocm_drift_mv=-0.6502, ocm_last_signed_mv=-1.6462, level=0.54062..0.55889, ocm_extrapolated_mv=0.4557, ocm_settling_ratio=0.412, ocm_err_mv=2.2718, ocm_signed_mv=-2.0901, ocm_hold_mv=9.8025, ocm_hold_signed_mv=-9.8025
+cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55006, cm_end_b=0.54983, cm_200_a=0.54202, cm_200_b=0.54179, cm_prev_b=0.55045, cm_early_b=0.55189, acm_p1=0.28272, acm_p2=0.28062, check_flag=0, ocm_200ns_err_mv=8.208, ocm_start_offset_mv=2.062, ocm_drift_mv=-0.6152, ocm_last_signed_mv=-0.05465, level=0.54179..0.56024, ocm_extrapolated_mv=0.4551, ocm_settling_ratio=0.4252, ocm_err_mv=0.6241, ocm_signed_mv=-0.4797, ocm_hold_mv=8.67, ocm_hold_signed_mv=-8.67
+cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55074, cm_end_b=0.5505, cm_200_a=0.54297, cm_200_b=0.54273, cm_prev_b=0.55115, cm_early_b=0.5527, acm_p1=0.28264, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=7.2654, ocm_start_offset_mv=2.2055, ocm_drift_mv=-0.6487, ocm_last_signed_mv=0.61755, level=0.54273..0.56071, ocm_extrapolated_mv=0.4634, ocm_settling_ratio=0.4167, ocm_err_mv=0.3083, ocm_signed_mv=0.171, ocm_hold_mv=7.7344, ocm_hold_signed_mv=-7.7344
+cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54826, cm_end_b=0.54802, cm_200_a=0.54039, cm_200_b=0.54015, cm_prev_b=0.54867, cm_early_b=0.55024, acm_p1=0.28282, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=9.8463, ocm_start_offset_mv=2.2167, ocm_drift_mv=-0.6499, ocm_last_signed_mv=-1.8596, level=0.54015..0.55846, ocm_extrapolated_mv=0.4607, ocm_settling_ratio=0.4148, ocm_err_mv=2.4408, ocm_signed_mv=-2.3055, ocm_hold_mv=10.312, ocm_hold_signed_mv=-10.312
+cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54887, cm_end_b=0.54862, cm_200_a=0.54125, cm_200_b=0.54101, cm_prev_b=0.54927, cm_early_b=0.55084, acm_p1=0.2827, acm_p2=0.28077, check_flag=0, ocm_200ns_err_mv=8.9878, ocm_start_offset_mv=2.2145, ocm_drift_mv=-0.6508, ocm_last_signed_mv=-1.2556, level=0.54101..0.55889, ocm_extrapolated_mv=0.464, ocm_settling_ratio=0.4162, ocm_err_mv=1.8406, ocm_signed_mv=-1.7023, ocm_hold_mv=9.4564, ocm_hold_signed_mv=-9.4564
+row ocm, met on the schematic: 2.4265 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 0.5609 to 2.4265
+row cm_ramp, met on the schematic: 0.0238 mV (at most 2) at tt_1v1_hot vicm=0.6; 3 values from 0.0231 to 0.0238
+row ocm_hold, met on the schematic: 9.956 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 8.2426 to 9.956
+row ocm_steady, met on the schematic: 10.3119 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 7.7344 to 10.312
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.4718 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
+row ocm_hold_ff_1v1, met on the schematic: 9.8025 mV (at most 30) at tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 8.0924 to 9.8025
+row ocm_steady_ff_1v1, met on the schematic: 10.3119 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.7344 to 10.312
 ```
 
 ## tt_1v3_cold
 
-`signoff sim crossings/crossings.toml amp --corner tt_1v3_cold` (ph_amp, exit 0)
+`signoff sim crossings/crossings.toml amp --corner tt_1v3_cold` (ph_amp, exit 1)
 
 ```
-amp tt_1v3_cold: hold_out_cm_mv=15.587, hold_sum_cm_mv=15.587, hold_out_pair_mv=-0.76529, hold_sum_pair_mv=-0.76529, reset_out_cm_mv=15.681, reset_out_pair_mv=-0.76529, copy_out_cm_mv=15.671, vtail=0.79515, vcmfb=0.89996, vfold=0.23399, i_vdd_ua=167.61, gm_cmfb_us=82.019, gm_casc_us=281.36, cmfb_gm_ratio=0.29151, pm_tv_only=79.788, ugf_hz=8.4043e+06, pm_dm_deg=76.976, ugf_cm_hz=2.2618e+06, pm_cm_deg=82.085, ugf_reset_hz=1.0235e+07, pm_reset_dm_deg=54.324, ugf_reset_cm_hz=2.7564e+06, pm_reset_cm_deg=75.413, dc_gain_db=78.165, gbw_hz=2.7964e+07, ugf_mhz=8.4043, ugf_cm_mhz=2.2618, ugf_reset_mhz=10.235, ugf_reset_cm_mhz=2.7564, gbw_mhz=27.964 and 5 more
-row cmfb_gm_ratio, met on the schematic: 0.291508 (at most 0.33) at tt_1v3_cold
+amp tt_1v3_cold: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_tt_1v3_cold/spec/amp/tt_1v3_cold/run.log
+row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at tt_1v3_cold, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_tt_1v3_cold/spec/amp/tt_1v3_cold/run.log
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner tt_1v3_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough tt_1v3_cold: quiet_before=-0.00086034, quiet_end=-0.00085224, step_before=-0.00086041, step_end=-0.00049853, quiet_drift_mv=0.0080969, ft_mv=0.35379
+feedthrough tt_1v3_cold: quiet_before=-0.00085662, quiet_end=-0.00084945, step_before=-0.0008568, step_end=-0.00049594, quiet_drift_mv=0.0071715, ft_mv=0.35369
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner tt_1v3_cold` (ph_cmp, exit 0)
@@ -583,63 +647,71 @@ row cmp_decision, met on the schematic: 6.0503 ns (at most 35) at tt_1v3_cold
 `signoff sim crossings/crossings.toml settle --corner tt_1v3_cold` (slice, exit 0)
 
 ```
-settle tt_1v3_cold: fall_early=-0.60094, fall_late=-0.60089, rise_early=0.59921, rise_late=0.59919, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.943, fullscale_rise_mv=0.7892, fullscale_err_mv=0.943, err_fall_pct=0.00755, err_rise_pct=0.0032167, err_pct=0.00755, slope_v_us=18.351
-row settle, met on the schematic: 0.00755 % (at most 0.1) at tt_1v3_cold
-row settle_slope, met on the schematic: 18.35124 V/us (at least 12.5) at tt_1v3_cold
-row fullscale, met on the schematic: 0.943 mV (at most 10) at tt_1v3_cold
+settle tt_1v3_cold: fall_early=-0.60093, fall_late=-0.60089, rise_early=0.59921, rise_late=0.59919, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9361, fullscale_rise_mv=0.7862, fullscale_err_mv=0.9361, err_fall_pct=0.0066667, err_rise_pct=0.0029, err_pct=0.0066667, slope_v_us=17.464
+row settle, met on the schematic: 0.00666667 % (at most 0.1) at tt_1v3_cold
+row settle_slope, met on the schematic: 17.46371 V/us (at least 12.5) at tt_1v3_cold
+row fullscale, met on the schematic: 0.9361 mV (at most 10) at tt_1v3_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner tt_1v3_cold` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner tt_1v3_cold` (slice, exit 0)
 
 ```
-stability tt_1v3_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_cold/spec/stability/tt_1v3_cold/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at tt_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_cold/spec/stability/tt_1v3_cold/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at tt_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_cold/spec/stability/tt_1v3_cold/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at tt_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_cold/spec/stability/tt_1v3_cold/run.log
+stability tt_1v3_cold: f_cross=2.7983e+06..9.5259e+06, phase_cross=-124.02..-92.143, pm_dm_deg=78.377, ugf_dm_mhz=8.2426, pm_cm_deg=87.857, ugf_cm_mhz=2.7983, pm_reset_deg=55.978
+row pm_dm, met on the schematic: 78.3772 deg (at least 55) at tt_1v3_cold
+row pm_cm, met on the schematic: 87.8571 deg (at least 45) at tt_1v3_cold
+row pm_reset, met on the schematic: 55.9785 deg (at least 45) at tt_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner tt_1v3_cold` (slice, exit 0)
 
 ```
-startup tt_1v3_cold: sample=0.022988..1.2999, final_cm_mv=653.07, t_us=3.94, done_end=1.3, vdd_end=1.3, held_out=0.60021, held_in=0.6, held_err_mv=0.2089
-row startup, met on the schematic: 3.94 us (at most 20) at tt_1v3_cold
-row startup_search, met on the schematic: 0.2089 mV (at most 10) at tt_1v3_cold
+startup tt_1v3_cold: sample=0.023..1.2999, final_cm_mv=652.59, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60022, held_in=0.6, held_err_mv=0.2168
+row startup, met on the schematic: 4.44 us (at most 20) at tt_1v3_cold
+row startup_search, met on the schematic: 0.2168 mV (at most 10) at tt_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner tt_1v3_cold` (slice, exit 0)
 
 ```
-cm tt_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.65644..0.65644, cm_end_b=0.66021..0.66021, cm_200_a=0.64644, cm_200_b=0.65, cm_prev_b=0.66021, cm_early_b=0.66099, acm_p1=0.34713, acm_p2=0.34297, check_flag=1, ocm_200ns_err_mv=3.5552, ocm_start_offset_mv=0.7778, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.3285, level=0.64644..0.67369, ocm_ramp_err_mv=10.212, ramp_diff_mv=0.0007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.213, ocm_signed_mv=8.3284, ocm_hold_mv=10.213, ocm_hold_signed_mv=10.213
-cm tt_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.65638..0.65638, cm_end_b=0.66015..0.66015, cm_200_a=0.64642, cm_200_b=0.64998, cm_prev_b=0.66015, cm_early_b=0.66095, acm_p1=0.34714, acm_p2=0.34298, check_flag=1, ocm_200ns_err_mv=3.5759, ocm_start_offset_mv=0.7966, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.2676, level=0.64642..0.67362, ocm_ramp_err_mv=10.152, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.153, ocm_signed_mv=8.2676, ocm_hold_mv=10.153, ocm_hold_signed_mv=10.153
-cm tt_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.65635..0.65635, cm_end_b=0.66011..0.66011, cm_200_a=0.64643, cm_200_b=0.64998, cm_prev_b=0.66011, cm_early_b=0.66094, acm_p1=0.34716, acm_p2=0.34301, check_flag=1, ocm_200ns_err_mv=3.5744, ocm_start_offset_mv=0.8293, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.2302, level=0.64643..0.67354, ocm_ramp_err_mv=10.113, ramp_diff_mv=0.0008, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.114, ocm_signed_mv=8.2302, ocm_hold_mv=10.114, ocm_hold_signed_mv=10.114
-cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.65822, cm_end_b=0.65817, cm_200_a=0.64785, cm_200_b=0.6478, cm_prev_b=0.65832, cm_early_b=0.65892, acm_p1=0.34724, acm_p2=0.34252, check_flag=0, ocm_200ns_err_mv=2.1971, ocm_start_offset_mv=0.7477, ocm_drift_mv=-0.1487, ocm_last_signed_mv=8.196, level=0.6478..0.67161, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.2207, ocm_signed_mv=8.196, ocm_hold_mv=8.2207, ocm_hold_signed_mv=8.2207
-cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.66033, cm_end_b=0.66028, cm_200_a=0.65012, cm_200_b=0.65008, cm_prev_b=0.66043, cm_early_b=0.66101, acm_p1=0.34721, acm_p2=0.34304, check_flag=0, ocm_200ns_err_mv=0.124, ocm_start_offset_mv=0.7255, ocm_drift_mv=-0.1443, ocm_last_signed_mv=10.306, level=0.65008..0.67369, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.33, ocm_signed_mv=10.306, ocm_hold_mv=10.33, ocm_hold_signed_mv=10.33
-cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.65813, cm_end_b=0.65808, cm_200_a=0.64784, cm_200_b=0.64779, cm_prev_b=0.65823, cm_early_b=0.65882, acm_p1=0.34727, acm_p2=0.34257, check_flag=0, ocm_200ns_err_mv=2.2098, ocm_start_offset_mv=0.7429, ocm_drift_mv=-0.1478, ocm_last_signed_mv=8.1039, level=0.64779..0.67148, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.1285, ocm_signed_mv=8.1039, ocm_hold_mv=8.1285, ocm_hold_signed_mv=8.1285
-cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.66023, cm_end_b=0.66018, cm_200_a=0.65011, cm_200_b=0.65006, cm_prev_b=0.66034, cm_early_b=0.66096, acm_p1=0.34724, acm_p2=0.34309, check_flag=0, ocm_200ns_err_mv=0.1072, ocm_start_offset_mv=0.7723, ocm_drift_mv=-0.1537, ocm_last_signed_mv=10.209, level=0.65006..0.67354, ocm_extrapolated_mv=0.3442, ocm_settling_ratio=0.5244, ocm_err_mv=10.183, ocm_signed_mv=10.037, ocm_hold_mv=10.183, ocm_hold_signed_mv=10.183
-cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
-cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
-cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
-cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
-row ocm, met on the schematic: 10.2131 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 10.114 to 10.213
-row cm_ramp, met on the schematic: 0.0011 mV (at most 2) at tt_1v3_cold vicm=0.6; 3 values from 0.0007 to 0.0011
-row ocm_hold, met on the schematic: 10.2131 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 10.114 to 10.213
-row ocm_steady, met on the schematic: 10.3301 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 8.1285 to 10.33
-row ocm_steady_tt_1v1_cold, met on the schematic: 9.868 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+cm tt_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.65604..0.65604, cm_end_b=0.65666..0.65666, cm_200_a=0.65038, cm_200_b=0.65096, cm_prev_b=0.65666, cm_early_b=0.65794, acm_p1=0.33033, acm_p2=0.32958, check_flag=1, ocm_200ns_err_mv=0.9595, ocm_start_offset_mv=1.2756, ocm_drift_mv=0, ocm_last_signed_mv=6.3499, level=0.65038..0.66186, ocm_ramp_err_mv=6.6593, ramp_diff_mv=0.0014, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.6602, ocm_signed_mv=6.3499, ocm_hold_mv=6.6602, ocm_hold_signed_mv=6.6602
+cm tt_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.65593..0.65594, cm_end_b=0.65655..0.65655, cm_200_a=0.65029, cm_200_b=0.65088, cm_prev_b=0.65655, cm_early_b=0.65772, acm_p1=0.33034, acm_p2=0.32958, check_flag=1, ocm_200ns_err_mv=0.878, ocm_start_offset_mv=1.1711, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.2398, level=0.65029..0.66149, ocm_ramp_err_mv=6.5542, ramp_diff_mv=0.0066, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.5507, ocm_signed_mv=6.2398, ocm_hold_mv=6.5507, ocm_hold_signed_mv=6.5507
+cm tt_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.65583..0.65584, cm_end_b=0.65646..0.65646, cm_200_a=0.65022, cm_200_b=0.6508, cm_prev_b=0.65646, cm_early_b=0.65769, acm_p1=0.33036, acm_p2=0.3296, check_flag=1, ocm_200ns_err_mv=0.8044, ocm_start_offset_mv=1.2324, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.1447, level=0.65022..0.66164, ocm_ramp_err_mv=6.4595, ramp_diff_mv=0.0068, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.4561, ocm_signed_mv=6.1446, ocm_hold_mv=6.4561, ocm_hold_signed_mv=6.4561
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.6564, cm_end_b=0.6563, cm_200_a=0.65052, cm_200_b=0.65042, cm_prev_b=0.65658, cm_early_b=0.65745, acm_p1=0.33051, acm_p2=0.32962, check_flag=0, ocm_200ns_err_mv=0.5243, ocm_start_offset_mv=1.1481, ocm_drift_mv=-0.28, ocm_last_signed_mv=6.3537, level=0.65042..0.66139, ocm_extrapolated_mv=0.2519, ocm_settling_ratio=0.3384, ocm_err_mv=6.303, ocm_signed_mv=6.2278, ocm_hold_mv=6.303, ocm_hold_signed_mv=6.303
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65687, cm_end_b=0.65677, cm_200_a=0.65118, cm_200_b=0.65107, cm_prev_b=0.65705, cm_early_b=0.65791, acm_p1=0.33047, acm_p2=0.32971, check_flag=0, ocm_200ns_err_mv=1.1759, ocm_start_offset_mv=1.1423, ocm_drift_mv=-0.2787, ocm_last_signed_mv=6.8206, level=0.65107..0.66186, ocm_extrapolated_mv=0.2521, ocm_settling_ratio=0.3397, ocm_err_mv=6.7701, ocm_signed_mv=6.6946, ocm_hold_mv=6.7701, ocm_hold_signed_mv=6.7701
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.6562, cm_end_b=0.6561, cm_200_a=0.65037, cm_200_b=0.65027, cm_prev_b=0.65637, cm_early_b=0.65721, acm_p1=0.33054, acm_p2=0.32964, check_flag=0, ocm_200ns_err_mv=0.3714, ocm_start_offset_mv=1.1123, ocm_drift_mv=-0.2714, ocm_last_signed_mv=6.1477, level=0.65027..0.66125, ocm_extrapolated_mv=0.2529, ocm_settling_ratio=0.3463, ocm_err_mv=6.0985, ocm_signed_mv=6.0213, ocm_hold_mv=6.0985, ocm_hold_signed_mv=6.0985
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.65666, cm_end_b=0.65656, cm_200_a=0.65101, cm_200_b=0.65091, cm_prev_b=0.65683, cm_early_b=0.65766, acm_p1=0.3305, acm_p2=0.32972, check_flag=0, ocm_200ns_err_mv=1.0098, ocm_start_offset_mv=1.1067, ocm_drift_mv=-0.2702, ocm_last_signed_mv=6.6062, level=0.65091..0.66164, ocm_extrapolated_mv=0.2531, ocm_settling_ratio=0.3475, ocm_err_mv=6.5572, ocm_signed_mv=6.4797, ocm_hold_mv=6.5572, ocm_hold_signed_mv=6.5572
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
+cm tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55695, cm_end_b=0.55749, cm_200_a=0.55199, cm_200_b=0.55248, cm_prev_b=0.55785, cm_early_b=0.55895, acm_p1=0.2821, acm_p2=0.28163, check_flag=0, ocm_200ns_err_mv=2.4773, ocm_start_offset_mv=1.4648, ocm_drift_mv=-0.3568, ocm_last_signed_mv=7.2219, level=0.55199..0.56348, ocm_extrapolated_mv=0.2649, ocm_settling_ratio=0.322, ocm_err_mv=7.3195, ocm_signed_mv=7.0047, ocm_hold_mv=7.3195, ocm_hold_signed_mv=7.3195
+cm tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55574, cm_end_b=0.55626, cm_200_a=0.55081, cm_200_b=0.55128, cm_prev_b=0.55665, cm_early_b=0.55785, acm_p1=0.28219, acm_p2=0.28161, check_flag=0, ocm_200ns_err_mv=1.2815, ocm_start_offset_mv=1.583, ocm_drift_mv=-0.3859, ocm_last_signed_mv=6.003, level=0.55081..0.56251, ocm_extrapolated_mv=0.2715, ocm_settling_ratio=0.3224, ocm_err_mv=6.0808, ocm_signed_mv=5.7754, ocm_hold_mv=6.0808, ocm_hold_signed_mv=6.0808
+cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
+cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
+cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
+cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
+row ocm, met on the schematic: 6.6602 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 6.4561 to 6.6602
+row cm_ramp, met on the schematic: 0.0068 mV (at most 2) at tt_1v3_cold vicm=0.75; 3 values from 0.0014 to 0.0068
+row ocm_hold, met on the schematic: 6.6602 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 6.4561 to 6.6602
+row ocm_steady, met on the schematic: 6.7701 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 6.0985 to 6.7701
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.4718 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
+row ocm_hold_ff_1v1, met on the schematic: 7.3195 mV (at most 30) at tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 6.0808 to 7.3195
+row ocm_steady_ff_1v1, met on the schematic: 7.4718 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
 ```
 
 ## tt_1v3_hot
 
-`signoff sim crossings/crossings.toml amp --corner tt_1v3_hot` (ph_amp, exit 0)
+`signoff sim crossings/crossings.toml amp --corner tt_1v3_hot` (ph_amp, exit 1)
 
 ```
-amp tt_1v3_hot: hold_out_cm_mv=15.265, hold_sum_cm_mv=15.265, hold_out_pair_mv=-0.85267, hold_sum_pair_mv=-0.85267, reset_out_cm_mv=15.397, reset_out_pair_mv=-0.85267, copy_out_cm_mv=15.379, vtail=0.66515, vcmfb=0.91121, vfold=0.26648, i_vdd_ua=164, gm_cmfb_us=70.8, gm_casc_us=236.49, cmfb_gm_ratio=0.29938, pm_tv_only=78.086, ugf_hz=7.439e+06, pm_dm_deg=75.102, ugf_cm_hz=1.9438e+06, pm_cm_deg=81.879, ugf_reset_hz=9.1053e+06, pm_reset_dm_deg=52.436, ugf_reset_cm_hz=2.3706e+06, pm_reset_cm_deg=75.403, dc_gain_db=76.469, gbw_hz=2.4102e+07, ugf_mhz=7.439, ugf_cm_mhz=1.9439, ugf_reset_mhz=9.1053, ugf_reset_cm_mhz=2.3706, gbw_mhz=24.102 and 5 more
-row cmfb_gm_ratio, met on the schematic: 0.299384 (at most 0.33) at tt_1v3_hot
+amp tt_1v3_hot: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_tt_1v3_hot/spec/amp/tt_1v3_hot/run.log
+row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at tt_1v3_hot, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_tt_1v3_hot/spec/amp/tt_1v3_hot/run.log
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner tt_1v3_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough tt_1v3_hot: quiet_before=-0.00095326, quiet_end=-0.00094406, step_before=-0.0009533, step_end=-0.00058947, quiet_drift_mv=0.0092005, ft_mv=0.35464
+feedthrough tt_1v3_hot: quiet_before=-0.00094992, quiet_end=-0.00094099, step_before=-0.0009502, step_end=-0.00058666, quiet_drift_mv=0.0089269, ft_mv=0.35461
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner tt_1v3_hot` (ph_cmp, exit 0)
@@ -652,63 +724,71 @@ row cmp_decision, met on the schematic: 4.5929 ns (at most 35) at tt_1v3_hot
 `signoff sim crossings/crossings.toml settle --corner tt_1v3_hot` (slice, exit 0)
 
 ```
-settle tt_1v3_hot: fall_early=-0.60093, fall_late=-0.60089, rise_early=0.599, rise_late=0.599, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9335, fullscale_rise_mv=0.9879, fullscale_err_mv=0.9879, err_fall_pct=0.0060833, err_rise_pct=0.0016167, err_pct=0.0060833, slope_v_us=18.658
-row settle, met on the schematic: 0.00608333 % (at most 0.1) at tt_1v3_hot
-row settle_slope, met on the schematic: 18.65833 V/us (at least 12.5) at tt_1v3_hot
-row fullscale, met on the schematic: 0.9879 mV (at most 10) at tt_1v3_hot
+settle tt_1v3_hot: fall_early=-0.6009, fall_late=-0.60088, rise_early=0.599, rise_late=0.599, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9107, fullscale_rise_mv=0.9901, fullscale_err_mv=0.9901, err_fall_pct=0.0039333, err_rise_pct=0.0002, err_pct=0.0039333, slope_v_us=17.043
+row settle, met on the schematic: 0.00393333 % (at most 0.1) at tt_1v3_hot
+row settle_slope, met on the schematic: 17.04298 V/us (at least 12.5) at tt_1v3_hot
+row fullscale, met on the schematic: 0.9901 mV (at most 10) at tt_1v3_hot
 ```
 
-`signoff sim crossings/crossings.toml stability --corner tt_1v3_hot` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner tt_1v3_hot` (slice, exit 0)
 
 ```
-stability tt_1v3_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_hot/spec/stability/tt_1v3_hot/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at tt_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_hot/spec/stability/tt_1v3_hot/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at tt_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_hot/spec/stability/tt_1v3_hot/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at tt_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_tt_1v3_hot/spec/stability/tt_1v3_hot/run.log
+stability tt_1v3_hot: f_cross=2.3878e+06..8.3974e+06, phase_cross=-126.14..-93.113, pm_dm_deg=76.471, ugf_dm_mhz=7.281, pm_cm_deg=86.887, ugf_cm_mhz=2.3878, pm_reset_deg=53.855
+row pm_dm, met on the schematic: 76.4711 deg (at least 55) at tt_1v3_hot
+row pm_cm, met on the schematic: 86.8869 deg (at least 45) at tt_1v3_hot
+row pm_reset, met on the schematic: 53.8555 deg (at least 45) at tt_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml startup --corner tt_1v3_hot` (slice, exit 0)
 
 ```
-startup tt_1v3_hot: sample=0.025864..1.3, final_cm_mv=636.97, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60019, held_in=0.6, held_err_mv=0.1941
-row startup, met on the schematic: 4.44 us (at most 20) at tt_1v3_hot
-row startup_search, met on the schematic: 0.1941 mV (at most 10) at tt_1v3_hot
+startup tt_1v3_hot: sample=0.025774..1.2999, final_cm_mv=642.67, t_us=4.94, done_end=1.3, vdd_end=1.3, held_out=0.6002, held_in=0.6, held_err_mv=0.2044
+row startup, met on the schematic: 4.94 us (at most 20) at tt_1v3_hot
+row startup_search, met on the schematic: 0.2044 mV (at most 10) at tt_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml cm --corner tt_1v3_hot` (slice, exit 0)
 
 ```
-cm tt_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.64392..0.64392, cm_end_b=0.64758..0.64759, cm_200_a=0.63057, cm_200_b=0.63401, cm_prev_b=0.64759, cm_early_b=0.64793, acm_p1=0.34961, acm_p2=0.34189, check_flag=1, ocm_200ns_err_mv=19.431, ocm_start_offset_mv=0.3485, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.2454, level=0.63057..0.67205, ocm_ramp_err_mv=6.0778, ramp_diff_mv=0.002, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.0765, ocm_signed_mv=-4.2455, ocm_hold_mv=19.431, ocm_hold_signed_mv=-19.431
-cm tt_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.64355..0.64355, cm_end_b=0.64723..0.64723, cm_200_a=0.63027, cm_200_b=0.63372, cm_prev_b=0.64723, cm_early_b=0.64754, acm_p1=0.34962, acm_p2=0.34194, check_flag=1, ocm_200ns_err_mv=19.729, ocm_start_offset_mv=0.3066, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-4.6086, level=0.63027..0.67162, ocm_ramp_err_mv=6.4471, ramp_diff_mv=0.002, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.4459, ocm_signed_mv=-4.6086, ocm_hold_mv=19.729, ocm_hold_signed_mv=-19.729
-cm tt_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.64321..0.64321, cm_end_b=0.64686..0.64686, cm_200_a=0.63, cm_200_b=0.63343, cm_prev_b=0.64686, cm_early_b=0.64688, acm_p1=0.34965, acm_p2=0.342, check_flag=1, ocm_200ns_err_mv=20.004, ocm_start_offset_mv=0.0138, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.9638, level=0.63..0.67118, ocm_ramp_err_mv=6.7933, ramp_diff_mv=0.0013, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.7921, ocm_signed_mv=-4.9638, ocm_hold_mv=20.004, ocm_hold_signed_mv=-20.004
-cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64558, cm_end_b=0.64555, cm_200_a=0.63177, cm_200_b=0.63174, cm_prev_b=0.64565, cm_early_b=0.64588, acm_p1=0.3497, acm_p2=0.34144, check_flag=0, ocm_200ns_err_mv=18.263, ocm_start_offset_mv=0.3275, ocm_drift_mv=-0.0921, ocm_last_signed_mv=-4.4309, level=0.63174..0.66987, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=4.4462, ocm_signed_mv=-4.4309, ocm_hold_mv=18.263, ocm_hold_signed_mv=-18.263
-cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64767, cm_end_b=0.64764, cm_200_a=0.6341, cm_200_b=0.63407, cm_prev_b=0.64773, cm_early_b=0.64794, acm_p1=0.34967, acm_p2=0.34195, check_flag=0, ocm_200ns_err_mv=15.93, ocm_start_offset_mv=0.2937, ocm_drift_mv=-0.0895, ocm_last_signed_mv=-2.3426, level=0.63407..0.67205, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.3574, ocm_signed_mv=-2.3426, ocm_hold_mv=15.93, ocm_hold_signed_mv=-15.93
-cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64479, cm_end_b=0.64477, cm_200_a=0.63112, cm_200_b=0.6311, cm_prev_b=0.64482, cm_early_b=0.64492, acm_p1=0.34968, acm_p2=0.34149, check_flag=0, ocm_200ns_err_mv=18.898, ocm_start_offset_mv=0.1571, ocm_drift_mv=-0.0551, ocm_last_signed_mv=-5.2241, level=0.6311..0.66901, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.2333, ocm_signed_mv=-5.2241, ocm_hold_mv=18.898, ocm_hold_signed_mv=-18.898
-cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64692, cm_end_b=0.6469, cm_200_a=0.63349, cm_200_b=0.63347, cm_prev_b=0.64693, cm_early_b=0.64689, acm_p1=0.34969, acm_p2=0.34204, check_flag=0, ocm_200ns_err_mv=16.526, ocm_start_offset_mv=-0.01, ocm_drift_mv=-0.0248, ocm_last_signed_mv=-3.0903, level=0.63346..0.67118, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.0961, ocm_signed_mv=-3.0904, ocm_hold_mv=16.526, ocm_hold_signed_mv=-16.526
-cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55816, cm_end_b=0.55808, cm_200_a=0.54915, cm_200_b=0.54907, cm_prev_b=0.55832, cm_early_b=0.55925, acm_p1=0.29631, acm_p2=0.29234, check_flag=0, ocm_200ns_err_mv=0.926, ocm_start_offset_mv=1.171, ocm_drift_mv=-0.2398, ocm_last_signed_mv=8.1223, level=0.54907..0.57037, ocm_extrapolated_mv=0.1142, ocm_settling_ratio=0.1931, ocm_err_mv=8.0823, ocm_signed_mv=8.0652, ocm_hold_mv=8.0823, ocm_hold_signed_mv=8.0823
-cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56002, cm_end_b=0.55991, cm_200_a=0.55122, cm_200_b=0.55112, cm_prev_b=0.56023, cm_early_b=0.56148, acm_p1=0.29599, acm_p2=0.29257, check_flag=0, ocm_200ns_err_mv=1.2236, ocm_start_offset_mv=1.5716, ocm_drift_mv=-0.3183, ocm_last_signed_mv=9.9628, level=0.55112..0.57248, ocm_extrapolated_mv=0.1479, ocm_settling_ratio=0.254, ocm_err_mv=9.868, ocm_signed_mv=9.8347, ocm_hold_mv=9.868, ocm_hold_signed_mv=9.868
-cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55693, cm_end_b=0.5568, cm_200_a=0.54809, cm_200_b=0.54796, cm_prev_b=0.55718, cm_early_b=0.55861, acm_p1=0.29625, acm_p2=0.29219, check_flag=0, ocm_200ns_err_mv=2.0351, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3728, ocm_last_signed_mv=6.8657, level=0.54796..0.56955, ocm_extrapolated_mv=0.162, ocm_settling_ratio=0.26, ocm_err_mv=6.7656, ocm_signed_mv=6.7192, ocm_hold_mv=6.7656, ocm_hold_signed_mv=6.7656
-cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55889, cm_end_b=0.55876, cm_200_a=0.55022, cm_200_b=0.5501, cm_prev_b=0.55913, cm_early_b=0.56059, acm_p1=0.29599, acm_p2=0.29252, check_flag=0, ocm_200ns_err_mv=0.2207, ocm_start_offset_mv=1.8319, ocm_drift_mv=-0.3682, ocm_last_signed_mv=8.8239, level=0.5501..0.5716, ocm_extrapolated_mv=0.1636, ocm_settling_ratio=0.2516, ocm_err_mv=8.7216, ocm_signed_mv=8.6802, ocm_hold_mv=8.7216, ocm_hold_signed_mv=8.7216
-row ocm, met on the schematic: 6.7921 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 6.0765 to 6.7921
-row cm_ramp, met on the schematic: 0.002 mV (at most 2) at tt_1v3_hot vicm=0.45; 3 values from 0.0013 to 0.002
-row ocm_hold, met on the schematic: 20.0042 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 19.431 to 20.004
-row ocm_steady, met on the schematic: 18.8984 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 15.93 to 18.898
-row ocm_steady_tt_1v1_cold, met on the schematic: 9.868 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.7656 to 9.868
+cm tt_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.64961..0.64963, cm_end_b=0.65023..0.65024, cm_200_a=0.64043, cm_200_b=0.64098, cm_prev_b=0.65023, cm_early_b=0.65378, acm_p1=0.33114, acm_p2=0.32894, check_flag=1, ocm_200ns_err_mv=9.5691, ocm_start_offset_mv=3.5535, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-0.0819, level=0.64043..0.66656, ocm_ramp_err_mv=0.3714, ramp_diff_mv=0.0186, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.3901, ocm_signed_mv=-0.0819, ocm_hold_mv=9.5691, ocm_hold_signed_mv=-9.5691
+cm tt_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.64915..0.64917, cm_end_b=0.64977..0.64978, cm_200_a=0.64003, cm_200_b=0.64058, cm_prev_b=0.64977, cm_early_b=0.65329, acm_p1=0.33117, acm_p2=0.32898, check_flag=1, ocm_200ns_err_mv=9.9744, ocm_start_offset_mv=3.5213, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-0.5402, level=0.64003..0.66609, ocm_ramp_err_mv=0.8315, ramp_diff_mv=0.0185, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.8498, ocm_signed_mv=-0.5402, ocm_hold_mv=9.9744, ocm_hold_signed_mv=-9.9744
+cm tt_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.64867..0.64869, cm_end_b=0.64928..0.64929, cm_200_a=0.6396, cm_200_b=0.64015, cm_prev_b=0.64928, cm_early_b=0.6528, acm_p1=0.33119, acm_p2=0.329, check_flag=1, ocm_200ns_err_mv=10.398, ocm_start_offset_mv=3.5137, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-1.0224, level=0.6396..0.66561, ocm_ramp_err_mv=1.3088, ramp_diff_mv=0.0192, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.3277, ocm_signed_mv=-1.0224, ocm_hold_mv=10.398, ocm_hold_signed_mv=-10.398
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.65037, cm_end_b=0.65007, cm_200_a=0.64086, cm_200_b=0.64056, cm_prev_b=0.65088, cm_early_b=0.6532, acm_p1=0.33161, acm_p2=0.32926, check_flag=0, ocm_200ns_err_mv=9.4393, ocm_start_offset_mv=3.135, ocm_drift_mv=-0.8107, ocm_last_signed_mv=0.21805, level=0.64056..0.66607, ocm_extrapolated_mv=0.6118, ocm_settling_ratio=0.3488, ocm_err_mv=0.3657, ocm_signed_mv=-0.3049, ocm_hold_mv=9.8694, ocm_hold_signed_mv=-9.8694
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65092, cm_end_b=0.65062, cm_200_a=0.64166, cm_200_b=0.64137, cm_prev_b=0.65143, cm_early_b=0.65375, acm_p1=0.33154, acm_p2=0.32934, check_flag=0, ocm_200ns_err_mv=8.6311, ocm_start_offset_mv=3.1335, ocm_drift_mv=-0.8127, ocm_last_signed_mv=0.76625, level=0.64137..0.66656, ocm_extrapolated_mv=0.6039, ocm_settling_ratio=0.3502, ocm_err_mv=0.3121, ocm_signed_mv=0.2453, ocm_hold_mv=9.0656, ocm_hold_signed_mv=-9.0656
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.6494, cm_end_b=0.6491, cm_200_a=0.64, cm_200_b=0.63971, cm_prev_b=0.64992, cm_early_b=0.65222, acm_p1=0.33164, acm_p2=0.32929, check_flag=0, ocm_200ns_err_mv=10.293, ocm_start_offset_mv=3.1195, ocm_drift_mv=-0.8151, ocm_last_signed_mv=-0.747, level=0.63971..0.66512, ocm_extrapolated_mv=0.6326, ocm_settling_ratio=0.3537, ocm_err_mv=1.3435, ocm_signed_mv=-1.2863, ocm_hold_mv=10.734, ocm_hold_signed_mv=-10.734
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64996, cm_end_b=0.64967, cm_200_a=0.64082, cm_200_b=0.64053, cm_prev_b=0.65046, cm_early_b=0.65277, acm_p1=0.33159, acm_p2=0.3294, check_flag=0, ocm_200ns_err_mv=9.4686, ocm_start_offset_mv=3.0969, ocm_drift_mv=-0.795, ocm_last_signed_mv=-0.1838, level=0.64053..0.66561, ocm_extrapolated_mv=0.5927, ocm_settling_ratio=0.3454, ocm_err_mv=0.7498, ocm_signed_mv=-0.6899, ocm_hold_mv=9.883, ocm_hold_signed_mv=-9.883
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
+cm tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55002, cm_end_b=0.55041, cm_200_a=0.54233, cm_200_b=0.54265, cm_prev_b=0.55106, cm_early_b=0.55263, acm_p1=0.28264, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=7.6712, ocm_start_offset_mv=2.2181, ocm_drift_mv=-0.6475, ocm_last_signed_mv=0.21685, level=0.54233..0.56071, ocm_extrapolated_mv=0.4542, ocm_settling_ratio=0.4123, ocm_err_mv=0.4094, ocm_signed_mv=-0.2262, ocm_hold_mv=8.0924, ocm_hold_signed_mv=-8.0924
+cm tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54816, cm_end_b=0.54855, cm_200_a=0.54062, cm_200_b=0.54093, cm_prev_b=0.5492, cm_early_b=0.55078, acm_p1=0.2827, acm_p2=0.28075, check_flag=0, ocm_200ns_err_mv=9.3812, ocm_start_offset_mv=2.2282, ocm_drift_mv=-0.6502, ocm_last_signed_mv=-1.6462, level=0.54062..0.55889, ocm_extrapolated_mv=0.4557, ocm_settling_ratio=0.412, ocm_err_mv=2.2718, ocm_signed_mv=-2.0901, ocm_hold_mv=9.8025, ocm_hold_signed_mv=-9.8025
+cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55006, cm_end_b=0.54983, cm_200_a=0.54202, cm_200_b=0.54179, cm_prev_b=0.55045, cm_early_b=0.55189, acm_p1=0.28272, acm_p2=0.28062, check_flag=0, ocm_200ns_err_mv=8.208, ocm_start_offset_mv=2.062, ocm_drift_mv=-0.6152, ocm_last_signed_mv=-0.05465, level=0.54179..0.56024, ocm_extrapolated_mv=0.4551, ocm_settling_ratio=0.4252, ocm_err_mv=0.6241, ocm_signed_mv=-0.4797, ocm_hold_mv=8.67, ocm_hold_signed_mv=-8.67
+cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55074, cm_end_b=0.5505, cm_200_a=0.54297, cm_200_b=0.54273, cm_prev_b=0.55115, cm_early_b=0.5527, acm_p1=0.28264, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=7.2654, ocm_start_offset_mv=2.2055, ocm_drift_mv=-0.6487, ocm_last_signed_mv=0.61755, level=0.54273..0.56071, ocm_extrapolated_mv=0.4634, ocm_settling_ratio=0.4167, ocm_err_mv=0.3083, ocm_signed_mv=0.171, ocm_hold_mv=7.7344, ocm_hold_signed_mv=-7.7344
+cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54826, cm_end_b=0.54802, cm_200_a=0.54039, cm_200_b=0.54015, cm_prev_b=0.54867, cm_early_b=0.55024, acm_p1=0.28282, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=9.8463, ocm_start_offset_mv=2.2167, ocm_drift_mv=-0.6499, ocm_last_signed_mv=-1.8596, level=0.54015..0.55846, ocm_extrapolated_mv=0.4607, ocm_settling_ratio=0.4148, ocm_err_mv=2.4408, ocm_signed_mv=-2.3055, ocm_hold_mv=10.312, ocm_hold_signed_mv=-10.312
+cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54887, cm_end_b=0.54862, cm_200_a=0.54125, cm_200_b=0.54101, cm_prev_b=0.54927, cm_early_b=0.55084, acm_p1=0.2827, acm_p2=0.28077, check_flag=0, ocm_200ns_err_mv=8.9878, ocm_start_offset_mv=2.2145, ocm_drift_mv=-0.6508, ocm_last_signed_mv=-1.2556, level=0.54101..0.55889, ocm_extrapolated_mv=0.464, ocm_settling_ratio=0.4162, ocm_err_mv=1.8406, ocm_signed_mv=-1.7023, ocm_hold_mv=9.4564, ocm_hold_signed_mv=-9.4564
+row ocm, met on the schematic: 1.3277 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 0.3901 to 1.3277
+row cm_ramp, met on the schematic: 0.0192 mV (at most 2) at tt_1v3_hot vicm=0.75; 3 values from 0.0185 to 0.0192
+row ocm_hold, met on the schematic: 10.3978 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 9.5691 to 10.398
+row ocm_steady, met on the schematic: 10.7344 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 9.0656 to 10.734
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.4718 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
+row ocm_hold_ff_1v1, met on the schematic: 9.8025 mV (at most 30) at tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 8.0924 to 9.8025
+row ocm_steady_ff_1v1, met on the schematic: 10.3119 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.7344 to 10.312
 ```
 
 ## ss_1v3_cold
 
-`signoff sim crossings/crossings.toml amp --corner ss_1v3_cold` (ph_amp, exit 0)
+`signoff sim crossings/crossings.toml amp --corner ss_1v3_cold` (ph_amp, exit 1)
 
 ```
-amp ss_1v3_cold: hold_out_cm_mv=22.019, hold_sum_cm_mv=22.019, hold_out_pair_mv=-0.71338, hold_sum_pair_mv=-0.71338, reset_out_cm_mv=22.106, reset_out_pair_mv=-0.71338, copy_out_cm_mv=20.67, vtail=0.88914, vcmfb=0.9295, vfold=0.23381, i_vdd_ua=165.3, gm_cmfb_us=81.704, gm_casc_us=284.12, cmfb_gm_ratio=0.28756, pm_tv_only=80.391, ugf_hz=7.5702e+06, pm_dm_deg=77.906, ugf_cm_hz=2.119e+06, pm_cm_deg=82.269, ugf_reset_hz=9.0368e+06, pm_reset_dm_deg=53.671, ugf_reset_cm_hz=2.5703e+06, pm_reset_cm_deg=74.717, dc_gain_db=78.712, gbw_hz=2.5323e+07, ugf_mhz=7.5702, ugf_cm_mhz=2.119, ugf_reset_mhz=9.0368, ugf_reset_cm_mhz=2.5703, gbw_mhz=25.323 and 5 more
-row cmfb_gm_ratio, met on the schematic: 0.287562 (at most 0.33) at ss_1v3_cold
+amp ss_1v3_cold: ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_ss_1v3_cold/spec/amp/ss_1v3_cold/run.log
+row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ss_1v3_cold, ngspice: Error: hold common mode off its phase levels; see build/crossings/amp_ss_1v3_cold/spec/amp/ss_1v3_cold/run.log
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner ss_1v3_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough ss_1v3_cold: quiet_before=-0.00080095, quiet_end=-0.00079261, step_before=-0.00080045, step_end=-0.00048015, quiet_drift_mv=0.0083358, ft_mv=0.31196
+feedthrough ss_1v3_cold: quiet_before=-0.0007973, quiet_end=-0.00078972, step_before=-0.00079697, step_end=-0.00047743, quiet_drift_mv=0.0075787, ft_mv=0.31196
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ss_1v3_cold` (ph_cmp, exit 0)
@@ -721,48 +801,56 @@ row cmp_decision, met on the schematic: 7.5854 ns (at most 35) at ss_1v3_cold
 `signoff sim crossings/crossings.toml settle --corner ss_1v3_cold` (slice, exit 0)
 
 ```
-settle ss_1v3_cold: fall_early=-0.60088, fall_late=-0.60081, rise_early=0.59928, rise_late=0.59922, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8894, fullscale_rise_mv=0.7189, fullscale_err_mv=0.8894, err_fall_pct=0.012483, err_rise_pct=0.0085, err_pct=0.012483, slope_v_us=16.386
-row settle, met on the schematic: 0.0124833 % (at most 0.1) at ss_1v3_cold
-row settle_slope, met on the schematic: 16.38589 V/us (at least 12.5) at ss_1v3_cold
-row fullscale, met on the schematic: 0.8894 mV (at most 10) at ss_1v3_cold
+settle ss_1v3_cold: fall_early=-0.60088, fall_late=-0.60081, rise_early=0.59928, rise_late=0.59923, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8844, fullscale_rise_mv=0.7152, fullscale_err_mv=0.8844, err_fall_pct=0.01165, err_rise_pct=0.0079667, err_pct=0.01165, slope_v_us=15.528
+row settle, met on the schematic: 0.01165 % (at most 0.1) at ss_1v3_cold
+row settle_slope, met on the schematic: 15.5278 V/us (at least 12.5) at ss_1v3_cold
+row fullscale, met on the schematic: 0.8844 mV (at most 10) at ss_1v3_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ss_1v3_cold` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner ss_1v3_cold` (slice, exit 0)
 
 ```
-stability ss_1v3_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_cold/spec/stability/ss_1v3_cold/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at ss_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_cold/spec/stability/ss_1v3_cold/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at ss_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_cold/spec/stability/ss_1v3_cold/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at ss_1v3_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_cold/spec/stability/ss_1v3_cold/run.log
+stability ss_1v3_cold: f_cross=2.6101e+06..8.4208e+06, phase_cross=-123.59..-90.624, pm_dm_deg=79.602, ugf_dm_mhz=7.443, pm_cm_deg=89.376, ugf_cm_mhz=2.6101, pm_reset_deg=56.408
+row pm_dm, met on the schematic: 79.6023 deg (at least 55) at ss_1v3_cold
+row pm_cm, met on the schematic: 89.3764 deg (at least 45) at ss_1v3_cold
+row pm_reset, met on the schematic: 56.4084 deg (at least 45) at ss_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ss_1v3_cold` (slice, exit 0)
 
 ```
-startup ss_1v3_cold: sample=0.012289..1.3004, final_cm_mv=657.65, t_us=2.44, done_end=1.3, vdd_end=1.3, held_out=0.60019, held_in=0.6, held_err_mv=0.1882
-row startup, met on the schematic: 2.44 us (at most 20) at ss_1v3_cold
-row startup_search, met on the schematic: 0.1882 mV (at most 10) at ss_1v3_cold
+startup ss_1v3_cold: sample=0.012284..0.91474, final_cm_mv=656.24, t_us=3.44, done_end=1.3, vdd_end=1.3, held_out=0.6002, held_in=0.6, held_err_mv=0.1965
+row startup, met on the schematic: 3.44 us (at most 20) at ss_1v3_cold
+row startup_search, met on the schematic: 0.1965 mV (at most 10) at ss_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ss_1v3_cold` (slice, exit 0)
 
 ```
-cm ss_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.66218..0.66218, cm_end_b=0.66548..0.66548, cm_200_a=0.6505, cm_200_b=0.6536, cm_prev_b=0.66548, cm_early_b=0.66624, acm_p1=0.35453, acm_p2=0.35024, check_flag=1, ocm_200ns_err_mv=3.5957, ocm_start_offset_mv=0.7583, ocm_drift_mv=-0.0001, ocm_last_signed_mv=13.831, level=0.6505..0.67721, ocm_ramp_err_mv=15.477, ramp_diff_mv=0.0014, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=15.478, ocm_signed_mv=13.831, ocm_hold_mv=15.478, ocm_hold_signed_mv=15.478
-cm ss_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.66227..0.66227, cm_end_b=0.66556..0.66556, cm_200_a=0.65064, cm_200_b=0.65373, cm_prev_b=0.66556, cm_early_b=0.66649, acm_p1=0.35458, acm_p2=0.35033, check_flag=1, ocm_200ns_err_mv=3.7327, ocm_start_offset_mv=0.9329, ocm_drift_mv=-0.0001, ocm_last_signed_mv=13.915, level=0.65064..0.67714, ocm_ramp_err_mv=15.561, ramp_diff_mv=0.0016, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=15.562, ocm_signed_mv=13.915, ocm_hold_mv=15.562, ocm_hold_signed_mv=15.562
-cm ss_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.66232..0.66232, cm_end_b=0.66562..0.66562, cm_200_a=0.65072, cm_200_b=0.65382, cm_prev_b=0.66562, cm_early_b=0.66654, acm_p1=0.35462, acm_p2=0.35041, check_flag=1, ocm_200ns_err_mv=3.8218, ocm_start_offset_mv=0.9214, ocm_drift_mv=-0.0001, ocm_last_signed_mv=13.969, level=0.65072..0.67705, ocm_ramp_err_mv=15.615, ramp_diff_mv=0.0017, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=15.617, ocm_signed_mv=13.969, ocm_hold_mv=15.617, ocm_hold_signed_mv=15.617
-cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.66387, cm_end_b=0.66382, cm_200_a=0.65173, cm_200_b=0.65168, cm_prev_b=0.66398, cm_early_b=0.66464, acm_p1=0.3547, acm_p2=0.34995, check_flag=0, ocm_200ns_err_mv=1.7308, ocm_start_offset_mv=0.8188, ocm_drift_mv=-0.161, ocm_last_signed_mv=13.847, level=0.65168..0.67524, ocm_extrapolated_mv=0.1381, ocm_settling_ratio=0.2976, ocm_err_mv=13.82, ocm_signed_mv=13.778, ocm_hold_mv=13.82, ocm_hold_signed_mv=13.82
-cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.66568, cm_end_b=0.66563, cm_200_a=0.65379, cm_200_b=0.65375, cm_prev_b=0.66577, cm_early_b=0.66634, acm_p1=0.3546, acm_p2=0.35034, check_flag=0, ocm_200ns_err_mv=3.7932, ocm_start_offset_mv=0.7087, ocm_drift_mv=-0.1393, ocm_last_signed_mv=15.654, level=0.65375..0.67721, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=15.677, ocm_signed_mv=15.654, ocm_hold_mv=15.677, ocm_hold_signed_mv=15.677
-cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.664, cm_end_b=0.66394, cm_200_a=0.65195, cm_200_b=0.6519, cm_prev_b=0.66412, cm_early_b=0.66483, acm_p1=0.3548, acm_p2=0.35012, check_flag=0, ocm_200ns_err_mv=1.9537, ocm_start_offset_mv=0.8915, ocm_drift_mv=-0.1754, ocm_last_signed_mv=13.972, level=0.6519..0.67508, ocm_extrapolated_mv=0.1323, ocm_settling_ratio=0.2716, ocm_err_mv=13.943, ocm_signed_mv=13.906, ocm_hold_mv=13.943, ocm_hold_signed_mv=13.943
-cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.66582, cm_end_b=0.66577, cm_200_a=0.65403, cm_200_b=0.65397, cm_prev_b=0.66594, cm_early_b=0.66663, acm_p1=0.35469, acm_p2=0.35051, check_flag=0, ocm_200ns_err_mv=4.0283, ocm_start_offset_mv=0.8666, ocm_drift_mv=-0.1735, ocm_last_signed_mv=15.796, level=0.65397..0.67705, ocm_extrapolated_mv=0.1319, ocm_settling_ratio=0.2755, ocm_err_mv=15.768, ocm_signed_mv=15.73, ocm_hold_mv=15.768, ocm_hold_signed_mv=15.768
-cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57089, cm_end_b=0.57087, cm_200_a=0.55974, cm_200_b=0.55971, cm_prev_b=0.57094, cm_early_b=0.57123, acm_p1=0.30447, acm_p2=0.30228, check_flag=0, ocm_200ns_err_mv=9.7351, ocm_start_offset_mv=0.3547, ocm_drift_mv=-0.0653, ocm_last_signed_mv=20.882, level=0.55971..0.57503, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=20.892, ocm_signed_mv=20.882, ocm_hold_mv=20.892, ocm_hold_signed_mv=20.892
-cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57033, cm_end_b=0.57031, cm_200_a=0.55956, cm_200_b=0.55954, cm_prev_b=0.57038, cm_early_b=0.57067, acm_p1=0.30455, acm_p2=0.30215, check_flag=0, ocm_200ns_err_mv=9.5594, ocm_start_offset_mv=0.3618, ocm_drift_mv=-0.0675, ocm_last_signed_mv=20.321, level=0.55954..0.57712, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=20.332, ocm_signed_mv=20.321, ocm_hold_mv=20.332, ocm_hold_signed_mv=20.332
-cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57312, cm_end_b=0.5731, cm_200_a=0.56219, cm_200_b=0.56217, cm_prev_b=0.57315, cm_early_b=0.57337, acm_p1=0.30452, acm_p2=0.30322, check_flag=0, ocm_200ns_err_mv=12.188, ocm_start_offset_mv=0.2701, ocm_drift_mv=-0.0522, ocm_last_signed_mv=23.111, level=0.56217..0.57706, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.119, ocm_signed_mv=23.111, ocm_hold_mv=23.119, ocm_hold_signed_mv=23.119
-cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57207, cm_end_b=0.57206, cm_200_a=0.56146, cm_200_b=0.56145, cm_prev_b=0.57211, cm_early_b=0.57235, acm_p1=0.30458, acm_p2=0.30299, check_flag=0, ocm_200ns_err_mv=11.463, ocm_start_offset_mv=0.2921, ocm_drift_mv=-0.056, ocm_last_signed_mv=22.065, level=0.56145..0.57603, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.074, ocm_signed_mv=22.065, ocm_hold_mv=22.074, ocm_hold_signed_mv=22.074
-row ocm, met on the schematic: 15.6166 mV (at most 30) at ss_1v3_cold vicm=0.75; 3 values from 15.478 to 15.617
-row cm_ramp, met on the schematic: 0.0017 mV (at most 2) at ss_1v3_cold vicm=0.75; 3 values from 0.0014 to 0.0017
-row ocm_hold, met on the schematic: 15.6166 mV (at most 30) at ss_1v3_cold vicm=0.75; 3 values from 15.478 to 15.617
-row ocm_steady, met on the schematic: 15.7683 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3; 4 values from 13.82 to 15.768
-row ocm_steady_tt_1v1_cold, met on the schematic: 23.1192 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 20.332 to 23.119
+cm ss_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.66103..0.66103, cm_end_b=0.66157..0.66158, cm_200_a=0.65323, cm_200_b=0.65373, cm_prev_b=0.66157, cm_early_b=0.66266, acm_p1=0.33717, acm_p2=0.3363, check_flag=1, ocm_200ns_err_mv=3.729, ocm_start_offset_mv=1.088, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.302, level=0.65323..0.66568, ocm_ramp_err_mv=11.576, ramp_diff_mv=0.0028, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.574, ocm_signed_mv=11.302, ocm_hold_mv=11.574, ocm_hold_signed_mv=11.574
+cm ss_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.66096..0.66096, cm_end_b=0.6615..0.6615, cm_200_a=0.6532, cm_200_b=0.65369, cm_prev_b=0.6615, cm_early_b=0.66269, acm_p1=0.33721, acm_p2=0.33634, check_flag=1, ocm_200ns_err_mv=3.6872, ocm_start_offset_mv=1.194, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.229, level=0.6532..0.66591, ocm_ramp_err_mv=11.502, ramp_diff_mv=0.003, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.501, ocm_signed_mv=11.229, ocm_hold_mv=11.501, ocm_hold_signed_mv=11.501
+cm ss_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.66086..0.66087, cm_end_b=0.66141..0.66141, cm_200_a=0.65312, cm_200_b=0.65362, cm_prev_b=0.66141, cm_early_b=0.66253, acm_p1=0.33724, acm_p2=0.33637, check_flag=1, ocm_200ns_err_mv=3.6216, ocm_start_offset_mv=1.1176, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.137, level=0.65312..0.66552, ocm_ramp_err_mv=11.412, ramp_diff_mv=0.0022, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.411, ocm_signed_mv=11.137, ocm_hold_mv=11.411, ocm_hold_signed_mv=11.411
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.66131, cm_end_b=0.66122, cm_200_a=0.6532, cm_200_b=0.65311, cm_prev_b=0.66148, cm_early_b=0.66225, acm_p1=0.33741, acm_p2=0.33639, check_flag=0, ocm_200ns_err_mv=3.2011, ocm_start_offset_mv=1.0314, ocm_drift_mv=-0.2566, ocm_last_signed_mv=11.267, level=0.65311..0.66548, ocm_extrapolated_mv=0.2217, ocm_settling_ratio=0.3323, ocm_err_mv=11.22, ocm_signed_mv=11.156, ocm_hold_mv=11.22, ocm_hold_signed_mv=11.22
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.66178, cm_end_b=0.66169, cm_200_a=0.65394, cm_200_b=0.65385, cm_prev_b=0.66193, cm_early_b=0.66266, acm_p1=0.33728, acm_p2=0.33642, check_flag=0, ocm_200ns_err_mv=3.9382, ocm_start_offset_mv=0.9686, ocm_drift_mv=-0.2406, ocm_last_signed_mv=11.738, level=0.65385..0.66568, ocm_extrapolated_mv=0.2085, ocm_settling_ratio=0.3327, ocm_err_mv=11.694, ocm_signed_mv=11.633, ocm_hold_mv=11.694, ocm_hold_signed_mv=11.694
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.66114, cm_end_b=0.66105, cm_200_a=0.65309, cm_200_b=0.653, cm_prev_b=0.6613, cm_early_b=0.66204, acm_p1=0.33748, acm_p2=0.33646, check_flag=0, ocm_200ns_err_mv=3.0943, ocm_start_offset_mv=0.9852, ocm_drift_mv=-0.2451, ocm_last_signed_mv=11.096, level=0.653..0.66499, ocm_extrapolated_mv=0.2076, ocm_settling_ratio=0.328, ocm_err_mv=11.051, ocm_signed_mv=10.992, ocm_hold_mv=11.051, ocm_hold_signed_mv=11.051
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.66162, cm_end_b=0.66153, cm_200_a=0.65383, cm_200_b=0.65374, cm_prev_b=0.66178, cm_early_b=0.66253, acm_p1=0.33736, acm_p2=0.33649, check_flag=0, ocm_200ns_err_mv=3.8333, ocm_start_offset_mv=0.9961, ocm_drift_mv=-0.2479, ocm_last_signed_mv=11.575, level=0.65374..0.66552, ocm_extrapolated_mv=0.21, ocm_settling_ratio=0.3281, ocm_err_mv=11.53, ocm_signed_mv=11.47, ocm_hold_mv=11.53, ocm_hold_signed_mv=11.53
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56744, cm_end_b=0.56733, cm_200_a=0.56008, cm_200_b=0.55997, cm_prev_b=0.56763, cm_early_b=0.56855, acm_p1=0.29033, acm_p2=0.29076, check_flag=0, ocm_200ns_err_mv=10.075, ocm_start_offset_mv=1.2204, ocm_drift_mv=-0.3016, ocm_last_signed_mv=17.383, level=0.55997..0.57172, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3321, ocm_err_mv=17.181, ocm_signed_mv=17.179, ocm_hold_mv=17.181, ocm_hold_signed_mv=17.181
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5674, cm_end_b=0.5673, cm_200_a=0.56034, cm_200_b=0.56024, cm_prev_b=0.56758, cm_early_b=0.56843, acm_p1=0.29011, acm_p2=0.29057, check_flag=0, ocm_200ns_err_mv=10.337, ocm_start_offset_mv=1.1294, ocm_drift_mv=-0.2779, ocm_last_signed_mv=17.35, level=0.56024..0.57133, ocm_extrapolated_mv=0.2522, ocm_settling_ratio=0.3416, ocm_err_mv=17.3, ocm_signed_mv=17.224, ocm_hold_mv=17.3, ocm_hold_signed_mv=17.3
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56661, cm_end_b=0.56651, cm_200_a=0.55944, cm_200_b=0.55934, cm_prev_b=0.56679, cm_early_b=0.56765, acm_p1=0.29068, acm_p2=0.29109, check_flag=0, ocm_200ns_err_mv=9.4404, ocm_start_offset_mv=1.1352, ocm_drift_mv=-0.2832, ocm_last_signed_mv=16.562, level=0.55934..0.5708, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.3442, ocm_err_mv=16.51, ocm_signed_mv=16.433, ocm_hold_mv=16.51, ocm_hold_signed_mv=16.51
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5664, cm_end_b=0.5663, cm_200_a=0.5594, cm_200_b=0.5593, cm_prev_b=0.56658, cm_early_b=0.56744, acm_p1=0.29041, acm_p2=0.29085, check_flag=0, ocm_200ns_err_mv=9.4016, ocm_start_offset_mv=1.1395, ocm_drift_mv=-0.2838, ocm_last_signed_mv=16.347, level=0.5593..0.57069, ocm_extrapolated_mv=0.2619, ocm_settling_ratio=0.3467, ocm_err_mv=16.296, ocm_signed_mv=16.216, ocm_hold_mv=16.296, ocm_hold_signed_mv=16.296
+cm ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.56118, cm_end_b=0.56159, cm_200_a=0.55433, cm_200_b=0.55468, cm_prev_b=0.56182, cm_early_b=0.56252, acm_p1=0.2907, acm_p2=0.28939, check_flag=0, ocm_200ns_err_mv=4.6772, ocm_start_offset_mv=0.9327, ocm_drift_mv=-0.2251, ocm_last_signed_mv=11.386, level=0.55433..0.57133, ocm_extrapolated_mv=0.2867, ocm_settling_ratio=0.4171, ocm_err_mv=11.592, ocm_signed_mv=11.242, ocm_hold_mv=11.592, ocm_hold_signed_mv=11.592
+cm ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.56069, cm_end_b=0.56113, cm_200_a=0.5539, cm_200_b=0.55427, cm_prev_b=0.56137, cm_early_b=0.56212, acm_p1=0.29082, acm_p2=0.28968, check_flag=0, ocm_200ns_err_mv=4.2686, ocm_start_offset_mv=0.9887, ocm_drift_mv=-0.2401, ocm_last_signed_mv=10.912, level=0.5539..0.57069, ocm_extrapolated_mv=0.2983, ocm_settling_ratio=0.4115, ocm_err_mv=11.13, ocm_signed_mv=10.762, ocm_hold_mv=11.13, ocm_hold_signed_mv=11.13
+cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56744, cm_end_b=0.56733, cm_200_a=0.56008, cm_200_b=0.55997, cm_prev_b=0.56763, cm_early_b=0.56855, acm_p1=0.29033, acm_p2=0.29076, check_flag=0, ocm_200ns_err_mv=10.075, ocm_start_offset_mv=1.2204, ocm_drift_mv=-0.3016, ocm_last_signed_mv=17.383, level=0.55997..0.57172, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3321, ocm_err_mv=17.181, ocm_signed_mv=17.179, ocm_hold_mv=17.181, ocm_hold_signed_mv=17.181
+cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5674, cm_end_b=0.5673, cm_200_a=0.56034, cm_200_b=0.56024, cm_prev_b=0.56758, cm_early_b=0.56843, acm_p1=0.29011, acm_p2=0.29057, check_flag=0, ocm_200ns_err_mv=10.337, ocm_start_offset_mv=1.1294, ocm_drift_mv=-0.2779, ocm_last_signed_mv=17.35, level=0.56024..0.57133, ocm_extrapolated_mv=0.2522, ocm_settling_ratio=0.3416, ocm_err_mv=17.3, ocm_signed_mv=17.224, ocm_hold_mv=17.3, ocm_hold_signed_mv=17.3
+cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56661, cm_end_b=0.56651, cm_200_a=0.55944, cm_200_b=0.55934, cm_prev_b=0.56679, cm_early_b=0.56765, acm_p1=0.29068, acm_p2=0.29109, check_flag=0, ocm_200ns_err_mv=9.4404, ocm_start_offset_mv=1.1352, ocm_drift_mv=-0.2832, ocm_last_signed_mv=16.562, level=0.55934..0.5708, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.3442, ocm_err_mv=16.51, ocm_signed_mv=16.433, ocm_hold_mv=16.51, ocm_hold_signed_mv=16.51
+cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5664, cm_end_b=0.5663, cm_200_a=0.5594, cm_200_b=0.5593, cm_prev_b=0.56658, cm_early_b=0.56744, acm_p1=0.29041, acm_p2=0.29085, check_flag=0, ocm_200ns_err_mv=9.4016, ocm_start_offset_mv=1.1395, ocm_drift_mv=-0.2838, ocm_last_signed_mv=16.347, level=0.5593..0.57069, ocm_extrapolated_mv=0.2619, ocm_settling_ratio=0.3467, ocm_err_mv=16.296, ocm_signed_mv=16.216, ocm_hold_mv=16.296, ocm_hold_signed_mv=16.296
+row ocm, met on the schematic: 11.5743 mV (at most 30) at ss_1v3_cold vicm=0.45; 3 values from 11.411 to 11.574
+row cm_ramp, met on the schematic: 0.003 mV (at most 2) at ss_1v3_cold vicm=0.6; 3 values from 0.0022 to 0.003
+row ocm_hold, met on the schematic: 11.5743 mV (at most 30) at ss_1v3_cold vicm=0.45; 3 values from 11.411 to 11.574
+row ocm_steady, met on the schematic: 11.6936 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 11.051 to 11.694
+row ocm_steady_tt_1v1_cold, met on the schematic: 17.2996 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.296 to 17.3
+row ocm_hold_ff_1v1, met on the schematic: 11.592 mV (at most 30) at ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 11.13 to 11.592
+row ocm_steady_ff_1v1, met on the schematic: 17.2996 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.296 to 17.3
 ```
 
 ## ss_1v3_hot
@@ -770,14 +858,14 @@ row ocm_steady_tt_1v1_cold, met on the schematic: 23.1192 mV (at most 30) at ss_
 `signoff sim crossings/crossings.toml amp --corner ss_1v3_hot` (ph_amp, exit 0)
 
 ```
-amp ss_1v3_hot: hold_out_cm_mv=21.987, hold_sum_cm_mv=21.987, hold_out_pair_mv=-0.80406, hold_sum_pair_mv=-0.80406, reset_out_cm_mv=22.109, reset_out_pair_mv=-0.80406, copy_out_cm_mv=20.71, vtail=0.75934, vcmfb=0.94292, vfold=0.26752, i_vdd_ua=162.08, gm_cmfb_us=70.341, gm_casc_us=238.87, cmfb_gm_ratio=0.29447, pm_tv_only=78.748, ugf_hz=6.7321e+06, pm_dm_deg=76.12, ugf_cm_hz=1.826e+06, pm_cm_deg=82.065, ugf_reset_hz=8.0949e+06, pm_reset_dm_deg=52.241, ugf_reset_cm_hz=2.2171e+06, pm_reset_cm_deg=74.879, dc_gain_db=77.333, gbw_hz=2.1919e+07, ugf_mhz=6.7321, ugf_cm_mhz=1.826, ugf_reset_mhz=8.0949, ugf_reset_cm_mhz=2.2171, gbw_mhz=21.919 and 5 more
-row cmfb_gm_ratio, met on the schematic: 0.29447 (at most 0.33) at ss_1v3_hot
+amp ss_1v3_hot: hold_out_cm_mv=21.02, hold_sum_cm_mv=21.02, hold_out_pair_mv=-0.80234, hold_sum_pair_mv=-0.80234, reset_out_cm_mv=21.147, reset_out_pair_mv=-0.80233, copy_out_cm_mv=19.755, vtail=0.74042, vcmfb=0.9427, vfold=0.26753, i_vdd_ua=162.28, gm_cmfb_us=70.252, gm_casc_us=238.87, cmfb_gm_ratio=0.2941, pm_tv_only=78.756, ugf_hz=6.7458e+06, pm_dm_deg=76.124, ugf_cm_hz=2.2134e+06, pm_cm_deg=79.903, ugf_reset_hz=8.1342e+06, pm_reset_dm_deg=52.585, ugf_reset_cm_hz=2.6861e+06, pm_reset_cm_deg=71.989, dc_gain_db=77.392, gbw_hz=2.197e+07, ugf_mhz=6.7458, ugf_cm_mhz=2.2134, ugf_reset_mhz=8.1342, ugf_reset_cm_mhz=2.6861, gbw_mhz=21.971 and 5 more
+row cmfb_gm_ratio, met on the schematic: 0.294101 (at most 0.33) at ss_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml feedthrough --corner ss_1v3_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough ss_1v3_hot: quiet_before=-0.00089362, quiet_end=-0.00088437, step_before=-0.00089346, step_end=-0.00057136, quiet_drift_mv=0.009244, ft_mv=0.31285
+feedthrough ss_1v3_hot: quiet_before=-0.00089056, quiet_end=-0.00088102, step_before=-0.00089061, step_end=-0.00056836, quiet_drift_mv=0.0095327, ft_mv=0.31272
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ss_1v3_hot` (ph_cmp, exit 0)
@@ -790,48 +878,56 @@ row cmp_decision, met on the schematic: 5.7835 ns (at most 35) at ss_1v3_hot
 `signoff sim crossings/crossings.toml settle --corner ss_1v3_hot` (slice, exit 0)
 
 ```
-settle ss_1v3_hot: fall_early=-0.60092, fall_late=-0.60085, rise_early=0.59911, rise_late=0.59907, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9207, fullscale_rise_mv=0.8798, fullscale_err_mv=0.9207, err_fall_pct=0.011633, err_rise_pct=0.0071, err_pct=0.011633, slope_v_us=15.716
-row settle, met on the schematic: 0.0116333 % (at most 0.1) at ss_1v3_hot
-row settle_slope, met on the schematic: 15.71627 V/us (at least 12.5) at ss_1v3_hot
-row fullscale, met on the schematic: 0.9207 mV (at most 10) at ss_1v3_hot
+settle ss_1v3_hot: fall_early=-0.6009, fall_late=-0.60084, rise_early=0.59911, rise_late=0.59908, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9049, fullscale_rise_mv=0.8794, fullscale_err_mv=0.9049, err_fall_pct=0.010367, err_rise_pct=0.0061167, err_pct=0.010367, slope_v_us=15.783
+row settle, met on the schematic: 0.0103667 % (at most 0.1) at ss_1v3_hot
+row settle_slope, met on the schematic: 15.78276 V/us (at least 12.5) at ss_1v3_hot
+row fullscale, met on the schematic: 0.9049 mV (at most 10) at ss_1v3_hot
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ss_1v3_hot` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner ss_1v3_hot` (slice, exit 0)
 
 ```
-stability ss_1v3_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_hot/spec/stability/ss_1v3_hot/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at ss_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_hot/spec/stability/ss_1v3_hot/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at ss_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_hot/spec/stability/ss_1v3_hot/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at ss_1v3_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ss_1v3_hot/spec/stability/ss_1v3_hot/run.log
+stability ss_1v3_hot: f_cross=2.228e+06..7.4732e+06, phase_cross=-125.42..-91.676, pm_dm_deg=77.788, ugf_dm_mhz=6.6102, pm_cm_deg=88.324, ugf_cm_mhz=2.228, pm_reset_deg=54.58
+row pm_dm, met on the schematic: 77.7882 deg (at least 55) at ss_1v3_hot
+row pm_cm, met on the schematic: 88.3242 deg (at least 45) at ss_1v3_hot
+row pm_reset, met on the schematic: 54.5801 deg (at least 45) at ss_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ss_1v3_hot` (slice, exit 0)
 
 ```
-startup ss_1v3_hot: sample=0.0087371..1.3003, final_cm_mv=639.89, t_us=3.94, done_end=1.3, vdd_end=1.3, held_out=0.60022, held_in=0.6, held_err_mv=0.2212
-row startup, met on the schematic: 3.94 us (at most 20) at ss_1v3_hot
-row startup_search, met on the schematic: 0.2212 mV (at most 10) at ss_1v3_hot
+startup ss_1v3_hot: sample=0.0087101..1.3005, final_cm_mv=645.66, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60023, held_in=0.6, held_err_mv=0.2257
+row startup, met on the schematic: 4.44 us (at most 20) at ss_1v3_hot
+row startup_search, met on the schematic: 0.2257 mV (at most 10) at ss_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ss_1v3_hot` (slice, exit 0)
 
 ```
-cm ss_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.64762..0.64762, cm_end_b=0.65092..0.65093, cm_200_a=0.63306, cm_200_b=0.63612, cm_prev_b=0.65093, cm_early_b=0.65271, acm_p1=0.35708, acm_p2=0.34874, check_flag=1, ocm_200ns_err_mv=16.941, ocm_start_offset_mv=1.7849, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-0.72605, level=0.63295..0.67364, ocm_ramp_err_mv=2.3796, ramp_diff_mv=0.0026, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.3774, ocm_signed_mv=-0.726, ocm_hold_mv=16.941, ocm_hold_signed_mv=-16.941
-cm ss_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.64742..0.64742, cm_end_b=0.65072..0.65073, cm_200_a=0.63293, cm_200_b=0.636, cm_prev_b=0.65073, cm_early_b=0.65243, acm_p1=0.35709, acm_p2=0.34884, check_flag=1, ocm_200ns_err_mv=17.068, ocm_start_offset_mv=1.7008, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-0.92765, level=0.63275..0.67321, ocm_ramp_err_mv=2.5842, ramp_diff_mv=0.0026, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.5821, ocm_signed_mv=-0.9277, ocm_hold_mv=17.068, ocm_hold_signed_mv=-17.068
-cm ss_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.64711..0.64711, cm_end_b=0.65037..0.65037, cm_200_a=0.6327, cm_200_b=0.63572, cm_prev_b=0.65037, cm_early_b=0.65183, acm_p1=0.35706, acm_p2=0.34886, check_flag=1, ocm_200ns_err_mv=17.298, ocm_start_offset_mv=1.4566, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-1.2618, level=0.6325..0.67277, ocm_ramp_err_mv=2.8938, ramp_diff_mv=0.0012, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.8948, ocm_signed_mv=-1.2619, ocm_hold_mv=17.298, ocm_hold_signed_mv=-17.298
-cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64925, cm_end_b=0.64923, cm_200_a=0.63411, cm_200_b=0.6341, cm_prev_b=0.64926, cm_early_b=0.65112, acm_p1=0.35716, acm_p2=0.34838, check_flag=0, ocm_200ns_err_mv=15.904, ocm_start_offset_mv=1.8892, ocm_drift_mv=-0.0258, ocm_last_signed_mv=-0.7575, level=0.63388..0.67154, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.7669, ocm_signed_mv=-0.7575, ocm_hold_mv=15.904, ocm_hold_signed_mv=-15.904
-cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65073, cm_end_b=0.65069, cm_200_a=0.63592, cm_200_b=0.63589, cm_prev_b=0.65076, cm_early_b=0.65306, acm_p1=0.35703, acm_p2=0.34864, check_flag=0, ocm_200ns_err_mv=14.11, ocm_start_offset_mv=2.3723, ocm_drift_mv=-0.0712, ocm_last_signed_mv=0.70775, level=0.63586..0.67364, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.7251, ocm_signed_mv=0.7077, ocm_hold_mv=14.11, ocm_hold_signed_mv=-14.11
-cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64899, cm_end_b=0.64894, cm_200_a=0.63402, cm_200_b=0.63397, cm_prev_b=0.64908, cm_early_b=0.65043, acm_p1=0.35725, acm_p2=0.34865, check_flag=0, ocm_200ns_err_mv=16.032, ocm_start_offset_mv=1.4889, ocm_drift_mv=-0.1398, ocm_last_signed_mv=-1.0356, level=0.63397..0.67068, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.0638, ocm_signed_mv=-1.0356, ocm_hold_mv=16.032, ocm_hold_signed_mv=-16.032
-cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.65032, cm_end_b=0.6503, cm_200_a=0.63567, cm_200_b=0.63566, cm_prev_b=0.65033, cm_early_b=0.65217, acm_p1=0.35706, acm_p2=0.34884, check_flag=0, ocm_200ns_err_mv=14.344, ocm_start_offset_mv=1.8695, ocm_drift_mv=-0.0229, ocm_last_signed_mv=0.3126, level=0.6355..0.67277, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.3214, ocm_signed_mv=0.3126, ocm_hold_mv=14.344, ocm_hold_signed_mv=-14.344
-cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57089, cm_end_b=0.57087, cm_200_a=0.55974, cm_200_b=0.55971, cm_prev_b=0.57094, cm_early_b=0.57123, acm_p1=0.30447, acm_p2=0.30228, check_flag=0, ocm_200ns_err_mv=9.7351, ocm_start_offset_mv=0.3547, ocm_drift_mv=-0.0653, ocm_last_signed_mv=20.882, level=0.55971..0.57503, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=20.892, ocm_signed_mv=20.882, ocm_hold_mv=20.892, ocm_hold_signed_mv=20.892
-cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57033, cm_end_b=0.57031, cm_200_a=0.55956, cm_200_b=0.55954, cm_prev_b=0.57038, cm_early_b=0.57067, acm_p1=0.30455, acm_p2=0.30215, check_flag=0, ocm_200ns_err_mv=9.5594, ocm_start_offset_mv=0.3618, ocm_drift_mv=-0.0675, ocm_last_signed_mv=20.321, level=0.55954..0.57712, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=20.332, ocm_signed_mv=20.321, ocm_hold_mv=20.332, ocm_hold_signed_mv=20.332
-cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57312, cm_end_b=0.5731, cm_200_a=0.56219, cm_200_b=0.56217, cm_prev_b=0.57315, cm_early_b=0.57337, acm_p1=0.30452, acm_p2=0.30322, check_flag=0, ocm_200ns_err_mv=12.188, ocm_start_offset_mv=0.2701, ocm_drift_mv=-0.0522, ocm_last_signed_mv=23.111, level=0.56217..0.57706, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=23.119, ocm_signed_mv=23.111, ocm_hold_mv=23.119, ocm_hold_signed_mv=23.119
-cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57207, cm_end_b=0.57206, cm_200_a=0.56146, cm_200_b=0.56145, cm_prev_b=0.57211, cm_early_b=0.57235, acm_p1=0.30458, acm_p2=0.30299, check_flag=0, ocm_200ns_err_mv=11.463, ocm_start_offset_mv=0.2921, ocm_drift_mv=-0.056, ocm_last_signed_mv=22.065, level=0.56145..0.57603, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.074, ocm_signed_mv=22.065, ocm_hold_mv=22.074, ocm_hold_signed_mv=22.074
-row ocm, met on the schematic: 2.8948 mV (at most 30) at ss_1v3_hot vicm=0.75; 3 values from 2.3774 to 2.8948
-row cm_ramp, met on the schematic: 0.0026 mV (at most 2) at ss_1v3_hot vicm=0.45; 3 values from 0.0012 to 0.0026
-row ocm_hold, met on the schematic: 17.2978 mV (at most 30) at ss_1v3_hot vicm=0.75; 3 values from 16.941 to 17.298
-row ocm_steady, met on the schematic: 16.0324 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 14.11 to 16.032
-row ocm_steady_tt_1v1_cold, met on the schematic: 23.1192 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 20.332 to 23.119
+cm ss_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.65333..0.65334, cm_end_b=0.65387..0.65388, cm_200_a=0.64236, cm_200_b=0.64281, cm_prev_b=0.65387, cm_early_b=0.6583, acm_p1=0.33817, acm_p2=0.33551, check_flag=1, ocm_200ns_err_mv=7.6375, ocm_start_offset_mv=4.4339, ocm_drift_mv=-0.0004, ocm_last_signed_mv=3.5966, level=0.64236..0.66648, ocm_ramp_err_mv=3.8756, ramp_diff_mv=0.0172, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.8661, ocm_signed_mv=3.5965, ocm_hold_mv=7.6375, ocm_hold_signed_mv=-7.6375
+cm ss_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.65296..0.65298, cm_end_b=0.65349..0.6535, cm_200_a=0.64205, cm_200_b=0.6425, cm_prev_b=0.65349, cm_early_b=0.65776, acm_p1=0.33821, acm_p2=0.33557, check_flag=1, ocm_200ns_err_mv=7.9489, ocm_start_offset_mv=4.2634, ocm_drift_mv=-0.0004, ocm_last_signed_mv=3.2262, level=0.64205..0.6656, ocm_ramp_err_mv=3.5012, ramp_diff_mv=0.0165, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.4919, ocm_signed_mv=3.2262, ocm_hold_mv=7.9489, ocm_hold_signed_mv=-7.9489
+cm ss_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.65248..0.6525, cm_end_b=0.65302..0.65303, cm_200_a=0.64164, cm_200_b=0.64209, cm_prev_b=0.65302, cm_early_b=0.65746, acm_p1=0.33819, acm_p2=0.33557, check_flag=1, ocm_200ns_err_mv=8.3599, ocm_start_offset_mv=4.4447, ocm_drift_mv=-0.0004, ocm_last_signed_mv=2.7475, level=0.64164..0.66556, ocm_ramp_err_mv=3.0269, ramp_diff_mv=0.0171, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.0173, ocm_signed_mv=2.7475, ocm_hold_mv=8.3599, ocm_hold_signed_mv=-8.3599
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.65424, cm_end_b=0.65389, cm_200_a=0.64283, cm_200_b=0.6425, cm_prev_b=0.65482, cm_early_b=0.65777, acm_p1=0.33879, acm_p2=0.33598, check_flag=0, ocm_200ns_err_mv=7.5044, ocm_start_offset_mv=3.8764, ocm_drift_mv=-0.9278, ocm_last_signed_mv=4.064, level=0.6425..0.666, ocm_extrapolated_mv=0.5883, ocm_settling_ratio=0.3147, ocm_err_mv=3.6475, ocm_signed_mv=3.5569, ocm_hold_mv=7.9202, ocm_hold_signed_mv=-7.9202
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.6547, cm_end_b=0.65434, cm_200_a=0.64363, cm_200_b=0.64328, cm_prev_b=0.65528, cm_early_b=0.65844, acm_p1=0.33866, acm_p2=0.33598, check_flag=0, ocm_200ns_err_mv=6.7218, ocm_start_offset_mv=4.1055, ocm_drift_mv=-0.9448, ocm_last_signed_mv=4.5168, level=0.64328..0.66648, ocm_extrapolated_mv=0.559, ocm_settling_ratio=0.2989, ocm_err_mv=4.1371, ocm_signed_mv=4.0359, ocm_hold_mv=7.1142, ocm_hold_signed_mv=-7.1142
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.65342, cm_end_b=0.65308, cm_200_a=0.64215, cm_200_b=0.64181, cm_prev_b=0.65399, cm_early_b=0.65674, acm_p1=0.33882, acm_p2=0.33607, check_flag=0, ocm_200ns_err_mv=8.1887, ocm_start_offset_mv=3.66, ocm_drift_mv=-0.9157, ocm_last_signed_mv=3.2489, level=0.64181..0.66468, ocm_extrapolated_mv=0.5518, ocm_settling_ratio=0.3337, ocm_err_mv=2.8706, ocm_signed_mv=2.7438, ocm_hold_mv=8.6397, ocm_hold_signed_mv=-8.6397
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.65387, cm_end_b=0.65351, cm_200_a=0.64293, cm_200_b=0.64258, cm_prev_b=0.65446, cm_early_b=0.65758, acm_p1=0.33869, acm_p2=0.33607, check_flag=0, ocm_200ns_err_mv=7.4213, ocm_start_offset_mv=4.0674, ocm_drift_mv=-0.9453, ocm_last_signed_mv=3.6896, level=0.64258..0.66556, ocm_extrapolated_mv=0.5673, ocm_settling_ratio=0.3028, ocm_err_mv=3.3012, ocm_signed_mv=3.2006, ocm_hold_mv=7.8216, ocm_hold_signed_mv=-7.8216
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56744, cm_end_b=0.56733, cm_200_a=0.56008, cm_200_b=0.55997, cm_prev_b=0.56763, cm_early_b=0.56855, acm_p1=0.29033, acm_p2=0.29076, check_flag=0, ocm_200ns_err_mv=10.075, ocm_start_offset_mv=1.2204, ocm_drift_mv=-0.3016, ocm_last_signed_mv=17.383, level=0.55997..0.57172, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3321, ocm_err_mv=17.181, ocm_signed_mv=17.179, ocm_hold_mv=17.181, ocm_hold_signed_mv=17.181
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5674, cm_end_b=0.5673, cm_200_a=0.56034, cm_200_b=0.56024, cm_prev_b=0.56758, cm_early_b=0.56843, acm_p1=0.29011, acm_p2=0.29057, check_flag=0, ocm_200ns_err_mv=10.337, ocm_start_offset_mv=1.1294, ocm_drift_mv=-0.2779, ocm_last_signed_mv=17.35, level=0.56024..0.57133, ocm_extrapolated_mv=0.2522, ocm_settling_ratio=0.3416, ocm_err_mv=17.3, ocm_signed_mv=17.224, ocm_hold_mv=17.3, ocm_hold_signed_mv=17.3
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56661, cm_end_b=0.56651, cm_200_a=0.55944, cm_200_b=0.55934, cm_prev_b=0.56679, cm_early_b=0.56765, acm_p1=0.29068, acm_p2=0.29109, check_flag=0, ocm_200ns_err_mv=9.4404, ocm_start_offset_mv=1.1352, ocm_drift_mv=-0.2832, ocm_last_signed_mv=16.562, level=0.55934..0.5708, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.3442, ocm_err_mv=16.51, ocm_signed_mv=16.433, ocm_hold_mv=16.51, ocm_hold_signed_mv=16.51
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5664, cm_end_b=0.5663, cm_200_a=0.5594, cm_200_b=0.5593, cm_prev_b=0.56658, cm_early_b=0.56744, acm_p1=0.29041, acm_p2=0.29085, check_flag=0, ocm_200ns_err_mv=9.4016, ocm_start_offset_mv=1.1395, ocm_drift_mv=-0.2838, ocm_last_signed_mv=16.347, level=0.5593..0.57069, ocm_extrapolated_mv=0.2619, ocm_settling_ratio=0.3467, ocm_err_mv=16.296, ocm_signed_mv=16.216, ocm_hold_mv=16.296, ocm_hold_signed_mv=16.296
+cm ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55664, cm_end_b=0.5568, cm_200_a=0.54758, cm_200_b=0.54766, cm_prev_b=0.55766, cm_early_b=0.56003, acm_p1=0.29015, acm_p2=0.28828, check_flag=0, ocm_200ns_err_mv=2.4223, ocm_start_offset_mv=3.235, ocm_drift_mv=-0.8617, ocm_last_signed_mv=6.7191, level=0.54758..0.56799, ocm_extrapolated_mv=1.096, ocm_settling_ratio=0.4328, ocm_err_mv=6.3081, ocm_signed_mv=5.9255, ocm_hold_mv=6.3081, ocm_hold_signed_mv=6.3081
+cm ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.5551, cm_end_b=0.55526, cm_200_a=0.54623, cm_200_b=0.54631, cm_prev_b=0.55614, cm_early_b=0.55855, acm_p1=0.29014, acm_p2=0.28842, check_flag=0, ocm_200ns_err_mv=3.7697, ocm_start_offset_mv=3.2898, ocm_drift_mv=-0.8768, ocm_last_signed_mv=5.1815, level=0.54606..0.5666, ocm_extrapolated_mv=1.0792, ocm_settling_ratio=0.4249, ocm_err_mv=4.7595, ocm_signed_mv=4.3917, ocm_hold_mv=4.8326, ocm_hold_signed_mv=-4.8326
+cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55837, cm_end_b=0.55802, cm_200_a=0.54882, cm_200_b=0.54847, cm_prev_b=0.55895, cm_early_b=0.56151, acm_p1=0.29, acm_p2=0.28854, check_flag=0, ocm_200ns_err_mv=1.5273, ocm_start_offset_mv=3.4891, ocm_drift_mv=-0.9325, ocm_last_signed_mv=8.1913, level=0.54689..0.56765, ocm_extrapolated_mv=1.1413, ocm_settling_ratio=0.4244, ocm_err_mv=7.4805, ocm_signed_mv=7.3529, ocm_hold_mv=7.4805, ocm_hold_signed_mv=7.4805
+cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55867, cm_end_b=0.55832, cm_200_a=0.54949, cm_200_b=0.54915, cm_prev_b=0.55925, cm_early_b=0.5618, acm_p1=0.28989, acm_p2=0.28852, check_flag=0, ocm_200ns_err_mv=0.8486, ocm_start_offset_mv=3.48, ocm_drift_mv=-0.9295, ocm_last_signed_mv=8.4957, level=0.54783..0.56799, ocm_extrapolated_mv=1.1363, ocm_settling_ratio=0.424, ocm_err_mv=7.788, ocm_signed_mv=7.6611, ocm_hold_mv=7.788, ocm_hold_signed_mv=7.788
+cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55684, cm_end_b=0.55648, cm_200_a=0.54751, cm_200_b=0.54716, cm_prev_b=0.55743, cm_early_b=0.56004, acm_p1=0.29003, acm_p2=0.28869, check_flag=0, ocm_200ns_err_mv=2.8399, ocm_start_offset_mv=3.5536, ocm_drift_mv=-0.9506, ocm_last_signed_mv=6.6615, level=0.54523..0.56639, ocm_extrapolated_mv=1.1253, ocm_settling_ratio=0.4165, ocm_err_mv=5.9358, ocm_signed_mv=5.8254, ocm_hold_mv=5.9358, ocm_hold_signed_mv=5.9358
+cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55706, cm_end_b=0.5567, cm_200_a=0.54807, cm_200_b=0.54772, cm_prev_b=0.55765, cm_early_b=0.56023, acm_p1=0.2899, acm_p2=0.28864, check_flag=0, ocm_200ns_err_mv=2.2783, ocm_start_offset_mv=3.5304, ocm_drift_mv=-0.9436, ocm_last_signed_mv=6.8819, level=0.54606..0.5666, ocm_extrapolated_mv=1.1233, ocm_settling_ratio=0.4177, ocm_err_mv=6.1626, ocm_signed_mv=6.0494, ocm_hold_mv=6.1626, ocm_hold_signed_mv=6.1626
+row ocm, met on the schematic: 3.8661 mV (at most 30) at ss_1v3_hot vicm=0.45; 3 values from 3.0173 to 3.8661
+row cm_ramp, met on the schematic: 0.0172 mV (at most 2) at ss_1v3_hot vicm=0.45; 3 values from 0.0165 to 0.0172
+row ocm_hold, met on the schematic: 8.3599 mV (at most 30) at ss_1v3_hot vicm=0.75; 3 values from 7.6375 to 8.3599
+row ocm_steady, met on the schematic: 8.6397 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 7.1142 to 8.6397
+row ocm_steady_tt_1v1_cold, met on the schematic: 17.2996 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.296 to 17.3
+row ocm_hold_ff_1v1, met on the schematic: 6.3081 mV (at most 30) at ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 4.8326 to 6.3081
+row ocm_steady_ff_1v1, met on the schematic: 7.788 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.9358 to 7.788
 ```
 
 ## ff_1v1_cold
@@ -846,7 +942,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngsp
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v1_cold: quiet_before=-0.00090148, quiet_end=-0.00089572, step_before=-0.00090052, step_end=-0.00049011, quiet_drift_mv=0.0057643, ft_mv=0.40465
+feedthrough ff_1v1_cold: quiet_before=-0.00089829, quiet_end=-0.00089336, step_before=-0.00089749, step_end=-0.00048788, quiet_drift_mv=0.0049313, ft_mv=0.40468
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v1_cold` (ph_cmp, exit 0)
@@ -859,48 +955,56 @@ row cmp_decision, met on the schematic: 15.3512 ns (at most 35) at ff_1v1_cold
 `signoff sim crossings/crossings.toml settle --corner ff_1v1_cold` (slice, exit 0)
 
 ```
-settle ff_1v1_cold: fall_early=-0.60083, fall_late=-0.60081, rise_early=0.59899, rise_late=0.59901, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8311, fullscale_rise_mv=1.001, fullscale_err_mv=1.001, err_fall_pct=0.0031833, err_rise_pct=0.0020333, err_pct=0.0031833, slope_v_us=21.108
-row settle, met on the schematic: 0.00318333 % (at most 0.1) at ff_1v1_cold
-row settle_slope, met on the schematic: 21.10767 V/us (at least 12.5) at ff_1v1_cold
-row fullscale, met on the schematic: 1.001 mV (at most 10) at ff_1v1_cold
+settle ff_1v1_cold: fall_early=-0.60081, fall_late=-0.6008, rise_early=0.599, rise_late=0.59901, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.8108, fullscale_rise_mv=0.9963, fullscale_err_mv=0.9963, err_fall_pct=0.0014833, err_rise_pct=0.0016833, err_pct=0.0016833, slope_v_us=20.644
+row settle, met on the schematic: 0.00168333 % (at most 0.1) at ff_1v1_cold
+row settle_slope, met on the schematic: 20.64428 V/us (at least 12.5) at ff_1v1_cold
+row fullscale, met on the schematic: 0.9963 mV (at most 10) at ff_1v1_cold
 ```
 
-`signoff sim crossings/crossings.toml stability --corner ff_1v1_cold` (slice, exit 1)
+`signoff sim crossings/crossings.toml stability --corner ff_1v1_cold` (slice, exit 0)
 
 ```
-stability ff_1v1_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_cold/spec/stability/ff_1v1_cold/run.log
-row pm_dm, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_cold/spec/stability/ff_1v1_cold/run.log
-row pm_cm, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_cold/spec/stability/ff_1v1_cold/run.log
-row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 43 more; see build/crossings/stability_ff_1v1_cold/spec/stability/ff_1v1_cold/run.log
+stability ff_1v1_cold: f_cross=2.9842e+06..1.0112e+07, phase_cross=-127.07..-94.061, pm_dm_deg=77.031, ugf_dm_mhz=8.8126, pm_cm_deg=85.939, ugf_cm_mhz=2.9842, pm_reset_deg=52.926
+row pm_dm, met on the schematic: 77.0311 deg (at least 55) at ff_1v1_cold
+row pm_cm, met on the schematic: 85.9386 deg (at least 45) at ff_1v1_cold
+row pm_reset, met on the schematic: 52.9257 deg (at least 45) at ff_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v1_cold` (slice, exit 0)
 
 ```
-startup ff_1v1_cold: sample=0.022113..1.1001, final_cm_mv=550.46, t_us=3.94, done_end=1.1, vdd_end=1.1, held_out=0.60005, held_in=0.6, held_err_mv=0.047
-row startup, met on the schematic: 3.94 us (at most 20) at ff_1v1_cold
-row startup_search, met on the schematic: 0.047 mV (at most 10) at ff_1v1_cold
+startup ff_1v1_cold: sample=0.022049..1.1001, final_cm_mv=548.6, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60009, held_in=0.6, held_err_mv=0.0882
+row startup, met on the schematic: 4.44 us (at most 20) at ff_1v1_cold
+row startup_search, met on the schematic: 0.0882 mV (at most 10) at ff_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ff_1v1_cold` (slice, exit 0)
 
 ```
-cm ff_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.54828..0.54828, cm_end_b=0.55241..0.55241, cm_200_a=0.54156, cm_200_b=0.54548, cm_prev_b=0.55241, cm_early_b=0.55464, acm_p1=0.28823, acm_p2=0.28439, check_flag=1, ocm_200ns_err_mv=8.4423, ocm_start_offset_mv=2.2313, ocm_drift_mv=-0.0001, ocm_last_signed_mv=0.3451, level=0.54156..0.56701, ocm_ramp_err_mv=2.4073, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.4069, ocm_signed_mv=0.3451, ocm_hold_mv=8.4423, ocm_hold_signed_mv=-8.4423
-cm ff_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.54786..0.54786, cm_end_b=0.55199..0.55199, cm_200_a=0.54119, cm_200_b=0.5451, cm_prev_b=0.55199, cm_early_b=0.55412, acm_p1=0.28823, acm_p2=0.28437, check_flag=1, ocm_200ns_err_mv=8.811, ocm_start_offset_mv=2.129, ocm_drift_mv=0, ocm_last_signed_mv=-0.07495, level=0.54119..0.56668, ocm_ramp_err_mv=2.1354, ramp_diff_mv=0.0006, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.1361, ocm_signed_mv=-0.075, ocm_hold_mv=8.811, ocm_hold_signed_mv=-8.811
-cm ff_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.54745..0.54745, cm_end_b=0.55157..0.55157, cm_200_a=0.54082, cm_200_b=0.54473, cm_prev_b=0.55157, cm_early_b=0.5535, acm_p1=0.28824, acm_p2=0.28437, check_flag=1, ocm_200ns_err_mv=9.1834, ocm_start_offset_mv=1.9298, ocm_drift_mv=0, ocm_last_signed_mv=-0.4882, level=0.54082..0.56632, ocm_ramp_err_mv=2.5479, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.5487, ocm_signed_mv=-0.4882, ocm_hold_mv=9.1834, ocm_hold_signed_mv=-9.1834
-cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55068, cm_end_b=0.55056, cm_200_a=0.54363, cm_200_b=0.54351, cm_prev_b=0.55094, cm_early_b=0.55261, acm_p1=0.28862, acm_p2=0.28421, check_flag=0, ocm_200ns_err_mv=6.4937, ocm_start_offset_mv=2.0543, ocm_drift_mv=-0.381, ocm_last_signed_mv=0.62085, level=0.54351..0.56473, ocm_extrapolated_mv=0.2308, ocm_settling_ratio=0.2294, ocm_err_mv=0.4532, ocm_signed_mv=0.4493, ocm_hold_mv=6.6089, ocm_hold_signed_mv=-6.6089
-cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55311, cm_end_b=0.55298, cm_200_a=0.54619, cm_200_b=0.54606, cm_prev_b=0.55337, cm_early_b=0.55499, acm_p1=0.28856, acm_p2=0.28479, check_flag=0, ocm_200ns_err_mv=3.9446, ocm_start_offset_mv=2.0082, ocm_drift_mv=-0.3891, ocm_last_signed_mv=3.0485, level=0.54606..0.56701, ocm_extrapolated_mv=0.2328, ocm_settling_ratio=0.2403, ocm_err_mv=2.8804, ocm_signed_mv=2.8706, ocm_hold_mv=4.0705, ocm_hold_signed_mv=-4.0705
-cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54961, cm_end_b=0.54951, cm_200_a=0.54267, cm_200_b=0.54256, cm_prev_b=0.54983, cm_early_b=0.55131, acm_p1=0.28849, acm_p2=0.28402, check_flag=0, ocm_200ns_err_mv=7.4419, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3221, ocm_last_signed_mv=-0.43945, level=0.54256..0.56406, ocm_extrapolated_mv=0.1876, ocm_settling_ratio=0.2199, ocm_err_mv=0.5821, ocm_signed_mv=-0.5778, ocm_hold_mv=7.5342, ocm_hold_signed_mv=-7.5342
-cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55221, cm_end_b=0.5521, cm_200_a=0.54537, cm_200_b=0.54526, cm_prev_b=0.55242, cm_early_b=0.55384, acm_p1=0.28853, acm_p2=0.28473, check_flag=0, ocm_200ns_err_mv=4.7355, ocm_start_offset_mv=1.7369, ocm_drift_mv=-0.3183, ocm_last_signed_mv=2.157, level=0.54526..0.56632, ocm_extrapolated_mv=0.1894, ocm_settling_ratio=0.2262, ocm_err_mv=2.0204, ocm_signed_mv=2.0163, ocm_hold_mv=4.8299, ocm_hold_signed_mv=-4.8299
-cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55068, cm_end_b=0.55056, cm_200_a=0.54363, cm_200_b=0.54351, cm_prev_b=0.55094, cm_early_b=0.55261, acm_p1=0.28862, acm_p2=0.28421, check_flag=0, ocm_200ns_err_mv=6.4937, ocm_start_offset_mv=2.0543, ocm_drift_mv=-0.381, ocm_last_signed_mv=0.62085, level=0.54351..0.56473, ocm_extrapolated_mv=0.2308, ocm_settling_ratio=0.2294, ocm_err_mv=0.4532, ocm_signed_mv=0.4493, ocm_hold_mv=6.6089, ocm_hold_signed_mv=-6.6089
-cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55311, cm_end_b=0.55298, cm_200_a=0.54619, cm_200_b=0.54606, cm_prev_b=0.55337, cm_early_b=0.55499, acm_p1=0.28856, acm_p2=0.28479, check_flag=0, ocm_200ns_err_mv=3.9446, ocm_start_offset_mv=2.0082, ocm_drift_mv=-0.3891, ocm_last_signed_mv=3.0485, level=0.54606..0.56701, ocm_extrapolated_mv=0.2328, ocm_settling_ratio=0.2403, ocm_err_mv=2.8804, ocm_signed_mv=2.8706, ocm_hold_mv=4.0705, ocm_hold_signed_mv=-4.0705
-cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54961, cm_end_b=0.54951, cm_200_a=0.54267, cm_200_b=0.54256, cm_prev_b=0.54983, cm_early_b=0.55131, acm_p1=0.28849, acm_p2=0.28402, check_flag=0, ocm_200ns_err_mv=7.4419, ocm_start_offset_mv=1.8068, ocm_drift_mv=-0.3221, ocm_last_signed_mv=-0.43945, level=0.54256..0.56406, ocm_extrapolated_mv=0.1876, ocm_settling_ratio=0.2199, ocm_err_mv=0.5821, ocm_signed_mv=-0.5778, ocm_hold_mv=7.5342, ocm_hold_signed_mv=-7.5342
-cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55221, cm_end_b=0.5521, cm_200_a=0.54537, cm_200_b=0.54526, cm_prev_b=0.55242, cm_early_b=0.55384, acm_p1=0.28853, acm_p2=0.28473, check_flag=0, ocm_200ns_err_mv=4.7355, ocm_start_offset_mv=1.7369, ocm_drift_mv=-0.3183, ocm_last_signed_mv=2.157, level=0.54526..0.56632, ocm_extrapolated_mv=0.1894, ocm_settling_ratio=0.2262, ocm_err_mv=2.0204, ocm_signed_mv=2.0163, ocm_hold_mv=4.8299, ocm_hold_signed_mv=-4.8299
-row ocm, met on the schematic: 2.5487 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 2.1361 to 2.5487
-row cm_ramp, met on the schematic: 0.0011 mV (at most 2) at ff_1v1_cold vicm=0.45; 3 values from 0.0006 to 0.0011
-row ocm_hold, met on the schematic: 9.1834 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 8.4423 to 9.1834
-row ocm_steady, met on the schematic: 7.5342 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 4.0705 to 7.5342
-row ocm_steady_tt_1v1_cold, met on the schematic: 7.5342 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 4.0705 to 7.5342
+cm ff_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.54999..0.55, cm_end_b=0.55068..0.55068, cm_200_a=0.54711, cm_200_b=0.54776, cm_prev_b=0.55068, cm_early_b=0.55253, acm_p1=0.27468, acm_p2=0.27398, check_flag=1, ocm_200ns_err_mv=2.8912, ocm_start_offset_mv=1.8546, ocm_drift_mv=0, ocm_last_signed_mv=0.3347, level=0.54711..0.56071, ocm_ramp_err_mv=0.6798, ramp_diff_mv=0.0073, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.6756, ocm_signed_mv=0.3347, ocm_hold_mv=2.8912, ocm_hold_signed_mv=-2.8912
+cm ff_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.54956..0.54957, cm_end_b=0.55024..0.55025, cm_200_a=0.5467, cm_200_b=0.54734, cm_prev_b=0.55024, cm_early_b=0.55206, acm_p1=0.27468, acm_p2=0.27396, check_flag=1, ocm_200ns_err_mv=3.3036, ocm_start_offset_mv=1.8181, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-0.09675, level=0.5467..0.56037, ocm_ramp_err_mv=0.4303, ramp_diff_mv=0.0077, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.4379, ocm_signed_mv=-0.0968, ocm_hold_mv=3.3036, ocm_hold_signed_mv=-3.3036
+cm ff_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.54913..0.54913, cm_end_b=0.54981..0.54981, cm_200_a=0.54626, cm_200_b=0.54691, cm_prev_b=0.54981, cm_early_b=0.55166, acm_p1=0.27469, acm_p2=0.27394, check_flag=1, ocm_200ns_err_mv=3.7393, ocm_start_offset_mv=1.8504, ocm_drift_mv=0, ocm_last_signed_mv=-0.5323, level=0.54626..0.56, ocm_ramp_err_mv=0.8654, ramp_diff_mv=0.0076, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.873, ocm_signed_mv=-0.5323, ocm_hold_mv=3.7393, ocm_hold_signed_mv=-3.7393
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55042, cm_200_a=0.54751, cm_200_b=0.54737, cm_prev_b=0.55081, cm_early_b=0.55206, acm_p1=0.27501, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=2.6293, ocm_start_offset_mv=1.6406, ocm_drift_mv=-0.3891, ocm_last_signed_mv=0.4878, level=0.54737..0.56025, ocm_extrapolated_mv=0.2975, ocm_settling_ratio=0.3109, ocm_err_mv=0.2605, ocm_signed_mv=0.2513, ocm_hold_mv=2.8078, ocm_hold_signed_mv=-2.8078
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55104, cm_end_b=0.5509, cm_200_a=0.54813, cm_200_b=0.54799, cm_prev_b=0.55129, cm_early_b=0.55254, acm_p1=0.27495, acm_p2=0.27423, check_flag=0, ocm_200ns_err_mv=2.0132, ocm_start_offset_mv=1.6465, ocm_drift_mv=-0.3897, ocm_last_signed_mv=0.96735, level=0.54799..0.56071, ocm_extrapolated_mv=0.2976, ocm_settling_ratio=0.3101, ocm_err_mv=0.7399, ocm_signed_mv=0.731, ocm_hold_mv=2.1915, ocm_hold_signed_mv=-2.1915
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54963, cm_end_b=0.54948, cm_200_a=0.54662, cm_200_b=0.54647, cm_prev_b=0.54989, cm_early_b=0.55119, acm_p1=0.27496, acm_p2=0.27405, check_flag=0, ocm_200ns_err_mv=3.5278, ocm_start_offset_mv=1.7079, ocm_drift_mv=-0.4065, ocm_last_signed_mv=-0.4423, level=0.54647..0.55955, ocm_extrapolated_mv=0.3097, ocm_settling_ratio=0.3124, ocm_err_mv=0.7003, ocm_signed_mv=-0.6895, ocm_hold_mv=3.7156, ocm_hold_signed_mv=-3.7156
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55017, cm_end_b=0.55003, cm_200_a=0.54728, cm_200_b=0.54714, cm_prev_b=0.55042, cm_early_b=0.55167, acm_p1=0.27495, acm_p2=0.27419, check_flag=0, ocm_200ns_err_mv=2.8638, ocm_start_offset_mv=1.6461, ocm_drift_mv=-0.3896, ocm_last_signed_mv=0.09845, level=0.54714..0.56, ocm_extrapolated_mv=0.2963, ocm_settling_ratio=0.3101, ocm_err_mv=0.1467, ocm_signed_mv=-0.1372, ocm_hold_mv=3.0392, ocm_hold_signed_mv=-3.0392
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55042, cm_200_a=0.54751, cm_200_b=0.54737, cm_prev_b=0.55081, cm_early_b=0.55206, acm_p1=0.27501, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=2.6293, ocm_start_offset_mv=1.6406, ocm_drift_mv=-0.3891, ocm_last_signed_mv=0.4878, level=0.54737..0.56025, ocm_extrapolated_mv=0.2975, ocm_settling_ratio=0.3109, ocm_err_mv=0.2605, ocm_signed_mv=0.2513, ocm_hold_mv=2.8078, ocm_hold_signed_mv=-2.8078
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55104, cm_end_b=0.5509, cm_200_a=0.54813, cm_200_b=0.54799, cm_prev_b=0.55129, cm_early_b=0.55254, acm_p1=0.27495, acm_p2=0.27423, check_flag=0, ocm_200ns_err_mv=2.0132, ocm_start_offset_mv=1.6465, ocm_drift_mv=-0.3897, ocm_last_signed_mv=0.96735, level=0.54799..0.56071, ocm_extrapolated_mv=0.2976, ocm_settling_ratio=0.3101, ocm_err_mv=0.7399, ocm_signed_mv=0.731, ocm_hold_mv=2.1915, ocm_hold_signed_mv=-2.1915
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54963, cm_end_b=0.54948, cm_200_a=0.54662, cm_200_b=0.54647, cm_prev_b=0.54989, cm_early_b=0.55119, acm_p1=0.27496, acm_p2=0.27405, check_flag=0, ocm_200ns_err_mv=3.5278, ocm_start_offset_mv=1.7079, ocm_drift_mv=-0.4065, ocm_last_signed_mv=-0.4423, level=0.54647..0.55955, ocm_extrapolated_mv=0.3097, ocm_settling_ratio=0.3124, ocm_err_mv=0.7003, ocm_signed_mv=-0.6895, ocm_hold_mv=3.7156, ocm_hold_signed_mv=-3.7156
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55017, cm_end_b=0.55003, cm_200_a=0.54728, cm_200_b=0.54714, cm_prev_b=0.55042, cm_early_b=0.55167, acm_p1=0.27495, acm_p2=0.27419, check_flag=0, ocm_200ns_err_mv=2.8638, ocm_start_offset_mv=1.6461, ocm_drift_mv=-0.3896, ocm_last_signed_mv=0.09845, level=0.54714..0.56, ocm_extrapolated_mv=0.2963, ocm_settling_ratio=0.3101, ocm_err_mv=0.1467, ocm_signed_mv=-0.1372, ocm_hold_mv=3.0392, ocm_hold_signed_mv=-3.0392
+cm ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55032, cm_end_b=0.55086, cm_200_a=0.54744, cm_200_b=0.54794, cm_prev_b=0.55126, cm_early_b=0.55253, acm_p1=0.27486, acm_p2=0.27416, check_flag=0, ocm_200ns_err_mv=2.5589, ocm_start_offset_mv=1.6703, ocm_drift_mv=-0.3955, ocm_last_signed_mv=0.5901, level=0.54744..0.56071, ocm_extrapolated_mv=0.3015, ocm_settling_ratio=0.3102, ocm_err_mv=0.682, ocm_signed_mv=0.3504, ocm_hold_mv=2.8655, ocm_hold_signed_mv=-2.8655
+cm ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54945, cm_end_b=0.54999, cm_200_a=0.54659, cm_200_b=0.5471, cm_prev_b=0.55039, cm_early_b=0.55166, acm_p1=0.27487, acm_p2=0.27412, check_flag=0, ocm_200ns_err_mv=3.4066, ocm_start_offset_mv=1.6657, ocm_drift_mv=-0.3941, ocm_last_signed_mv=-0.27645, level=0.54659..0.56, ocm_extrapolated_mv=0.2995, ocm_settling_ratio=0.3099, ocm_err_mv=0.8455, ocm_signed_mv=-0.5147, ocm_hold_mv=3.7096, ocm_hold_signed_mv=-3.7096
+cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55042, cm_200_a=0.54751, cm_200_b=0.54737, cm_prev_b=0.55081, cm_early_b=0.55206, acm_p1=0.27501, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=2.6293, ocm_start_offset_mv=1.6406, ocm_drift_mv=-0.3891, ocm_last_signed_mv=0.4878, level=0.54737..0.56025, ocm_extrapolated_mv=0.2975, ocm_settling_ratio=0.3109, ocm_err_mv=0.2605, ocm_signed_mv=0.2513, ocm_hold_mv=2.8078, ocm_hold_signed_mv=-2.8078
+cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55104, cm_end_b=0.5509, cm_200_a=0.54813, cm_200_b=0.54799, cm_prev_b=0.55129, cm_early_b=0.55254, acm_p1=0.27495, acm_p2=0.27423, check_flag=0, ocm_200ns_err_mv=2.0132, ocm_start_offset_mv=1.6465, ocm_drift_mv=-0.3897, ocm_last_signed_mv=0.96735, level=0.54799..0.56071, ocm_extrapolated_mv=0.2976, ocm_settling_ratio=0.3101, ocm_err_mv=0.7399, ocm_signed_mv=0.731, ocm_hold_mv=2.1915, ocm_hold_signed_mv=-2.1915
+cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54963, cm_end_b=0.54948, cm_200_a=0.54662, cm_200_b=0.54647, cm_prev_b=0.54989, cm_early_b=0.55119, acm_p1=0.27496, acm_p2=0.27405, check_flag=0, ocm_200ns_err_mv=3.5278, ocm_start_offset_mv=1.7079, ocm_drift_mv=-0.4065, ocm_last_signed_mv=-0.4423, level=0.54647..0.55955, ocm_extrapolated_mv=0.3097, ocm_settling_ratio=0.3124, ocm_err_mv=0.7003, ocm_signed_mv=-0.6895, ocm_hold_mv=3.7156, ocm_hold_signed_mv=-3.7156
+cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55017, cm_end_b=0.55003, cm_200_a=0.54728, cm_200_b=0.54714, cm_prev_b=0.55042, cm_early_b=0.55167, acm_p1=0.27495, acm_p2=0.27419, check_flag=0, ocm_200ns_err_mv=2.8638, ocm_start_offset_mv=1.6461, ocm_drift_mv=-0.3896, ocm_last_signed_mv=0.09845, level=0.54714..0.56, ocm_extrapolated_mv=0.2963, ocm_settling_ratio=0.3101, ocm_err_mv=0.1467, ocm_signed_mv=-0.1372, ocm_hold_mv=3.0392, ocm_hold_signed_mv=-3.0392
+row ocm, met on the schematic: 0.873 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 0.4379 to 0.873
+row cm_ramp, met on the schematic: 0.0077 mV (at most 2) at ff_1v1_cold vicm=0.6; 3 values from 0.0073 to 0.0077
+row ocm_hold, met on the schematic: 3.7393 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 2.8912 to 3.7393
+row ocm_steady, met on the schematic: 3.7156 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 2.1915 to 3.7156
+row ocm_steady_tt_1v1_cold, met on the schematic: 3.7156 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 2.1915 to 3.7156
+row ocm_hold_ff_1v1, met on the schematic: 3.7096 mV (at most 30) at ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 2.8655 to 3.7096
+row ocm_steady_ff_1v1, met on the schematic: 3.7156 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 2.1915 to 3.7156
 ```
 
 <!-- earlier failures: written by hand, kept by tools/crossings.py -->
@@ -910,23 +1014,16 @@ row ocm_steady_tt_1v1_cold, met on the schematic: 7.5342 mV (at most 30) at ff_1
 |---|---|---|---|
 | fs_1v1_cold | amp (`signoff sim crossings/crossings.toml amp --corner fs_1v1_cold`) | `Error: hold outputs off vdd/2`, with the hold outputs at 1.09999 V, vtail 0.529 V and vcmfb 0.578 V | The open CMFB switches leak enough at fs and 0 C to pull vcmfb off the bench's 1 Gohm bridge. The bridge is 100 Mohm now (pm_dm 79.1, pm_cm 78.9, reset 51.2 degrees there), and `signoff/ph_amp.toml` keeps fs_1v1_cold as a corner of its row. The slice's own stability bench read its margins at that crossing throughout. |
 
-The generation above was made while the cm deck still took its step ceiling as a parameter, so
-its lines for the mismatch rows' nominal runs carry `tmax=1e-08`: a 10 ns ceiling, which reads
-the held common mode up to about 4 mV off at the fast corners. Every other cm line ran at the
-2 ns that the deck now fixes.
+The generation above is that of the CMFB with Cc of 360 µm², Cs of 281 µm² and Vr at 0.2465 vdd.
+Its failures:
 
-In the same generation, with the CMFB switches timed to be open across every clock edge:
+- settle at fs_1v1_cold: 0.1064 % against 0.1 (0.133 % with the CMFB's earlier 144 µm² Cc). It
+  stands in `signoff/pending` as `settle_crossing_fs_1v1_cold`.
+- stability at ff_1v1_hot and sf_1v1_cold: the operating point falls off its phase state, so no
+  margin is read there. It stands in `signoff/pending` as `stability_crossings`.
+- amp at ff_1v3_cold, sf_1v1_cold, ff_1v3_cold_passives_high, tt_1v3_cold, tt_1v3_hot,
+  ss_1v3_cold and ff_1v1_cold: the hold rig's operating point lands off its levels, so
+  `cmfb_gm_ratio` is not measured there. It stands in `signoff/pending` as `amp_crossings`.
 
-- stability, every crossing: no operating point. The bench read the CMFB's Vr by its schematic
-  name, which signoff does not map two instances deep, so the node floated. It now reads both
-  names; rerun at tt and ff_hot it is met (75 to 78 degrees differential). The crossings have not
-  been run again.
-- amp at ff_1v3_cold, sf_1v1_cold, tt_1v1_hot, ff_1v1_cold and ff_1v3_cold_passives_high: the
-  hold rig's operating point landed off its levels (summing nodes 30 to 390 mV off Vr). With the
-  reset rig's switched plates bridged to their references, tt_1v1_hot is met (gm ratio 0.306) and
-  ff_1v3_cold still fails (summing nodes 246 mV off, vtail above vcmfb); the other three have not
-  been run again.
-- cm at ff_1v1_hot: `ocm_hold` 30.9 mV against 30 (vicm 0.75 V, alternating column), and the
-  steady-column records there did not settle geometrically in 4 us. Every other crossing holds the
-  common mode within 26.6 mV.
-- settle at fs_1v1_cold: 0.133 % against 0.1, where the earlier CMFB gave 0.086 %.
+The cm bench holds the common mode within 22.9 mV of vdd/2 at every crossing (sf_1v1_cold), and
+within 19.1 mV at ff_1v1_hot, where its runs without the ramp check last 8 µs.

@@ -29,7 +29,9 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | Full-scale error 10.5 mV at ss_cold with the tail at L = 3 | the longer tail left the pair's source too close to vdd at 1.1 V, 0 C, and the tail fell into triode on the full-scale step | Tail at L = 2 with twice the fingers, 1.7 mV |
 | Held common mode +25 mV at tt on the drawn second cut (schematic -2.4 mV), and 24 of 80 mismatch samples outside 30 mV | the `p1` trunk ran beside the trunks of the CMFB's switched capacitor Cs, 3.40 fF from `p1` to xcmfb_sa, and the reference switches opened two gate delays after `p1` rose, so the edge reached Cs while it sat on vtref | The switch timing and drawing of the next row. 20 samples at each end of the input range (cm bench, 2 ns ceiling): 14.2 mV worst and sigma 4.65 mV at ss_hot, 11.6 mV and 5.01 mV at tt |
 | Held common mode 42.0 mV above vdd/2 at ss_cold and 30.9 mV at tt, 1.1 V, 0 C on the drawn second cut when the column holds one level (cm bench, `ocm_steady`) | three parts: the `p1` coupling above (deleting the 3.4 fF from a copy of the extracted netlist moved the end of `p2` by 40 to 43 mV), a Cc window that closed while the reset was still moving the voltage across Cc, and a CMFB that took a quarter of an error out a period | Reference switches closed only while `p2` is high; Cc switches in a window from two gate delays after `p1` rises to 150 to 180 ns later, ended by an RC and three inverters, so every switch is open across every `p1` and `p2` edge; Cs from 7 x 7 to 12 x 12 um; `p1` trunk moved to the axis; Vr at 0.2611 vdd to centre what the drawing and the switches' charge leave. Worst 23.5 mV at ff_hot and 23.1 mV at ss_cold. Three attempts in doc/attempts/ocm_steady.md |
-| Held full scale low at ss_cold on the drawn second cut (fullscale 14.0 mV, function 11.3 mV, settle 0.108 %; after the CMFB timing change 14.5 mV, 9.38 mV (met) and 0.106 %) | not found yet. The schematic meets all three, and the drawn core's first-stage outputs carry about 206 fF each | Not mended: `fullscale` and `settle` listed in `signoff/pending` |
+| Held common mode 30.9 to 33.1 mV below vdd/2 at ff, 1.1 V, 70 C, a crossing (cm bench, extracted) | every hold moves the output common mode from Vr to vdd/2, about 0.28 V, and only the common-mode loop moves it. With a time constant of about 86 ns at that crossing, 10 % of the step was left 200 ns into hold and the common mode still rose 11 to 14 mV through the read window. Vr had been centred on the locked corners alone | Cc and Cs from 12 x 12 to 12 x 30 um, time constant about 61 ns, and Vr from 0.2611 to 0.2465 vdd to centre the corners and crossings. Worst 22.9 mV at sf, 1.1 V, 0 C and 19.1 mV at ff, 1.1 V, 70 C (crossings, extracted) |
+| With Cc at 12 x 30 um and Cs left at 12 x 12 um, 4 of 40 mismatch records at ss_hot were refused by `cm_post.py` | a window took about 30 % of an error out of Cc, so the held common mode had not settled geometrically in the cm bench's 4 µs | Cs as large as Cc, so that a window again takes about half |
+| Held full scale low at ss_cold on the drawn second cut (fullscale 14.0 mV, function 11.3 mV, settle 0.108 %; after the CMFB timing change 14.5 mV, 9.38 mV (met) and 0.106 %) | the common-mode loop, which crossed at 2.0 MHz at ss_cold: 200 ns into hold the held common mode was still about 15 mV from its final value, and the differential output moved with it as it settled | Cc from 12 x 12 to 12 x 30 um, which raises the sense divider through Cc against the CMFB pair's gates and the wiring on vcmfb. The loop crosses at 2.51 MHz at ss_cold, and fullscale, settle and function are met there (3.8 mV, 0.094 %, 2.4 mV, CI run, extracted) |
 | Held step error grew at ss_cold with a larger Cc and reset capacitor | the summing nodes were still 4.4 mV apart when `p2` opened, because the reset loop slowed with the capacitors | Cc and the reset capacitor kept at their earlier sizes |
 | A 12 us cm run with the Cc window ending 45 ns into reset jumped by 4 mV in one period at tt, 1.1 V, 0 C | the NAND's input rose slowly along the RC, so its switching instant moved by 4 ns with the time step, while the voltage across Cc still moved by 0.3 mV/ns | The window ends late in reset, on three inverters' sharp edge |
 | At a 10 ns step ceiling the cm bench read the new CMFB 3.8 mV high at ff_hot and wandered by up to 1 mV a period, so 5 of 80 mismatch records were refused as unsettled | Cs floats between its phases, and its charge at each switching instant carries the integration error of the long steps | 2 ns ceiling (0.2 mV from a run at reltol 1e-4 and chgtol 1e-17); the mismatch rows run at ss_hot alone, their worst corner, to pay for it |
@@ -72,6 +74,8 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | The function row never reached full scale (566 mV at tt, 462 mV at ss) | the pixel's conversion gain is 25 % lower at the slow corners, and the reset level sat at 0.74 V | vrst 1.75 V and light scaled as (1.2/vdd)^2, 0.61 to 0.64 V at every corner; the bench prints no figure below 0.6 V |
 | Amplifier bench found the outputs at the rail at fs, 1.1 V, 0 C (crossing run) | the open CMFB switches leak enough to pull vcmfb off the bench's 1 Gohm bridge | Bridge of 100 Mohm, which moves the CMFB margin by under 0.2 degrees |
 | The amp bench found no hold operating point at tt and at fs, 1.1 V, 0 C on the extracted core (outputs 0.347 V, summing nodes 0.436 V) | its three rigs are one matrix. At the default gmin of 1 pS the reset rig's first solve failed at tt, a tail guess of vdd/4 + 0.4 V failed at ss_cold, and the transient operating point that followed reported success on an unsettled state. Leakage moves the point by only 4 mV at fs, 1.1 V, 0 C | The hold rig takes the stability bench's 1 Gohm bridges and rule, gmin 1e-15 S, the tail guessed at vdd/4 + 0.45 V and the CMFB nodes at 0.9 V, and the bench quits on any point off the rule |
+| The amp bench's hold rig ended at a false point at fs, 1.1 V, 0 C after Vr moved to 0.2465 vdd (vcmfb 0.55 V, outputs 0.55 V off) | the first solve from a tail guess of vdd/4 + 0.45 V failed, and the gmin and source stepping that followed ended off the phase levels. Guesses of vdd/4 + 0.35 and + 0.5 V converged. After the CMFB capacitors were split in halves the first solve at tt failed for every guess at gmin 1e-15 S | Tail guessed at vdd/4 + 0.5 V and gmin 1e-14 S, still far under the bridges' 1 nS (1e-13 S moves the point by 0.03 mV) |
+| `cm_post.py` refused 10 of 17 cm records at ff, 1.1 V, 70 C (crossing) with the larger Cc | the start-up aid sets Cc to the replica difference, which lies about 10 mV of held common mode from the steady state there, and the CMFB settles with two modes, so in 4 µs the alternate periods had not settled geometrically | The run length is the bench parameter short_us, 4 µs by default and 8 µs at that crossing |
 | Node sets copied from one solve stopped the next one converging | `$&` prints six digits, and pinning inner nodes of high-gain stages to them left the solver no room | Fixed guesses in place of copied values |
 | Stability bench read no margin at sf and fs, 1.1 V, 0 C | its 10 mV window on each node was tighter than the ocm row | Common modes within the ocm limit, each pair within 10 mV |
 | ngspice stopped on an "ambiguous output redirect" | `>` and `<` in a control-section `let` are read as redirections | Comparisons use `gt`, `lt` and `ge` |
@@ -98,4 +102,5 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | The model's THD at ss_cold was 9 dB under the thd bench's (-92.6 against -83.6 dBc) | the thd bench moves its tone through the hold phase, which adds third harmonic at the slow corners, while the model is fitted to inputs held through each period | Not a model fault: the model bench also compares a held-tone record (`benches/thd_held.sp`), within 0.7 dB at tt and ss_cold. The gap is stated in the datasheet |
 | `model_thd` missed at tt on the second cut, 6.1 dB | the model was fitted to held levels, but the thd tone moves through hold, and that motion feeds the held output and cancels part of the third harmonic | The transfer bench ramps the input through hold at three slopes, and the model carries a feed term (FEED_NS + FEED_NS_PER_V2 v²) dv/dt. 0.92 dB at tt |
 | The transfer curve could not resolve the cubic | at reltol 1e-5 single held levels scatter by about 1 µV, and by up to 2.6 µV when only the largest time step changes | Curve taken at reltol 1e-6 with Gear, at levels spread over the record's swing and in rising order |
-| At ss_cold the held curve depended on the order of its levels (cubic -0.27 /V² alternating, +0.012 /V² rising) | the reset phase has not settled when `p1e` falls, so the held value remembers earlier samples by mV | Not fixed in the circuit. The model carries no memory, matches the size of the distortion at ss_cold (1.82 dB) with the opposite phase, and misses the held tone by 9.3 dB, as the model records say |
+| At ss_cold the held curve depended on the order of its levels (cubic -0.27 /V² alternating, +0.012 /V² rising) | the reset phase has not settled when `p1e` falls, so the held value remembers earlier samples by mV | The model carries a memory of the steps between samples, fitted with the rest from a transfer run whose input never jumps (see the next row) |
+| `model_thd_ss_cold` missed by 6.7 dB after the CMFB timing change, while the transistors' THD at ss_cold improved to -79.7 dBc | the transfer run stepped each ramp's end back to the next level in the following reset phase. At ss_cold the step rang the reset loop, so the still levels carried the ramp before them, the feed fitted with a 198 µV residual, and the model's third harmonic lay 66° from the transistors' | The transfer input walks through the 8 levels on straight lines, as a tone moves, and one fit gives the curve, the feed and the memory. 1.38 dB at ss_cold and 0.27 dB at tt (single model bench runs, extracted) |

@@ -4,44 +4,70 @@ These records are too long for CI and run on the real-number model (`model/`), w
 parameters that the model bench fits to the transistors at each corner (extracted ph_amp and
 ph_sampler, the rest schematic), at tt and at ss_cold, the worst corner of the thd row.
 `make model-records` reruns them and rewrites the part below the marker, failures included.
-The part below the marker was written before the model gained its feed term and its transfer
-curve moved to reltol 1e-6, and has not been rerun since.
+The part below the marker was written before the model gained its feed and memory terms and
+its transfer curve moved to reltol 1e-6, and has not been rerun since.
 
-The model bench takes the held transfer curve from its own transistor run (`benches/transfer.sp`)
-at the 8 Chebyshev nodes of a 0.3 V differential peak, the thd record's swing, so that the
-least-squares cubic gives the third harmonic of a 0.3 V tone. Each level is set early in `p1`,
-held through sampling, and kept for three samples. In two of them the input then ramps through
-hold at -0.4 and +0.4 V/us differential, about the tone's steepest slope, and in the third it stays.
-The still samples give the gain, offset and cubic. The ramped ones give a feed of the live input's
-rate of change into the held output, (FEED_NS + FEED_NS_PER_V2 v²) dv/dt, with v and dv/dt read
-at the pins 480 to 490 ns into the period. The model applies the feed while the input moves in
-hold, and the model bench drives it with the thd record's live input at those two instants.
+The model bench takes the held transfer curve from its own transistor run (`benches/transfer.sp`),
+a walk of 30 samples through the 8 Chebyshev nodes of a 0.3 V differential peak, the thd record's
+swing. The input reaches a node 228 ns into each period and moves on a straight line to the next
+node, as a tone does, in steps of up to 0.225 V. Every node is sampled at least three times, from
+different neighbours, and some are held for several samples. One least-squares fit over all 30
+held outputs gives every term of the model's held value:
 
-The feed is what the thd bench's tone sees and a held curve leaves out. At tt the tone moving
-through hold has 6 dB less third harmonic than the same tone held through each period
-(`benches/thd_held.sp`). The third harmonic of the difference between the two records is
-1.63 µV at -28° from three times the fundamental's phase, and a feed fitted to ramps at 7 levels
-predicted 1.58 µV at -29°.
+| term | equation | read from |
+|---|---|---|
+| held curve | `OFFSET_V` + `GAIN` v + `CUBIC_PER_V2` v³ (a quadratic is fitted too, and left out) | sampled input v as `p1e` falls |
+| feed | (`FEED_NS` + `FEED_NS_PER_V2` v_live²) dv/dt | live input and its rate 480 to 490 ns into the period |
+| memory | (`MEMORY` + `MEMORY_PER_V2` d²) d + `MEMORY_EARLIER` e | step d from the previous sample, and e, the step before that |
 
-At tt the third harmonic is near 1 µV, so the curve is taken with Gear integration at
-reltol = 1e-6 and vntol = 1e-9. At the thd record's own 1e-5, single held levels scatter by about
-1 µV, and two runs that differed only in their largest time step moved them by up to 2.6 µV.
-A run at 1e-7 moved the held levels by up to 1.1 µV, nearly all of it gain, the cubic by 3 % and
-the feed by under 0.5 %. The levels are taken in rising order, each from its lower neighbour as in
-a tone, because the held output also remembers the previous samples by a few µV at tt. An
-alternating staircase of the same levels, whose first level followed two samples at zero, gave
-between a third and two fifths of the cubic.
+The model adds the memory to the value it settles to and applies the feed while the input moves
+in hold. The model bench drives it with the thd record's sampled inputs and its live inputs at
+those two instants. The run is led by the record's last two samples, which in a coherent tone
+are the two before its first, so that every sample's steps are the tone's own.
 
-At the slow corners the reset phase has not settled when `p1e` falls, and the residual depends on the
-previous samples by several mV, so the held curve depends on the order of its levels. An
-alternating ±0.3 V staircase gave a cubic of -0.27 /V², the rising sweep +0.012 /V². The model
-carries no memory of earlier samples. On the thd record its THD lies within 3 dB of the
-transistors', but its third harmonic has the opposite phase, and on the held tone it misses by
-9.3 dB. At ss_cold the model therefore matches the size of the distortion on the thd record,
-not its cause.
+The memory is there because the reset phase has not settled when `p1e` falls, most of all at the
+slow corners. At ss_cold the reset loop rings after the held output is released. In a staircase
+of 40 random levels, each set 25 ns into the reset phase and run on the ss_cold netlist from
+before the CMFB's Cc grew, the transistors still rang by up to 63 mV 100 ns into reset and by up to
+2.4 mV as `p1e` fell. Their held outputs followed the output and summing-node voltages at that
+instant within 4.2 µV rms. A tone never jumps, so it rings the loop only through the step of the
+held output, and what is left at `p1e` follows the steps between samples. The linear part of the
+memory also carries the lag of the sampling network behind a moving input.
+
+The input must never jump in the transfer run. The curve used to be taken from levels set early
+in `p1`, held through sampling and ramped through hold, with each ramp's end stepped back to the
+next level in the following reset phase. At ss_cold that step rang the loop, so the still levels
+carried the end of the ramp before them and the ramped ones the level step. The feed fitted with
+a residual of 198 µV, the third harmonic of the model lay 66° from the transistors' on the thd
+record, and its THD was 6.7 dB from theirs (model bench run at ss_cold before the CMFB's Cc grew).
+
+At tt the memory is a few µV, which is the size of the harmonics themselves. The walk is taken
+with Gear integration at reltol = 1e-6 and vntol = 1e-9. At the thd record's own 1e-5, single held levels scatter by
+about 1 µV, and two runs that differed only in their largest time step moved them by up to 2.6 µV.
+
+The model bench in the clean-clone CI run of the change that brought in the memory term gives
+the figures below (extracted ph_amp and ph_sampler, the rest schematic), for the transistors and
+for the model fitted in the same run:
+
+| corner | transistors THD (dBc) | model THD (dBc) | apart (dB) | MEMORY | MEMORY_PER_V2 (/V²) | MEMORY_EARLIER |
+|---|---|---|---|---|---|---|
+| tt | -109.33 | -110.06 | 0.73 | -0.0175 | 6.95e-5 | 5.84e-5 |
+| ss_cold | -78.62 | -79.99 | 1.36 | -0.0226 | -2.93e-4 | 1.78e-4 |
+
+Single `signoff sim` runs of the model bench on an earlier state of the same CMFB (Cc and Cs of
+12 x 30 µm, Vr at vdd/4) put the model's third harmonic within 8° of the transistors' at both
+corners (ss_cold 26.8 µV at 345° against 30.3 µV at 353°, tt 1.01 µV at 233° against 1.00 µV at
+240°, phases from three times the fundamental's). There, refitted without the step of two periods
+earlier, the tt points left 5.5 µV rms and put the model's THD 14 dB from the transistors'.
+Without the cubic in d it landed 3.0 dB away. Each model bench run takes the walk in 33 periods
+of simulation, against 26 for the ramped staircase it replaced, which adds about 8 % to the
+bench's CPU time.
 
 The held-tone record doubles the model bench's CPU time, so the bench runs it only with
-`MODEL_HELD_TONE=1` in its environment, which these records need.
+`MODEL_HELD_TONE=1` in its environment, which these records need. Note that its deck
+(`benches/thd_held.sp`) sets each level 20 to 25 ns into the reset phase. At the slow corners that
+jump rings the reset loop, which the model's memory, fitted to an input that never jumps, does not
+describe.
 
 The spectrum is a coherent 4096-point record of a 0.3 V peak differential tone in bin 447 on a
 0.6 V common mode, read at the end of the hold phase, with harmonics 2 to 9 in the THD. The trim

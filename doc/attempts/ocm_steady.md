@@ -64,8 +64,34 @@ Result (12 to 16 runs a corner): worst 23.5 mV at ff_hot (alternating column, vi
 -23.5 mV) and +23.1 mV at ss_cold (column held at zero difference, vicm 0.75 V); 13.8 mV at
 ss_hot, 8.0 mV at tt and 9.9 mV at tt, 1.1 V, 0 C. The rows are met.
 
-At the crossings (`make crossings`, doc/crossings.md) every one of tt, ss and ff at 1.1 and 1.3 V,
-0 and 70 C, sf and fs at 1.1 V, 0 C and the two passive corners holds the common mode within
-26.6 mV, except ff at 1.1 V, 70 C: 30.9 mV against 30 for the alternating column at vicm 0.75 V,
-while the steady-column runs there did not settle geometrically in 4 us. That crossing stays
-open in `signoff/pending`, with this figure, as `ocm_crossing_ff_1v1_hot`.
+## Attempt 4, at the crossing ff, 1.1 V, 70 C: a faster common-mode loop
+
+With attempt 3, `make crossings` held the common mode within 26.6 mV at every crossing but ff at
+1.1 V, 70 C: 30.9 mV for the alternating column at vicm 0.75 V, and 31 to 33 mV at 440 ns in runs
+at a 1 ns step ceiling. A copy of that run with every CMFB node written showed the cause. Every
+hold moves the output common mode from Vr to vdd/2, about 0.28 V, and only the common-mode loop
+moves it. The loop settled with a time constant of about 86 ns there, so 10 % of the step was
+left 200 ns into hold and the common mode still rose 11 to 14 mV through the read window. At
+ss_cold the final value lay near +35 mV and at that crossing near -5 mV, so no Vr could centre
+the window at both ends.
+
+- Cc grows from 144 to 360 µm², drawn as two halves of 6 x 30 µm either side of the axis. The
+  sense divider through Cc, against the CMFB pair's gates and the wiring on `vcmfb`, rises, and
+  the loop crosses at 2.51 MHz at ss_cold and 2.63 MHz at tt (stability bench), against 2.04 MHz
+  at ss_cold before. The rise through the window falls to about 8 mV at that crossing.
+- Cs grows to 281 µm², two halves of 5.5 x 25.5 µm. With Cs left at 144 µm² a window took only
+  about 30 % of an error out, and 4 of the 40 mismatch records at ss_hot did not settle
+  geometrically within the cm bench's 4 µs.
+- The replica loop's Miller capacitor is split in two halves beside Cc's, so that the
+  amplifier's Miller capacitors on either side face the same nets. A single 12 x 30 µm Cc beside
+  a 12 x 12 µm capacitor coupled 1.21 fF more onto xota_zn than onto xota_zp.
+- Vr from 0.2611 to 0.2465 vdd. The larger Cc takes less of the switches' charge, and the
+  held common mode is centred between sf at 1.1 V, 0 C and ff at 1.1 V, 70 C.
+
+Result: every locked corner and every crossing within 22.9 mV, the worst +22.9 mV at sf, 1.1 V,
+0 C and -19.1 mV at ff, 1.1 V, 70 C ("Crossings"). At that crossing the cm runs without the ramp
+check last 8 µs, because in 4 µs the start-up aid's state had not yet settled geometrically and
+`cm_post.py` refused 10 of the 17 records. The rows
+`ocm_hold_ff_1v1` and `ocm_steady_ff_1v1` carry ff at 1.1 V, 70 C into CI at the locked fast
+corner's low passives. The mismatch rows at ss_hot give 15.3 mV worst and a sigma of 5.98 mV. The
+same change meets `settle`, `fullscale` and `pair_symmetry` (0.958 fF), which had been open.
