@@ -76,7 +76,10 @@ lengthened the model bench's transfer run from 26 to 33 periods. Its clean-clone
 `ci: wall time 29 min 53 s, CPU time 168.4 min`, 158.6 CPU-minutes in ngspice over 253 runs: both
 limits met. The cm bench took 35.7 CPU-minutes over 78 runs (27.5 s a run), thd 37.7 (161.7 s a
 run), trim 37.6 (28.2 s a run), model 20.1 and startup 9.9. Each run again cost less than in the
-run before, so the machine's own speed still moves the whole by a fifth or more.
+run before, so the machine's own speed still moves the whole by a fifth or more. A second
+clean-clone run, of the same benches with only documents and the pending list changed, gave
+`ci: wall time 23 min 50 s, CPU time 130.0 min`, 122.2 CPU-minutes in ngspice over the same 253
+runs, and the same figure tables.
 
 The model bench takes a precise record of its own at each corner (Gear integration at reltol
 1e-5, 225 to 267 s a run) and its transfer curve at reltol 1e-6 (167 to 188 s), and runs them one
