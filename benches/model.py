@@ -47,6 +47,9 @@ RECORDS = ("thd", "thd_held") if os.environ.get("MODEL_HELD_TONE") == "1" else (
 LIVE_NS = (480.0, 490.0)
 FIRST_SAMPLE = 2
 
+# Samples that the model's memory looks back over, the step before the last and the one before
+MEMORY_DEPTH = 2
+
 RUN_LIMIT_S = 1800
 # signoff already runs one bench a core, so the bench runs its simulations one at a time
 # unless told otherwise
@@ -366,9 +369,10 @@ def compare(work, name, binary):
     # tone, so that the first samples' steps are the tone's own
     lines = model_inputs(work / name)
     record_in = work / f"{name}_record_in.txt"
-    record_in.write_text("".join(lines[-2:] + lines))
+    record_in.write_text("".join(lines[-MEMORY_DEPTH:] + lines))
     record_out = work / f"{name}_model_samples.txt"
-    run_model(binary, thd_post.POINTS, record_in, record_out, moving=True, warmup=2)
+    run_model(binary, thd_post.POINTS, record_in, record_out, moving=True,
+              warmup=MEMORY_DEPTH)
     return transistor, thd_post.analyse(thd_post.read_record(record_out)["vout_end"])
 
 

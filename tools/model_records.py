@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import thd_post  # noqa: E402
+from model import MEMORY_DEPTH  # noqa: E402
 
 POINTS = 4096
 TONE_BIN = 447
@@ -87,7 +88,7 @@ def spectrum(folder, parameters):
     lines = []
 
     # lead with the tone's last two samples, which set the model's memory of earlier steps
-    for index in range(-2, POINTS):
+    for index in range(-MEMORY_DEPTH, POINTS):
         value = PEAK_V / 2 * math.sin(2 * math.pi * TONE_BIN * index / POINTS + 0.3)
         lines.append(f"{COMMON_V + value:.12e} {COMMON_V - value:.12e}\n")
     record_in.write_text("".join(lines))
@@ -96,7 +97,7 @@ def spectrum(folder, parameters):
     record_out = folder / "tone_out.txt"
     print(f"model_records: running {POINTS} samples", flush=True)
     run(["vvp", "-n", str(binary), f"+samples={POINTS}", f"+in={record_in}", f"+out={record_out}",
-         "+warmup=2"])
+         f"+warmup={MEMORY_DEPTH}"])
     values = thd_post.read_record(record_out, points=POINTS)["vout_end"]
     result = thd_post.analyse(values, tone_bin=TONE_BIN, harmonics=HARMONICS)
     fundamental = result["spectrum"][TONE_BIN]
