@@ -302,6 +302,7 @@ def fit_all(work, logs):
         "MEMORY": curve["memory"],
         "MEMORY_PER_V2": curve["memory_per_v2"],
         "MEMORY_EARLIER": curve["memory_earlier"],
+        "MEMORY_CUBE_PER_V2": curve["memory_cube_per_v2"],
         "OCM_V": cm_intercept + cm_gain * 0.6,
         "CM_GAIN": cm_gain,
         "VICM_REF_V": 0.6,
@@ -418,6 +419,7 @@ def main():
     print(f"memory = {parameters['MEMORY']:.5f}")
     print(f"memory_per_v2 = {parameters['MEMORY_PER_V2']:.5f}")
     print(f"memory_earlier = {parameters['MEMORY_EARLIER']:.5f}")
+    print(f"memory_cube_per_v2 = {parameters['MEMORY_CUBE_PER_V2']:.4e}")
     print(f"trim_step_mv = {1e3 * parameters['TRIM_STEP_V']:.4f}")
     print(f"half_step_mv = {1e3 * parameters['HALF_STEP_V']:.4f}")
     print(f"tau_ns = {parameters['TAU_NS']:.3f}")

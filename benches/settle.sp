@@ -7,9 +7,14 @@
 * serves as the settled reference for the value read 200 ns in.
 .param period=2.5u strobe=0
 
-* column: +0.6 V, -0.6 V, +0.6 V differential on 0.6 V, changed early in p1
-Vstimp stimp 0 PWL(0 0.9 2.52u 0.9 2.525u 0.3 5.02u 0.3 5.025u 0.9)
-Vstimn stimn 0 PWL(0 0.3 2.52u 0.3 2.525u 0.9 5.02u 0.9 5.025u 0.3)
+* column: +vid, -vid, +vid differential on vicm, changed early in p1. The default is the
+* full-scale +-0.6 V step on 0.6 V (each input 0.3 to 0.9 V); at the ends of the input
+* common-mode range vid = 0.3 keeps each input inside the 0.15 to 0.9 V the ports allow.
+* Either way the error is a share of 0.6 V.
+.param vicm=0.6 vid=0.6
+.param vhi={vicm+vid/2} vlo={vicm-vid/2}
+Vstimp stimp 0 PWL(0 {vhi} 2.52u {vhi} 2.525u {vlo} 5.02u {vlo} 5.025u {vhi})
+Vstimn stimn 0 PWL(0 {vlo} 2.52u {vlo} 2.525u {vhi} 5.02u {vhi} 5.025u {vlo})
 
 .control
 tran 1n 7.5u 0 2n

@@ -50,8 +50,14 @@ XC2n3 an c2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 XC2n4 an c2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 XM2gp c2p p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2gn c2n p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2xp c2p p2 xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2xn c2n p2 xp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt, w=6: an input at 0.9 V puts its X node near 0.36 V, where at ss, 1.1 V, 0 C the switch has
+* little drive. In hold the summing nodes' common-mode rise draws current through C2, and the
+* switch on the higher X node drops more of it than its twin; the held difference carries that
+* until the common mode settles, 0.02 % of 0.6 V 200 ns into hold at a 0.75 V input common mode
+* (settle_vicm, ss_cold). The Ccc switches carry the same current from both summing nodes, so
+* their drop stays common mode and w=1 serves.
+XM2xp c2p p2 xn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2xn c2n p2 xp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Ccc halves, one unit from each summing node to each X node in p2
 XCccpp ap cpp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75

@@ -541,3 +541,24 @@ Read from the cm bench at the crossings.
        0.28 V step into every hold settles with an 86 ns time constant.
      - Cc and Cs 12 x 30 um, Vr 0.2465 vdd.
      - ``ocm_hold_ff_1v1``, ``ocm_steady_ff_1v1``, ``make crossings``.
+
+Ninth reading
+-------------
+
+Read from the settle bench with the inputs at the top of the input common-mode range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-56
+     - high
+     - At ss_cold, inputs on a 0.75 V common mode: 0.12 % left 200 ns into hold, as the C2
+       switch on the higher X node drops the common-mode loop's current.
+     - C2 switches 6 µm wide.
+     - ``settle_vicm`` at every corner.

@@ -13,7 +13,7 @@ set devices {
     Mcgpp  nfet_01v8          1    0.15 cpp   p1   vss   vss
     Mcxpp  nfet_01v8_lvt      1    0.15 cpp   p2   xp    vss
     M2gp   nfet_01v8          1    0.15 c2p   p1   vss   vss
-    M2xp   nfet_01v8_lvt      2    0.15 c2p   p2   xn    vss
+    M2xp   nfet_01v8_lvt      6    0.15 c2p   p2   xn    vss
     Mcxp   nfet_01v8_lvt      12   0.15 xp    cal  vss   vss
     Mcmp   nfet_01v8_lvt      12   0.15 midp  cal  vss   vss
     MS1p   nfet_01v8_lvt      6    0.15 footp p2   vss   vss
@@ -28,7 +28,7 @@ set devices {
     MS1n   nfet_01v8_lvt      6    0.15 footn p2   vss   vss
     Mcmn   nfet_01v8_lvt      12   0.15 midn  cal  vss   vss
     Mcxn   nfet_01v8_lvt      12   0.15 xn    cal  vss   vss
-    M2xn   nfet_01v8_lvt      2    0.15 c2n   p2   xp    vss
+    M2xn   nfet_01v8_lvt      6    0.15 c2n   p2   xp    vss
     M2gn   nfet_01v8          1    0.15 c2n   p1   vss   vss
     Mcxnn  nfet_01v8_lvt      1    0.15 cnn   p2   xn    vss
     Mcgnn  nfet_01v8          1    0.15 cnn   p1   vss   vss

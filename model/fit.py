@@ -50,7 +50,8 @@ def fit_held(levels, previous, earlier, live, rates, outputs):
     change there (V/ns) and outputs the held outputs (V). Returns the coefficients and the rms
     residual (V) of
     vout = offset + gain*v + quadratic*v^2 + cubic*v^3 + (feed + feed_per_v2*live^2)*rate
-           + (memory + memory_per_v2*step^2)*step + memory_earlier*earlier_step,
+           + (memory + memory_per_v2*step^2)*step + memory_earlier*earlier_step
+           + memory_cube_per_v2*previous^3,
     with step = v - previous and earlier_step = previous - earlier.
     """
     columns = {"levels": levels, "previous": previous, "earlier": earlier, "live": live,
@@ -78,14 +79,16 @@ def fit_held(levels, previous, earlier, live, rates, outputs):
     rate_scale = max(abs(rate) for rate in rates)
     step_scale = max(abs(step) for step in steps)
     earlier_scale = max(abs(step) for step in earlier_steps)
+    previous_scale = max(abs(level) for level in previous)
     scales = [1.0, level_scale, level_scale ** 2, level_scale ** 3, rate_scale,
-              rate_scale * live_scale ** 2, step_scale, step_scale ** 3, earlier_scale]
+              rate_scale * live_scale ** 2, step_scale, step_scale ** 3, earlier_scale,
+              previous_scale ** 3]
 
-    def terms(level, now, rate, step, earlier_step):
+    def terms(level, now, rate, step, earlier_step, before):
         return [1.0, level, level ** 2, level ** 3, rate, rate * now ** 2, step, step ** 3,
-                earlier_step]
+                earlier_step, before ** 3]
 
-    points = list(zip(levels, live, rates, steps, earlier_steps))
+    points = list(zip(levels, live, rates, steps, earlier_steps, previous))
     rows = [[term / scale for term, scale in zip(terms(*point), scales)] for point in points]
     coefficients = [value / scale for value, scale in zip(least_squares(rows, outputs), scales)]
     residual = math.sqrt(sum(
@@ -93,7 +96,7 @@ def fit_held(levels, previous, earlier, live, rates, outputs):
                       in zip(coefficients, terms(*point)))) ** 2
         for point, output in zip(points, outputs)) / len(outputs))
     names = ("offset_v", "gain", "quadratic_per_v", "cubic_per_v2", "feed_ns", "feed_ns_per_v2",
-             "memory", "memory_per_v2", "memory_earlier")
+             "memory", "memory_per_v2", "memory_earlier", "memory_cube_per_v2")
     return dict(zip(names, coefficients), residual_v=residual)
 
 

@@ -33,6 +33,7 @@ module ph_slice_fitted #(
         .MEMORY       (MEMORY),
         .MEMORY_PER_V2(MEMORY_PER_V2),
         .MEMORY_EARLIER(MEMORY_EARLIER),
+        .MEMORY_CUBE_PER_V2(MEMORY_CUBE_PER_V2),
         .OCM_V        (OCM_V),
         .CM_GAIN      (CM_GAIN),
         .VICM_REF_V   (VICM_REF_V)

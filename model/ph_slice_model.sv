@@ -23,11 +23,14 @@ module ph_slice_model #(
     parameter real FEED_NS        = 0.0,
     parameter real FEED_NS_PER_V2 = 0.0,
 
-    // memory of the steps between samples, (MEMORY + MEMORY_PER_V2*d^2)*d + MEMORY_EARLIER*e,
-    // with d the sampled input less the previous one and e the step one period before
+    // memory of the steps between samples and of the previous sample's cube,
+    // (MEMORY + MEMORY_PER_V2*d^2)*d + MEMORY_EARLIER*e + MEMORY_CUBE_PER_V2*u^3,
+    // with d the sampled input less the previous one, e the step one period before and u the
+    // previous sampled input
     parameter real MEMORY         = 0.0,
     parameter real MEMORY_PER_V2  = 0.0,
     parameter real MEMORY_EARLIER = 0.0,
+    parameter real MEMORY_CUBE_PER_V2 = 0.0,
 
     // held output common mode against the input common mode
     parameter real OCM_V         = 0.6,
@@ -71,8 +74,9 @@ module ph_slice_model #(
         return (FEED_NS + FEED_NS_PER_V2 * v * v) * rate;
     endfunction
 
-    function automatic real memory(input real step, input real earlier_step);
-        return (MEMORY + MEMORY_PER_V2 * step * step) * step + MEMORY_EARLIER * earlier_step;
+    function automatic real memory(input real step, input real earlier_step, input real prior);
+        return (MEMORY + MEMORY_PER_V2 * step * step) * step + MEMORY_EARLIER * earlier_step
+               + MEMORY_CUBE_PER_V2 * prior * prior * prior;
     endfunction
 
     // Single pole after a slew: the ramp ends where the remaining step equals SLEW*TAU,
@@ -119,7 +123,7 @@ module ph_slice_model #(
     // Settle towards the held value through the hold phase, plus the feed of a moving input
     always @(posedge p2) begin
         start      = offset(trim, th);
-        target     = transfer(sampled) + memory(sampled - earlier, earlier - earliest)
+        target     = transfer(sampled) + memory(sampled - earlier, earlier - earliest, earlier)
                      + start;
         hold_start = $realtime;
         previous   = vinp - vinn;

@@ -43,7 +43,7 @@ WALK = [3, 2, 2, 2, 2, 3, 2, 0, 1, 3, 1, 3, 1, 0, 0, 2, 4, 5, 4, 5, 5, 6, 4, 6, 
         6, 4, 2]
 KNOWN = {"offset_v": 1.2e-3, "gain": 0.9985, "quadratic_per_v": 3e-4, "cubic_per_v2": -2.5e-3,
          "feed_ns": -1.8, "feed_ns_per_v2": 4.7, "memory": -0.019, "memory_per_v2": -0.03,
-         "memory_earlier": 2e-4}
+         "memory_earlier": 2e-4, "memory_cube_per_v2": -1.7e-3}
 
 
 def walk_points(known=KNOWN, period_ns=500.0):
@@ -60,7 +60,8 @@ def walk_points(known=KNOWN, period_ns=500.0):
                   + known["cubic_per_v2"] * level ** 3
                   + (known["feed_ns"] + known["feed_ns_per_v2"] * live ** 2) * rate
                   + (known["memory"] + known["memory_per_v2"] * step ** 2) * step
-                  + known["memory_earlier"] * (previous - earlier))
+                  + known["memory_earlier"] * (previous - earlier)
+                  + known["memory_cube_per_v2"] * previous ** 3)
         for name, value in zip(points, (level, previous, earlier, live, rate, output)):
             points[name].append(value)
     return points
@@ -74,11 +75,13 @@ def test_held_fit_recovers_every_coefficient():
 
 
 def test_held_fit_keeps_the_memory_signs_apart_from_the_feed():
-    swapped = dict(KNOWN, memory=0.019, memory_per_v2=0.03, memory_earlier=-2e-4)
+    swapped = dict(KNOWN, memory=0.019, memory_per_v2=0.03, memory_earlier=-2e-4,
+                   memory_cube_per_v2=1.7e-3)
     result = fit.fit_held(**walk_points(swapped))
     assert result["memory"] == pytest.approx(0.019, rel=1e-6)
     assert result["memory_per_v2"] == pytest.approx(0.03, rel=1e-6)
     assert result["memory_earlier"] == pytest.approx(-2e-4, rel=1e-6)
+    assert result["memory_cube_per_v2"] == pytest.approx(1.7e-3, rel=1e-6)
     assert result["feed_ns"] == pytest.approx(-1.8, rel=1e-6)
     assert result["cubic_per_v2"] == pytest.approx(-2.5e-3, rel=1e-6)
 

@@ -1,4 +1,4 @@
-"""Slice model memory of the step between samples"""
+"""Slice model memory of the steps between samples and of the previous sample's cube"""
 
 import shutil
 import sys
@@ -17,7 +17,8 @@ import thd_post  # noqa: E402
 PARAMETERS = {"GAIN": 1.0, "CUBIC_PER_V2": 0.0, "OFFSET_V": 0.0, "TRIM_STEP_V": 1e-3,
               "HALF_STEP_V": 0.5e-3, "TAU_NS": 2.0, "SLEW_V_PER_NS": 10.0, "FEED_NS": 0.0,
               "FEED_NS_PER_V2": 0.0, "MEMORY": -0.02, "MEMORY_PER_V2": -0.5,
-              "MEMORY_EARLIER": 3e-3, "OCM_V": 0.6, "CM_GAIN": 0.0, "VICM_REF_V": 0.6}
+              "MEMORY_EARLIER": 3e-3, "MEMORY_CUBE_PER_V2": -0.05, "OCM_V": 0.6, "CM_GAIN": 0.0,
+              "VICM_REF_V": 0.6}
 LEVELS = [0.1, 0.3, -0.1, -0.1, 0.2, 0.25]
 
 
@@ -40,9 +41,10 @@ def run_levels(binary, folder, levels, warmup):
     return thd_post.read_record(record_out, points=len(levels) - warmup)["vout_end"]
 
 
-def expected(step, earlier_step):
+def expected(step, earlier_step, before):
     return ((PARAMETERS["MEMORY"] + PARAMETERS["MEMORY_PER_V2"] * step ** 2) * step
-            + PARAMETERS["MEMORY_EARLIER"] * earlier_step)
+            + PARAMETERS["MEMORY_EARLIER"] * earlier_step
+            + PARAMETERS["MEMORY_CUBE_PER_V2"] * before ** 3)
 
 
 def test_held_output_carries_the_steps_from_the_previous_samples(binary, tmp_path):
@@ -50,13 +52,14 @@ def test_held_output_carries_the_steps_from_the_previous_samples(binary, tmp_pat
     for place, value in enumerate(held, start=2):
         step = LEVELS[place] - LEVELS[place - 1]
         earlier_step = LEVELS[place - 1] - LEVELS[place - 2]
-        assert value == pytest.approx(LEVELS[place] + expected(step, earlier_step), abs=2e-6), \
-            place
+        assert value == pytest.approx(
+            LEVELS[place] + expected(step, earlier_step, LEVELS[place - 1]), abs=2e-6), place
 
 
-def test_a_repeated_level_has_no_memory(binary, tmp_path):
+def test_a_repeated_level_keeps_only_the_cube_of_the_previous_sample(binary, tmp_path):
     held = run_levels(binary, tmp_path, [0.2, 0.2, 0.2, 0.2], warmup=2)
-    assert held == pytest.approx([0.2, 0.2], abs=2e-6)
+    cube = PARAMETERS["MEMORY_CUBE_PER_V2"] * 0.2 ** 3
+    assert held == pytest.approx([0.2 + cube, 0.2 + cube], abs=2e-6)
 
 
 def test_a_negative_warmup_is_refused(binary, tmp_path):

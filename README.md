@@ -208,7 +208,7 @@ on this machine and is not run.
 |---|---|---|
 | function | err_mv | 4T pixel column, full-scale and dark pixels alternating with a staircase, worst held error. The column reaches 0.61 to 0.64 V differential at every corner, and the bench prints no figure below 0.6 V |
 | thd | thd_dbc | 64 held samples of a 218.75 kHz, 0.6 Vpp tone, FFT in `benches/thd_post.py` |
-| settle | err_pct, fullscale_err_mv | full 0.6 V steps both ways, value 200 ns into hold against the value 2 us into hold, and against the sampled input |
+| settle | err_pct, fullscale_err_mv | full 0.6 V steps both ways on a 0.6 V input common mode, and with vicm and vid set, -0.3 to +0.3 V steps both ways at the ends of the input common-mode range, 0.45 and 0.75 V (row settle_vicm); value 200 ns into hold against the value 2 us into hold as a share of 0.6 V, and against the sampled input |
 | cm | ocm_err_mv, ocm_signed_mv, ocm_hold_mv, ramp_diff_mv | held common mode against vdd/2 at input common mode 0.45, 0.6 and 0.75 V, at the end of `p2` (ocm_err_mv) and worst across the read window from 200 ns after `p2` rises to its fall, every 10 ns (ocm_hold_mv), each instant and side extrapolated to the CMFB's steady state by `benches/cm_post.py` (4 us runs, 12 us with the ramp check, 2 ns step ceiling), and the same input from the supply ramp, compared at 12 us. The column alternates between +0.3 and -0.3 V, or with steady=1 holds one level (vid, 0 or +0.3 V) |
 | stability | pm_dm_deg, pm_cm_deg, pm_reset_deg | Middlebrook double injection at the amplifier outputs, switches held |
 | power | p_uw | mean supply power over ten periods, and the branch currents of a schematic copy run beside it |

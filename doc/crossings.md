@@ -18,7 +18,7 @@ row cmfb_gm_ratio, met on the schematic: 0.30967 (at most 0.33) at ff_1v1_hot
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v1_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v1_hot: quiet_before=-0.00098505, quiet_end=-0.00097729, step_before=-0.0009851, step_end=-0.00062244, quiet_drift_mv=0.0077613, ft_mv=0.3549
+feedthrough ff_1v1_hot: quiet_before=-0.00098508, quiet_end=-0.00097725, step_before=-0.00098514, step_end=-0.00062235, quiet_drift_mv=0.0078371, ft_mv=0.35495
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v1_hot` (ph_cmp, exit 0)
@@ -31,10 +31,13 @@ row cmp_decision, met on the schematic: 8.8334 ns (at most 35) at ff_1v1_hot
 `signoff sim crossings/crossings.toml settle --corner ff_1v1_hot` (slice, exit 0)
 
 ```
-settle ff_1v1_hot: fall_early=-0.60047, fall_late=-0.60053, rise_early=0.5985, rise_late=0.59858, fall_in=-0.59998, rise_in=0.59998, fullscale_fall_mv=0.4932, fullscale_rise_mv=1.4776, fullscale_err_mv=1.4776, err_fall_pct=0.010483, err_rise_pct=0.013733, err_pct=0.013733, slope_v_us=17.531
-row settle, met on the schematic: 0.0137333 % (at most 0.1) at ff_1v1_hot
-row settle_slope, met on the schematic: 17.53121 V/us (at least 12.5) at ff_1v1_hot
-row fullscale, met on the schematic: 1.4776 mV (at most 10) at ff_1v1_hot
+settle ff_1v1_hot: fall_early=-0.60041, fall_late=-0.60053, rise_early=0.59844, rise_late=0.59858, fall_in=-0.59998, rise_in=0.59998, fullscale_fall_mv=0.4327, fullscale_rise_mv=1.5393, fullscale_err_mv=1.5393, err_fall_pct=0.020167, err_rise_pct=0.023633, err_pct=0.023633, slope_v_us=17.583
+settle ff_1v1_hot vicm=0.45 vid=0.3: fall_early=-0.30085, fall_late=-0.30085, rise_early=0.29886, rise_late=0.29887, fall_in=-0.29999, rise_in=0.29999, fullscale_fall_mv=0.8604, fullscale_rise_mv=1.1305, fullscale_err_mv=1.1305, err_fall_pct=0.0010167, err_rise_pct=0.0022667, err_pct=0.0022667, slope_v_us=11.082
+settle ff_1v1_hot vicm=0.75 vid=0.3: fall_early=-0.30082, fall_late=-0.3008, rise_early=0.29886, rise_late=0.29886, fall_in=-0.29999, rise_in=0.29999, fullscale_fall_mv=0.8339, fullscale_rise_mv=1.1228, fullscale_err_mv=1.1228, err_fall_pct=0.0034333, err_rise_pct=0.00013333, err_pct=0.0034333, slope_v_us=11.326
+row settle, met on the schematic: 0.0236333 % (at most 0.1) at ff_1v1_hot
+row settle_slope, met on the schematic: 17.58293 V/us (at least 12.5) at ff_1v1_hot
+row fullscale, met on the schematic: 1.5393 mV (at most 10) at ff_1v1_hot
+row settle_vicm, met on the schematic: 0.00343333 % (at most 0.1) at ff_1v1_hot vicm=0.75 vid=0.3; 2 values from 0.0022667 to 0.0034333
 ```
 
 `signoff sim crossings/crossings.toml stability --corner ff_1v1_hot` (slice, exit 1)
@@ -49,38 +52,38 @@ row pm_reset, not measured: 1 of 1 runs gave no value: at ff_1v1_hot, ngspice: E
 `signoff sim crossings/crossings.toml startup --corner ff_1v1_hot` (slice, exit 0)
 
 ```
-startup ff_1v1_hot: sample=0.026639..1.1, final_cm_mv=534.91, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.59981, held_in=0.59999, held_err_mv=0.1805
-row startup, met on the schematic: 4.94 us (at most 20) at ff_1v1_hot
-row startup_search, met on the schematic: 0.1805 mV (at most 10) at ff_1v1_hot
+startup ff_1v1_hot: sample=0.026637..1.1, final_cm_mv=531.26, t_us=5.44, done_end=1.1, vdd_end=1.1, held_out=0.5998, held_in=0.59999, held_err_mv=0.188
+row startup, met on the schematic: 5.44 us (at most 20) at ff_1v1_hot
+row startup_search, met on the schematic: 0.188 mV (at most 10) at ff_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ff_1v1_hot` (slice, exit 0)
 
 ```
-cm ff_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.54058..0.5406, cm_end_b=0.5412..0.54121, cm_200_a=0.53243, cm_200_b=0.53298, cm_prev_b=0.5412, cm_early_b=0.54223, acm_p1=0.27566, acm_p2=0.27297, check_flag=1, ocm_200ns_err_mv=17.569, ocm_start_offset_mv=1.0333, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-9.1112, level=0.53243..0.55346, ocm_ramp_err_mv=9.3996, ramp_diff_mv=0.0224, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.4225, ocm_signed_mv=-9.1112, ocm_hold_mv=17.569, ocm_hold_signed_mv=-17.569
-cm ff_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.53988..0.5399, cm_end_b=0.5405..0.54051, cm_200_a=0.5318, cm_200_b=0.53235, cm_prev_b=0.5405, cm_early_b=0.54141, acm_p1=0.27567, acm_p2=0.27298, check_flag=1, ocm_200ns_err_mv=18.197, ocm_start_offset_mv=0.9058, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-9.8108, level=0.5318..0.55278, ocm_ramp_err_mv=10.098, ramp_diff_mv=0.0233, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.121, ocm_signed_mv=-9.8108, ocm_hold_mv=18.197, ocm_hold_signed_mv=-18.197
-cm ff_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.53913..0.53915, cm_end_b=0.53975..0.53977, cm_200_a=0.53112, cm_200_b=0.53167, cm_prev_b=0.53975, cm_early_b=0.54072, acm_p1=0.27568, acm_p2=0.27298, check_flag=1, ocm_200ns_err_mv=18.877, ocm_start_offset_mv=0.9652, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-10.559, level=0.53112..0.55208, ocm_ramp_err_mv=10.848, ramp_diff_mv=0.0234, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.871, ocm_signed_mv=-10.559, ocm_hold_mv=18.877, ocm_hold_signed_mv=-18.877
-cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54063, cm_end_b=0.54063, cm_200_a=0.53218, cm_200_b=0.53218, cm_prev_b=0.54064, cm_early_b=0.54163, acm_p1=0.27573, acm_p2=0.27288, check_flag=0, ocm_200ns_err_mv=17.819, ocm_start_offset_mv=0.9968, ocm_drift_mv=-0.0076, ocm_last_signed_mv=-9.3704, level=0.53218..0.55303, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.3718, ocm_signed_mv=-9.3704, ocm_hold_mv=17.819, ocm_hold_signed_mv=-17.819
-cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5412, cm_end_b=0.5412, cm_200_a=0.53298, cm_200_b=0.53298, cm_prev_b=0.5412, cm_early_b=0.54227, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=17.021, ocm_start_offset_mv=1.0792, ocm_drift_mv=-0.0077, ocm_last_signed_mv=-8.8034, level=0.53298..0.55346, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.8048, ocm_signed_mv=-8.8034, ocm_hold_mv=17.021, ocm_hold_signed_mv=-17.021
-cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53921, cm_end_b=0.5392, cm_200_a=0.53091, cm_200_b=0.5309, cm_prev_b=0.53921, cm_early_b=0.54007, acm_p1=0.27576, acm_p2=0.27291, check_flag=0, ocm_200ns_err_mv=19.097, ocm_start_offset_mv=0.8654, ocm_drift_mv=-0.0073, ocm_last_signed_mv=-10.796, level=0.5309..0.55168, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.797, ocm_signed_mv=-10.796, ocm_hold_mv=19.097, ocm_hold_signed_mv=-19.097
-cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53975, cm_end_b=0.53975, cm_200_a=0.53168, cm_200_b=0.53168, cm_prev_b=0.53976, cm_early_b=0.54076, acm_p1=0.27569, acm_p2=0.27299, check_flag=0, ocm_200ns_err_mv=18.323, ocm_start_offset_mv=1.0107, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-10.246, level=0.53168..0.55208, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.248, ocm_signed_mv=-10.246, ocm_hold_mv=18.323, ocm_hold_signed_mv=-18.323
-cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54688, cm_end_b=0.54688, cm_200_a=0.54157, cm_200_b=0.54157, cm_prev_b=0.54688, cm_early_b=0.54948, acm_p1=0.27565, acm_p2=0.2739, check_flag=0, ocm_200ns_err_mv=8.4294, ocm_start_offset_mv=2.6022, ocm_drift_mv=-0.0056, ocm_last_signed_mv=-3.1239, level=0.54157..0.5573, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.1249, ocm_signed_mv=-3.1239, ocm_hold_mv=8.4294, ocm_hold_signed_mv=-8.4294
-cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54742, cm_end_b=0.54742, cm_200_a=0.5423, cm_200_b=0.54229, cm_prev_b=0.54743, cm_early_b=0.54999, acm_p1=0.27559, acm_p2=0.274, check_flag=0, ocm_200ns_err_mv=7.7055, ocm_start_offset_mv=2.5731, ocm_drift_mv=-0.0057, ocm_last_signed_mv=-2.5785, level=0.54229..0.55774, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.5796, ocm_signed_mv=-2.5786, ocm_hold_mv=7.7055, ocm_hold_signed_mv=-7.7055
-cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5462, cm_end_b=0.5462, cm_200_a=0.54097, cm_200_b=0.54097, cm_prev_b=0.54621, cm_early_b=0.54864, acm_p1=0.2757, acm_p2=0.2739, check_flag=0, ocm_200ns_err_mv=9.0272, ocm_start_offset_mv=2.4378, ocm_drift_mv=-0.0054, ocm_last_signed_mv=-3.7969, level=0.54097..0.55677, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.7979, ocm_signed_mv=-3.7969, ocm_hold_mv=9.0272, ocm_hold_signed_mv=-9.0272
-cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54677, cm_end_b=0.54677, cm_200_a=0.54171, cm_200_b=0.54171, cm_prev_b=0.54677, cm_early_b=0.54925, acm_p1=0.27565, acm_p2=0.27402, check_flag=0, ocm_200ns_err_mv=8.2932, ocm_start_offset_mv=2.4758, ocm_drift_mv=0.0001, ocm_last_signed_mv=-3.2287, level=0.54171..0.55718, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.2287, ocm_signed_mv=-3.2287, ocm_hold_mv=8.2932, ocm_hold_signed_mv=-8.2932
-cm ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54058, cm_end_b=0.5412, cm_200_a=0.53244, cm_200_b=0.53298, cm_prev_b=0.54121, cm_early_b=0.54223, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=17.562, ocm_start_offset_mv=1.0291, ocm_drift_mv=-0.0077, ocm_last_signed_mv=-9.1055, level=0.53244..0.55346, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.4155, ocm_signed_mv=-9.1056, ocm_hold_mv=17.562, ocm_hold_signed_mv=-17.562
-cm ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.53914, cm_end_b=0.53976, cm_200_a=0.53113, cm_200_b=0.53168, cm_prev_b=0.53976, cm_early_b=0.54072, acm_p1=0.27568, acm_p2=0.27299, check_flag=0, ocm_200ns_err_mv=18.87, ocm_start_offset_mv=0.9611, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-10.554, level=0.53113..0.55208, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.864, ocm_signed_mv=-10.554, ocm_hold_mv=18.87, ocm_hold_signed_mv=-18.87
-cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54063, cm_end_b=0.54063, cm_200_a=0.53218, cm_200_b=0.53218, cm_prev_b=0.54064, cm_early_b=0.54163, acm_p1=0.27573, acm_p2=0.27288, check_flag=0, ocm_200ns_err_mv=17.819, ocm_start_offset_mv=0.9968, ocm_drift_mv=-0.0076, ocm_last_signed_mv=-9.3704, level=0.53218..0.55303, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.3718, ocm_signed_mv=-9.3704, ocm_hold_mv=17.819, ocm_hold_signed_mv=-17.819
-cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5412, cm_end_b=0.5412, cm_200_a=0.53298, cm_200_b=0.53298, cm_prev_b=0.5412, cm_early_b=0.54227, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=17.021, ocm_start_offset_mv=1.0792, ocm_drift_mv=-0.0077, ocm_last_signed_mv=-8.8034, level=0.53298..0.55346, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.8048, ocm_signed_mv=-8.8034, ocm_hold_mv=17.021, ocm_hold_signed_mv=-17.021
-cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53921, cm_end_b=0.5392, cm_200_a=0.53091, cm_200_b=0.5309, cm_prev_b=0.53921, cm_early_b=0.54007, acm_p1=0.27576, acm_p2=0.27291, check_flag=0, ocm_200ns_err_mv=19.097, ocm_start_offset_mv=0.8654, ocm_drift_mv=-0.0073, ocm_last_signed_mv=-10.796, level=0.5309..0.55168, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.797, ocm_signed_mv=-10.796, ocm_hold_mv=19.097, ocm_hold_signed_mv=-19.097
-cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53975, cm_end_b=0.53975, cm_200_a=0.53168, cm_200_b=0.53168, cm_prev_b=0.53976, cm_early_b=0.54076, acm_p1=0.27569, acm_p2=0.27299, check_flag=0, ocm_200ns_err_mv=18.323, ocm_start_offset_mv=1.0107, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-10.246, level=0.53168..0.55208, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.248, ocm_signed_mv=-10.246, ocm_hold_mv=18.323, ocm_hold_signed_mv=-18.323
-row ocm, met on the schematic: 10.8708 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 9.4225 to 10.871
-row cm_ramp, met on the schematic: 0.0234 mV (at most 2) at ff_1v1_hot vicm=0.75; 3 values from 0.0224 to 0.0234
-row ocm_hold, met on the schematic: 18.8771 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 17.569 to 18.877
-row ocm_steady, met on the schematic: 19.0966 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 17.021 to 19.097
-row ocm_steady_tt_1v1_cold, met on the schematic: 9.0272 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.7055 to 9.0272
-row ocm_hold_ff_1v1, met on the schematic: 18.8701 mV (at most 30) at ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 17.562 to 18.87
-row ocm_steady_ff_1v1, met on the schematic: 19.0966 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 17.021 to 19.097
+cm ff_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.54045..0.54047, cm_end_b=0.54107..0.54108, cm_200_a=0.53223, cm_200_b=0.53278, cm_prev_b=0.54107, cm_early_b=0.54245, acm_p1=0.27561, acm_p2=0.2729, check_flag=1, ocm_200ns_err_mv=17.765, ocm_start_offset_mv=1.382, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-9.2431, level=0.53223..0.55343, ocm_ramp_err_mv=9.5286, ramp_diff_mv=0.0234, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5518, ocm_signed_mv=-9.2431, ocm_hold_mv=17.765, ocm_hold_signed_mv=-17.765
+cm ff_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.53972..0.53974, cm_end_b=0.54035..0.54036, cm_200_a=0.53157, cm_200_b=0.53212, cm_prev_b=0.54035, cm_early_b=0.54189, acm_p1=0.27562, acm_p2=0.2729, check_flag=1, ocm_200ns_err_mv=18.427, ocm_start_offset_mv=1.5402, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-9.9659, level=0.53157..0.55276, ocm_ramp_err_mv=10.256, ramp_diff_mv=0.0232, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.279, ocm_signed_mv=-9.9659, ocm_hold_mv=18.427, ocm_hold_signed_mv=-18.427
+cm ff_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.53911..0.53913, cm_end_b=0.53973..0.53975, cm_200_a=0.53103, cm_200_b=0.53158, cm_prev_b=0.53973, cm_early_b=0.54069, acm_p1=0.27566, acm_p2=0.27296, check_flag=1, ocm_200ns_err_mv=18.97, ocm_start_offset_mv=0.9531, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-10.579, level=0.53103..0.55207, ocm_ramp_err_mv=10.867, ramp_diff_mv=0.023, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.89, ocm_signed_mv=-10.579, ocm_hold_mv=18.97, ocm_hold_signed_mv=-18.97
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54049, cm_end_b=0.54048, cm_200_a=0.53197, cm_200_b=0.53196, cm_prev_b=0.54049, cm_early_b=0.542, acm_p1=0.27568, acm_p2=0.2728, check_flag=0, ocm_200ns_err_mv=18.036, ocm_start_offset_mv=1.5132, ocm_drift_mv=-0.0079, ocm_last_signed_mv=-9.5148, level=0.53196..0.553, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5163, ocm_signed_mv=-9.5149, ocm_hold_mv=18.036, ocm_hold_signed_mv=-18.036
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54107, cm_end_b=0.54107, cm_200_a=0.53279, cm_200_b=0.53278, cm_prev_b=0.54107, cm_early_b=0.54247, acm_p1=0.27561, acm_p2=0.2729, check_flag=0, ocm_200ns_err_mv=17.217, ocm_start_offset_mv=1.4025, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-8.9321, level=0.53278..0.55343, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.9335, ocm_signed_mv=-8.9321, ocm_hold_mv=17.217, ocm_hold_signed_mv=-17.217
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53917, cm_end_b=0.53917, cm_200_a=0.53079, cm_200_b=0.53079, cm_prev_b=0.53917, cm_early_b=0.54012, acm_p1=0.27574, acm_p2=0.27288, check_flag=0, ocm_200ns_err_mv=19.212, ocm_start_offset_mv=0.9582, ocm_drift_mv=-0.0072, ocm_last_signed_mv=-10.833, level=0.53079..0.55165, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.835, ocm_signed_mv=-10.833, ocm_hold_mv=19.212, ocm_hold_signed_mv=-19.212
+cm ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53974, cm_end_b=0.53973, cm_200_a=0.53159, cm_200_b=0.53158, cm_prev_b=0.53974, cm_early_b=0.54072, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=18.416, ocm_start_offset_mv=0.9844, ocm_drift_mv=-0.0074, ocm_last_signed_mv=-10.264, level=0.53158..0.55207, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.266, ocm_signed_mv=-10.264, ocm_hold_mv=18.416, ocm_hold_signed_mv=-18.416
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54792, cm_end_b=0.54792, cm_200_a=0.54258, cm_200_b=0.54258, cm_prev_b=0.54792, cm_early_b=0.55023, acm_p1=0.27617, acm_p2=0.27457, check_flag=0, ocm_200ns_err_mv=7.4206, ocm_start_offset_mv=2.3103, ocm_drift_mv=-0.0033, ocm_last_signed_mv=-2.0782, level=0.54258..0.5573, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.0788, ocm_signed_mv=-2.0782, ocm_hold_mv=7.4206, ocm_hold_signed_mv=-7.4206
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54826, cm_end_b=0.54825, cm_200_a=0.5431, cm_200_b=0.5431, cm_prev_b=0.54826, cm_early_b=0.5507, acm_p1=0.27599, acm_p2=0.27453, check_flag=0, ocm_200ns_err_mv=6.9007, ocm_start_offset_mv=2.4498, ocm_drift_mv=-0.0052, ocm_last_signed_mv=-1.7454, level=0.5431..0.55774, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.7464, ocm_signed_mv=-1.7455, ocm_hold_mv=6.9007, ocm_hold_signed_mv=-6.9007
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54703, cm_end_b=0.54703, cm_200_a=0.54177, cm_200_b=0.54177, cm_prev_b=0.54703, cm_early_b=0.54937, acm_p1=0.2761, acm_p2=0.27442, check_flag=0, ocm_200ns_err_mv=8.2324, ocm_start_offset_mv=2.3405, ocm_drift_mv=-0.0049, ocm_last_signed_mv=-2.9697, level=0.54177..0.55679, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.9706, ocm_signed_mv=-2.9698, ocm_hold_mv=8.2324, ocm_hold_signed_mv=-8.2324
+cm ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54762, cm_end_b=0.54762, cm_200_a=0.54254, cm_200_b=0.54253, cm_prev_b=0.54762, cm_early_b=0.55006, acm_p1=0.27605, acm_p2=0.27454, check_flag=0, ocm_200ns_err_mv=7.4654, ocm_start_offset_mv=2.4407, ocm_drift_mv=-0.0052, ocm_last_signed_mv=-2.3807, level=0.54253..0.55721, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.3816, ocm_signed_mv=-2.3807, ocm_hold_mv=7.4654, ocm_hold_signed_mv=-7.4654
+cm ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54046, cm_end_b=0.54107, cm_200_a=0.53224, cm_200_b=0.53278, cm_prev_b=0.54108, cm_early_b=0.54245, acm_p1=0.27561, acm_p2=0.2729, check_flag=0, ocm_200ns_err_mv=17.758, ocm_start_offset_mv=1.3778, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-9.2375, level=0.53224..0.55343, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5448, ocm_signed_mv=-9.2375, ocm_hold_mv=17.758, ocm_hold_signed_mv=-17.758
+cm ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.53912, cm_end_b=0.53974, cm_200_a=0.53104, cm_200_b=0.53158, cm_prev_b=0.53974, cm_early_b=0.54069, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=18.963, ocm_start_offset_mv=0.949, ocm_drift_mv=-0.0074, ocm_last_signed_mv=-10.573, level=0.53104..0.55207, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.883, ocm_signed_mv=-10.573, ocm_hold_mv=18.963, ocm_hold_signed_mv=-18.963
+cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54049, cm_end_b=0.54048, cm_200_a=0.53197, cm_200_b=0.53196, cm_prev_b=0.54049, cm_early_b=0.542, acm_p1=0.27568, acm_p2=0.2728, check_flag=0, ocm_200ns_err_mv=18.036, ocm_start_offset_mv=1.5132, ocm_drift_mv=-0.0079, ocm_last_signed_mv=-9.5148, level=0.53196..0.553, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.5163, ocm_signed_mv=-9.5149, ocm_hold_mv=18.036, ocm_hold_signed_mv=-18.036
+cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54107, cm_end_b=0.54107, cm_200_a=0.53279, cm_200_b=0.53278, cm_prev_b=0.54107, cm_early_b=0.54247, acm_p1=0.27561, acm_p2=0.2729, check_flag=0, ocm_200ns_err_mv=17.217, ocm_start_offset_mv=1.4025, ocm_drift_mv=-0.0075, ocm_last_signed_mv=-8.9321, level=0.53278..0.55343, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.9335, ocm_signed_mv=-8.9321, ocm_hold_mv=17.217, ocm_hold_signed_mv=-17.217
+cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53917, cm_end_b=0.53917, cm_200_a=0.53079, cm_200_b=0.53079, cm_prev_b=0.53917, cm_early_b=0.54012, acm_p1=0.27574, acm_p2=0.27288, check_flag=0, ocm_200ns_err_mv=19.212, ocm_start_offset_mv=0.9582, ocm_drift_mv=-0.0072, ocm_last_signed_mv=-10.833, level=0.53079..0.55165, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.835, ocm_signed_mv=-10.833, ocm_hold_mv=19.212, ocm_hold_signed_mv=-19.212
+cm ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53974, cm_end_b=0.53973, cm_200_a=0.53159, cm_200_b=0.53158, cm_prev_b=0.53974, cm_early_b=0.54072, acm_p1=0.27566, acm_p2=0.27297, check_flag=0, ocm_200ns_err_mv=18.416, ocm_start_offset_mv=0.9844, ocm_drift_mv=-0.0074, ocm_last_signed_mv=-10.264, level=0.53158..0.55207, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.266, ocm_signed_mv=-10.264, ocm_hold_mv=18.416, ocm_hold_signed_mv=-18.416
+row ocm, met on the schematic: 10.8902 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 9.5518 to 10.89
+row cm_ramp, met on the schematic: 0.0234 mV (at most 2) at ff_1v1_hot vicm=0.45; 3 values from 0.023 to 0.0234
+row ocm_hold, met on the schematic: 18.9701 mV (at most 30) at ff_1v1_hot vicm=0.75; 3 values from 17.765 to 18.97
+row ocm_steady, met on the schematic: 19.2124 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 17.217 to 19.212
+row ocm_steady_tt_1v1_cold, met on the schematic: 8.2324 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 6.9007 to 8.2324
+row ocm_hold_ff_1v1, met on the schematic: 18.9632 mV (at most 30) at ff_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 17.758 to 18.963
+row ocm_steady_ff_1v1, met on the schematic: 19.2124 mV (at most 30) at ff_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 17.217 to 19.212
 ```
 
 ## ff_1v3_cold
@@ -95,7 +98,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v3_cold, ngsp
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v3_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v3_cold: quiet_before=-0.00090897, quiet_end=-0.00090227, step_before=-0.00090928, step_end=-0.00054911, quiet_drift_mv=0.0066968, ft_mv=0.35347
+feedthrough ff_1v3_cold: quiet_before=-0.00090912, quiet_end=-0.00090225, step_before=-0.00090943, step_end=-0.0005491, quiet_drift_mv=0.0068628, ft_mv=0.35347
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v3_cold` (ph_cmp, exit 0)
@@ -108,56 +111,59 @@ row cmp_decision, met on the schematic: 4.6676 ns (at most 35) at ff_1v3_cold
 `signoff sim crossings/crossings.toml settle --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-settle ff_1v3_cold: fall_early=-0.60094, fall_late=-0.6009, rise_early=0.5991, rise_late=0.59909, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.942, fullscale_rise_mv=0.894, fullscale_err_mv=0.942, err_fall_pct=0.00535, err_rise_pct=0.0015833, err_pct=0.00535, slope_v_us=17.841
-row settle, met on the schematic: 0.00535 % (at most 0.1) at ff_1v3_cold
-row settle_slope, met on the schematic: 17.84116 V/us (at least 12.5) at ff_1v3_cold
-row fullscale, met on the schematic: 0.942 mV (at most 10) at ff_1v3_cold
+settle ff_1v3_cold: fall_early=-0.60093, fall_late=-0.60091, rise_early=0.5991, rise_late=0.59911, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9372, fullscale_rise_mv=0.8906, fullscale_err_mv=0.9372, err_fall_pct=0.0035833, err_rise_pct=0.00025, err_pct=0.0035833, slope_v_us=17.871
+settle ff_1v3_cold vicm=0.45 vid=0.3: fall_early=-0.30096, fall_late=-0.30093, rise_early=0.29911, rise_late=0.2991, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9587, fullscale_rise_mv=0.8876, fullscale_err_mv=0.9587, err_fall_pct=0.0047833, err_rise_pct=0.00081667, err_pct=0.0047833, slope_v_us=12.016
+settle ff_1v3_cold vicm=0.75 vid=0.3: fall_early=-0.30094, fall_late=-0.30091, rise_early=0.29913, rise_late=0.29912, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9437, fullscale_rise_mv=0.8711, fullscale_err_mv=0.9437, err_fall_pct=0.0050333, err_rise_pct=0.0010833, err_pct=0.0050333, slope_v_us=11.961
+row settle, met on the schematic: 0.00358333 % (at most 0.1) at ff_1v3_cold
+row settle_slope, met on the schematic: 17.87084 V/us (at least 12.5) at ff_1v3_cold
+row fullscale, met on the schematic: 0.9372 mV (at most 10) at ff_1v3_cold
+row settle_vicm, met on the schematic: 0.00503333 % (at most 0.1) at ff_1v3_cold vicm=0.75 vid=0.3; 2 values from 0.0047833 to 0.0050333
 ```
 
 `signoff sim crossings/crossings.toml stability --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-stability ff_1v3_cold: f_cross=2.7896e+06..9.6383e+06, phase_cross=-123.05..-91.526, pm_dm_deg=79.026, ugf_dm_mhz=8.2633, pm_cm_deg=88.474, ugf_cm_mhz=2.7896, pm_reset_deg=56.946
-row pm_dm, met on the schematic: 79.0256 deg (at least 55) at ff_1v3_cold
-row pm_cm, met on the schematic: 88.4742 deg (at least 45) at ff_1v3_cold
-row pm_reset, met on the schematic: 56.9462 deg (at least 45) at ff_1v3_cold
+stability ff_1v3_cold: f_cross=2.7893e+06..9.6396e+06, phase_cross=-123.06..-91.586, pm_dm_deg=78.847, ugf_dm_mhz=8.2645, pm_cm_deg=88.414, ugf_cm_mhz=2.7893, pm_reset_deg=56.938
+row pm_dm, met on the schematic: 78.8466 deg (at least 55) at ff_1v3_cold
+row pm_cm, met on the schematic: 88.4144 deg (at least 45) at ff_1v3_cold
+row pm_reset, met on the schematic: 56.9385 deg (at least 45) at ff_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-startup ff_1v3_cold: sample=0.023211..1.2999, final_cm_mv=644.28, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60022, held_in=0.6, held_err_mv=0.2184
+startup ff_1v3_cold: sample=0.02321..1.2999, final_cm_mv=644.49, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60022, held_in=0.6, held_err_mv=0.2159
 row startup, met on the schematic: 4.44 us (at most 20) at ff_1v3_cold
-row startup_search, met on the schematic: 0.2184 mV (at most 10) at ff_1v3_cold
+row startup_search, met on the schematic: 0.2159 mV (at most 10) at ff_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ff_1v3_cold` (slice, exit 0)
 
 ```
-cm ff_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.64783..0.64784, cm_end_b=0.64848..0.64849, cm_200_a=0.64173, cm_200_b=0.64235, cm_prev_b=0.64848, cm_early_b=0.65066, acm_p1=0.32434, acm_p2=0.32286, check_flag=1, ocm_200ns_err_mv=8.2665, ocm_start_offset_mv=2.1776, ocm_drift_mv=0, ocm_last_signed_mv=-1.8441, level=0.64173..0.65662, ocm_ramp_err_mv=2.1595, ramp_diff_mv=0.0095, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.1694, ocm_signed_mv=-1.8441, ocm_hold_mv=8.2665, ocm_hold_signed_mv=-8.2665
-cm ff_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.6478..0.64781, cm_end_b=0.64843..0.64843, cm_200_a=0.64171, cm_200_b=0.6423, cm_prev_b=0.64843, cm_early_b=0.65057, acm_p1=0.32433, acm_p2=0.32284, check_flag=1, ocm_200ns_err_mv=8.2878, ocm_start_offset_mv=2.1482, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-1.8877, level=0.64171..0.65662, ocm_ramp_err_mv=2.1921, ramp_diff_mv=0.0089, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.2007, ocm_signed_mv=-1.8877, ocm_hold_mv=8.2878, ocm_hold_signed_mv=-8.2878
-cm ff_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.64784..0.64785, cm_end_b=0.64846..0.64847, cm_200_a=0.64177, cm_200_b=0.64235, cm_prev_b=0.64846, cm_early_b=0.65015, acm_p1=0.32437, acm_p2=0.32288, check_flag=1, ocm_200ns_err_mv=8.2336, ocm_start_offset_mv=1.6912, ocm_drift_mv=0, ocm_last_signed_mv=-1.8507, level=0.64177..0.65662, ocm_ramp_err_mv=2.1544, ramp_diff_mv=0.0086, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.163, ocm_signed_mv=-1.8507, ocm_hold_mv=8.2336, ocm_hold_signed_mv=-8.2336
-cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64826, cm_end_b=0.64813, cm_200_a=0.64196, cm_200_b=0.64183, cm_prev_b=0.64849, cm_early_b=0.64993, acm_p1=0.32453, acm_p2=0.32291, check_flag=0, ocm_200ns_err_mv=8.1683, ocm_start_offset_mv=1.8037, ocm_drift_mv=-0.3606, ocm_last_signed_mv=-1.8066, level=0.64183..0.65615, ocm_extrapolated_mv=0.2424, ocm_settling_ratio=0.28, ocm_err_mv=1.991, ocm_signed_mv=-1.9878, ocm_hold_mv=8.2887, ocm_hold_signed_mv=-8.2887
-cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64878, cm_end_b=0.64863, cm_200_a=0.64265, cm_200_b=0.6425, cm_prev_b=0.64902, cm_early_b=0.65061, acm_p1=0.32454, acm_p2=0.32304, check_flag=0, ocm_200ns_err_mv=7.5011, ocm_start_offset_mv=1.9785, ocm_drift_mv=-0.3949, ocm_last_signed_mv=-1.2955, level=0.6425..0.65662, ocm_extrapolated_mv=0.1777, ocm_settling_ratio=0.2494, ocm_err_mv=1.5019, ocm_signed_mv=-1.45, ocm_hold_mv=7.6329, ocm_hold_signed_mv=-7.6329
-cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64832, cm_end_b=0.64821, cm_200_a=0.64206, cm_200_b=0.64194, cm_prev_b=0.64851, cm_early_b=0.64958, acm_p1=0.32461, acm_p2=0.32299, check_flag=0, ocm_200ns_err_mv=8.0556, ocm_start_offset_mv=1.378, ocm_drift_mv=-0.3062, ocm_last_signed_mv=-1.7392, level=0.64194..0.65616, ocm_extrapolated_mv=0.168, ocm_settling_ratio=0.2857, ocm_err_mv=1.9174, ocm_signed_mv=-1.8845, ocm_hold_mv=8.1781, ocm_hold_signed_mv=-8.1781
-cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64869, cm_end_b=0.64858, cm_200_a=0.64258, cm_200_b=0.64247, cm_prev_b=0.64888, cm_early_b=0.64962, acm_p1=0.32453, acm_p2=0.32303, check_flag=0, ocm_200ns_err_mv=7.5264, ocm_start_offset_mv=1.0415, ocm_drift_mv=-0.2965, ocm_last_signed_mv=-1.3673, level=0.64247..0.65662, ocm_extrapolated_mv=0.1285, ocm_settling_ratio=0.1998, ocm_err_mv=1.442, ocm_signed_mv=-1.4316, ocm_hold_mv=7.546, ocm_hold_signed_mv=-7.546
-cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54731, cm_end_b=0.54712, cm_200_a=0.54201, cm_200_b=0.54182, cm_prev_b=0.54764, cm_early_b=0.54948, acm_p1=0.27589, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=8.1828, ocm_start_offset_mv=2.3565, ocm_drift_mv=-0.516, ocm_last_signed_mv=-2.785, level=0.54182..0.5573, ocm_extrapolated_mv=0.3542, ocm_settling_ratio=0.2804, ocm_err_mv=3.0802, ocm_signed_mv=-3.0626, ocm_hold_mv=8.3831, ocm_hold_signed_mv=-8.3831
-cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54786, cm_end_b=0.54767, cm_200_a=0.54273, cm_200_b=0.54254, cm_prev_b=0.5482, cm_early_b=0.54999, acm_p1=0.27583, acm_p2=0.27424, check_flag=0, ocm_200ns_err_mv=7.4568, ocm_start_offset_mv=2.3253, ocm_drift_mv=-0.5276, ocm_last_signed_mv=-2.2363, level=0.54254..0.55774, ocm_extrapolated_mv=0.3682, ocm_settling_ratio=0.2935, ocm_err_mv=2.551, ocm_signed_mv=-2.53, ocm_hold_mv=7.6762, ocm_hold_signed_mv=-7.6762
-cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54662, cm_end_b=0.54644, cm_200_a=0.54139, cm_200_b=0.54121, cm_prev_b=0.54694, cm_early_b=0.54864, acm_p1=0.27592, acm_p2=0.27413, check_flag=0, ocm_200ns_err_mv=8.7902, ocm_start_offset_mv=2.2017, ocm_drift_mv=-0.502, ocm_last_signed_mv=-3.471, level=0.54121..0.55677, ocm_extrapolated_mv=0.3379, ocm_settling_ratio=0.2953, ocm_err_mv=3.7722, ocm_signed_mv=-3.7452, ocm_hold_mv=9.001, ocm_hold_signed_mv=-9.001
-cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54719, cm_end_b=0.547, cm_200_a=0.54213, cm_200_b=0.54193, cm_prev_b=0.5475, cm_early_b=0.54925, acm_p1=0.27587, acm_p2=0.27424, check_flag=0, ocm_200ns_err_mv=8.0652, ocm_start_offset_mv=2.2487, ocm_drift_mv=-0.5057, ocm_last_signed_mv=-2.9059, level=0.54193..0.55718, ocm_extrapolated_mv=0.3288, ocm_settling_ratio=0.2901, ocm_err_mv=3.2083, ocm_signed_mv=-3.1736, ocm_hold_mv=8.2714, ocm_hold_signed_mv=-8.2714
-cm ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54723, cm_end_b=0.54766, cm_200_a=0.54215, cm_200_b=0.54253, cm_prev_b=0.54819, cm_early_b=0.54995, acm_p1=0.27578, acm_p2=0.27421, check_flag=0, ocm_200ns_err_mv=7.8547, ocm_start_offset_mv=2.2846, ocm_drift_mv=-0.5248, ocm_last_signed_mv=-2.5519, level=0.54215..0.55774, ocm_extrapolated_mv=0.3572, ocm_settling_ratio=0.2982, ocm_err_mv=3.1252, ocm_signed_mv=-2.842, ocm_hold_mv=8.2063, ocm_hold_signed_mv=-8.2063
-cm ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54656, cm_end_b=0.54699, cm_200_a=0.54153, cm_200_b=0.54192, cm_prev_b=0.5475, cm_early_b=0.54919, acm_p1=0.27583, acm_p2=0.27421, check_flag=0, ocm_200ns_err_mv=8.4655, ocm_start_offset_mv=2.2021, ocm_drift_mv=-0.5115, ocm_last_signed_mv=-3.2273, level=0.54153..0.55718, ocm_extrapolated_mv=0.3213, ocm_settling_ratio=0.3026, ocm_err_mv=3.7625, ocm_signed_mv=-3.4989, ocm_hold_mv=8.779, ocm_hold_signed_mv=-8.779
-cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54731, cm_end_b=0.54712, cm_200_a=0.54201, cm_200_b=0.54182, cm_prev_b=0.54764, cm_early_b=0.54948, acm_p1=0.27589, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=8.1828, ocm_start_offset_mv=2.3565, ocm_drift_mv=-0.516, ocm_last_signed_mv=-2.785, level=0.54182..0.5573, ocm_extrapolated_mv=0.3542, ocm_settling_ratio=0.2804, ocm_err_mv=3.0802, ocm_signed_mv=-3.0626, ocm_hold_mv=8.3831, ocm_hold_signed_mv=-8.3831
-cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54786, cm_end_b=0.54767, cm_200_a=0.54273, cm_200_b=0.54254, cm_prev_b=0.5482, cm_early_b=0.54999, acm_p1=0.27583, acm_p2=0.27424, check_flag=0, ocm_200ns_err_mv=7.4568, ocm_start_offset_mv=2.3253, ocm_drift_mv=-0.5276, ocm_last_signed_mv=-2.2363, level=0.54254..0.55774, ocm_extrapolated_mv=0.3682, ocm_settling_ratio=0.2935, ocm_err_mv=2.551, ocm_signed_mv=-2.53, ocm_hold_mv=7.6762, ocm_hold_signed_mv=-7.6762
-cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54662, cm_end_b=0.54644, cm_200_a=0.54139, cm_200_b=0.54121, cm_prev_b=0.54694, cm_early_b=0.54864, acm_p1=0.27592, acm_p2=0.27413, check_flag=0, ocm_200ns_err_mv=8.7902, ocm_start_offset_mv=2.2017, ocm_drift_mv=-0.502, ocm_last_signed_mv=-3.471, level=0.54121..0.55677, ocm_extrapolated_mv=0.3379, ocm_settling_ratio=0.2953, ocm_err_mv=3.7722, ocm_signed_mv=-3.7452, ocm_hold_mv=9.001, ocm_hold_signed_mv=-9.001
-cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54719, cm_end_b=0.547, cm_200_a=0.54213, cm_200_b=0.54193, cm_prev_b=0.5475, cm_early_b=0.54925, acm_p1=0.27587, acm_p2=0.27424, check_flag=0, ocm_200ns_err_mv=8.0652, ocm_start_offset_mv=2.2487, ocm_drift_mv=-0.5057, ocm_last_signed_mv=-2.9059, level=0.54193..0.55718, ocm_extrapolated_mv=0.3288, ocm_settling_ratio=0.2901, ocm_err_mv=3.2083, ocm_signed_mv=-3.1736, ocm_hold_mv=8.2714, ocm_hold_signed_mv=-8.2714
-row ocm, met on the schematic: 2.2007 mV (at most 30) at ff_1v3_cold vicm=0.6; 3 values from 2.163 to 2.2007
-row cm_ramp, met on the schematic: 0.0095 mV (at most 2) at ff_1v3_cold vicm=0.45; 3 values from 0.0086 to 0.0095
-row ocm_hold, met on the schematic: 8.2878 mV (at most 30) at ff_1v3_cold vicm=0.6; 3 values from 8.2336 to 8.2878
-row ocm_steady, met on the schematic: 8.2887 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 7.546 to 8.2887
-row ocm_steady_tt_1v1_cold, met on the schematic: 9.001 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.6762 to 9.001
-row ocm_hold_ff_1v1, met on the schematic: 8.779 mV (at most 30) at ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 8.2063 to 8.779
-row ocm_steady_ff_1v1, met on the schematic: 9.001 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.6762 to 9.001
+cm ff_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.64795..0.64796, cm_end_b=0.64857..0.64858, cm_200_a=0.64181, cm_200_b=0.6424, cm_prev_b=0.64857, cm_early_b=0.64973, acm_p1=0.32441, acm_p2=0.32294, check_flag=1, ocm_200ns_err_mv=8.1868, ocm_start_offset_mv=1.1592, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-1.7395, level=0.64181..0.6566, ocm_ramp_err_mv=2.0423, ramp_diff_mv=0.0087, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.0509, ocm_signed_mv=-1.7395, ocm_hold_mv=8.1868, ocm_hold_signed_mv=-8.1868
+cm ff_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.64779..0.64779, cm_end_b=0.64834..0.64834, cm_200_a=0.64166, cm_200_b=0.64218, cm_prev_b=0.64834, cm_early_b=0.65064, acm_p1=0.32421, acm_p2=0.32272, check_flag=1, ocm_200ns_err_mv=8.3356, ocm_start_offset_mv=2.305, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-1.9384, level=0.64166..0.6566, ocm_ramp_err_mv=2.206, ramp_diff_mv=0.008, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.214, ocm_signed_mv=-1.9384, ocm_hold_mv=8.3356, ocm_hold_signed_mv=-8.3356
+cm ff_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.64779..0.64779, cm_end_b=0.64832..0.64832, cm_200_a=0.64169, cm_200_b=0.64217, cm_prev_b=0.64832, cm_early_b=0.65058, acm_p1=0.32422, acm_p2=0.32273, check_flag=1, ocm_200ns_err_mv=8.3141, ocm_start_offset_mv=2.2609, ocm_drift_mv=0, ocm_last_signed_mv=-1.9467, level=0.64169..0.6566, ocm_ramp_err_mv=2.2125, ramp_diff_mv=0.0015, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.2108, ocm_signed_mv=-1.9467, ocm_hold_mv=8.3141, ocm_hold_signed_mv=-8.3141
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.648, cm_end_b=0.64776, cm_200_a=0.64167, cm_200_b=0.64143, cm_prev_b=0.64844, cm_early_b=0.6503, acm_p1=0.32429, acm_p2=0.32263, check_flag=0, ocm_200ns_err_mv=8.5723, ocm_start_offset_mv=2.5356, ocm_drift_mv=-0.6812, ocm_last_signed_mv=-2.1202, level=0.64143..0.65612, ocm_extrapolated_mv=1.316, ocm_settling_ratio=0.5036, ocm_err_mv=3.3159, ocm_signed_mv=-2.9759, ocm_hold_mv=9.6372, ocm_hold_signed_mv=-9.6372
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64877, cm_end_b=0.64868, cm_200_a=0.64261, cm_200_b=0.64251, cm_prev_b=0.64895, cm_early_b=0.64969, acm_p1=0.32455, acm_p2=0.32307, check_flag=0, ocm_200ns_err_mv=7.4944, ocm_start_offset_mv=1.0156, ocm_drift_mv=-0.2731, ocm_last_signed_mv=-1.2751, level=0.64251..0.6566, ocm_extrapolated_mv=0.1414, ocm_settling_ratio=0.2295, ocm_err_mv=1.3669, ocm_signed_mv=-1.3458, ocm_hold_mv=7.5347, ocm_hold_signed_mv=-7.5347
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64815, cm_end_b=0.64792, cm_200_a=0.64186, cm_200_b=0.64162, cm_prev_b=0.6486, cm_early_b=0.65027, acm_p1=0.32441, acm_p2=0.32276, check_flag=0, ocm_200ns_err_mv=8.3837, ocm_start_offset_mv=2.3545, ocm_drift_mv=-0.681, ocm_last_signed_mv=-1.964, level=0.64162..0.65612, ocm_extrapolated_mv=1.1047, ocm_settling_ratio=0.4798, ocm_err_mv=2.9499, ocm_signed_mv=-2.7499, ocm_hold_mv=9.2398, ocm_hold_signed_mv=-9.2398
+cm ff_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64874, cm_end_b=0.64855, cm_200_a=0.64261, cm_200_b=0.64241, cm_prev_b=0.6491, cm_early_b=0.65055, acm_p1=0.32446, acm_p2=0.32297, check_flag=0, ocm_200ns_err_mv=7.5879, ocm_start_offset_mv=2.0004, ocm_drift_mv=-0.5539, ocm_last_signed_mv=-1.3529, level=0.64241..0.6566, ocm_extrapolated_mv=0.8288, ocm_settling_ratio=0.4509, ocm_err_mv=2.0842, ocm_signed_mv=-1.9391, ocm_hold_mv=8.2133, ocm_hold_signed_mv=-8.2133
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54817, cm_end_b=0.54806, cm_200_a=0.54282, cm_200_b=0.54272, cm_prev_b=0.5483, cm_early_b=0.55023, acm_p1=0.2763, acm_p2=0.27471, check_flag=0, ocm_200ns_err_mv=7.279, ocm_start_offset_mv=2.1693, ocm_drift_mv=-0.2425, ocm_last_signed_mv=-1.8864, level=0.54272..0.5573, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.9378, ocm_signed_mv=-1.8864, ocm_hold_mv=7.279, ocm_hold_signed_mv=-7.279
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54865, cm_end_b=0.54848, cm_200_a=0.5435, cm_200_b=0.54333, cm_prev_b=0.54895, cm_early_b=0.5507, acm_p1=0.27621, acm_p2=0.27475, check_flag=0, ocm_200ns_err_mv=6.6741, ocm_start_offset_mv=2.2241, ocm_drift_mv=-0.474, ocm_last_signed_mv=-1.4339, level=0.54333..0.55774, ocm_extrapolated_mv=0.4438, ocm_settling_ratio=0.3375, ocm_err_mv=1.7909, ocm_signed_mv=-1.7438, ocm_hold_mv=6.9251, ocm_hold_signed_mv=-6.9251
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54741, cm_end_b=0.54724, cm_200_a=0.54215, cm_200_b=0.54198, cm_prev_b=0.54769, cm_early_b=0.54937, acm_p1=0.2763, acm_p2=0.27463, check_flag=0, ocm_200ns_err_mv=8.0185, ocm_start_offset_mv=2.1275, ocm_drift_mv=-0.4453, ocm_last_signed_mv=-2.6761, level=0.54198..0.55679, ocm_extrapolated_mv=0.4092, ocm_settling_ratio=0.3334, ocm_err_mv=3.0037, ocm_signed_mv=-2.9608, ocm_hold_mv=8.2362, ocm_hold_signed_mv=-8.2362
+cm ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54801, cm_end_b=0.54784, cm_200_a=0.54293, cm_200_b=0.54276, cm_prev_b=0.54831, cm_early_b=0.55006, acm_p1=0.27626, acm_p2=0.27476, check_flag=0, ocm_200ns_err_mv=7.24, ocm_start_offset_mv=2.2162, ocm_drift_mv=-0.4696, ocm_last_signed_mv=-2.0711, level=0.54276..0.55721, ocm_extrapolated_mv=0.4318, ocm_settling_ratio=0.3343, ocm_err_mv=2.4169, ocm_signed_mv=-2.3733, ocm_hold_mv=7.467, ocm_hold_signed_mv=-7.467
+cm ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.548, cm_end_b=0.54841, cm_200_a=0.54289, cm_200_b=0.54325, cm_prev_b=0.54889, cm_early_b=0.55068, acm_p1=0.27615, acm_p2=0.27468, check_flag=0, ocm_200ns_err_mv=7.1116, ocm_start_offset_mv=2.2728, ocm_drift_mv=-0.4811, ocm_last_signed_mv=-1.7953, level=0.54289..0.55774, ocm_extrapolated_mv=0.4557, ocm_settling_ratio=0.3398, ocm_err_mv=2.4523, ocm_signed_mv=-2.1114, ocm_hold_mv=7.5483, ocm_hold_signed_mv=-7.5483
+cm ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54737, cm_end_b=0.54777, cm_200_a=0.54232, cm_200_b=0.54268, cm_prev_b=0.54824, cm_early_b=0.55003, acm_p1=0.27621, acm_p2=0.2747, check_flag=0, ocm_200ns_err_mv=7.6826, ocm_start_offset_mv=2.2615, ocm_drift_mv=-0.4768, ocm_last_signed_mv=-2.4338, level=0.54232..0.55721, ocm_extrapolated_mv=0.4396, ocm_settling_ratio=0.3354, ocm_err_mv=3.0743, ocm_signed_mv=-2.7405, ocm_hold_mv=8.0941, ocm_hold_signed_mv=-8.0941
+cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54817, cm_end_b=0.54806, cm_200_a=0.54282, cm_200_b=0.54272, cm_prev_b=0.5483, cm_early_b=0.55023, acm_p1=0.2763, acm_p2=0.27471, check_flag=0, ocm_200ns_err_mv=7.279, ocm_start_offset_mv=2.1693, ocm_drift_mv=-0.2425, ocm_last_signed_mv=-1.8864, level=0.54272..0.5573, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.9378, ocm_signed_mv=-1.8864, ocm_hold_mv=7.279, ocm_hold_signed_mv=-7.279
+cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54865, cm_end_b=0.54848, cm_200_a=0.5435, cm_200_b=0.54333, cm_prev_b=0.54895, cm_early_b=0.5507, acm_p1=0.27621, acm_p2=0.27475, check_flag=0, ocm_200ns_err_mv=6.6741, ocm_start_offset_mv=2.2241, ocm_drift_mv=-0.474, ocm_last_signed_mv=-1.4339, level=0.54333..0.55774, ocm_extrapolated_mv=0.4438, ocm_settling_ratio=0.3375, ocm_err_mv=1.7909, ocm_signed_mv=-1.7438, ocm_hold_mv=6.9251, ocm_hold_signed_mv=-6.9251
+cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54741, cm_end_b=0.54724, cm_200_a=0.54215, cm_200_b=0.54198, cm_prev_b=0.54769, cm_early_b=0.54937, acm_p1=0.2763, acm_p2=0.27463, check_flag=0, ocm_200ns_err_mv=8.0185, ocm_start_offset_mv=2.1275, ocm_drift_mv=-0.4453, ocm_last_signed_mv=-2.6761, level=0.54198..0.55679, ocm_extrapolated_mv=0.4092, ocm_settling_ratio=0.3334, ocm_err_mv=3.0037, ocm_signed_mv=-2.9608, ocm_hold_mv=8.2362, ocm_hold_signed_mv=-8.2362
+cm ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54801, cm_end_b=0.54784, cm_200_a=0.54293, cm_200_b=0.54276, cm_prev_b=0.54831, cm_early_b=0.55006, acm_p1=0.27626, acm_p2=0.27476, check_flag=0, ocm_200ns_err_mv=7.24, ocm_start_offset_mv=2.2162, ocm_drift_mv=-0.4696, ocm_last_signed_mv=-2.0711, level=0.54276..0.55721, ocm_extrapolated_mv=0.4318, ocm_settling_ratio=0.3343, ocm_err_mv=2.4169, ocm_signed_mv=-2.3733, ocm_hold_mv=7.467, ocm_hold_signed_mv=-7.467
+row ocm, met on the schematic: 2.214 mV (at most 30) at ff_1v3_cold vicm=0.6; 3 values from 2.0509 to 2.214
+row cm_ramp, met on the schematic: 0.0087 mV (at most 2) at ff_1v3_cold vicm=0.45; 3 values from 0.0015 to 0.0087
+row ocm_hold, met on the schematic: 8.3356 mV (at most 30) at ff_1v3_cold vicm=0.6; 3 values from 8.1868 to 8.3356
+row ocm_steady, met on the schematic: 9.6372 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 7.5347 to 9.6372
+row ocm_steady_tt_1v1_cold, met on the schematic: 8.2362 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 6.9251 to 8.2362
+row ocm_hold_ff_1v1, met on the schematic: 8.0941 mV (at most 30) at ff_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 7.5483 to 8.0941
+row ocm_steady_ff_1v1, met on the schematic: 8.2362 mV (at most 30) at ff_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 6.9251 to 8.2362
 ```
 
 ## sf_1v1_cold
@@ -172,7 +178,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngsp
 `signoff sim crossings/crossings.toml feedthrough --corner sf_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough sf_1v1_cold: quiet_before=-0.00076395, quiet_end=-0.00075941, step_before=-0.0007627, step_end=-0.00040405, quiet_drift_mv=0.0045422, ft_mv=0.35411
+feedthrough sf_1v1_cold: quiet_before=-0.00076411, quiet_end=-0.00075942, step_before=-0.00076286, step_end=-0.00040405, quiet_drift_mv=0.0046944, ft_mv=0.35411
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner sf_1v1_cold` (ph_cmp, exit 0)
@@ -185,10 +191,13 @@ row cmp_decision, met on the schematic: 18.617 ns (at most 35) at sf_1v1_cold
 `signoff sim crossings/crossings.toml settle --corner sf_1v1_cold` (slice, exit 0)
 
 ```
-settle sf_1v1_cold: fall_early=-0.60052, fall_late=-0.60053, rise_early=0.59903, rise_late=0.59905, fall_in=-0.59999, rise_in=0.6, fullscale_fall_mv=0.5282, fullscale_rise_mv=0.9701, fullscale_err_mv=0.9701, err_fall_pct=0.0021, err_rise_pct=0.0045167, err_pct=0.0045167, slope_v_us=22.834
-row settle, met on the schematic: 0.00451667 % (at most 0.1) at sf_1v1_cold
-row settle_slope, met on the schematic: 22.8338 V/us (at least 12.5) at sf_1v1_cold
-row fullscale, met on the schematic: 0.9701 mV (at most 10) at sf_1v1_cold
+settle sf_1v1_cold: fall_early=-0.60047, fall_late=-0.60054, rise_early=0.59898, rise_late=0.59905, fall_in=-0.59999, rise_in=0.6, fullscale_fall_mv=0.4776, fullscale_rise_mv=1.0215, fullscale_err_mv=1.0215, err_fall_pct=0.01055, err_rise_pct=0.0131, err_pct=0.0131, slope_v_us=24.193
+settle sf_1v1_cold vicm=0.45 vid=0.3: fall_early=-0.30071, fall_late=-0.30069, rise_early=0.2992, rise_late=0.2992, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.7097, fullscale_rise_mv=0.8034, fullscale_err_mv=0.8034, err_fall_pct=0.00225, err_rise_pct=0.00015, err_pct=0.00225, slope_v_us=15.303
+settle sf_1v1_cold vicm=0.75 vid=0.3: fall_early=-0.3007, fall_late=-0.30068, rise_early=0.29923, rise_late=0.29921, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.7071, fullscale_rise_mv=0.7738, fullscale_err_mv=0.7738, err_fall_pct=0.0041833, err_rise_pct=0.0018333, err_pct=0.0041833, slope_v_us=15.81
+row settle, met on the schematic: 0.0131 % (at most 0.1) at sf_1v1_cold
+row settle_slope, met on the schematic: 24.19314 V/us (at least 12.5) at sf_1v1_cold
+row fullscale, met on the schematic: 1.0215 mV (at most 10) at sf_1v1_cold
+row settle_vicm, met on the schematic: 0.00418333 % (at most 0.1) at sf_1v1_cold vicm=0.75 vid=0.3; 2 values from 0.00225 to 0.0041833
 ```
 
 `signoff sim crossings/crossings.toml stability --corner sf_1v1_cold` (slice, exit 1)
@@ -203,38 +212,38 @@ row pm_reset, not measured: 1 of 1 runs gave no value: at sf_1v1_cold, ngspice: 
 `signoff sim crossings/crossings.toml startup --corner sf_1v1_cold` (slice, exit 0)
 
 ```
-startup sf_1v1_cold: sample=0.0072299..0.81749, final_cm_mv=569.84, t_us=2.94, done_end=1.1, vdd_end=1.1, held_out=0.59998, held_in=0.6, held_err_mv=0.0261
+startup sf_1v1_cold: sample=0.0072218..0.81752, final_cm_mv=569.73, t_us=2.94, done_end=1.1, vdd_end=1.1, held_out=0.59997, held_in=0.6, held_err_mv=0.0335
 row startup, met on the schematic: 2.94 us (at most 20) at sf_1v1_cold
-row startup_search, met on the schematic: 0.0261 mV (at most 10) at sf_1v1_cold
+row startup_search, met on the schematic: 0.0335 mV (at most 10) at sf_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner sf_1v1_cold` (slice, exit 0)
 
 ```
-cm sf_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.57186..0.57187, cm_end_b=0.57255..0.57255, cm_200_a=0.56758, cm_200_b=0.56821, cm_prev_b=0.57255, cm_early_b=0.57327, acm_p1=0.29511, acm_p2=0.29532, check_flag=1, ocm_200ns_err_mv=18.214, ocm_start_offset_mv=0.7185, ocm_drift_mv=0, ocm_last_signed_mv=22.206, level=0.56758..0.57474, ocm_ramp_err_mv=22.549, ramp_diff_mv=0.0008, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.548, ocm_signed_mv=22.206, ocm_hold_mv=22.548, ocm_hold_signed_mv=22.548
-cm sf_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.57173..0.57173, cm_end_b=0.57241..0.57241, cm_200_a=0.56755, cm_200_b=0.56818, cm_prev_b=0.57241, cm_early_b=0.57313, acm_p1=0.29528, acm_p2=0.29549, check_flag=1, ocm_200ns_err_mv=18.18, ocm_start_offset_mv=0.7134, ocm_drift_mv=-0.0001, ocm_last_signed_mv=22.072, level=0.56755..0.57461, ocm_ramp_err_mv=22.414, ramp_diff_mv=0.0012, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.413, ocm_signed_mv=22.072, ocm_hold_mv=22.413, ocm_hold_signed_mv=22.413
-cm sf_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.57158..0.57158, cm_end_b=0.57227..0.57227, cm_200_a=0.56749, cm_200_b=0.56812, cm_prev_b=0.57227, cm_early_b=0.57297, acm_p1=0.29545, acm_p2=0.29566, check_flag=1, ocm_200ns_err_mv=18.125, ocm_start_offset_mv=0.7023, ocm_drift_mv=0, ocm_last_signed_mv=21.925, level=0.56749..0.57442, ocm_ramp_err_mv=22.267, ramp_diff_mv=0.0009, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.267, ocm_signed_mv=21.925, ocm_hold_mv=22.267, ocm_hold_signed_mv=22.267
-cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57278, cm_end_b=0.57274, cm_200_a=0.56817, cm_200_b=0.56812, cm_prev_b=0.57287, cm_early_b=0.5733, acm_p1=0.29577, acm_p2=0.29587, check_flag=0, ocm_200ns_err_mv=18.172, ocm_start_offset_mv=0.5676, ocm_drift_mv=-0.1357, ocm_last_signed_mv=22.76, level=0.56812..0.57444, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.784, ocm_signed_mv=22.76, ocm_hold_mv=22.784, ocm_hold_signed_mv=22.784
-cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57292, cm_end_b=0.57286, cm_200_a=0.56857, cm_200_b=0.56852, cm_prev_b=0.57301, cm_early_b=0.57348, acm_p1=0.29532, acm_p2=0.29556, check_flag=0, ocm_200ns_err_mv=18.573, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.89, level=0.56852..0.57474, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.916, ocm_signed_mv=22.89, ocm_hold_mv=22.916, ocm_hold_signed_mv=22.916
-cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57247, cm_end_b=0.57242, cm_200_a=0.56807, cm_200_b=0.56802, cm_prev_b=0.57255, cm_early_b=0.57295, acm_p1=0.29609, acm_p2=0.29619, check_flag=0, ocm_200ns_err_mv=18.066, ocm_start_offset_mv=0.5321, ocm_drift_mv=-0.1278, ocm_last_signed_mv=22.445, level=0.56802..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.468, ocm_signed_mv=22.445, ocm_hold_mv=22.468, ocm_hold_signed_mv=22.468
-cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56844, cm_200_b=0.56839, cm_prev_b=0.57269, cm_early_b=0.57315, acm_p1=0.29563, acm_p2=0.29588, check_flag=0, ocm_200ns_err_mv=18.444, ocm_start_offset_mv=0.605, ocm_drift_mv=-0.1447, ocm_last_signed_mv=22.567, level=0.56839..0.57442, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.593, ocm_signed_mv=22.567, ocm_hold_mv=22.593, ocm_hold_signed_mv=22.593
-cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57278, cm_end_b=0.57274, cm_200_a=0.56817, cm_200_b=0.56812, cm_prev_b=0.57287, cm_early_b=0.5733, acm_p1=0.29577, acm_p2=0.29587, check_flag=0, ocm_200ns_err_mv=18.172, ocm_start_offset_mv=0.5676, ocm_drift_mv=-0.1357, ocm_last_signed_mv=22.76, level=0.56812..0.57444, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.784, ocm_signed_mv=22.76, ocm_hold_mv=22.784, ocm_hold_signed_mv=22.784
-cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57292, cm_end_b=0.57286, cm_200_a=0.56857, cm_200_b=0.56852, cm_prev_b=0.57301, cm_early_b=0.57348, acm_p1=0.29532, acm_p2=0.29556, check_flag=0, ocm_200ns_err_mv=18.573, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.89, level=0.56852..0.57474, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.916, ocm_signed_mv=22.89, ocm_hold_mv=22.916, ocm_hold_signed_mv=22.916
-cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57247, cm_end_b=0.57242, cm_200_a=0.56807, cm_200_b=0.56802, cm_prev_b=0.57255, cm_early_b=0.57295, acm_p1=0.29609, acm_p2=0.29619, check_flag=0, ocm_200ns_err_mv=18.066, ocm_start_offset_mv=0.5321, ocm_drift_mv=-0.1278, ocm_last_signed_mv=22.445, level=0.56802..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.468, ocm_signed_mv=22.445, ocm_hold_mv=22.468, ocm_hold_signed_mv=22.468
-cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56844, cm_200_b=0.56839, cm_prev_b=0.57269, cm_early_b=0.57315, acm_p1=0.29563, acm_p2=0.29588, check_flag=0, ocm_200ns_err_mv=18.444, ocm_start_offset_mv=0.605, ocm_drift_mv=-0.1447, ocm_last_signed_mv=22.567, level=0.56839..0.57442, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.593, ocm_signed_mv=22.567, ocm_hold_mv=22.593, ocm_hold_signed_mv=22.593
-cm sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.57199, cm_end_b=0.57262, cm_200_a=0.5677, cm_200_b=0.56828, cm_prev_b=0.57277, cm_early_b=0.57327, acm_p1=0.29518, acm_p2=0.29538, check_flag=0, ocm_200ns_err_mv=18.282, ocm_start_offset_mv=0.6494, ocm_drift_mv=-0.1535, ocm_last_signed_mv=22.303, level=0.5677..0.57474, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.617, ocm_signed_mv=22.303, ocm_hold_mv=22.617, ocm_hold_signed_mv=22.617
-cm sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.57171, cm_end_b=0.57233, cm_200_a=0.56761, cm_200_b=0.56819, cm_prev_b=0.57249, cm_early_b=0.57297, acm_p1=0.29552, acm_p2=0.29573, check_flag=0, ocm_200ns_err_mv=18.192, ocm_start_offset_mv=0.6343, ocm_drift_mv=-0.1505, ocm_last_signed_mv=22.02, level=0.56761..0.57442, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.335, ocm_signed_mv=22.02, ocm_hold_mv=22.335, ocm_hold_signed_mv=22.335
-cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57278, cm_end_b=0.57274, cm_200_a=0.56817, cm_200_b=0.56812, cm_prev_b=0.57287, cm_early_b=0.5733, acm_p1=0.29577, acm_p2=0.29587, check_flag=0, ocm_200ns_err_mv=18.172, ocm_start_offset_mv=0.5676, ocm_drift_mv=-0.1357, ocm_last_signed_mv=22.76, level=0.56812..0.57444, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.784, ocm_signed_mv=22.76, ocm_hold_mv=22.784, ocm_hold_signed_mv=22.784
-cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57292, cm_end_b=0.57286, cm_200_a=0.56857, cm_200_b=0.56852, cm_prev_b=0.57301, cm_early_b=0.57348, acm_p1=0.29532, acm_p2=0.29556, check_flag=0, ocm_200ns_err_mv=18.573, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.89, level=0.56852..0.57474, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.916, ocm_signed_mv=22.89, ocm_hold_mv=22.916, ocm_hold_signed_mv=22.916
-cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57247, cm_end_b=0.57242, cm_200_a=0.56807, cm_200_b=0.56802, cm_prev_b=0.57255, cm_early_b=0.57295, acm_p1=0.29609, acm_p2=0.29619, check_flag=0, ocm_200ns_err_mv=18.066, ocm_start_offset_mv=0.5321, ocm_drift_mv=-0.1278, ocm_last_signed_mv=22.445, level=0.56802..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.468, ocm_signed_mv=22.445, ocm_hold_mv=22.468, ocm_hold_signed_mv=22.468
-cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56844, cm_200_b=0.56839, cm_prev_b=0.57269, cm_early_b=0.57315, acm_p1=0.29563, acm_p2=0.29588, check_flag=0, ocm_200ns_err_mv=18.444, ocm_start_offset_mv=0.605, ocm_drift_mv=-0.1447, ocm_last_signed_mv=22.567, level=0.56839..0.57442, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.593, ocm_signed_mv=22.567, ocm_hold_mv=22.593, ocm_hold_signed_mv=22.593
-row ocm, met on the schematic: 22.5478 mV (at most 30) at sf_1v1_cold vicm=0.45; 3 values from 22.267 to 22.548
-row cm_ramp, met on the schematic: 0.0012 mV (at most 2) at sf_1v1_cold vicm=0.6; 3 values from 0.0008 to 0.0012
-row ocm_hold, met on the schematic: 22.5478 mV (at most 30) at sf_1v1_cold vicm=0.45; 3 values from 22.267 to 22.548
-row ocm_steady, met on the schematic: 22.9158 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 22.468 to 22.916
-row ocm_steady_tt_1v1_cold, met on the schematic: 22.9158 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 22.468 to 22.916
-row ocm_hold_ff_1v1, met on the schematic: 22.6169 mV (at most 30) at sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 22.335 to 22.617
-row ocm_steady_ff_1v1, met on the schematic: 22.9158 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 22.468 to 22.916
+cm sf_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.57181..0.57181, cm_end_b=0.57249..0.5725, cm_200_a=0.56743, cm_200_b=0.56806, cm_prev_b=0.57249, cm_early_b=0.57321, acm_p1=0.29509, acm_p2=0.29529, check_flag=1, ocm_200ns_err_mv=18.059, ocm_start_offset_mv=0.7192, ocm_drift_mv=0, ocm_last_signed_mv=22.153, level=0.56743..0.57469, ocm_ramp_err_mv=22.495, ramp_diff_mv=0.0011, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.495, ocm_signed_mv=22.153, ocm_hold_mv=22.495, ocm_hold_signed_mv=22.495
+cm sf_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.57169..0.57169, cm_end_b=0.57237..0.57237, cm_200_a=0.56741, cm_200_b=0.56805, cm_prev_b=0.57237, cm_early_b=0.57306, acm_p1=0.29526, acm_p2=0.29546, check_flag=1, ocm_200ns_err_mv=18.047, ocm_start_offset_mv=0.6913, ocm_drift_mv=-0.0001, ocm_last_signed_mv=22.031, level=0.56741..0.57449, ocm_ramp_err_mv=22.374, ramp_diff_mv=0.0009, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.373, ocm_signed_mv=22.031, ocm_hold_mv=22.373, ocm_hold_signed_mv=22.373
+cm sf_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.57157..0.57157, cm_end_b=0.57226..0.57226, cm_200_a=0.56741, cm_200_b=0.56805, cm_prev_b=0.57226, cm_early_b=0.57296, acm_p1=0.29543, acm_p2=0.29564, check_flag=1, ocm_200ns_err_mv=18.047, ocm_start_offset_mv=0.6994, ocm_drift_mv=-0.0001, ocm_last_signed_mv=21.915, level=0.56741..0.5744, ocm_ramp_err_mv=22.258, ramp_diff_mv=0.001, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.257, ocm_signed_mv=21.915, ocm_hold_mv=22.257, ocm_hold_signed_mv=22.257
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57274, cm_end_b=0.57269, cm_200_a=0.56802, cm_200_b=0.56797, cm_prev_b=0.57283, cm_early_b=0.57327, acm_p1=0.29575, acm_p2=0.29585, check_flag=0, ocm_200ns_err_mv=18.017, ocm_start_offset_mv=0.5797, ocm_drift_mv=-0.1426, ocm_last_signed_mv=22.712, level=0.56797..0.57443, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.738, ocm_signed_mv=22.712, ocm_hold_mv=22.738, ocm_hold_signed_mv=22.738
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57287, cm_end_b=0.57281, cm_200_a=0.56842, cm_200_b=0.56837, cm_prev_b=0.57296, cm_early_b=0.57343, acm_p1=0.2953, acm_p2=0.29554, check_flag=0, ocm_200ns_err_mv=18.423, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.841, level=0.56837..0.57469, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.867, ocm_signed_mv=22.841, ocm_hold_mv=22.867, ocm_hold_signed_mv=22.867
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57245, cm_end_b=0.5724, cm_200_a=0.56796, cm_200_b=0.56792, cm_prev_b=0.57253, cm_early_b=0.57294, acm_p1=0.29608, acm_p2=0.29618, check_flag=0, ocm_200ns_err_mv=17.963, ocm_start_offset_mv=0.5359, ocm_drift_mv=-0.1287, ocm_last_signed_mv=22.427, level=0.56792..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.451, ocm_signed_mv=22.427, ocm_hold_mv=22.451, ocm_hold_signed_mv=22.451
+cm sf_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56837, cm_200_b=0.56832, cm_prev_b=0.57268, cm_early_b=0.57314, acm_p1=0.29561, acm_p2=0.29586, check_flag=0, ocm_200ns_err_mv=18.37, ocm_start_offset_mv=0.6017, ocm_drift_mv=-0.144, ocm_last_signed_mv=22.561, level=0.56832..0.5744, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.587, ocm_signed_mv=22.561, ocm_hold_mv=22.587, ocm_hold_signed_mv=22.587
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57274, cm_end_b=0.57269, cm_200_a=0.56802, cm_200_b=0.56797, cm_prev_b=0.57283, cm_early_b=0.57327, acm_p1=0.29575, acm_p2=0.29585, check_flag=0, ocm_200ns_err_mv=18.017, ocm_start_offset_mv=0.5797, ocm_drift_mv=-0.1426, ocm_last_signed_mv=22.712, level=0.56797..0.57443, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.738, ocm_signed_mv=22.712, ocm_hold_mv=22.738, ocm_hold_signed_mv=22.738
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57287, cm_end_b=0.57281, cm_200_a=0.56842, cm_200_b=0.56837, cm_prev_b=0.57296, cm_early_b=0.57343, acm_p1=0.2953, acm_p2=0.29554, check_flag=0, ocm_200ns_err_mv=18.423, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.841, level=0.56837..0.57469, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.867, ocm_signed_mv=22.841, ocm_hold_mv=22.867, ocm_hold_signed_mv=22.867
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57245, cm_end_b=0.5724, cm_200_a=0.56796, cm_200_b=0.56792, cm_prev_b=0.57253, cm_early_b=0.57294, acm_p1=0.29608, acm_p2=0.29618, check_flag=0, ocm_200ns_err_mv=17.963, ocm_start_offset_mv=0.5359, ocm_drift_mv=-0.1287, ocm_last_signed_mv=22.427, level=0.56792..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.451, ocm_signed_mv=22.427, ocm_hold_mv=22.451, ocm_hold_signed_mv=22.451
+cm sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56837, cm_200_b=0.56832, cm_prev_b=0.57268, cm_early_b=0.57314, acm_p1=0.29561, acm_p2=0.29586, check_flag=0, ocm_200ns_err_mv=18.37, ocm_start_offset_mv=0.6017, ocm_drift_mv=-0.144, ocm_last_signed_mv=22.561, level=0.56832..0.5744, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.587, ocm_signed_mv=22.561, ocm_hold_mv=22.587, ocm_hold_signed_mv=22.587
+cm sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.57194, cm_end_b=0.57256, cm_200_a=0.56755, cm_200_b=0.56813, cm_prev_b=0.57272, cm_early_b=0.57321, acm_p1=0.29516, acm_p2=0.29535, check_flag=0, ocm_200ns_err_mv=18.127, ocm_start_offset_mv=0.6501, ocm_drift_mv=-0.1537, ocm_last_signed_mv=22.25, level=0.56755..0.57469, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.564, ocm_signed_mv=22.25, ocm_hold_mv=22.564, ocm_hold_signed_mv=22.564
+cm sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.57169, cm_end_b=0.57232, cm_200_a=0.56753, cm_200_b=0.56811, cm_prev_b=0.57247, cm_early_b=0.57296, acm_p1=0.2955, acm_p2=0.29571, check_flag=0, ocm_200ns_err_mv=18.114, ocm_start_offset_mv=0.6315, ocm_drift_mv=-0.1497, ocm_last_signed_mv=22.01, level=0.56753..0.5744, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.325, ocm_signed_mv=22.01, ocm_hold_mv=22.325, ocm_hold_signed_mv=22.325
+cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.57274, cm_end_b=0.57269, cm_200_a=0.56802, cm_200_b=0.56797, cm_prev_b=0.57283, cm_early_b=0.57327, acm_p1=0.29575, acm_p2=0.29585, check_flag=0, ocm_200ns_err_mv=18.017, ocm_start_offset_mv=0.5797, ocm_drift_mv=-0.1426, ocm_last_signed_mv=22.712, level=0.56797..0.57443, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.738, ocm_signed_mv=22.712, ocm_hold_mv=22.738, ocm_hold_signed_mv=22.738
+cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.57287, cm_end_b=0.57281, cm_200_a=0.56842, cm_200_b=0.56837, cm_prev_b=0.57296, cm_early_b=0.57343, acm_p1=0.2953, acm_p2=0.29554, check_flag=0, ocm_200ns_err_mv=18.423, ocm_start_offset_mv=0.6127, ocm_drift_mv=-0.1462, ocm_last_signed_mv=22.841, level=0.56837..0.57469, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.867, ocm_signed_mv=22.841, ocm_hold_mv=22.867, ocm_hold_signed_mv=22.867
+cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.57245, cm_end_b=0.5724, cm_200_a=0.56796, cm_200_b=0.56792, cm_prev_b=0.57253, cm_early_b=0.57294, acm_p1=0.29608, acm_p2=0.29618, check_flag=0, ocm_200ns_err_mv=17.963, ocm_start_offset_mv=0.5359, ocm_drift_mv=-0.1287, ocm_last_signed_mv=22.427, level=0.56792..0.57404, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.451, ocm_signed_mv=22.427, ocm_hold_mv=22.451, ocm_hold_signed_mv=22.451
+cm sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.57259, cm_end_b=0.57254, cm_200_a=0.56837, cm_200_b=0.56832, cm_prev_b=0.57268, cm_early_b=0.57314, acm_p1=0.29561, acm_p2=0.29586, check_flag=0, ocm_200ns_err_mv=18.37, ocm_start_offset_mv=0.6017, ocm_drift_mv=-0.144, ocm_last_signed_mv=22.561, level=0.56832..0.5744, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=22.587, ocm_signed_mv=22.561, ocm_hold_mv=22.587, ocm_hold_signed_mv=22.587
+row ocm, met on the schematic: 22.4946 mV (at most 30) at sf_1v1_cold vicm=0.45; 3 values from 22.257 to 22.495
+row cm_ramp, met on the schematic: 0.0011 mV (at most 2) at sf_1v1_cold vicm=0.45; 3 values from 0.0009 to 0.0011
+row ocm_hold, met on the schematic: 22.4946 mV (at most 30) at sf_1v1_cold vicm=0.45; 3 values from 22.257 to 22.495
+row ocm_steady, met on the schematic: 22.8673 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 22.451 to 22.867
+row ocm_steady_tt_1v1_cold, met on the schematic: 22.8673 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 22.451 to 22.867
+row ocm_hold_ff_1v1, met on the schematic: 22.5637 mV (at most 30) at sf_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 22.325 to 22.564
+row ocm_steady_ff_1v1, met on the schematic: 22.8673 mV (at most 30) at sf_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 22.451 to 22.867
 ```
 
 ## fs_1v1_cold
@@ -249,7 +258,7 @@ row cmfb_gm_ratio, met on the schematic: 0.318814 (at most 0.33) at fs_1v1_cold
 `signoff sim crossings/crossings.toml feedthrough --corner fs_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough fs_1v1_cold: quiet_before=-0.00092729, quiet_end=-0.00092107, step_before=-0.00092712, step_end=-0.00056565, quiet_drift_mv=0.0062193, ft_mv=0.35525
+feedthrough fs_1v1_cold: quiet_before=-0.00092754, quiet_end=-0.00092117, step_before=-0.00092731, step_end=-0.00056608, quiet_drift_mv=0.0063715, ft_mv=0.35485
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner fs_1v1_cold` (ph_cmp, exit 0)
@@ -259,59 +268,62 @@ cmp fs_1v1_cold: q_first=3.5423e-07, i_idle=1.6042e-10, i_idle_na=0.16042, v_res
 row cmp_decision, met on the schematic: 28.1355 ns (at most 35) at fs_1v1_cold
 ```
 
-`signoff sim crossings/crossings.toml settle --corner fs_1v1_cold` (slice, exit 1)
+`signoff sim crossings/crossings.toml settle --corner fs_1v1_cold` (slice, exit 0)
 
 ```
-settle fs_1v1_cold: fall_early=-0.603, fall_late=-0.60236, rise_early=0.60101, rise_late=0.60038, fall_in=-0.60001, rise_in=0.60001, fullscale_fall_mv=2.9877, fullscale_rise_mv=1.0051, fullscale_err_mv=2.9877, err_fall_pct=0.1064, err_rise_pct=0.10495, err_pct=0.1064, slope_v_us=19.081
-row settle, missed on the schematic: 0.1064 % (at most 0.1) at fs_1v1_cold
-row settle_slope, met on the schematic: 19.08107 V/us (at least 12.5) at fs_1v1_cold
-row fullscale, met on the schematic: 2.9877 mV (at most 10) at fs_1v1_cold
+settle fs_1v1_cold: fall_early=-0.6024, fall_late=-0.60237, rise_early=0.6004, rise_late=0.6004, fall_in=-0.60001, rise_in=0.60001, fullscale_fall_mv=2.389, fullscale_rise_mv=0.3947, fullscale_err_mv=2.389, err_fall_pct=0.0037167, err_rise_pct=0.00075, err_pct=0.0037167, slope_v_us=17.973
+settle fs_1v1_cold vicm=0.45 vid=0.3: fall_early=-0.30104, fall_late=-0.30102, rise_early=0.29914, rise_late=0.29913, fall_in=-0.30002, rise_in=0.30002, fullscale_fall_mv=1.0172, fullscale_rise_mv=0.8837, fullscale_err_mv=1.0172, err_fall_pct=0.0035833, err_rise_pct=0.00058333, err_pct=0.0035833, slope_v_us=12.084
+settle fs_1v1_cold vicm=0.75 vid=0.3: fall_early=-0.30101, fall_late=-0.3009, rise_early=0.29915, rise_late=0.29906, fall_in=-0.30002, rise_in=0.30002, fullscale_fall_mv=0.9954, fullscale_rise_mv=0.8658, fullscale_err_mv=0.9954, err_fall_pct=0.018417, err_rise_pct=0.01575, err_pct=0.018417, slope_v_us=12.8
+row settle, met on the schematic: 0.00371667 % (at most 0.1) at fs_1v1_cold
+row settle_slope, met on the schematic: 17.97273 V/us (at least 12.5) at fs_1v1_cold
+row fullscale, met on the schematic: 2.389 mV (at most 10) at fs_1v1_cold
+row settle_vicm, met on the schematic: 0.0184167 % (at most 0.1) at fs_1v1_cold vicm=0.75 vid=0.3; 2 values from 0.0035833 to 0.018417
 ```
 
 `signoff sim crossings/crossings.toml stability --corner fs_1v1_cold` (slice, exit 0)
 
 ```
-stability fs_1v1_cold: f_cross=2.726e+06..8.1794e+06, phase_cross=-128.86..-92.211, pm_dm_deg=78.843, ugf_dm_mhz=7.8391, pm_cm_deg=87.789, ugf_cm_mhz=2.726, pm_reset_deg=51.142
-row pm_dm, met on the schematic: 78.8432 deg (at least 55) at fs_1v1_cold
-row pm_cm, met on the schematic: 87.7893 deg (at least 45) at fs_1v1_cold
-row pm_reset, met on the schematic: 51.1422 deg (at least 45) at fs_1v1_cold
+stability fs_1v1_cold: f_cross=2.7232e+06..8.1808e+06, phase_cross=-128.87..-92.463, pm_dm_deg=78.096, ugf_dm_mhz=7.8396, pm_cm_deg=87.537, ugf_cm_mhz=2.7232, pm_reset_deg=51.134
+row pm_dm, met on the schematic: 78.096 deg (at least 55) at fs_1v1_cold
+row pm_cm, met on the schematic: 87.5372 deg (at least 45) at fs_1v1_cold
+row pm_reset, met on the schematic: 51.1343 deg (at least 45) at fs_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner fs_1v1_cold` (slice, exit 0)
 
 ```
-startup fs_1v1_cold: sample=0.019752..1.1001, final_cm_mv=538.68, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.60034, held_in=0.59999, held_err_mv=0.3537
+startup fs_1v1_cold: sample=0.01975..1.1001, final_cm_mv=538.77, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.60029, held_in=0.59999, held_err_mv=0.3014
 row startup, met on the schematic: 4.94 us (at most 20) at fs_1v1_cold
-row startup_search, met on the schematic: 0.3537 mV (at most 10) at fs_1v1_cold
+row startup_search, met on the schematic: 0.3014 mV (at most 10) at fs_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner fs_1v1_cold` (slice, exit 0)
 
 ```
-cm fs_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.54074..0.54075, cm_end_b=0.54143..0.54144, cm_200_a=0.53556, cm_200_b=0.53619, cm_prev_b=0.54143, cm_early_b=0.54318, acm_p1=0.27174, acm_p2=0.27014, check_flag=1, ocm_200ns_err_mv=14.445, ocm_start_offset_mv=1.7427, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-8.9126, level=0.53556..0.55272, ocm_ramp_err_mv=9.2453, ramp_diff_mv=0.0127, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.2579, ocm_signed_mv=-8.9127, ocm_hold_mv=14.445, ocm_hold_signed_mv=-14.445
-cm fs_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.53987..0.53988, cm_end_b=0.54056..0.54057, cm_200_a=0.53468, cm_200_b=0.53531, cm_prev_b=0.54056, cm_early_b=0.5423, acm_p1=0.27181, acm_p2=0.27013, check_flag=1, ocm_200ns_err_mv=15.32, ocm_start_offset_mv=1.7405, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-9.7849, level=0.53468..0.55202, ocm_ramp_err_mv=10.117, ramp_diff_mv=0.0122, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.129, ocm_signed_mv=-9.7849, ocm_hold_mv=15.32, ocm_hold_signed_mv=-15.32
-cm fs_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.5386..0.53861, cm_end_b=0.53928..0.53929, cm_200_a=0.53318, cm_200_b=0.5338, cm_prev_b=0.53928, cm_early_b=0.54101, acm_p1=0.27188, acm_p2=0.27005, check_flag=1, ocm_200ns_err_mv=16.824, ocm_start_offset_mv=1.7284, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-11.06, level=0.53318..0.55086, ocm_ramp_err_mv=11.39, ramp_diff_mv=0.0122, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.402, ocm_signed_mv=-11.06, ocm_hold_mv=16.824, ocm_hold_signed_mv=-16.824
-cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54055, cm_end_b=0.54041, cm_200_a=0.53517, cm_200_b=0.53504, cm_prev_b=0.5408, cm_early_b=0.54198, acm_p1=0.2722, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.964, ocm_start_offset_mv=1.5682, ocm_drift_mv=-0.3832, ocm_last_signed_mv=-9.5169, level=0.53504..0.55234, ocm_extrapolated_mv=0.3218, ocm_settling_ratio=0.3234, ocm_err_mv=9.7695, ocm_signed_mv=-9.7694, ocm_hold_mv=15.146, ocm_hold_signed_mv=-15.146
-cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54137, cm_end_b=0.54123, cm_200_a=0.53617, cm_200_b=0.53603, cm_prev_b=0.54161, cm_early_b=0.54279, acm_p1=0.27206, acm_p2=0.27034, check_flag=0, ocm_200ns_err_mv=13.965, ocm_start_offset_mv=1.564, ocm_drift_mv=-0.3824, ocm_last_signed_mv=-8.7003, level=0.53603..0.55272, ocm_extrapolated_mv=0.3208, ocm_settling_ratio=0.3236, ocm_err_mv=8.9526, ocm_signed_mv=-8.9521, ocm_hold_mv=14.147, ocm_hold_signed_mv=-14.147
-cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53865, cm_end_b=0.53852, cm_200_a=0.53323, cm_200_b=0.53309, cm_prev_b=0.53889, cm_early_b=0.54006, acm_p1=0.27237, acm_p2=0.27018, check_flag=0, ocm_200ns_err_mv=16.909, ocm_start_offset_mv=1.5477, ocm_drift_mv=-0.3785, ocm_last_signed_mv=-11.416, level=0.53309..0.55087, ocm_extrapolated_mv=0.3174, ocm_settling_ratio=0.3237, ocm_err_mv=11.665, ocm_signed_mv=-11.665, ocm_hold_mv=17.09, ocm_hold_signed_mv=-17.09
-cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53919, cm_end_b=0.53906, cm_200_a=0.53376, cm_200_b=0.53362, cm_prev_b=0.53943, cm_early_b=0.5406, acm_p1=0.27221, acm_p2=0.27025, check_flag=0, ocm_200ns_err_mv=16.377, ocm_start_offset_mv=1.5396, ocm_drift_mv=-0.3764, ocm_last_signed_mv=-10.875, level=0.53362..0.55086, ocm_extrapolated_mv=0.3159, ocm_settling_ratio=0.3236, ocm_err_mv=11.124, ocm_signed_mv=-11.123, ocm_hold_mv=16.556, ocm_hold_signed_mv=-16.556
-cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54055, cm_end_b=0.54041, cm_200_a=0.53517, cm_200_b=0.53504, cm_prev_b=0.5408, cm_early_b=0.54198, acm_p1=0.2722, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.964, ocm_start_offset_mv=1.5682, ocm_drift_mv=-0.3832, ocm_last_signed_mv=-9.5169, level=0.53504..0.55234, ocm_extrapolated_mv=0.3218, ocm_settling_ratio=0.3234, ocm_err_mv=9.7695, ocm_signed_mv=-9.7694, ocm_hold_mv=15.146, ocm_hold_signed_mv=-15.146
-cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54137, cm_end_b=0.54123, cm_200_a=0.53617, cm_200_b=0.53603, cm_prev_b=0.54161, cm_early_b=0.54279, acm_p1=0.27206, acm_p2=0.27034, check_flag=0, ocm_200ns_err_mv=13.965, ocm_start_offset_mv=1.564, ocm_drift_mv=-0.3824, ocm_last_signed_mv=-8.7003, level=0.53603..0.55272, ocm_extrapolated_mv=0.3208, ocm_settling_ratio=0.3236, ocm_err_mv=8.9526, ocm_signed_mv=-8.9521, ocm_hold_mv=14.147, ocm_hold_signed_mv=-14.147
-cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53865, cm_end_b=0.53852, cm_200_a=0.53323, cm_200_b=0.53309, cm_prev_b=0.53889, cm_early_b=0.54006, acm_p1=0.27237, acm_p2=0.27018, check_flag=0, ocm_200ns_err_mv=16.909, ocm_start_offset_mv=1.5477, ocm_drift_mv=-0.3785, ocm_last_signed_mv=-11.416, level=0.53309..0.55087, ocm_extrapolated_mv=0.3174, ocm_settling_ratio=0.3237, ocm_err_mv=11.665, ocm_signed_mv=-11.665, ocm_hold_mv=17.09, ocm_hold_signed_mv=-17.09
-cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53919, cm_end_b=0.53906, cm_200_a=0.53376, cm_200_b=0.53362, cm_prev_b=0.53943, cm_early_b=0.5406, acm_p1=0.27221, acm_p2=0.27025, check_flag=0, ocm_200ns_err_mv=16.377, ocm_start_offset_mv=1.5396, ocm_drift_mv=-0.3764, ocm_last_signed_mv=-10.875, level=0.53362..0.55086, ocm_extrapolated_mv=0.3159, ocm_settling_ratio=0.3236, ocm_err_mv=11.124, ocm_signed_mv=-11.123, ocm_hold_mv=16.556, ocm_hold_signed_mv=-16.556
-cm fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54106, cm_end_b=0.54162, cm_200_a=0.53587, cm_200_b=0.53637, cm_prev_b=0.542, cm_early_b=0.54318, acm_p1=0.27189, acm_p2=0.27031, check_flag=0, ocm_200ns_err_mv=14.126, ocm_start_offset_mv=1.5598, ocm_drift_mv=-0.3814, ocm_last_signed_mv=-8.661, level=0.53587..0.55272, ocm_extrapolated_mv=0.3186, ocm_settling_ratio=0.3237, ocm_err_mv=9.2561, ocm_signed_mv=-8.9116, ocm_hold_mv=14.442, ocm_hold_signed_mv=-14.442
-cm fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.53892, cm_end_b=0.53946, cm_200_a=0.53349, cm_200_b=0.53398, cm_prev_b=0.53984, cm_early_b=0.54101, acm_p1=0.27204, acm_p2=0.27022, check_flag=0, ocm_200ns_err_mv=16.508, ocm_start_offset_mv=1.5467, ocm_drift_mv=-0.3782, ocm_last_signed_mv=-10.81, level=0.53349..0.55086, ocm_extrapolated_mv=0.3161, ocm_settling_ratio=0.3237, ocm_err_mv=11.4, ocm_signed_mv=-11.058, ocm_hold_mv=16.822, ocm_hold_signed_mv=-16.822
-cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54055, cm_end_b=0.54041, cm_200_a=0.53517, cm_200_b=0.53504, cm_prev_b=0.5408, cm_early_b=0.54198, acm_p1=0.2722, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.964, ocm_start_offset_mv=1.5682, ocm_drift_mv=-0.3832, ocm_last_signed_mv=-9.5169, level=0.53504..0.55234, ocm_extrapolated_mv=0.3218, ocm_settling_ratio=0.3234, ocm_err_mv=9.7695, ocm_signed_mv=-9.7694, ocm_hold_mv=15.146, ocm_hold_signed_mv=-15.146
-cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54137, cm_end_b=0.54123, cm_200_a=0.53617, cm_200_b=0.53603, cm_prev_b=0.54161, cm_early_b=0.54279, acm_p1=0.27206, acm_p2=0.27034, check_flag=0, ocm_200ns_err_mv=13.965, ocm_start_offset_mv=1.564, ocm_drift_mv=-0.3824, ocm_last_signed_mv=-8.7003, level=0.53603..0.55272, ocm_extrapolated_mv=0.3208, ocm_settling_ratio=0.3236, ocm_err_mv=8.9526, ocm_signed_mv=-8.9521, ocm_hold_mv=14.147, ocm_hold_signed_mv=-14.147
-cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53865, cm_end_b=0.53852, cm_200_a=0.53323, cm_200_b=0.53309, cm_prev_b=0.53889, cm_early_b=0.54006, acm_p1=0.27237, acm_p2=0.27018, check_flag=0, ocm_200ns_err_mv=16.909, ocm_start_offset_mv=1.5477, ocm_drift_mv=-0.3785, ocm_last_signed_mv=-11.416, level=0.53309..0.55087, ocm_extrapolated_mv=0.3174, ocm_settling_ratio=0.3237, ocm_err_mv=11.665, ocm_signed_mv=-11.665, ocm_hold_mv=17.09, ocm_hold_signed_mv=-17.09
-cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53919, cm_end_b=0.53906, cm_200_a=0.53376, cm_200_b=0.53362, cm_prev_b=0.53943, cm_early_b=0.5406, acm_p1=0.27221, acm_p2=0.27025, check_flag=0, ocm_200ns_err_mv=16.377, ocm_start_offset_mv=1.5396, ocm_drift_mv=-0.3764, ocm_last_signed_mv=-10.875, level=0.53362..0.55086, ocm_extrapolated_mv=0.3159, ocm_settling_ratio=0.3236, ocm_err_mv=11.124, ocm_signed_mv=-11.123, ocm_hold_mv=16.556, ocm_hold_signed_mv=-16.556
-row ocm, met on the schematic: 11.4022 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 9.2579 to 11.402
-row cm_ramp, met on the schematic: 0.0127 mV (at most 2) at fs_1v1_cold vicm=0.45; 3 values from 0.0122 to 0.0127
-row ocm_hold, met on the schematic: 16.8243 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 14.445 to 16.824
-row ocm_steady, met on the schematic: 17.0896 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 14.147 to 17.09
-row ocm_steady_tt_1v1_cold, met on the schematic: 17.0896 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 14.147 to 17.09
-row ocm_hold_ff_1v1, met on the schematic: 16.8217 mV (at most 30) at fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 14.442 to 16.822
-row ocm_steady_ff_1v1, met on the schematic: 17.0896 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 14.147 to 17.09
+cm fs_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.54078..0.54079, cm_end_b=0.54147..0.54148, cm_200_a=0.53556, cm_200_b=0.53619, cm_prev_b=0.54147, cm_early_b=0.54322, acm_p1=0.27173, acm_p2=0.27014, check_flag=1, ocm_200ns_err_mv=14.443, ocm_start_offset_mv=1.7521, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-8.8726, level=0.53556..0.55276, ocm_ramp_err_mv=9.2054, ramp_diff_mv=0.0126, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=9.218, ocm_signed_mv=-8.8726, ocm_hold_mv=14.443, ocm_hold_signed_mv=-14.443
+cm fs_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.53997..0.53998, cm_end_b=0.54066..0.54067, cm_200_a=0.53478, cm_200_b=0.53541, cm_prev_b=0.54066, cm_early_b=0.5424, acm_p1=0.2718, acm_p2=0.27014, check_flag=1, ocm_200ns_err_mv=15.221, ocm_start_offset_mv=1.7442, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-9.6861, level=0.53478..0.55213, ocm_ramp_err_mv=10.019, ramp_diff_mv=0.0123, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.031, ocm_signed_mv=-9.6862, ocm_hold_mv=15.221, ocm_hold_signed_mv=-15.221
+cm fs_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.53897..0.53898, cm_end_b=0.53966..0.53966, cm_200_a=0.53369, cm_200_b=0.53432, cm_prev_b=0.53966, cm_early_b=0.5414, acm_p1=0.27187, acm_p2=0.27011, check_flag=1, ocm_200ns_err_mv=16.314, ocm_start_offset_mv=1.7461, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-10.685, level=0.53369..0.55129, ocm_ramp_err_mv=11.016, ramp_diff_mv=0.0126, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.029, ocm_signed_mv=-10.685, ocm_hold_mv=16.314, ocm_hold_signed_mv=-16.314
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54059, cm_end_b=0.54046, cm_200_a=0.53517, cm_200_b=0.53503, cm_prev_b=0.54084, cm_early_b=0.54203, acm_p1=0.27219, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.971, ocm_start_offset_mv=1.5725, ocm_drift_mv=-0.3845, ocm_last_signed_mv=-9.4753, level=0.53503..0.55237, ocm_extrapolated_mv=0.3227, ocm_settling_ratio=0.3237, ocm_err_mv=9.729, ocm_signed_mv=-9.7286, ocm_hold_mv=15.154, ocm_hold_signed_mv=-15.154
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54142, cm_end_b=0.54128, cm_200_a=0.53618, cm_200_b=0.53604, cm_prev_b=0.54166, cm_early_b=0.54285, acm_p1=0.27205, acm_p2=0.27035, check_flag=0, ocm_200ns_err_mv=13.958, ocm_start_offset_mv=1.5733, ocm_drift_mv=-0.3848, ocm_last_signed_mv=-8.6537, level=0.53604..0.55276, ocm_extrapolated_mv=0.3235, ocm_settling_ratio=0.3238, ocm_err_mv=8.9077, ocm_signed_mv=-8.9075, ocm_hold_mv=14.142, ocm_hold_signed_mv=-14.142
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53885, cm_end_b=0.53871, cm_200_a=0.53348, cm_200_b=0.53335, cm_prev_b=0.53909, cm_early_b=0.54027, acm_p1=0.27236, acm_p2=0.27021, check_flag=0, ocm_200ns_err_mv=16.654, ocm_start_offset_mv=1.5591, ocm_drift_mv=-0.3811, ocm_last_signed_mv=-11.221, level=0.53335..0.55108, ocm_extrapolated_mv=0.3203, ocm_settling_ratio=0.3235, ocm_err_mv=11.472, ocm_signed_mv=-11.472, ocm_hold_mv=16.835, ocm_hold_signed_mv=-16.835
+cm fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53957, cm_end_b=0.53943, cm_200_a=0.53428, cm_200_b=0.53414, cm_prev_b=0.53981, cm_early_b=0.54099, acm_p1=0.2722, acm_p2=0.2703, check_flag=0, ocm_200ns_err_mv=15.862, ocm_start_offset_mv=1.5563, ocm_drift_mv=-0.3805, ocm_last_signed_mv=-10.498, level=0.53414..0.55129, ocm_extrapolated_mv=0.3199, ocm_settling_ratio=0.3236, ocm_err_mv=10.749, ocm_signed_mv=-10.749, ocm_hold_mv=16.043, ocm_hold_signed_mv=-16.043
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54059, cm_end_b=0.54046, cm_200_a=0.53517, cm_200_b=0.53503, cm_prev_b=0.54084, cm_early_b=0.54203, acm_p1=0.27219, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.971, ocm_start_offset_mv=1.5725, ocm_drift_mv=-0.3845, ocm_last_signed_mv=-9.4753, level=0.53503..0.55237, ocm_extrapolated_mv=0.3227, ocm_settling_ratio=0.3237, ocm_err_mv=9.729, ocm_signed_mv=-9.7286, ocm_hold_mv=15.154, ocm_hold_signed_mv=-15.154
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54142, cm_end_b=0.54128, cm_200_a=0.53618, cm_200_b=0.53604, cm_prev_b=0.54166, cm_early_b=0.54285, acm_p1=0.27205, acm_p2=0.27035, check_flag=0, ocm_200ns_err_mv=13.958, ocm_start_offset_mv=1.5733, ocm_drift_mv=-0.3848, ocm_last_signed_mv=-8.6537, level=0.53604..0.55276, ocm_extrapolated_mv=0.3235, ocm_settling_ratio=0.3238, ocm_err_mv=8.9077, ocm_signed_mv=-8.9075, ocm_hold_mv=14.142, ocm_hold_signed_mv=-14.142
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53885, cm_end_b=0.53871, cm_200_a=0.53348, cm_200_b=0.53335, cm_prev_b=0.53909, cm_early_b=0.54027, acm_p1=0.27236, acm_p2=0.27021, check_flag=0, ocm_200ns_err_mv=16.654, ocm_start_offset_mv=1.5591, ocm_drift_mv=-0.3811, ocm_last_signed_mv=-11.221, level=0.53335..0.55108, ocm_extrapolated_mv=0.3203, ocm_settling_ratio=0.3235, ocm_err_mv=11.472, ocm_signed_mv=-11.472, ocm_hold_mv=16.835, ocm_hold_signed_mv=-16.835
+cm fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53957, cm_end_b=0.53943, cm_200_a=0.53428, cm_200_b=0.53414, cm_prev_b=0.53981, cm_early_b=0.54099, acm_p1=0.2722, acm_p2=0.2703, check_flag=0, ocm_200ns_err_mv=15.862, ocm_start_offset_mv=1.5563, ocm_drift_mv=-0.3805, ocm_last_signed_mv=-10.498, level=0.53414..0.55129, ocm_extrapolated_mv=0.3199, ocm_settling_ratio=0.3236, ocm_err_mv=10.749, ocm_signed_mv=-10.749, ocm_hold_mv=16.043, ocm_hold_signed_mv=-16.043
+cm fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.5411, cm_end_b=0.54166, cm_200_a=0.53588, cm_200_b=0.53637, cm_prev_b=0.54204, cm_early_b=0.54322, acm_p1=0.27189, acm_p2=0.27031, check_flag=0, ocm_200ns_err_mv=14.123, ocm_start_offset_mv=1.5679, ocm_drift_mv=-0.3836, ocm_last_signed_mv=-8.6192, level=0.53588..0.55276, ocm_extrapolated_mv=0.3213, ocm_settling_ratio=0.3239, ocm_err_mv=9.2168, ocm_signed_mv=-8.8717, ocm_hold_mv=14.441, ocm_hold_signed_mv=-14.441
+cm fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.53929, cm_end_b=0.53984, cm_200_a=0.53401, cm_200_b=0.5345, cm_prev_b=0.54022, cm_early_b=0.5414, acm_p1=0.27203, acm_p2=0.27027, check_flag=0, ocm_200ns_err_mv=15.994, ocm_start_offset_mv=1.5625, ocm_drift_mv=-0.3821, ocm_last_signed_mv=-10.433, level=0.53401..0.55129, ocm_extrapolated_mv=0.3197, ocm_settling_ratio=0.3237, ocm_err_mv=11.027, ocm_signed_mv=-10.684, ocm_hold_mv=16.312, ocm_hold_signed_mv=-16.312
+cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54059, cm_end_b=0.54046, cm_200_a=0.53517, cm_200_b=0.53503, cm_prev_b=0.54084, cm_early_b=0.54203, acm_p1=0.27219, acm_p2=0.27023, check_flag=0, ocm_200ns_err_mv=14.971, ocm_start_offset_mv=1.5725, ocm_drift_mv=-0.3845, ocm_last_signed_mv=-9.4753, level=0.53503..0.55237, ocm_extrapolated_mv=0.3227, ocm_settling_ratio=0.3237, ocm_err_mv=9.729, ocm_signed_mv=-9.7286, ocm_hold_mv=15.154, ocm_hold_signed_mv=-15.154
+cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54142, cm_end_b=0.54128, cm_200_a=0.53618, cm_200_b=0.53604, cm_prev_b=0.54166, cm_early_b=0.54285, acm_p1=0.27205, acm_p2=0.27035, check_flag=0, ocm_200ns_err_mv=13.958, ocm_start_offset_mv=1.5733, ocm_drift_mv=-0.3848, ocm_last_signed_mv=-8.6537, level=0.53604..0.55276, ocm_extrapolated_mv=0.3235, ocm_settling_ratio=0.3238, ocm_err_mv=8.9077, ocm_signed_mv=-8.9075, ocm_hold_mv=14.142, ocm_hold_signed_mv=-14.142
+cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.53885, cm_end_b=0.53871, cm_200_a=0.53348, cm_200_b=0.53335, cm_prev_b=0.53909, cm_early_b=0.54027, acm_p1=0.27236, acm_p2=0.27021, check_flag=0, ocm_200ns_err_mv=16.654, ocm_start_offset_mv=1.5591, ocm_drift_mv=-0.3811, ocm_last_signed_mv=-11.221, level=0.53335..0.55108, ocm_extrapolated_mv=0.3203, ocm_settling_ratio=0.3235, ocm_err_mv=11.472, ocm_signed_mv=-11.472, ocm_hold_mv=16.835, ocm_hold_signed_mv=-16.835
+cm fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.53957, cm_end_b=0.53943, cm_200_a=0.53428, cm_200_b=0.53414, cm_prev_b=0.53981, cm_early_b=0.54099, acm_p1=0.2722, acm_p2=0.2703, check_flag=0, ocm_200ns_err_mv=15.862, ocm_start_offset_mv=1.5563, ocm_drift_mv=-0.3805, ocm_last_signed_mv=-10.498, level=0.53414..0.55129, ocm_extrapolated_mv=0.3199, ocm_settling_ratio=0.3236, ocm_err_mv=10.749, ocm_signed_mv=-10.749, ocm_hold_mv=16.043, ocm_hold_signed_mv=-16.043
+row ocm, met on the schematic: 11.0289 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 9.218 to 11.029
+row cm_ramp, met on the schematic: 0.0126 mV (at most 2) at fs_1v1_cold vicm=0.45; 3 values from 0.0123 to 0.0126
+row ocm_hold, met on the schematic: 16.3138 mV (at most 30) at fs_1v1_cold vicm=0.75; 3 values from 14.443 to 16.314
+row ocm_steady, met on the schematic: 16.8352 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 14.142 to 16.835
+row ocm_steady_tt_1v1_cold, met on the schematic: 16.8352 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 14.142 to 16.835
+row ocm_hold_ff_1v1, met on the schematic: 16.3116 mV (at most 30) at fs_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 14.441 to 16.312
+row ocm_steady_ff_1v1, met on the schematic: 16.8352 mV (at most 30) at fs_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 14.142 to 16.835
 ```
 
 ## ss_1v1_hot_passives_low
@@ -326,7 +338,7 @@ row cmfb_gm_ratio, met on the schematic: 0.30129 (at most 0.33) at ss_1v1_hot_pa
 `signoff sim crossings/crossings.toml feedthrough --corner ss_1v1_hot_passives_low` (ph_sampler, exit 0)
 
 ```
-feedthrough ss_1v1_hot_passives_low: quiet_before=-0.00085918, quiet_end=-0.00085302, step_before=-0.00086959, step_end=-0.00045705, quiet_drift_mv=0.0061612, ft_mv=0.40638
+feedthrough ss_1v1_hot_passives_low: quiet_before=-0.00085677, quiet_end=-0.00085072, step_before=-0.00086758, step_end=-0.00045448, quiet_drift_mv=0.0060501, ft_mv=0.40705
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ss_1v1_hot_passives_low` (ph_cmp, exit 0)
@@ -339,56 +351,59 @@ row cmp_decision, met on the schematic: 16.2666 ns (at most 35) at ss_1v1_hot_pa
 `signoff sim crossings/crossings.toml settle --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-settle ss_1v1_hot_passives_low: fall_early=-0.60032, fall_late=-0.60025, rise_early=0.59855, rise_late=0.5985, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.3189, fullscale_rise_mv=1.4489, fullscale_err_mv=1.4489, err_fall_pct=0.012233, err_rise_pct=0.0094333, err_pct=0.012233, slope_v_us=18.901
-row settle, met on the schematic: 0.0122333 % (at most 0.1) at ss_1v1_hot_passives_low
-row settle_slope, met on the schematic: 18.90112 V/us (at least 12.5) at ss_1v1_hot_passives_low
-row fullscale, met on the schematic: 1.4489 mV (at most 10) at ss_1v1_hot_passives_low
+settle ss_1v1_hot_passives_low: fall_early=-0.60016, fall_late=-0.60025, rise_early=0.59839, rise_late=0.59849, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.16, fullscale_rise_mv=1.6107, fullscale_err_mv=1.6107, err_fall_pct=0.0139, err_rise_pct=0.017083, err_pct=0.017083, slope_v_us=21.029
+settle ss_1v1_hot_passives_low vicm=0.45 vid=0.3: fall_early=-0.30068, fall_late=-0.30068, rise_early=0.29889, rise_late=0.2989, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.6864, fullscale_rise_mv=1.1053, fullscale_err_mv=1.1053, err_fall_pct=0.00115, err_rise_pct=0.00185, err_pct=0.00185, slope_v_us=12.192
+settle ss_1v1_hot_passives_low vicm=0.75 vid=0.3: fall_early=-0.30072, fall_late=-0.30068, rise_early=0.29896, rise_late=0.29894, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.7242, fullscale_rise_mv=1.0307, fullscale_err_mv=1.0307, err_fall_pct=0.0069333, err_rise_pct=0.0040833, err_pct=0.0069333, slope_v_us=11.962
+row settle, met on the schematic: 0.0170833 % (at most 0.1) at ss_1v1_hot_passives_low
+row settle_slope, met on the schematic: 21.02859 V/us (at least 12.5) at ss_1v1_hot_passives_low
+row fullscale, met on the schematic: 1.6107 mV (at most 10) at ss_1v1_hot_passives_low
+row settle_vicm, met on the schematic: 0.00693333 % (at most 0.1) at ss_1v1_hot_passives_low vicm=0.75 vid=0.3; 2 values from 0.00185 to 0.0069333
 ```
 
 `signoff sim crossings/crossings.toml stability --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-stability ss_1v1_hot_passives_low: f_cross=2.523e+06..8.4833e+06, phase_cross=-131.15..-95.809, pm_dm_deg=74.466, ugf_dm_mhz=7.7357, pm_cm_deg=84.191, ugf_cm_mhz=2.523, pm_reset_deg=48.85
-row pm_dm, met on the schematic: 74.4658 deg (at least 55) at ss_1v1_hot_passives_low
-row pm_cm, met on the schematic: 84.1913 deg (at least 45) at ss_1v1_hot_passives_low
-row pm_reset, met on the schematic: 48.8502 deg (at least 45) at ss_1v1_hot_passives_low
+stability ss_1v1_hot_passives_low: f_cross=2.5216e+06..8.4844e+06, phase_cross=-131.15..-95.993, pm_dm_deg=73.889, ugf_dm_mhz=7.737, pm_cm_deg=84.007, ugf_cm_mhz=2.5216, pm_reset_deg=48.846
+row pm_dm, met on the schematic: 73.8892 deg (at least 55) at ss_1v1_hot_passives_low
+row pm_cm, met on the schematic: 84.0074 deg (at least 45) at ss_1v1_hot_passives_low
+row pm_reset, met on the schematic: 48.846 deg (at least 45) at ss_1v1_hot_passives_low
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-startup ss_1v1_hot_passives_low: sample=0.022575..1.1, final_cm_mv=556.61, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.59988, held_in=0.60001, held_err_mv=0.1324
+startup ss_1v1_hot_passives_low: sample=0.022576..1.1, final_cm_mv=557.01, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.59984, held_in=0.60001, held_err_mv=0.1633
 row startup, met on the schematic: 4.94 us (at most 20) at ss_1v1_hot_passives_low
-row startup_search, met on the schematic: 0.1324 mV (at most 10) at ss_1v1_hot_passives_low
+row startup_search, met on the schematic: 0.1633 mV (at most 10) at ss_1v1_hot_passives_low
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ss_1v1_hot_passives_low` (slice, exit 0)
 
 ```
-cm ss_1v1_hot_passives_low vicm=0.45: target=0.55, cm_end_a=0.56098..0.561, cm_end_b=0.56171..0.56172, cm_200_a=0.55449, cm_200_b=0.55514, cm_prev_b=0.56171, cm_early_b=0.56355, acm_p1=0.2887, acm_p2=0.28822, check_flag=1, ocm_200ns_err_mv=5.1441, ocm_start_offset_mv=1.8336, ocm_drift_mv=-0.0002, ocm_last_signed_mv=11.348, level=0.55449..0.57091, ocm_ramp_err_mv=11.719, ramp_diff_mv=0.0119, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.712, ocm_signed_mv=11.348, ocm_hold_mv=11.712, ocm_hold_signed_mv=11.712
-cm ss_1v1_hot_passives_low vicm=0.6: target=0.55, cm_end_a=0.55954..0.55955, cm_end_b=0.56026..0.56027, cm_200_a=0.55312, cm_200_b=0.55377, cm_prev_b=0.56026, cm_early_b=0.56219, acm_p1=0.28879, acm_p2=0.28828, check_flag=1, ocm_200ns_err_mv=3.7716, ocm_start_offset_mv=1.9309, ocm_drift_mv=-0.0001, ocm_last_signed_mv=9.8985, level=0.55312..0.56952, ocm_ramp_err_mv=10.268, ramp_diff_mv=0.0125, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.261, ocm_signed_mv=9.8984, ocm_hold_mv=10.261, ocm_hold_signed_mv=10.261
-cm ss_1v1_hot_passives_low vicm=0.75: target=0.55, cm_end_a=0.55798..0.55799, cm_end_b=0.5587..0.55871, cm_200_a=0.55158, cm_200_b=0.55223, cm_prev_b=0.5587, cm_early_b=0.56064, acm_p1=0.28889, acm_p2=0.28832, check_flag=1, ocm_200ns_err_mv=2.2285, ocm_start_offset_mv=1.9346, ocm_drift_mv=-0.0001, ocm_last_signed_mv=8.3422, level=0.55158..0.568, ocm_ramp_err_mv=8.7113, ramp_diff_mv=0.0117, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.7048, ocm_signed_mv=8.3422, ocm_hold_mv=8.7048, ocm_hold_signed_mv=8.7048
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56183, cm_end_b=0.56169, cm_200_a=0.55499, cm_200_b=0.55485, cm_prev_b=0.56208, cm_early_b=0.56324, acm_p1=0.28934, acm_p2=0.28871, check_flag=0, ocm_200ns_err_mv=4.9927, ocm_start_offset_mv=1.5494, ocm_drift_mv=-0.3876, ocm_last_signed_mv=11.76, level=0.55485..0.57047, ocm_extrapolated_mv=0.3438, ocm_settling_ratio=0.3388, ocm_err_mv=11.495, ocm_signed_mv=11.491, ocm_hold_mv=11.495, ocm_hold_signed_mv=11.495
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56238, cm_end_b=0.56223, cm_200_a=0.55579, cm_200_b=0.55565, cm_prev_b=0.56262, cm_early_b=0.56381, acm_p1=0.28912, acm_p2=0.28869, check_flag=0, ocm_200ns_err_mv=5.7938, ocm_start_offset_mv=1.5751, ocm_drift_mv=-0.3938, ocm_last_signed_mv=12.303, level=0.55565..0.57091, ocm_extrapolated_mv=0.3481, ocm_settling_ratio=0.338, ocm_err_mv=12.034, ocm_signed_mv=12.031, ocm_hold_mv=12.034, ocm_hold_signed_mv=12.034
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55884, cm_end_b=0.55869, cm_200_a=0.55214, cm_200_b=0.552, cm_prev_b=0.5591, cm_early_b=0.56034, acm_p1=0.28953, acm_p2=0.28881, check_flag=0, ocm_200ns_err_mv=2.1422, ocm_start_offset_mv=1.6468, ocm_drift_mv=-0.4124, ocm_last_signed_mv=8.7676, level=0.552..0.56764, ocm_extrapolated_mv=0.3617, ocm_settling_ratio=0.3365, ocm_err_mv=8.4852, ocm_signed_mv=8.4833, ocm_hold_mv=8.4852, ocm_hold_signed_mv=8.4852
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55935, cm_end_b=0.55919, cm_200_a=0.55286, cm_200_b=0.55271, cm_prev_b=0.55961, cm_early_b=0.56087, acm_p1=0.28931, acm_p2=0.28878, check_flag=0, ocm_200ns_err_mv=2.8571, ocm_start_offset_mv=1.6734, ocm_drift_mv=-0.4186, ocm_last_signed_mv=9.2693, level=0.55271..0.568, ocm_extrapolated_mv=0.3663, ocm_settling_ratio=0.3358, ocm_err_mv=8.9831, ocm_signed_mv=8.9814, ocm_hold_mv=8.9831, ocm_hold_signed_mv=8.9831
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56827, cm_end_b=0.56819, cm_200_a=0.56544, cm_200_b=0.56536, cm_prev_b=0.56842, cm_early_b=0.56918, acm_p1=0.28983, acm_p2=0.29039, check_flag=0, ocm_200ns_err_mv=15.441, ocm_start_offset_mv=0.9956, ocm_drift_mv=-0.2379, ocm_last_signed_mv=18.23, level=0.56536..0.57147, ocm_extrapolated_mv=0.1941, ocm_settling_ratio=0.3139, ocm_err_mv=18.187, ocm_signed_mv=18.133, ocm_hold_mv=18.187, ocm_hold_signed_mv=18.187
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56869, cm_end_b=0.5686, cm_200_a=0.56604, cm_200_b=0.56596, cm_prev_b=0.56884, cm_early_b=0.56962, acm_p1=0.28945, acm_p2=0.29022, check_flag=0, ocm_200ns_err_mv=16.044, ocm_start_offset_mv=1.0201, ocm_drift_mv=-0.2424, ocm_last_signed_mv=18.645, level=0.56596..0.57202, ocm_extrapolated_mv=0.1958, ocm_settling_ratio=0.311, ocm_err_mv=18.602, ocm_signed_mv=18.547, ocm_hold_mv=18.602, ocm_hold_signed_mv=18.602
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56626, cm_end_b=0.56619, cm_200_a=0.56348, cm_200_b=0.5634, cm_prev_b=0.56639, cm_early_b=0.56702, acm_p1=0.29026, acm_p2=0.29059, check_flag=0, ocm_200ns_err_mv=13.476, ocm_start_offset_mv=0.8301, ocm_drift_mv=-0.1997, ocm_last_signed_mv=16.224, level=0.5634..0.56954, ocm_extrapolated_mv=0.1627, ocm_settling_ratio=0.3145, ocm_err_mv=16.188, ocm_signed_mv=16.143, ocm_hold_mv=16.188, ocm_hold_signed_mv=16.188
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.56661, cm_end_b=0.56654, cm_200_a=0.56385, cm_200_b=0.56378, cm_prev_b=0.56674, cm_early_b=0.5674, acm_p1=0.28987, acm_p2=0.29041, check_flag=0, ocm_200ns_err_mv=13.854, ocm_start_offset_mv=0.8683, ocm_drift_mv=-0.2081, ocm_last_signed_mv=16.574, level=0.56378..0.56976, ocm_extrapolated_mv=0.1687, ocm_settling_ratio=0.3129, ocm_err_mv=16.537, ocm_signed_mv=16.49, ocm_hold_mv=16.537, ocm_hold_signed_mv=16.537
-cm ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.56133, cm_end_b=0.56191, cm_200_a=0.55483, cm_200_b=0.55534, cm_prev_b=0.56232, cm_early_b=0.56355, acm_p1=0.28888, acm_p2=0.28841, check_flag=0, ocm_200ns_err_mv=5.339, ocm_start_offset_mv=1.634, ocm_drift_mv=-0.4045, ocm_last_signed_mv=11.621, level=0.55483..0.57091, ocm_extrapolated_mv=0.3524, ocm_settling_ratio=0.3333, ocm_err_mv=11.713, ocm_signed_mv=11.346, ocm_hold_mv=11.713, ocm_hold_signed_mv=11.713
-cm ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55835, cm_end_b=0.55892, cm_200_a=0.55194, cm_200_b=0.55243, cm_prev_b=0.55934, cm_early_b=0.56064, acm_p1=0.28908, acm_p2=0.28852, check_flag=0, ocm_200ns_err_mv=2.4343, ocm_start_offset_mv=1.7238, ocm_drift_mv=-0.4274, ocm_last_signed_mv=8.631, level=0.55194..0.568, ocm_extrapolated_mv=0.3686, ocm_settling_ratio=0.3313, ocm_err_mv=8.7054, ocm_signed_mv=8.3416, ocm_hold_mv=8.7054, ocm_hold_signed_mv=8.7054
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56183, cm_end_b=0.56169, cm_200_a=0.55499, cm_200_b=0.55485, cm_prev_b=0.56208, cm_early_b=0.56324, acm_p1=0.28934, acm_p2=0.28871, check_flag=0, ocm_200ns_err_mv=4.9927, ocm_start_offset_mv=1.5494, ocm_drift_mv=-0.3876, ocm_last_signed_mv=11.76, level=0.55485..0.57047, ocm_extrapolated_mv=0.3438, ocm_settling_ratio=0.3388, ocm_err_mv=11.495, ocm_signed_mv=11.491, ocm_hold_mv=11.495, ocm_hold_signed_mv=11.495
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56238, cm_end_b=0.56223, cm_200_a=0.55579, cm_200_b=0.55565, cm_prev_b=0.56262, cm_early_b=0.56381, acm_p1=0.28912, acm_p2=0.28869, check_flag=0, ocm_200ns_err_mv=5.7938, ocm_start_offset_mv=1.5751, ocm_drift_mv=-0.3938, ocm_last_signed_mv=12.303, level=0.55565..0.57091, ocm_extrapolated_mv=0.3481, ocm_settling_ratio=0.338, ocm_err_mv=12.034, ocm_signed_mv=12.031, ocm_hold_mv=12.034, ocm_hold_signed_mv=12.034
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55884, cm_end_b=0.55869, cm_200_a=0.55214, cm_200_b=0.552, cm_prev_b=0.5591, cm_early_b=0.56034, acm_p1=0.28953, acm_p2=0.28881, check_flag=0, ocm_200ns_err_mv=2.1422, ocm_start_offset_mv=1.6468, ocm_drift_mv=-0.4124, ocm_last_signed_mv=8.7676, level=0.552..0.56764, ocm_extrapolated_mv=0.3617, ocm_settling_ratio=0.3365, ocm_err_mv=8.4852, ocm_signed_mv=8.4833, ocm_hold_mv=8.4852, ocm_hold_signed_mv=8.4852
-cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55935, cm_end_b=0.55919, cm_200_a=0.55286, cm_200_b=0.55271, cm_prev_b=0.55961, cm_early_b=0.56087, acm_p1=0.28931, acm_p2=0.28878, check_flag=0, ocm_200ns_err_mv=2.8571, ocm_start_offset_mv=1.6734, ocm_drift_mv=-0.4186, ocm_last_signed_mv=9.2693, level=0.55271..0.568, ocm_extrapolated_mv=0.3663, ocm_settling_ratio=0.3358, ocm_err_mv=8.9831, ocm_signed_mv=8.9814, ocm_hold_mv=8.9831, ocm_hold_signed_mv=8.9831
-row ocm, met on the schematic: 11.7121 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.7048 to 11.712
-row cm_ramp, met on the schematic: 0.0125 mV (at most 2) at ss_1v1_hot_passives_low vicm=0.6; 3 values from 0.0117 to 0.0125
-row ocm_hold, met on the schematic: 11.7121 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.7048 to 11.712
-row ocm_steady, met on the schematic: 12.0342 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 8.4852 to 12.034
-row ocm_steady_tt_1v1_cold, met on the schematic: 18.6016 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.188 to 18.602
-row ocm_hold_ff_1v1, met on the schematic: 11.7134 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 8.7054 to 11.713
-row ocm_steady_ff_1v1, met on the schematic: 12.0342 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 8.4852 to 12.034
+cm ss_1v1_hot_passives_low vicm=0.45: target=0.55, cm_end_a=0.56104..0.56105, cm_end_b=0.56176..0.56177, cm_200_a=0.55447, cm_200_b=0.55512, cm_prev_b=0.56176, cm_early_b=0.56372, acm_p1=0.28869, acm_p2=0.28823, check_flag=1, ocm_200ns_err_mv=5.1192, ocm_start_offset_mv=1.956, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.399, level=0.55447..0.57092, ocm_ramp_err_mv=11.77, ramp_diff_mv=0.0114, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.763, ocm_signed_mv=11.399, ocm_hold_mv=11.763, ocm_hold_signed_mv=11.763
+cm ss_1v1_hot_passives_low vicm=0.6: target=0.55, cm_end_a=0.55961..0.55962, cm_end_b=0.56034..0.56035, cm_200_a=0.55314, cm_200_b=0.55379, cm_prev_b=0.56034, cm_early_b=0.56229, acm_p1=0.28878, acm_p2=0.28829, check_flag=1, ocm_200ns_err_mv=3.787, ocm_start_offset_mv=1.9511, ocm_drift_mv=-0.0001, ocm_last_signed_mv=9.9756, level=0.55314..0.56956, ocm_ramp_err_mv=10.347, ramp_diff_mv=0.0127, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=10.34, ocm_signed_mv=9.9757, ocm_hold_mv=10.34, ocm_hold_signed_mv=10.34
+cm ss_1v1_hot_passives_low vicm=0.75: target=0.55, cm_end_a=0.55813..0.55814, cm_end_b=0.55886..0.55887, cm_200_a=0.55171, cm_200_b=0.55236, cm_prev_b=0.55886, cm_early_b=0.5608, acm_p1=0.28888, acm_p2=0.28834, check_flag=1, ocm_200ns_err_mv=2.3635, ocm_start_offset_mv=1.939, ocm_drift_mv=-0.0002, ocm_last_signed_mv=8.4959, level=0.55171..0.56813, ocm_ramp_err_mv=8.8665, ramp_diff_mv=0.012, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=8.8598, ocm_signed_mv=8.4958, ocm_hold_mv=8.8598, ocm_hold_signed_mv=8.8598
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.5619, cm_end_b=0.56176, cm_200_a=0.55499, cm_200_b=0.55485, cm_prev_b=0.56216, cm_early_b=0.56338, acm_p1=0.28935, acm_p2=0.28874, check_flag=0, ocm_200ns_err_mv=4.9897, ocm_start_offset_mv=1.6194, ocm_drift_mv=-0.4055, ocm_last_signed_mv=11.83, level=0.55485..0.57048, ocm_extrapolated_mv=0.359, ocm_settling_ratio=0.3385, ocm_err_mv=11.553, ocm_signed_mv=11.549, ocm_hold_mv=11.553, ocm_hold_signed_mv=11.553
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56246, cm_end_b=0.5623, cm_200_a=0.5558, cm_200_b=0.55565, cm_prev_b=0.56272, cm_early_b=0.56399, acm_p1=0.28913, acm_p2=0.28872, check_flag=0, ocm_200ns_err_mv=5.7965, ocm_start_offset_mv=1.6863, ocm_drift_mv=-0.4218, ocm_last_signed_mv=12.378, level=0.55565..0.57092, ocm_extrapolated_mv=0.3704, ocm_settling_ratio=0.3365, ocm_err_mv=12.089, ocm_signed_mv=12.087, ocm_hold_mv=12.089, ocm_hold_signed_mv=12.089
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55897, cm_end_b=0.55882, cm_200_a=0.55222, cm_200_b=0.55208, cm_prev_b=0.55923, cm_early_b=0.56048, acm_p1=0.28953, acm_p2=0.28883, check_flag=0, ocm_200ns_err_mv=2.2246, ocm_start_offset_mv=1.661, ocm_drift_mv=-0.4162, ocm_last_signed_mv=8.8927, level=0.55208..0.56771, ocm_extrapolated_mv=0.3662, ocm_settling_ratio=0.3372, ocm_err_mv=8.6074, ocm_signed_mv=8.6051, ocm_hold_mv=8.6074, ocm_hold_signed_mv=8.6074
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55951, cm_end_b=0.55936, cm_200_a=0.553, cm_200_b=0.55285, cm_prev_b=0.55978, cm_early_b=0.56103, acm_p1=0.2893, acm_p2=0.2888, check_flag=0, ocm_200ns_err_mv=2.9998, ocm_start_offset_mv=1.6762, ocm_drift_mv=-0.4197, ocm_last_signed_mv=9.4323, level=0.55285..0.56813, ocm_extrapolated_mv=0.3687, ocm_settling_ratio=0.3368, ocm_err_mv=9.145, ocm_signed_mv=9.1428, ocm_hold_mv=9.145, ocm_hold_signed_mv=9.145
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56831, cm_end_b=0.56823, cm_200_a=0.5654, cm_200_b=0.56531, cm_prev_b=0.56846, cm_early_b=0.56921, acm_p1=0.28982, acm_p2=0.29039, check_flag=0, ocm_200ns_err_mv=15.396, ocm_start_offset_mv=0.983, ocm_drift_mv=-0.2348, ocm_last_signed_mv=18.269, level=0.56531..0.57148, ocm_extrapolated_mv=0.1915, ocm_settling_ratio=0.3138, ocm_err_mv=18.227, ocm_signed_mv=18.173, ocm_hold_mv=18.227, ocm_hold_signed_mv=18.227
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56878, cm_end_b=0.56869, cm_200_a=0.56607, cm_200_b=0.56598, cm_prev_b=0.56893, cm_early_b=0.5697, acm_p1=0.28948, acm_p2=0.29027, check_flag=0, ocm_200ns_err_mv=16.071, ocm_start_offset_mv=1.0099, ocm_drift_mv=-0.2406, ocm_last_signed_mv=18.737, level=0.56598..0.57207, ocm_extrapolated_mv=0.1954, ocm_settling_ratio=0.3124, ocm_err_mv=18.694, ocm_signed_mv=18.64, ocm_hold_mv=18.694, ocm_hold_signed_mv=18.694
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5664, cm_end_b=0.56632, cm_200_a=0.56363, cm_200_b=0.56355, cm_prev_b=0.56654, cm_early_b=0.56725, acm_p1=0.29026, acm_p2=0.29062, check_flag=0, ocm_200ns_err_mv=13.631, ocm_start_offset_mv=0.9369, ocm_drift_mv=-0.2253, ocm_last_signed_mv=16.357, level=0.56355..0.5697, ocm_extrapolated_mv=0.1849, ocm_settling_ratio=0.3161, ocm_err_mv=16.316, ocm_signed_mv=16.264, ocm_hold_mv=16.316, ocm_hold_signed_mv=16.316
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5668, cm_end_b=0.56671, cm_200_a=0.56413, cm_200_b=0.56405, cm_prev_b=0.56695, cm_early_b=0.56769, acm_p1=0.28983, acm_p2=0.29042, check_flag=0, ocm_200ns_err_mv=14.132, ocm_start_offset_mv=0.9794, ocm_drift_mv=-0.2349, ocm_last_signed_mv=16.755, level=0.56405..0.57006, ocm_extrapolated_mv=0.1918, ocm_settling_ratio=0.3146, ocm_err_mv=16.712, ocm_signed_mv=16.659, ocm_hold_mv=16.712, ocm_hold_signed_mv=16.712
+cm ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.56141, cm_end_b=0.56198, cm_200_a=0.55483, cm_200_b=0.55533, cm_prev_b=0.56241, cm_early_b=0.56372, acm_p1=0.28888, acm_p2=0.28843, check_flag=0, ocm_200ns_err_mv=5.327, ocm_start_offset_mv=1.7431, ocm_drift_mv=-0.4317, ocm_last_signed_mv=11.691, level=0.55483..0.57092, ocm_extrapolated_mv=0.3733, ocm_settling_ratio=0.3317, ocm_err_mv=11.764, ocm_signed_mv=11.398, ocm_hold_mv=11.764, ocm_hold_signed_mv=11.764
+cm ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.5585, cm_end_b=0.55907, cm_200_a=0.55207, cm_200_b=0.55257, cm_prev_b=0.5595, cm_early_b=0.5608, acm_p1=0.28907, acm_p2=0.28854, check_flag=0, ocm_200ns_err_mv=2.5703, ocm_start_offset_mv=1.7271, ocm_drift_mv=-0.4284, ocm_last_signed_mv=8.7858, level=0.55207..0.56813, ocm_extrapolated_mv=0.3709, ocm_settling_ratio=0.3322, ocm_err_mv=8.8608, ocm_signed_mv=8.495, ocm_hold_mv=8.8608, ocm_hold_signed_mv=8.8608
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.5619, cm_end_b=0.56176, cm_200_a=0.55499, cm_200_b=0.55485, cm_prev_b=0.56216, cm_early_b=0.56338, acm_p1=0.28935, acm_p2=0.28874, check_flag=0, ocm_200ns_err_mv=4.9897, ocm_start_offset_mv=1.6194, ocm_drift_mv=-0.4055, ocm_last_signed_mv=11.83, level=0.55485..0.57048, ocm_extrapolated_mv=0.359, ocm_settling_ratio=0.3385, ocm_err_mv=11.553, ocm_signed_mv=11.549, ocm_hold_mv=11.553, ocm_hold_signed_mv=11.553
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56246, cm_end_b=0.5623, cm_200_a=0.5558, cm_200_b=0.55565, cm_prev_b=0.56272, cm_early_b=0.56399, acm_p1=0.28913, acm_p2=0.28872, check_flag=0, ocm_200ns_err_mv=5.7965, ocm_start_offset_mv=1.6863, ocm_drift_mv=-0.4218, ocm_last_signed_mv=12.378, level=0.55565..0.57092, ocm_extrapolated_mv=0.3704, ocm_settling_ratio=0.3365, ocm_err_mv=12.089, ocm_signed_mv=12.087, ocm_hold_mv=12.089, ocm_hold_signed_mv=12.089
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55897, cm_end_b=0.55882, cm_200_a=0.55222, cm_200_b=0.55208, cm_prev_b=0.55923, cm_early_b=0.56048, acm_p1=0.28953, acm_p2=0.28883, check_flag=0, ocm_200ns_err_mv=2.2246, ocm_start_offset_mv=1.661, ocm_drift_mv=-0.4162, ocm_last_signed_mv=8.8927, level=0.55208..0.56771, ocm_extrapolated_mv=0.3662, ocm_settling_ratio=0.3372, ocm_err_mv=8.6074, ocm_signed_mv=8.6051, ocm_hold_mv=8.6074, ocm_hold_signed_mv=8.6074
+cm ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55951, cm_end_b=0.55936, cm_200_a=0.553, cm_200_b=0.55285, cm_prev_b=0.55978, cm_early_b=0.56103, acm_p1=0.2893, acm_p2=0.2888, check_flag=0, ocm_200ns_err_mv=2.9998, ocm_start_offset_mv=1.6762, ocm_drift_mv=-0.4197, ocm_last_signed_mv=9.4323, level=0.55285..0.56813, ocm_extrapolated_mv=0.3687, ocm_settling_ratio=0.3368, ocm_err_mv=9.145, ocm_signed_mv=9.1428, ocm_hold_mv=9.145, ocm_hold_signed_mv=9.145
+row ocm, met on the schematic: 11.7632 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.8598 to 11.763
+row cm_ramp, met on the schematic: 0.0127 mV (at most 2) at ss_1v1_hot_passives_low vicm=0.6; 3 values from 0.0114 to 0.0127
+row ocm_hold, met on the schematic: 11.7632 mV (at most 30) at ss_1v1_hot_passives_low vicm=0.45; 3 values from 8.8598 to 11.763
+row ocm_steady, met on the schematic: 12.0894 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 8.6074 to 12.089
+row ocm_steady_tt_1v1_cold, met on the schematic: 18.6942 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.316 to 18.694
+row ocm_hold_ff_1v1, met on the schematic: 11.7642 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 8.8608 to 11.764
+row ocm_steady_ff_1v1, met on the schematic: 12.0894 mV (at most 30) at ss_1v1_hot_passives_low ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 8.6074 to 12.089
 ```
 
 ## ff_1v3_cold_passives_high
@@ -403,7 +418,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v3_cold_passi
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v3_cold_passives_high` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v3_cold_passives_high: quiet_before=-0.00090148, quiet_end=-0.00089379, step_before=-0.00090158, step_end=-0.00058232, quiet_drift_mv=0.0076864, ft_mv=0.31157
+feedthrough ff_1v3_cold_passives_high: quiet_before=-0.00090161, quiet_end=-0.00089376, step_before=-0.0009017, step_end=-0.00058228, quiet_drift_mv=0.0078473, ft_mv=0.31158
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v3_cold_passives_high` (ph_cmp, exit 0)
@@ -416,56 +431,59 @@ row cmp_decision, met on the schematic: 4.6126 ns (at most 35) at ff_1v3_cold_pa
 `signoff sim crossings/crossings.toml settle --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-settle ff_1v3_cold_passives_high: fall_early=-0.60089, fall_late=-0.60085, rise_early=0.59907, rise_late=0.59905, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8966, fullscale_rise_mv=0.9188, fullscale_err_mv=0.9188, err_fall_pct=0.0073667, err_rise_pct=0.00345, err_pct=0.0073667, slope_v_us=16.38
-row settle, met on the schematic: 0.00736667 % (at most 0.1) at ff_1v3_cold_passives_high
-row settle_slope, met on the schematic: 16.37998 V/us (at least 12.5) at ff_1v3_cold_passives_high
-row fullscale, met on the schematic: 0.9188 mV (at most 10) at ff_1v3_cold_passives_high
+settle ff_1v3_cold_passives_high: fall_early=-0.60087, fall_late=-0.60084, rise_early=0.59905, rise_late=0.59905, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8759, fullscale_rise_mv=0.9395, fullscale_err_mv=0.9395, err_fall_pct=0.0048333, err_rise_pct=0.00088333, err_pct=0.0048333, slope_v_us=16.4
+settle ff_1v3_cold_passives_high vicm=0.45 vid=0.3: fall_early=-0.30093, fall_late=-0.3009, rise_early=0.29911, rise_late=0.2991, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9342, fullscale_rise_mv=0.8915, fullscale_err_mv=0.9342, err_fall_pct=0.0056333, err_rise_pct=0.0016167, err_pct=0.0056333, slope_v_us=11.215
+settle ff_1v3_cold_passives_high vicm=0.75 vid=0.3: fall_early=-0.30092, fall_late=-0.30088, rise_early=0.29912, rise_late=0.29911, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9208, fullscale_rise_mv=0.8778, fullscale_err_mv=0.9208, err_fall_pct=0.0059333, err_rise_pct=0.0019333, err_pct=0.0059333, slope_v_us=11.163
+row settle, met on the schematic: 0.00483333 % (at most 0.1) at ff_1v3_cold_passives_high
+row settle_slope, met on the schematic: 16.39999 V/us (at least 12.5) at ff_1v3_cold_passives_high
+row fullscale, met on the schematic: 0.9395 mV (at most 10) at ff_1v3_cold_passives_high
+row settle_vicm, met on the schematic: 0.00593333 % (at most 0.1) at ff_1v3_cold_passives_high vicm=0.75 vid=0.3; 2 values from 0.0056333 to 0.0059333
 ```
 
 `signoff sim crossings/crossings.toml stability --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-stability ff_1v3_cold_passives_high: f_cross=2.602e+06..8.6795e+06, phase_cross=-121.57..-89.305, pm_dm_deg=80.998, ugf_dm_mhz=7.513, pm_cm_deg=90.695, ugf_cm_mhz=2.602, pm_reset_deg=58.429
-row pm_dm, met on the schematic: 80.9983 deg (at least 55) at ff_1v3_cold_passives_high
-row pm_cm, met on the schematic: 90.6947 deg (at least 45) at ff_1v3_cold_passives_high
-row pm_reset, met on the schematic: 58.4295 deg (at least 45) at ff_1v3_cold_passives_high
+stability ff_1v3_cold_passives_high: f_cross=2.6017e+06..8.6807e+06, phase_cross=-121.58..-89.369, pm_dm_deg=80.813, ugf_dm_mhz=7.5142, pm_cm_deg=90.631, ugf_cm_mhz=2.6017, pm_reset_deg=58.42
+row pm_dm, met on the schematic: 80.8127 deg (at least 55) at ff_1v3_cold_passives_high
+row pm_cm, met on the schematic: 90.6314 deg (at least 45) at ff_1v3_cold_passives_high
+row pm_reset, met on the schematic: 58.4204 deg (at least 45) at ff_1v3_cold_passives_high
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-startup ff_1v3_cold_passives_high: sample=0.021179..1.2999, final_cm_mv=637.97, t_us=4.94, done_end=1.3, vdd_end=1.3, held_out=0.60023, held_in=0.6, held_err_mv=0.233
-row startup, met on the schematic: 4.94 us (at most 20) at ff_1v3_cold_passives_high
-row startup_search, met on the schematic: 0.233 mV (at most 10) at ff_1v3_cold_passives_high
+startup ff_1v3_cold_passives_high: sample=0.021179..1.2999, final_cm_mv=638.41, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60023, held_in=0.6, held_err_mv=0.2282
+row startup, met on the schematic: 4.44 us (at most 20) at ff_1v3_cold_passives_high
+row startup_search, met on the schematic: 0.2282 mV (at most 10) at ff_1v3_cold_passives_high
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ff_1v3_cold_passives_high` (slice, exit 0)
 
 ```
-cm ff_1v3_cold_passives_high vicm=0.45: target=0.65, cm_end_a=0.64482..0.64483, cm_end_b=0.64536..0.64536, cm_200_a=0.63626, cm_200_b=0.63676, cm_prev_b=0.64536, cm_early_b=0.64743, acm_p1=0.32541, acm_p2=0.32317, check_flag=1, ocm_200ns_err_mv=13.737, ocm_start_offset_mv=2.0699, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.9109, level=0.63626..0.65418, ocm_ramp_err_mv=5.17, ramp_diff_mv=0.01, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.1805, ocm_signed_mv=-4.911, ocm_hold_mv=13.737, ocm_hold_signed_mv=-13.737
-cm ff_1v3_cold_passives_high vicm=0.6: target=0.65, cm_end_a=0.64488..0.64489, cm_end_b=0.64542..0.64543, cm_200_a=0.63634, cm_200_b=0.63684, cm_prev_b=0.64542, cm_early_b=0.64742, acm_p1=0.32542, acm_p2=0.32317, check_flag=1, ocm_200ns_err_mv=13.656, ocm_start_offset_mv=1.9924, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.846, level=0.63634..0.6538, ocm_ramp_err_mv=5.105, ramp_diff_mv=0.01, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.1154, ocm_signed_mv=-4.846, ocm_hold_mv=13.656, ocm_hold_signed_mv=-13.656
-cm ff_1v3_cold_passives_high vicm=0.75: target=0.65, cm_end_a=0.64496..0.64497, cm_end_b=0.6455..0.6455, cm_200_a=0.63644, cm_200_b=0.63693, cm_prev_b=0.6455, cm_early_b=0.64757, acm_p1=0.32543, acm_p2=0.32319, check_flag=1, ocm_200ns_err_mv=13.559, ocm_start_offset_mv=2.0756, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.771, level=0.63644..0.65426, ocm_ramp_err_mv=5.0295, ramp_diff_mv=0.0105, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.0398, ocm_signed_mv=-4.771, ocm_hold_mv=13.559, ocm_hold_signed_mv=-13.559
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64526, cm_end_b=0.6451, cm_200_a=0.63647, cm_200_b=0.6363, cm_prev_b=0.64556, cm_early_b=0.64694, acm_p1=0.32567, acm_p2=0.32329, check_flag=0, ocm_200ns_err_mv=13.697, ocm_start_offset_mv=1.8465, ocm_drift_mv=-0.4644, ocm_last_signed_mv=-4.8195, level=0.6363..0.65372, ocm_extrapolated_mv=0.313, ocm_settling_ratio=0.336, ocm_err_mv=5.139, ocm_signed_mv=-5.0935, ocm_hold_mv=13.932, ocm_hold_signed_mv=-13.932
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64573, cm_end_b=0.64556, cm_200_a=0.63713, cm_200_b=0.63696, cm_prev_b=0.64602, cm_early_b=0.6474, acm_p1=0.32564, acm_p2=0.32338, check_flag=0, ocm_200ns_err_mv=13.044, ocm_start_offset_mv=1.8438, ocm_drift_mv=-0.4645, ocm_last_signed_mv=-4.3595, level=0.63696..0.65418, ocm_extrapolated_mv=0.3122, ocm_settling_ratio=0.3368, ocm_err_mv=4.68, ocm_signed_mv=-4.6335, ocm_hold_mv=13.28, ocm_hold_signed_mv=-13.28
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.6454, cm_end_b=0.64523, cm_200_a=0.63664, cm_200_b=0.63647, cm_prev_b=0.64569, cm_early_b=0.64708, acm_p1=0.32569, acm_p2=0.32331, check_flag=0, ocm_200ns_err_mv=13.525, ocm_start_offset_mv=1.8508, ocm_drift_mv=-0.4633, ocm_last_signed_mv=-4.6852, level=0.63647..0.65374, ocm_extrapolated_mv=0.3147, ocm_settling_ratio=0.3339, ocm_err_mv=5.0019, ocm_signed_mv=-4.9586, ocm_hold_mv=13.757, ocm_hold_signed_mv=-13.757
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64586, cm_end_b=0.64569, cm_200_a=0.6373, cm_200_b=0.63713, cm_prev_b=0.64616, cm_early_b=0.64755, acm_p1=0.32565, acm_p2=0.3234, check_flag=0, ocm_200ns_err_mv=12.869, ocm_start_offset_mv=1.8533, ocm_drift_mv=-0.4615, ocm_last_signed_mv=-4.2225, level=0.63713..0.65426, ocm_extrapolated_mv=0.3148, ocm_settling_ratio=0.3316, ocm_err_mv=4.5353, ocm_signed_mv=-4.4944, ocm_hold_mv=13.098, ocm_hold_signed_mv=-13.098
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54585, cm_end_b=0.5457, cm_200_a=0.5386, cm_200_b=0.53846, cm_prev_b=0.54609, cm_early_b=0.54704, acm_p1=0.27692, acm_p2=0.27481, check_flag=0, ocm_200ns_err_mv=11.542, ocm_start_offset_mv=1.3395, ocm_drift_mv=-0.3821, ocm_last_signed_mv=-4.2241, level=0.53846..0.55491, ocm_extrapolated_mv=0.2538, ocm_settling_ratio=0.3991, ocm_err_mv=4.549, ocm_signed_mv=-4.4461, ocm_hold_mv=11.793, ocm_hold_signed_mv=-11.793
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54646, cm_end_b=0.54632, cm_200_a=0.53945, cm_200_b=0.53931, cm_prev_b=0.5467, cm_early_b=0.54762, acm_p1=0.27685, acm_p2=0.27491, check_flag=0, ocm_200ns_err_mv=10.687, ocm_start_offset_mv=1.2978, ocm_drift_mv=-0.3743, ocm_last_signed_mv=-3.6076, level=0.53931..0.55533, ocm_extrapolated_mv=0.2551, ocm_settling_ratio=0.4053, ocm_err_mv=3.9323, ocm_signed_mv=-3.8269, ocm_hold_mv=10.94, ocm_hold_signed_mv=-10.94
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5455, cm_end_b=0.54537, cm_200_a=0.53835, cm_200_b=0.53822, cm_prev_b=0.54572, cm_early_b=0.54655, acm_p1=0.27697, acm_p2=0.27486, check_flag=0, ocm_200ns_err_mv=11.778, ocm_start_offset_mv=1.1772, ocm_drift_mv=-0.3467, ocm_last_signed_mv=-4.5648, level=0.53822..0.55457, ocm_extrapolated_mv=0.2485, ocm_settling_ratio=0.4175, ocm_err_mv=4.878, ocm_signed_mv=-4.7697, ocm_hold_mv=12.025, ocm_hold_signed_mv=-12.025
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54606, cm_end_b=0.54592, cm_200_a=0.53912, cm_200_b=0.53898, cm_prev_b=0.54629, cm_early_b=0.54722, acm_p1=0.27688, acm_p2=0.27493, check_flag=0, ocm_200ns_err_mv=11.02, ocm_start_offset_mv=1.3063, ocm_drift_mv=-0.3774, ocm_last_signed_mv=-4.0129, level=0.53898..0.55496, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.4063, ocm_err_mv=4.3414, ocm_signed_mv=-4.235, ocm_hold_mv=11.277, ocm_hold_signed_mv=-11.277
-cm ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54588, cm_end_b=0.54633, cm_200_a=0.53891, cm_200_b=0.53932, cm_prev_b=0.5467, cm_early_b=0.54756, acm_p1=0.27685, acm_p2=0.27492, check_flag=0, ocm_200ns_err_mv=11.087, ocm_start_offset_mv=1.2278, ocm_drift_mv=-0.3658, ocm_last_signed_mv=-3.8958, level=0.53891..0.55533, ocm_extrapolated_mv=0.2697, ocm_settling_ratio=0.4244, ocm_err_mv=4.2968, ocm_signed_mv=-4.1175, ocm_hold_mv=11.26, ocm_hold_signed_mv=-11.26
-cm ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54548, cm_end_b=0.54593, cm_200_a=0.53859, cm_200_b=0.53899, cm_prev_b=0.5463, cm_early_b=0.54716, acm_p1=0.27689, acm_p2=0.27494, check_flag=0, ocm_200ns_err_mv=11.411, ocm_start_offset_mv=1.2363, ocm_drift_mv=-0.3686, ocm_last_signed_mv=-4.2973, level=0.53859..0.55496, ocm_extrapolated_mv=0.2722, ocm_settling_ratio=0.4248, ocm_err_mv=4.6982, ocm_signed_mv=-4.5214, ocm_hold_mv=11.586, ocm_hold_signed_mv=-11.586
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54585, cm_end_b=0.5457, cm_200_a=0.5386, cm_200_b=0.53846, cm_prev_b=0.54609, cm_early_b=0.54704, acm_p1=0.27692, acm_p2=0.27481, check_flag=0, ocm_200ns_err_mv=11.542, ocm_start_offset_mv=1.3395, ocm_drift_mv=-0.3821, ocm_last_signed_mv=-4.2241, level=0.53846..0.55491, ocm_extrapolated_mv=0.2538, ocm_settling_ratio=0.3991, ocm_err_mv=4.549, ocm_signed_mv=-4.4461, ocm_hold_mv=11.793, ocm_hold_signed_mv=-11.793
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54646, cm_end_b=0.54632, cm_200_a=0.53945, cm_200_b=0.53931, cm_prev_b=0.5467, cm_early_b=0.54762, acm_p1=0.27685, acm_p2=0.27491, check_flag=0, ocm_200ns_err_mv=10.687, ocm_start_offset_mv=1.2978, ocm_drift_mv=-0.3743, ocm_last_signed_mv=-3.6076, level=0.53931..0.55533, ocm_extrapolated_mv=0.2551, ocm_settling_ratio=0.4053, ocm_err_mv=3.9323, ocm_signed_mv=-3.8269, ocm_hold_mv=10.94, ocm_hold_signed_mv=-10.94
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5455, cm_end_b=0.54537, cm_200_a=0.53835, cm_200_b=0.53822, cm_prev_b=0.54572, cm_early_b=0.54655, acm_p1=0.27697, acm_p2=0.27486, check_flag=0, ocm_200ns_err_mv=11.778, ocm_start_offset_mv=1.1772, ocm_drift_mv=-0.3467, ocm_last_signed_mv=-4.5648, level=0.53822..0.55457, ocm_extrapolated_mv=0.2485, ocm_settling_ratio=0.4175, ocm_err_mv=4.878, ocm_signed_mv=-4.7697, ocm_hold_mv=12.025, ocm_hold_signed_mv=-12.025
-cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54606, cm_end_b=0.54592, cm_200_a=0.53912, cm_200_b=0.53898, cm_prev_b=0.54629, cm_early_b=0.54722, acm_p1=0.27688, acm_p2=0.27493, check_flag=0, ocm_200ns_err_mv=11.02, ocm_start_offset_mv=1.3063, ocm_drift_mv=-0.3774, ocm_last_signed_mv=-4.0129, level=0.53898..0.55496, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.4063, ocm_err_mv=4.3414, ocm_signed_mv=-4.235, ocm_hold_mv=11.277, ocm_hold_signed_mv=-11.277
-row ocm, met on the schematic: 5.1805 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 5.0398 to 5.1805
-row cm_ramp, met on the schematic: 0.0105 mV (at most 2) at ff_1v3_cold_passives_high vicm=0.75; 3 values from 0.01 to 0.0105
-row ocm_hold, met on the schematic: 13.7372 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 13.559 to 13.737
-row ocm_steady, met on the schematic: 13.9324 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 13.098 to 13.932
-row ocm_steady_tt_1v1_cold, met on the schematic: 12.0248 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 10.94 to 12.025
-row ocm_hold_ff_1v1, met on the schematic: 11.5862 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 11.26 to 11.586
-row ocm_steady_ff_1v1, met on the schematic: 12.0248 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 10.94 to 12.025
+cm ff_1v3_cold_passives_high vicm=0.45: target=0.65, cm_end_a=0.64479..0.6448, cm_end_b=0.64533..0.64534, cm_200_a=0.63619, cm_200_b=0.63668, cm_prev_b=0.64533, cm_early_b=0.64724, acm_p1=0.32541, acm_p2=0.32315, check_flag=1, ocm_200ns_err_mv=13.81, ocm_start_offset_mv=1.9108, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.9371, level=0.63619..0.65412, ocm_ramp_err_mv=5.1962, ramp_diff_mv=0.0108, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.2068, ocm_signed_mv=-4.9371, ocm_hold_mv=13.81, ocm_hold_signed_mv=-13.81
+cm ff_1v3_cold_passives_high vicm=0.6: target=0.65, cm_end_a=0.64486..0.64487, cm_end_b=0.6454..0.6454, cm_200_a=0.63626, cm_200_b=0.63675, cm_prev_b=0.6454, cm_early_b=0.64726, acm_p1=0.32541, acm_p2=0.32316, check_flag=1, ocm_200ns_err_mv=13.737, ocm_start_offset_mv=1.8652, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-4.8738, level=0.63626..0.65411, ocm_ramp_err_mv=5.133, ramp_diff_mv=0.01, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.1435, ocm_signed_mv=-4.8738, ocm_hold_mv=13.737, ocm_hold_signed_mv=-13.737
+cm ff_1v3_cold_passives_high vicm=0.75: target=0.65, cm_end_a=0.64492..0.64493, cm_end_b=0.64546..0.64547, cm_200_a=0.63635, cm_200_b=0.63684, cm_prev_b=0.64546, cm_early_b=0.6474, acm_p1=0.32541, acm_p2=0.32316, check_flag=1, ocm_200ns_err_mv=13.648, ocm_start_offset_mv=1.9375, ocm_drift_mv=0, ocm_last_signed_mv=-4.8078, level=0.63635..0.65421, ocm_ramp_err_mv=5.0664, ramp_diff_mv=0.0106, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=5.0768, ocm_signed_mv=-4.8078, ocm_hold_mv=13.648, ocm_hold_signed_mv=-13.648
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.64525, cm_end_b=0.64508, cm_200_a=0.6364, cm_200_b=0.63623, cm_prev_b=0.64554, cm_early_b=0.64692, acm_p1=0.32568, acm_p2=0.3233, check_flag=0, ocm_200ns_err_mv=13.767, ocm_start_offset_mv=1.8401, ocm_drift_mv=-0.4572, ocm_last_signed_mv=-4.833, level=0.63623..0.6535, ocm_extrapolated_mv=0.3116, ocm_settling_ratio=0.3306, ocm_err_mv=5.1423, ocm_signed_mv=-5.1017, ocm_hold_mv=13.992, ocm_hold_signed_mv=-13.992
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.64568, cm_end_b=0.64552, cm_200_a=0.63704, cm_200_b=0.63687, cm_prev_b=0.64597, cm_early_b=0.64721, acm_p1=0.32563, acm_p2=0.32336, check_flag=0, ocm_200ns_err_mv=13.126, ocm_start_offset_mv=1.6872, ocm_drift_mv=-0.4452, ocm_last_signed_mv=-4.3983, level=0.63687..0.65412, ocm_extrapolated_mv=0.2787, ocm_settling_ratio=0.3585, ocm_err_mv=4.7282, ocm_signed_mv=-4.6621, ocm_hold_mv=13.376, ocm_hold_signed_mv=-13.376
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64535, cm_end_b=0.64519, cm_200_a=0.63654, cm_200_b=0.63637, cm_prev_b=0.64564, cm_early_b=0.64688, acm_p1=0.32567, acm_p2=0.32329, check_flag=0, ocm_200ns_err_mv=13.627, ocm_start_offset_mv=1.6886, ocm_drift_mv=-0.4445, ocm_last_signed_mv=-4.7266, level=0.63637..0.65392, ocm_extrapolated_mv=0.275, ocm_settling_ratio=0.3573, ocm_err_mv=5.0552, ocm_signed_mv=-4.9877, ocm_hold_mv=13.875, ocm_hold_signed_mv=-13.875
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64581, cm_end_b=0.64565, cm_200_a=0.63719, cm_200_b=0.63703, cm_prev_b=0.64608, cm_early_b=0.64729, acm_p1=0.32563, acm_p2=0.32337, check_flag=0, ocm_200ns_err_mv=12.97, ocm_start_offset_mv=1.6486, ocm_drift_mv=-0.4383, ocm_last_signed_mv=-4.2741, level=0.63703..0.65421, ocm_extrapolated_mv=0.2728, ocm_settling_ratio=0.3621, ocm_err_mv=4.6028, ocm_signed_mv=-4.535, ocm_hold_mv=13.22, ocm_hold_signed_mv=-13.22
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54525, cm_end_b=0.54503, cm_200_a=0.53795, cm_200_b=0.53773, cm_prev_b=0.54563, cm_early_b=0.54793, acm_p1=0.27672, acm_p2=0.27447, check_flag=0, ocm_200ns_err_mv=12.266, ocm_start_offset_mv=2.8982, ocm_drift_mv=-0.5902, ocm_last_signed_mv=-4.8568, level=0.53773..0.5549, ocm_extrapolated_mv=0.4361, ocm_settling_ratio=0.3016, ocm_err_mv=5.1847, ocm_signed_mv=-5.1763, ocm_hold_mv=12.486, ocm_hold_signed_mv=-12.486
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54591, cm_end_b=0.54571, cm_200_a=0.53884, cm_200_b=0.53864, cm_prev_b=0.54625, cm_early_b=0.54824, acm_p1=0.27666, acm_p2=0.2746, check_flag=0, ocm_200ns_err_mv=11.358, ocm_start_offset_mv=2.5225, ocm_drift_mv=-0.541, ocm_last_signed_mv=-4.1879, level=0.53864..0.55532, ocm_extrapolated_mv=0.3717, ocm_settling_ratio=0.2894, ocm_err_mv=4.4906, ocm_signed_mv=-4.4753, ocm_hold_mv=11.559, ocm_hold_signed_mv=-11.559
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54495, cm_end_b=0.54476, cm_200_a=0.53774, cm_200_b=0.53755, cm_prev_b=0.54526, cm_early_b=0.54712, acm_p1=0.27677, acm_p2=0.27453, check_flag=0, ocm_200ns_err_mv=12.449, ocm_start_offset_mv=2.3574, ocm_drift_mv=-0.5032, ocm_last_signed_mv=-5.147, level=0.53755..0.55458, ocm_extrapolated_mv=0.3384, ocm_settling_ratio=0.2858, ocm_err_mv=5.4271, ocm_signed_mv=-5.4099, ocm_hold_mv=12.634, ocm_hold_signed_mv=-12.634
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54552, cm_end_b=0.54532, cm_200_a=0.53853, cm_200_b=0.53834, cm_prev_b=0.54586, cm_early_b=0.54784, acm_p1=0.27668, acm_p2=0.27461, check_flag=0, ocm_200ns_err_mv=11.664, ocm_start_offset_mv=2.5167, ocm_drift_mv=-0.5338, ocm_last_signed_mv=-4.5774, level=0.53834..0.55498, ocm_extrapolated_mv=0.3699, ocm_settling_ratio=0.2912, ocm_err_mv=4.8723, ocm_signed_mv=-4.8607, ocm_hold_mv=11.858, ocm_hold_signed_mv=-11.858
+cm ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.54532, cm_end_b=0.5457, cm_200_a=0.53829, cm_200_b=0.53862, cm_prev_b=0.54622, cm_early_b=0.54809, acm_p1=0.27666, acm_p2=0.2746, check_flag=0, ocm_200ns_err_mv=11.707, ocm_start_offset_mv=2.3958, ocm_drift_mv=-0.5272, ocm_last_signed_mv=-4.4931, level=0.53829..0.55532, ocm_extrapolated_mv=0.3476, ocm_settling_ratio=0.2821, ocm_err_mv=5.0315, ocm_signed_mv=-4.7704, ocm_hold_mv=12.054, ocm_hold_signed_mv=-12.054
+cm ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54493, cm_end_b=0.54531, cm_200_a=0.53798, cm_200_b=0.53832, cm_prev_b=0.54583, cm_early_b=0.5477, acm_p1=0.27669, acm_p2=0.27461, check_flag=0, ocm_200ns_err_mv=12.02, ocm_start_offset_mv=2.3873, ocm_drift_mv=-0.5195, ocm_last_signed_mv=-4.8808, level=0.53798..0.55498, ocm_extrapolated_mv=0.3445, ocm_settling_ratio=0.2823, ocm_err_mv=5.4183, ocm_signed_mv=-5.1531, ocm_hold_mv=12.363, ocm_hold_signed_mv=-12.363
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.54525, cm_end_b=0.54503, cm_200_a=0.53795, cm_200_b=0.53773, cm_prev_b=0.54563, cm_early_b=0.54793, acm_p1=0.27672, acm_p2=0.27447, check_flag=0, ocm_200ns_err_mv=12.266, ocm_start_offset_mv=2.8982, ocm_drift_mv=-0.5902, ocm_last_signed_mv=-4.8568, level=0.53773..0.5549, ocm_extrapolated_mv=0.4361, ocm_settling_ratio=0.3016, ocm_err_mv=5.1847, ocm_signed_mv=-5.1763, ocm_hold_mv=12.486, ocm_hold_signed_mv=-12.486
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.54591, cm_end_b=0.54571, cm_200_a=0.53884, cm_200_b=0.53864, cm_prev_b=0.54625, cm_early_b=0.54824, acm_p1=0.27666, acm_p2=0.2746, check_flag=0, ocm_200ns_err_mv=11.358, ocm_start_offset_mv=2.5225, ocm_drift_mv=-0.541, ocm_last_signed_mv=-4.1879, level=0.53864..0.55532, ocm_extrapolated_mv=0.3717, ocm_settling_ratio=0.2894, ocm_err_mv=4.4906, ocm_signed_mv=-4.4753, ocm_hold_mv=11.559, ocm_hold_signed_mv=-11.559
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54495, cm_end_b=0.54476, cm_200_a=0.53774, cm_200_b=0.53755, cm_prev_b=0.54526, cm_early_b=0.54712, acm_p1=0.27677, acm_p2=0.27453, check_flag=0, ocm_200ns_err_mv=12.449, ocm_start_offset_mv=2.3574, ocm_drift_mv=-0.5032, ocm_last_signed_mv=-5.147, level=0.53755..0.55458, ocm_extrapolated_mv=0.3384, ocm_settling_ratio=0.2858, ocm_err_mv=5.4271, ocm_signed_mv=-5.4099, ocm_hold_mv=12.634, ocm_hold_signed_mv=-12.634
+cm ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54552, cm_end_b=0.54532, cm_200_a=0.53853, cm_200_b=0.53834, cm_prev_b=0.54586, cm_early_b=0.54784, acm_p1=0.27668, acm_p2=0.27461, check_flag=0, ocm_200ns_err_mv=11.664, ocm_start_offset_mv=2.5167, ocm_drift_mv=-0.5338, ocm_last_signed_mv=-4.5774, level=0.53834..0.55498, ocm_extrapolated_mv=0.3699, ocm_settling_ratio=0.2912, ocm_err_mv=4.8723, ocm_signed_mv=-4.8607, ocm_hold_mv=11.858, ocm_hold_signed_mv=-11.858
+row ocm, met on the schematic: 5.2068 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 5.0768 to 5.2068
+row cm_ramp, met on the schematic: 0.0108 mV (at most 2) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 0.01 to 0.0108
+row ocm_hold, met on the schematic: 13.8102 mV (at most 30) at ff_1v3_cold_passives_high vicm=0.45; 3 values from 13.648 to 13.81
+row ocm_steady, met on the schematic: 13.9924 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 vicm=0.45 vid=0; 4 values from 13.22 to 13.992
+row ocm_steady_tt_1v1_cold, met on the schematic: 12.6341 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 11.559 to 12.634
+row ocm_hold_ff_1v1, met on the schematic: 12.3627 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 12.054 to 12.363
+row ocm_steady_ff_1v1, met on the schematic: 12.6341 mV (at most 30) at ff_1v3_cold_passives_high ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 11.559 to 12.634
 ```
 
 ## tt_1v1_cold
@@ -480,7 +498,7 @@ row cmfb_gm_ratio, met on the schematic: 0.301626 (at most 0.33) at tt_1v1_cold
 `signoff sim crossings/crossings.toml feedthrough --corner tt_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough tt_1v1_cold: quiet_before=-0.0008391, quiet_end=-0.00083318, step_before=-0.00083883, step_end=-0.00047833, quiet_drift_mv=0.0059255, ft_mv=0.35457
+feedthrough tt_1v1_cold: quiet_before=-0.00083867, quiet_end=-0.00083307, step_before=-0.00083849, step_end=-0.00047837, quiet_drift_mv=0.0055934, ft_mv=0.35453
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner tt_1v1_cold` (ph_cmp, exit 0)
@@ -493,56 +511,59 @@ row cmp_decision, met on the schematic: 21.362 ns (at most 35) at tt_1v1_cold
 `signoff sim crossings/crossings.toml settle --corner tt_1v1_cold` (slice, exit 0)
 
 ```
-settle tt_1v1_cold: fall_early=-0.6007, fall_late=-0.6006, rise_early=0.59901, rise_late=0.59893, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.6975, fullscale_rise_mv=0.9934, fullscale_err_mv=0.9934, err_fall_pct=0.016767, err_rise_pct=0.014083, err_pct=0.016767, slope_v_us=17.734
-row settle, met on the schematic: 0.0167667 % (at most 0.1) at tt_1v1_cold
-row settle_slope, met on the schematic: 17.73357 V/us (at least 12.5) at tt_1v1_cold
-row fullscale, met on the schematic: 0.9934 mV (at most 10) at tt_1v1_cold
+settle tt_1v1_cold: fall_early=-0.60057, fall_late=-0.6006, rise_early=0.59887, rise_late=0.59893, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.5637, fullscale_rise_mv=1.1312, fullscale_err_mv=1.1312, err_fall_pct=0.0056167, err_rise_pct=0.0089333, err_pct=0.0089333, slope_v_us=20.906
+settle tt_1v1_cold vicm=0.45 vid=0.3: fall_early=-0.30078, fall_late=-0.30076, rise_early=0.29907, rise_late=0.29908, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.7802, fullscale_rise_mv=0.9235, fullscale_err_mv=0.9235, err_fall_pct=0.0029333, err_rise_pct=0.00021667, err_pct=0.0029333, slope_v_us=13.002
+settle tt_1v1_cold vicm=0.75 vid=0.3: fall_early=-0.3008, fall_late=-0.30075, rise_early=0.29913, rise_late=0.2991, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.802, fullscale_rise_mv=0.8696, fullscale_err_mv=0.8696, err_fall_pct=0.0078, err_rise_pct=0.0046, err_pct=0.0078, slope_v_us=12.476
+row settle, met on the schematic: 0.00893333 % (at most 0.1) at tt_1v1_cold
+row settle_slope, met on the schematic: 20.90551 V/us (at least 12.5) at tt_1v1_cold
+row fullscale, met on the schematic: 1.1312 mV (at most 10) at tt_1v1_cold
+row settle_vicm, met on the schematic: 0.0078 % (at most 0.1) at tt_1v1_cold vicm=0.75 vid=0.3; 2 values from 0.0029333 to 0.0078
 ```
 
 `signoff sim crossings/crossings.toml stability --corner tt_1v1_cold` (slice, exit 0)
 
 ```
-stability tt_1v1_cold: f_cross=2.7716e+06..8.6491e+06, phase_cross=-127.45..-92.41, pm_dm_deg=78.714, ugf_dm_mhz=7.9269, pm_cm_deg=87.59, ugf_cm_mhz=2.7716, pm_reset_deg=52.554
-row pm_dm, met on the schematic: 78.714 deg (at least 55) at tt_1v1_cold
-row pm_cm, met on the schematic: 87.59 deg (at least 45) at tt_1v1_cold
-row pm_reset, met on the schematic: 52.5536 deg (at least 45) at tt_1v1_cold
+stability tt_1v1_cold: f_cross=2.7701e+06..8.6505e+06, phase_cross=-127.45..-92.564, pm_dm_deg=78.258, ugf_dm_mhz=7.9284, pm_cm_deg=87.436, ugf_cm_mhz=2.7701, pm_reset_deg=52.546
+row pm_dm, met on the schematic: 78.2584 deg (at least 55) at tt_1v1_cold
+row pm_cm, met on the schematic: 87.4362 deg (at least 45) at tt_1v1_cold
+row pm_reset, met on the schematic: 52.5461 deg (at least 45) at tt_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner tt_1v1_cold` (slice, exit 0)
 
 ```
-startup tt_1v1_cold: sample=0.018069..1.0999, final_cm_mv=555.32, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60004, held_in=0.6, held_err_mv=0.0397
+startup tt_1v1_cold: sample=0.017947..1.0999, final_cm_mv=555.41, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60003, held_in=0.6, held_err_mv=0.0217
 row startup, met on the schematic: 4.44 us (at most 20) at tt_1v1_cold
-row startup_search, met on the schematic: 0.0397 mV (at most 10) at tt_1v1_cold
+row startup_search, met on the schematic: 0.0217 mV (at most 10) at tt_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner tt_1v1_cold` (slice, exit 0)
 
 ```
-cm tt_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.55665..0.55666, cm_end_b=0.55731..0.55731, cm_200_a=0.55168, cm_200_b=0.5523, cm_prev_b=0.55731, cm_early_b=0.55895, acm_p1=0.28194, acm_p2=0.28146, check_flag=1, ocm_200ns_err_mv=2.2971, ocm_start_offset_mv=1.6452, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.9794, level=0.55168..0.56348, ocm_ramp_err_mv=7.3122, ramp_diff_mv=0.0069, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.3086, ocm_signed_mv=6.9793, ocm_hold_mv=7.3086, ocm_hold_signed_mv=7.3086
-cm tt_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.55606..0.55606, cm_end_b=0.55672..0.55672, cm_200_a=0.55113, cm_200_b=0.55175, cm_prev_b=0.55672, cm_early_b=0.55844, acm_p1=0.28196, acm_p2=0.28144, check_flag=1, ocm_200ns_err_mv=1.7479, ocm_start_offset_mv=1.7232, ocm_drift_mv=0, ocm_last_signed_mv=6.3882, level=0.55113..0.56305, ocm_ramp_err_mv=6.7229, ramp_diff_mv=0.0064, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.7195, ocm_signed_mv=6.3882, ocm_hold_mv=6.7195, ocm_hold_signed_mv=6.7195
-cm tt_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.55542..0.55543, cm_end_b=0.55608..0.55608, cm_200_a=0.55048, cm_200_b=0.5511, cm_prev_b=0.55608, cm_early_b=0.55785, acm_p1=0.28202, acm_p2=0.28144, check_flag=1, ocm_200ns_err_mv=1.0986, ocm_start_offset_mv=1.7661, ocm_drift_mv=-0.0001, ocm_last_signed_mv=5.7503, level=0.55048..0.56251, ocm_ramp_err_mv=6.0848, ramp_diff_mv=0.0066, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.0813, ocm_signed_mv=5.7502, ocm_hold_mv=6.0813, ocm_hold_signed_mv=6.0813
-cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
-cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
-cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
-cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
-cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
-cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
-cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
-cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
-cm tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55695, cm_end_b=0.55749, cm_200_a=0.55199, cm_200_b=0.55248, cm_prev_b=0.55785, cm_early_b=0.55895, acm_p1=0.2821, acm_p2=0.28163, check_flag=0, ocm_200ns_err_mv=2.4773, ocm_start_offset_mv=1.4648, ocm_drift_mv=-0.3568, ocm_last_signed_mv=7.2219, level=0.55199..0.56348, ocm_extrapolated_mv=0.2649, ocm_settling_ratio=0.322, ocm_err_mv=7.3195, ocm_signed_mv=7.0047, ocm_hold_mv=7.3195, ocm_hold_signed_mv=7.3195
-cm tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55574, cm_end_b=0.55626, cm_200_a=0.55081, cm_200_b=0.55128, cm_prev_b=0.55665, cm_early_b=0.55785, acm_p1=0.28219, acm_p2=0.28161, check_flag=0, ocm_200ns_err_mv=1.2815, ocm_start_offset_mv=1.583, ocm_drift_mv=-0.3859, ocm_last_signed_mv=6.003, level=0.55081..0.56251, ocm_extrapolated_mv=0.2715, ocm_settling_ratio=0.3224, ocm_err_mv=6.0808, ocm_signed_mv=5.7754, ocm_hold_mv=6.0808, ocm_hold_signed_mv=6.0808
-cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
-cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
-cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
-cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
-row ocm, met on the schematic: 7.3086 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 6.0813 to 7.3086
-row cm_ramp, met on the schematic: 0.0069 mV (at most 2) at tt_1v1_cold vicm=0.45; 3 values from 0.0064 to 0.0069
-row ocm_hold, met on the schematic: 7.3086 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 6.0813 to 7.3086
-row ocm_steady, met on the schematic: 7.4718 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
-row ocm_steady_tt_1v1_cold, met on the schematic: 7.4718 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
-row ocm_hold_ff_1v1, met on the schematic: 7.3195 mV (at most 30) at tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 6.0808 to 7.3195
-row ocm_steady_ff_1v1, met on the schematic: 7.4718 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
+cm tt_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.55655..0.55656, cm_end_b=0.55721..0.55722, cm_200_a=0.55152, cm_200_b=0.55214, cm_prev_b=0.55721, cm_early_b=0.55896, acm_p1=0.28185, acm_p2=0.28137, check_flag=1, ocm_200ns_err_mv=2.1379, ocm_start_offset_mv=1.7505, ocm_drift_mv=0, ocm_last_signed_mv=6.8807, level=0.55152..0.56348, ocm_ramp_err_mv=7.2151, ramp_diff_mv=0.0063, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=7.2116, ocm_signed_mv=6.8807, ocm_hold_mv=7.2116, ocm_hold_signed_mv=7.2116
+cm tt_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.55608..0.55609, cm_end_b=0.55675..0.55675, cm_200_a=0.55111, cm_200_b=0.55173, cm_prev_b=0.55675, cm_early_b=0.55848, acm_p1=0.28195, acm_p2=0.28144, check_flag=1, ocm_200ns_err_mv=1.7329, ocm_start_offset_mv=1.7366, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.414, level=0.55111..0.56307, ocm_ramp_err_mv=6.7489, ramp_diff_mv=0.0061, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.7454, ocm_signed_mv=6.414, ocm_hold_mv=6.7454, ocm_hold_signed_mv=6.7454
+cm tt_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.55562..0.55563, cm_end_b=0.55629..0.55629, cm_200_a=0.55069, cm_200_b=0.55131, cm_prev_b=0.55629, cm_early_b=0.55795, acm_p1=0.28209, acm_p2=0.28154, check_flag=1, ocm_200ns_err_mv=1.3081, ocm_start_offset_mv=1.6669, ocm_drift_mv=0, ocm_last_signed_mv=5.9546, level=0.55069..0.56262, ocm_ramp_err_mv=6.289, ramp_diff_mv=0.0067, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.2857, ocm_signed_mv=5.9545, ocm_hold_mv=6.2857, ocm_hold_signed_mv=6.2857
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55712, cm_end_b=0.55699, cm_200_a=0.55185, cm_200_b=0.55172, cm_prev_b=0.55734, cm_early_b=0.5584, acm_p1=0.28246, acm_p2=0.28178, check_flag=0, ocm_200ns_err_mv=1.8465, ocm_start_offset_mv=1.4146, ocm_drift_mv=-0.3478, ocm_last_signed_mv=7.0533, level=0.55172..0.56302, ocm_extrapolated_mv=0.255, ocm_settling_ratio=0.326, ocm_err_mv=6.8614, ocm_signed_mv=6.8416, ocm_hold_mv=6.8614, ocm_hold_signed_mv=6.8614
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55765, cm_end_b=0.55752, cm_200_a=0.55259, cm_200_b=0.55246, cm_prev_b=0.55789, cm_early_b=0.55904, acm_p1=0.28224, acm_p2=0.28175, check_flag=0, ocm_200ns_err_mv=2.5916, ocm_start_offset_mv=1.5265, ocm_drift_mv=-0.3753, ocm_last_signed_mv=7.5839, level=0.55246..0.56348, ocm_extrapolated_mv=0.2698, ocm_settling_ratio=0.326, ocm_err_mv=7.3823, ocm_signed_mv=7.3583, ocm_hold_mv=7.3823, ocm_hold_signed_mv=7.3823
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5561, cm_end_b=0.55597, cm_200_a=0.55095, cm_200_b=0.55082, cm_prev_b=0.55633, cm_early_b=0.55742, acm_p1=0.28264, acm_p2=0.28187, check_flag=0, ocm_200ns_err_mv=0.9468, ocm_start_offset_mv=1.4501, ocm_drift_mv=-0.357, ocm_last_signed_mv=6.0343, level=0.55082..0.56219, ocm_extrapolated_mv=0.2603, ocm_settling_ratio=0.3266, ocm_err_mv=5.8388, ocm_signed_mv=5.8175, ocm_hold_mv=5.8388, ocm_hold_signed_mv=5.8388
+cm tt_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55669, cm_end_b=0.55656, cm_200_a=0.55172, cm_200_b=0.55159, cm_prev_b=0.55691, cm_early_b=0.55801, acm_p1=0.28245, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=1.7206, ocm_start_offset_mv=1.4585, ocm_drift_mv=-0.3585, ocm_last_signed_mv=6.6215, level=0.55159..0.56262, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3259, ocm_err_mv=6.4247, ocm_signed_mv=6.4039, ocm_hold_mv=6.4247, ocm_hold_signed_mv=6.4247
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55712, cm_end_b=0.55699, cm_200_a=0.55185, cm_200_b=0.55172, cm_prev_b=0.55734, cm_early_b=0.5584, acm_p1=0.28246, acm_p2=0.28178, check_flag=0, ocm_200ns_err_mv=1.8465, ocm_start_offset_mv=1.4146, ocm_drift_mv=-0.3478, ocm_last_signed_mv=7.0533, level=0.55172..0.56302, ocm_extrapolated_mv=0.255, ocm_settling_ratio=0.326, ocm_err_mv=6.8614, ocm_signed_mv=6.8416, ocm_hold_mv=6.8614, ocm_hold_signed_mv=6.8614
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55765, cm_end_b=0.55752, cm_200_a=0.55259, cm_200_b=0.55246, cm_prev_b=0.55789, cm_early_b=0.55904, acm_p1=0.28224, acm_p2=0.28175, check_flag=0, ocm_200ns_err_mv=2.5916, ocm_start_offset_mv=1.5265, ocm_drift_mv=-0.3753, ocm_last_signed_mv=7.5839, level=0.55246..0.56348, ocm_extrapolated_mv=0.2698, ocm_settling_ratio=0.326, ocm_err_mv=7.3823, ocm_signed_mv=7.3583, ocm_hold_mv=7.3823, ocm_hold_signed_mv=7.3823
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5561, cm_end_b=0.55597, cm_200_a=0.55095, cm_200_b=0.55082, cm_prev_b=0.55633, cm_early_b=0.55742, acm_p1=0.28264, acm_p2=0.28187, check_flag=0, ocm_200ns_err_mv=0.9468, ocm_start_offset_mv=1.4501, ocm_drift_mv=-0.357, ocm_last_signed_mv=6.0343, level=0.55082..0.56219, ocm_extrapolated_mv=0.2603, ocm_settling_ratio=0.3266, ocm_err_mv=5.8388, ocm_signed_mv=5.8175, ocm_hold_mv=5.8388, ocm_hold_signed_mv=5.8388
+cm tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55669, cm_end_b=0.55656, cm_200_a=0.55172, cm_200_b=0.55159, cm_prev_b=0.55691, cm_early_b=0.55801, acm_p1=0.28245, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=1.7206, ocm_start_offset_mv=1.4585, ocm_drift_mv=-0.3585, ocm_last_signed_mv=6.6215, level=0.55159..0.56262, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3259, ocm_err_mv=6.4247, ocm_signed_mv=6.4039, ocm_hold_mv=6.4247, ocm_hold_signed_mv=6.4247
+cm tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55687, cm_end_b=0.55739, cm_200_a=0.55184, cm_200_b=0.55232, cm_prev_b=0.55777, cm_early_b=0.55896, acm_p1=0.28202, acm_p2=0.28154, check_flag=0, ocm_200ns_err_mv=2.3186, ocm_start_offset_mv=1.5696, ocm_drift_mv=-0.3823, ocm_last_signed_mv=7.1306, level=0.55184..0.56348, ocm_extrapolated_mv=0.2728, ocm_settling_ratio=0.322, ocm_err_mv=7.2109, ocm_signed_mv=6.9034, ocm_hold_mv=7.2109, ocm_hold_signed_mv=7.2109
+cm tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55593, cm_end_b=0.55646, cm_200_a=0.55099, cm_200_b=0.55148, cm_prev_b=0.55682, cm_early_b=0.55795, acm_p1=0.28226, acm_p2=0.28171, check_flag=0, ocm_200ns_err_mv=1.4805, ocm_start_offset_mv=1.4943, ocm_drift_mv=-0.3642, ocm_last_signed_mv=6.1929, level=0.55099..0.56262, ocm_extrapolated_mv=0.2637, ocm_settling_ratio=0.3223, ocm_err_mv=6.2851, ocm_signed_mv=5.9744, ocm_hold_mv=6.2851, ocm_hold_signed_mv=6.2851
+cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55712, cm_end_b=0.55699, cm_200_a=0.55185, cm_200_b=0.55172, cm_prev_b=0.55734, cm_early_b=0.5584, acm_p1=0.28246, acm_p2=0.28178, check_flag=0, ocm_200ns_err_mv=1.8465, ocm_start_offset_mv=1.4146, ocm_drift_mv=-0.3478, ocm_last_signed_mv=7.0533, level=0.55172..0.56302, ocm_extrapolated_mv=0.255, ocm_settling_ratio=0.326, ocm_err_mv=6.8614, ocm_signed_mv=6.8416, ocm_hold_mv=6.8614, ocm_hold_signed_mv=6.8614
+cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55765, cm_end_b=0.55752, cm_200_a=0.55259, cm_200_b=0.55246, cm_prev_b=0.55789, cm_early_b=0.55904, acm_p1=0.28224, acm_p2=0.28175, check_flag=0, ocm_200ns_err_mv=2.5916, ocm_start_offset_mv=1.5265, ocm_drift_mv=-0.3753, ocm_last_signed_mv=7.5839, level=0.55246..0.56348, ocm_extrapolated_mv=0.2698, ocm_settling_ratio=0.326, ocm_err_mv=7.3823, ocm_signed_mv=7.3583, ocm_hold_mv=7.3823, ocm_hold_signed_mv=7.3823
+cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5561, cm_end_b=0.55597, cm_200_a=0.55095, cm_200_b=0.55082, cm_prev_b=0.55633, cm_early_b=0.55742, acm_p1=0.28264, acm_p2=0.28187, check_flag=0, ocm_200ns_err_mv=0.9468, ocm_start_offset_mv=1.4501, ocm_drift_mv=-0.357, ocm_last_signed_mv=6.0343, level=0.55082..0.56219, ocm_extrapolated_mv=0.2603, ocm_settling_ratio=0.3266, ocm_err_mv=5.8388, ocm_signed_mv=5.8175, ocm_hold_mv=5.8388, ocm_hold_signed_mv=5.8388
+cm tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55669, cm_end_b=0.55656, cm_200_a=0.55172, cm_200_b=0.55159, cm_prev_b=0.55691, cm_early_b=0.55801, acm_p1=0.28245, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=1.7206, ocm_start_offset_mv=1.4585, ocm_drift_mv=-0.3585, ocm_last_signed_mv=6.6215, level=0.55159..0.56262, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3259, ocm_err_mv=6.4247, ocm_signed_mv=6.4039, ocm_hold_mv=6.4247, ocm_hold_signed_mv=6.4247
+row ocm, met on the schematic: 7.2116 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 6.2857 to 7.2116
+row cm_ramp, met on the schematic: 0.0067 mV (at most 2) at tt_1v1_cold vicm=0.75; 3 values from 0.0061 to 0.0067
+row ocm_hold, met on the schematic: 7.2116 mV (at most 30) at tt_1v1_cold vicm=0.45; 3 values from 6.2857 to 7.2116
+row ocm_steady, met on the schematic: 7.3823 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 5.8388 to 7.3823
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.3823 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.8388 to 7.3823
+row ocm_hold_ff_1v1, met on the schematic: 7.2109 mV (at most 30) at tt_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 6.2851 to 7.2109
+row ocm_steady_ff_1v1, met on the schematic: 7.3823 mV (at most 30) at tt_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.8388 to 7.3823
 ```
 
 ## tt_1v1_hot
@@ -557,7 +578,7 @@ row cmfb_gm_ratio, met on the schematic: 0.306079 (at most 0.33) at tt_1v1_hot
 `signoff sim crossings/crossings.toml feedthrough --corner tt_1v1_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough tt_1v1_hot: quiet_before=-0.0009312, quiet_end=-0.00092408, step_before=-0.00093116, step_end=-0.00056876, quiet_drift_mv=0.0071254, ft_mv=0.35528
+feedthrough tt_1v1_hot: quiet_before=-0.00093091, quiet_end=-0.00092391, step_before=-0.00093104, step_end=-0.00056859, quiet_drift_mv=0.0070028, ft_mv=0.35545
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner tt_1v1_hot` (ph_cmp, exit 0)
@@ -570,56 +591,59 @@ row cmp_decision, met on the schematic: 12.1645 ns (at most 35) at tt_1v1_hot
 `signoff sim crossings/crossings.toml settle --corner tt_1v1_hot` (slice, exit 0)
 
 ```
-settle tt_1v1_hot: fall_early=-0.60057, fall_late=-0.60057, rise_early=0.5987, rise_late=0.59873, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.5688, fullscale_rise_mv=1.2928, fullscale_err_mv=1.2928, err_fall_pct=0.00093333, err_rise_pct=0.0039667, err_pct=0.0039667, slope_v_us=17.436
-row settle, met on the schematic: 0.00396667 % (at most 0.1) at tt_1v1_hot
-row settle_slope, met on the schematic: 17.43611 V/us (at least 12.5) at tt_1v1_hot
-row fullscale, met on the schematic: 1.2928 mV (at most 10) at tt_1v1_hot
+settle tt_1v1_hot: fall_early=-0.60046, fall_late=-0.60057, rise_early=0.59859, rise_late=0.59872, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.4594, fullscale_rise_mv=1.4053, fullscale_err_mv=1.4053, err_fall_pct=0.018917, err_rise_pct=0.022067, err_pct=0.022067, slope_v_us=18.394
+settle tt_1v1_hot vicm=0.45 vid=0.3: fall_early=-0.30082, fall_late=-0.30082, rise_early=0.29894, rise_late=0.29895, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.8249, fullscale_rise_mv=1.0569, fullscale_err_mv=1.0569, err_fall_pct=0.0011, err_rise_pct=0.00185, err_pct=0.00185, slope_v_us=11.098
+settle tt_1v1_hot vicm=0.75 vid=0.3: fall_early=-0.30084, fall_late=-0.3008, rise_early=0.29899, rise_late=0.29897, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.8382, fullscale_rise_mv=1.0105, fullscale_err_mv=1.0105, err_fall_pct=0.0055667, err_rise_pct=0.0027667, err_pct=0.0055667, slope_v_us=11.088
+row settle, met on the schematic: 0.0220667 % (at most 0.1) at tt_1v1_hot
+row settle_slope, met on the schematic: 18.39365 V/us (at least 12.5) at tt_1v1_hot
+row fullscale, met on the schematic: 1.4053 mV (at most 10) at tt_1v1_hot
+row settle_vicm, met on the schematic: 0.00556667 % (at most 0.1) at tt_1v1_hot vicm=0.75 vid=0.3; 2 values from 0.00185 to 0.0055667
 ```
 
 `signoff sim crossings/crossings.toml stability --corner tt_1v1_hot` (slice, exit 0)
 
 ```
-stability tt_1v1_hot: f_cross=2.3557e+06..7.8758e+06, phase_cross=-128..-93.41, pm_dm_deg=76.656, ugf_dm_mhz=7.0377, pm_cm_deg=86.59, ugf_cm_mhz=2.3557, pm_reset_deg=52.001
-row pm_dm, met on the schematic: 76.6559 deg (at least 55) at tt_1v1_hot
-row pm_cm, met on the schematic: 86.5903 deg (at least 45) at tt_1v1_hot
-row pm_reset, met on the schematic: 52.0012 deg (at least 45) at tt_1v1_hot
+stability tt_1v1_hot: f_cross=2.3548e+06..7.8768e+06, phase_cross=-128..-93.547, pm_dm_deg=76.232, ugf_dm_mhz=7.0391, pm_cm_deg=86.453, ugf_cm_mhz=2.3548, pm_reset_deg=51.995
+row pm_dm, met on the schematic: 76.2321 deg (at least 55) at tt_1v1_hot
+row pm_cm, met on the schematic: 86.4528 deg (at least 45) at tt_1v1_hot
+row pm_reset, met on the schematic: 51.995 deg (at least 45) at tt_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml startup --corner tt_1v1_hot` (slice, exit 0)
 
 ```
-startup tt_1v1_hot: sample=0.021709..1.1001, final_cm_mv=544.9, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.59997, held_in=0.6, held_err_mv=0.029
+startup tt_1v1_hot: sample=0.021708..1.1001, final_cm_mv=544.9, t_us=4.94, done_end=1.1, vdd_end=1.1, held_out=0.59995, held_in=0.6, held_err_mv=0.0549
 row startup, met on the schematic: 4.94 us (at most 20) at tt_1v1_hot
-row startup_search, met on the schematic: 0.029 mV (at most 10) at tt_1v1_hot
+row startup_search, met on the schematic: 0.0549 mV (at most 10) at tt_1v1_hot
 ```
 
 `signoff sim crossings/crossings.toml cm --corner tt_1v1_hot` (slice, exit 0)
 
 ```
-cm tt_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.54944..0.54946, cm_end_b=0.55007..0.55008, cm_200_a=0.54176, cm_200_b=0.54231, cm_prev_b=0.55007, cm_early_b=0.55263, acm_p1=0.28232, acm_p2=0.28038, check_flag=1, ocm_200ns_err_mv=8.2426, ocm_start_offset_mv=2.5614, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-0.2465, level=0.54176..0.56071, ocm_ramp_err_mv=0.5374, ramp_diff_mv=0.0236, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.5609, ocm_signed_mv=-0.2465, ocm_hold_mv=8.2426, ocm_hold_signed_mv=-8.2426
-cm tt_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.54853..0.54855, cm_end_b=0.54916..0.54917, cm_200_a=0.54093, cm_200_b=0.54148, cm_prev_b=0.54916, cm_early_b=0.55174, acm_p1=0.28235, acm_p2=0.2804, check_flag=1, ocm_200ns_err_mv=9.0745, ocm_start_offset_mv=2.5752, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-1.1564, level=0.54093..0.55983, ocm_ramp_err_mv=1.4492, ramp_diff_mv=0.0238, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.4728, ocm_signed_mv=-1.1565, ocm_hold_mv=9.0745, ocm_hold_signed_mv=-9.0745
-cm tt_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.54757..0.5476, cm_end_b=0.5482..0.54822, cm_200_a=0.54004, cm_200_b=0.54059, cm_prev_b=0.5482, cm_early_b=0.55078, acm_p1=0.28238, acm_p2=0.28042, check_flag=1, ocm_200ns_err_mv=9.956, ocm_start_offset_mv=2.5736, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-2.1124, level=0.54004..0.55889, ocm_ramp_err_mv=2.4029, ramp_diff_mv=0.0231, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.4265, ocm_signed_mv=-2.1124, ocm_hold_mv=9.956, ocm_hold_signed_mv=-9.956
-cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55006, cm_end_b=0.54983, cm_200_a=0.54202, cm_200_b=0.54179, cm_prev_b=0.55045, cm_early_b=0.55189, acm_p1=0.28272, acm_p2=0.28062, check_flag=0, ocm_200ns_err_mv=8.208, ocm_start_offset_mv=2.062, ocm_drift_mv=-0.6152, ocm_last_signed_mv=-0.05465, level=0.54179..0.56024, ocm_extrapolated_mv=0.4551, ocm_settling_ratio=0.4252, ocm_err_mv=0.6241, ocm_signed_mv=-0.4797, ocm_hold_mv=8.67, ocm_hold_signed_mv=-8.67
-cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55074, cm_end_b=0.5505, cm_200_a=0.54297, cm_200_b=0.54273, cm_prev_b=0.55115, cm_early_b=0.5527, acm_p1=0.28264, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=7.2654, ocm_start_offset_mv=2.2055, ocm_drift_mv=-0.6487, ocm_last_signed_mv=0.61755, level=0.54273..0.56071, ocm_extrapolated_mv=0.4634, ocm_settling_ratio=0.4167, ocm_err_mv=0.3083, ocm_signed_mv=0.171, ocm_hold_mv=7.7344, ocm_hold_signed_mv=-7.7344
-cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54826, cm_end_b=0.54802, cm_200_a=0.54039, cm_200_b=0.54015, cm_prev_b=0.54867, cm_early_b=0.55024, acm_p1=0.28282, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=9.8463, ocm_start_offset_mv=2.2167, ocm_drift_mv=-0.6499, ocm_last_signed_mv=-1.8596, level=0.54015..0.55846, ocm_extrapolated_mv=0.4607, ocm_settling_ratio=0.4148, ocm_err_mv=2.4408, ocm_signed_mv=-2.3055, ocm_hold_mv=10.312, ocm_hold_signed_mv=-10.312
-cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54887, cm_end_b=0.54862, cm_200_a=0.54125, cm_200_b=0.54101, cm_prev_b=0.54927, cm_early_b=0.55084, acm_p1=0.2827, acm_p2=0.28077, check_flag=0, ocm_200ns_err_mv=8.9878, ocm_start_offset_mv=2.2145, ocm_drift_mv=-0.6508, ocm_last_signed_mv=-1.2556, level=0.54101..0.55889, ocm_extrapolated_mv=0.464, ocm_settling_ratio=0.4162, ocm_err_mv=1.8406, ocm_signed_mv=-1.7023, ocm_hold_mv=9.4564, ocm_hold_signed_mv=-9.4564
-cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
-cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
-cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
-cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
-cm tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55002, cm_end_b=0.55041, cm_200_a=0.54233, cm_200_b=0.54265, cm_prev_b=0.55106, cm_early_b=0.55263, acm_p1=0.28264, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=7.6712, ocm_start_offset_mv=2.2181, ocm_drift_mv=-0.6475, ocm_last_signed_mv=0.21685, level=0.54233..0.56071, ocm_extrapolated_mv=0.4542, ocm_settling_ratio=0.4123, ocm_err_mv=0.4094, ocm_signed_mv=-0.2262, ocm_hold_mv=8.0924, ocm_hold_signed_mv=-8.0924
-cm tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54816, cm_end_b=0.54855, cm_200_a=0.54062, cm_200_b=0.54093, cm_prev_b=0.5492, cm_early_b=0.55078, acm_p1=0.2827, acm_p2=0.28075, check_flag=0, ocm_200ns_err_mv=9.3812, ocm_start_offset_mv=2.2282, ocm_drift_mv=-0.6502, ocm_last_signed_mv=-1.6462, level=0.54062..0.55889, ocm_extrapolated_mv=0.4557, ocm_settling_ratio=0.412, ocm_err_mv=2.2718, ocm_signed_mv=-2.0901, ocm_hold_mv=9.8025, ocm_hold_signed_mv=-9.8025
-cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55006, cm_end_b=0.54983, cm_200_a=0.54202, cm_200_b=0.54179, cm_prev_b=0.55045, cm_early_b=0.55189, acm_p1=0.28272, acm_p2=0.28062, check_flag=0, ocm_200ns_err_mv=8.208, ocm_start_offset_mv=2.062, ocm_drift_mv=-0.6152, ocm_last_signed_mv=-0.05465, level=0.54179..0.56024, ocm_extrapolated_mv=0.4551, ocm_settling_ratio=0.4252, ocm_err_mv=0.6241, ocm_signed_mv=-0.4797, ocm_hold_mv=8.67, ocm_hold_signed_mv=-8.67
-cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55074, cm_end_b=0.5505, cm_200_a=0.54297, cm_200_b=0.54273, cm_prev_b=0.55115, cm_early_b=0.5527, acm_p1=0.28264, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=7.2654, ocm_start_offset_mv=2.2055, ocm_drift_mv=-0.6487, ocm_last_signed_mv=0.61755, level=0.54273..0.56071, ocm_extrapolated_mv=0.4634, ocm_settling_ratio=0.4167, ocm_err_mv=0.3083, ocm_signed_mv=0.171, ocm_hold_mv=7.7344, ocm_hold_signed_mv=-7.7344
-cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54826, cm_end_b=0.54802, cm_200_a=0.54039, cm_200_b=0.54015, cm_prev_b=0.54867, cm_early_b=0.55024, acm_p1=0.28282, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=9.8463, ocm_start_offset_mv=2.2167, ocm_drift_mv=-0.6499, ocm_last_signed_mv=-1.8596, level=0.54015..0.55846, ocm_extrapolated_mv=0.4607, ocm_settling_ratio=0.4148, ocm_err_mv=2.4408, ocm_signed_mv=-2.3055, ocm_hold_mv=10.312, ocm_hold_signed_mv=-10.312
-cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54887, cm_end_b=0.54862, cm_200_a=0.54125, cm_200_b=0.54101, cm_prev_b=0.54927, cm_early_b=0.55084, acm_p1=0.2827, acm_p2=0.28077, check_flag=0, ocm_200ns_err_mv=8.9878, ocm_start_offset_mv=2.2145, ocm_drift_mv=-0.6508, ocm_last_signed_mv=-1.2556, level=0.54101..0.55889, ocm_extrapolated_mv=0.464, ocm_settling_ratio=0.4162, ocm_err_mv=1.8406, ocm_signed_mv=-1.7023, ocm_hold_mv=9.4564, ocm_hold_signed_mv=-9.4564
-row ocm, met on the schematic: 2.4265 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 0.5609 to 2.4265
-row cm_ramp, met on the schematic: 0.0238 mV (at most 2) at tt_1v1_hot vicm=0.6; 3 values from 0.0231 to 0.0238
-row ocm_hold, met on the schematic: 9.956 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 8.2426 to 9.956
-row ocm_steady, met on the schematic: 10.3119 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 7.7344 to 10.312
-row ocm_steady_tt_1v1_cold, met on the schematic: 7.4718 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
-row ocm_hold_ff_1v1, met on the schematic: 9.8025 mV (at most 30) at tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 8.0924 to 9.8025
-row ocm_steady_ff_1v1, met on the schematic: 10.3119 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.7344 to 10.312
+cm tt_1v1_hot vicm=0.45: target=0.55, cm_end_a=0.54948..0.5495, cm_end_b=0.55011..0.55012, cm_200_a=0.54173, cm_200_b=0.54228, cm_prev_b=0.55011, cm_early_b=0.55272, acm_p1=0.28233, acm_p2=0.28039, check_flag=1, ocm_200ns_err_mv=8.2703, ocm_start_offset_mv=2.6124, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-0.20705, level=0.54173..0.56069, ocm_ramp_err_mv=0.4974, ramp_diff_mv=0.0236, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.521, ocm_signed_mv=-0.2071, ocm_hold_mv=8.2703, ocm_hold_signed_mv=-8.2703
+cm tt_1v1_hot vicm=0.6: target=0.55, cm_end_a=0.54859..0.54862, cm_end_b=0.54922..0.54923, cm_200_a=0.54092, cm_200_b=0.54147, cm_prev_b=0.54922, cm_early_b=0.55184, acm_p1=0.28237, acm_p2=0.28043, check_flag=1, ocm_200ns_err_mv=9.076, ocm_start_offset_mv=2.6239, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-1.0943, level=0.54092..0.55982, ocm_ramp_err_mv=1.3844, ramp_diff_mv=0.0236, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.408, ocm_signed_mv=-1.0943, ocm_hold_mv=9.076, ocm_hold_signed_mv=-9.076
+cm tt_1v1_hot vicm=0.75: target=0.55, cm_end_a=0.54767..0.54769, cm_end_b=0.5483..0.54831, cm_200_a=0.54008, cm_200_b=0.54063, cm_prev_b=0.5483, cm_early_b=0.55091, acm_p1=0.2824, acm_p2=0.28045, check_flag=1, ocm_200ns_err_mv=9.9232, ocm_start_offset_mv=2.6135, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-2.0158, level=0.54008..0.55893, ocm_ramp_err_mv=2.3058, ramp_diff_mv=0.0232, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.3294, ocm_signed_mv=-2.0159, ocm_hold_mv=9.9232, ocm_hold_signed_mv=-9.9232
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55009, cm_end_b=0.54985, cm_200_a=0.54197, cm_200_b=0.54174, cm_prev_b=0.5505, cm_early_b=0.55199, acm_p1=0.28274, acm_p2=0.28064, check_flag=0, ocm_200ns_err_mv=8.2622, ocm_start_offset_mv=2.137, ocm_drift_mv=-0.6459, ocm_last_signed_mv=-0.02945, level=0.54174..0.56022, ocm_extrapolated_mv=0.4936, ocm_settling_ratio=0.4332, ocm_err_mv=0.6432, ocm_signed_mv=-0.4813, ocm_hold_mv=8.7634, ocm_hold_signed_mv=-8.7634
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55079, cm_end_b=0.55055, cm_200_a=0.54295, cm_200_b=0.54272, cm_prev_b=0.5512, cm_early_b=0.55279, acm_p1=0.28265, acm_p2=0.28075, check_flag=0, ocm_200ns_err_mv=7.2848, ocm_start_offset_mv=2.2494, ocm_drift_mv=-0.6561, ocm_last_signed_mv=0.66705, level=0.54272..0.56069, ocm_extrapolated_mv=0.4593, ocm_settling_ratio=0.4118, ocm_err_mv=0.3456, ocm_signed_mv=0.2157, ocm_hold_mv=7.748, ocm_hold_signed_mv=-7.748
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54834, cm_end_b=0.5481, cm_200_a=0.54039, cm_200_b=0.54016, cm_prev_b=0.54875, cm_early_b=0.55035, acm_p1=0.28283, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=9.8434, ocm_start_offset_mv=2.2557, ocm_drift_mv=-0.6544, ocm_last_signed_mv=-1.7794, level=0.54016..0.55848, ocm_extrapolated_mv=0.4523, ocm_settling_ratio=0.4087, ocm_err_mv=2.3532, ocm_signed_mv=-2.2277, ocm_hold_mv=10.299, ocm_hold_signed_mv=-10.299
+cm tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54897, cm_end_b=0.54873, cm_200_a=0.54129, cm_200_b=0.54105, cm_prev_b=0.54938, cm_early_b=0.55098, acm_p1=0.28272, acm_p2=0.2808, check_flag=0, ocm_200ns_err_mv=8.9497, ocm_start_offset_mv=2.2501, ocm_drift_mv=-0.6542, ocm_last_signed_mv=-1.1535, level=0.54105..0.55893, ocm_extrapolated_mv=0.4545, ocm_settling_ratio=0.4099, ocm_err_mv=1.7295, ocm_signed_mv=-1.6028, ocm_hold_mv=9.4075, ocm_hold_signed_mv=-9.4075
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55712, cm_end_b=0.55699, cm_200_a=0.55185, cm_200_b=0.55172, cm_prev_b=0.55734, cm_early_b=0.5584, acm_p1=0.28246, acm_p2=0.28178, check_flag=0, ocm_200ns_err_mv=1.8465, ocm_start_offset_mv=1.4146, ocm_drift_mv=-0.3478, ocm_last_signed_mv=7.0533, level=0.55172..0.56302, ocm_extrapolated_mv=0.255, ocm_settling_ratio=0.326, ocm_err_mv=6.8614, ocm_signed_mv=6.8416, ocm_hold_mv=6.8614, ocm_hold_signed_mv=6.8614
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55765, cm_end_b=0.55752, cm_200_a=0.55259, cm_200_b=0.55246, cm_prev_b=0.55789, cm_early_b=0.55904, acm_p1=0.28224, acm_p2=0.28175, check_flag=0, ocm_200ns_err_mv=2.5916, ocm_start_offset_mv=1.5265, ocm_drift_mv=-0.3753, ocm_last_signed_mv=7.5839, level=0.55246..0.56348, ocm_extrapolated_mv=0.2698, ocm_settling_ratio=0.326, ocm_err_mv=7.3823, ocm_signed_mv=7.3583, ocm_hold_mv=7.3823, ocm_hold_signed_mv=7.3823
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5561, cm_end_b=0.55597, cm_200_a=0.55095, cm_200_b=0.55082, cm_prev_b=0.55633, cm_early_b=0.55742, acm_p1=0.28264, acm_p2=0.28187, check_flag=0, ocm_200ns_err_mv=0.9468, ocm_start_offset_mv=1.4501, ocm_drift_mv=-0.357, ocm_last_signed_mv=6.0343, level=0.55082..0.56219, ocm_extrapolated_mv=0.2603, ocm_settling_ratio=0.3266, ocm_err_mv=5.8388, ocm_signed_mv=5.8175, ocm_hold_mv=5.8388, ocm_hold_signed_mv=5.8388
+cm tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55669, cm_end_b=0.55656, cm_200_a=0.55172, cm_200_b=0.55159, cm_prev_b=0.55691, cm_early_b=0.55801, acm_p1=0.28245, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=1.7206, ocm_start_offset_mv=1.4585, ocm_drift_mv=-0.3585, ocm_last_signed_mv=6.6215, level=0.55159..0.56262, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3259, ocm_err_mv=6.4247, ocm_signed_mv=6.4039, ocm_hold_mv=6.4247, ocm_hold_signed_mv=6.4247
+cm tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55007, cm_end_b=0.55045, cm_200_a=0.54231, cm_200_b=0.54262, cm_prev_b=0.55111, cm_early_b=0.55272, acm_p1=0.28265, acm_p2=0.28072, check_flag=0, ocm_200ns_err_mv=7.6917, ocm_start_offset_mv=2.2647, ocm_drift_mv=-0.6552, ocm_last_signed_mv=0.2622, level=0.54231..0.56069, ocm_extrapolated_mv=0.4498, ocm_settling_ratio=0.4071, ocm_err_mv=0.3763, ocm_signed_mv=-0.1858, ocm_hold_mv=8.1269, ocm_hold_signed_mv=-8.1269
+cm tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54826, cm_end_b=0.54864, cm_200_a=0.54065, cm_200_b=0.54097, cm_prev_b=0.5493, cm_early_b=0.55091, acm_p1=0.28272, acm_p2=0.28078, check_flag=0, ocm_200ns_err_mv=9.3463, ocm_start_offset_mv=2.2667, ocm_drift_mv=-0.6533, ocm_last_signed_mv=-1.5479, level=0.54065..0.55893, ocm_extrapolated_mv=0.447, ocm_settling_ratio=0.4049, ocm_err_mv=2.1873, ocm_signed_mv=-1.9937, ocm_hold_mv=9.7825, ocm_hold_signed_mv=-9.7825
+cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55009, cm_end_b=0.54985, cm_200_a=0.54197, cm_200_b=0.54174, cm_prev_b=0.5505, cm_early_b=0.55199, acm_p1=0.28274, acm_p2=0.28064, check_flag=0, ocm_200ns_err_mv=8.2622, ocm_start_offset_mv=2.137, ocm_drift_mv=-0.6459, ocm_last_signed_mv=-0.02945, level=0.54174..0.56022, ocm_extrapolated_mv=0.4936, ocm_settling_ratio=0.4332, ocm_err_mv=0.6432, ocm_signed_mv=-0.4813, ocm_hold_mv=8.7634, ocm_hold_signed_mv=-8.7634
+cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55079, cm_end_b=0.55055, cm_200_a=0.54295, cm_200_b=0.54272, cm_prev_b=0.5512, cm_early_b=0.55279, acm_p1=0.28265, acm_p2=0.28075, check_flag=0, ocm_200ns_err_mv=7.2848, ocm_start_offset_mv=2.2494, ocm_drift_mv=-0.6561, ocm_last_signed_mv=0.66705, level=0.54272..0.56069, ocm_extrapolated_mv=0.4593, ocm_settling_ratio=0.4118, ocm_err_mv=0.3456, ocm_signed_mv=0.2157, ocm_hold_mv=7.748, ocm_hold_signed_mv=-7.748
+cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54834, cm_end_b=0.5481, cm_200_a=0.54039, cm_200_b=0.54016, cm_prev_b=0.54875, cm_early_b=0.55035, acm_p1=0.28283, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=9.8434, ocm_start_offset_mv=2.2557, ocm_drift_mv=-0.6544, ocm_last_signed_mv=-1.7794, level=0.54016..0.55848, ocm_extrapolated_mv=0.4523, ocm_settling_ratio=0.4087, ocm_err_mv=2.3532, ocm_signed_mv=-2.2277, ocm_hold_mv=10.299, ocm_hold_signed_mv=-10.299
+cm tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54897, cm_end_b=0.54873, cm_200_a=0.54129, cm_200_b=0.54105, cm_prev_b=0.54938, cm_early_b=0.55098, acm_p1=0.28272, acm_p2=0.2808, check_flag=0, ocm_200ns_err_mv=8.9497, ocm_start_offset_mv=2.2501, ocm_drift_mv=-0.6542, ocm_last_signed_mv=-1.1535, level=0.54105..0.55893, ocm_extrapolated_mv=0.4545, ocm_settling_ratio=0.4099, ocm_err_mv=1.7295, ocm_signed_mv=-1.6028, ocm_hold_mv=9.4075, ocm_hold_signed_mv=-9.4075
+row ocm, met on the schematic: 2.3294 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 0.521 to 2.3294
+row cm_ramp, met on the schematic: 0.0236 mV (at most 2) at tt_1v1_hot vicm=0.45; 3 values from 0.0232 to 0.0236
+row ocm_hold, met on the schematic: 9.9232 mV (at most 30) at tt_1v1_hot vicm=0.75; 3 values from 8.2703 to 9.9232
+row ocm_steady, met on the schematic: 10.2988 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 7.748 to 10.299
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.3823 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.8388 to 7.3823
+row ocm_hold_ff_1v1, met on the schematic: 9.7825 mV (at most 30) at tt_1v1_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 8.1269 to 9.7825
+row ocm_steady_ff_1v1, met on the schematic: 10.2988 mV (at most 30) at tt_1v1_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.748 to 10.299
 ```
 
 ## tt_1v3_cold
@@ -634,7 +658,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at tt_1v3_cold, ngsp
 `signoff sim crossings/crossings.toml feedthrough --corner tt_1v3_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough tt_1v3_cold: quiet_before=-0.00085662, quiet_end=-0.00084945, step_before=-0.0008568, step_end=-0.00049594, quiet_drift_mv=0.0071715, ft_mv=0.35369
+feedthrough tt_1v3_cold: quiet_before=-0.0008564, quiet_end=-0.00084946, step_before=-0.0008566, step_end=-0.00049596, quiet_drift_mv=0.0069407, ft_mv=0.35371
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner tt_1v3_cold` (ph_cmp, exit 0)
@@ -647,56 +671,59 @@ row cmp_decision, met on the schematic: 6.0503 ns (at most 35) at tt_1v3_cold
 `signoff sim crossings/crossings.toml settle --corner tt_1v3_cold` (slice, exit 0)
 
 ```
-settle tt_1v3_cold: fall_early=-0.60093, fall_late=-0.60089, rise_early=0.59921, rise_late=0.59919, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9361, fullscale_rise_mv=0.7862, fullscale_err_mv=0.9361, err_fall_pct=0.0066667, err_rise_pct=0.0029, err_pct=0.0066667, slope_v_us=17.464
-row settle, met on the schematic: 0.00666667 % (at most 0.1) at tt_1v3_cold
-row settle_slope, met on the schematic: 17.46371 V/us (at least 12.5) at tt_1v3_cold
-row fullscale, met on the schematic: 0.9361 mV (at most 10) at tt_1v3_cold
+settle tt_1v3_cold: fall_early=-0.60092, fall_late=-0.60089, rise_early=0.59919, rise_late=0.59919, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9202, fullscale_rise_mv=0.8026, fullscale_err_mv=0.9202, err_fall_pct=0.0041167, err_rise_pct=0.00026667, err_pct=0.0041167, slope_v_us=17.838
+settle tt_1v3_cold vicm=0.45 vid=0.3: fall_early=-0.30092, fall_late=-0.30089, rise_early=0.29918, rise_late=0.29917, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9218, fullscale_rise_mv=0.82, fullscale_err_mv=0.9218, err_fall_pct=0.005, err_rise_pct=0.00096667, err_pct=0.005, slope_v_us=11.998
+settle tt_1v3_cold vicm=0.75 vid=0.3: fall_early=-0.30091, fall_late=-0.30087, rise_early=0.2992, rise_late=0.29919, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9083, fullscale_rise_mv=0.8014, fullscale_err_mv=0.9083, err_fall_pct=0.0054833, err_rise_pct=0.0014667, err_pct=0.0054833, slope_v_us=12.033
+row settle, met on the schematic: 0.00411667 % (at most 0.1) at tt_1v3_cold
+row settle_slope, met on the schematic: 17.83817 V/us (at least 12.5) at tt_1v3_cold
+row fullscale, met on the schematic: 0.9202 mV (at most 10) at tt_1v3_cold
+row settle_vicm, met on the schematic: 0.00548333 % (at most 0.1) at tt_1v3_cold vicm=0.75 vid=0.3; 2 values from 0.005 to 0.0054833
 ```
 
 `signoff sim crossings/crossings.toml stability --corner tt_1v3_cold` (slice, exit 0)
 
 ```
-stability tt_1v3_cold: f_cross=2.7983e+06..9.5259e+06, phase_cross=-124.02..-92.143, pm_dm_deg=78.377, ugf_dm_mhz=8.2426, pm_cm_deg=87.857, ugf_cm_mhz=2.7983, pm_reset_deg=55.978
-row pm_dm, met on the schematic: 78.3772 deg (at least 55) at tt_1v3_cold
-row pm_cm, met on the schematic: 87.8571 deg (at least 45) at tt_1v3_cold
-row pm_reset, met on the schematic: 55.9785 deg (at least 45) at tt_1v3_cold
+stability tt_1v3_cold: f_cross=2.7979e+06..9.5272e+06, phase_cross=-124.03..-92.215, pm_dm_deg=78.161, ugf_dm_mhz=8.244, pm_cm_deg=87.785, ugf_cm_mhz=2.7979, pm_reset_deg=55.971
+row pm_dm, met on the schematic: 78.1609 deg (at least 55) at tt_1v3_cold
+row pm_cm, met on the schematic: 87.7852 deg (at least 45) at tt_1v3_cold
+row pm_reset, met on the schematic: 55.9706 deg (at least 45) at tt_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner tt_1v3_cold` (slice, exit 0)
 
 ```
-startup tt_1v3_cold: sample=0.023..1.2999, final_cm_mv=652.59, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60022, held_in=0.6, held_err_mv=0.2168
+startup tt_1v3_cold: sample=0.022999..1.2999, final_cm_mv=652.6, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60021, held_in=0.6, held_err_mv=0.2134
 row startup, met on the schematic: 4.44 us (at most 20) at tt_1v3_cold
-row startup_search, met on the schematic: 0.2168 mV (at most 10) at tt_1v3_cold
+row startup_search, met on the schematic: 0.2134 mV (at most 10) at tt_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner tt_1v3_cold` (slice, exit 0)
 
 ```
-cm tt_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.65604..0.65604, cm_end_b=0.65666..0.65666, cm_200_a=0.65038, cm_200_b=0.65096, cm_prev_b=0.65666, cm_early_b=0.65794, acm_p1=0.33033, acm_p2=0.32958, check_flag=1, ocm_200ns_err_mv=0.9595, ocm_start_offset_mv=1.2756, ocm_drift_mv=0, ocm_last_signed_mv=6.3499, level=0.65038..0.66186, ocm_ramp_err_mv=6.6593, ramp_diff_mv=0.0014, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.6602, ocm_signed_mv=6.3499, ocm_hold_mv=6.6602, ocm_hold_signed_mv=6.6602
-cm tt_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.65593..0.65594, cm_end_b=0.65655..0.65655, cm_200_a=0.65029, cm_200_b=0.65088, cm_prev_b=0.65655, cm_early_b=0.65772, acm_p1=0.33034, acm_p2=0.32958, check_flag=1, ocm_200ns_err_mv=0.878, ocm_start_offset_mv=1.1711, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.2398, level=0.65029..0.66149, ocm_ramp_err_mv=6.5542, ramp_diff_mv=0.0066, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.5507, ocm_signed_mv=6.2398, ocm_hold_mv=6.5507, ocm_hold_signed_mv=6.5507
-cm tt_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.65583..0.65584, cm_end_b=0.65646..0.65646, cm_200_a=0.65022, cm_200_b=0.6508, cm_prev_b=0.65646, cm_early_b=0.65769, acm_p1=0.33036, acm_p2=0.3296, check_flag=1, ocm_200ns_err_mv=0.8044, ocm_start_offset_mv=1.2324, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.1447, level=0.65022..0.66164, ocm_ramp_err_mv=6.4595, ramp_diff_mv=0.0068, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.4561, ocm_signed_mv=6.1446, ocm_hold_mv=6.4561, ocm_hold_signed_mv=6.4561
-cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.6564, cm_end_b=0.6563, cm_200_a=0.65052, cm_200_b=0.65042, cm_prev_b=0.65658, cm_early_b=0.65745, acm_p1=0.33051, acm_p2=0.32962, check_flag=0, ocm_200ns_err_mv=0.5243, ocm_start_offset_mv=1.1481, ocm_drift_mv=-0.28, ocm_last_signed_mv=6.3537, level=0.65042..0.66139, ocm_extrapolated_mv=0.2519, ocm_settling_ratio=0.3384, ocm_err_mv=6.303, ocm_signed_mv=6.2278, ocm_hold_mv=6.303, ocm_hold_signed_mv=6.303
-cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65687, cm_end_b=0.65677, cm_200_a=0.65118, cm_200_b=0.65107, cm_prev_b=0.65705, cm_early_b=0.65791, acm_p1=0.33047, acm_p2=0.32971, check_flag=0, ocm_200ns_err_mv=1.1759, ocm_start_offset_mv=1.1423, ocm_drift_mv=-0.2787, ocm_last_signed_mv=6.8206, level=0.65107..0.66186, ocm_extrapolated_mv=0.2521, ocm_settling_ratio=0.3397, ocm_err_mv=6.7701, ocm_signed_mv=6.6946, ocm_hold_mv=6.7701, ocm_hold_signed_mv=6.7701
-cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.6562, cm_end_b=0.6561, cm_200_a=0.65037, cm_200_b=0.65027, cm_prev_b=0.65637, cm_early_b=0.65721, acm_p1=0.33054, acm_p2=0.32964, check_flag=0, ocm_200ns_err_mv=0.3714, ocm_start_offset_mv=1.1123, ocm_drift_mv=-0.2714, ocm_last_signed_mv=6.1477, level=0.65027..0.66125, ocm_extrapolated_mv=0.2529, ocm_settling_ratio=0.3463, ocm_err_mv=6.0985, ocm_signed_mv=6.0213, ocm_hold_mv=6.0985, ocm_hold_signed_mv=6.0985
-cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.65666, cm_end_b=0.65656, cm_200_a=0.65101, cm_200_b=0.65091, cm_prev_b=0.65683, cm_early_b=0.65766, acm_p1=0.3305, acm_p2=0.32972, check_flag=0, ocm_200ns_err_mv=1.0098, ocm_start_offset_mv=1.1067, ocm_drift_mv=-0.2702, ocm_last_signed_mv=6.6062, level=0.65091..0.66164, ocm_extrapolated_mv=0.2531, ocm_settling_ratio=0.3475, ocm_err_mv=6.5572, ocm_signed_mv=6.4797, ocm_hold_mv=6.5572, ocm_hold_signed_mv=6.5572
-cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
-cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
-cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
-cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
-cm tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55695, cm_end_b=0.55749, cm_200_a=0.55199, cm_200_b=0.55248, cm_prev_b=0.55785, cm_early_b=0.55895, acm_p1=0.2821, acm_p2=0.28163, check_flag=0, ocm_200ns_err_mv=2.4773, ocm_start_offset_mv=1.4648, ocm_drift_mv=-0.3568, ocm_last_signed_mv=7.2219, level=0.55199..0.56348, ocm_extrapolated_mv=0.2649, ocm_settling_ratio=0.322, ocm_err_mv=7.3195, ocm_signed_mv=7.0047, ocm_hold_mv=7.3195, ocm_hold_signed_mv=7.3195
-cm tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55574, cm_end_b=0.55626, cm_200_a=0.55081, cm_200_b=0.55128, cm_prev_b=0.55665, cm_early_b=0.55785, acm_p1=0.28219, acm_p2=0.28161, check_flag=0, ocm_200ns_err_mv=1.2815, ocm_start_offset_mv=1.583, ocm_drift_mv=-0.3859, ocm_last_signed_mv=6.003, level=0.55081..0.56251, ocm_extrapolated_mv=0.2715, ocm_settling_ratio=0.3224, ocm_err_mv=6.0808, ocm_signed_mv=5.7754, ocm_hold_mv=6.0808, ocm_hold_signed_mv=6.0808
-cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
-cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
-cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
-cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
-row ocm, met on the schematic: 6.6602 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 6.4561 to 6.6602
-row cm_ramp, met on the schematic: 0.0068 mV (at most 2) at tt_1v3_cold vicm=0.75; 3 values from 0.0014 to 0.0068
-row ocm_hold, met on the schematic: 6.6602 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 6.4561 to 6.6602
-row ocm_steady, met on the schematic: 6.7701 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 6.0985 to 6.7701
-row ocm_steady_tt_1v1_cold, met on the schematic: 7.4718 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
-row ocm_hold_ff_1v1, met on the schematic: 7.3195 mV (at most 30) at tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 6.0808 to 7.3195
-row ocm_steady_ff_1v1, met on the schematic: 7.4718 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
+cm tt_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.65601..0.65602, cm_end_b=0.65663..0.65664, cm_200_a=0.65032, cm_200_b=0.6509, cm_prev_b=0.65663, cm_early_b=0.65791, acm_p1=0.33031, acm_p2=0.32955, check_flag=1, ocm_200ns_err_mv=0.9011, ocm_start_offset_mv=1.2803, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.3234, level=0.65032..0.66185, ocm_ramp_err_mv=6.6367, ramp_diff_mv=0.0063, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.6332, ocm_signed_mv=6.3234, ocm_hold_mv=6.6332, ocm_hold_signed_mv=6.6332
+cm tt_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.65591..0.65592, cm_end_b=0.65653..0.65653, cm_200_a=0.65024, cm_200_b=0.65082, cm_prev_b=0.65653, cm_early_b=0.65768, acm_p1=0.33032, acm_p2=0.32956, check_flag=1, ocm_200ns_err_mv=0.8191, ocm_start_offset_mv=1.1539, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.2214, level=0.65024..0.6614, ocm_ramp_err_mv=6.5341, ramp_diff_mv=0.0069, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.5306, ocm_signed_mv=6.2214, ocm_hold_mv=6.5306, ocm_hold_signed_mv=6.5306
+cm tt_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.65582..0.65582, cm_end_b=0.65644..0.65644, cm_200_a=0.65016, cm_200_b=0.65075, cm_prev_b=0.65644, cm_early_b=0.65768, acm_p1=0.33034, acm_p2=0.32958, check_flag=1, ocm_200ns_err_mv=0.7457, ocm_start_offset_mv=1.2473, ocm_drift_mv=-0.0001, ocm_last_signed_mv=6.1273, level=0.65016..0.66163, ocm_ramp_err_mv=6.4408, ramp_diff_mv=0.0069, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=6.4374, ocm_signed_mv=6.1273, ocm_hold_mv=6.4374, ocm_hold_signed_mv=6.4374
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.65638, cm_end_b=0.65628, cm_200_a=0.65046, cm_200_b=0.65036, cm_prev_b=0.65656, cm_early_b=0.65743, acm_p1=0.33049, acm_p2=0.3296, check_flag=0, ocm_200ns_err_mv=0.4581, ocm_start_offset_mv=1.1505, ocm_drift_mv=-0.2806, ocm_last_signed_mv=6.3286, level=0.65036..0.66138, ocm_extrapolated_mv=0.2525, ocm_settling_ratio=0.3385, ocm_err_mv=6.2778, ocm_signed_mv=6.2024, ocm_hold_mv=6.2778, ocm_hold_signed_mv=6.2778
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65684, cm_end_b=0.65674, cm_200_a=0.65112, cm_200_b=0.65102, cm_prev_b=0.65702, cm_early_b=0.65789, acm_p1=0.33045, acm_p2=0.32969, check_flag=0, ocm_200ns_err_mv=1.1176, ocm_start_offset_mv=1.1466, ocm_drift_mv=-0.2798, ocm_last_signed_mv=6.7937, level=0.65102..0.66185, ocm_extrapolated_mv=0.253, ocm_settling_ratio=0.3396, ocm_err_mv=6.743, ocm_signed_mv=6.6672, ocm_hold_mv=6.743, ocm_hold_signed_mv=6.743
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.65618, cm_end_b=0.65608, cm_200_a=0.6503, cm_200_b=0.6502, cm_prev_b=0.65635, cm_early_b=0.65719, acm_p1=0.33052, acm_p2=0.32962, check_flag=0, ocm_200ns_err_mv=0.3044, ocm_start_offset_mv=1.1161, ocm_drift_mv=-0.2722, ocm_last_signed_mv=6.1277, level=0.6502..0.66124, ocm_extrapolated_mv=0.2542, ocm_settling_ratio=0.3467, ocm_err_mv=6.0783, ocm_signed_mv=6.0006, ocm_hold_mv=6.0783, ocm_hold_signed_mv=6.0783
+cm tt_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.65664, cm_end_b=0.65654, cm_200_a=0.65096, cm_200_b=0.65086, cm_prev_b=0.65682, cm_early_b=0.65766, acm_p1=0.33048, acm_p2=0.32971, check_flag=0, ocm_200ns_err_mv=0.9557, ocm_start_offset_mv=1.1168, ocm_drift_mv=-0.2726, ocm_last_signed_mv=6.593, level=0.65086..0.66163, ocm_extrapolated_mv=0.2527, ocm_settling_ratio=0.3452, ocm_err_mv=6.5436, ocm_signed_mv=6.4667, ocm_hold_mv=6.5436, ocm_hold_signed_mv=6.5436
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55712, cm_end_b=0.55699, cm_200_a=0.55185, cm_200_b=0.55172, cm_prev_b=0.55734, cm_early_b=0.5584, acm_p1=0.28246, acm_p2=0.28178, check_flag=0, ocm_200ns_err_mv=1.8465, ocm_start_offset_mv=1.4146, ocm_drift_mv=-0.3478, ocm_last_signed_mv=7.0533, level=0.55172..0.56302, ocm_extrapolated_mv=0.255, ocm_settling_ratio=0.326, ocm_err_mv=6.8614, ocm_signed_mv=6.8416, ocm_hold_mv=6.8614, ocm_hold_signed_mv=6.8614
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55765, cm_end_b=0.55752, cm_200_a=0.55259, cm_200_b=0.55246, cm_prev_b=0.55789, cm_early_b=0.55904, acm_p1=0.28224, acm_p2=0.28175, check_flag=0, ocm_200ns_err_mv=2.5916, ocm_start_offset_mv=1.5265, ocm_drift_mv=-0.3753, ocm_last_signed_mv=7.5839, level=0.55246..0.56348, ocm_extrapolated_mv=0.2698, ocm_settling_ratio=0.326, ocm_err_mv=7.3823, ocm_signed_mv=7.3583, ocm_hold_mv=7.3823, ocm_hold_signed_mv=7.3823
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5561, cm_end_b=0.55597, cm_200_a=0.55095, cm_200_b=0.55082, cm_prev_b=0.55633, cm_early_b=0.55742, acm_p1=0.28264, acm_p2=0.28187, check_flag=0, ocm_200ns_err_mv=0.9468, ocm_start_offset_mv=1.4501, ocm_drift_mv=-0.357, ocm_last_signed_mv=6.0343, level=0.55082..0.56219, ocm_extrapolated_mv=0.2603, ocm_settling_ratio=0.3266, ocm_err_mv=5.8388, ocm_signed_mv=5.8175, ocm_hold_mv=5.8388, ocm_hold_signed_mv=5.8388
+cm tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55669, cm_end_b=0.55656, cm_200_a=0.55172, cm_200_b=0.55159, cm_prev_b=0.55691, cm_early_b=0.55801, acm_p1=0.28245, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=1.7206, ocm_start_offset_mv=1.4585, ocm_drift_mv=-0.3585, ocm_last_signed_mv=6.6215, level=0.55159..0.56262, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3259, ocm_err_mv=6.4247, ocm_signed_mv=6.4039, ocm_hold_mv=6.4247, ocm_hold_signed_mv=6.4247
+cm tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55687, cm_end_b=0.55739, cm_200_a=0.55184, cm_200_b=0.55232, cm_prev_b=0.55777, cm_early_b=0.55896, acm_p1=0.28202, acm_p2=0.28154, check_flag=0, ocm_200ns_err_mv=2.3186, ocm_start_offset_mv=1.5696, ocm_drift_mv=-0.3823, ocm_last_signed_mv=7.1306, level=0.55184..0.56348, ocm_extrapolated_mv=0.2728, ocm_settling_ratio=0.322, ocm_err_mv=7.2109, ocm_signed_mv=6.9034, ocm_hold_mv=7.2109, ocm_hold_signed_mv=7.2109
+cm tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55593, cm_end_b=0.55646, cm_200_a=0.55099, cm_200_b=0.55148, cm_prev_b=0.55682, cm_early_b=0.55795, acm_p1=0.28226, acm_p2=0.28171, check_flag=0, ocm_200ns_err_mv=1.4805, ocm_start_offset_mv=1.4943, ocm_drift_mv=-0.3642, ocm_last_signed_mv=6.1929, level=0.55099..0.56262, ocm_extrapolated_mv=0.2637, ocm_settling_ratio=0.3223, ocm_err_mv=6.2851, ocm_signed_mv=5.9744, ocm_hold_mv=6.2851, ocm_hold_signed_mv=6.2851
+cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55712, cm_end_b=0.55699, cm_200_a=0.55185, cm_200_b=0.55172, cm_prev_b=0.55734, cm_early_b=0.5584, acm_p1=0.28246, acm_p2=0.28178, check_flag=0, ocm_200ns_err_mv=1.8465, ocm_start_offset_mv=1.4146, ocm_drift_mv=-0.3478, ocm_last_signed_mv=7.0533, level=0.55172..0.56302, ocm_extrapolated_mv=0.255, ocm_settling_ratio=0.326, ocm_err_mv=6.8614, ocm_signed_mv=6.8416, ocm_hold_mv=6.8614, ocm_hold_signed_mv=6.8614
+cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55765, cm_end_b=0.55752, cm_200_a=0.55259, cm_200_b=0.55246, cm_prev_b=0.55789, cm_early_b=0.55904, acm_p1=0.28224, acm_p2=0.28175, check_flag=0, ocm_200ns_err_mv=2.5916, ocm_start_offset_mv=1.5265, ocm_drift_mv=-0.3753, ocm_last_signed_mv=7.5839, level=0.55246..0.56348, ocm_extrapolated_mv=0.2698, ocm_settling_ratio=0.326, ocm_err_mv=7.3823, ocm_signed_mv=7.3583, ocm_hold_mv=7.3823, ocm_hold_signed_mv=7.3823
+cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5561, cm_end_b=0.55597, cm_200_a=0.55095, cm_200_b=0.55082, cm_prev_b=0.55633, cm_early_b=0.55742, acm_p1=0.28264, acm_p2=0.28187, check_flag=0, ocm_200ns_err_mv=0.9468, ocm_start_offset_mv=1.4501, ocm_drift_mv=-0.357, ocm_last_signed_mv=6.0343, level=0.55082..0.56219, ocm_extrapolated_mv=0.2603, ocm_settling_ratio=0.3266, ocm_err_mv=5.8388, ocm_signed_mv=5.8175, ocm_hold_mv=5.8388, ocm_hold_signed_mv=5.8388
+cm tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55669, cm_end_b=0.55656, cm_200_a=0.55172, cm_200_b=0.55159, cm_prev_b=0.55691, cm_early_b=0.55801, acm_p1=0.28245, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=1.7206, ocm_start_offset_mv=1.4585, ocm_drift_mv=-0.3585, ocm_last_signed_mv=6.6215, level=0.55159..0.56262, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3259, ocm_err_mv=6.4247, ocm_signed_mv=6.4039, ocm_hold_mv=6.4247, ocm_hold_signed_mv=6.4247
+row ocm, met on the schematic: 6.6332 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 6.4374 to 6.6332
+row cm_ramp, met on the schematic: 0.0069 mV (at most 2) at tt_1v3_cold vicm=0.6; 3 values from 0.0063 to 0.0069
+row ocm_hold, met on the schematic: 6.6332 mV (at most 30) at tt_1v3_cold vicm=0.45; 3 values from 6.4374 to 6.6332
+row ocm_steady, met on the schematic: 6.743 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 6.0783 to 6.743
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.3823 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.8388 to 7.3823
+row ocm_hold_ff_1v1, met on the schematic: 7.2109 mV (at most 30) at tt_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 6.2851 to 7.2109
+row ocm_steady_ff_1v1, met on the schematic: 7.3823 mV (at most 30) at tt_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.8388 to 7.3823
 ```
 
 ## tt_1v3_hot
@@ -711,7 +738,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at tt_1v3_hot, ngspi
 `signoff sim crossings/crossings.toml feedthrough --corner tt_1v3_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough tt_1v3_hot: quiet_before=-0.00094992, quiet_end=-0.00094099, step_before=-0.0009502, step_end=-0.00058666, quiet_drift_mv=0.0089269, ft_mv=0.35461
+feedthrough tt_1v3_hot: quiet_before=-0.0009499, quiet_end=-0.00094101, step_before=-0.0009502, step_end=-0.00058671, quiet_drift_mv=0.0088837, ft_mv=0.35461
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner tt_1v3_hot` (ph_cmp, exit 0)
@@ -724,56 +751,59 @@ row cmp_decision, met on the schematic: 4.5929 ns (at most 35) at tt_1v3_hot
 `signoff sim crossings/crossings.toml settle --corner tt_1v3_hot` (slice, exit 0)
 
 ```
-settle tt_1v3_hot: fall_early=-0.6009, fall_late=-0.60088, rise_early=0.599, rise_late=0.599, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9107, fullscale_rise_mv=0.9901, fullscale_err_mv=0.9901, err_fall_pct=0.0039333, err_rise_pct=0.0002, err_pct=0.0039333, slope_v_us=17.043
-row settle, met on the schematic: 0.00393333 % (at most 0.1) at tt_1v3_hot
-row settle_slope, met on the schematic: 17.04298 V/us (at least 12.5) at tt_1v3_hot
-row fullscale, met on the schematic: 0.9901 mV (at most 10) at tt_1v3_hot
+settle tt_1v3_hot: fall_early=-0.60083, fall_late=-0.60083, rise_early=0.59893, rise_late=0.59896, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8407, fullscale_rise_mv=1.0576, fullscale_err_mv=1.0576, err_fall_pct=0.00035, err_rise_pct=0.0034167, err_pct=0.0034167, slope_v_us=17.904
+settle tt_1v3_hot vicm=0.45 vid=0.3: fall_early=-0.30097, fall_late=-0.30094, rise_early=0.29905, rise_late=0.29904, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9733, fullscale_rise_mv=0.9495, fullscale_err_mv=0.9733, err_fall_pct=0.0048333, err_rise_pct=0.001, err_pct=0.0048333, slope_v_us=11.411
+settle tt_1v3_hot vicm=0.75 vid=0.3: fall_early=-0.30096, fall_late=-0.30092, rise_early=0.29906, rise_late=0.29905, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9606, fullscale_rise_mv=0.9326, fullscale_err_mv=0.9606, err_fall_pct=0.0053, err_rise_pct=0.0015667, err_pct=0.0053, slope_v_us=11.35
+row settle, met on the schematic: 0.00341667 % (at most 0.1) at tt_1v3_hot
+row settle_slope, met on the schematic: 17.90429 V/us (at least 12.5) at tt_1v3_hot
+row fullscale, met on the schematic: 1.0576 mV (at most 10) at tt_1v3_hot
+row settle_vicm, met on the schematic: 0.0053 % (at most 0.1) at tt_1v3_hot vicm=0.75 vid=0.3; 2 values from 0.0048333 to 0.0053
 ```
 
 `signoff sim crossings/crossings.toml stability --corner tt_1v3_hot` (slice, exit 0)
 
 ```
-stability tt_1v3_hot: f_cross=2.3878e+06..8.3974e+06, phase_cross=-126.14..-93.113, pm_dm_deg=76.471, ugf_dm_mhz=7.281, pm_cm_deg=86.887, ugf_cm_mhz=2.3878, pm_reset_deg=53.855
-row pm_dm, met on the schematic: 76.4711 deg (at least 55) at tt_1v3_hot
-row pm_cm, met on the schematic: 86.8869 deg (at least 45) at tt_1v3_hot
-row pm_reset, met on the schematic: 53.8555 deg (at least 45) at tt_1v3_hot
+stability tt_1v3_hot: f_cross=2.3874e+06..8.3984e+06, phase_cross=-126.15..-93.186, pm_dm_deg=76.244, ugf_dm_mhz=7.2824, pm_cm_deg=86.814, ugf_cm_mhz=2.3874, pm_reset_deg=53.849
+row pm_dm, met on the schematic: 76.2439 deg (at least 55) at tt_1v3_hot
+row pm_cm, met on the schematic: 86.8143 deg (at least 45) at tt_1v3_hot
+row pm_reset, met on the schematic: 53.8488 deg (at least 45) at tt_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml startup --corner tt_1v3_hot` (slice, exit 0)
 
 ```
-startup tt_1v3_hot: sample=0.025774..1.2999, final_cm_mv=642.67, t_us=4.94, done_end=1.3, vdd_end=1.3, held_out=0.6002, held_in=0.6, held_err_mv=0.2044
+startup tt_1v3_hot: sample=0.025774..1.2999, final_cm_mv=643.08, t_us=4.94, done_end=1.3, vdd_end=1.3, held_out=0.60019, held_in=0.6, held_err_mv=0.1961
 row startup, met on the schematic: 4.94 us (at most 20) at tt_1v3_hot
-row startup_search, met on the schematic: 0.2044 mV (at most 10) at tt_1v3_hot
+row startup_search, met on the schematic: 0.1961 mV (at most 10) at tt_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml cm --corner tt_1v3_hot` (slice, exit 0)
 
 ```
-cm tt_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.64961..0.64963, cm_end_b=0.65023..0.65024, cm_200_a=0.64043, cm_200_b=0.64098, cm_prev_b=0.65023, cm_early_b=0.65378, acm_p1=0.33114, acm_p2=0.32894, check_flag=1, ocm_200ns_err_mv=9.5691, ocm_start_offset_mv=3.5535, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-0.0819, level=0.64043..0.66656, ocm_ramp_err_mv=0.3714, ramp_diff_mv=0.0186, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.3901, ocm_signed_mv=-0.0819, ocm_hold_mv=9.5691, ocm_hold_signed_mv=-9.5691
-cm tt_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.64915..0.64917, cm_end_b=0.64977..0.64978, cm_200_a=0.64003, cm_200_b=0.64058, cm_prev_b=0.64977, cm_early_b=0.65329, acm_p1=0.33117, acm_p2=0.32898, check_flag=1, ocm_200ns_err_mv=9.9744, ocm_start_offset_mv=3.5213, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-0.5402, level=0.64003..0.66609, ocm_ramp_err_mv=0.8315, ramp_diff_mv=0.0185, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.8498, ocm_signed_mv=-0.5402, ocm_hold_mv=9.9744, ocm_hold_signed_mv=-9.9744
-cm tt_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.64867..0.64869, cm_end_b=0.64928..0.64929, cm_200_a=0.6396, cm_200_b=0.64015, cm_prev_b=0.64928, cm_early_b=0.6528, acm_p1=0.33119, acm_p2=0.329, check_flag=1, ocm_200ns_err_mv=10.398, ocm_start_offset_mv=3.5137, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-1.0224, level=0.6396..0.66561, ocm_ramp_err_mv=1.3088, ramp_diff_mv=0.0192, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.3277, ocm_signed_mv=-1.0224, ocm_hold_mv=10.398, ocm_hold_signed_mv=-10.398
-cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.65037, cm_end_b=0.65007, cm_200_a=0.64086, cm_200_b=0.64056, cm_prev_b=0.65088, cm_early_b=0.6532, acm_p1=0.33161, acm_p2=0.32926, check_flag=0, ocm_200ns_err_mv=9.4393, ocm_start_offset_mv=3.135, ocm_drift_mv=-0.8107, ocm_last_signed_mv=0.21805, level=0.64056..0.66607, ocm_extrapolated_mv=0.6118, ocm_settling_ratio=0.3488, ocm_err_mv=0.3657, ocm_signed_mv=-0.3049, ocm_hold_mv=9.8694, ocm_hold_signed_mv=-9.8694
-cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65092, cm_end_b=0.65062, cm_200_a=0.64166, cm_200_b=0.64137, cm_prev_b=0.65143, cm_early_b=0.65375, acm_p1=0.33154, acm_p2=0.32934, check_flag=0, ocm_200ns_err_mv=8.6311, ocm_start_offset_mv=3.1335, ocm_drift_mv=-0.8127, ocm_last_signed_mv=0.76625, level=0.64137..0.66656, ocm_extrapolated_mv=0.6039, ocm_settling_ratio=0.3502, ocm_err_mv=0.3121, ocm_signed_mv=0.2453, ocm_hold_mv=9.0656, ocm_hold_signed_mv=-9.0656
-cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.6494, cm_end_b=0.6491, cm_200_a=0.64, cm_200_b=0.63971, cm_prev_b=0.64992, cm_early_b=0.65222, acm_p1=0.33164, acm_p2=0.32929, check_flag=0, ocm_200ns_err_mv=10.293, ocm_start_offset_mv=3.1195, ocm_drift_mv=-0.8151, ocm_last_signed_mv=-0.747, level=0.63971..0.66512, ocm_extrapolated_mv=0.6326, ocm_settling_ratio=0.3537, ocm_err_mv=1.3435, ocm_signed_mv=-1.2863, ocm_hold_mv=10.734, ocm_hold_signed_mv=-10.734
-cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64996, cm_end_b=0.64967, cm_200_a=0.64082, cm_200_b=0.64053, cm_prev_b=0.65046, cm_early_b=0.65277, acm_p1=0.33159, acm_p2=0.3294, check_flag=0, ocm_200ns_err_mv=9.4686, ocm_start_offset_mv=3.0969, ocm_drift_mv=-0.795, ocm_last_signed_mv=-0.1838, level=0.64053..0.66561, ocm_extrapolated_mv=0.5927, ocm_settling_ratio=0.3454, ocm_err_mv=0.7498, ocm_signed_mv=-0.6899, ocm_hold_mv=9.883, ocm_hold_signed_mv=-9.883
-cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55722, cm_end_b=0.55711, cm_200_a=0.55202, cm_200_b=0.55191, cm_prev_b=0.55741, cm_early_b=0.55835, acm_p1=0.28256, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=2.0159, ocm_start_offset_mv=1.2416, ocm_drift_mv=-0.3054, ocm_last_signed_mv=7.1643, level=0.55191..0.56302, ocm_extrapolated_mv=0.238, ocm_settling_ratio=0.3262, ocm_err_mv=6.9818, ocm_signed_mv=6.9714, ocm_hold_mv=6.9818, ocm_hold_signed_mv=6.9818
-cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55773, cm_end_b=0.55761, cm_200_a=0.55273, cm_200_b=0.55261, cm_prev_b=0.55796, cm_early_b=0.55903, acm_p1=0.28232, acm_p2=0.28184, check_flag=0, ocm_200ns_err_mv=2.7349, ocm_start_offset_mv=1.4221, ocm_drift_mv=-0.3496, ocm_last_signed_mv=7.67, level=0.55261..0.56348, ocm_extrapolated_mv=0.2616, ocm_settling_ratio=0.326, ocm_err_mv=7.4718, ocm_signed_mv=7.4546, ocm_hold_mv=7.4718, ocm_hold_signed_mv=7.4718
-cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55596, cm_end_b=0.55583, cm_200_a=0.55083, cm_200_b=0.5507, cm_prev_b=0.5562, cm_early_b=0.55735, acm_p1=0.28259, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=0.8324, ocm_start_offset_mv=1.5216, ocm_drift_mv=-0.3747, ocm_last_signed_mv=5.8936, level=0.5507..0.56213, ocm_extrapolated_mv=0.2663, ocm_settling_ratio=0.3267, ocm_err_mv=5.6953, ocm_signed_mv=5.6695, ocm_hold_mv=5.6953, ocm_hold_signed_mv=5.6953
-cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5565, cm_end_b=0.55636, cm_200_a=0.55153, cm_200_b=0.55139, cm_prev_b=0.55674, cm_early_b=0.55791, acm_p1=0.28238, acm_p2=0.28179, check_flag=0, ocm_200ns_err_mv=1.5272, ocm_start_offset_mv=1.5468, ocm_drift_mv=-0.3804, ocm_last_signed_mv=6.4291, level=0.55139..0.56251, ocm_extrapolated_mv=0.2695, ocm_settling_ratio=0.3261, ocm_err_mv=6.2286, ocm_signed_mv=6.2023, ocm_hold_mv=6.2286, ocm_hold_signed_mv=6.2286
-cm tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55002, cm_end_b=0.55041, cm_200_a=0.54233, cm_200_b=0.54265, cm_prev_b=0.55106, cm_early_b=0.55263, acm_p1=0.28264, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=7.6712, ocm_start_offset_mv=2.2181, ocm_drift_mv=-0.6475, ocm_last_signed_mv=0.21685, level=0.54233..0.56071, ocm_extrapolated_mv=0.4542, ocm_settling_ratio=0.4123, ocm_err_mv=0.4094, ocm_signed_mv=-0.2262, ocm_hold_mv=8.0924, ocm_hold_signed_mv=-8.0924
-cm tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54816, cm_end_b=0.54855, cm_200_a=0.54062, cm_200_b=0.54093, cm_prev_b=0.5492, cm_early_b=0.55078, acm_p1=0.2827, acm_p2=0.28075, check_flag=0, ocm_200ns_err_mv=9.3812, ocm_start_offset_mv=2.2282, ocm_drift_mv=-0.6502, ocm_last_signed_mv=-1.6462, level=0.54062..0.55889, ocm_extrapolated_mv=0.4557, ocm_settling_ratio=0.412, ocm_err_mv=2.2718, ocm_signed_mv=-2.0901, ocm_hold_mv=9.8025, ocm_hold_signed_mv=-9.8025
-cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55006, cm_end_b=0.54983, cm_200_a=0.54202, cm_200_b=0.54179, cm_prev_b=0.55045, cm_early_b=0.55189, acm_p1=0.28272, acm_p2=0.28062, check_flag=0, ocm_200ns_err_mv=8.208, ocm_start_offset_mv=2.062, ocm_drift_mv=-0.6152, ocm_last_signed_mv=-0.05465, level=0.54179..0.56024, ocm_extrapolated_mv=0.4551, ocm_settling_ratio=0.4252, ocm_err_mv=0.6241, ocm_signed_mv=-0.4797, ocm_hold_mv=8.67, ocm_hold_signed_mv=-8.67
-cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55074, cm_end_b=0.5505, cm_200_a=0.54297, cm_200_b=0.54273, cm_prev_b=0.55115, cm_early_b=0.5527, acm_p1=0.28264, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=7.2654, ocm_start_offset_mv=2.2055, ocm_drift_mv=-0.6487, ocm_last_signed_mv=0.61755, level=0.54273..0.56071, ocm_extrapolated_mv=0.4634, ocm_settling_ratio=0.4167, ocm_err_mv=0.3083, ocm_signed_mv=0.171, ocm_hold_mv=7.7344, ocm_hold_signed_mv=-7.7344
-cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54826, cm_end_b=0.54802, cm_200_a=0.54039, cm_200_b=0.54015, cm_prev_b=0.54867, cm_early_b=0.55024, acm_p1=0.28282, acm_p2=0.2807, check_flag=0, ocm_200ns_err_mv=9.8463, ocm_start_offset_mv=2.2167, ocm_drift_mv=-0.6499, ocm_last_signed_mv=-1.8596, level=0.54015..0.55846, ocm_extrapolated_mv=0.4607, ocm_settling_ratio=0.4148, ocm_err_mv=2.4408, ocm_signed_mv=-2.3055, ocm_hold_mv=10.312, ocm_hold_signed_mv=-10.312
-cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54887, cm_end_b=0.54862, cm_200_a=0.54125, cm_200_b=0.54101, cm_prev_b=0.54927, cm_early_b=0.55084, acm_p1=0.2827, acm_p2=0.28077, check_flag=0, ocm_200ns_err_mv=8.9878, ocm_start_offset_mv=2.2145, ocm_drift_mv=-0.6508, ocm_last_signed_mv=-1.2556, level=0.54101..0.55889, ocm_extrapolated_mv=0.464, ocm_settling_ratio=0.4162, ocm_err_mv=1.8406, ocm_signed_mv=-1.7023, ocm_hold_mv=9.4564, ocm_hold_signed_mv=-9.4564
-row ocm, met on the schematic: 1.3277 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 0.3901 to 1.3277
-row cm_ramp, met on the schematic: 0.0192 mV (at most 2) at tt_1v3_hot vicm=0.75; 3 values from 0.0185 to 0.0192
-row ocm_hold, met on the schematic: 10.3978 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 9.5691 to 10.398
-row ocm_steady, met on the schematic: 10.7344 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 9.0656 to 10.734
-row ocm_steady_tt_1v1_cold, met on the schematic: 7.4718 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.6953 to 7.4718
-row ocm_hold_ff_1v1, met on the schematic: 9.8025 mV (at most 30) at tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 8.0924 to 9.8025
-row ocm_steady_ff_1v1, met on the schematic: 10.3119 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.7344 to 10.312
+cm tt_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.64971..0.64973, cm_end_b=0.65033..0.65034, cm_200_a=0.64047, cm_200_b=0.64101, cm_prev_b=0.65033, cm_early_b=0.6536, acm_p1=0.33124, acm_p2=0.32904, check_flag=1, ocm_200ns_err_mv=9.5335, ocm_start_offset_mv=3.2735, ocm_drift_mv=-0.0003, ocm_last_signed_mv=0.01875, level=0.64047..0.66653, ocm_ramp_err_mv=0.3376, ramp_diff_mv=0.0186, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.327, ocm_signed_mv=0.0187, ocm_hold_mv=9.5335, ocm_hold_signed_mv=-9.5335
+cm tt_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.64924..0.64926, cm_end_b=0.64986..0.64987, cm_200_a=0.64004, cm_200_b=0.64058, cm_prev_b=0.64986, cm_early_b=0.65329, acm_p1=0.33127, acm_p2=0.32908, check_flag=1, ocm_200ns_err_mv=9.965, ocm_start_offset_mv=3.4294, ocm_drift_mv=-0.0002, ocm_last_signed_mv=-0.4506, level=0.64004..0.66605, ocm_ramp_err_mv=0.7399, ramp_diff_mv=0.0181, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.7584, ocm_signed_mv=-0.4506, ocm_hold_mv=9.965, ocm_hold_signed_mv=-9.965
+cm tt_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.64873..0.64875, cm_end_b=0.64935..0.64936, cm_200_a=0.63958, cm_200_b=0.64012, cm_prev_b=0.64935, cm_early_b=0.65261, acm_p1=0.33126, acm_p2=0.32906, check_flag=1, ocm_200ns_err_mv=10.421, ocm_start_offset_mv=3.2607, ocm_drift_mv=-0.0003, ocm_last_signed_mv=-0.9588, level=0.63958..0.66558, ocm_ramp_err_mv=1.2466, ramp_diff_mv=0.0184, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.2651, ocm_signed_mv=-0.9588, ocm_hold_mv=10.421, ocm_hold_signed_mv=-10.421
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.6504, cm_end_b=0.65011, cm_200_a=0.64081, cm_200_b=0.64053, cm_prev_b=0.65089, cm_early_b=0.65311, acm_p1=0.33166, acm_p2=0.32931, check_flag=0, ocm_200ns_err_mv=9.4719, ocm_start_offset_mv=2.9988, ocm_drift_mv=-0.7723, ocm_last_signed_mv=0.25725, level=0.64053..0.66603, ocm_extrapolated_mv=0.6771, ocm_settling_ratio=0.3469, ocm_err_mv=0.2954, ocm_signed_mv=-0.2864, ocm_hold_mv=9.8758, ocm_hold_signed_mv=-9.8758
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65097, cm_end_b=0.6507, cm_200_a=0.64165, cm_200_b=0.64138, cm_prev_b=0.65143, cm_early_b=0.65356, acm_p1=0.33162, acm_p2=0.32942, check_flag=0, ocm_200ns_err_mv=8.6177, ocm_start_offset_mv=2.8671, ocm_drift_mv=-0.738, ocm_last_signed_mv=0.83145, level=0.64138..0.66653, ocm_extrapolated_mv=0.6462, ocm_settling_ratio=0.3466, ocm_err_mv=0.3213, ocm_signed_mv=0.3126, ocm_hold_mv=9.0055, ocm_hold_signed_mv=-9.0055
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.64938, cm_end_b=0.64911, cm_200_a=0.63988, cm_200_b=0.63962, cm_prev_b=0.64983, cm_early_b=0.65191, acm_p1=0.33165, acm_p2=0.3293, check_flag=0, ocm_200ns_err_mv=10.377, ocm_start_offset_mv=2.8046, ocm_drift_mv=-0.7207, ocm_last_signed_mv=-0.75735, level=0.63962..0.66508, ocm_extrapolated_mv=0.7495, ocm_settling_ratio=0.3783, ocm_err_mv=1.3739, ocm_signed_mv=-1.3226, ocm_hold_mv=10.887, ocm_hold_signed_mv=-10.887
+cm tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.64997, cm_end_b=0.6497, cm_200_a=0.64074, cm_200_b=0.64047, cm_prev_b=0.65044, cm_early_b=0.65257, acm_p1=0.33162, acm_p2=0.32943, check_flag=0, ocm_200ns_err_mv=9.5279, ocm_start_offset_mv=2.8742, ocm_drift_mv=-0.7389, ocm_last_signed_mv=-0.1652, level=0.64047..0.66558, ocm_extrapolated_mv=0.7537, ocm_settling_ratio=0.3736, ocm_err_mv=0.7827, ocm_signed_mv=-0.7375, ocm_hold_mv=10.033, ocm_hold_signed_mv=-10.033
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55712, cm_end_b=0.55699, cm_200_a=0.55185, cm_200_b=0.55172, cm_prev_b=0.55734, cm_early_b=0.5584, acm_p1=0.28246, acm_p2=0.28178, check_flag=0, ocm_200ns_err_mv=1.8465, ocm_start_offset_mv=1.4146, ocm_drift_mv=-0.3478, ocm_last_signed_mv=7.0533, level=0.55172..0.56302, ocm_extrapolated_mv=0.255, ocm_settling_ratio=0.326, ocm_err_mv=6.8614, ocm_signed_mv=6.8416, ocm_hold_mv=6.8614, ocm_hold_signed_mv=6.8614
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55765, cm_end_b=0.55752, cm_200_a=0.55259, cm_200_b=0.55246, cm_prev_b=0.55789, cm_early_b=0.55904, acm_p1=0.28224, acm_p2=0.28175, check_flag=0, ocm_200ns_err_mv=2.5916, ocm_start_offset_mv=1.5265, ocm_drift_mv=-0.3753, ocm_last_signed_mv=7.5839, level=0.55246..0.56348, ocm_extrapolated_mv=0.2698, ocm_settling_ratio=0.326, ocm_err_mv=7.3823, ocm_signed_mv=7.3583, ocm_hold_mv=7.3823, ocm_hold_signed_mv=7.3823
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.5561, cm_end_b=0.55597, cm_200_a=0.55095, cm_200_b=0.55082, cm_prev_b=0.55633, cm_early_b=0.55742, acm_p1=0.28264, acm_p2=0.28187, check_flag=0, ocm_200ns_err_mv=0.9468, ocm_start_offset_mv=1.4501, ocm_drift_mv=-0.357, ocm_last_signed_mv=6.0343, level=0.55082..0.56219, ocm_extrapolated_mv=0.2603, ocm_settling_ratio=0.3266, ocm_err_mv=5.8388, ocm_signed_mv=5.8175, ocm_hold_mv=5.8388, ocm_hold_signed_mv=5.8388
+cm tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55669, cm_end_b=0.55656, cm_200_a=0.55172, cm_200_b=0.55159, cm_prev_b=0.55691, cm_early_b=0.55801, acm_p1=0.28245, acm_p2=0.28188, check_flag=0, ocm_200ns_err_mv=1.7206, ocm_start_offset_mv=1.4585, ocm_drift_mv=-0.3585, ocm_last_signed_mv=6.6215, level=0.55159..0.56262, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3259, ocm_err_mv=6.4247, ocm_signed_mv=6.4039, ocm_hold_mv=6.4247, ocm_hold_signed_mv=6.4247
+cm tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55007, cm_end_b=0.55045, cm_200_a=0.54231, cm_200_b=0.54262, cm_prev_b=0.55111, cm_early_b=0.55272, acm_p1=0.28265, acm_p2=0.28072, check_flag=0, ocm_200ns_err_mv=7.6917, ocm_start_offset_mv=2.2647, ocm_drift_mv=-0.6552, ocm_last_signed_mv=0.2622, level=0.54231..0.56069, ocm_extrapolated_mv=0.4498, ocm_settling_ratio=0.4071, ocm_err_mv=0.3763, ocm_signed_mv=-0.1858, ocm_hold_mv=8.1269, ocm_hold_signed_mv=-8.1269
+cm tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54826, cm_end_b=0.54864, cm_200_a=0.54065, cm_200_b=0.54097, cm_prev_b=0.5493, cm_early_b=0.55091, acm_p1=0.28272, acm_p2=0.28078, check_flag=0, ocm_200ns_err_mv=9.3463, ocm_start_offset_mv=2.2667, ocm_drift_mv=-0.6533, ocm_last_signed_mv=-1.5479, level=0.54065..0.55893, ocm_extrapolated_mv=0.447, ocm_settling_ratio=0.4049, ocm_err_mv=2.1873, ocm_signed_mv=-1.9937, ocm_hold_mv=9.7825, ocm_hold_signed_mv=-9.7825
+cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55009, cm_end_b=0.54985, cm_200_a=0.54197, cm_200_b=0.54174, cm_prev_b=0.5505, cm_early_b=0.55199, acm_p1=0.28274, acm_p2=0.28064, check_flag=0, ocm_200ns_err_mv=8.2622, ocm_start_offset_mv=2.137, ocm_drift_mv=-0.6459, ocm_last_signed_mv=-0.02945, level=0.54174..0.56022, ocm_extrapolated_mv=0.4936, ocm_settling_ratio=0.4332, ocm_err_mv=0.6432, ocm_signed_mv=-0.4813, ocm_hold_mv=8.7634, ocm_hold_signed_mv=-8.7634
+cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55079, cm_end_b=0.55055, cm_200_a=0.54295, cm_200_b=0.54272, cm_prev_b=0.5512, cm_early_b=0.55279, acm_p1=0.28265, acm_p2=0.28075, check_flag=0, ocm_200ns_err_mv=7.2848, ocm_start_offset_mv=2.2494, ocm_drift_mv=-0.6561, ocm_last_signed_mv=0.66705, level=0.54272..0.56069, ocm_extrapolated_mv=0.4593, ocm_settling_ratio=0.4118, ocm_err_mv=0.3456, ocm_signed_mv=0.2157, ocm_hold_mv=7.748, ocm_hold_signed_mv=-7.748
+cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54834, cm_end_b=0.5481, cm_200_a=0.54039, cm_200_b=0.54016, cm_prev_b=0.54875, cm_early_b=0.55035, acm_p1=0.28283, acm_p2=0.28073, check_flag=0, ocm_200ns_err_mv=9.8434, ocm_start_offset_mv=2.2557, ocm_drift_mv=-0.6544, ocm_last_signed_mv=-1.7794, level=0.54016..0.55848, ocm_extrapolated_mv=0.4523, ocm_settling_ratio=0.4087, ocm_err_mv=2.3532, ocm_signed_mv=-2.2277, ocm_hold_mv=10.299, ocm_hold_signed_mv=-10.299
+cm tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.54897, cm_end_b=0.54873, cm_200_a=0.54129, cm_200_b=0.54105, cm_prev_b=0.54938, cm_early_b=0.55098, acm_p1=0.28272, acm_p2=0.2808, check_flag=0, ocm_200ns_err_mv=8.9497, ocm_start_offset_mv=2.2501, ocm_drift_mv=-0.6542, ocm_last_signed_mv=-1.1535, level=0.54105..0.55893, ocm_extrapolated_mv=0.4545, ocm_settling_ratio=0.4099, ocm_err_mv=1.7295, ocm_signed_mv=-1.6028, ocm_hold_mv=9.4075, ocm_hold_signed_mv=-9.4075
+row ocm, met on the schematic: 1.2651 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 0.327 to 1.2651
+row cm_ramp, met on the schematic: 0.0186 mV (at most 2) at tt_1v3_hot vicm=0.45; 3 values from 0.0181 to 0.0186
+row ocm_hold, met on the schematic: 10.4208 mV (at most 30) at tt_1v3_hot vicm=0.75; 3 values from 9.5335 to 10.421
+row ocm_steady, met on the schematic: 10.8868 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 9.0055 to 10.887
+row ocm_steady_tt_1v1_cold, met on the schematic: 7.3823 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.8388 to 7.3823
+row ocm_hold_ff_1v1, met on the schematic: 9.7825 mV (at most 30) at tt_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 8.1269 to 9.7825
+row ocm_steady_ff_1v1, met on the schematic: 10.2988 mV (at most 30) at tt_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 7.748 to 10.299
 ```
 
 ## ss_1v3_cold
@@ -788,7 +818,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ss_1v3_cold, ngsp
 `signoff sim crossings/crossings.toml feedthrough --corner ss_1v3_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough ss_1v3_cold: quiet_before=-0.0007973, quiet_end=-0.00078972, step_before=-0.00079697, step_end=-0.00047743, quiet_drift_mv=0.0075787, ft_mv=0.31196
+feedthrough ss_1v3_cold: quiet_before=-0.00079804, quiet_end=-0.00078959, step_before=-0.00079687, step_end=-0.00047726, quiet_drift_mv=0.0084508, ft_mv=0.31116
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ss_1v3_cold` (ph_cmp, exit 0)
@@ -801,56 +831,59 @@ row cmp_decision, met on the schematic: 7.5854 ns (at most 35) at ss_1v3_cold
 `signoff sim crossings/crossings.toml settle --corner ss_1v3_cold` (slice, exit 0)
 
 ```
-settle ss_1v3_cold: fall_early=-0.60088, fall_late=-0.60081, rise_early=0.59928, rise_late=0.59923, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8844, fullscale_rise_mv=0.7152, fullscale_err_mv=0.8844, err_fall_pct=0.01165, err_rise_pct=0.0079667, err_pct=0.01165, slope_v_us=15.528
-row settle, met on the schematic: 0.01165 % (at most 0.1) at ss_1v3_cold
-row settle_slope, met on the schematic: 15.5278 V/us (at least 12.5) at ss_1v3_cold
-row fullscale, met on the schematic: 0.8844 mV (at most 10) at ss_1v3_cold
+settle ss_1v3_cold: fall_early=-0.60085, fall_late=-0.60081, rise_early=0.59924, rise_late=0.59923, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8518, fullscale_rise_mv=0.75, fullscale_err_mv=0.8518, err_fall_pct=0.0062333, err_rise_pct=0.0021667, err_pct=0.0062333, slope_v_us=15.534
+settle ss_1v3_cold vicm=0.45 vid=0.3: fall_early=-0.30085, fall_late=-0.30082, rise_early=0.29924, rise_late=0.29922, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.8565, fullscale_rise_mv=0.7611, fullscale_err_mv=0.8565, err_fall_pct=0.0063833, err_rise_pct=0.0022, err_pct=0.0063833, slope_v_us=11.22
+settle ss_1v3_cold vicm=0.75 vid=0.3: fall_early=-0.30084, fall_late=-0.3008, rise_early=0.29925, rise_late=0.29924, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.8467, fullscale_rise_mv=0.7421, fullscale_err_mv=0.8467, err_fall_pct=0.0067333, err_rise_pct=0.0029833, err_pct=0.0067333, slope_v_us=10.857
+row settle, met on the schematic: 0.00623333 % (at most 0.1) at ss_1v3_cold
+row settle_slope, met on the schematic: 15.53361 V/us (at least 12.5) at ss_1v3_cold
+row fullscale, met on the schematic: 0.8518 mV (at most 10) at ss_1v3_cold
+row settle_vicm, met on the schematic: 0.00673333 % (at most 0.1) at ss_1v3_cold vicm=0.75 vid=0.3; 2 values from 0.0063833 to 0.0067333
 ```
 
 `signoff sim crossings/crossings.toml stability --corner ss_1v3_cold` (slice, exit 0)
 
 ```
-stability ss_1v3_cold: f_cross=2.6101e+06..8.4208e+06, phase_cross=-123.59..-90.624, pm_dm_deg=79.602, ugf_dm_mhz=7.443, pm_cm_deg=89.376, ugf_cm_mhz=2.6101, pm_reset_deg=56.408
-row pm_dm, met on the schematic: 79.6023 deg (at least 55) at ss_1v3_cold
-row pm_cm, met on the schematic: 89.3764 deg (at least 45) at ss_1v3_cold
-row pm_reset, met on the schematic: 56.4084 deg (at least 45) at ss_1v3_cold
+stability ss_1v3_cold: f_cross=2.6094e+06..8.4221e+06, phase_cross=-123.6..-90.716, pm_dm_deg=79.329, ugf_dm_mhz=7.4445, pm_cm_deg=89.284, ugf_cm_mhz=2.6094, pm_reset_deg=56.399
+row pm_dm, met on the schematic: 79.3285 deg (at least 55) at ss_1v3_cold
+row pm_cm, met on the schematic: 89.284 deg (at least 45) at ss_1v3_cold
+row pm_reset, met on the schematic: 56.3988 deg (at least 45) at ss_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ss_1v3_cold` (slice, exit 0)
 
 ```
-startup ss_1v3_cold: sample=0.012284..0.91474, final_cm_mv=656.24, t_us=3.44, done_end=1.3, vdd_end=1.3, held_out=0.6002, held_in=0.6, held_err_mv=0.1965
+startup ss_1v3_cold: sample=0.012298..0.91482, final_cm_mv=656.3, t_us=3.44, done_end=1.3, vdd_end=1.3, held_out=0.60019, held_in=0.6, held_err_mv=0.1879
 row startup, met on the schematic: 3.44 us (at most 20) at ss_1v3_cold
-row startup_search, met on the schematic: 0.1965 mV (at most 10) at ss_1v3_cold
+row startup_search, met on the schematic: 0.1879 mV (at most 10) at ss_1v3_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ss_1v3_cold` (slice, exit 0)
 
 ```
-cm ss_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.66103..0.66103, cm_end_b=0.66157..0.66158, cm_200_a=0.65323, cm_200_b=0.65373, cm_prev_b=0.66157, cm_early_b=0.66266, acm_p1=0.33717, acm_p2=0.3363, check_flag=1, ocm_200ns_err_mv=3.729, ocm_start_offset_mv=1.088, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.302, level=0.65323..0.66568, ocm_ramp_err_mv=11.576, ramp_diff_mv=0.0028, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.574, ocm_signed_mv=11.302, ocm_hold_mv=11.574, ocm_hold_signed_mv=11.574
-cm ss_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.66096..0.66096, cm_end_b=0.6615..0.6615, cm_200_a=0.6532, cm_200_b=0.65369, cm_prev_b=0.6615, cm_early_b=0.66269, acm_p1=0.33721, acm_p2=0.33634, check_flag=1, ocm_200ns_err_mv=3.6872, ocm_start_offset_mv=1.194, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.229, level=0.6532..0.66591, ocm_ramp_err_mv=11.502, ramp_diff_mv=0.003, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.501, ocm_signed_mv=11.229, ocm_hold_mv=11.501, ocm_hold_signed_mv=11.501
-cm ss_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.66086..0.66087, cm_end_b=0.66141..0.66141, cm_200_a=0.65312, cm_200_b=0.65362, cm_prev_b=0.66141, cm_early_b=0.66253, acm_p1=0.33724, acm_p2=0.33637, check_flag=1, ocm_200ns_err_mv=3.6216, ocm_start_offset_mv=1.1176, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.137, level=0.65312..0.66552, ocm_ramp_err_mv=11.412, ramp_diff_mv=0.0022, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.411, ocm_signed_mv=11.137, ocm_hold_mv=11.411, ocm_hold_signed_mv=11.411
-cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.66131, cm_end_b=0.66122, cm_200_a=0.6532, cm_200_b=0.65311, cm_prev_b=0.66148, cm_early_b=0.66225, acm_p1=0.33741, acm_p2=0.33639, check_flag=0, ocm_200ns_err_mv=3.2011, ocm_start_offset_mv=1.0314, ocm_drift_mv=-0.2566, ocm_last_signed_mv=11.267, level=0.65311..0.66548, ocm_extrapolated_mv=0.2217, ocm_settling_ratio=0.3323, ocm_err_mv=11.22, ocm_signed_mv=11.156, ocm_hold_mv=11.22, ocm_hold_signed_mv=11.22
-cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.66178, cm_end_b=0.66169, cm_200_a=0.65394, cm_200_b=0.65385, cm_prev_b=0.66193, cm_early_b=0.66266, acm_p1=0.33728, acm_p2=0.33642, check_flag=0, ocm_200ns_err_mv=3.9382, ocm_start_offset_mv=0.9686, ocm_drift_mv=-0.2406, ocm_last_signed_mv=11.738, level=0.65385..0.66568, ocm_extrapolated_mv=0.2085, ocm_settling_ratio=0.3327, ocm_err_mv=11.694, ocm_signed_mv=11.633, ocm_hold_mv=11.694, ocm_hold_signed_mv=11.694
-cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.66114, cm_end_b=0.66105, cm_200_a=0.65309, cm_200_b=0.653, cm_prev_b=0.6613, cm_early_b=0.66204, acm_p1=0.33748, acm_p2=0.33646, check_flag=0, ocm_200ns_err_mv=3.0943, ocm_start_offset_mv=0.9852, ocm_drift_mv=-0.2451, ocm_last_signed_mv=11.096, level=0.653..0.66499, ocm_extrapolated_mv=0.2076, ocm_settling_ratio=0.328, ocm_err_mv=11.051, ocm_signed_mv=10.992, ocm_hold_mv=11.051, ocm_hold_signed_mv=11.051
-cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.66162, cm_end_b=0.66153, cm_200_a=0.65383, cm_200_b=0.65374, cm_prev_b=0.66178, cm_early_b=0.66253, acm_p1=0.33736, acm_p2=0.33649, check_flag=0, ocm_200ns_err_mv=3.8333, ocm_start_offset_mv=0.9961, ocm_drift_mv=-0.2479, ocm_last_signed_mv=11.575, level=0.65374..0.66552, ocm_extrapolated_mv=0.21, ocm_settling_ratio=0.3281, ocm_err_mv=11.53, ocm_signed_mv=11.47, ocm_hold_mv=11.53, ocm_hold_signed_mv=11.53
-cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56744, cm_end_b=0.56733, cm_200_a=0.56008, cm_200_b=0.55997, cm_prev_b=0.56763, cm_early_b=0.56855, acm_p1=0.29033, acm_p2=0.29076, check_flag=0, ocm_200ns_err_mv=10.075, ocm_start_offset_mv=1.2204, ocm_drift_mv=-0.3016, ocm_last_signed_mv=17.383, level=0.55997..0.57172, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3321, ocm_err_mv=17.181, ocm_signed_mv=17.179, ocm_hold_mv=17.181, ocm_hold_signed_mv=17.181
-cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5674, cm_end_b=0.5673, cm_200_a=0.56034, cm_200_b=0.56024, cm_prev_b=0.56758, cm_early_b=0.56843, acm_p1=0.29011, acm_p2=0.29057, check_flag=0, ocm_200ns_err_mv=10.337, ocm_start_offset_mv=1.1294, ocm_drift_mv=-0.2779, ocm_last_signed_mv=17.35, level=0.56024..0.57133, ocm_extrapolated_mv=0.2522, ocm_settling_ratio=0.3416, ocm_err_mv=17.3, ocm_signed_mv=17.224, ocm_hold_mv=17.3, ocm_hold_signed_mv=17.3
-cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56661, cm_end_b=0.56651, cm_200_a=0.55944, cm_200_b=0.55934, cm_prev_b=0.56679, cm_early_b=0.56765, acm_p1=0.29068, acm_p2=0.29109, check_flag=0, ocm_200ns_err_mv=9.4404, ocm_start_offset_mv=1.1352, ocm_drift_mv=-0.2832, ocm_last_signed_mv=16.562, level=0.55934..0.5708, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.3442, ocm_err_mv=16.51, ocm_signed_mv=16.433, ocm_hold_mv=16.51, ocm_hold_signed_mv=16.51
-cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5664, cm_end_b=0.5663, cm_200_a=0.5594, cm_200_b=0.5593, cm_prev_b=0.56658, cm_early_b=0.56744, acm_p1=0.29041, acm_p2=0.29085, check_flag=0, ocm_200ns_err_mv=9.4016, ocm_start_offset_mv=1.1395, ocm_drift_mv=-0.2838, ocm_last_signed_mv=16.347, level=0.5593..0.57069, ocm_extrapolated_mv=0.2619, ocm_settling_ratio=0.3467, ocm_err_mv=16.296, ocm_signed_mv=16.216, ocm_hold_mv=16.296, ocm_hold_signed_mv=16.296
-cm ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.56118, cm_end_b=0.56159, cm_200_a=0.55433, cm_200_b=0.55468, cm_prev_b=0.56182, cm_early_b=0.56252, acm_p1=0.2907, acm_p2=0.28939, check_flag=0, ocm_200ns_err_mv=4.6772, ocm_start_offset_mv=0.9327, ocm_drift_mv=-0.2251, ocm_last_signed_mv=11.386, level=0.55433..0.57133, ocm_extrapolated_mv=0.2867, ocm_settling_ratio=0.4171, ocm_err_mv=11.592, ocm_signed_mv=11.242, ocm_hold_mv=11.592, ocm_hold_signed_mv=11.592
-cm ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.56069, cm_end_b=0.56113, cm_200_a=0.5539, cm_200_b=0.55427, cm_prev_b=0.56137, cm_early_b=0.56212, acm_p1=0.29082, acm_p2=0.28968, check_flag=0, ocm_200ns_err_mv=4.2686, ocm_start_offset_mv=0.9887, ocm_drift_mv=-0.2401, ocm_last_signed_mv=10.912, level=0.5539..0.57069, ocm_extrapolated_mv=0.2983, ocm_settling_ratio=0.4115, ocm_err_mv=11.13, ocm_signed_mv=10.762, ocm_hold_mv=11.13, ocm_hold_signed_mv=11.13
-cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56744, cm_end_b=0.56733, cm_200_a=0.56008, cm_200_b=0.55997, cm_prev_b=0.56763, cm_early_b=0.56855, acm_p1=0.29033, acm_p2=0.29076, check_flag=0, ocm_200ns_err_mv=10.075, ocm_start_offset_mv=1.2204, ocm_drift_mv=-0.3016, ocm_last_signed_mv=17.383, level=0.55997..0.57172, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3321, ocm_err_mv=17.181, ocm_signed_mv=17.179, ocm_hold_mv=17.181, ocm_hold_signed_mv=17.181
-cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5674, cm_end_b=0.5673, cm_200_a=0.56034, cm_200_b=0.56024, cm_prev_b=0.56758, cm_early_b=0.56843, acm_p1=0.29011, acm_p2=0.29057, check_flag=0, ocm_200ns_err_mv=10.337, ocm_start_offset_mv=1.1294, ocm_drift_mv=-0.2779, ocm_last_signed_mv=17.35, level=0.56024..0.57133, ocm_extrapolated_mv=0.2522, ocm_settling_ratio=0.3416, ocm_err_mv=17.3, ocm_signed_mv=17.224, ocm_hold_mv=17.3, ocm_hold_signed_mv=17.3
-cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56661, cm_end_b=0.56651, cm_200_a=0.55944, cm_200_b=0.55934, cm_prev_b=0.56679, cm_early_b=0.56765, acm_p1=0.29068, acm_p2=0.29109, check_flag=0, ocm_200ns_err_mv=9.4404, ocm_start_offset_mv=1.1352, ocm_drift_mv=-0.2832, ocm_last_signed_mv=16.562, level=0.55934..0.5708, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.3442, ocm_err_mv=16.51, ocm_signed_mv=16.433, ocm_hold_mv=16.51, ocm_hold_signed_mv=16.51
-cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5664, cm_end_b=0.5663, cm_200_a=0.5594, cm_200_b=0.5593, cm_prev_b=0.56658, cm_early_b=0.56744, acm_p1=0.29041, acm_p2=0.29085, check_flag=0, ocm_200ns_err_mv=9.4016, ocm_start_offset_mv=1.1395, ocm_drift_mv=-0.2838, ocm_last_signed_mv=16.347, level=0.5593..0.57069, ocm_extrapolated_mv=0.2619, ocm_settling_ratio=0.3467, ocm_err_mv=16.296, ocm_signed_mv=16.216, ocm_hold_mv=16.296, ocm_hold_signed_mv=16.296
-row ocm, met on the schematic: 11.5743 mV (at most 30) at ss_1v3_cold vicm=0.45; 3 values from 11.411 to 11.574
-row cm_ramp, met on the schematic: 0.003 mV (at most 2) at ss_1v3_cold vicm=0.6; 3 values from 0.0022 to 0.003
-row ocm_hold, met on the schematic: 11.5743 mV (at most 30) at ss_1v3_cold vicm=0.45; 3 values from 11.411 to 11.574
-row ocm_steady, met on the schematic: 11.6936 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 11.051 to 11.694
-row ocm_steady_tt_1v1_cold, met on the schematic: 17.2996 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.296 to 17.3
-row ocm_hold_ff_1v1, met on the schematic: 11.592 mV (at most 30) at ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 11.13 to 11.592
-row ocm_steady_ff_1v1, met on the schematic: 17.2996 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.296 to 17.3
+cm ss_1v3_cold vicm=0.45: target=0.65, cm_end_a=0.66101..0.66101, cm_end_b=0.66156..0.66156, cm_200_a=0.65317, cm_200_b=0.65367, cm_prev_b=0.66156, cm_early_b=0.66266, acm_p1=0.33715, acm_p2=0.33628, check_flag=1, ocm_200ns_err_mv=3.6696, ocm_start_offset_mv=1.1021, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.283, level=0.65317..0.66596, ocm_ramp_err_mv=11.558, ramp_diff_mv=0.0026, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.556, ocm_signed_mv=11.283, ocm_hold_mv=11.556, ocm_hold_signed_mv=11.556
+cm ss_1v3_cold vicm=0.6: target=0.65, cm_end_a=0.66094..0.66094, cm_end_b=0.66149..0.66149, cm_200_a=0.65313, cm_200_b=0.65363, cm_prev_b=0.66149, cm_early_b=0.66254, acm_p1=0.33719, acm_p2=0.33632, check_flag=1, ocm_200ns_err_mv=3.6322, ocm_start_offset_mv=1.0494, ocm_drift_mv=-0.0001, ocm_last_signed_mv=11.215, level=0.65313..0.66571, ocm_ramp_err_mv=11.489, ramp_diff_mv=0.0021, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.488, ocm_signed_mv=11.215, ocm_hold_mv=11.488, ocm_hold_signed_mv=11.488
+cm ss_1v3_cold vicm=0.75: target=0.65, cm_end_a=0.66087..0.66087, cm_end_b=0.66141..0.66141, cm_200_a=0.65308, cm_200_b=0.65358, cm_prev_b=0.66141, cm_early_b=0.66248, acm_p1=0.33722, acm_p2=0.33636, check_flag=1, ocm_200ns_err_mv=3.5812, ocm_start_offset_mv=1.0714, ocm_drift_mv=0.0001, ocm_last_signed_mv=11.14, level=0.65297..0.66569, ocm_ramp_err_mv=11.415, ramp_diff_mv=0.0027, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=11.413, ocm_signed_mv=11.14, ocm_hold_mv=11.413, ocm_hold_signed_mv=11.413
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.66127, cm_end_b=0.66119, cm_200_a=0.65311, cm_200_b=0.65302, cm_prev_b=0.66142, cm_early_b=0.66213, acm_p1=0.33738, acm_p2=0.33636, check_flag=0, ocm_200ns_err_mv=3.1094, ocm_start_offset_mv=0.9414, ocm_drift_mv=-0.2342, ocm_last_signed_mv=11.23, level=0.65302..0.66535, ocm_extrapolated_mv=0.2126, ocm_settling_ratio=0.3434, ocm_err_mv=11.188, ocm_signed_mv=11.124, ocm_hold_mv=11.188, ocm_hold_signed_mv=11.188
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.66176, cm_end_b=0.66167, cm_200_a=0.65388, cm_200_b=0.65379, cm_prev_b=0.66192, cm_early_b=0.66266, acm_p1=0.33726, acm_p2=0.33639, check_flag=0, ocm_200ns_err_mv=3.8774, ocm_start_offset_mv=0.9834, ocm_drift_mv=-0.2446, ocm_last_signed_mv=11.717, level=0.65379..0.66596, ocm_extrapolated_mv=0.2216, ocm_settling_ratio=0.3429, ocm_err_mv=11.673, ocm_signed_mv=11.607, ocm_hold_mv=11.673, ocm_hold_signed_mv=11.673
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.66113, cm_end_b=0.66104, cm_200_a=0.65302, cm_200_b=0.65293, cm_prev_b=0.66128, cm_early_b=0.66201, acm_p1=0.33746, acm_p2=0.33644, check_flag=0, ocm_200ns_err_mv=3.0229, ocm_start_offset_mv=0.9685, ocm_drift_mv=-0.2448, ocm_last_signed_mv=11.083, level=0.65293..0.66526, ocm_extrapolated_mv=0.2404, ocm_settling_ratio=0.3571, ocm_err_mv=11.038, ocm_signed_mv=10.963, ocm_hold_mv=11.038, ocm_hold_signed_mv=11.038
+cm ss_1v3_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.66126, cm_end_b=0.66139, cm_200_a=0.65339, cm_200_b=0.65356, cm_prev_b=0.66175, cm_early_b=0.66239, acm_p1=0.3372, acm_p2=0.33633, check_flag=0, ocm_200ns_err_mv=3.558, ocm_start_offset_mv=1.0038, ocm_drift_mv=-0.3582, ocm_last_signed_mv=11.322, level=0.65339..0.66569, ocm_extrapolated_mv=1.0907, ocm_settling_ratio=0.5964, ocm_err_mv=10.941, ocm_signed_mv=10.553, ocm_hold_mv=10.941, ocm_hold_signed_mv=10.941
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56745, cm_end_b=0.56734, cm_200_a=0.55993, cm_200_b=0.55982, cm_prev_b=0.56764, cm_early_b=0.56853, acm_p1=0.29031, acm_p2=0.29075, check_flag=0, ocm_200ns_err_mv=9.9293, ocm_start_offset_mv=1.1899, ocm_drift_mv=-0.2944, ocm_last_signed_mv=17.395, level=0.55982..0.57163, ocm_extrapolated_mv=0.2595, ocm_settling_ratio=0.3355, ocm_err_mv=17.341, ocm_signed_mv=17.265, ocm_hold_mv=17.341, ocm_hold_signed_mv=17.341
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56743, cm_end_b=0.56733, cm_200_a=0.56022, cm_200_b=0.56012, cm_prev_b=0.56762, cm_early_b=0.5685, acm_p1=0.2901, acm_p2=0.29058, check_flag=0, ocm_200ns_err_mv=10.219, ocm_start_offset_mv=1.1692, ocm_drift_mv=-0.2898, ocm_last_signed_mv=17.381, level=0.56012..0.57183, ocm_extrapolated_mv=0.2667, ocm_settling_ratio=0.3452, ocm_err_mv=17.328, ocm_signed_mv=17.248, ocm_hold_mv=17.328, ocm_hold_signed_mv=17.328
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56677, cm_end_b=0.56666, cm_200_a=0.55949, cm_200_b=0.55939, cm_prev_b=0.56695, cm_early_b=0.56784, acm_p1=0.29066, acm_p2=0.2911, check_flag=0, ocm_200ns_err_mv=9.4902, ocm_start_offset_mv=1.178, ocm_drift_mv=-0.2934, ocm_last_signed_mv=16.715, level=0.55939..0.57096, ocm_extrapolated_mv=0.261, ocm_settling_ratio=0.3386, ocm_err_mv=16.662, ocm_signed_mv=16.585, ocm_hold_mv=16.662, ocm_hold_signed_mv=16.662
+cm ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.56668, cm_end_b=0.56657, cm_200_a=0.55962, cm_200_b=0.55951, cm_prev_b=0.56686, cm_early_b=0.56774, acm_p1=0.29039, acm_p2=0.29088, check_flag=0, ocm_200ns_err_mv=9.6155, ocm_start_offset_mv=1.1695, ocm_drift_mv=-0.2906, ocm_last_signed_mv=16.627, level=0.55951..0.57097, ocm_extrapolated_mv=0.2621, ocm_settling_ratio=0.3413, ocm_err_mv=16.574, ocm_signed_mv=16.496, ocm_hold_mv=16.574, ocm_hold_signed_mv=16.574
+cm ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.56111, cm_end_b=0.56151, cm_200_a=0.55411, cm_200_b=0.55445, cm_prev_b=0.56175, cm_early_b=0.56247, acm_p1=0.29071, acm_p2=0.28937, check_flag=0, ocm_200ns_err_mv=4.4505, ocm_start_offset_mv=0.957, ocm_drift_mv=-0.2308, ocm_last_signed_mv=11.31, level=0.55411..0.57183, ocm_extrapolated_mv=0.3508, ocm_settling_ratio=0.4601, ocm_err_mv=11.514, ocm_signed_mv=11.135, ocm_hold_mv=11.514, ocm_hold_signed_mv=11.514
+cm ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.56088, cm_end_b=0.56131, cm_200_a=0.55401, cm_200_b=0.55438, cm_prev_b=0.56155, cm_early_b=0.56231, acm_p1=0.29082, acm_p2=0.2897, check_flag=0, ocm_200ns_err_mv=4.3798, ocm_start_offset_mv=1.0033, ocm_drift_mv=-0.2433, ocm_last_signed_mv=11.095, level=0.55401..0.57097, ocm_extrapolated_mv=0.2838, ocm_settling_ratio=0.396, ocm_err_mv=11.31, ocm_signed_mv=10.953, ocm_hold_mv=11.31, ocm_hold_signed_mv=11.31
+cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56745, cm_end_b=0.56734, cm_200_a=0.55993, cm_200_b=0.55982, cm_prev_b=0.56764, cm_early_b=0.56853, acm_p1=0.29031, acm_p2=0.29075, check_flag=0, ocm_200ns_err_mv=9.9293, ocm_start_offset_mv=1.1899, ocm_drift_mv=-0.2944, ocm_last_signed_mv=17.395, level=0.55982..0.57163, ocm_extrapolated_mv=0.2595, ocm_settling_ratio=0.3355, ocm_err_mv=17.341, ocm_signed_mv=17.265, ocm_hold_mv=17.341, ocm_hold_signed_mv=17.341
+cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56743, cm_end_b=0.56733, cm_200_a=0.56022, cm_200_b=0.56012, cm_prev_b=0.56762, cm_early_b=0.5685, acm_p1=0.2901, acm_p2=0.29058, check_flag=0, ocm_200ns_err_mv=10.219, ocm_start_offset_mv=1.1692, ocm_drift_mv=-0.2898, ocm_last_signed_mv=17.381, level=0.56012..0.57183, ocm_extrapolated_mv=0.2667, ocm_settling_ratio=0.3452, ocm_err_mv=17.328, ocm_signed_mv=17.248, ocm_hold_mv=17.328, ocm_hold_signed_mv=17.328
+cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56677, cm_end_b=0.56666, cm_200_a=0.55949, cm_200_b=0.55939, cm_prev_b=0.56695, cm_early_b=0.56784, acm_p1=0.29066, acm_p2=0.2911, check_flag=0, ocm_200ns_err_mv=9.4902, ocm_start_offset_mv=1.178, ocm_drift_mv=-0.2934, ocm_last_signed_mv=16.715, level=0.55939..0.57096, ocm_extrapolated_mv=0.261, ocm_settling_ratio=0.3386, ocm_err_mv=16.662, ocm_signed_mv=16.585, ocm_hold_mv=16.662, ocm_hold_signed_mv=16.662
+cm ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.56668, cm_end_b=0.56657, cm_200_a=0.55962, cm_200_b=0.55951, cm_prev_b=0.56686, cm_early_b=0.56774, acm_p1=0.29039, acm_p2=0.29088, check_flag=0, ocm_200ns_err_mv=9.6155, ocm_start_offset_mv=1.1695, ocm_drift_mv=-0.2906, ocm_last_signed_mv=16.627, level=0.55951..0.57097, ocm_extrapolated_mv=0.2621, ocm_settling_ratio=0.3413, ocm_err_mv=16.574, ocm_signed_mv=16.496, ocm_hold_mv=16.574, ocm_hold_signed_mv=16.574
+row ocm, met on the schematic: 11.5563 mV (at most 30) at ss_1v3_cold vicm=0.45; 3 values from 11.413 to 11.556
+row cm_ramp, met on the schematic: 0.0027 mV (at most 2) at ss_1v3_cold vicm=0.75; 3 values from 0.0021 to 0.0027
+row ocm_hold, met on the schematic: 11.5563 mV (at most 30) at ss_1v3_cold vicm=0.45; 3 values from 11.413 to 11.556
+row ocm_steady, met on the schematic: 11.6728 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3; 4 values from 10.941 to 11.673
+row ocm_steady_tt_1v1_cold, met on the schematic: 17.3409 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0; 4 values from 16.574 to 17.341
+row ocm_hold_ff_1v1, met on the schematic: 11.5142 mV (at most 30) at ss_1v3_cold ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 11.31 to 11.514
+row ocm_steady_ff_1v1, met on the schematic: 17.3409 mV (at most 30) at ss_1v3_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0; 4 values from 16.574 to 17.341
 ```
 
 ## ss_1v3_hot
@@ -865,7 +898,7 @@ row cmfb_gm_ratio, met on the schematic: 0.294101 (at most 0.33) at ss_1v3_hot
 `signoff sim crossings/crossings.toml feedthrough --corner ss_1v3_hot` (ph_sampler, exit 0)
 
 ```
-feedthrough ss_1v3_hot: quiet_before=-0.00089056, quiet_end=-0.00088102, step_before=-0.00089061, step_end=-0.00056836, quiet_drift_mv=0.0095327, ft_mv=0.31272
+feedthrough ss_1v3_hot: quiet_before=-0.00089047, quiet_end=-0.00088104, step_before=-0.00089051, step_end=-0.00056833, quiet_drift_mv=0.0094293, ft_mv=0.31276
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ss_1v3_hot` (ph_cmp, exit 0)
@@ -878,56 +911,59 @@ row cmp_decision, met on the schematic: 5.7835 ns (at most 35) at ss_1v3_hot
 `signoff sim crossings/crossings.toml settle --corner ss_1v3_hot` (slice, exit 0)
 
 ```
-settle ss_1v3_hot: fall_early=-0.6009, fall_late=-0.60084, rise_early=0.59911, rise_late=0.59908, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.9049, fullscale_rise_mv=0.8794, fullscale_err_mv=0.9049, err_fall_pct=0.010367, err_rise_pct=0.0061167, err_pct=0.010367, slope_v_us=15.783
-row settle, met on the schematic: 0.0103667 % (at most 0.1) at ss_1v3_hot
-row settle_slope, met on the schematic: 15.78276 V/us (at least 12.5) at ss_1v3_hot
-row fullscale, met on the schematic: 0.9049 mV (at most 10) at ss_1v3_hot
+settle ss_1v3_hot: fall_early=-0.60086, fall_late=-0.60084, rise_early=0.59907, rise_late=0.59908, fall_in=-0.59999, rise_in=0.59999, fullscale_fall_mv=0.8635, fullscale_rise_mv=0.9235, fullscale_err_mv=0.9235, err_fall_pct=0.0035333, err_rise_pct=0.00093333, err_pct=0.0035333, slope_v_us=15.198
+settle ss_1v3_hot vicm=0.45 vid=0.3: fall_early=-0.30092, fall_late=-0.30088, rise_early=0.29912, rise_late=0.2991, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9229, fullscale_rise_mv=0.8808, fullscale_err_mv=0.9229, err_fall_pct=0.0064, err_rise_pct=0.0019667, err_pct=0.0064, slope_v_us=10.461
+settle ss_1v3_hot vicm=0.75 vid=0.3: fall_early=-0.30091, fall_late=-0.30087, rise_early=0.29914, rise_late=0.29912, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9149, fullscale_rise_mv=0.858, fullscale_err_mv=0.9149, err_fall_pct=0.0074, err_rise_pct=0.0032167, err_pct=0.0074, slope_v_us=10.087
+row settle, met on the schematic: 0.00353333 % (at most 0.1) at ss_1v3_hot
+row settle_slope, met on the schematic: 15.19801 V/us (at least 12.5) at ss_1v3_hot
+row fullscale, met on the schematic: 0.9235 mV (at most 10) at ss_1v3_hot
+row settle_vicm, met on the schematic: 0.0074 % (at most 0.1) at ss_1v3_hot vicm=0.75 vid=0.3; 2 values from 0.0064 to 0.0074
 ```
 
 `signoff sim crossings/crossings.toml stability --corner ss_1v3_hot` (slice, exit 0)
 
 ```
-stability ss_1v3_hot: f_cross=2.228e+06..7.4732e+06, phase_cross=-125.42..-91.676, pm_dm_deg=77.788, ugf_dm_mhz=6.6102, pm_cm_deg=88.324, ugf_cm_mhz=2.228, pm_reset_deg=54.58
-row pm_dm, met on the schematic: 77.7882 deg (at least 55) at ss_1v3_hot
-row pm_cm, met on the schematic: 88.3242 deg (at least 45) at ss_1v3_hot
-row pm_reset, met on the schematic: 54.5801 deg (at least 45) at ss_1v3_hot
+stability ss_1v3_hot: f_cross=2.2274e+06..7.4742e+06, phase_cross=-125.43..-91.769, pm_dm_deg=77.5, ugf_dm_mhz=6.6116, pm_cm_deg=88.231, ugf_cm_mhz=2.2274, pm_reset_deg=54.572
+row pm_dm, met on the schematic: 77.5 deg (at least 55) at ss_1v3_hot
+row pm_cm, met on the schematic: 88.2309 deg (at least 45) at ss_1v3_hot
+row pm_reset, met on the schematic: 54.5719 deg (at least 45) at ss_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ss_1v3_hot` (slice, exit 0)
 
 ```
-startup ss_1v3_hot: sample=0.0087101..1.3005, final_cm_mv=645.66, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60023, held_in=0.6, held_err_mv=0.2257
+startup ss_1v3_hot: sample=0.0087316..1.3005, final_cm_mv=645.63, t_us=4.44, done_end=1.3, vdd_end=1.3, held_out=0.60021, held_in=0.6, held_err_mv=0.2117
 row startup, met on the schematic: 4.44 us (at most 20) at ss_1v3_hot
-row startup_search, met on the schematic: 0.2257 mV (at most 10) at ss_1v3_hot
+row startup_search, met on the schematic: 0.2117 mV (at most 10) at ss_1v3_hot
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ss_1v3_hot` (slice, exit 0)
 
 ```
-cm ss_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.65333..0.65334, cm_end_b=0.65387..0.65388, cm_200_a=0.64236, cm_200_b=0.64281, cm_prev_b=0.65387, cm_early_b=0.6583, acm_p1=0.33817, acm_p2=0.33551, check_flag=1, ocm_200ns_err_mv=7.6375, ocm_start_offset_mv=4.4339, ocm_drift_mv=-0.0004, ocm_last_signed_mv=3.5966, level=0.64236..0.66648, ocm_ramp_err_mv=3.8756, ramp_diff_mv=0.0172, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.8661, ocm_signed_mv=3.5965, ocm_hold_mv=7.6375, ocm_hold_signed_mv=-7.6375
-cm ss_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.65296..0.65298, cm_end_b=0.65349..0.6535, cm_200_a=0.64205, cm_200_b=0.6425, cm_prev_b=0.65349, cm_early_b=0.65776, acm_p1=0.33821, acm_p2=0.33557, check_flag=1, ocm_200ns_err_mv=7.9489, ocm_start_offset_mv=4.2634, ocm_drift_mv=-0.0004, ocm_last_signed_mv=3.2262, level=0.64205..0.6656, ocm_ramp_err_mv=3.5012, ramp_diff_mv=0.0165, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.4919, ocm_signed_mv=3.2262, ocm_hold_mv=7.9489, ocm_hold_signed_mv=-7.9489
-cm ss_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.65248..0.6525, cm_end_b=0.65302..0.65303, cm_200_a=0.64164, cm_200_b=0.64209, cm_prev_b=0.65302, cm_early_b=0.65746, acm_p1=0.33819, acm_p2=0.33557, check_flag=1, ocm_200ns_err_mv=8.3599, ocm_start_offset_mv=4.4447, ocm_drift_mv=-0.0004, ocm_last_signed_mv=2.7475, level=0.64164..0.66556, ocm_ramp_err_mv=3.0269, ramp_diff_mv=0.0171, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.0173, ocm_signed_mv=2.7475, ocm_hold_mv=8.3599, ocm_hold_signed_mv=-8.3599
-cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.65424, cm_end_b=0.65389, cm_200_a=0.64283, cm_200_b=0.6425, cm_prev_b=0.65482, cm_early_b=0.65777, acm_p1=0.33879, acm_p2=0.33598, check_flag=0, ocm_200ns_err_mv=7.5044, ocm_start_offset_mv=3.8764, ocm_drift_mv=-0.9278, ocm_last_signed_mv=4.064, level=0.6425..0.666, ocm_extrapolated_mv=0.5883, ocm_settling_ratio=0.3147, ocm_err_mv=3.6475, ocm_signed_mv=3.5569, ocm_hold_mv=7.9202, ocm_hold_signed_mv=-7.9202
-cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.6547, cm_end_b=0.65434, cm_200_a=0.64363, cm_200_b=0.64328, cm_prev_b=0.65528, cm_early_b=0.65844, acm_p1=0.33866, acm_p2=0.33598, check_flag=0, ocm_200ns_err_mv=6.7218, ocm_start_offset_mv=4.1055, ocm_drift_mv=-0.9448, ocm_last_signed_mv=4.5168, level=0.64328..0.66648, ocm_extrapolated_mv=0.559, ocm_settling_ratio=0.2989, ocm_err_mv=4.1371, ocm_signed_mv=4.0359, ocm_hold_mv=7.1142, ocm_hold_signed_mv=-7.1142
-cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.65342, cm_end_b=0.65308, cm_200_a=0.64215, cm_200_b=0.64181, cm_prev_b=0.65399, cm_early_b=0.65674, acm_p1=0.33882, acm_p2=0.33607, check_flag=0, ocm_200ns_err_mv=8.1887, ocm_start_offset_mv=3.66, ocm_drift_mv=-0.9157, ocm_last_signed_mv=3.2489, level=0.64181..0.66468, ocm_extrapolated_mv=0.5518, ocm_settling_ratio=0.3337, ocm_err_mv=2.8706, ocm_signed_mv=2.7438, ocm_hold_mv=8.6397, ocm_hold_signed_mv=-8.6397
-cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.65387, cm_end_b=0.65351, cm_200_a=0.64293, cm_200_b=0.64258, cm_prev_b=0.65446, cm_early_b=0.65758, acm_p1=0.33869, acm_p2=0.33607, check_flag=0, ocm_200ns_err_mv=7.4213, ocm_start_offset_mv=4.0674, ocm_drift_mv=-0.9453, ocm_last_signed_mv=3.6896, level=0.64258..0.66556, ocm_extrapolated_mv=0.5673, ocm_settling_ratio=0.3028, ocm_err_mv=3.3012, ocm_signed_mv=3.2006, ocm_hold_mv=7.8216, ocm_hold_signed_mv=-7.8216
-cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56744, cm_end_b=0.56733, cm_200_a=0.56008, cm_200_b=0.55997, cm_prev_b=0.56763, cm_early_b=0.56855, acm_p1=0.29033, acm_p2=0.29076, check_flag=0, ocm_200ns_err_mv=10.075, ocm_start_offset_mv=1.2204, ocm_drift_mv=-0.3016, ocm_last_signed_mv=17.383, level=0.55997..0.57172, ocm_extrapolated_mv=0.2618, ocm_settling_ratio=0.3321, ocm_err_mv=17.181, ocm_signed_mv=17.179, ocm_hold_mv=17.181, ocm_hold_signed_mv=17.181
-cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5674, cm_end_b=0.5673, cm_200_a=0.56034, cm_200_b=0.56024, cm_prev_b=0.56758, cm_early_b=0.56843, acm_p1=0.29011, acm_p2=0.29057, check_flag=0, ocm_200ns_err_mv=10.337, ocm_start_offset_mv=1.1294, ocm_drift_mv=-0.2779, ocm_last_signed_mv=17.35, level=0.56024..0.57133, ocm_extrapolated_mv=0.2522, ocm_settling_ratio=0.3416, ocm_err_mv=17.3, ocm_signed_mv=17.224, ocm_hold_mv=17.3, ocm_hold_signed_mv=17.3
-cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56661, cm_end_b=0.56651, cm_200_a=0.55944, cm_200_b=0.55934, cm_prev_b=0.56679, cm_early_b=0.56765, acm_p1=0.29068, acm_p2=0.29109, check_flag=0, ocm_200ns_err_mv=9.4404, ocm_start_offset_mv=1.1352, ocm_drift_mv=-0.2832, ocm_last_signed_mv=16.562, level=0.55934..0.5708, ocm_extrapolated_mv=0.2583, ocm_settling_ratio=0.3442, ocm_err_mv=16.51, ocm_signed_mv=16.433, ocm_hold_mv=16.51, ocm_hold_signed_mv=16.51
-cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.5664, cm_end_b=0.5663, cm_200_a=0.5594, cm_200_b=0.5593, cm_prev_b=0.56658, cm_early_b=0.56744, acm_p1=0.29041, acm_p2=0.29085, check_flag=0, ocm_200ns_err_mv=9.4016, ocm_start_offset_mv=1.1395, ocm_drift_mv=-0.2838, ocm_last_signed_mv=16.347, level=0.5593..0.57069, ocm_extrapolated_mv=0.2619, ocm_settling_ratio=0.3467, ocm_err_mv=16.296, ocm_signed_mv=16.216, ocm_hold_mv=16.296, ocm_hold_signed_mv=16.296
-cm ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55664, cm_end_b=0.5568, cm_200_a=0.54758, cm_200_b=0.54766, cm_prev_b=0.55766, cm_early_b=0.56003, acm_p1=0.29015, acm_p2=0.28828, check_flag=0, ocm_200ns_err_mv=2.4223, ocm_start_offset_mv=3.235, ocm_drift_mv=-0.8617, ocm_last_signed_mv=6.7191, level=0.54758..0.56799, ocm_extrapolated_mv=1.096, ocm_settling_ratio=0.4328, ocm_err_mv=6.3081, ocm_signed_mv=5.9255, ocm_hold_mv=6.3081, ocm_hold_signed_mv=6.3081
-cm ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.5551, cm_end_b=0.55526, cm_200_a=0.54623, cm_200_b=0.54631, cm_prev_b=0.55614, cm_early_b=0.55855, acm_p1=0.29014, acm_p2=0.28842, check_flag=0, ocm_200ns_err_mv=3.7697, ocm_start_offset_mv=3.2898, ocm_drift_mv=-0.8768, ocm_last_signed_mv=5.1815, level=0.54606..0.5666, ocm_extrapolated_mv=1.0792, ocm_settling_ratio=0.4249, ocm_err_mv=4.7595, ocm_signed_mv=4.3917, ocm_hold_mv=4.8326, ocm_hold_signed_mv=-4.8326
-cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55837, cm_end_b=0.55802, cm_200_a=0.54882, cm_200_b=0.54847, cm_prev_b=0.55895, cm_early_b=0.56151, acm_p1=0.29, acm_p2=0.28854, check_flag=0, ocm_200ns_err_mv=1.5273, ocm_start_offset_mv=3.4891, ocm_drift_mv=-0.9325, ocm_last_signed_mv=8.1913, level=0.54689..0.56765, ocm_extrapolated_mv=1.1413, ocm_settling_ratio=0.4244, ocm_err_mv=7.4805, ocm_signed_mv=7.3529, ocm_hold_mv=7.4805, ocm_hold_signed_mv=7.4805
-cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55867, cm_end_b=0.55832, cm_200_a=0.54949, cm_200_b=0.54915, cm_prev_b=0.55925, cm_early_b=0.5618, acm_p1=0.28989, acm_p2=0.28852, check_flag=0, ocm_200ns_err_mv=0.8486, ocm_start_offset_mv=3.48, ocm_drift_mv=-0.9295, ocm_last_signed_mv=8.4957, level=0.54783..0.56799, ocm_extrapolated_mv=1.1363, ocm_settling_ratio=0.424, ocm_err_mv=7.788, ocm_signed_mv=7.6611, ocm_hold_mv=7.788, ocm_hold_signed_mv=7.788
-cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55684, cm_end_b=0.55648, cm_200_a=0.54751, cm_200_b=0.54716, cm_prev_b=0.55743, cm_early_b=0.56004, acm_p1=0.29003, acm_p2=0.28869, check_flag=0, ocm_200ns_err_mv=2.8399, ocm_start_offset_mv=3.5536, ocm_drift_mv=-0.9506, ocm_last_signed_mv=6.6615, level=0.54523..0.56639, ocm_extrapolated_mv=1.1253, ocm_settling_ratio=0.4165, ocm_err_mv=5.9358, ocm_signed_mv=5.8254, ocm_hold_mv=5.9358, ocm_hold_signed_mv=5.9358
-cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55706, cm_end_b=0.5567, cm_200_a=0.54807, cm_200_b=0.54772, cm_prev_b=0.55765, cm_early_b=0.56023, acm_p1=0.2899, acm_p2=0.28864, check_flag=0, ocm_200ns_err_mv=2.2783, ocm_start_offset_mv=3.5304, ocm_drift_mv=-0.9436, ocm_last_signed_mv=6.8819, level=0.54606..0.5666, ocm_extrapolated_mv=1.1233, ocm_settling_ratio=0.4177, ocm_err_mv=6.1626, ocm_signed_mv=6.0494, ocm_hold_mv=6.1626, ocm_hold_signed_mv=6.1626
-row ocm, met on the schematic: 3.8661 mV (at most 30) at ss_1v3_hot vicm=0.45; 3 values from 3.0173 to 3.8661
-row cm_ramp, met on the schematic: 0.0172 mV (at most 2) at ss_1v3_hot vicm=0.45; 3 values from 0.0165 to 0.0172
-row ocm_hold, met on the schematic: 8.3599 mV (at most 30) at ss_1v3_hot vicm=0.75; 3 values from 7.6375 to 8.3599
-row ocm_steady, met on the schematic: 8.6397 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 7.1142 to 8.6397
-row ocm_steady_tt_1v1_cold, met on the schematic: 17.2996 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 16.296 to 17.3
-row ocm_hold_ff_1v1, met on the schematic: 6.3081 mV (at most 30) at ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 4.8326 to 6.3081
-row ocm_steady_ff_1v1, met on the schematic: 7.788 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 5.9358 to 7.788
+cm ss_1v3_hot vicm=0.45: target=0.65, cm_end_a=0.65329..0.65331, cm_end_b=0.65383..0.65384, cm_200_a=0.64224, cm_200_b=0.64271, cm_prev_b=0.65383, cm_early_b=0.65831, acm_p1=0.33816, acm_p2=0.33549, check_flag=1, ocm_200ns_err_mv=7.7588, ocm_start_offset_mv=4.4793, ocm_drift_mv=-0.0004, ocm_last_signed_mv=3.5586, level=0.64224..0.66646, ocm_ramp_err_mv=3.8383, ramp_diff_mv=0.0175, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.8288, ocm_signed_mv=3.5586, ocm_hold_mv=7.7588, ocm_hold_signed_mv=-7.7588
+cm ss_1v3_hot vicm=0.6: target=0.65, cm_end_a=0.65289..0.65291, cm_end_b=0.65342..0.65343, cm_200_a=0.6419, cm_200_b=0.64235, cm_prev_b=0.65342, cm_early_b=0.65777, acm_p1=0.33818, acm_p2=0.33553, check_flag=1, ocm_200ns_err_mv=8.1039, ocm_start_offset_mv=4.3491, ocm_drift_mv=-0.0004, ocm_last_signed_mv=3.1559, level=0.6419..0.66555, ocm_ramp_err_mv=3.4303, ramp_diff_mv=0.0166, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=3.4213, ocm_signed_mv=3.1558, ocm_hold_mv=8.1039, ocm_hold_signed_mv=-8.1039
+cm ss_1v3_hot vicm=0.75: target=0.65, cm_end_a=0.65244..0.65246, cm_end_b=0.65298..0.65299, cm_200_a=0.64151, cm_200_b=0.64197, cm_prev_b=0.65298, cm_early_b=0.65745, acm_p1=0.33818, acm_p2=0.33555, check_flag=1, ocm_200ns_err_mv=8.4918, ocm_start_offset_mv=4.4627, ocm_drift_mv=-0.0004, ocm_last_signed_mv=2.7125, level=0.64151..0.66554, ocm_ramp_err_mv=2.9923, ramp_diff_mv=0.0173, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=2.9828, ocm_signed_mv=2.7124, ocm_hold_mv=8.4918, ocm_hold_signed_mv=-8.4918
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.65, cm_end_a=0.65419, cm_end_b=0.65384, cm_200_a=0.6427, cm_200_b=0.64236, cm_prev_b=0.65478, cm_early_b=0.65773, acm_p1=0.33877, acm_p2=0.33595, check_flag=0, ocm_200ns_err_mv=7.6448, ocm_start_offset_mv=3.8916, ocm_drift_mv=-0.9403, ocm_last_signed_mv=4.0163, level=0.64236..0.66597, ocm_extrapolated_mv=0.5893, ocm_settling_ratio=0.3186, ocm_err_mv=3.6046, ocm_signed_mv=3.5018, ocm_hold_mv=8.0743, ocm_hold_signed_mv=-8.0743
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.65, cm_end_a=0.65466, cm_end_b=0.6543, cm_200_a=0.64352, cm_200_b=0.64317, cm_prev_b=0.65525, cm_early_b=0.65841, acm_p1=0.33864, acm_p2=0.33596, check_flag=0, ocm_200ns_err_mv=6.8322, ocm_start_offset_mv=4.1135, ocm_drift_mv=-0.9473, ocm_last_signed_mv=4.4786, level=0.64317..0.66646, ocm_extrapolated_mv=0.561, ocm_settling_ratio=0.2992, ocm_err_mv=4.0973, ocm_signed_mv=3.9959, ocm_hold_mv=7.227, ocm_hold_signed_mv=-7.227
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.65, cm_end_a=0.65336, cm_end_b=0.65302, cm_200_a=0.642, cm_200_b=0.64166, cm_prev_b=0.65393, cm_early_b=0.65673, acm_p1=0.3388, acm_p2=0.33603, check_flag=0, ocm_200ns_err_mv=8.3404, ocm_start_offset_mv=3.7138, ocm_drift_mv=-0.9146, ocm_last_signed_mv=3.1911, level=0.64166..0.66461, ocm_extrapolated_mv=0.569, ocm_settling_ratio=0.3267, ocm_err_mv=2.7947, ocm_signed_mv=2.6846, ocm_hold_mv=8.7757, ocm_hold_signed_mv=-8.7757
+cm ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.65, cm_end_a=0.65382, cm_end_b=0.65347, cm_200_a=0.6428, cm_200_b=0.64245, cm_prev_b=0.65439, cm_early_b=0.65755, acm_p1=0.33866, acm_p2=0.33604, check_flag=0, ocm_200ns_err_mv=7.5487, ocm_start_offset_mv=4.08, ocm_drift_mv=-0.9225, ocm_last_signed_mv=3.6466, level=0.64245..0.66554, ocm_extrapolated_mv=0.5504, ocm_settling_ratio=0.2922, ocm_err_mv=3.2724, ocm_signed_mv=3.181, ocm_hold_mv=7.9186, ocm_hold_signed_mv=-7.9186
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.56745, cm_end_b=0.56734, cm_200_a=0.55993, cm_200_b=0.55982, cm_prev_b=0.56764, cm_early_b=0.56853, acm_p1=0.29031, acm_p2=0.29075, check_flag=0, ocm_200ns_err_mv=9.9293, ocm_start_offset_mv=1.1899, ocm_drift_mv=-0.2944, ocm_last_signed_mv=17.395, level=0.55982..0.57163, ocm_extrapolated_mv=0.2595, ocm_settling_ratio=0.3355, ocm_err_mv=17.341, ocm_signed_mv=17.265, ocm_hold_mv=17.341, ocm_hold_signed_mv=17.341
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.56743, cm_end_b=0.56733, cm_200_a=0.56022, cm_200_b=0.56012, cm_prev_b=0.56762, cm_early_b=0.5685, acm_p1=0.2901, acm_p2=0.29058, check_flag=0, ocm_200ns_err_mv=10.219, ocm_start_offset_mv=1.1692, ocm_drift_mv=-0.2898, ocm_last_signed_mv=17.381, level=0.56012..0.57183, ocm_extrapolated_mv=0.2667, ocm_settling_ratio=0.3452, ocm_err_mv=17.328, ocm_signed_mv=17.248, ocm_hold_mv=17.328, ocm_hold_signed_mv=17.328
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.56677, cm_end_b=0.56666, cm_200_a=0.55949, cm_200_b=0.55939, cm_prev_b=0.56695, cm_early_b=0.56784, acm_p1=0.29066, acm_p2=0.2911, check_flag=0, ocm_200ns_err_mv=9.4902, ocm_start_offset_mv=1.178, ocm_drift_mv=-0.2934, ocm_last_signed_mv=16.715, level=0.55939..0.57096, ocm_extrapolated_mv=0.261, ocm_settling_ratio=0.3386, ocm_err_mv=16.662, ocm_signed_mv=16.585, ocm_hold_mv=16.662, ocm_hold_signed_mv=16.662
+cm ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.56668, cm_end_b=0.56657, cm_200_a=0.55962, cm_200_b=0.55951, cm_prev_b=0.56686, cm_early_b=0.56774, acm_p1=0.29039, acm_p2=0.29088, check_flag=0, ocm_200ns_err_mv=9.6155, ocm_start_offset_mv=1.1695, ocm_drift_mv=-0.2906, ocm_last_signed_mv=16.627, level=0.55951..0.57097, ocm_extrapolated_mv=0.2621, ocm_settling_ratio=0.3413, ocm_err_mv=16.574, ocm_signed_mv=16.496, ocm_hold_mv=16.574, ocm_hold_signed_mv=16.574
+cm ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55665, cm_end_b=0.55679, cm_200_a=0.54746, cm_200_b=0.54753, cm_prev_b=0.55769, cm_early_b=0.56017, acm_p1=0.29018, acm_p2=0.2883, check_flag=0, ocm_200ns_err_mv=2.5405, ocm_start_offset_mv=3.3795, ocm_drift_mv=-0.9016, ocm_last_signed_mv=6.7191, level=0.54746..0.56817, ocm_extrapolated_mv=0.8559, ocm_settling_ratio=0.3639, ocm_err_mv=6.2761, ocm_signed_mv=6.0333, ocm_hold_mv=6.2761, ocm_hold_signed_mv=6.2761
+cm ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55521, cm_end_b=0.55536, cm_200_a=0.54621, cm_200_b=0.54629, cm_prev_b=0.55625, cm_early_b=0.55869, acm_p1=0.29016, acm_p2=0.28844, check_flag=0, ocm_200ns_err_mv=3.7862, ocm_start_offset_mv=3.3221, ocm_drift_mv=-0.8875, ocm_last_signed_mv=5.2866, level=0.54596..0.56589, ocm_extrapolated_mv=0.829, ocm_settling_ratio=0.3645, ocm_err_mv=4.8544, ocm_signed_mv=4.6176, ocm_hold_mv=4.8544, ocm_hold_signed_mv=4.8544
+cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55838, cm_end_b=0.55801, cm_200_a=0.54869, cm_200_b=0.54833, cm_prev_b=0.559, cm_early_b=0.56169, acm_p1=0.29004, acm_p2=0.28856, check_flag=0, ocm_200ns_err_mv=1.673, ocm_start_offset_mv=3.6816, ocm_drift_mv=-0.9837, ocm_last_signed_mv=8.198, level=0.54666..0.56789, ocm_extrapolated_mv=0.9176, ocm_settling_ratio=0.3646, ocm_err_mv=7.4653, ocm_signed_mv=7.4569, ocm_hold_mv=7.4653, ocm_hold_signed_mv=7.4653
+cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.5587, cm_end_b=0.55833, cm_200_a=0.54939, cm_200_b=0.54904, cm_prev_b=0.55931, cm_early_b=0.56198, acm_p1=0.28992, acm_p2=0.28854, check_flag=0, ocm_200ns_err_mv=0.9626, ocm_start_offset_mv=3.6467, ocm_drift_mv=-0.9742, ocm_last_signed_mv=8.5157, level=0.54762..0.56817, ocm_extrapolated_mv=0.9206, ocm_settling_ratio=0.3645, ocm_err_mv=7.7781, ocm_signed_mv=7.7759, ocm_hold_mv=7.7781, ocm_hold_signed_mv=7.7781
+cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55695, cm_end_b=0.55658, cm_200_a=0.54748, cm_200_b=0.54712, cm_prev_b=0.55756, cm_early_b=0.56023, acm_p1=0.29005, acm_p2=0.28871, check_flag=0, ocm_200ns_err_mv=2.878, ocm_start_offset_mv=3.6534, ocm_drift_mv=-0.9776, ocm_last_signed_mv=6.7633, level=0.54508..0.56641, ocm_extrapolated_mv=0.9573, ocm_settling_ratio=0.3712, ocm_err_mv=6.0165, ocm_signed_mv=6.0032, ocm_hold_mv=6.0165, ocm_hold_signed_mv=6.0165
+cm ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55719, cm_end_b=0.55683, cm_200_a=0.54808, cm_200_b=0.54773, cm_prev_b=0.55779, cm_early_b=0.56041, acm_p1=0.28991, acm_p2=0.28867, check_flag=0, ocm_200ns_err_mv=2.2718, ocm_start_offset_mv=3.5753, ocm_drift_mv=-0.9562, ocm_last_signed_mv=7.0138, level=0.54596..0.56589, ocm_extrapolated_mv=0.8957, ocm_settling_ratio=0.3651, ocm_err_mv=6.298, ocm_signed_mv=6.2911, ocm_hold_mv=6.298, ocm_hold_signed_mv=6.298
+row ocm, met on the schematic: 3.8288 mV (at most 30) at ss_1v3_hot vicm=0.45; 3 values from 2.9828 to 3.8288
+row cm_ramp, met on the schematic: 0.0175 mV (at most 2) at ss_1v3_hot vicm=0.45; 3 values from 0.0166 to 0.0175
+row ocm_hold, met on the schematic: 8.4918 mV (at most 30) at ss_1v3_hot vicm=0.75; 3 values from 7.7588 to 8.4918
+row ocm_steady, met on the schematic: 8.7757 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 7.227 to 8.7757
+row ocm_steady_tt_1v1_cold, met on the schematic: 17.3409 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0; 4 values from 16.574 to 17.341
+row ocm_hold_ff_1v1, met on the schematic: 6.2761 mV (at most 30) at ss_1v3_hot ramp_check=0 vdd=1.1 vicm=0.45; 2 values from 4.8544 to 6.2761
+row ocm_steady_ff_1v1, met on the schematic: 7.7781 mV (at most 30) at ss_1v3_hot ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3; 4 values from 6.0165 to 7.7781
 ```
 
 ## ff_1v1_cold
@@ -942,7 +978,7 @@ row cmfb_gm_ratio, not measured: 1 of 1 runs gave no value: at ff_1v1_cold, ngsp
 `signoff sim crossings/crossings.toml feedthrough --corner ff_1v1_cold` (ph_sampler, exit 0)
 
 ```
-feedthrough ff_1v1_cold: quiet_before=-0.00089829, quiet_end=-0.00089336, step_before=-0.00089749, step_end=-0.00048788, quiet_drift_mv=0.0049313, ft_mv=0.40468
+feedthrough ff_1v1_cold: quiet_before=-0.00089761, quiet_end=-0.00089327, step_before=-0.00089727, step_end=-0.00048798, quiet_drift_mv=0.0043395, ft_mv=0.40495
 ```
 
 `signoff sim crossings/crossings.toml cmp --corner ff_1v1_cold` (ph_cmp, exit 0)
@@ -955,56 +991,59 @@ row cmp_decision, met on the schematic: 15.3512 ns (at most 35) at ff_1v1_cold
 `signoff sim crossings/crossings.toml settle --corner ff_1v1_cold` (slice, exit 0)
 
 ```
-settle ff_1v1_cold: fall_early=-0.60081, fall_late=-0.6008, rise_early=0.599, rise_late=0.59901, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.8108, fullscale_rise_mv=0.9963, fullscale_err_mv=0.9963, err_fall_pct=0.0014833, err_rise_pct=0.0016833, err_pct=0.0016833, slope_v_us=20.644
-row settle, met on the schematic: 0.00168333 % (at most 0.1) at ff_1v1_cold
-row settle_slope, met on the schematic: 20.64428 V/us (at least 12.5) at ff_1v1_cold
-row fullscale, met on the schematic: 0.9963 mV (at most 10) at ff_1v1_cold
+settle ff_1v1_cold: fall_early=-0.60077, fall_late=-0.6008, rise_early=0.59896, rise_late=0.59901, fall_in=-0.6, rise_in=0.6, fullscale_fall_mv=0.7715, fullscale_rise_mv=1.0361, fullscale_err_mv=1.0361, err_fall_pct=0.0047333, err_rise_pct=0.0079667, err_pct=0.0079667, slope_v_us=19.921
+settle ff_1v1_cold vicm=0.45 vid=0.3: fall_early=-0.3009, fall_late=-0.30089, rise_early=0.29908, rise_late=0.29908, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.9068, fullscale_rise_mv=0.918, fullscale_err_mv=0.918, err_fall_pct=0.0022667, err_rise_pct=0.00085, err_pct=0.0022667, slope_v_us=12.884
+settle ff_1v1_cold vicm=0.75 vid=0.3: fall_early=-0.3009, fall_late=-0.30087, rise_early=0.29911, rise_late=0.2991, fall_in=-0.3, rise_in=0.3, fullscale_fall_mv=0.8974, fullscale_rise_mv=0.8923, fullscale_err_mv=0.8974, err_fall_pct=0.0038167, err_rise_pct=0.00056667, err_pct=0.0038167, slope_v_us=12.865
+row settle, met on the schematic: 0.00796667 % (at most 0.1) at ff_1v1_cold
+row settle_slope, met on the schematic: 19.92069 V/us (at least 12.5) at ff_1v1_cold
+row fullscale, met on the schematic: 1.0361 mV (at most 10) at ff_1v1_cold
+row settle_vicm, met on the schematic: 0.00381667 % (at most 0.1) at ff_1v1_cold vicm=0.75 vid=0.3; 2 values from 0.0022667 to 0.0038167
 ```
 
 `signoff sim crossings/crossings.toml stability --corner ff_1v1_cold` (slice, exit 0)
 
 ```
-stability ff_1v1_cold: f_cross=2.9842e+06..1.0112e+07, phase_cross=-127.07..-94.061, pm_dm_deg=77.031, ugf_dm_mhz=8.8126, pm_cm_deg=85.939, ugf_cm_mhz=2.9842, pm_reset_deg=52.926
-row pm_dm, met on the schematic: 77.0311 deg (at least 55) at ff_1v1_cold
-row pm_cm, met on the schematic: 85.9386 deg (at least 45) at ff_1v1_cold
-row pm_reset, met on the schematic: 52.9257 deg (at least 45) at ff_1v1_cold
+stability ff_1v1_cold: f_cross=2.9835e+06..1.0113e+07, phase_cross=-127.08..-94.166, pm_dm_deg=76.717, ugf_dm_mhz=8.8142, pm_cm_deg=85.834, ugf_cm_mhz=2.9835, pm_reset_deg=52.92
+row pm_dm, met on the schematic: 76.7166 deg (at least 55) at ff_1v1_cold
+row pm_cm, met on the schematic: 85.8341 deg (at least 45) at ff_1v1_cold
+row pm_reset, met on the schematic: 52.92 deg (at least 45) at ff_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml startup --corner ff_1v1_cold` (slice, exit 0)
 
 ```
-startup ff_1v1_cold: sample=0.022049..1.1001, final_cm_mv=548.6, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60009, held_in=0.6, held_err_mv=0.0882
+startup ff_1v1_cold: sample=0.022049..1.1001, final_cm_mv=549.25, t_us=4.44, done_end=1.1, vdd_end=1.1, held_out=0.60008, held_in=0.6, held_err_mv=0.0829
 row startup, met on the schematic: 4.44 us (at most 20) at ff_1v1_cold
-row startup_search, met on the schematic: 0.0882 mV (at most 10) at ff_1v1_cold
+row startup_search, met on the schematic: 0.0829 mV (at most 10) at ff_1v1_cold
 ```
 
 `signoff sim crossings/crossings.toml cm --corner ff_1v1_cold` (slice, exit 0)
 
 ```
-cm ff_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.54999..0.55, cm_end_b=0.55068..0.55068, cm_200_a=0.54711, cm_200_b=0.54776, cm_prev_b=0.55068, cm_early_b=0.55253, acm_p1=0.27468, acm_p2=0.27398, check_flag=1, ocm_200ns_err_mv=2.8912, ocm_start_offset_mv=1.8546, ocm_drift_mv=0, ocm_last_signed_mv=0.3347, level=0.54711..0.56071, ocm_ramp_err_mv=0.6798, ramp_diff_mv=0.0073, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.6756, ocm_signed_mv=0.3347, ocm_hold_mv=2.8912, ocm_hold_signed_mv=-2.8912
-cm ff_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.54956..0.54957, cm_end_b=0.55024..0.55025, cm_200_a=0.5467, cm_200_b=0.54734, cm_prev_b=0.55024, cm_early_b=0.55206, acm_p1=0.27468, acm_p2=0.27396, check_flag=1, ocm_200ns_err_mv=3.3036, ocm_start_offset_mv=1.8181, ocm_drift_mv=-0.0001, ocm_last_signed_mv=-0.09675, level=0.5467..0.56037, ocm_ramp_err_mv=0.4303, ramp_diff_mv=0.0077, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.4379, ocm_signed_mv=-0.0968, ocm_hold_mv=3.3036, ocm_hold_signed_mv=-3.3036
-cm ff_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.54913..0.54913, cm_end_b=0.54981..0.54981, cm_200_a=0.54626, cm_200_b=0.54691, cm_prev_b=0.54981, cm_early_b=0.55166, acm_p1=0.27469, acm_p2=0.27394, check_flag=1, ocm_200ns_err_mv=3.7393, ocm_start_offset_mv=1.8504, ocm_drift_mv=0, ocm_last_signed_mv=-0.5323, level=0.54626..0.56, ocm_ramp_err_mv=0.8654, ramp_diff_mv=0.0076, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.873, ocm_signed_mv=-0.5323, ocm_hold_mv=3.7393, ocm_hold_signed_mv=-3.7393
-cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55042, cm_200_a=0.54751, cm_200_b=0.54737, cm_prev_b=0.55081, cm_early_b=0.55206, acm_p1=0.27501, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=2.6293, ocm_start_offset_mv=1.6406, ocm_drift_mv=-0.3891, ocm_last_signed_mv=0.4878, level=0.54737..0.56025, ocm_extrapolated_mv=0.2975, ocm_settling_ratio=0.3109, ocm_err_mv=0.2605, ocm_signed_mv=0.2513, ocm_hold_mv=2.8078, ocm_hold_signed_mv=-2.8078
-cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55104, cm_end_b=0.5509, cm_200_a=0.54813, cm_200_b=0.54799, cm_prev_b=0.55129, cm_early_b=0.55254, acm_p1=0.27495, acm_p2=0.27423, check_flag=0, ocm_200ns_err_mv=2.0132, ocm_start_offset_mv=1.6465, ocm_drift_mv=-0.3897, ocm_last_signed_mv=0.96735, level=0.54799..0.56071, ocm_extrapolated_mv=0.2976, ocm_settling_ratio=0.3101, ocm_err_mv=0.7399, ocm_signed_mv=0.731, ocm_hold_mv=2.1915, ocm_hold_signed_mv=-2.1915
-cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54963, cm_end_b=0.54948, cm_200_a=0.54662, cm_200_b=0.54647, cm_prev_b=0.54989, cm_early_b=0.55119, acm_p1=0.27496, acm_p2=0.27405, check_flag=0, ocm_200ns_err_mv=3.5278, ocm_start_offset_mv=1.7079, ocm_drift_mv=-0.4065, ocm_last_signed_mv=-0.4423, level=0.54647..0.55955, ocm_extrapolated_mv=0.3097, ocm_settling_ratio=0.3124, ocm_err_mv=0.7003, ocm_signed_mv=-0.6895, ocm_hold_mv=3.7156, ocm_hold_signed_mv=-3.7156
-cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55017, cm_end_b=0.55003, cm_200_a=0.54728, cm_200_b=0.54714, cm_prev_b=0.55042, cm_early_b=0.55167, acm_p1=0.27495, acm_p2=0.27419, check_flag=0, ocm_200ns_err_mv=2.8638, ocm_start_offset_mv=1.6461, ocm_drift_mv=-0.3896, ocm_last_signed_mv=0.09845, level=0.54714..0.56, ocm_extrapolated_mv=0.2963, ocm_settling_ratio=0.3101, ocm_err_mv=0.1467, ocm_signed_mv=-0.1372, ocm_hold_mv=3.0392, ocm_hold_signed_mv=-3.0392
-cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55042, cm_200_a=0.54751, cm_200_b=0.54737, cm_prev_b=0.55081, cm_early_b=0.55206, acm_p1=0.27501, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=2.6293, ocm_start_offset_mv=1.6406, ocm_drift_mv=-0.3891, ocm_last_signed_mv=0.4878, level=0.54737..0.56025, ocm_extrapolated_mv=0.2975, ocm_settling_ratio=0.3109, ocm_err_mv=0.2605, ocm_signed_mv=0.2513, ocm_hold_mv=2.8078, ocm_hold_signed_mv=-2.8078
-cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55104, cm_end_b=0.5509, cm_200_a=0.54813, cm_200_b=0.54799, cm_prev_b=0.55129, cm_early_b=0.55254, acm_p1=0.27495, acm_p2=0.27423, check_flag=0, ocm_200ns_err_mv=2.0132, ocm_start_offset_mv=1.6465, ocm_drift_mv=-0.3897, ocm_last_signed_mv=0.96735, level=0.54799..0.56071, ocm_extrapolated_mv=0.2976, ocm_settling_ratio=0.3101, ocm_err_mv=0.7399, ocm_signed_mv=0.731, ocm_hold_mv=2.1915, ocm_hold_signed_mv=-2.1915
-cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54963, cm_end_b=0.54948, cm_200_a=0.54662, cm_200_b=0.54647, cm_prev_b=0.54989, cm_early_b=0.55119, acm_p1=0.27496, acm_p2=0.27405, check_flag=0, ocm_200ns_err_mv=3.5278, ocm_start_offset_mv=1.7079, ocm_drift_mv=-0.4065, ocm_last_signed_mv=-0.4423, level=0.54647..0.55955, ocm_extrapolated_mv=0.3097, ocm_settling_ratio=0.3124, ocm_err_mv=0.7003, ocm_signed_mv=-0.6895, ocm_hold_mv=3.7156, ocm_hold_signed_mv=-3.7156
-cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55017, cm_end_b=0.55003, cm_200_a=0.54728, cm_200_b=0.54714, cm_prev_b=0.55042, cm_early_b=0.55167, acm_p1=0.27495, acm_p2=0.27419, check_flag=0, ocm_200ns_err_mv=2.8638, ocm_start_offset_mv=1.6461, ocm_drift_mv=-0.3896, ocm_last_signed_mv=0.09845, level=0.54714..0.56, ocm_extrapolated_mv=0.2963, ocm_settling_ratio=0.3101, ocm_err_mv=0.1467, ocm_signed_mv=-0.1372, ocm_hold_mv=3.0392, ocm_hold_signed_mv=-3.0392
-cm ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55032, cm_end_b=0.55086, cm_200_a=0.54744, cm_200_b=0.54794, cm_prev_b=0.55126, cm_early_b=0.55253, acm_p1=0.27486, acm_p2=0.27416, check_flag=0, ocm_200ns_err_mv=2.5589, ocm_start_offset_mv=1.6703, ocm_drift_mv=-0.3955, ocm_last_signed_mv=0.5901, level=0.54744..0.56071, ocm_extrapolated_mv=0.3015, ocm_settling_ratio=0.3102, ocm_err_mv=0.682, ocm_signed_mv=0.3504, ocm_hold_mv=2.8655, ocm_hold_signed_mv=-2.8655
-cm ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.54945, cm_end_b=0.54999, cm_200_a=0.54659, cm_200_b=0.5471, cm_prev_b=0.55039, cm_early_b=0.55166, acm_p1=0.27487, acm_p2=0.27412, check_flag=0, ocm_200ns_err_mv=3.4066, ocm_start_offset_mv=1.6657, ocm_drift_mv=-0.3941, ocm_last_signed_mv=-0.27645, level=0.54659..0.56, ocm_extrapolated_mv=0.2995, ocm_settling_ratio=0.3099, ocm_err_mv=0.8455, ocm_signed_mv=-0.5147, ocm_hold_mv=3.7096, ocm_hold_signed_mv=-3.7096
-cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55042, cm_200_a=0.54751, cm_200_b=0.54737, cm_prev_b=0.55081, cm_early_b=0.55206, acm_p1=0.27501, acm_p2=0.27414, check_flag=0, ocm_200ns_err_mv=2.6293, ocm_start_offset_mv=1.6406, ocm_drift_mv=-0.3891, ocm_last_signed_mv=0.4878, level=0.54737..0.56025, ocm_extrapolated_mv=0.2975, ocm_settling_ratio=0.3109, ocm_err_mv=0.2605, ocm_signed_mv=0.2513, ocm_hold_mv=2.8078, ocm_hold_signed_mv=-2.8078
-cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55104, cm_end_b=0.5509, cm_200_a=0.54813, cm_200_b=0.54799, cm_prev_b=0.55129, cm_early_b=0.55254, acm_p1=0.27495, acm_p2=0.27423, check_flag=0, ocm_200ns_err_mv=2.0132, ocm_start_offset_mv=1.6465, ocm_drift_mv=-0.3897, ocm_last_signed_mv=0.96735, level=0.54799..0.56071, ocm_extrapolated_mv=0.2976, ocm_settling_ratio=0.3101, ocm_err_mv=0.7399, ocm_signed_mv=0.731, ocm_hold_mv=2.1915, ocm_hold_signed_mv=-2.1915
-cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.54963, cm_end_b=0.54948, cm_200_a=0.54662, cm_200_b=0.54647, cm_prev_b=0.54989, cm_early_b=0.55119, acm_p1=0.27496, acm_p2=0.27405, check_flag=0, ocm_200ns_err_mv=3.5278, ocm_start_offset_mv=1.7079, ocm_drift_mv=-0.4065, ocm_last_signed_mv=-0.4423, level=0.54647..0.55955, ocm_extrapolated_mv=0.3097, ocm_settling_ratio=0.3124, ocm_err_mv=0.7003, ocm_signed_mv=-0.6895, ocm_hold_mv=3.7156, ocm_hold_signed_mv=-3.7156
-cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55017, cm_end_b=0.55003, cm_200_a=0.54728, cm_200_b=0.54714, cm_prev_b=0.55042, cm_early_b=0.55167, acm_p1=0.27495, acm_p2=0.27419, check_flag=0, ocm_200ns_err_mv=2.8638, ocm_start_offset_mv=1.6461, ocm_drift_mv=-0.3896, ocm_last_signed_mv=0.09845, level=0.54714..0.56, ocm_extrapolated_mv=0.2963, ocm_settling_ratio=0.3101, ocm_err_mv=0.1467, ocm_signed_mv=-0.1372, ocm_hold_mv=3.0392, ocm_hold_signed_mv=-3.0392
-row ocm, met on the schematic: 0.873 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 0.4379 to 0.873
-row cm_ramp, met on the schematic: 0.0077 mV (at most 2) at ff_1v1_cold vicm=0.6; 3 values from 0.0073 to 0.0077
-row ocm_hold, met on the schematic: 3.7393 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 2.8912 to 3.7393
-row ocm_steady, met on the schematic: 3.7156 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 2.1915 to 3.7156
-row ocm_steady_tt_1v1_cold, met on the schematic: 3.7156 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 2.1915 to 3.7156
-row ocm_hold_ff_1v1, met on the schematic: 3.7096 mV (at most 30) at ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 2.8655 to 3.7096
-row ocm_steady_ff_1v1, met on the schematic: 3.7156 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 2.1915 to 3.7156
+cm ff_1v1_cold vicm=0.45: target=0.55, cm_end_a=0.55095..0.55096, cm_end_b=0.55166..0.55166, cm_200_a=0.54805, cm_200_b=0.54872, cm_prev_b=0.55166, cm_early_b=0.55298, acm_p1=0.27534, acm_p2=0.27474, check_flag=1, ocm_200ns_err_mv=1.9453, ocm_start_offset_mv=1.3232, ocm_drift_mv=-0.0001, ocm_last_signed_mv=1.3062, level=0.54805..0.56071, ocm_ramp_err_mv=1.6621, ramp_diff_mv=0.007, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.6579, ocm_signed_mv=1.3062, ocm_hold_mv=1.9453, ocm_hold_signed_mv=-1.9453
+cm ff_1v1_cold vicm=0.6: target=0.55, cm_end_a=0.55052..0.55053, cm_end_b=0.55122..0.55123, cm_200_a=0.54764, cm_200_b=0.54831, cm_prev_b=0.55122, cm_early_b=0.55268, acm_p1=0.27533, acm_p2=0.2747, check_flag=1, ocm_200ns_err_mv=2.3612, ocm_start_offset_mv=1.4548, ocm_drift_mv=0, ocm_last_signed_mv=0.8707, level=0.54764..0.56037, ocm_ramp_err_mv=1.2263, ramp_diff_mv=0.0081, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=1.222, ocm_signed_mv=0.8707, ocm_hold_mv=2.3612, ocm_hold_signed_mv=-2.3612
+cm ff_1v1_cold vicm=0.75: target=0.55, cm_end_a=0.55011..0.55012, cm_end_b=0.55082..0.55083, cm_200_a=0.54726, cm_200_b=0.54793, cm_prev_b=0.55082, cm_early_b=0.55233, acm_p1=0.27535, acm_p2=0.27471, check_flag=1, ocm_200ns_err_mv=2.7413, ocm_start_offset_mv=1.5055, ocm_drift_mv=0, ocm_last_signed_mv=0.4681, level=0.54726..0.56003, ocm_ramp_err_mv=0.8267, ramp_diff_mv=0.0075, ocm_extrapolated_mv=0, ocm_settling_ratio=0, ocm_err_mv=0.8224, ocm_signed_mv=0.4681, ocm_hold_mv=2.7413, ocm_hold_signed_mv=-2.7413
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.5514, cm_end_b=0.5513, cm_200_a=0.54834, cm_200_b=0.54824, cm_prev_b=0.55158, cm_early_b=0.55245, acm_p1=0.27558, acm_p2=0.27482, check_flag=0, ocm_200ns_err_mv=1.7625, ocm_start_offset_mv=1.1508, ocm_drift_mv=-0.2762, ocm_last_signed_mv=1.3522, level=0.54824..0.56025, ocm_extrapolated_mv=0.2234, ocm_settling_ratio=0.3134, ocm_err_mv=1.3024, ocm_signed_mv=1.2405, ocm_hold_mv=1.8873, ocm_hold_signed_mv=-1.8873
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55189, cm_end_b=0.55179, cm_200_a=0.54896, cm_200_b=0.54886, cm_prev_b=0.55207, cm_early_b=0.55296, acm_p1=0.27554, acm_p2=0.27491, check_flag=0, ocm_200ns_err_mv=1.1377, ocm_start_offset_mv=1.1692, ocm_drift_mv=-0.2789, ocm_last_signed_mv=1.8386, level=0.54886..0.56071, ocm_extrapolated_mv=0.2242, ocm_settling_ratio=0.3114, ocm_err_mv=1.7884, ocm_signed_mv=1.7266, ocm_hold_mv=1.7884, ocm_hold_signed_mv=1.7884
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55044, cm_200_a=0.54755, cm_200_b=0.54743, cm_prev_b=0.55076, cm_early_b=0.55179, acm_p1=0.27559, acm_p2=0.27478, check_flag=0, ocm_200ns_err_mv=2.569, ocm_start_offset_mv=1.3418, ocm_drift_mv=-0.3196, ocm_last_signed_mv=0.50125, level=0.54743..0.55957, ocm_extrapolated_mv=0.2539, ocm_settling_ratio=0.3127, ocm_err_mv=0.305, ocm_signed_mv=0.3016, ocm_hold_mv=2.7167, ocm_hold_signed_mv=-2.7167
+cm ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55108, cm_end_b=0.55097, cm_200_a=0.54821, cm_200_b=0.54809, cm_prev_b=0.55129, cm_early_b=0.55231, acm_p1=0.27556, acm_p2=0.2749, check_flag=0, ocm_200ns_err_mv=1.9085, ocm_start_offset_mv=1.3342, ocm_drift_mv=-0.3136, ocm_last_signed_mv=1.0296, level=0.54809..0.56003, ocm_extrapolated_mv=0.2546, ocm_settling_ratio=0.3105, ocm_err_mv=0.8359, ocm_signed_mv=0.8327, ocm_hold_mv=2.0539, ocm_hold_signed_mv=-2.0539
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.5514, cm_end_b=0.5513, cm_200_a=0.54834, cm_200_b=0.54824, cm_prev_b=0.55158, cm_early_b=0.55245, acm_p1=0.27558, acm_p2=0.27482, check_flag=0, ocm_200ns_err_mv=1.7625, ocm_start_offset_mv=1.1508, ocm_drift_mv=-0.2762, ocm_last_signed_mv=1.3522, level=0.54824..0.56025, ocm_extrapolated_mv=0.2234, ocm_settling_ratio=0.3134, ocm_err_mv=1.3024, ocm_signed_mv=1.2405, ocm_hold_mv=1.8873, ocm_hold_signed_mv=-1.8873
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55189, cm_end_b=0.55179, cm_200_a=0.54896, cm_200_b=0.54886, cm_prev_b=0.55207, cm_early_b=0.55296, acm_p1=0.27554, acm_p2=0.27491, check_flag=0, ocm_200ns_err_mv=1.1377, ocm_start_offset_mv=1.1692, ocm_drift_mv=-0.2789, ocm_last_signed_mv=1.8386, level=0.54886..0.56071, ocm_extrapolated_mv=0.2242, ocm_settling_ratio=0.3114, ocm_err_mv=1.7884, ocm_signed_mv=1.7266, ocm_hold_mv=1.7884, ocm_hold_signed_mv=1.7884
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55044, cm_200_a=0.54755, cm_200_b=0.54743, cm_prev_b=0.55076, cm_early_b=0.55179, acm_p1=0.27559, acm_p2=0.27478, check_flag=0, ocm_200ns_err_mv=2.569, ocm_start_offset_mv=1.3418, ocm_drift_mv=-0.3196, ocm_last_signed_mv=0.50125, level=0.54743..0.55957, ocm_extrapolated_mv=0.2539, ocm_settling_ratio=0.3127, ocm_err_mv=0.305, ocm_signed_mv=0.3016, ocm_hold_mv=2.7167, ocm_hold_signed_mv=-2.7167
+cm ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55108, cm_end_b=0.55097, cm_200_a=0.54821, cm_200_b=0.54809, cm_prev_b=0.55129, cm_early_b=0.55231, acm_p1=0.27556, acm_p2=0.2749, check_flag=0, ocm_200ns_err_mv=1.9085, ocm_start_offset_mv=1.3342, ocm_drift_mv=-0.3136, ocm_last_signed_mv=1.0296, level=0.54809..0.56003, ocm_extrapolated_mv=0.2546, ocm_settling_ratio=0.3105, ocm_err_mv=0.8359, ocm_signed_mv=0.8327, ocm_hold_mv=2.0539, ocm_hold_signed_mv=-2.0539
+cm ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.45: target=0.55, cm_end_a=0.55119, cm_end_b=0.55179, cm_200_a=0.54829, cm_200_b=0.54886, cm_prev_b=0.55207, cm_early_b=0.55298, acm_p1=0.27547, acm_p2=0.27487, check_flag=0, ocm_200ns_err_mv=1.7072, ocm_start_offset_mv=1.1914, ocm_drift_mv=-0.2835, ocm_last_signed_mv=1.489, level=0.54829..0.56071, ocm_extrapolated_mv=0.2292, ocm_settling_ratio=0.3126, ocm_err_mv=1.7897, ocm_signed_mv=1.3745, ocm_hold_mv=1.9399, ocm_hold_signed_mv=-1.9399
+cm ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75: target=0.55, cm_end_a=0.55038, cm_end_b=0.55097, cm_200_a=0.54753, cm_200_b=0.54809, cm_prev_b=0.55129, cm_early_b=0.55233, acm_p1=0.2755, acm_p2=0.27486, check_flag=0, ocm_200ns_err_mv=2.4678, ocm_start_offset_mv=1.354, ocm_drift_mv=-0.3189, ocm_last_signed_mv=0.67825, level=0.54753..0.56003, ocm_extrapolated_mv=0.2635, ocm_settling_ratio=0.3137, ocm_err_mv=0.8319, ocm_signed_mv=0.4755, ocm_hold_mv=2.7358, ocm_hold_signed_mv=-2.7358
+cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0: target=0.55, cm_end_a=0.5514, cm_end_b=0.5513, cm_200_a=0.54834, cm_200_b=0.54824, cm_prev_b=0.55158, cm_early_b=0.55245, acm_p1=0.27558, acm_p2=0.27482, check_flag=0, ocm_200ns_err_mv=1.7625, ocm_start_offset_mv=1.1508, ocm_drift_mv=-0.2762, ocm_last_signed_mv=1.3522, level=0.54824..0.56025, ocm_extrapolated_mv=0.2234, ocm_settling_ratio=0.3134, ocm_err_mv=1.3024, ocm_signed_mv=1.2405, ocm_hold_mv=1.8873, ocm_hold_signed_mv=-1.8873
+cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.45 vid=0.3: target=0.55, cm_end_a=0.55189, cm_end_b=0.55179, cm_200_a=0.54896, cm_200_b=0.54886, cm_prev_b=0.55207, cm_early_b=0.55296, acm_p1=0.27554, acm_p2=0.27491, check_flag=0, ocm_200ns_err_mv=1.1377, ocm_start_offset_mv=1.1692, ocm_drift_mv=-0.2789, ocm_last_signed_mv=1.8386, level=0.54886..0.56071, ocm_extrapolated_mv=0.2242, ocm_settling_ratio=0.3114, ocm_err_mv=1.7884, ocm_signed_mv=1.7266, ocm_hold_mv=1.7884, ocm_hold_signed_mv=1.7884
+cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0: target=0.55, cm_end_a=0.55056, cm_end_b=0.55044, cm_200_a=0.54755, cm_200_b=0.54743, cm_prev_b=0.55076, cm_early_b=0.55179, acm_p1=0.27559, acm_p2=0.27478, check_flag=0, ocm_200ns_err_mv=2.569, ocm_start_offset_mv=1.3418, ocm_drift_mv=-0.3196, ocm_last_signed_mv=0.50125, level=0.54743..0.55957, ocm_extrapolated_mv=0.2539, ocm_settling_ratio=0.3127, ocm_err_mv=0.305, ocm_signed_mv=0.3016, ocm_hold_mv=2.7167, ocm_hold_signed_mv=-2.7167
+cm ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0.3: target=0.55, cm_end_a=0.55108, cm_end_b=0.55097, cm_200_a=0.54821, cm_200_b=0.54809, cm_prev_b=0.55129, cm_early_b=0.55231, acm_p1=0.27556, acm_p2=0.2749, check_flag=0, ocm_200ns_err_mv=1.9085, ocm_start_offset_mv=1.3342, ocm_drift_mv=-0.3136, ocm_last_signed_mv=1.0296, level=0.54809..0.56003, ocm_extrapolated_mv=0.2546, ocm_settling_ratio=0.3105, ocm_err_mv=0.8359, ocm_signed_mv=0.8327, ocm_hold_mv=2.0539, ocm_hold_signed_mv=-2.0539
+row ocm, met on the schematic: 1.6579 mV (at most 30) at ff_1v1_cold vicm=0.45; 3 values from 0.8224 to 1.6579
+row cm_ramp, met on the schematic: 0.0081 mV (at most 2) at ff_1v1_cold vicm=0.6; 3 values from 0.007 to 0.0081
+row ocm_hold, met on the schematic: 2.7413 mV (at most 30) at ff_1v1_cold vicm=0.75; 3 values from 1.9453 to 2.7413
+row ocm_steady, met on the schematic: 2.7167 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 vicm=0.75 vid=0; 4 values from 1.7884 to 2.7167
+row ocm_steady_tt_1v1_cold, met on the schematic: 2.7167 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 temp=0 vdd=1.1 vicm=0.75 vid=0; 4 values from 1.7884 to 2.7167
+row ocm_hold_ff_1v1, met on the schematic: 2.7358 mV (at most 30) at ff_1v1_cold ramp_check=0 vdd=1.1 vicm=0.75; 2 values from 1.9399 to 2.7358
+row ocm_steady_ff_1v1, met on the schematic: 2.7167 mV (at most 30) at ff_1v1_cold ramp_check=0 steady=1 vdd=1.1 vicm=0.75 vid=0; 4 values from 1.7884 to 2.7167
 ```
 
 <!-- earlier failures: written by hand, kept by tools/crossings.py -->
@@ -1014,16 +1053,18 @@ row ocm_steady_ff_1v1, met on the schematic: 3.7156 mV (at most 30) at ff_1v1_co
 |---|---|---|---|
 | fs_1v1_cold | amp (`signoff sim crossings/crossings.toml amp --corner fs_1v1_cold`) | `Error: hold outputs off vdd/2`, with the hold outputs at 1.09999 V, vtail 0.529 V and vcmfb 0.578 V | The open CMFB switches leak enough at fs and 0 C to pull vcmfb off the bench's 1 Gohm bridge. The bridge is 100 Mohm now (pm_dm 79.1, pm_cm 78.9, reset 51.2 degrees there), and `signoff/ph_amp.toml` keeps fs_1v1_cold as a corner of its row. The slice's own stability bench read its margins at that crossing throughout. |
 
-The generation above is that of the CMFB with Cc of 360 µm², Cs of 281 µm² and Vr at 0.2465 vdd.
-Its failures:
+The generation above is that of the CMFB with Cc of 360 µm², Cs of 281 µm² and Vr at 0.2465 vdd,
+and of the sampling branch with 6 µm C2 switches. Its failures:
 
-- settle at fs_1v1_cold: 0.1064 % against 0.1 (0.133 % with the CMFB's earlier 144 µm² Cc). It
-  stands in `signoff/pending` as `settle_crossing_fs_1v1_cold`.
 - stability at ff_1v1_hot and sf_1v1_cold: the operating point falls off its phase state, so no
   margin is read there. It stands in `signoff/pending` as `stability_crossings`.
 - amp at ff_1v3_cold, sf_1v1_cold, ff_1v3_cold_passives_high, tt_1v3_cold, tt_1v3_hot,
   ss_1v3_cold and ff_1v1_cold: the hold rig's operating point lands off its levels, so
   `cmfb_gm_ratio` is not measured there. It stands in `signoff/pending` as `amp_crossings`.
 
+The settle bench meets its rows at every crossing: 0.024 % at most for the full-scale step
+(ff_1v1_hot), and 0.018 % at most with the inputs at the ends of the input common-mode range
+(fs_1v1_cold, 0.75 V). With the earlier 2 µm C2 switches fs_1v1_cold read 0.1064 %.
+
 The cm bench holds the common mode within 22.9 mV of vdd/2 at every crossing (sf_1v1_cold), and
-within 19.1 mV at ff_1v1_hot, where its runs without the ramp check last 8 µs.
+within 19.2 mV at ff_1v1_hot, where its runs without the ramp check last 8 µs.

@@ -204,14 +204,15 @@ VDSAT) and the load cascode (85 mV) lost some.
 at a time t into the hold phase follows
 
     target = GAIN·v + CUBIC_PER_V2·v³ + offset(code, th) + (FEED_NS + FEED_NS_PER_V2·v²)·dv/dt
-             + (MEMORY + MEMORY_PER_V2·d²)·d + MEMORY_EARLIER·e
+             + (MEMORY + MEMORY_PER_V2·d²)·d + MEMORY_EARLIER·e + MEMORY_CUBE_PER_V2·u³
     offset(code, th) = OFFSET_V - TRIM_STEP_V·(code - 16) + HALF_STEP_V·th
 
 where v is the input difference sampled at the fall of `p1`, dv/dt the live input's rate of
-change near the end of hold, d the step from the previous sample and e the step before that. The
-feed term is what an input that moves through hold, as the thd bench's tone does, adds to the
-held output. The memory terms carry what the reset phase leaves when `p1e` falls, which follows
-the steps between samples and is largest at the slow corners. The output starts from the reset
+change near the end of hold, u the previous sample, d = v - u the step from it and e the step
+before that. The feed term is what an input that moves through hold, as the thd bench's tone
+does, adds to the held output. The memory terms carry what the reset phase leaves when `p1e`
+falls, which follows the steps between samples and is largest at the slow corners. The cube of
+the previous sample carries part of that sample's third-order distortion into the next one. The output starts from the reset
 value offset(code, th) and moves towards the target at SLEW_V_PER_NS until the rest of the step is
 SLEW_V_PER_NS·TAU_NS, then settles with the single time constant TAU_NS. The output common
 mode is OCM_V + CM_GAIN·(vicm - 0.6 V). `model/ph_cmp_model.sv` decides the sign of the held
@@ -347,10 +348,9 @@ integration and reltol 1e-5.
 - The common-mode loop crosses at 2.5 to 2.6 MHz (stability bench, tt and ss_cold), so the held
   common mode still rises by up to about 8 mV through the read window. It stays within 22.9 mV of
   vdd/2 at every corner and crossing (cm bench, extracted, "Crossings").
-- At fs, 1.1 V, 0 C, a crossing outside the locked corners, the settling error is 0.106 % against
-  0.1. At two crossings the stability bench, and at seven the amp bench's hold rig, find no
-  operating point on their phase levels, so those margins and the gm ratio are not measured there
-  ("Crossings"). Each stands in `signoff/pending`.
+- At two crossings outside the locked corners the stability bench, and at seven the amp bench's
+  hold rig, find no operating point on their phase levels, so those margins and the gm ratio are
+  not measured there ("Crossings"). Each stands in `signoff/pending`.
 - The comparator's own decision noise has not been characterised. The model's trim sweeps use the
   slice's estimated sampled noise alone. With 0.8 mV rms of decision noise and 0.3 mV of comparator
   offset, 5 of 311 offsets across the reach at tt end more than 2 mV from the null (worst 2.57 mV),
@@ -358,6 +358,12 @@ integration and reltol 1e-5.
   The figures are in "Model records".
 - The model's memory is fitted to an input that never jumps. A column that jumps in the reset
   phase rings the loop at the slow corners, which the model does not describe.
+- The model is fitted and judged at the thd tone, 218.75 kHz. Its step memory stands in for the
+  sampling network's lag behind a moving input, which follows a tone's rate at the sampling
+  instant closely only near that frequency. At ss_cold, tones at 93.75, 156.25 and 343.75 kHz
+  (copies of the model bench's record deck with a largest time step of 1 ns, outside CI, and a
+  NumPy copy of the held value above) put the model's third harmonic 2.4 dB under, 0.5 dB over
+  and 5.2 dB under the transistors'.
 - The bias, the comparator and the top-level wiring are not drawn. Antenna rules were not checked
   on the drawn blocks.
 - The OpenROAD flow's LVS step fails as installed on this machine and is not run. The routed block

@@ -61,6 +61,7 @@ Each failure met while the slice was brought up, with its cause and the fix.
 |---|---|---|
 | 1.97 mV held with cal high and 0.6 V across the inputs (tt) | 600 ohm cal switches leave a residue on X, and C2 carries it onto the output in full because its plate was grounded in `p1` | Cal switches widened to about 0.1 kohm, residue 0.06 mV |
 | Gain error of 0.77 % (4.7 mV at full scale, tt) after extraction | the first layout's wiring gave Cf 2.5 fF more top-plate coupling than C1, and C2 0.9 fF less | Top-plate tracks moved outermost under a vss track, top-plate lines run up the centre gap beside the inner columns, couplings within 0.03 fF |
+| Settling 0.12 % of 0.6 V 200 ns into hold at ss_cold with the inputs on a 0.75 V common mode (0.09 % at 0.6 V), for a -0.3 to +0.3 V step and for a column held still alike | the input at 0.9 V puts its X node near 0.36 V, where the lvt C2 switch (w = 2 µm) has little drive at ss, 1.1 V, 0 C. The summing nodes rise about 14 mV in hold as the common-mode loop settles, and the current this draws through C2 drops more across the switch on the higher X node than on the lower one, so the held difference follows the common mode for some 400 ns. The Ccc switches carry that current from both summing nodes alike, so their drop stays common mode | C2 switches 6 µm wide: 0.021 % at ss_cold and 0.75 V (settle_vicm), and the full-scale step at 0.6 V from 0.094 to 0.009 % |
 
 ## Benches
 
@@ -104,3 +105,4 @@ Each failure met while the slice was brought up, with its cause and the fix.
 | The transfer curve could not resolve the cubic | at reltol 1e-5 single held levels scatter by about 1 µV, and by up to 2.6 µV when only the largest time step changes | Curve taken at reltol 1e-6 with Gear, at levels spread over the record's swing and in rising order |
 | At ss_cold the held curve depended on the order of its levels (cubic -0.27 /V² alternating, +0.012 /V² rising) | the reset phase has not settled when `p1e` falls, so the held value remembers earlier samples by mV | The model carries a memory of the steps between samples, fitted with the rest from a transfer run whose input never jumps (see the next row) |
 | `model_thd_ss_cold` missed by 6.7 dB after the CMFB timing change, while the transistors' THD at ss_cold improved to -79.7 dBc | the transfer run stepped each ramp's end back to the next level in the following reset phase. At ss_cold the step rang the reset loop, so the still levels carried the ramp before them, the feed fitted with a 198 µV residual, and the model's third harmonic lay 66° from the transistors' | The transfer input walks through the 8 levels on straight lines, as a tone moves, and one fit gives the curve, the feed and the memory. 1.38 dB at ss_cold and 0.27 dB at tt (single model bench runs, extracted) |
+| `model_thd_ss_cold` missed by 4.0 dB once the C2 switches were widened (transistors -83.3 dBc, model -87.3 dBc on the model bench's record) | the transistors' third harmonic fell to about 20 µV, the size of the fit's 10 µV rms residual over the walk, and the model's third harmonic came out 7 µV short. Bootstrap resampling of the 30 walk points spread the model's third harmonic from 7 to 20 µV (16th to 84th percentile) | A memory term in the cube of the previous sample, which lowered the residual most of the terms tried: 1.0 dB at ss_cold (the same transistor runs, refitted) |

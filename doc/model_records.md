@@ -18,7 +18,7 @@ held outputs gives every term of the model's held value:
 |---|---|---|
 | held curve | `OFFSET_V` + `GAIN` v + `CUBIC_PER_V2` v³ (a quadratic is fitted too, and left out) | sampled input v as `p1e` falls |
 | feed | (`FEED_NS` + `FEED_NS_PER_V2` v_live²) dv/dt | live input and its rate 480 to 490 ns into the period |
-| memory | (`MEMORY` + `MEMORY_PER_V2` d²) d + `MEMORY_EARLIER` e | step d from the previous sample, and e, the step before that |
+| memory | (`MEMORY` + `MEMORY_PER_V2` d²) d + `MEMORY_EARLIER` e + `MEMORY_CUBE_PER_V2` u³ | the previous sample u, the step d = v - u from it, and e, the step before that |
 
 The model adds the memory to the value it settles to and applies the feed while the input moves
 in hold. The model bench drives it with the thd record's sampled inputs and its live inputs at
@@ -33,6 +33,13 @@ before the CMFB's Cc grew, the transistors still rang by up to 63 mV 100 ns into
 instant within 4.2 µV rms. A tone never jumps, so it rings the loop only through the step of the
 held output, and what is left at `p1e` follows the steps between samples. The linear part of the
 memory also carries the lag of the sampling network behind a moving input.
+
+At ss_cold the transistors' third harmonic on the thd record is about 20 µV, and the fit's
+residual over the walk is 10.9 µV rms without the cube of the previous sample. The residual kept
+its pattern in copies of the transfer run with a largest time step of 1 and 0.5 ns (10.6 µV), so
+it is not the simulator's. Of the single terms tried, the cube of the previous sample lowers it
+most, to 9.1 µV; without it the model's THD at ss_cold lay 4.0 dB from the transistors' (model
+bench, extracted).
 
 The input must never jump in the transfer run. The curve used to be taken from levels set early
 in `p1`, held through sampling and ramped through hold, with each ramp's end stepped back to the
