@@ -412,8 +412,8 @@ same runs.
        final value 200 ns into hold, settle 0.108 %).
      - Cc from 12 x 12 to 12 x 30 um, which raises the sense divider through Cc. The CMFB
        pair's gm ratio is unchanged.
-     - ``settle``, ``fullscale`` and ``function`` at every corner (0.094 %, 3.8 mV and
-       2.4 mV at ss_cold, extracted, CI).
+     - ``settle``, ``fullscale`` and ``function`` at every corner (worst 0.0145 % at ss_hot,
+       4.45 mV and 2.58 mV at ss_cold, extracted, CI).
    * - DR-44
      - high
      - The amp bench's hold rig found no operating point at tt on the extracted core (summing

@@ -81,6 +81,13 @@ clean-clone run, of the same benches with only documents and the pending list ch
 `ci: wall time 23 min 50 s, CPU time 130.0 min`, 122.2 CPU-minutes in ngspice over the same 253
 runs, and the same figure tables.
 
+The wider C2 switches added the row `settle_vicm` (8 settle runs of about 22 s) and one term to
+the model's fit, which costs no run. Their clean-clone CI run gave `ci: wall time 28 min 34 s, CPU
+time 163.0 min`, 155.0 CPU-minutes in ngspice over 261 runs: both limits met. The settle bench
+took 4.4 CPU-minutes over 12 runs, trim 36.7 (27.6 s a run), thd 35.9 (153.7 s a run), cm 31.1,
+model 20.5 (its longest run 351 s) and startup 12.0. Each run cost about as much as in the slower
+of the two runs of the larger Cc.
+
 The model bench takes a precise record of its own at each corner (Gear integration at reltol
 1e-5, 225 to 267 s a run) and its transfer curve at reltol 1e-6 (167 to 188 s), and runs them one
 at a time. Its ss_cold run is the last to finish and sets CI's wall time.

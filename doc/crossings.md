@@ -1064,7 +1064,7 @@ and of the sampling branch with 6 µm C2 switches. Its failures:
 
 The settle bench meets its rows at every crossing: 0.024 % at most for the full-scale step
 (ff_1v1_hot), and 0.018 % at most with the inputs at the ends of the input common-mode range
-(fs_1v1_cold, 0.75 V). With the earlier 2 µm C2 switches fs_1v1_cold read 0.1064 %.
+(fs_1v1_cold, 0.75 V).
 
 The cm bench holds the common mode within 22.9 mV of vdd/2 at every crossing (sf_1v1_cold), and
 within 19.2 mV at ff_1v1_hot, where its runs without the ramp check last 8 µs.

@@ -52,14 +52,14 @@ At tt the memory is a few µV, which is the size of the harmonics themselves. Th
 with Gear integration at reltol = 1e-6 and vntol = 1e-9. At the thd record's own 1e-5, single held levels scatter by
 about 1 µV, and two runs that differed only in their largest time step moved them by up to 2.6 µV.
 
-The model bench in the clean-clone CI run of the change that brought in the memory term gives
-the figures below (extracted ph_amp and ph_sampler, the rest schematic), for the transistors and
-for the model fitted in the same run:
+The model bench in the clean-clone CI run of the change that widened the C2 switches and brought
+in the cube of the previous sample gives the figures below (extracted ph_amp and ph_sampler, the
+rest schematic), for the transistors and for the model fitted in the same run:
 
-| corner | transistors THD (dBc) | model THD (dBc) | apart (dB) | MEMORY | MEMORY_PER_V2 (/V²) | MEMORY_EARLIER |
-|---|---|---|---|---|---|---|
-| tt | -109.33 | -110.06 | 0.73 | -0.0175 | 6.95e-5 | 5.84e-5 |
-| ss_cold | -78.62 | -79.99 | 1.36 | -0.0226 | -2.93e-4 | 1.78e-4 |
+| corner | transistors THD (dBc) | model THD (dBc) | apart (dB) | MEMORY | MEMORY_PER_V2 (/V²) | MEMORY_EARLIER | MEMORY_CUBE_PER_V2 (/V²) | fit residual (µV rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -106.25 | -106.75 | 0.50 | -0.0176 | 9.51e-5 | 5.94e-5 | -1.81e-5 | 0.20 |
+| ss_cold | -83.29 | -84.31 | 1.02 | -0.0229 | 2.02e-3 | 1.87e-4 | -1.75e-3 | 9.06 |
 
 Single `signoff sim` runs of the model bench on an earlier state of the same CMFB (Cc and Cs of
 12 x 30 µm, Vr at vdd/4) put the model's third harmonic within 8° of the transistors' at both
